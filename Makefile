@@ -4,9 +4,8 @@ CELLS := ref_buffer pfd_kikkert cp_steer cp_buffer loop_filter v2i ring band_sli
          div23 div_out bias_cgm vmon out_buffer
 SCHEMATICS := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlists/%.spice)
-SCHEMATIC_SCRIPTS := $(CELLS:%=scripts/schematics/%.py)
 
-.PHONY: all netlists schematics test signoff clean
+.PHONY: all netlists test signoff clean
 
 all: netlists
 
@@ -14,9 +13,6 @@ netlists: $(NETLISTS)
 
 build/netlists/%.spice: cells/%.sch scripts/netlist.py $(wildcard cells/*.sch) $(wildcard cells/*.sym) $(wildcard xschem/asap7/*.sym)
 	$(PYTHON) scripts/netlist.py $<
-
-schematics:
-	@for script in $(SCHEMATIC_SCRIPTS); do echo "$(PYTHON) $$script cells"; $(PYTHON) $$script cells || exit 1; done
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

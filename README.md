@@ -93,8 +93,7 @@ check) takes about as long as the loop bench.
 
 | Folder | Contents |
 |---|---|
-| cells/ | Leaf cells as xschem schematics, each device's size reason beside it |
-| scripts/schematics/ | The scripts that draw cells/*.sch (`make schematics`); the schematics say so |
+| cells/ | Leaf cells as xschem schematics, the sources of the design, each device's size reason beside it |
 | xschem/ | xschemrc and the ASAP7 device symbols |
 | spice/ | Hand-written levels above the leaves: vco, divider, pump, vesra_pll |
 | benches/ | Command benches run by signoff (vco, pfd_flow, divider, settle, loop) and two characterisation scripts |
