@@ -133,3 +133,27 @@ Second set of cases
        to the end of the run with no cycle slip, and LOCK is high through the last 32 reference cycles.
      - ``vesra.measure.settled`` and ``phase_errors`` with their tests; the loop bench uses them now, and
        the model and settle benches must use the same functions when they are built.
+
+Review of the first landing
+---------------------------
+
+The landed design was read as netlists and benches, with short DC and transient runs of single blocks at
+the corners and at the crossings. Each row gives the failing case, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V9
+     - Every leaf cell was drawn by a Python script under a "do not edit" banner, so no cell could be
+       changed or read as a schematic without the script behind it.
+     - minor
+     - The .sch files are the sources. The scripts, their make target, the banner and the byte-for-byte
+       test were removed; doc/notes/schematics-as-sources.md.
+     - ``tests/test_schematics.py`` (every device has its size reason); the fourteen netlists built
+       before and after the move were compared with ``diff`` and are identical.
