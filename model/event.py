@@ -280,13 +280,6 @@ class Loop:
         start, up, up_slope, down, down_slope = piece
         return up + up_slope * (v - start), down + down_slope * (v - start)
 
-    def _current(self):
-        c = self.controls
-        if c.preset or not c.cp_en:
-            return 0.0
-        up, down = self._pump(c.cp_code, self.v_in)
-        return up if PD[self.state] else -down
-
     def _glide(self):
         if self.band_now == self.band_to:
             return
@@ -310,11 +303,17 @@ class Loop:
             if dt < 0:
                 raise ModelError(f"time would run back by {-dt:g} s")
             return False
-        if self.controls.preset:
+        controls = self.controls
+        if controls.preset:
             self.z0, self.z1, self.z2 = self.preset_modes
-        current = self._current()
-        l1, l2 = self.l1, self.l2
         z0, z1, z2 = self.z0, self.z1, self.z2
+        if controls.preset or not controls.cp_en:
+            current = 0.0
+        else:
+            n0, n1, n2 = self.node_in
+            up, down = self._pump(controls.cp_code, n0 * z0 + n1 * z1 + n2 * z2)
+            current = up if PD[self.state] else -down
+        l1, l2 = self.l1, self.l2
         u0, u1, u2 = self.b0 * current, self.b1 * current, self.b2 * current
         c0, c1, c2 = self.node_tune
         v0 = c0 * z0 + c1 * z1 + c2 * z2
@@ -327,6 +326,7 @@ class Loop:
             x1, x2 = l1 * step, l2 * step
             m1, m2 = math.expm1(x1), math.expm1(x2)
             p1, p2 = m1 / l1, m2 / l2
+            # the integral of p, (p - step) / l, loses its digits for a short step
             q1 = step * step * (0.5 + x1 / 6.0 + x1 * x1 / 24.0) if -1e-4 < x1 else (p1 - step) / l1
             q2 = step * step * (0.5 + x2 / 6.0 + x2 * x2 / 24.0) if -1e-4 < x2 else (p2 - step) / l2
             area = (c0 * (step * z0 + 0.5 * step * step * u0) + c1 * (p1 * z1 + q1 * u1)
@@ -339,10 +339,8 @@ class Loop:
         if not f0 > 0:
             raise ModelError(f"the oscillator runs at {f0:g} Hz (VTUNE {v0:.4f} V)")
         rise = slope * (c0 * u0 + c1 * (l1 * z1 + u1) + c2 * (l2 * z2 + u2))
-        guess = remaining / f0
         root = f0 * f0 + 2.0 * rise * remaining
-        if root > 0 and rise != 0:
-            guess = 2.0 * remaining / (f0 + math.sqrt(root))
+        guess = 2.0 * remaining / (f0 + math.sqrt(root)) if root > 0 else remaining / f0
         stopped = False
         if guess <= dt:
             when = self._solve(cycles, guess, remaining)
@@ -353,7 +351,13 @@ class Loop:
             total = cycles(dt)[0]
             if total >= remaining:
                 dt, stopped = self._solve(cycles, min(guess, dt), remaining), True
-        self._move(dt, current)
+
+        # exact update of the modes
+        m1, m2 = math.expm1(l1 * dt), math.expm1(l2 * dt)
+        self.z0 = z0 + dt * u0
+        self.z1 = z1 + m1 * z1 + m1 / l1 * u1
+        self.z2 = z2 + m2 * z2 + m2 / l2 * u2
+        self.t += dt
         if stopped:
             self._toggle()
         else:
@@ -372,15 +376,6 @@ class Loop:
             if abs(correction) < 1e-17:
                 return dt
         raise ModelError("the divider toggle was not found")
-
-    def _move(self, dt, current):
-        if dt > 0:
-            l1, l2 = self.l1, self.l2
-            m1, m2 = math.expm1(l1 * dt), math.expm1(l2 * dt)
-            self.z0 += dt * self.b0 * current
-            self.z1 += m1 * self.z1 + m1 / l1 * self.b1 * current
-            self.z2 += m2 * self.z2 + m2 / l2 * self.b2 * current
-        self.t += dt
 
     def _toggle(self):
         self.remaining = self.controls.n / 2
