@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from vesra import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models"
 VDD = 0.70
@@ -128,6 +130,95 @@ def switching(folder, code, high=1e-9, period=2e-9, cycles=15, settle=4):
     tracking = np.trapezoid((waves["v(Xpump.DUMMY)"] - waves["v(OUT)"])[window], time[window]) / (end - start)
     supply = -np.trapezoid(waves["i(Vdd)"][window], time[window]) / (end - start)
     return average, tracking, supply
+
+
+POINT = "pump_point"
+
+
+def point_lines(vouts, level):
+    """Control lines that print UP and DN at each output level, each after a marker the parser looks for."""
+    lines = []
+    for index, vout in enumerate(vouts):
+        lines.append(f"alter vout dc = {vout:.6g}")
+        for side, pd, pdb in (("up", level, 0), ("dn", 0, level)):
+            lines += [f"alter vpd dc = {pd}", f"alter vpdb dc = {pdb}", "op",
+                      f"echo {POINT} {index} {side}", "print vout#branch"]
+    return lines
+
+
+def parse_points(log, count):
+    """(i_up, i_dn) for each output level from the printed points; UP flows into OUT, DN out of it."""
+    values = {}
+    lines = log.split("\n")
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) != 3 or words[0] != POINT:
+            continue
+        following = lines[number + 1].split() if number + 1 < len(lines) else []
+        if len(following) != 3 or following[0].lower() != "vout#branch" or following[1] != "=":
+            raise RunError(f"the point {' '.join(words[1:])} has no current after it")
+        try:
+            values[int(words[1]), words[2]] = float(following[2])
+        except ValueError:
+            raise RunError(f"the point {' '.join(words[1:])} reads {following[2]!r}") from None
+    pairs = []
+    for index in range(count):
+        if (index, "up") not in values or (index, "dn") not in values:
+            raise RunError(f"output level {index} was not measured")
+        i_up, i_dn = values[index, "up"], -values[index, "dn"]
+        if not (np.isfinite(i_up) and np.isfinite(i_dn)) or i_up <= 0 or i_dn <= 0:
+            raise RunError(f"output level {index}: UP {i_up:g} A and DN {i_dn:g} A must both be positive")
+        pairs.append((i_up, i_dn))
+    if len({key[0] for key in values}) != count:
+        raise RunError(f"{len({key[0] for key in values})} output levels were printed, not {count}")
+    return pairs
+
+
+def currents(code, vouts, temp=None):
+    """UP and DN currents (A, both positive) at CP_CODE = code with OUT held at each voltage of vouts.
+
+    Runs in signoff's folder on its header and netlist, which must hold cp_steer, cp_buffer and bias_cgm.
+    The pump takes IB_CP from bias_cgm, whose IB_VM feeds a copy of the monitor's input diode. temp
+    (deg C) replaces the corner's temperature where given.
+    """
+    header, netlist, folder = spice.environment()
+    vouts = [float(v) for v in vouts]
+    if not vouts or not 0 <= code < 32:
+        raise RunError(f"code {code} and {len(vouts)} output levels cannot be measured")
+    name = f"pump_code{code}" + ("" if temp is None else f"_t{temp:g}")
+    code_lines = [f"VCODE{bit} CP_CODE_{bit} 0 " + ("{vdd}" if code >> bit & 1 else "0") for bit in range(5)]
+    deck = "\n".join([
+        f"* {name}",
+        f".include {header}",
+        f".include {netlist}",
+        spice.levels("pump"),
+        "VDD VDD 0 {vdd}",
+        "VBIASEN BIAS_EN 0 {vdd}",
+        "VCPEN CP_EN 0 {vdd}",
+        *code_lines,
+        "VPD PD 0 {vdd}",
+        "VPDB PDB 0 0",
+        f"VOUT OUT 0 {vouts[0]}",
+        "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
+        "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2",
+        "Xpump VDD 0 PD PDB CP_EN CP_CODE_4 CP_CODE_3 CP_CODE_2 CP_CODE_1 CP_CODE_0 IB_CP OUT pump",
+        ".control",
+        *([] if temp is None else [f"option temp={temp:g}"]),
+        *point_lines(vouts, float(os.environ["SIGNOFF_VDD"])),
+        ".endc",
+        ".end",
+    ])
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if spice.ERROR.search(line)]
+    if done.returncode != 0 or found:
+        raise RunError(f"{name}: ngspice failed ({found[0] if found else 'exit code ' + str(done.returncode)})")
+    if temp is not None and f"TEMP = {float(temp):.6f}" not in log:
+        raise RunError(f"{name}: the run did not report a temperature of {temp:g} C")
+    return parse_points(log, len(vouts))
 
 
 def main():
