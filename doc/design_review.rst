@@ -75,7 +75,8 @@ Findings on the plan
      - major
      - Sticky LOCK-low latch within a cycle, FB_MON count check while locked, and a watchdog clocked by
        FB_MON that sets ref_lost.
-     - Logic bench cases V stuck low, V stuck high and REF stopped (logic not built yet, pending).
+     - Logic bench cases v_stuck_low, v_stuck_high and ref_stopped (logic_bench row); the unit tests
+       loss_of_lock and watchdog in tests/logic_units.py.
    * - R8
      - A unit's capacitance changes over 70 to 160 mV of gate swing, so a 2 us gate slew moves the
        frequency in 0.2 to 0.46 us, and the linear loop then sees 64 to 84 deg of phase error.
@@ -89,13 +90,14 @@ Findings on the plan
      - major
      - Finish by counting the neighbouring band and keep the nearer; accept an end band while the target
        lies inside its window.
-     - Logic bench cases just beyond and just inside the range (pending).
+     - Logic bench cases beyond_top, inside_top, beyond_bottom, inside_bottom and neighbour_n15
+       (logic_bench row), and the [[fault]] that removes the neighbour check.
    * - R10
      - The model took the oscillator only at the corner's own temperature, so nothing moved during the
        ramp and a reversed band step would pass.
      - major
      - The ramp bench measures f(band, VTUNE, T) at -40, 27 and 125 C and the model interpolates it.
-     - ramp rows and a logic-bench drift case in both directions (pending).
+     - ramp rows (pending) and the logic bench cases drift_slower and drift_faster (logic_bench row).
    * - R11
      - The printed F, G, H equations make FGH = 000 absorbing, so Lock never stays high.
      - blocker
