@@ -1,0 +1,123 @@
+# Controller
+
+The controller (rtl/vesra_ctrl.sv) is plain synthesisable SystemVerilog clocked by REF at 250 MHz. A small
+part of it runs on FB_MON, the divider output divided by 8: an edge counter that the reference domain reads
+in Gray code, and a watchdog that notices when REF stops. Reset is asserted asynchronously and released
+synchronously in each domain.
+
+## Operation
+
+When CTRL.enable is set, the controller turns on BIAS_EN and holds PRESET, which keeps the filter's nodes at
+VMID. PRESET stays high for 256 reference cycles (1.02 us) before the first count, because C1 settles to
+VMID through the ladder tap in about 640 ns at ss. The pump stays off (CP_EN low) and the detector in reset
+(RSTB low) for the whole band search, and BAND_FAST is high so the bank follows each trial band at once.
+
+The search is a binary search over bands 0 to 15. Each step waits 16 cycles for the oscillator to settle,
+then counts FB_MON rises over 512 reference cycles. At lock FB_MON runs at fref/8 for every N, so the target
+is 64 counts. A trial band counting below 64 is kept and the next bit is tried on top of it. After the
+fourth step the search counts the neighbouring band as well and keeps whichever of the two is nearer 64.
+For example, with the logic bench's bank at N = 16, band 8 counts 60 and band 9 counts 65 or 66; the
+binary search alone ends in band 8 and the neighbour count moves it to band 9, where the loop locks at
+VTUNE = 0.32 V instead of 0.42 V.
+
+The chosen band is accepted when its count is within END_TOLERANCE (5 counts, 7.8 %) of 64. The bank gives
+each band at least 18 % of span over the tuning window, so 5 counts keeps the target inside the band's
+window with some room for the lower Kvco at the bottom of the window. This matters only for bands 0 and 15,
+since two neighbouring bands always straddle the target elsewhere. Beyond the tolerance cal_fail is set and
+the loop stays open with PRESET held.
+
+Once a band is accepted, PRESET and BAND_FAST are released, RSTB goes high and the pump is enabled, all on
+the same edge. locked is set after 64 consecutive cycles with LOCK high. If that does not happen within
+2048 cycles (8.2 us), lol is set and the sequence starts again from the preset.
+
+### While locked
+
+Drift tracking runs when CTRL.track_enable is set and CTRL.band_manual is clear. VT_HI held for 16 cycles
+steps the band one faster, and VT_LO one slower, with BAND_FAST low so the bank glides. After a step the
+tracker waits HOLDOFF_CYCLES (4096 cycles, 16.4 us), longer than the slowest glide that is expected at ss.
+
+Lock is lost when either of these is seen:
+
+- LOCK was low at some point in 4 of the last 16 cycles. A flop set asynchronously by LOCK low and cleared
+  by every REF edge catches dips shorter than a reference period.
+- FB_MON counts other than 63, 64 or 65 over a 512-cycle window. This catches a stopped V, for which the
+  detector alternates between two states and LOCK can read high at every REF edge.
+
+Loss of lock clears locked, sets lol and restarts from the preset, including a new band search.
+
+The watchdog in the FB_MON domain watches a heartbeat that the reference domain toggles every 128 REF
+cycles. If the heartbeat stays still for 128 FB_MON cycles (1.3 us at the fastest FB_MON, 14 us at the
+slowest), it raises ref_lost. When REF returns, the reference domain sees the flag, sets STATUS.ref_lost,
+opens the loop and waits until the watchdog clears, which needs two more heartbeat changes, and then starts
+again from the preset.
+
+## Ports
+
+| Port | Dir | Width | Domain | Use |
+|---|---|---|---|---|
+| REF | in | 1 | | Reference clock, 250 MHz |
+| RST_N | in | 1 | async | Reset, active low |
+| LOCK | in | 1 | async | Detector lock flag; dips are caught within a cycle |
+| VT_HI, VT_LO | in | 1 each | async | Monitor comparators, synchronised |
+| FB_MON | in | 1 | own clock | Divider output / 8 |
+| BIAS_EN | out | 1 | REF | Bias on |
+| PRESET | out | 1 | REF | Filter nodes held at VMID |
+| CP_EN | out | 1 | REF | Pump enable |
+| RSTB | out | 1 | REF | Detector reset, active low |
+| DIV_N | out | 5 | REF | Divider ratio |
+| CP_CODE | out | 5 | REF | Pump current in uA |
+| BAND_T | out | 15 | REF | Band thermometer: band b drives BAND_T[0] to BAND_T[b-1] high |
+| BAND_FAST | out | 1 | REF | Removes the bank's slew limit |
+| reg_addr | in | 3 | REF | Register address |
+| reg_wdata | in | 8 | REF | Write data |
+| reg_we | in | 1 | REF | Write enable, one cycle a write |
+| reg_rdata | out | 8 | REF | Read data, registered (one cycle after reg_addr) |
+
+Every output comes straight from a flop. For ngspice's d_cosim, vesra_ctrl_cosim packs the inputs into
+in_bits[17:0] (REF, RST_N, FB_MON, LOCK, VT_HI, VT_LO, reg_we, reg_addr[2:0], reg_wdata[7:0] from bit 0 up)
+and the outputs into out_bits[37:0] (BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0], BAND_T[14:0],
+BAND_FAST, reg_rdata[7:0] from bit 0 up). Its parameters RESET_CTRL, RESET_DIV_N, RESET_BAND and
+PRESET_CYCLES let a short transistor run start enabled in a manual band.
+
+## Registers
+
+| Address | Register | Bits | Reset | Use |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 band_manual, 2 cp_manual, 3 track_enable | 0 | Clearing enable returns to idle and clears STATUS, except bad_n |
+| 1 | DIV_N | 4:0 | 16 | N, 12 to 20. Any other value (all 8 bits count) is refused, sets bad_n and keeps the old N. A new legal N restarts from the preset |
+| 2 | CP_CODE | 4:0 | 16 | Manual pump code, clamped to 12 to 20 when written. Reads the code in use, which is DIV_N unless cp_manual is set |
+| 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
+| 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only. lol and ref_lost are sticky until enable is cleared; bad_n until a legal DIV_N is written |
+
+Addresses 5 to 7 read 0. With band_manual set, the search is skipped and cal_done stays low.
+
+## Verification
+
+tests/logic_units.py holds cocotb unit tests of the registers, the FB_MON count, the band search over 31
+targets (13 bank scalings at N = 12, 16 and 20), the start-up sequence, loss of lock, drift tracking, the
+watchdog and a change of N. They run under pytest (tests/test_logic.py).
+
+The logic bench (`python3 -m benches.logic`) first runs the reset test on vesra_ctrl_cosim in Icarus: reset
+is held with every data input unknown, then released, every register is read and FB_MON is started, and any
+output bit that is ever X or Z is counted (unknown_outputs). It then closes the controller around the
+event-driven model (model/event.py). Every reference cycle the outputs set the model's controls, the model
+advances one period, and its Cycle drives FB_MON's edges at their times, LOCK (with a 300 ps dip inside a
+cycle that had a low), VT_HI and VT_LO. Every failed check counts towards failures.
+
+The plant is fixed and typed into tests/cases/logic_bench.toml: a geometric bank shaped after the vco bench
+at tt, the tt filter, an ideal 1 uA a code pump and a 2 us linear glide. The cases are:
+
+| Case | Checks |
+|---|---|
+| lock_n12, lock_n16, lock_n20 | Band found, cal_done, locked, PRESET held at least 256 cycles with the pump off, then 600 cycles of lock without a slip |
+| neighbour_n15 | Target between bands 7 and 8, where the binary search alone ends in band 7 |
+| beyond_top, beyond_bottom | Target outside the end band's window: cal_fail and the loop left open for 1000 cycles |
+| inside_top, inside_bottom | Target just inside the end band's window: lock in band 15 or 0 |
+| v_stuck_low, v_stuck_high | V stops after lock (the detector's flow table with V held, in place of the model): lol within 64 cycles, no new lock, loop left open |
+| ref_stopped | REF stops for 10 us: ref_lost, then a new lock in the same band |
+| drift_slower, drift_faster | The table drifts while locked: three single steps the right way, at least a hold-off apart, VTUNE back in the window 6 us after each, locked held throughout |
+| reset_in_lock | Reset mid-cycle: outputs at reset values at once, registers at reset values after, lock again at N = 20 |
+| illegal_n | DIV_N of 21, 11, 0, 31 and 255 refused with bad_n, lock kept |
+
+The [[fault]] tests/faults/no_neighbour_check.patch removes the neighbour count, and the bench then reports
+11 failed checks, in every case that locks at N = 15 or 16 and in inside_bottom.
