@@ -1,0 +1,377 @@
+"""Model bench: oscillator, pump and filter measured at the corner, then the linear and event-driven loop."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import interpolate
+
+from benches import pump_dc, vco
+from model import linear
+from model.event import Controls, Loop, ModelError, Plant
+from vesra import measure, monitor, spice
+
+FREF = 250e6
+PERIOD = 1.0 / FREF
+DIVIDES = range(12, 21)
+LOCK_DIVIDES = (12, 16, 20)
+LOCK_PHASES = (90.0, -90.0)
+BANDS = 16
+
+# Oscillator staircases: the ring starts during the first level, and every later level is held long
+# enough to settle and then be counted
+START = 2.0e-9
+HOLD = 1.2e-9
+BANK_START = 2.4e-9
+BANK_HOLD = 2.0e-9
+SKIP = 0.4e-9
+# the ring is running at its own frequency from here on
+FIRST = 0.8e-9
+EDGE = 20e-12
+# 2.5 ps gave frequencies within 0.02 % of the 1 ps runs at tt, for less than half the CPU
+LARGEST_STEP = 2.5e-12
+
+# Lock runs, in reference cycles
+SETTLE_BAND_DEG = 5.0
+HOLD_CYCLES = 32
+LEAST_CYCLES = 1000
+MOST_CYCLES = 10000
+STILL_CYCLES = 128
+STILL_DEG = 0.1
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+FILTER_PARTS = ("R1", "C1", "C2", "R3", "C3")
+# wire load of each filter node, added to the capacitor on that node
+WIRE_LOADS = {"C2": "Cw_IN", "C1": "Cw_NZ", "C3": "Cw_VTUNE"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Netlist values
+
+def spice_number(text):
+    """A SPICE number such as 2.45k, 70p or 1e-12 as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def evaluate(text, parameters):
+    """A value as the netlist writes it: a number, or a product of numbers and parameters in braces."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    value = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip()
+        if factor.lower() in parameters:
+            value *= parameters[factor.lower()]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def parameters(header):
+    """.param values in the header and the non-model files it includes, lower-case names."""
+    found = {}
+    files = [Path(header)]
+    for path in list(files):
+        for line in path.read_text().split("\n"):
+            words = line.split(None, 1)
+            if len(words) == 2 and words[0].lower() == ".include" and not words[1].strip('"').endswith(".pm"):
+                files.append(Path(words[1].strip().strip('"')))
+    for path in files:
+        for line in path.read_text().split("\n"):
+            if line.lower().startswith(".param"):
+                for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+                    found[name.lower()] = spice_number(value)
+    return found
+
+
+def filter_parts(netlist, values):
+    """(R1, C1, C2, R3, C3) of the loop_filter subcircuit at the corner, wire loads included."""
+    match = re.search(r"(?ims)^\.subckt\s+loop_filter\b(.*?)^\.ends", netlist)
+    if not match:
+        raise BenchError("the netlist holds no loop_filter subcircuit")
+    elements = {}
+    for line in match.group(1).split("\n"):
+        words = line.split()
+        if len(words) >= 4 and words[0][0].upper() in "RC":
+            elements[words[0]] = evaluate(words[3], values)
+    missing = [name for name in FILTER_PARTS + tuple(WIRE_LOADS.values()) if name not in elements]
+    if missing:
+        raise BenchError(f"loop_filter has no {', '.join(missing)}")
+    parts = {name: elements[name] for name in FILTER_PARTS}
+    for capacitor, wire in WIRE_LOADS.items():
+        parts[capacitor] += elements[wire]
+    if not all(np.isfinite(v) and v > 0 for v in parts.values()):
+        raise BenchError(f"loop_filter values are not all positive: {parts}")
+    return tuple(parts[name] for name in FILTER_PARTS)
+
+
+# Oscillator
+
+def staircase(levels, start, hold):
+    """PWL text that holds levels[0] until start and then each later level for hold seconds.
+
+    A level is a number or SPICE text such as {vdd}.
+    """
+    def text(level):
+        return level if isinstance(level, str) else f"{level:.6g}"
+
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels[1:]):
+        when = start + k * hold
+        points += [(when, points[-1][1]), (when + EDGE, level)]
+    return "PWL(" + " ".join(f"{t:.6g} {text(v)}" for t, v in points) + ")"
+
+
+def windows(count, start, hold):
+    """(from, to) of the counted part of each level of a staircase."""
+    found = [(max(FIRST, start - hold + SKIP), start)]
+    found += [(start + k * hold + SKIP, start + (k + 1) * hold) for k in range(count - 1)]
+    return found
+
+
+def level_frequencies(time, clock, spans, least=1):
+    """Mean frequency over whole periods of clock inside each span, judged at the middle of its swing."""
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    if time.shape != clock.shape or time.size < 2 or not np.all(np.isfinite(clock)):
+        raise BenchError("the clock waveform is garbled")
+    late = clock[time >= spans[0][0]]
+    if late.size < 2 or late.max() - late.min() < 0.5 * abs(late.max()):
+        raise BenchError("the clock does not swing")
+    rises = measure.crossings(time, clock, 0.5 * (late.max() + late.min()), "rise")
+    found = []
+    for first, last in spans:
+        inside = rises[(rises >= first) & (rises <= last)]
+        if inside.size < least + 1:
+            raise BenchError(f"{inside.size} rising edges from {first:g} to {last:g} s, {least + 1} needed")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+def oscillator_deck(band, vtune, fast=False, bands=None):
+    """The vco bench's deck with VTUNE, and the band if bands is given, swapped for staircases."""
+    deck = vco.deck(band, vtune if np.isscalar(vtune) else vtune[0])
+    swaps = {}
+    if not np.isscalar(vtune):
+        swaps[f"VTUNE VTUNE 0 {vtune[0]}"] = f"VTUNE VTUNE 0 {staircase(vtune, START, HOLD)}"
+    if fast:
+        swaps["VFAST BAND_FAST 0 0"] = "VFAST BAND_FAST 0 {vdd}"
+    if bands is not None:
+        for k in range(BANDS - 1):
+            old = f"VBAND{k} BAND_T_{k} 0 " + ("{vdd}" if k < band else "0")
+            levels = ["{vdd}" if k < b else "0" for b in bands]
+            swaps[old] = f"VBAND{k} BAND_T_{k} 0 " + staircase(levels, BANK_START, BANK_HOLD)
+    for old, new in swaps.items():
+        if deck.count(old) != 1:
+            raise BenchError(f"the vco bench's deck has no line {old!r} to replace")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def bank_at(vtune):
+    """Every band's frequency at one VTUNE, stepping the band from 0 to 15 in one run with BAND_FAST set."""
+    bands = list(range(BANDS))
+    deck = oscillator_deck(0, vtune, fast=True, bands=bands)
+    stop = BANK_START + (BANDS - 1) * BANK_HOLD
+    waves = spice.run("model_bank", deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
+    return level_frequencies(waves["time"], waves["v(CK0)"], windows(BANDS, BANK_START, BANK_HOLD))
+
+
+def tuning_curve(band, levels):
+    """Frequencies of one band at each VTUNE level, in one staircase run."""
+    deck = oscillator_deck(band, list(levels))
+    stop = START + (len(levels) - 1) * HOLD
+    waves = spice.run(f"model_band{band:02d}", deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
+    curve = level_frequencies(waves["time"], waves["v(CK0)"], windows(len(levels), START, HOLD))
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"band {band}: the frequency does not rise with VTUNE ({curve})")
+    return curve
+
+
+def calibrated_band(frequencies, target):
+    """The band the search picks: binary search on the frequency at VMID, then the nearer neighbour."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (BANDS,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise BenchError("the bank needs a positive frequency for each of the 16 bands")
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequencies[middle] < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if band >= 0]
+    return min(candidates, key=lambda band: abs(frequencies[band] - target))
+
+
+class Tuning:
+    """Measured tuning curves, PCHIP-interpolated, with straight lines beyond the measured levels."""
+
+    def __init__(self, levels, curves):
+        self.levels = np.asarray(levels, dtype=float)
+        self.curves = {band: interpolate.PchipInterpolator(self.levels, curve) for band, curve in curves.items()}
+        self.ends = {}
+        for band, curve in self.curves.items():
+            low, high = self.levels[0], self.levels[-1]
+            self.ends[band] = (low, float(curve(low)), float(curve(low, 1)), high, float(curve(high)),
+                               float(curve(high, 1)))
+
+    def frequency(self, band, vtune, temp=None):
+        if band not in self.curves:
+            raise ModelError(f"band {band} was not measured")
+        low, f_low, k_low, high, f_high, k_high = self.ends[band]
+        if vtune < low:
+            return f_low + k_low * (vtune - low)
+        if vtune > high:
+            return f_high + k_high * (vtune - high)
+        return float(self.curves[band](vtune))
+
+    def gain(self, band, vtune):
+        """Kvco in Hz/V."""
+        return float(self.curves[band](vtune, 1))
+
+
+class PumpTable:
+    """Measured UP and DN currents at each code, linear between output levels and held beyond them."""
+
+    def __init__(self, levels, table):
+        self.levels = np.asarray(levels, dtype=float)
+        self.table = {code: np.asarray(pairs, dtype=float) for code, pairs in table.items()}
+
+    def current(self, code, vout, temp=None):
+        if code not in self.table:
+            raise ModelError(f"CP_CODE {code} was not measured")
+        pairs = self.table[code]
+        return float(np.interp(vout, self.levels, pairs[:, 0])), float(np.interp(vout, self.levels, pairs[:, 1]))
+
+    def icp(self, code, vout):
+        """The current that sets the detector's gain, (UP + DN) / 2."""
+        return 0.5 * sum(self.current(code, vout))
+
+
+# Loop figures
+
+def loop_point(parts, tuning, pump, n, band, vtune):
+    kvco, icp = tuning.gain(band, vtune), pump.icp(n, vtune)
+    if not kvco > 0 or not icp > 0:
+        raise BenchError(f"N = {n}, band {band} at {vtune:.3f} V: Kvco {kvco:g} Hz/V, Icp {icp:g} A")
+    return {
+        "kvco": kvco,
+        "icp": icp,
+        "fc": linear.crossover(icp, kvco, n, parts),
+        "bandwidth": linear.bandwidth(icp, kvco, n, parts),
+        "margin": linear.phase_margin(icp, kvco, n, parts),
+    }
+
+
+def lock_run(plant, n, band, vtune, phase_deg, temp):
+    """Run the event-driven loop from the preset until its error stops moving; (locked, time, slips).
+
+    Without lock the time is the whole run's.
+    """
+    controls = Controls(n=n, cp_code=n, band=band)
+    loop = Loop(plant, controls, vtune=vtune, phase_deg=phase_deg, temp=temp)
+    cycles = []
+    while len(cycles) < MOST_CYCLES:
+        cycles += [loop.cycle(controls, temp) for _ in range(250)]
+        late = [c.phase_error_deg for c in cycles[-STILL_CYCLES:]]
+        if len(cycles) >= LEAST_CYCLES and max(late) - min(late) < STILL_DEG:
+            break
+    return lock_figures(cycles)
+
+
+def lock_figures(cycles):
+    """(locked, settle time in s, slips before it) of a run that starts at t = 0.
+
+    Lock is the loop bench's: the error within 5 degrees of its final value to the end, no slip from
+    then on, LOCK high over the last 32 cycles, and the error no longer moving. Slips while the loop
+    pulls in from a frequency error are counted, not barred.
+    """
+    times = np.array([c.time for c in cycles])
+    errors = np.array([c.phase_error_deg for c in cycles])
+    flags = np.array([0.0 if c.lock_low else 1.0 for c in cycles])
+    slipped = np.array([c.slipped for c in cycles])
+    late = errors[-STILL_CYCLES:]
+    still = late.size == STILL_CYCLES and np.ptp(late) < STILL_DEG
+    locked, when = measure.settled(times, errors, SETTLE_BAND_DEG, flags, hold=HOLD_CYCLES)
+    locked = bool(locked and still and not np.any(slipped[times >= when]))
+    if not locked:
+        return False, float(times[-1]), int(slipped.sum())
+    return True, when, int(slipped[times < when].sum())
+
+
+def main():
+    header, netlist, _ = spice.environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vt_lo, vt_hi = monitor.window(vdd)
+    vmid = monitor.middle(vdd)
+    step = (vt_hi - vt_lo) / 4
+    levels = [vt_lo - step, vt_lo, vt_lo + step, vmid, vt_hi - step, vt_hi, vt_hi + step]
+    points = {"vt_lo": vt_lo, "vmid": vmid, "vt_hi": vt_hi}
+
+    # filter at the corner
+    values = parameters(header)
+    values.update({"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"])})
+    parts = filter_parts(Path(netlist).read_text(), values)
+    print("filter R1 {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F, R3 {:.4g} ohm, C3 {:.4g} F".format(*parts), file=sys.stderr)
+
+    # band search and tuning curves of the bands in use
+    bank = bank_at(vmid)
+    for band, f in enumerate(bank):
+        print(f"band {band:2d} at VMID {vmid:.4f} V: {f / 1e9:.4f} GHz", file=sys.stderr)
+    chosen = {n: calibrated_band(bank, n * FREF) for n in DIVIDES}
+    curves = {band: tuning_curve(band, levels) for band in sorted(set(chosen.values()))}
+    for band, curve in curves.items():
+        print(f"band {band:2d}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, curve)),
+              file=sys.stderr)
+    tuning = Tuning(levels, curves)
+
+    # pump at every code in use
+    pump = PumpTable(levels, {n: pump_dc.currents(n, levels) for n in DIVIDES})
+    for n in DIVIDES:
+        print(f"CP_CODE {n}: " + ", ".join(f"{v:.4f} V UP {u * 1e6:.3f} DN {d * 1e6:.3f} uA"
+                                          for v, (u, d) in zip(levels, pump.table[n])), file=sys.stderr)
+
+    # linear loop at the window's edges and middle
+    table = {(n, name): loop_point(parts, tuning, pump, n, chosen[n], v) for n in DIVIDES for name, v in points.items()}
+    print("N  band point   Kvco GHz/V  Icp uA  fc MHz  bw MHz  margin deg", file=sys.stderr)
+    for (n, name), row in table.items():
+        print(f"{n:2d} {chosen[n]:4d} {name:6s} {row['kvco'] / 1e9:10.3f} {row['icp'] * 1e6:7.2f} "
+              f"{row['fc'] / 1e6:7.2f} {row['bandwidth'] / 1e6:7.2f} {row['margin']:10.2f}", file=sys.stderr)
+
+    # event-driven lock from the calibrated band at VMID
+    plant = Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
+    lock_times = []
+    for n in LOCK_DIVIDES:
+        for phase in LOCK_PHASES:
+            locked, when, slips = lock_run(plant, n, chosen[n], vmid, phase, temp)
+            print(f"lock N = {n}, band {chosen[n]}, {phase:+.0f} deg: " + (f"settled at {when * 1e6:.3f} us"
+                  if locked else f"no lock in {when * 1e6:.1f} us") + f", {slips} slips on the way", file=sys.stderr)
+            lock_times.append(when * 1e6)
+
+    for name in points:
+        print(f"bw_mhz = {table[(16, name)]['bandwidth'] / 1e6:.4f}")
+    for name in points:
+        print(f"pm_deg = {min(table[(n, name)]['margin'] for n in DIVIDES):.3f}")
+    print(f"lock_us = {max(lock_times):.4f}")
+    print(f"band_n16 = {chosen[16]}")
+    for name in points:
+        print(f"kvco_n16_{name}_ghz_per_v = {table[(16, name)]['kvco'] / 1e9:.4f}")
+        print(f"icp_n16_{name}_ua = {table[(16, name)]['icp'] * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, measure.MeasureError, spice.SpiceError, pump_dc.RunError, KeyError) as error:
+        sys.exit(f"model: {error}")
