@@ -23,15 +23,21 @@ BANDS = 16
 # Oscillator staircases: the ring starts during the first level, and every later level is held long
 # enough to settle and then be counted
 START = 2.0e-9
-HOLD = 1.2e-9
+HOLD = 1.1e-9
 BANK_START = 2.4e-9
-BANK_HOLD = 2.0e-9
-SKIP = 0.4e-9
+BANK_HOLD = 1.6e-9
+SKIP = 0.3e-9
 # the ring is running at its own frequency from here on
 FIRST = 0.8e-9
 EDGE = 20e-12
-# 2.5 ps gave frequencies within 0.02 % of the 1 ps runs at tt, for less than half the CPU
+# 2.5 ps gave frequencies within 0.02 % of the 1 ps runs at tt, for less than half the CPU. At ff the
+# V-to-I's diode node stops runs of 2 ps and longer steps with a timestep too small, at random times,
+# so such a run is made again at the vco bench's 1 ps.
 LARGEST_STEP = 2.5e-12
+SAFE_STEP = 1e-12
+
+# Tuning levels close either side of the window's edges, so that Kvco there is a central difference
+NEAR = 0.01
 
 # Lock runs, in reference cycles
 SETTLE_BAND_DEG = 5.0
@@ -177,12 +183,22 @@ def oscillator_deck(band, vtune, fast=False, bands=None):
     return deck
 
 
+def oscillator_run(name, deck, stop):
+    try:
+        return spice.run(name, deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: {error}; run again with {SAFE_STEP * 1e12:g} ps steps", file=sys.stderr)
+        return spice.run(name, deck, ["v(CK0)"], stop, step=1e-12, largest=SAFE_STEP)
+
+
 def bank_at(vtune):
     """Every band's frequency at one VTUNE, stepping the band from 0 to 15 in one run with BAND_FAST set."""
     bands = list(range(BANDS))
     deck = oscillator_deck(0, vtune, fast=True, bands=bands)
     stop = BANK_START + (BANDS - 1) * BANK_HOLD
-    waves = spice.run("model_bank", deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
+    waves = oscillator_run("model_bank", deck, stop)
     return level_frequencies(waves["time"], waves["v(CK0)"], windows(BANDS, BANK_START, BANK_HOLD))
 
 
@@ -190,11 +206,17 @@ def tuning_curve(band, levels):
     """Frequencies of one band at each VTUNE level, in one staircase run."""
     deck = oscillator_deck(band, list(levels))
     stop = START + (len(levels) - 1) * HOLD
-    waves = spice.run(f"model_band{band:02d}", deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
+    waves = oscillator_run(f"model_band{band:02d}", deck, stop)
     curve = level_frequencies(waves["time"], waves["v(CK0)"], windows(len(levels), START, HOLD))
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {band}: the frequency does not rise with VTUNE ({curve})")
     return curve
+
+
+def tuning_levels(vt_lo, vmid, vt_hi):
+    """VTUNE levels of a tuning curve: either side of the window's edges, and inside it."""
+    step = (vt_hi - vt_lo) / 4
+    return [vt_lo - NEAR, vt_lo + NEAR, vmid - step, vmid, vmid + step, vt_hi - NEAR, vt_hi + NEAR]
 
 
 def calibrated_band(frequencies, target):
@@ -214,11 +236,15 @@ def calibrated_band(frequencies, target):
 
 
 class Tuning:
-    """Measured tuning curves, PCHIP-interpolated, with straight lines beyond the measured levels."""
+    """Measured tuning curves as cubic splines, with straight lines beyond the measured levels.
+
+    A spline's slope is exact for a cubic curve. PCHIP was tried first and read Kvco 25 % low at a
+    bend, where the gain falls off at the window's lower edge.
+    """
 
     def __init__(self, levels, curves):
         self.levels = np.asarray(levels, dtype=float)
-        self.curves = {band: interpolate.PchipInterpolator(self.levels, curve) for band, curve in curves.items()}
+        self.curves = {band: interpolate.CubicSpline(self.levels, curve) for band, curve in curves.items()}
         self.ends = {}
         for band, curve in self.curves.items():
             low, high = self.levels[0], self.levels[-1]
@@ -315,8 +341,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vt_lo, vt_hi = monitor.window(vdd)
     vmid = monitor.middle(vdd)
-    step = (vt_hi - vt_lo) / 4
-    levels = [vt_lo - step, vt_lo, vt_lo + step, vmid, vt_hi - step, vt_hi, vt_hi + step]
+    levels = tuning_levels(vt_lo, vmid, vt_hi)
     points = {"vt_lo": vt_lo, "vmid": vmid, "vt_hi": vt_hi}
 
     # filter at the corner
@@ -337,10 +362,11 @@ def main():
     tuning = Tuning(levels, curves)
 
     # pump at every code in use
-    pump = PumpTable(levels, {n: pump_dc.currents(n, levels) for n in DIVIDES})
+    outputs = [vt_lo - 0.05, vt_lo, vmid, vt_hi, vt_hi + 0.05]
+    pump = PumpTable(outputs, {n: pump_dc.currents(n, outputs) for n in DIVIDES})
     for n in DIVIDES:
         print(f"CP_CODE {n}: " + ", ".join(f"{v:.4f} V UP {u * 1e6:.3f} DN {d * 1e6:.3f} uA"
-                                          for v, (u, d) in zip(levels, pump.table[n])), file=sys.stderr)
+                                          for v, (u, d) in zip(outputs, pump.table[n])), file=sys.stderr)
 
     # linear loop at the window's edges and middle
     table = {(n, name): loop_point(parts, tuning, pump, n, chosen[n], v) for n in DIVIDES for name, v in points.items()}
@@ -348,6 +374,12 @@ def main():
     for (n, name), row in table.items():
         print(f"{n:2d} {chosen[n]:4d} {name:6s} {row['kvco'] / 1e9:10.3f} {row['icp'] * 1e6:7.2f} "
               f"{row['fc'] / 1e6:7.2f} {row['bandwidth'] / 1e6:7.2f} {row['margin']:10.2f}", file=sys.stderr)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    for n in LOCK_DIVIDES:
+        print(f"datasheet {corner} N = {n}: " + ", ".join(
+            f"{name} bw {table[(n, name)]['bandwidth'] / 1e6:.2f} MHz pm {table[(n, name)]['margin']:.1f} deg"
+            for name in points), file=sys.stderr)
 
     # event-driven lock from the calibrated band at VMID
     plant = Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
@@ -359,15 +391,25 @@ def main():
                   if locked else f"no lock in {when * 1e6:.1f} us") + f", {slips} slips on the way", file=sys.stderr)
             lock_times.append(when * 1e6)
 
-    for name in points:
-        print(f"bw_mhz = {table[(16, name)]['bandwidth'] / 1e6:.4f}")
-    for name in points:
-        print(f"pm_deg = {min(table[(n, name)]['margin'] for n in DIVIDES):.3f}")
-    print(f"lock_us = {max(lock_times):.4f}")
-    print(f"band_n16 = {chosen[16]}")
-    for name in points:
-        print(f"kvco_n16_{name}_ghz_per_v = {table[(16, name)]['kvco'] / 1e9:.4f}")
-        print(f"icp_n16_{name}_ua = {table[(16, name)]['icp'] * 1e6:.4f}")
+    for name, value in figures(table, lock_times, chosen[16]):
+        print(f"{name} = {value:.5g}")
+
+
+def figures(table, lock_times, band):
+    """Printed figures: bandwidth at N = 16 and the least margin over N, at each window point, then the
+    longest lock time. table maps (N, point) to loop_point's results."""
+    names = list(dict.fromkeys(name for _, name in table))
+    divides = sorted({n for n, _ in table})
+    if 16 not in divides or not names or not lock_times:
+        raise BenchError("the table needs N = 16, a window point and a lock time")
+    found = [("bw_mhz", table[(16, name)]["bandwidth"] / 1e6) for name in names]
+    found += [("pm_deg", min(table[(n, name)]["margin"] for n in divides)) for name in names]
+    found.append(("lock_us", max(lock_times)))
+    found.append(("band_n16", band))
+    for name in names:
+        found.append((f"kvco_n16_{name}_ghz_per_v", table[(16, name)]["kvco"] / 1e9))
+        found.append((f"icp_n16_{name}_ua", table[(16, name)]["icp"] * 1e6))
+    return found
 
 
 if __name__ == "__main__":
