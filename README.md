@@ -96,9 +96,9 @@ check) takes about as long as the loop bench.
 | cells/ | Leaf cells as xschem schematics, the sources of the design, each device's size reason beside it |
 | xschem/ | xschemrc and the ASAP7 device symbols |
 | spice/ | Hand-written levels above the leaves: vco, divider, pump, vesra_pll |
-| benches/ | Command benches run by signoff (vco, pfd_flow, divider, settle, loop) and two characterisation scripts |
+| benches/ | Command benches run by signoff (vco, pfd_flow, divider, settle, loop, model) and two characterisation scripts |
 | vesra/ | Measurement code, the detector's flow table, the ngspice runner |
-| model/ | Phase-domain model (its linear part so far) |
+| model/ | Phase-domain model: linear and event-driven parts (see model/README.md) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review, notes on design failures, plots |
 | tests/ | pytest tests of every measurement and of the netlister and schematic scripts |

@@ -1,0 +1,88 @@
+# Phase-domain model
+
+The model has a linear part (`linear.py`) and an event-driven part (`event.py`). Both take their
+parameters from block simulations made at the corner by the benches, never from hand figures. The noise
+part is kept in `noise.py`.
+
+## Linear part
+
+`linear.py` gives the filter's transimpedance, the open and closed loop, the crossover, the phase margin,
+the -3 dB bandwidth of the reference-to-output phase transfer, the phase-step response, and `place`, which
+puts the crossover at fc with the zero at fc/6 and the poles at 8 fc and 16 fc. The detector's gain is
+(I_UP + I_DN)/pi per radian, which is 2 Icp/pi with equal currents.
+
+## Event-driven part
+
+`event.Loop` steps the detector's flow table (`vesra/flow_table.py`) on every edge of R and V. Between
+edges the pump holds its measured UP or DN current, and the filter's three node voltages are advanced
+exactly: the state matrix of C dx/dt = -G x + I is split into modes through C^-1/2 G C^-1/2, which is
+symmetric, so every mode is real. One mode is the common mode with a zero rate, and the others decay with
+exp(lambda dt), driven through (exp(lambda dt) - 1)/lambda. The oscillator runs at f(band, VTUNE, T),
+taken as a straight line over each 2 mV of VTUNE, and its phase over a step is the exact integral of that
+line along VTUNE. The divider toggles V after every N/2 oscillator cycles, so V has 50 % duty at every N.
+The time of each toggle is found by Newton's method on that integral.
+
+```python
+from model.event import Plant, Controls, Loop
+
+plant = Plant(fref=250e6, filter=(r1, c1, c2, r3, c3), vdd=0.70, oscillator=f, pump=i, glide=None, delay=0.0)
+controls = Controls(n=16, cp_code=16, band=9, band_fast=False, preset=False, cp_en=True)
+loop = Loop(plant, controls, vtune=0.35, phase_deg=30.0, temp=27.0)
+cycle = loop.cycle(controls, temp=27.0)
+```
+
+| Cycle field | Meaning |
+|---|---|
+| time | R rise that ends the cycle (s) |
+| phase_error_deg | V's last rise against this R rise, less 90 degrees, positive when V is further ahead |
+| v_rises, fb_mon_rises | V's and FB_MON's rising edges in the cycle (FB_MON is V divided by 8) |
+| lock | LOCK just before this R rise reaches the detector |
+| lock_low | LOCK was low at some time during the cycle |
+| vt_hi, vt_lo | VTUNE above VT_HI or below VT_LO at this R rise |
+| vtune | VTUNE at this R rise (V) |
+| slipped | the cycle held other than one V rise |
+| band, v_in, frequency | band in force (fractional while gliding), the pump's output voltage, the oscillator's frequency |
+
+A Loop starts at an R rise with every filter node at `vtune` and V's last rise 90 + phase_deg degrees
+before it, in the forward-sequence state of the inputs. Note that the filter starts at rest, so the first
+cycle has no ripple yet. That is worth about half a degree for a loop such as ours, which matters only for
+small steps. For those, `loop.shift(phase_deg)` delays R between cycles after the loop has settled, which
+is a reference phase step. With PRESET the filter nodes sit at VMID and the pump is off, and with CP_EN
+low the pump is off. A band change follows `plant.glide(t)` (the share of the step done t seconds after
+the code changed), evaluated once a cycle, unless BAND_FAST is set or there is no glide. `plant.delay`
+sits between the divider and the detector. The pump is read at its output node (IN), not at VTUNE.
+
+On this machine a cycle in lock takes about 35 us of Python, where a bare Python loop iteration takes
+0.12 us.
+
+## Detector's frequency behaviour
+
+The flow table pulls the frequency only through its frequency states (1, 3, 6 and 8), which are entered
+when one input changes twice between changes of the other. For small offsets this happens once a beat
+period, so the average of PD stays close to one half: with the oscillator 5 % fast it is 0.4994, at 20 %
+fast 0.4905, and only at twice the reference does it fall to 0.36. Pull-in from half a band therefore
+relies on the loop's own pull-in (the beat spends longer on the side that pulls the right way), which the
+model shows within 0.6 us from VMID at every corner.
+
+## Model bench
+
+`benches/model.py` measures at the corner, through signoff's header and netlist:
+
+| Item | How |
+|---|---|
+| Filter | R1, C1, C2, R3 and C3 of loop_filter read from the netlist with rfac and cfac, plus the wire load on IN, NZ and VTUNE |
+| Band search | every band at VMID in one run, the band stepped every 1.6 ns with BAND_FAST set; binary search with the neighbour check, as the controller does |
+| Tuning curves | each band that N = 12 to 20 calibrates to, at 10 mV either side of VT_LO and VT_HI, at VMID and 25 % of the window either side, one staircase run a band; cubic spline |
+| Pump | UP and DN at CP_CODE = 12 to 20, at VT_LO, VMID, VT_HI and 50 mV beyond the window, through `benches.pump_dc.currents` |
+
+It then prints bw_mhz at N = 16 with Kvco and Icp at VT_LO, VMID and VT_HI, pm_deg as the least margin over
+N = 12 to 20 at each of those points, and lock_us, the longest lock over N = 12, 16 and 20 from the
+calibrated band at VMID with V 90 degrees ahead of and behind its lock point. Lock is the loop bench's
+definition (`vesra.measure.settled` on the errors, within 5 degrees of the final error to the end, LOCK
+high over the last 32 cycles), run until the error moves by less than 0.1 degree over 128 cycles. A start
+at the edge of the detector's range with the frequency pulling outward slips before it locks, so slips
+before the settling time are counted and printed, and a slip after it bars lock. The full table of Kvco,
+Icp, crossover, bandwidth and margin goes to stderr, with the nine-point lines for the datasheet.
+
+The detector and divider delays are not in the bench's loop. A delay tau costs 360 fc tau of margin, which
+is 0.9 degree for 300 ps at the largest crossover we see (8.3 MHz).
