@@ -39,3 +39,12 @@ def test_inner_subcircuit_ports_are_not_loaded_twice():
     text = netlist.with_wire_load(raw, "cell")
     inner = text.split(".subckt unit")[1]
     assert [line.split()[1] for line in inner.split("\n") if line.startswith("Cw_")] == ["X"]
+
+
+def test_a_child_that_is_a_leaf_of_its_own_is_left_out():
+    raw = RAW.replace("**.ends\n.end\n", "**.ends\n.subckt unit IN OUT VSS\nMN2 OUT IN X VSS nmos_rvt l=20n nfin=1\n.ends\n"
+                      ".subckt other IN VSS\nMN3 IN IN VSS VSS nmos_rvt l=20n nfin=1\n.ends\n")
+    text = netlist.with_wire_load(raw, "cell", {"cell", "unit"})
+    assert ".subckt unit" not in text and "MN2" not in text
+    assert ".subckt cell" in text and ".subckt other" in text and "NMN3" in text
+    assert text.count(".ends") == 2
