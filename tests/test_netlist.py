@@ -48,3 +48,8 @@ def test_a_child_that_is_a_leaf_of_its_own_is_left_out():
     assert ".subckt unit" not in text and "MN2" not in text
     assert ".subckt cell" in text and ".subckt other" in text and "NMN3" in text
     assert text.count(".ends") == 2
+
+
+def test_a_leaf_placed_in_another_leaf_leaves_its_ports_to_the_parent():
+    text = netlist.with_wire_load(RAW, "cell", child=True)
+    assert sorted(line.split()[1] for line in text.split("\n") if line.startswith("Cw_")) == ["MID"]
