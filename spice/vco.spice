@@ -10,4 +10,7 @@ Xreceiver2 VDD VSS P2 CK2 ring_receiver
 
 * CK2 carries an unused output buffer so that it sees the load of CK1
 Xdummy VDD VSS CK2 DUMMY_CLKOUT out_buffer
+* The unused buffer drives the 20 fF that CLKOUT drives. Left open, its last stage switched in about a
+* picosecond and stopped transients of 2 ps and longer steps with a timestep too small.
+CDUMMY DUMMY_CLKOUT VSS 20f
 .ends
