@@ -1,21 +1,24 @@
 """Oscillator bench: every band at the tuning window's edges, received on CK0."""
 
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from vesra import measure
+from vesra import measure, monitor
 from vesra.spice import levels, run
 
 BANDS = 16
-WINDOW = (0.25, 0.45)
-MIDDLE = (0.30, 0.40)
 KVCO_BANDS = (0, 8, 15)
-SETTLE = 2.0e-9
-STOP = 6.0e-9
-STEP = 1.0e-12
-WORKERS = 2
+# edge gains are taken over the outer eighth of the window, the middle one over an eighth about VMID
+EDGE_SHARE = 1.0 / 8.0
+POINTS_PER_CYCLE = 50
+CYCLES = 8
+START = 1.5e-9
+SETTLE = 0.5e-9
+# band 0's frequencies at the window's edges lie inside this at every corner
+FIRST_GUESS = (1.3e9, 4.0e9)
+RUNS = 3
 
 
 def thermometer(band):
@@ -25,9 +28,19 @@ def thermometer(band):
     return [k < band for k in range(BANDS - 1)]
 
 
-def deck(band, vtune):
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise measure.MeasureError("SIGNOFF_VDD is not set: run the bench through signoff") from None
+
+
+def deck(band, vtune, temp=None):
     """The vco level with CK0 on a divider-sized load and CK1 on the output buffer."""
     lines = [levels("vco"), "VDD VDD 0 PWL(0 0 100p {vdd})", f"VTUNE VTUNE 0 {vtune}", "VFAST BAND_FAST 0 0"]
+    if temp is not None:
+        # a .temp after the header's own wins
+        lines.append(f".temp {temp:g}")
     for k, high in enumerate(thermometer(band)):
         lines.append(f"VBAND{k} BAND_T_{k} 0 " + ("{vdd}" if high else "0"))
     bands = " ".join(f"BAND_T_{k}" for k in range(BANDS - 2, -1, -1))
@@ -46,28 +59,105 @@ def deck(band, vtune):
     return "\n".join(lines)
 
 
-def clock_figures(time, clock, settle=SETTLE):
-    """Frequency (Hz) and duty of a received clock after start-up, judged at the middle of its swing."""
+def staircase(values, start, hold):
+    """A PWL source text that holds values[0] until start, then each next value for hold, 20 ps edges."""
+    points = [(0.0, values[0])]
+    for i, value in enumerate(values[1:]):
+        edge = start + (i + 1) * hold
+        points += [(edge, values[i]), (edge + 20e-12, value)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def timing(low, high, count):
+    """Longest step, hold per level and stop time for a staircase of count levels.
+
+    low and high are the lowest and highest frequencies expected in the run.
+    """
+    if not 0 < low <= high:
+        raise ValueError("the expected frequencies must be positive and in order")
+    step = 1.0 / (POINTS_PER_CYCLE * high)
+    hold = SETTLE + (CYCLES + 1) / low
+    return step, hold, START + count * hold
+
+
+def level_figures(time, clock, windows, least=CYCLES):
+    """Frequency (Hz) and duty of a received clock in each (first, last) window, at mid-swing."""
     time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
-    if time.shape != clock.shape or not np.all(np.isfinite(clock)):
+    if time.shape != clock.shape or time.size < 2 or not np.all(np.isfinite(clock)):
         raise measure.MeasureError("the clock waveform is garbled")
-    after = clock[time >= settle]
-    if after.size < 2 or after.max() - after.min() < 0.5 * abs(after.max()):
+    late = clock[time >= windows[0][0]]
+    if late.size < 2 or late.max() - late.min() < 0.5 * abs(late.max()):
         raise measure.MeasureError("the clock does not swing after start-up")
-    level = 0.5 * (after.max() + after.min())
-    frequency = measure.frequency(time, clock, level, start=settle, least=5)
-    duty = measure.duty(time, clock, level, start=settle, least=4)
-    return frequency, duty
+    level = 0.5 * (late.max() + late.min())
+    rises = measure.crossings(time, clock, level, "rise")
+    falls = measure.crossings(time, clock, level, "fall")
+    found = []
+    for first, last in windows:
+        inside = rises[(rises >= first) & (rises <= last)]
+        if inside.size < least + 1:
+            raise measure.MeasureError(f"{inside.size} rising edges from {first:g} to {last:g} s, {least + 1} needed")
+        highs = []
+        for a, b in zip(inside[:-1], inside[1:]):
+            fall = falls[(falls > a) & (falls < b)]
+            if fall.size != 1:
+                raise measure.MeasureError(f"{fall.size} falling edges in the period from {a:g} s")
+            highs.append((fall[0] - a) / (b - a))
+        found.append(((inside.size - 1) / (inside[-1] - inside[0]), float(np.mean(highs))))
+    return found
 
 
-def received(band, vtune):
+def clock_figures(time, clock, settle=START):
+    """Frequency (Hz) and duty of a received clock after start-up, judged at the middle of its swing."""
+    time = np.asarray(time, dtype=float)
+    return level_figures(time, clock, [(settle, time[-1] if time.size else settle)], least=5)[0]
+
+
+def tuning_run(band, values, guess, temp=None, name=None):
+    """Frequency and duty of CK0 at each VTUNE in values, from one staircase run of one band.
+
+    guess is (lowest, highest) frequency expected. The step is set for POINTS_PER_CYCLE at the highest
+    frequency and each level holds CYCLES whole periods after settling at the lowest. When a guess
+    proves short, the run is made again from the frequencies it did show.
+    """
+    name = name or f"vco_b{band:02d}" + ("" if temp is None else f"_t{temp:g}")
+    low, high = guess
+    for _ in range(RUNS):
+        step, hold, stop = timing(low, high, len(values))
+        text = deck(band, values[0], temp).replace(f"VTUNE VTUNE 0 {values[0]}",
+                                                   f"VTUNE VTUNE 0 {staircase(values, START, hold)}")
+        waves = run(name, text, ["v(CK0)"], stop, step=step)
+        windows = [(START + i * hold + SETTLE, START + (i + 1) * hold) for i in range(len(values))]
+        seen = rough_frequencies(waves["time"], waves["v(CK0)"], windows)
+        if min(seen) >= low * 0.98 and max(seen) <= high * 1.02:
+            try:
+                return level_figures(waves["time"], waves["v(CK0)"], windows)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{name}: {error}") from None
+        low, high = min(low, 0.9 * min(seen)), max(high, 1.1 * max(seen))
+    raise measure.MeasureError(f"{name}: the step and hold did not fit the band after {RUNS} runs")
+
+
+def rough_frequencies(time, clock, windows):
+    """A frequency for each window from whatever rising edges it holds, a third of the window's own if none."""
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    if time.shape != clock.shape or time.size < 2 or not np.all(np.isfinite(clock)):
+        raise measure.MeasureError("the clock waveform is garbled")
+    late = clock[time >= windows[0][0]]
+    if late.size < 2 or late.max() - late.min() < 0.5 * abs(late.max()):
+        raise measure.MeasureError("the clock does not swing after start-up")
+    level = 0.5 * (late.max() + late.min())
+    rises = measure.crossings(time, clock, level, "rise")
+    seen = []
+    for first, last in windows:
+        inside = rises[(rises >= first) & (rises <= last)]
+        seen.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else 1.0 / (3 * (last - first)))
+    return seen
+
+
+def received(band, vtune, temp=None, guess=(1.0e9, 10.0e9)):
     """Frequency (Hz) and duty of CK0 for one band and tuning voltage."""
-    name = f"vco_b{band:02d}_v{round(vtune * 1000):03d}"
-    waves = run(name, deck(band, vtune), ["v(CK0)"], STOP, step=STEP)
-    try:
-        return clock_figures(waves["time"], waves["v(CK0)"])
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{name}: {error}") from None
+    name = f"vco_b{band:02d}_v{round(vtune * 1000):03d}" + ("" if temp is None else f"_t{temp:g}")
+    return tuning_run(band, [vtune], guess, temp, name)[0]
 
 
 def gain(low, high, span):
@@ -77,32 +167,58 @@ def gain(low, high, span):
     return (high - low) / span
 
 
-def main():
-    points = [(b, v) for b in range(BANDS) for v in WINDOW]
-    points += [(b, v) for b in KVCO_BANDS for v in MIDDLE]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip(points, pool.map(lambda p: received(*p), points)))
+def tuning_levels(vdd_level, kvco):
+    """VTUNE levels of a band's run: the window's edges, with the gain points inside it for a gain band."""
+    low, high = monitor.window(vdd_level)
+    if not kvco:
+        return [low, high]
+    middle = monitor.middle(vdd_level)
+    delta = (high - low) * EDGE_SHARE
+    return [low, low + delta, middle - delta / 2, middle + delta / 2, high - delta, high]
 
-    lows = [results[(b, WINDOW[0])][0] for b in range(BANDS)]
-    highs = [results[(b, WINDOW[1])][0] for b in range(BANDS)]
+
+def gains(values, frequencies):
+    """Gain (Hz/V) at the window's lower edge, its middle and its upper edge, from a gain band's run."""
+    if len(values) != 6 or len(frequencies) != 6:
+        raise measure.MeasureError("a gain band needs six tuning levels")
+    return tuple(gain(frequencies[i], frequencies[i + 1], values[i + 1] - values[i]) for i in (0, 2, 4))
+
+
+def main():
+    level = vdd()
+    low_edge, high_edge = monitor.window(level)
+    print(f"tuning window {low_edge:.4f} to {high_edge:.4f} V", file=sys.stderr)
+    lows, highs, duties, kvco = [], [], [], {}
+    guess = FIRST_GUESS
     for b in range(BANDS):
-        print(f"band {b:2d}: {lows[b] / 1e9:.3f} to {highs[b] / 1e9:.3f} GHz", file=sys.stderr)
+        values = tuning_levels(level, b in KVCO_BANDS)
+        found = tuning_run(b, values, guess)
+        frequencies = [f for f, _ in found]
+        lows.append(frequencies[0])
+        highs.append(frequencies[-1])
+        duties += [d for _, d in found]
+        if b in KVCO_BANDS:
+            kvco[b] = gains(values, frequencies)
+        print(f"band {b:2d}: {lows[-1] / 1e9:.4f} to {highs[-1] / 1e9:.4f} GHz", file=sys.stderr)
+        guess = (frequencies[0], frequencies[-1] * 1.15)
     fmin, fmax, overlap = measure.band_figures(lows, highs)
 
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.3f}")
-    print(f"duty_min_pct = {results[(0, WINDOW[0])][1] * 100:.3f}")
-    print(f"duty_max_pct = {results[(BANDS - 1, WINDOW[1])][1] * 100:.3f}")
+    print(f"duty_min_pct = {min(duties) * 100:.3f}")
+    print(f"duty_max_pct = {max(duties) * 100:.3f}")
     for b in KVCO_BANDS:
-        slope = gain(results[(b, MIDDLE[0])][0], results[(b, MIDDLE[1])][0], MIDDLE[1] - MIDDLE[0])
-        print(f"kvco_b{b}_ghz_per_v = {slope / 1e9:.4f}")
+        for where, slope in zip(("low", "mid", "high"), kvco[b]):
+            print(f"kvco_b{b}_{where}_ghz_per_v = {slope / 1e9:.4f}")
     spans = (np.array(highs) - np.array(lows)) / np.array(lows) * 100
-    print(f"least band span {spans.min():.1f} % of the band's lower frequency", file=sys.stderr)
+    print(f"span_min_pct = {spans.min():.3f}")
+    steps = (np.array(lows[1:]) / np.array(lows[:-1]) - 1) * 100
+    print(f"step_max_pct = {steps.max():.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, RuntimeError) as error:
+    except (measure.MeasureError, RuntimeError, ValueError) as error:
         sys.exit(f"vco: {error}")

@@ -13,6 +13,15 @@ def square(frequency, duty, stop=6e-9, high=0.7, points=60000, delay=0.0):
     return time, np.where(phase < duty, high, 0.0)
 
 
+def chirp(frequencies, hold, start, duty=0.5, points_per_ns=2000):
+    """A clock at frequencies[0] until start + hold, then each next one for hold, phase continuous."""
+    stop = start + hold * len(frequencies)
+    time = np.linspace(0.0, stop, int(stop * 1e9 * points_per_ns))
+    index = np.clip(((time - start) // hold).astype(int), 0, len(frequencies) - 1)
+    phase = np.cumsum(np.asarray(frequencies)[index]) * (time[1] - time[0])
+    return time, np.where(phase % 1.0 < duty, 0.7, 0.0)
+
+
 def test_known_clock():
     time, clock = square(4.0e9, 0.40)
     frequency, duty = vco.clock_figures(time, clock)
@@ -29,7 +38,7 @@ def test_high_and_low_phases_not_swapped():
 
 def test_start_up_is_ignored():
     time, clock = square(3.0e9, 0.5)
-    clock[time < vco.SETTLE] = 0.35
+    clock[time < vco.START] = 0.35
     frequency, _ = vco.clock_figures(time, clock)
     assert frequency == pytest.approx(3.0e9, rel=2e-3)
 
@@ -38,6 +47,8 @@ def test_dead_clock_fails():
     time = np.linspace(0.0, 6e-9, 1000)
     with pytest.raises(MeasureError, match="does not swing"):
         vco.clock_figures(time, np.full_like(time, 0.35))
+    with pytest.raises(MeasureError, match="does not swing"):
+        vco.rough_frequencies(time, np.full_like(time, 0.35), [(1e-9, 6e-9)])
 
 
 def test_garbled_clock_fails():
@@ -55,6 +66,60 @@ def test_too_few_periods_fail():
         vco.clock_figures(time, clock)
 
 
+def test_each_level_gets_its_own_frequency_in_order():
+    hold, start = 4e-9, 1.5e-9
+    time, clock = chirp([3.0e9, 3.3e9, 2.7e9], hold, start)
+    windows = [(start + i * hold + 0.5e-9, start + (i + 1) * hold) for i in range(3)]
+    found = vco.level_figures(time, clock, windows)
+    assert [f for f, _ in found] == pytest.approx([3.0e9, 3.3e9, 2.7e9], rel=2e-3)
+    assert [d for _, d in found] == pytest.approx([0.5] * 3, abs=0.01)
+    rough = vco.rough_frequencies(time, clock, windows)
+    assert rough == pytest.approx([3.0e9, 3.3e9, 2.7e9], rel=1e-2)
+
+
+def test_a_window_short_of_cycles_fails():
+    time, clock = chirp([3.0e9], 2e-9, 1.5e-9)
+    with pytest.raises(MeasureError, match="rising edges"):
+        vco.level_figures(time, clock, [(2.0e-9, 3.5e-9)])
+
+
+def test_staircase_holds_each_level_for_its_window():
+    text = vco.staircase([0.25, 0.3, 0.45], 1.5e-9, 4e-9)
+    numbers = [float(word) for word in text[4:-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.25)
+    assert points[1:3] == [(pytest.approx(5.5e-9), 0.25), (pytest.approx(5.52e-9), 0.3)]
+    assert points[3:] == [(pytest.approx(9.5e-9), 0.3), (pytest.approx(9.52e-9), 0.45)]
+
+
+def test_timing_from_the_band_frequencies():
+    step, hold, stop = vco.timing(2.0e9, 5.0e9, 2)
+    assert step == pytest.approx(1 / (50 * 5.0e9))
+    assert hold == pytest.approx(vco.SETTLE + (vco.CYCLES + 1) / 2.0e9)
+    assert stop == pytest.approx(vco.START + 2 * hold)
+    with pytest.raises(ValueError):
+        vco.timing(5.0e9, 2.0e9, 2)
+
+
+def test_levels_follow_the_monitor_window():
+    assert vco.tuning_levels(0.665, False) == pytest.approx([0.2375, 0.4275])
+    assert vco.tuning_levels(0.735, False) == pytest.approx([0.2625, 0.4725])
+    levels = vco.tuning_levels(0.70, True)
+    assert levels == pytest.approx([0.25, 0.275, 0.3375, 0.3625, 0.425, 0.45])
+
+
+def test_gains_at_the_edges_and_middle_are_not_swapped():
+    values = vco.tuning_levels(0.70, True)
+    # 2 GHz/V in the lower part, 4 in the middle, 6 at the top
+    frequencies = [4.0e9, 4.05e9, 4.2e9, 4.3e9, 4.5e9, 4.65e9]
+    low, middle, high = vco.gains(values, frequencies)
+    assert low == pytest.approx(2.0e9)
+    assert middle == pytest.approx(4.0e9)
+    assert high == pytest.approx(6.0e9)
+    with pytest.raises(MeasureError):
+        vco.gains(values[:4], frequencies[:4])
+
+
 def test_thermometer_code():
     assert vco.thermometer(0) == [False] * 15
     assert vco.thermometer(15) == [True] * 15
@@ -70,8 +135,45 @@ def test_gain_sign_and_scale():
         vco.gain(4.0e9, 4.2e9, 0.0)
 
 
-def test_deck_drives_the_band_lines():
+def test_deck_drives_the_band_lines_and_temperature():
     text = vco.deck(3, 0.3)
     assert "VBAND2 BAND_T_2 0 {vdd}" in text
     assert "VBAND3 BAND_T_3 0 0" in text
     assert "VTUNE VTUNE 0 0.3" in text
+    assert ".temp" not in text
+    assert ".temp -40" in vco.deck(3, 0.3, temp=-40)
+
+
+class FakeRun:
+    """Stands in for ngspice: a staircase run of a band whose frequencies are set by the test."""
+
+    def __init__(self, frequencies):
+        self.frequencies, self.steps = frequencies, []
+
+    def __call__(self, name, body, signals, stop, step=None):
+        self.steps.append(step)
+        hold = (stop - vco.START) / len(self.frequencies)
+        time, clock = chirp(self.frequencies, hold, vco.START, points_per_ns=int(0.5 / step / 1e9) + 1)
+        return {"time": time, "v(CK0)": clock}
+
+
+def test_a_short_guess_is_run_again(monkeypatch):
+    fake = FakeRun([3.0e9, 3.6e9])
+    monkeypatch.setattr(vco, "run", fake)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    found = vco.tuning_run(4, [0.25, 0.45], (2.0e9, 3.0e9))
+    assert [f for f, _ in found] == pytest.approx([3.0e9, 3.6e9], rel=2e-3)
+    assert len(fake.steps) == 2
+    assert fake.steps[1] < fake.steps[0]
+
+
+def test_a_guess_that_never_fits_fails(monkeypatch):
+    class Runaway(FakeRun):
+        def __call__(self, *args, **kwargs):
+            self.frequencies = [f * 2 for f in self.frequencies]
+            return super().__call__(*args, **kwargs)
+
+    monkeypatch.setattr(vco, "run", Runaway([3.0e9, 3.6e9]))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(MeasureError, match="did not fit"):
+        vco.tuning_run(4, [0.25, 0.45], (2.0e9, 3.0e9))
