@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import common
+from benches import common, vco
 from vesra import spice
 
 N = 16
@@ -29,6 +29,7 @@ def deck(band, vtune):
             f"Xpll VDD 0 {ports} vesra_pll",
             "Cout CLKOUT 0 20f",
             f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
+            vco.bank_levels(band, common.vdd(), ring="xpll.xvco.xring"),
         ])
 
     return with_delay

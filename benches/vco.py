@@ -28,6 +28,17 @@ def thermometer(band):
     return [k < band for k in range(BANDS - 1)]
 
 
+def bank_levels(band, vdd_level, ring="xvco.xring", skip=()):
+    """.ic of every band unit's varactor node, as a band code held for a while leaves it.
+
+    A unit's node slews over microseconds, so a transient that starts from a supply ramp must be told
+    where the band code has already put it. ring is the ring instance's hierarchical name, and units in
+    skip are left out.
+    """
+    return ".ic " + " ".join(f"v({ring}.x{k})={vdd_level if high else 0:g}"
+                             for k, high in enumerate(thermometer(band)) if k not in skip)
+
+
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -52,6 +63,7 @@ def deck(band, vtune, temp=None):
         # A symmetric ring can rest at its balance point. We ramp the supply from zero, which gives an
         # operating point that always converges, with P1 held off balance at the start.
         ".ic v(xvco.p1)=0.3",
+        bank_levels(band, vdd()),
         # At -40 C every node of the unpowered circuit hangs on leakage alone, and the operating point
         # failed. A 1 Gohm shunt on each node (under 1 nA) keeps the matrix regular.
         ".option rshunt=1e9",

@@ -135,13 +135,18 @@ def test_gain_sign_and_scale():
         vco.gain(4.0e9, 4.2e9, 0.0)
 
 
-def test_deck_drives_the_band_lines_and_temperature():
+def test_deck_drives_the_band_lines_and_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     text = vco.deck(3, 0.3)
     assert "VBAND2 BAND_T_2 0 {vdd}" in text
     assert "VBAND3 BAND_T_3 0 0" in text
     assert "VTUNE VTUNE 0 0.3" in text
     assert ".temp" not in text
     assert ".temp -40" in vco.deck(3, 0.3, temp=-40)
+    assert "v(xvco.xring.x2)=0.7 v(xvco.xring.x3)=0 " in text
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        vco.deck(3, 0.3)
 
 
 class FakeRun:

@@ -1,0 +1,101 @@
+"""Checks of the glide bench's own measurements."""
+
+import numpy as np
+import pytest
+
+from benches import glide, vco
+from vesra.measure import MeasureError
+
+VX = np.array([0.0, 0.1, 0.2, 0.3, 0.7])
+# the unit's frequency rises linearly to 0.3 V and is flat above
+F = np.array([4.0e9, 4.1e9, 4.2e9, 4.3e9, 4.3e9])
+
+
+def ramp(start, end, rate, stop=10e-6, points=4001):
+    """A node slewing at rate (V/s) from start until it reaches end, then holding."""
+    time = np.linspace(0.0, stop, points)
+    step = np.sign(end - start) * rate * time
+    node = start + np.where(np.abs(step) < abs(end - start), step, end - start)
+    return time, node
+
+
+def test_temperatures_are_each_taken_once():
+    assert glide.temperatures(27) == [27.0, -40.0, 125.0]
+    assert glide.temperatures(125) == [125.0, -40.0]
+    assert glide.temperatures(-40.0) == [-40.0, 125.0]
+
+
+def test_known_rising_glide():
+    # 0.1 V/us: the frequency moves from 0 to 0.3 V, so 10 to 90 % takes 2.4 us and starts at 0.3 us
+    time, node = ramp(0.0, 0.7, 0.1e6)
+    span, start = glide.glide_time(time, glide.shares(node, VX, F))
+    assert span == pytest.approx(2.4e-6, rel=1e-2)
+    assert start == pytest.approx(0.3e-6, rel=1e-2)
+
+
+def test_falling_glide_waits_for_the_node_to_reach_the_varactor():
+    # from 0.7 V the node must fall 0.4 V before the frequency moves
+    time, node = ramp(0.7, 0.0, 0.1e6)
+    share = glide.shares(node, VX, F)
+    span, start = glide.glide_time(time, share)
+    assert span == pytest.approx(2.4e-6, rel=1e-2)
+    assert start == pytest.approx(4.3e-6, rel=1e-2)
+    assert share[0] == 0.0 and share[-1] == pytest.approx(1.0)
+
+
+def test_slower_slew_gives_longer_glide_in_either_order():
+    fast = glide.glide_time(*(lambda t, n: (t, glide.shares(n, VX, F)))(*ramp(0.0, 0.7, 0.2e6)))[0]
+    slow = glide.glide_time(*(lambda t, n: (t, glide.shares(n, VX, F)))(*ramp(0.0, 0.7, 0.1e6)))[0]
+    assert slow == pytest.approx(2 * fast, rel=2e-2)
+
+
+def test_a_glide_that_stops_short_fails():
+    time, node = ramp(0.0, 0.7, 0.01e6)
+    with pytest.raises(MeasureError, match="does not pass"):
+        glide.glide_time(time, glide.shares(node, VX, F) * 0.5)
+
+
+def test_a_step_that_moves_nothing_fails():
+    time, node = ramp(0.0, 0.7, 0.1e6)
+    with pytest.raises(MeasureError, match="does not move"):
+        glide.shares(node, VX, np.full(5, 4.0e9))
+
+
+def test_garbled_inputs_fail():
+    time, node = ramp(0.0, 0.7, 0.1e6)
+    with pytest.raises(MeasureError):
+        glide.shares(node, VX[::-1], F)
+    with pytest.raises(MeasureError):
+        glide.shares(node, VX, np.array([4.0e9, np.nan, 4.2e9, 4.3e9, 4.3e9]))
+    share = glide.shares(node, VX, F)
+    share[10] = np.nan
+    with pytest.raises(MeasureError, match="garbled"):
+        glide.glide_time(time, share)
+    with pytest.raises(MeasureError, match="garbled"):
+        glide.finished(time[:-1], node)
+
+
+def test_finished_only_when_the_node_has_settled():
+    time, node = ramp(0.0, 0.7, 0.1e6)
+    assert glide.finished(time, node)
+    time, node = ramp(0.0, 0.7, 0.07e6)
+    assert not glide.finished(time, node)
+
+
+def test_drive_deck_starts_the_unit_where_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    text = glide.drive_deck(glide.UNIT + 1, 0.0021, -40)
+    assert f"v(xring.x{glide.UNIT})=0.0021" in text
+    assert text.count(f"v(xring.x{glide.UNIT})") == 1
+    assert f"v(xring.x{glide.UNIT - 1})=0.7" in text
+    assert f"v(xring.x{glide.UNIT + 1})=0 " in text
+    assert f"VBAND{glide.UNIT} BAND_T_{glide.UNIT} 0 {{vdd}}" in text
+    assert ".temp -40" in text and "VFAST BAND_FAST 0 0" in text
+    assert "VFAST BAND_FAST 0 {vdd}" in glide.drive_deck(glide.UNIT, 0.7, 125, fast=True)
+
+
+def test_bank_levels_follow_the_thermometer_code():
+    text = vco.bank_levels(3, 0.7)
+    assert text.startswith(".ic ")
+    assert "v(xvco.xring.x2)=0.7" in text and "v(xvco.xring.x3)=0 " in text
+    assert "x7" not in vco.bank_levels(3, 0.7, ring="xring", skip=(7,))
