@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from vesra import measure, monitor
-from vesra.spice import levels, run
+from vesra.spice import environment, levels, run
 
 BANDS = 16
 KVCO_BANDS = (0, 8, 15)
@@ -200,12 +200,13 @@ def main():
     level = vdd()
     low_edge, high_edge = monitor.window(level)
     print(f"tuning window {low_edge:.4f} to {high_edge:.4f} V", file=sys.stderr)
-    lows, highs, duties, kvco = [], [], [], {}
+    lows, highs, duties, kvco, table = [], [], [], {}, ["band,vtune,frequency,duty"]
     guess = FIRST_GUESS
     for b in range(BANDS):
         values = tuning_levels(level, b in KVCO_BANDS)
         found = tuning_run(b, values, guess)
         frequencies = [f for f, _ in found]
+        table += [f"{b},{v:.5f},{f:.6e},{d:.5f}" for v, (f, d) in zip(values, found)]
         lows.append(frequencies[0])
         highs.append(frequencies[-1])
         duties += [d for _, d in found]
@@ -213,6 +214,8 @@ def main():
             kvco[b] = gains(values, frequencies)
         print(f"band {b:2d}: {lows[-1] / 1e9:.4f} to {highs[-1] / 1e9:.4f} GHz", file=sys.stderr)
         guess = (frequencies[0], frequencies[-1] * 1.15)
+    # for the datasheet's tuning plot
+    (environment()[2] / "tuning.csv").write_text("\n".join(table) + "\n")
     fmin, fmax, overlap = measure.band_figures(lows, highs)
 
     print(f"fmin_ghz = {fmin / 1e9:.4f}")

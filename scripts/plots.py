@@ -22,6 +22,12 @@ from vesra import measure, spice  # noqa: E402
 
 def tuning(folder, out, corner):
     curves = {}
+    table = Path(folder) / "tuning.csv"
+    if table.exists():
+        for line in table.read_text().split("\n")[1:]:
+            if line.strip():
+                band, vtune, frequency, _ = line.split(",")
+                curves.setdefault(int(band), []).append((float(vtune), float(frequency) / 1e9))
     for path in sorted(Path(folder).glob("vco_b*_v*.dat")):
         band, millivolts = map(int, re.fullmatch(r"vco_b(\d+)_v(\d+)", path.stem).groups())
         waves = spice.read(path, ["v(CK0)"])
