@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {1/32 of the PB diode, 4x min L} 1180 45 0 0 0.2 0.2 {}
+T {1/32 of the PB diode, long L for tens of nA} 1180 45 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1700 0 0 0 {name=MDRVP model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=BANDB}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 2720 -30 0 0 {name=l21 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {1/32 of the NB diode, 4x min L} 2680 45 0 0 0.2 0.2 {}
+T {1/32 of the NB diode, long L for tens of nA} 2680 45 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3200 0 0 0 {name=CRAMP value=\{0.8p*cfac\}}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l25 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
