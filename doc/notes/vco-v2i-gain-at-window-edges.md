@@ -30,3 +30,19 @@ At ff, with the bank as it stood, the gains at the lower edge, middle and upper 
 
 The middle gain stays near 1.1 f per volt, as the filter was placed for, and the least band span at ff is
 25.2 %.
+
+With the narrowed bank (vco bench, commit eab8199, schematics) the gain at the lower and upper edges over
+the middle gain, in bands 0, 8 and 15, is:
+
+| Run | Band 0 | Band 8 | Band 15 |
+|---|---|---|---|
+| tt | 0.91, 0.92 | 0.91, 0.92 | 0.91, 0.92 |
+| ss | 0.91, 0.90 | 0.91, 0.90 | 0.90, 0.90 |
+| ff | 0.95, 0.90 | 0.95, 0.90 | 0.95, 0.90 |
+| ss at -40 C | 0.83, 1.29 | 0.82, 1.29 | 0.82, 1.29 |
+| ff at 125 C and 0.665 V | 0.97, 0.86 | 0.98, 0.86 | 0.97, 0.87 |
+| ss with passives at 0.8 | 0.92, 0.89 | 0.92, 0.89 | 0.91, 0.90 |
+| ff with passives at 1.2 | 0.96, 0.91 | 0.95, 0.90 | 0.94, 0.90 |
+
+The widest case is ss at -40 C, where the NMOS is still near threshold in the lower half and its gain
+rises steeply in the upper half. Band 8's middle gain there is 3.57 GHz/V against 4.56 at tt.
