@@ -1,0 +1,640 @@
+"""Noise bench: random jitter of the output clock in lock at N = 16, estimated from simulated device noise.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is built
+from sensitivities (the ring's ISF from charge kicks, stage delays) and .noise densities at bias points.
+The kit's model cards have no noise section, so BSIM-CMG's default flicker and thermal parameters apply.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import common, pump_dc, vco
+from model import noise
+from vesra import measure, monitor, spice
+
+N = 16
+TARGET = N * common.FREF
+CODE = N
+TUNE_STEP = 0.05
+CAVEAT = ("estimate from simulated sensitivities and .noise densities (ngspice has no periodic noise analysis); "
+          "BSIM-CMG default noise parameters (NOIA = 6.25e39), since the kit's cards have no noise section")
+
+# charge kicks
+RING_KICKS = 24
+SUPPLY_KICKS = 8
+RING_CHARGE = 1e-15
+SUPPLY_CHARGE = 2e-15
+KICK_WIDTH = 1e-12
+KICK_CYCLES = 3
+SETTLE_CYCLES = 1.0
+FIRST_KICK = 4e-9
+FIT_FROM = 3e-9
+DRIFT_DEGREE = 3
+RING_HARMONICS = 7
+SUPPLY_HARMONICS = 3
+
+# bias points and .noise sweeps
+POINTS = 24
+RING_SWEEP = "dec 1 1e6 1e10"
+FLICKER_AT = (1e6, 1e7)
+LOOP_SWEEP = "dec 20 5e5 2e8"
+EDGE_SWEEP = "dec 1 1e6 1e10"
+HOLD_HENRY = 1e3
+# the XOR detector toggles the pump at twice the reference frequency
+SWITCHING = 2 * common.FREF
+HARMONICS = 15
+REFERENCE_SETTLE = 0.5e-9
+
+RING_NODES = ("xvco.p0", "xvco.p1", "xvco.p2", "xvco.vring")
+OUTPUT_PATH = ("xvco.xreceiver1.a", "xvco.xreceiver1.b", "ck1", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
+OUTPUT_FORCED = ("xrec.a", "xrec.b", "ck", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
+REFERENCE_PATH = ("ref", "xref.ra", "xref.rb", "xref.rc", "r", "xpfd.rb")
+FEEDBACK_PATH = ("v", "xpfd.vb")
+CP_PORTS = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
+# .noise goes on after a failed operating point and prints only these lines
+FAILED_POINT = re.compile(r"(?i)operating point failed|dc solution failed|could not be simulated")
+
+
+# ngspice decks with their own control part
+
+def simulate(name, body, control):
+    """Run a deck whose .control part writes ASCII raw files; fail on any ngspice error."""
+    header, netlist, folder = spice.environment()
+    deck = "\n".join([f"* {name}", f".include {header}", f".include {netlist}", body,
+                      # ngspice runs .noise with the sparse solver only. With its defaults the forced
+                      # ring's operating point failed at some points of the cycle (singular matrix);
+                      # gmin stepping from the start and a larger pivot ratio found every one.
+                      ".options sparse noopiter pivrel=0.1",
+                      ".control", "set filetype=ascii", *control, ".endc", ".end"])
+    path = folder / f"{name}.sp"
+    path.write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if spice.ERROR.search(line) or FAILED_POINT.search(line)]
+    if done.returncode != 0 or found:
+        raise spice.SpiceError(f"{name}: ngspice failed ({found[0] if found else 'exit code ' + str(done.returncode)}); "
+                               f"see {folder / (name + '.log')}")
+    return folder
+
+
+def read_raw(path, plot):
+    """The one plot of an ASCII raw file: {vector: values}, complex where the plot is."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SpiceError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    fields = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise spice.SpiceError(f"{path}: no variable list")
+    if fields.get("Plotname") != plot:
+        raise spice.SpiceError(f"{path}: plot {fields.get('Plotname')!r}, not {plot!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = [lines[index + 1 + k].split()[1] for k in range(count)]
+        if lines[index + 1 + count].strip() != "Values:":
+            raise ValueError("no value list after the variables")
+        words = " ".join(lines[index + 2 + count:]).split()
+        complex_plot = "complex" in fields.get("Flags", "")
+        table = []
+        for p in range(points):
+            chunk = words[p * (count + 1):(p + 1) * (count + 1)]
+            if len(chunk) != count + 1 or int(chunk[0]) != p:
+                raise ValueError(f"point {p} is cut short")
+            if complex_plot:
+                table.append([complex(*map(float, word.split(","))) for word in chunk[1:]])
+            else:
+                table.append([float(word) for word in chunk[1:]])
+    except (KeyError, IndexError, ValueError, TypeError) as error:
+        raise spice.SpiceError(f"{path}: garbled raw file ({error})") from None
+    table = np.array(table)
+    if len(words) != points * (count + 1) or not np.all(np.isfinite(table)):
+        raise spice.SpiceError(f"{path}: the values do not match {points} points of {count} vectors")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def device_densities(vectors):
+    """Per-device noise densities of a .noise plot: {device: (total, flicker)}, each squared (unit^2/Hz)."""
+    devices = {}
+    for name in vectors:
+        if name.startswith("onoise_") and name + "_1overf" in vectors:
+            devices[name[len("onoise_"):]] = (vectors[name] ** 2, vectors[name + "_1overf"] ** 2)
+    if not devices:
+        raise spice.SpiceError("the noise plot lists no device")
+    return devices
+
+
+def noise_control(output, source, sweep, raw):
+    return [f"noise {output} {source} {sweep} 1", "setplot previous", f"write {raw}", "destroy all"]
+
+
+# Oscillator: tuning, kicks and the cycle's bias points
+
+def tuning():
+    """Band, VTUNE for the target and Kvco, from the vco bench's own runs at VMID and one step beside it."""
+    vdd = common.vdd()
+    middle = monitor.middle(vdd)
+    low, high = monitor.window(vdd)
+    band = common.find_band(TARGET, vtune=middle)
+    f_middle = common.oscillator_frequency(middle, band)
+    other = middle + (TUNE_STEP if f_middle < TARGET else -TUNE_STEP)
+    f_other = common.oscillator_frequency(other, band)
+    kvco = (f_other - f_middle) / (other - middle)
+    if kvco <= 0:
+        raise measure.MeasureError(f"band {band}: the frequency does not rise with VTUNE")
+    vtune = middle + (TARGET - f_middle) / kvco
+    if not low <= vtune <= high:
+        raise measure.MeasureError(f"band {band} reaches {TARGET / 1e9:g} GHz at {vtune:.3f} V, outside the window "
+                                   f"{low:.3f} to {high:.3f} V")
+    print(f"band {band}: {f_middle / 1e9:.4f} GHz at {middle:.4f} V, {f_other / 1e9:.4f} GHz at {other:.4f} V",
+          file=sys.stderr)
+    return band, vtune, kvco
+
+
+def kick_schedule(period):
+    """Kick times, nodes and charges: ring kicks at evenly spread places in the cycle, every fourth on VRING."""
+    kicks, ring, supply = [], 0, 0
+    total = RING_KICKS + SUPPLY_KICKS
+    for k in range(total):
+        on_supply = k % 4 == 3 and supply < SUPPLY_KICKS
+        if on_supply:
+            place, node, charge = (supply + 0.5) / SUPPLY_KICKS, "xvco.vring", SUPPLY_CHARGE
+            supply += 1
+        else:
+            place, node, charge = ring / RING_KICKS, "xvco.p0", RING_CHARGE
+            ring += 1
+        kicks.append((FIRST_KICK + (k * KICK_CYCLES + place) * period, node, charge))
+    return kicks
+
+
+def kick_sources(kicks):
+    lines = []
+    for node in sorted({node for _, node, _ in kicks}):
+        points = ["0 0"]
+        for time, kicked, charge in kicks:
+            if kicked == node:
+                peak = charge / KICK_WIDTH
+                points += [f"{time:.6g} 0", f"{time + KICK_WIDTH:.6g} {peak:.6g}", f"{time + 2 * KICK_WIDTH:.6g} 0"]
+        lines.append(f"IKICK_{node.replace('.', '_')} 0 {node} PWL({' '.join(points)})")
+    return lines
+
+
+def oscillator_edges(waves, start):
+    """Crossing times of P0, P1 and P2 at mid-swing, rising and falling; P0 rising first."""
+    edges = []
+    for node in RING_NODES[:3]:
+        signal = waves[f"v({node})"][waves["time"] >= start]
+        level = 0.5 * (signal.max() + signal.min())
+        for edge in ("rise", "fall"):
+            times = measure.crossings(waves["time"], waves[f"v({node})"], level, edge)
+            edges.append(times[times >= start])
+    return edges
+
+
+def kick_run(band, vtune, period):
+    kicks = kick_schedule(period)
+    stop = kicks[-1][0] + (KICK_CYCLES + 1) * period
+    body = "\n".join([vco.deck(band, vtune), *kick_sources(kicks)])
+    signals = [f"v({node})" for node in RING_NODES + OUTPUT_PATH]
+    waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=1e-12)
+
+    edges = oscillator_edges(waves, FIT_FROM)
+    times = np.array([k[0] + KICK_WIDTH for k in kicks])
+    charges = np.array([k[2] for k in kicks])
+    period, places, sensitivity, residual = noise.kick_response(edges, times, charges, SETTLE_CYCLES * period,
+                                                                DRIFT_DEGREE)
+    on_supply = np.array([k[1] == "xvco.vring" for k in kicks])
+    for name, chosen in (("ring node", ~on_supply), ("VRING", on_supply)):
+        order = np.argsort(places[chosen])
+        print(f"ISF {name}: " + " ".join(f"{p:.3f}:{h / 1e12:.1f}" for p, h in
+                                          zip(places[chosen][order], sensitivity[chosen][order])) + " (1e12 rad/C)",
+              file=sys.stderr)
+        gaps = np.diff(np.concatenate([np.sort(places[chosen]), [np.sort(places[chosen])[0] + 1]]))
+        if gaps.max() > 3.0 / chosen.sum():
+            raise measure.MeasureError(f"the {name} kicks leave {gaps.max():.2f} of the cycle unsampled")
+    print(f"kick fit: period {period * 1e12:.3f} ps, rms residual {residual * 1e15:.1f} fs", file=sys.stderr)
+    ring = noise.isf_fit(places[~on_supply], sensitivity[~on_supply], RING_HARMONICS)
+    supply = noise.isf_fit(places[on_supply], sensitivity[on_supply], SUPPLY_HARMONICS)
+    return period, ring, supply, waves, edges
+
+
+def cycle_points(waves, edges, period):
+    """Node voltages at POINTS places of one kick-free cycle, from a P0 rising crossing."""
+    rises = edges[0][edges[0] < FIRST_KICK - period]
+    if rises.size < 1:
+        raise measure.MeasureError("no kick-free cycle before the first kick")
+    places = np.arange(POINTS) / POINTS
+    when = rises[-1] + places * period
+    return places, {node: np.interp(when, waves["time"], waves[f"v({node})"]) for node in RING_NODES}
+
+
+def dc_deck(band, vtune):
+    """The vco bench's deck on a steady supply, with no initial conditions, for operating points."""
+    lines = vco.deck(band, vtune).split("\n")
+    supply = [k for k, line in enumerate(lines) if line.startswith("VDD ")]
+    if len(supply) != 1:
+        raise measure.MeasureError("the vco bench deck has no single VDD line")
+    lines[supply[0]] = "VDD VDD 0 {vdd}"
+    return "\n".join(line for line in lines if not line.startswith(".ic"))
+
+
+def ring_noise(band, vtune, places, voltages, f0):
+    """Per-device thermal and flicker densities into P0 (and VRING) at each bias point of the cycle."""
+    # One deck a point, each from a fresh start, since an operating point reached by alter from the
+    # previous point failed to converge at some points
+    forced = {node: f"VF_{node.split('.')[-1].upper()}" for node in RING_NODES}
+    folder = None
+    for p in range(places.size):
+        body = [dc_deck(band, vtune)]
+        body += [f"{source} {node} 0 {voltages[node][p]:.6f}" for node, source in forced.items()]
+        body += ["HSENSE_P SENSE_P 0 VF_P0 1", "HSENSE_R SENSE_R 0 VF_VRING 1", "VNIN NIN 0 DC 0 AC 1",
+                 "RNIN NIN 0 1k"]
+        control = noise_control("v(SENSE_P)", "VNIN", RING_SWEEP, f"ring_p{p:02d}.raw")
+        control += noise_control("v(SENSE_R)", "VNIN", RING_SWEEP, f"ring_r{p:02d}.raw")
+        folder = simulate(f"noise_ring_{p:02d}", "\n".join(body), control)
+
+    points = {"p": [], "r": []}
+    for p in range(places.size):
+        for sense in points:
+            vectors = read_raw(folder / f"ring_{sense}{p:02d}.raw", "Noise Spectral Density Curves")
+            points[sense].append((vectors["frequency"], device_densities(vectors)))
+    names = sorted(points["p"][0][1])
+    frequency = points["p"][0][0]
+
+    def at(f, values):
+        return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(values, 1e-300))))
+
+    shape = (len(names), places.size)
+    thermal = {sense: np.zeros(shape) for sense in points}
+    flicker = {sense: np.zeros(shape) for sense in points}
+    low = {sense: np.zeros(shape) for sense in points}
+    for sense, series in points.items():
+        for p, (_, densities) in enumerate(series):
+            for d, name in enumerate(names):
+                total, pink = densities[name]
+                thermal[sense][d, p] = max(at(f0, total) - at(f0, pink), 0.0)
+                flicker[sense][d, p] = at(FLICKER_AT[0], pink)
+                low[sense][d, p] = at(FLICKER_AT[1], pink)
+    return names, thermal, flicker, low
+
+
+def ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places):
+    """Free-running phase PSD of the ring from every device that injects into P0, times three by symmetry.
+
+    A device between VRING and P0 takes its noise current out of VRING and puts it into P0, so it meets
+    the difference of the two ISFs. Devices seen only at VRING belong to P1 and P2 or to the V-to-I,
+    which the symmetry and the V-to-I's own term cover.
+    """
+    h_p, h_r = noise.isf_eval(isf_p, places), noise.isf_eval(isf_r, places)
+    at_p = (thermal["p"] + flicker["p"]).sum(axis=1)
+    at_r = (thermal["r"] + flicker["r"]).sum(axis=1)
+    chosen = at_p > 0
+    bridge = at_r[chosen] > 0.5 * at_p[chosen]
+    sensitivity = np.where(bridge[:, None], (h_p - h_r)[None, :], h_p[None, :])
+    white_rows, flicker_rows = thermal["p"][chosen], flicker["p"][chosen]
+    exponents = np.array([noise.flicker_exponent(FLICKER_AT[0], a.max(), FLICKER_AT[1], b.max())
+                          if a.max() > 0 and b.max() > 0 else 1.0 for a, b in zip(flicker_rows, low["p"][chosen])])
+    white, pink = noise.oscillator_noise(f, sensitivity, white_rows, flicker_rows, FLICKER_AT[0], exponents)
+    shares = [sum(noise.oscillator_noise(f[:1], sensitivity[k], white_rows[k], flicker_rows[k], FLICKER_AT[0],
+                                         exponents[k])) for k in range(sensitivity.shape[0])]
+    shares = np.array(shares).ravel() / (white[0] + pink[0])
+    listed = np.array(names)[chosen]
+    print(f"ring: {chosen.sum()} devices inject into P0; largest shares of the phase noise at 1 MHz: " + ", ".join(
+        f"{listed[k]}{' (from VRING)' if bridge[k] else ''} {shares[k]:.2f}" for k in np.argsort(-shares)[:6]),
+        file=sys.stderr)
+    return white, pink
+
+
+# Pump, filter, monitor, V-to-I and bias at the lock point
+
+def control_levels(up):
+    levels = common.bits("CP_CODE", CODE, 5) | {"BIAS_EN": 1, "PRESET": 0, "CP_EN": 1, "CLK": 0}
+    return common.logic_sources(levels | {"PD": int(up), "PDB": int(not up)})
+
+
+def pump_noise(vtune):
+    """The pump's output current and its noise in each state, fed by the bias core, OUT held at VTUNE."""
+    result = {}
+    for state in ("up", "dn"):
+        body = "\n".join([
+            spice.levels("pump"),
+            "VDD VDD 0 {vdd}",
+            control_levels(state == "up"),
+            "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
+            f"Xpump VDD 0 PD PDB CP_EN {CP_PORTS} IB_CP OUT pump",
+            "Xmon VDD 0 VTUNE CLK IB_VM VT_HI VT_LO VMID vmon",
+            f"VTUNE VTUNE 0 {vtune:.6f}",
+            f"VF_OUT OUT 0 {vtune:.6f}",
+            "HSENSE SENSE 0 VF_OUT 1",
+            "VNIN NIN 0 DC 0 AC 1",
+            "RNIN NIN 0 1k",
+        ])
+        control = ["op", f"write pump_op_{state}.raw", "destroy all"]
+        control += noise_control("v(SENSE)", "VNIN", LOOP_SWEEP, f"pump_{state}.raw")
+        control += noise_control("v(SENSE)", "VNIN", harmonic_sweep(), f"pump_harmonics_{state}.raw")
+        folder = simulate(f"noise_pump_{state}", body, control)
+        op = read_raw(folder / f"pump_op_{state}.raw", "Operating Point")
+        baseband = read_raw(folder / f"pump_{state}.raw", "Noise Spectral Density Curves")
+        harmonics = read_raw(folder / f"pump_harmonics_{state}.raw", "Noise Spectral Density Curves")
+        if not np.allclose(harmonics["frequency"], SWITCHING * np.arange(1, HARMONICS + 1), rtol=1e-6):
+            raise measure.MeasureError("the harmonic sweep did not land on the switching harmonics")
+        result[state] = {"current": abs(op["i(vf_out)"][0]), "frequency": baseband["frequency"],
+                         "baseband": device_densities(baseband), "harmonics": device_densities(harmonics)}
+    return result
+
+
+def harmonic_sweep():
+    return f"lin {HARMONICS} {SWITCHING:g} {HARMONICS * SWITCHING:g}"
+
+
+def loop_deck(vtune, vring):
+    return "\n".join([
+        spice.levels("pump"),
+        "VDD VDD 0 {vdd}",
+        control_levels(True),
+        "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
+        f"Xpump VDD 0 PD PDB CP_EN {CP_PORTS} IB_CP IN pump",
+        "Xfilter VDD 0 IN VTUNE VMID PRESET loop_filter",
+        "Xmon VDD 0 VTUNE CLK IB_VM VT_HI VT_LO VMID vmon",
+        "Xv2i VDD 0 VTUNE VRING v2i",
+        # VRING is held at the ring's mean; the current into it is the V-to-I's output
+        f"VF_VRING VRING 0 {vring:.6f}",
+        "HSENSE_R SENSE_R 0 VF_VRING 1",
+        # The inductor holds the filter's input at the lock voltage at DC and is open over the band
+        f"LHOLD IN HOLD {HOLD_HENRY:g}",
+        f"VHOLD HOLD 0 {vtune:.6f}",
+        "IAC 0 IN DC 0 AC 1",
+    ])
+
+
+def loop_noise(vtune, vring):
+    """Filter transimpedance, and the noise at VTUNE and into VRING, with the pump in UP as the filter's load."""
+    control = ["op", "write loop_op.raw", "destroy all", f"ac {LOOP_SWEEP}", "write loop_ac.raw", "destroy all"]
+    control += noise_control("v(VTUNE)", "IAC", LOOP_SWEEP, "loop_vtune.raw")
+    control += noise_control("v(SENSE_R)", "IAC", LOOP_SWEEP, "loop_vring.raw")
+    folder = simulate("noise_loop", loop_deck(vtune, vring), control)
+    op = read_raw(folder / "loop_op.raw", "Operating Point")
+    ac = read_raw(folder / "loop_ac.raw", "AC Analysis")
+    at_vtune = read_raw(folder / "loop_vtune.raw", "Noise Spectral Density Curves")
+    at_vring = read_raw(folder / "loop_vring.raw", "Noise Spectral Density Curves")
+    if abs(op["v(vtune)"][0] - vtune) > 5e-3:
+        raise measure.MeasureError(f"VTUNE sits at {op['v(vtune)'][0]:.4f} V, not {vtune:.4f} V")
+    # ngspice's noise sweep places its points a little off the AC sweep's
+    frequency = at_vtune["frequency"]
+    return {
+        "frequency": frequency,
+        "impedance": complex_on_grid(frequency, ac["frequency"].real, ac["v(vtune)"]),
+        "gm": on_grid(frequency, ac["frequency"].real, np.abs(ac["i(vf_vring)"] / ac["v(vtune)"])),
+        "vtune": device_densities(at_vtune),
+        "vring": device_densities(at_vring),
+    }
+
+
+def stage_delays(waves, path, edge, start):
+    """Delay of each inverter in a path, and its input's voltage as its output crosses mid-swing.
+
+    edge is the direction of the path's first node; every stage inverts it.
+    """
+    delays, inputs = [], []
+    times = waves["time"]
+    direction = edge
+    for a, b in zip(path[:-1], path[1:]):
+        signal_a, signal_b = waves[f"v({a})"], waves[f"v({b})"]
+        level_a = 0.5 * (signal_a[times >= start].max() + signal_a[times >= start].min())
+        level_b = 0.5 * (signal_b[times >= start].max() + signal_b[times >= start].min())
+        leaving = "fall" if direction == "rise" else "rise"
+        first = measure.crossings(times, signal_a, level_a, direction)
+        second = measure.crossings(times, signal_b, level_b, leaving)
+        first = first[first >= start]
+        if first.size < 1 or second.size < 1:
+            raise measure.MeasureError(f"no {direction} edge of {a} followed by one of {b}")
+        pairs = [(t, second[second > t][0]) for t in first if np.any(second > t)]
+        delay = float(np.median([u - t for t, u in pairs]))
+        # the input's voltage when the output crosses its middle
+        at = np.array([u for _, u in pairs])
+        inputs.append(float(np.median(np.interp(at, times, signal_a))))
+        delays.append(delay)
+        direction = leaving
+    return np.array(delays), np.array(inputs)
+
+
+def reference_run():
+    """The reference buffer driving the detector, and V into the detector, each from a 500 Ohm source."""
+    vdd = common.vdd()
+    edge = 20e-12
+    period = common.PERIOD
+    body = "\n".join([
+        "VDD VDD 0 PWL(0 0 300p {vdd})",
+        f"VREFSRC REFSRC 0 PULSE(0 {vdd} {period / 4:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        "RREF REFSRC REF 500",
+        f"VVSRC VSRC 0 PULSE(0 {vdd} {period / 2:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        "RV VSRC V 500",
+        "VRSTB RSTB 0 0",
+        "Xref VDD 0 REF R ref_buffer",
+        "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
+        ".option rshunt=1e9",
+    ])
+    signals = [f"v({node})" for node in REFERENCE_PATH + FEEDBACK_PATH]
+    return spice.run("noise_reference", body, signals, 1.15 * period, step=1e-12, largest=2e-12)
+
+
+def edge_noise(stages, f0):
+    """Current noise into each stage's output, held at mid-supply with its input where the transient had it.
+
+    Returns per stage the net current, the sweep's frequencies, the flicker density on them and the
+    white density at f0.
+    """
+    vdd = common.vdd()
+    nodes = sorted({s["input"] for s in stages} | {s["output"] for s in stages})
+    sources = {node: f"VF{k}" for k, node in enumerate(nodes)}
+    folder = None
+    for k, stage in enumerate(stages):
+        levels = {node: 0.0 for node in nodes} | {stage["input"]: stage["level"], stage["output"]: vdd / 2}
+        body = ["VDD VDD 0 {vdd}", "VRSTB RSTB 0 {vdd}",
+                "Xref VDD 0 REF R ref_buffer", "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
+                "VPIN PIN 0 0", "Xrec VDD 0 PIN CK ring_receiver", "Xbuffer VDD 0 CK CLKOUT out_buffer",
+                "CLOAD CLKOUT 0 20f", "VNIN NIN 0 DC 0 AC 1", "RNIN NIN 0 1k",
+                f"HSENSE SENSE 0 {sources[stage['output']]} 1",
+                # the detector's stacks need a path to ground at -40 C, as in its own bench
+                ".option rshunt=1e9"]
+        body += [f"{sources[node]} {node} 0 {level:.6f}" for node, level in levels.items()]
+        control = ["op", f"write edge_op{k:02d}.raw", "destroy all"]
+        control += noise_control("v(SENSE)", "VNIN", EDGE_SWEEP, f"edge_{k:02d}.raw")
+        folder = simulate(f"noise_edge_{k:02d}", "\n".join(body), control)
+
+    result = []
+    for k, stage in enumerate(stages):
+        op = read_raw(folder / f"edge_op{k:02d}.raw", "Operating Point")
+        vectors = read_raw(folder / f"edge_{k:02d}.raw", "Noise Spectral Density Curves")
+        frequency = vectors["frequency"]
+        total = vectors["onoise_spectrum"] ** 2
+        pink = sum(pair[1] for pair in device_densities(vectors).values())
+        white = np.exp(np.interp(np.log(f0), np.log(frequency), np.log(np.maximum(total - pink, 1e-300))))
+        result.append((abs(op[f"i({sources[stage['output']].lower()})"][0]), frequency, pink, white))
+    return result
+
+
+# The estimate
+
+def grouped(densities, pick):
+    """Summed (white, flicker) densities of the devices whose names pass pick."""
+    chosen = [pair for name, pair in densities.items() if pick(name)]
+    if not chosen:
+        raise measure.MeasureError("no device of a noise group was found in the .noise results")
+    total, pink = sum(p[0] for p in chosen), sum(p[1] for p in chosen)
+    return np.maximum(total - pink, 0.0), pink
+
+
+def switched_group(pump, pick, share):
+    """Baseband output current PSD of a group of pump or bias devices, each folded on its own."""
+    up, down = pump["up"], pump["dn"]
+    names = [name for name in up["baseband"] if pick(name)]
+    if not names or any(name not in part for name in names for part in
+                        (down["baseband"], up["harmonics"], down["harmonics"])):
+        raise measure.MeasureError("a pump or bias device is missing from one of the pump's runs")
+    return sum(noise.switched(up["baseband"][name][0], down["baseband"][name][0], up["harmonics"][name][0],
+                              down["harmonics"][name][0], share) for name in names)
+
+
+def complex_on_grid(f, frequency, values):
+    f, frequency = np.log(f), np.log(frequency)
+    return np.interp(f, frequency, values.real) + 1j * np.interp(f, frequency, values.imag)
+
+
+def on_grid(f, frequency, values):
+    values = np.asarray(values, dtype=float) * np.ones_like(frequency, dtype=float)
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(values, 1e-300))))
+
+
+def main():
+    band, vtune, kvco = tuning()
+    period, isf_p, isf_r, waves, edges = kick_run(band, vtune, 1.0 / TARGET)
+    f0 = 1.0 / period
+    places, voltages = cycle_points(waves, edges, period)
+    vring = float(np.mean(voltages["xvco.vring"]))
+    f = noise.grid()
+    spectra = {}
+
+    # ring
+    names, thermal, flicker, low = ring_noise(band, vtune, places, voltages, f0)
+    white, red = ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places)
+
+    # loop blocks at the lock point
+    pump = pump_noise(vtune)
+    loop = loop_noise(vtune, vring)
+    (up, down), = pump_dc.currents(CODE, [vtune])
+    for state, current in (("up", up), ("dn", down)):
+        if abs(pump[state]["current"] / current - 1) > 0.03:
+            raise measure.MeasureError(f"the pump noise deck drives {pump[state]['current'] * 1e6:.2f} uA in its {state} "
+                                       f"state, the pump bench {current * 1e6:.2f} uA")
+    icp = 0.5 * (up + down)
+    share = down / (up + down)
+    frequency = loop["frequency"]
+    impedance = loop["impedance"]
+    if not np.allclose(pump["up"]["frequency"], frequency, rtol=1e-9):
+        raise measure.MeasureError("the pump and loop sweeps differ")
+    shaping = noise.transfers(f, complex_on_grid(f, frequency, impedance), icp, kvco, N, common.FREF)
+    gain = noise.loop_gain(f, complex_on_grid(f, frequency, impedance), icp, kvco, N)
+    crossing = np.nonzero(np.abs(gain) < 1)[0]
+    if crossing.size and crossing[0] > 0:
+        k = crossing[0]
+        fc = np.exp(np.interp(0.0, [np.log(abs(gain[k])), np.log(abs(gain[k - 1]))], [np.log(f[k]), np.log(f[k - 1])]))
+        margin = 180 + np.degrees(np.angle(noise.loop_gain(np.array([fc]), complex_on_grid(
+            np.array([fc]), frequency, impedance), icp, kvco, N)[0]))
+        print(f"loop from the measured filter: crossover {fc / 1e6:.2f} MHz, phase margin {margin:.1f} deg",
+              file=sys.stderr)
+
+    spectra["ring thermal"] = white * shaping["oscillator"]
+    spectra["ring flicker"] = red * shaping["oscillator"]
+    v2i_white, v2i_pink = (on_grid(f, frequency, part) for part in grouped(loop["vring"], lambda name: ".xv2i." in name))
+    v2i = noise.supply_noise(f, isf_r, v2i_pink, v2i_white)
+    spectra["V-to-I"] = v2i * shaping["oscillator"]
+    free = {"ring": white + red, "V-to-I": v2i}
+    print("free-running L(f), dBc/Hz at 1 and 10 MHz: " + ", ".join(
+        f"{name} {10 * np.log10(np.interp(1e6, f, s_phi) / 2):.1f} and {10 * np.log10(np.interp(1e7, f, s_phi) / 2):.1f}"
+        for name, s_phi in free.items()), file=sys.stderr)
+    print(f"V-to-I noise into VRING: {np.sqrt(v2i_white[0] + v2i_pink[0]) * 1e12:.2f} pA/rtHz at 1 MHz, "
+          f"{np.sqrt(v2i_white[-1] + v2i_pink[-1]) * 1e12:.2f} pA/rtHz at 125 MHz", file=sys.stderr)
+
+    # Devices seen as a voltage at VTUNE through the filter's own transimpedance
+    def in_pump(name):
+        return ".xpump." in name
+
+    def in_bias(name):
+        return ".xbias." in name
+
+    at_vtune = {}
+    for name in sorted(loop["vtune"]):
+        if name.startswith("r.") and not in_bias(name):
+            at_vtune[f"resistor {name[2:]}"] = sum(grouped(loop["vtune"], lambda other: other == name))
+    at_vtune["other devices at VTUNE"] = sum(grouped(
+        loop["vtune"], lambda name: not (name.startswith("r.") or in_pump(name) or in_bias(name))))
+    pump_current = switched_group(pump, in_pump, share)
+    bias_current = switched_group(pump, in_bias, share)
+    at_vtune["pump"] = pump_current * np.abs(impedance) ** 2
+    at_vtune["bias into pump"] = bias_current * np.abs(impedance) ** 2
+    print(f"pump output noise in lock at 1 MHz: pump devices {np.sqrt(on_grid(1e6, frequency, pump_current)) * 1e12:.3f}, "
+          f"bias core {np.sqrt(on_grid(1e6, frequency, bias_current)) * 1e12:.3f} pA/rtHz", file=sys.stderr)
+    for name, density in at_vtune.items():
+        spectra[name] = on_grid(f, frequency, density) * shaping["vtune"]
+
+    # reference, feedback and output paths
+    reference = reference_run()
+    stages = []
+    for label, path, forced, source, chains, rate in (
+            ("reference", REFERENCE_PATH, REFERENCE_PATH, reference, 2, 2 * common.FREF),
+            ("feedback", FEEDBACK_PATH, FEEDBACK_PATH, reference, 2, 2 * common.FREF),
+            ("output", OUTPUT_PATH, OUTPUT_FORCED, waves, 1, f0)):
+        start = REFERENCE_SETTLE if source is reference else FIT_FROM
+        for edge in ("rise", "fall")[:chains]:
+            delays, inputs = stage_delays(source, path, edge, start)
+            for k, (delay, level) in enumerate(zip(delays, inputs)):
+                stages.append({"label": label, "input": forced[k], "output": forced[k + 1], "level": level,
+                               "delay": delay, "chains": chains, "rate": rate})
+    measured = edge_noise(stages, f0)
+    timing = {}
+    for label in ("reference", "feedback", "output"):
+        rows = [(stage, result) for stage, result in zip(stages, measured) if stage["label"] == label]
+        timing[label] = sum(noise.edge_timing(stage["delay"], current, on_grid(f, sweep, pink), white,
+                                              stage["chains"], stage["rate"])
+                            for stage, (current, sweep, pink, white) in rows)
+    spectra["reference path"] = timing["reference"] * shaping["reference"]
+    spectra["detector V input"] = timing["feedback"] * shaping["reference"]
+    spectra["output path"] = timing["output"] * (2 * np.pi * f0) ** 2
+
+    total = sum(spectra.values())
+    jitter = noise.jitter(f, total, f0)
+    noise.write_spectra(spice.environment()[2] / "phase_noise.csv", f, {"total": total, **spectra})
+
+    print(f"noise: {CAVEAT}", file=sys.stderr)
+    print(f"lock point at N of {N}: band {band}, VTUNE {vtune:.4f} V, f0 {f0 / 1e9:.4f} GHz, Kvco {kvco / 1e9:.3f} GHz/V, "
+          f"Icp {icp * 1e6:.2f} uA (UP {up * 1e6:.2f}, DN {down * 1e6:.2f}), "
+          f"UP share {share:.3f}, VRING {vring:.4f} V", file=sys.stderr)
+    gm = float(np.interp(1e6, frequency, loop["gm"]))
+    print(f"frequency per VRING current: {isf_r[0] / (2 * np.pi) * 1e-12:.3f} MHz/uA from the VRING kicks, "
+          f"{kvco / gm * 1e-12:.3f} MHz/uA from Kvco over the V-to-I's gm", file=sys.stderr)
+    print(f"integrated from {noise.BAND[0] / 1e6:g} to {noise.BAND[1] / 1e6:g} MHz, rms jitter by source (ps):",
+          file=sys.stderr)
+    for name, spectrum in sorted(spectra.items(), key=lambda item: -noise.jitter(f, item[1], f0)):
+        print(f"  {name:44s} {noise.jitter(f, spectrum, f0) * 1e12:8.4f}", file=sys.stderr)
+    print(f"  {'all, summed in power':44s} {jitter * 1e12:8.4f}", file=sys.stderr)
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"f0_ghz = {f0 / 1e9:.4f}")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, noise.NoiseError, spice.SpiceError, pump_dc.RunError, KeyError) as error:
+        sys.exit(f"noise: {error}")

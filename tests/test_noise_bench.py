@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from benches import noise as bench
+from vesra import measure, spice
+
+RAW = """Title: * noise_ring_00
+Date: Mon Jan  1 00:00:00  2024
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xvco.xring.nmringn2\tvoltage-density
+\t3\tonoise_n.xvco.xring.nmringn2_1overf\tvoltage-density
+\t4\tonoise_n.xvco.xring.nmringn2_id\tvoltage-density
+Values:
+ 0\t1.000000000000000e+06
+\t3.0e-12
+\t2.0e-12
+\t1.0e-12
+\t1.5e-12
+
+ 1\t1.000000000000000e+07
+\t2.5e-12
+\t1.6e-12
+\t3.0e-13
+\t1.5e-12
+
+"""
+
+AC = """Title: * noise_loop
+Date: Mon Jan  1 00:00:00  2024
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 2
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tv(vtune)\tvoltage
+Values:
+ 0\t1.0e+06,0.0
+\t2.0e+03,-1.5e+03
+
+"""
+
+
+def test_raw_reader_and_device_densities(tmp_path):
+    path = tmp_path / "ring_p00.raw"
+    path.write_text(RAW)
+    vectors = bench.read_raw(path, "Noise Spectral Density Curves")
+    assert vectors["frequency"] == pytest.approx([1e6, 1e7])
+    devices = bench.device_densities(vectors)
+    assert list(devices) == ["n.xvco.xring.nmringn2"]
+    total, flicker = devices["n.xvco.xring.nmringn2"]
+    assert total == pytest.approx([4e-24, 2.56e-24])
+    assert flicker == pytest.approx([1e-24, 9e-26])
+    path.write_text(AC)
+    ac = bench.read_raw(path, "AC Analysis")
+    assert ac["v(vtune)"][0] == pytest.approx(2e3 - 1.5e3j)
+
+
+def test_raw_reader_refuses_garbled_files(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_text(RAW[:RAW.index(" 1\t1.0000")])
+    with pytest.raises(spice.SpiceError, match="cut short|do not match"):
+        bench.read_raw(path, "Noise Spectral Density Curves")
+    path.write_text(RAW.replace("3.0e-13", "nan"))
+    with pytest.raises(spice.SpiceError):
+        bench.read_raw(path, "Noise Spectral Density Curves")
+    path.write_text(RAW.replace("3.0e-13", "x"))
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        bench.read_raw(path, "Noise Spectral Density Curves")
+    path.write_text(RAW)
+    with pytest.raises(spice.SpiceError, match="not 'AC Analysis'"):
+        bench.read_raw(path, "AC Analysis")
+    with pytest.raises(spice.SpiceError, match="not written"):
+        bench.read_raw(tmp_path / "absent.raw", "AC Analysis")
+    with pytest.raises(spice.SpiceError, match="no device"):
+        bench.device_densities({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def inverter_chain(delays, period=1e-9, edge=20e-12, cycles=3):
+    """Waveforms of a chain of inverters with the given delays, each node swinging 0 to 0.7 V."""
+    t = np.arange(0, cycles * period, 1e-12)
+    waves = {"time": t}
+    shift, invert = 0.0, False
+    for k, delay in enumerate([0.0, *delays]):
+        shift += delay
+        phase = ((t - shift) % period) / period
+        square = np.clip((np.minimum(phase, 1 - phase) * period - period / 4) / edge + 0.5, 0, 1)
+        waves[f"v(n{k})"] = 0.7 * (1 - square if invert else square)
+        invert = not invert
+    return waves
+
+
+def test_stage_delays_of_a_known_chain():
+    delays = [12e-12, 30e-12, 7e-12]
+    waves = inverter_chain(delays)
+    path = ("n0", "n1", "n2", "n3")
+    found, inputs = bench.stage_delays(waves, path, "rise", 0.2e-9)
+    assert found == pytest.approx(delays, abs=0.2e-12)
+    # each input is a 20 ps ramp, so it has moved 0.7 V * delay / 20 ps past mid-swing, up to the rail
+    assert inputs == pytest.approx([0.7, 0.0, 0.35 + 0.7 * 7 / 20], abs=0.01)
+    falling, _ = bench.stage_delays(waves, path, "fall", 0.2e-9)
+    assert falling == pytest.approx(delays, abs=0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        bench.stage_delays(waves, path, "rise", 2.99e-9)
+
+
+def pair(value):
+    return np.array(value, dtype=float), np.zeros(np.shape(value))
+
+
+def test_switched_group_folds_each_device():
+    pump = {
+        "up": {"baseband": {"n.xpump.a": pair([4.0]), "n.xpump.b": pair([1.0])},
+               "harmonics": {"n.xpump.a": pair([1.0, 1.0, 1.0]), "n.xpump.b": pair([1.0, 1.0, 1.0])}},
+        "dn": {"baseband": {"n.xpump.a": pair([0.0]), "n.xpump.b": pair([1.0])},
+               "harmonics": {"n.xpump.a": pair([0.0, 0.0, 0.0]), "n.xpump.b": pair([1.0, 1.0, 1.0])}},
+    }
+    # a is seen in UP only; b in both states, where its slow noise cancels and its fast noise adds
+    window = 2 * (1 + 1 / 9) / np.pi ** 2
+    total = bench.switched_group(pump, lambda name: ".xpump." in name, 0.5)
+    assert total == pytest.approx(1.0 + window * 1 + window * 4)
+    del pump["dn"]["harmonics"]["n.xpump.b"]
+    with pytest.raises(measure.MeasureError):
+        bench.switched_group(pump, lambda name: ".xpump." in name, 0.5)
+    with pytest.raises(measure.MeasureError):
+        bench.grouped(pump["up"]["baseband"], lambda name: ".xbias." in name)
+
+
+def test_failed_operating_point_lines_are_caught():
+    assert bench.FAILED_POINT.search("NOISE operating point failed -")
+    assert bench.FAILED_POINT.search("DC solution failed -")
+    assert not bench.FAILED_POINT.search("Warning: Dynamic gmin stepping failed")
