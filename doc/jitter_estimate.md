@@ -44,3 +44,32 @@ The divider's own timing noise is not counted, nor the detector's gates beyond i
 edge terms use a first-order model (a slow current i moves an edge by i times the stage delay over its
 drive current, and white noise is integrated over one delay), which is good to a factor of about two; at tt
 these terms are under 0.1 ps each. Supply and substrate noise are not modelled, since every supply is ideal.
+
+## Results
+
+From `signoff sim signoff/vesra.toml noise` at commit 3fc6434, on the schematic netlists. Jitter is in ps
+rms from 1 to 125 MHz; every figure is an estimate as described above.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Band, VTUNE (V) | 9, 0.319 | 11, 0.321 | 7, 0.346 |
+| Kvco (GHz/V), Icp (uA) | 4.69, 15.76 | 3.88, 16.23 | 5.04, 16.06 |
+| Crossover (MHz), margin (deg), from the measured filter | 6.94, 68.7 | 6.81, 65.7 | 6.26, 69.1 |
+| Free-running ring L(1 MHz), dBc/Hz | -89.3 | -86.8 | -92.6 |
+| V-to-I | 1.89 | 2.09 | 1.63 |
+| R3 | 1.60 | 1.71 | 1.40 |
+| Ring, thermal | 1.00 | 1.38 | 0.69 |
+| R1 | 0.56 | 0.58 | 0.51 |
+| Pump | 0.38 | 0.36 | 0.37 |
+| Ring, flicker | 0.10 | 0.11 | 0.08 |
+| Output path | 0.06 | 0.09 | 0.04 |
+| Bias into pump | 0.04 | 0.08 | 0.05 |
+| Reference path and detector inputs | 0.04 | 0.06 | 0.03 |
+| Monitor resistors, filter switches | 0.01 | 0.01 | 0.01 |
+| **Total** | **2.75** | **3.11** | **2.35** |
+| CPU time of the bench (s of one core) | 192 | 170 | 192 |
+
+The V-to-I's flicker noise and R3 lead at every corner. R3 (17 kOhm) sits in series with VTUNE, so its
+noise reaches the oscillator almost whole up to the R3 C3 pole. A smaller R3 with a larger C3 at the same
+pole, or a V-to-I with longer devices, would lower the two largest terms. The tt figure also meets the
+3 ps stretch goal.
