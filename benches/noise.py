@@ -30,6 +30,7 @@ RING_CHARGE = 1e-15
 SUPPLY_CHARGE = 2e-15
 KICK_WIDTH = 1e-12
 KICK_CYCLES = 3
+KICK_SPREAD = 1.25
 SETTLE_CYCLES = 1.0
 FIRST_KICK = 4e-9
 FIT_FROM = 3e-9
@@ -161,16 +162,20 @@ def tuning():
 
 
 def kick_schedule(period):
-    """Kick times, nodes and charges: ring kicks at evenly spread places in the cycle, every fourth on VRING."""
+    """Kick times, nodes and charges: ring kicks at evenly spread places in the cycle, every fourth on VRING.
+
+    The places span KICK_SPREAD cycles rather than one. The period is known only from the tuning runs, and
+    an error of 0.1 % moves the last kick by a tenth of a cycle, which would leave a gap in a single cycle.
+    """
     kicks, ring, supply = [], 0, 0
     total = RING_KICKS + SUPPLY_KICKS
     for k in range(total):
         on_supply = k % 4 == 3 and supply < SUPPLY_KICKS
         if on_supply:
-            place, node, charge = (supply + 0.5) / SUPPLY_KICKS, "xvco.vring", SUPPLY_CHARGE
+            place, node, charge = KICK_SPREAD * (supply + 0.5) / SUPPLY_KICKS, "xvco.vring", SUPPLY_CHARGE
             supply += 1
         else:
-            place, node, charge = ring / RING_KICKS, "xvco.p0", RING_CHARGE
+            place, node, charge = KICK_SPREAD * ring / RING_KICKS, "xvco.p0", RING_CHARGE
             ring += 1
         kicks.append((FIRST_KICK + (k * KICK_CYCLES + place) * period, node, charge))
     return kicks
