@@ -25,7 +25,7 @@ CAVEAT = ("estimate from simulated sensitivities and .noise densities (ngspice h
 
 # charge kicks
 RING_KICKS = 24
-SUPPLY_KICKS = 8
+SUPPLY_KICKS = 12
 RING_CHARGE = 1e-15
 SUPPLY_CHARGE = 2e-15
 KICK_WIDTH = 1e-12
@@ -36,7 +36,7 @@ FIRST_KICK = 4e-9
 FIT_FROM = 3e-9
 DRIFT_DEGREE = 3
 RING_HARMONICS = 7
-SUPPLY_HARMONICS = 3
+SUPPLY_HARMONICS = 2
 
 # bias points and .noise sweeps
 POINTS = 24
@@ -162,7 +162,7 @@ def tuning():
 
 
 def kick_schedule(period):
-    """Kick times, nodes and charges: ring kicks at evenly spread places in the cycle, every fourth on VRING.
+    """Kick times, nodes and charges: ring kicks at evenly spread places in the cycle, every third on VRING.
 
     The places span KICK_SPREAD cycles rather than one. The period is known only from the tuning runs, and
     an error of 0.1 % moves the last kick by a tenth of a cycle, which would leave a gap in a single cycle.
@@ -170,7 +170,7 @@ def kick_schedule(period):
     kicks, ring, supply = [], 0, 0
     total = RING_KICKS + SUPPLY_KICKS
     for k in range(total):
-        on_supply = k % 4 == 3 and supply < SUPPLY_KICKS
+        on_supply = k % 3 == 2 and supply < SUPPLY_KICKS
         if on_supply:
             place, node, charge = KICK_SPREAD * (supply + 0.5) / SUPPLY_KICKS, "xvco.vring", SUPPLY_CHARGE
             supply += 1
@@ -228,7 +228,8 @@ def kick_run(band, vtune, period):
             raise measure.MeasureError(f"the {name} kicks leave {gaps.max():.2f} of the cycle unsampled")
     print(f"kick fit: period {period * 1e12:.3f} ps, rms residual {residual * 1e15:.1f} fs", file=sys.stderr)
     ring = noise.isf_fit(places[~on_supply], sensitivity[~on_supply], RING_HARMONICS)
-    supply = noise.isf_fit(places[on_supply], sensitivity[on_supply], SUPPLY_HARMONICS)
+    # VRING feeds all three stages alike, so its ISF repeats three times a cycle
+    supply = noise.isf_fit(places[on_supply], sensitivity[on_supply], SUPPLY_HARMONICS, fold=3)
     return period, ring, supply, waves, edges
 
 

@@ -91,13 +91,21 @@ def kick_response(edges, kicks, charges, settle, degree=4, guard=5e-12):
     return float(period), place, sensitivity, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def isf_fit(places, sensitivity, harmonics):
-    """Fourier coefficients [c0, a1, b1, a2, b2, ...] of a periodic sensitivity sampled at places (0 to 1)."""
+def isf_fit(places, sensitivity, harmonics, fold=1):
+    """Fourier coefficients [c0, a1, b1, a2, b2, ...] of a periodic sensitivity sampled at places (0 to 1).
+
+    With fold > 1 the sensitivity is taken to repeat fold times a cycle (a node shared by every stage of
+    a ring), and only the harmonics that are multiples of fold are fitted; the others are zero.
+    """
     places, sensitivity = _finite("the kick places", places), _finite("the sensitivities", sensitivity)
-    if places.shape != sensitivity.shape or places.size < 2 * harmonics + 2:
+    if places.shape != sensitivity.shape or places.size < 2 * harmonics + 2 or fold < 1:
         raise NoiseError(f"{places.size} kicks cannot fit {harmonics} harmonics")
-    solution, *_ = np.linalg.lstsq(_fourier(places, harmonics), sensitivity, rcond=None)
-    return solution
+    solution, *_ = np.linalg.lstsq(_fourier(places * fold, harmonics), sensitivity, rcond=None)
+    coefficients = np.zeros(1 + 2 * fold * harmonics)
+    coefficients[0] = solution[0]
+    for k in range(harmonics):
+        coefficients[1 + 2 * (fold * (k + 1) - 1):3 + 2 * (fold * (k + 1) - 1)] = solution[1 + 2 * k:3 + 2 * k]
+    return coefficients
 
 
 def isf_eval(coefficients, places):

@@ -58,6 +58,17 @@ def test_kicks_recover_a_known_sine_isf():
     assert abs(c[1]) < 1e10
 
 
+def test_folded_fit_of_a_shared_node():
+    isf = lambda place: 30e12 + 12e12 * np.cos(6 * np.pi * place) + 0 * place
+    # uneven places, bunched in the first half of the cycle
+    places = np.sort(np.random.default_rng(1).uniform(0, 0.6, 9))
+    c = noise.isf_fit(places, isf(places), 2, fold=3)
+    assert c.size == 13
+    assert c[0] == pytest.approx(30e12, rel=1e-9)
+    assert c[5] == pytest.approx(12e12, rel=1e-9)
+    assert noise.isf_eval(c, np.linspace(0, 1, 7)) == pytest.approx(isf(np.linspace(0, 1, 7)), rel=1e-9)
+
+
 def test_kick_sign_and_charge_scale():
     isf = lambda place: 30e12 + 0 * place
     kicks = kick_times(8)

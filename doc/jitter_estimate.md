@@ -19,7 +19,7 @@ The integral runs from 1 to 125 MHz: jitter = sqrt(2 * integral of L(f)) / (2 pi
 
 | Source | Measured as | Shaped by |
 |---|---|---|
-| Ring devices | ISF of a ring node from 24 charge kicks and of VRING from 8, in one transient; each device's noise current into P0 by .noise at 24 places of the cycle with the ring's nodes held | 1 / (1 + G) |
+| Ring devices | ISF of a ring node from 24 charge kicks and of VRING from 12 (fitted with the threefold symmetry of a node that feeds every stage), in one transient; each device's noise current into P0 by .noise at 24 places of the cycle with the ring's nodes held | 1 / (1 + G) |
 | V-to-I | its output noise current into VRING, held at its mean; frequency per amp from the mean of the VRING ISF | 1 / (1 + G) |
 | R1, R3, every monitor resistor, filter switches | noise voltage at VTUNE with the pump as the filter's load | Kvco / (jf (1 + G)) |
 | Pump devices, bias core | output current in UP and in DN, at the offsets and at 15 harmonics of 500 MHz, folded by the UP window | Z(f) Kvco / (jf (1 + G)) |
