@@ -47,29 +47,31 @@ these terms are under 0.1 ps each. Supply and substrate noise are not modelled, 
 
 ## Results
 
-From `signoff sim signoff/vesra.toml noise` at commit 3fc6434, on the schematic netlists. Jitter is in ps
-rms from 1 to 125 MHz; every figure is an estimate as described above.
+From `signoff sim signoff/vesra.toml noise` at commit 0e5412a, on the schematic netlists. Jitter is in ps
+rms from 1 to 125 MHz; every figure is an estimate as described above. The two crossings were run once
+outside CI (`--at temp=-40`, and `--at temp=125 --at vdd=0.665`).
 
-| | tt | ss | ff |
-|---|---|---|---|
-| Band, VTUNE (V) | 9, 0.319 | 11, 0.321 | 7, 0.346 |
-| Kvco (GHz/V), Icp (uA) | 4.69, 15.76 | 3.88, 16.23 | 5.04, 16.06 |
-| Crossover (MHz), margin (deg), from the measured filter | 6.94, 68.7 | 6.81, 65.7 | 6.26, 69.1 |
-| Free-running ring L(1 MHz), dBc/Hz | -89.3 | -86.8 | -92.6 |
-| V-to-I | 1.89 | 2.09 | 1.63 |
-| R3 | 1.60 | 1.71 | 1.40 |
-| Ring, thermal | 1.00 | 1.38 | 0.69 |
-| R1 | 0.56 | 0.58 | 0.51 |
-| Pump | 0.38 | 0.36 | 0.37 |
-| Ring, flicker | 0.10 | 0.11 | 0.08 |
-| Output path | 0.06 | 0.09 | 0.04 |
-| Bias into pump | 0.04 | 0.08 | 0.05 |
-| Reference path and detector inputs | 0.04 | 0.06 | 0.03 |
-| Monitor resistors, filter switches | 0.01 | 0.01 | 0.01 |
-| **Total** | **2.75** | **3.11** | **2.35** |
-| CPU time of the bench (s of one core) | 192 | 170 | 192 |
+| | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| Band, VTUNE (V) | 9, 0.319 | 11, 0.321 | 7, 0.346 | 11, 0.312 | 9, 0.344 |
+| Kvco (GHz/V), Icp (uA) | 4.69, 15.8 | 3.88, 16.2 | 5.04, 16.1 | 5.29, 9.8 | 3.40, 25.1 |
+| Crossover (MHz), margin (deg), from the measured filter | 6.94, 68.7 | 6.81, 65.7 | 6.26, 69.1 | 5.78, 67.3 | 6.41, 69.4 |
+| Free-running ring L(1 MHz), dBc/Hz | -89.5 | -87.0 | -92.2 | | |
+| V-to-I | 1.91 | 2.09 | 1.68 | 2.78 | 1.50 |
+| R3 | 1.60 | 1.71 | 1.40 | 1.92 | 1.22 |
+| Ring, thermal | 0.97 | 1.35 | 0.72 | 1.11 | 1.14 |
+| R1 | 0.56 | 0.58 | 0.51 | 0.67 | 0.43 |
+| Pump | 0.38 | 0.36 | 0.37 | 0.43 | 0.29 |
+| Ring, flicker | 0.09 | 0.11 | 0.08 | 0.12 | 0.08 |
+| Output path | 0.06 | 0.09 | 0.04 | | |
+| Bias into pump | 0.04 | 0.08 | 0.05 | | |
+| Reference path and detector inputs | 0.04 | 0.06 | 0.03 | | |
+| **Total** | **2.76** | **3.10** | **2.39** | **3.65** | **2.31** |
+| CPU time of the bench (s of one core) | 181 | 173 | 174 | 195 | 181 |
 
-The V-to-I's flicker noise and R3 lead at every corner. R3 (17 kOhm) sits in series with VTUNE, so its
-noise reaches the oscillator almost whole up to the R3 C3 pole. A smaller R3 with a larger C3 at the same
-pole, or a V-to-I with longer devices, would lower the two largest terms. The tt figure also meets the
-3 ps stretch goal.
+The V-to-I's flicker noise and R3 lead everywhere, and most of all at ss and -40 C, where the PTAT pump
+current (9.8 uA at code 16) lowers the loop gain. R3 (17 kOhm) sits in series with VTUNE, so its noise
+reaches the oscillator almost whole up to the R3 C3 pole. A smaller R3 with a larger C3 at the same pole,
+or longer devices in the V-to-I, would lower the two largest terms. The tt figure meets the 3 ps stretch
+goal. Moving the kicks' places changed the tt total by up to 3 % (2.75 to 2.85 ps over three schedules),
+which is the spread to expect from the ISF's sampling.
