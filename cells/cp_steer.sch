@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Pump reference and current-steering output} -500 -130 0 0 0.3 0.3 {}
+T {Pump reference, current-steering output and the replica loop that sets NBIAS} -500 -130 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=PD}
@@ -105,17 +105,17 @@ C {devices/lab_pin.sym} 2720 280 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {parks PBIAS at VDD when off} 2680 295 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3200 250 0 0 {name=MPM[63:0] model=pmos_lvt nfin=1 l=1u}
-C {devices/lab_pin.sym} 3220 220 0 0 {name=l57 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 3220 220 0 0 {name=l57 sig_type=std_logic lab=RU}
 C {devices/lab_pin.sym} 3180 250 0 0 {name=l58 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3220 280 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3220 250 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {64 units: matches UP array} 3180 295 0 0 0.2 0.2 {}
+T {64 units: UP replica, as MUP} 3180 295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3700 250 0 0 {name=MND[63:0] model=nmos_slvt nfin=1 l=2u}
-C {devices/lab_pin.sym} 3720 220 0 0 {name=l61 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 3720 220 0 0 {name=l61 sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 3680 250 0 0 {name=l62 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 3720 280 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3720 250 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {64 units: matches DN array} 3680 295 0 0 0.2 0.2 {}
+T {64 units: DN replica, as MDN} 3680 295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 200 500 0 0 {name=MOFFN model=nmos_lvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l65 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l66 sig_type=std_logic lab=ENB}
@@ -170,3 +170,73 @@ C {devices/lab_pin.sym} 180 750 0 0 {name=l98 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l99 sig_type=std_logic lab=DND}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {same as MDO} 180 795 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 700 750 0 0 {name=MRU model=pmos_slvt nfin=4 l=20n}
+C {devices/lab_pin.sym} 720 720 0 0 {name=l101 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 680 750 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 780 0 0 {name=l103 sig_type=std_logic lab=RU}
+C {devices/lab_pin.sym} 720 750 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {as MUO, held on} 680 795 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1200 750 0 0 {name=MRD model=nmos_slvt nfin=4 l=20n}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l105 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l107 sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {as MDO, held on} 1180 795 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1700 750 0 0 {name=MAT model=nmos_slvt nfin=8 l=2u}
+C {devices/lab_pin.sym} 1720 720 0 0 {name=l109 sig_type=std_logic lab=AT}
+C {devices/lab_pin.sym} 1680 750 0 0 {name=l110 sig_type=std_logic lab=IB_CP}
+C {devices/lab_pin.sym} 1720 780 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {8 MIB units: 1 uA tail} 1680 795 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2200 750 0 0 {name=MAX[3:0] model=nmos_slvt nfin=2 l=20n}
+C {devices/lab_pin.sym} 2220 720 0 0 {name=l113 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 2180 750 0 0 {name=l114 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2220 780 0 0 {name=l115 sig_type=std_logic lab=AT}
+C {devices/lab_pin.sym} 2220 750 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {4 copies for offset, slvt for range} 2180 795 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2700 750 0 0 {name=MAO[3:0] model=nmos_slvt nfin=2 l=20n}
+C {devices/lab_pin.sym} 2720 720 0 0 {name=l117 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 2680 750 0 0 {name=l118 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2720 780 0 0 {name=l119 sig_type=std_logic lab=AT}
+C {devices/lab_pin.sym} 2720 750 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {same as MAX} 2680 795 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3200 750 0 0 {name=MALX[1:0] model=pmos_slvt nfin=2 l=200n}
+C {devices/lab_pin.sym} 3220 720 0 0 {name=l121 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 3180 750 0 0 {name=l122 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 3220 780 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3220 750 0 0 {name=l124 sig_type=std_logic lab=VDD}
+T {low VSG keeps MAX saturated} 3180 795 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3700 750 0 0 {name=MALO[1:0] model=pmos_slvt nfin=2 l=200n}
+C {devices/lab_pin.sym} 3720 720 0 0 {name=l125 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 3680 750 0 0 {name=l126 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 3720 780 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3720 750 0 0 {name=l128 sig_type=std_logic lab=VDD}
+T {same as MALX} 3680 795 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 200 1000 0 0 {name=MAPX[1:0] model=pmos_slvt nfin=2 l=200n}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l129 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l130 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {copies MALX into NBIAS} 180 1045 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 700 1000 0 0 {name=MAPO[1:0] model=pmos_slvt nfin=2 l=200n}
+C {devices/lab_pin.sym} 720 970 0 0 {name=l133 sig_type=std_logic lab=AM}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l134 sig_type=std_logic lab=LO}
+C {devices/lab_pin.sym} 720 1030 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 1000 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {copies MALO} 680 1045 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1200 1000 0 0 {name=MANM model=nmos_slvt nfin=4 l=2u}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l137 sig_type=std_logic lab=AM}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l138 sig_type=std_logic lab=AM}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {MDN type, so AM sits near NBIAS} 1180 1045 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1700 1000 0 0 {name=MANO model=nmos_slvt nfin=4 l=2u}
+C {devices/lab_pin.sym} 1720 970 0 0 {name=l141 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 1680 1000 0 0 {name=l142 sig_type=std_logic lab=AM}
+C {devices/lab_pin.sym} 1720 1030 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1000 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {same as MANM} 1680 1045 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1000 0 0 {name=CMILLER value=\{150f*cfac\}}
+C {devices/lab_pin.sym} 2200 970 0 0 {name=l145 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2200 1030 0 0 {name=l146 sig_type=std_logic lab=X}
+T {Miller: 60 deg at ff} 2180 1045 0 0 0.2 0.2 {}
