@@ -85,15 +85,43 @@ C {devices/lab_pin.sym} 2180 250 0 0 {name=l48 sig_type=std_logic lab=BIAS_EN}
 C {devices/lab_pin.sym} 2220 280 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 250 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {no kick while disabled} 2180 295 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2700 250 0 0 {name=MCP[3:0] model=pmos_rvt nfin=1 l=40n}
+C {asap7/pfet.sym} 2700 250 0 0 {name=MCP model=pmos_rvt nfin=1 l=40n}
 C {devices/lab_pin.sym} 2720 220 0 0 {name=l51 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l52 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {copies MP2, 1 uA out} 2680 295 0 0 0.2 0.2 {}
+T {one MP2 instance: PTAT share} 2680 295 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3200 250 0 0 {name=MVM[3:0] model=pmos_rvt nfin=1 l=40n}
 C {devices/lab_pin.sym} 3220 220 0 0 {name=l55 sig_type=std_logic lab=IB_VM}
 C {devices/lab_pin.sym} 3180 250 0 0 {name=l56 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 3220 280 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3220 250 0 0 {name=l58 sig_type=std_logic lab=VDD}
 T {copies MP2, 1 uA out} 3180 295 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3700 250 0 0 {name=MCS model=nmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 3720 220 0 0 {name=l59 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 3680 250 0 0 {name=l60 sig_type=std_logic lab=VN}
+C {devices/lab_pin.sym} 3720 280 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3720 250 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {one MN1 instance: PTAT sink} 3680 295 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 200 500 0 0 {name=MC1 model=pmos_lvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l63 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l64 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l66 sig_type=std_logic lab=VDD}
+T {its VSG across RCT: CTAT share} 180 545 0 0 0.2 0.2 {}
+C {devices/res.sym} 700 500 0 0 {name=RCT value=\{320k*rfac\}}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 530 0 0 {name=l68 sig_type=std_logic lab=CX}
+T {CTAT share, I ~ 1/R, flat Icp*R1} 680 545 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1200 500 0 0 {name=MC2 model=pmos_slvt nfin=2 l=40n}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l69 sig_type=std_logic lab=IB_CP}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l70 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l71 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {slvt: headroom to IB_CP at ss cold} 1180 545 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1700 500 0 0 {name=MOFFC model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 1720 470 0 0 {name=l73 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=l74 sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 1720 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {parks CG high when off} 1680 545 0 0 0.2 0.2 {}
