@@ -202,6 +202,8 @@ def currents(code, vouts, temp=None):
         "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
         "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2",
         "Xpump VDD 0 PD PDB CP_EN CP_CODE_4 CP_CODE_3 CP_CODE_2 CP_CODE_1 CP_CODE_0 IB_CP OUT pump",
+        # 1 GOhm on every node keeps the matrix regular where cold devices carry leakage alone
+        ".option rshunt=1e9",
         ".control",
         *([] if temp is None else [f"option temp={temp:g}"]),
         *point_lines(vouts, float(os.environ["SIGNOFF_VDD"])),
