@@ -1,9 +1,10 @@
-"""Measurements of the pump characterisation script."""
+"""Measurements of the pump bench."""
 
 import numpy as np
 import pytest
 
-from benches.pump_dc import RunError, average_current, currents, mismatch_percent, parse_points, point_lines
+from benches.pump_dc import (ICP_R1_TT_UA, RunError, currents, icp_r1_error, mismatch_percent, parse_points,
+                             point_lines, tag, window_levels, worst_mismatch)
 from vesra import spice
 
 
@@ -17,31 +18,6 @@ def test_mismatch_sign_and_size():
 def test_mismatch_rejects_bad_currents(up, down):
     with pytest.raises(RunError):
         mismatch_percent(up, down)
-
-
-def test_average_current_of_a_ramp():
-    time = np.linspace(0.0, 40e-9, 401)
-    rising = 0.35 + 1e-6 / 50e-12 * time
-    assert average_current(time, rising, 50e-12, 8e-9, 38e-9) == pytest.approx(1e-6, rel=1e-9)
-    falling = 0.35 - 2e-6 / 50e-12 * time
-    assert average_current(time, falling, 50e-12, 8e-9, 38e-9) == pytest.approx(-2e-6, rel=1e-9)
-
-
-def test_average_current_over_whole_periods_of_a_square_wave():
-    time = np.linspace(0.0, 8e-9, 8001)
-    current = np.where((time % 2e-9) < 1.25e-9, 16e-6, -16e-6)
-    voltage = 0.35 + np.concatenate([[0.0], np.cumsum(current[1:] * np.diff(time))]) / 50e-12
-    assert average_current(time, voltage, 50e-12, 2e-9, 6e-9) == pytest.approx(4e-6, rel=1e-2)
-
-
-def test_average_current_rejects_garbled_input():
-    time = np.linspace(0.0, 1e-9, 11)
-    with pytest.raises(RunError):
-        average_current(time, np.zeros(10), 50e-12, 0.1e-9, 0.9e-9)
-    with pytest.raises(RunError):
-        average_current(time[::-1], np.zeros(11), 50e-12, 0.1e-9, 0.9e-9)
-    with pytest.raises(RunError):
-        average_current(time, np.zeros(11), 50e-12, 0.5e-9, 2e-9)
 
 
 def printed(points):
@@ -105,3 +81,68 @@ def test_currents_need_the_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SpiceError):
         currents(16, [0.35])
+
+
+def test_window_levels_span_the_monitor_window():
+    levels = window_levels(0.7)
+    assert len(levels) == 7
+    assert levels[0] == pytest.approx(0.25) and levels[-1] == pytest.approx(0.45)
+    assert levels[3] == pytest.approx(0.35)
+    assert window_levels(0.665, 5)[-1] == pytest.approx(0.4275)
+
+
+def test_window_levels_refuse_too_few_points_or_a_wrong_supply():
+    with pytest.raises(RunError):
+        window_levels(0.7, 3)
+    with pytest.raises(ValueError):
+        window_levels(7.0)
+
+
+def test_worst_mismatch_finds_the_largest_magnitude_in_either_order():
+    small = [(0.25, 16.0e-6, 16.0e-6), (0.35, 16.1e-6, 15.9e-6)]
+    large = [(0.25, 19.0e-6, 20.0e-6), (0.45, 20.0e-6, 20.0e-6)]
+    for table in ({16: small, 20: large}, {20: large, 16: small}):
+        value, code, vout = worst_mismatch(table)
+        assert value == pytest.approx(-200.0 / 39.0)
+        assert (code, vout) == (20, 0.25)
+
+
+def test_worst_mismatch_keeps_the_sign_of_a_high_up_current():
+    value, code, vout = worst_mismatch({12: [(0.45, 12.6e-6, 12.0e-6), (0.25, 12.0e-6, 12.3e-6)]})
+    assert value == pytest.approx(200.0 * 0.6 / 24.6) and vout == 0.45
+
+
+def test_worst_mismatch_refuses_missing_or_bad_points():
+    with pytest.raises(RunError):
+        worst_mismatch({})
+    with pytest.raises(RunError):
+        worst_mismatch({16: []})
+    with pytest.raises(RunError):
+        worst_mismatch({16: [(0.35, 16e-6, -16e-6)]})
+
+
+def test_icp_r1_error_against_the_tt_value():
+    reference = ICP_R1_TT_UA * 1e-6
+    assert icp_r1_error({27.0: reference}, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert icp_r1_error({-40.0: 1.1 * reference, 125.0: 0.95 * reference}, 1.0) == pytest.approx(10.0)
+    assert icp_r1_error({125.0: 0.95 * reference, -40.0: 1.1 * reference}, 1.0) == pytest.approx(10.0)
+    assert icp_r1_error({27.0: 2.0 * reference}, 1.0) == pytest.approx(100.0)
+
+
+def test_icp_r1_error_scales_with_the_resistor_spread():
+    reference = ICP_R1_TT_UA * 1e-6
+    assert icp_r1_error({125.0: reference / 1.2}, 1.2) == pytest.approx(0.0, abs=1e-9)
+    assert icp_r1_error({125.0: reference}, 0.8) == pytest.approx(20.0)
+
+
+def test_icp_r1_error_refuses_missing_or_bad_currents():
+    with pytest.raises(RunError):
+        icp_r1_error({}, 1.0)
+    with pytest.raises(RunError):
+        icp_r1_error({27.0: float("nan")}, 1.0)
+    with pytest.raises(RunError):
+        icp_r1_error({27.0: 16e-6}, 0.0)
+
+
+def test_temperature_tags():
+    assert tag(-40.0) == "m40" and tag(125.0) == "125" and tag(27.0) == "27"
