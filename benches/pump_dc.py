@@ -13,7 +13,7 @@ CODES = (12, 16, 20)
 LEVELS = 7
 TEMPERATURES = (-40.0, 125.0)
 # Icp*R1 at tt and 27 C, code 16, OUT at VDD/2, in uA with R1 at its nominal value. From this bench at tt
-# on the schematic (commit eb67163, the bias with its VSG/R share).
+# on the schematic (commit 46be448).
 ICP_R1_TT_UA = 16.50
 
 

@@ -80,8 +80,8 @@ The bench decks include the models, corner parameters and leaf netlists that sig
 
 The loop bench is the longest run. It measures the oscillator's tuning curve in the preset band, runs the
 whole transistor deck open for 30 ns to place the reference, then runs it closed for 300 ns at a longest
-step of 2 ps. The deck holds about 1,090 transistors (pump 327, divider 238, oscillator with receivers and
-output buffers 174, detector 166, monitor 121, bias 45, filter switches 8, reference buffer 8). In the CI
+step of 2 ps. The deck holds about 1,110 transistors (pump 348, divider 238, oscillator with receivers and
+output buffers 174, detector 166, monitor 121, bias 46, filter switches 8, reference buffer 8). In the CI
 run above the whole bench took 67 minutes of wall time, 57 of them for the closed run, with the other
 benches sharing the machine for the first 25 minutes. A copy of the closed run made outside signoff took
 166,008 time points and 609,340 Newton iterations in 3,940 s of one core, about 5.4 us per transistor and
@@ -96,7 +96,7 @@ check) takes about as long as the loop bench.
 | cells/ | Leaf cells as xschem schematics, the sources of the design, each device's size reason beside it |
 | xschem/ | xschemrc and the ASAP7 device symbols |
 | spice/ | Hand-written levels above the leaves: vco, divider, pump, vesra_pll |
-| benches/ | Command benches run by signoff (vco, pfd_flow, divider, settle, loop) and two characterisation scripts |
+| benches/ | Command benches run by signoff (vco, pfd_flow, divider, settle, loop, pump_dc) and a characterisation script |
 | vesra/ | Measurement code, the detector's flow table, the ngspice runner |
 | model/ | Phase-domain model (its linear part so far) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
