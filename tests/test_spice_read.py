@@ -48,3 +48,11 @@ def test_run_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SpiceError):
         spice.run("x", "", ["v(a)"], 1e-9)
+
+
+def test_temperature_of_a_run():
+    spice.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", -40)
+    with pytest.raises(spice.SpiceError):
+        spice.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", -40)
+    with pytest.raises(spice.SpiceError):
+        spice.check_temperature("no analysis\n", 125)

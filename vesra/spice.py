@@ -30,12 +30,12 @@ def levels(*names):
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
 
 
-def run(name, body, signals, stop, folder=None, step=None, largest=None):
+def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=None):
     """Run one transient and return {signal: samples} with 'time' added.
 
     body holds the circuit and its sources; the .control part is written here. step is the first and
-    printing step, largest the longest internal step. The run fails unless it reaches its stop time and
-    every signal comes back.
+    printing step, largest the longest internal step. temp (deg C) replaces the corner's temperature
+    where given. The run fails unless it reaches its stop time and every signal comes back.
     """
     header, netlist, place = environment()
     folder = Path(folder or place)
@@ -51,6 +51,7 @@ def run(name, body, signals, stop, folder=None, step=None, largest=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        *([] if temp is None else [f"option temp={temp:g}"]),
         f"tran {step:.6g} {stop:.6g}" + (f" 0 {largest:.6g}" if largest else ""),
         f"wrdata {data} " + " ".join(signals),
         ".endc",
@@ -64,10 +65,19 @@ def run(name, body, signals, stop, folder=None, step=None, largest=None):
     found = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if done.returncode != 0 or found:
         raise SpiceError(f"{name}: ngspice failed ({found[0] if found else 'exit code ' + str(done.returncode)}); see {folder / (name + '.log')}")
+    if temp is not None:
+        check_temperature(log, temp, name)
     waves = read(data, signals)
     if waves["time"][-1] < stop * 0.999:
         raise SpiceError(f"{name}: the run stopped at {waves['time'][-1]:g} s, before {stop:g} s")
     return waves
+
+
+def check_temperature(log, temp, name="run"):
+    """Every analysis in the log ran at temp, and there was one."""
+    found = [float(value) for value in re.findall(r"analysis at TEMP = (\S+)", log)]
+    if not found or any(abs(value - float(temp)) > 1e-6 for value in found):
+        raise SpiceError(f"{name}: ran at {found or 'no reported temperature'}, not {float(temp):g} C")
 
 
 def read(path, signals):

@@ -1,0 +1,229 @@
+"""ramp bench: the oscillator, pump and glide measured at the corner's process and supply at -40, 27 and
+125 C, then both ramps with the controller's RTL in Icarus around the model."""
+
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import model, pump_dc
+from benches.logic import RTL, SimulationError, simulate
+from benches.logic.plant import CaseError, rtl_parameters
+from benches.ramp import figures, grid
+from benches.ramp.plant import PlantError
+from model.event import ModelError
+from vesra import measure, monitor, spice
+
+FREF = 250e6
+N = 16
+COLD, ROOM, HOT = -40.0, 27.0, 125.0
+DEGREES_PER_US = 0.1
+HOLD_CYCLES = 256
+# tuning levels of the grid, from this far outside the window's edges
+BEYOND = 0.03
+LEVELS = 5
+# the hot run measures this many bands each side of the cold end's band
+HOT_REACH = 2
+# grid levels hold two periods down to this share of N fref
+GRID_FLOOR = 0.75
+
+
+def cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def bank_points(vt_lo, vmid, vt_hi):
+    """Band 15 at VT_HI, every band at VMID from 15 down, then band 0 at VT_LO."""
+    return [(15, vt_hi)] + [(band, vmid) for band in range(15, -1, -1)] + [(0, vt_lo)]
+
+
+def nearest_band(frequencies, target):
+    """The band that the search picks among measured ones ({band: frequency at VMID}), which must not
+    be an edge of those measured unless it is an end of the bank."""
+    bands = sorted(frequencies)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise model.BenchError(f"the measured bands {bands} are not contiguous")
+    if any(frequencies[a] >= frequencies[b] for a, b in zip(bands, bands[1:])):
+        raise model.BenchError("the bank's frequency does not rise from band to band")
+    band = min(bands, key=lambda b: abs(frequencies[b] - target))
+    if (band == bands[0] and band > 0) or (band == bands[-1] and band < 15):
+        raise model.BenchError(f"the band nearest {target / 1e9:g} GHz lies at the edge of bands {bands}")
+    return band
+
+
+def grid_bands(cold_band, hot_band):
+    """The bands the ramps can reach: both calibrated bands and all between, with one more each side."""
+    low, high = sorted((cold_band, hot_band))
+    return list(range(max(0, low - 1), min(15, high + 1) + 1))
+
+
+def glide_shapes():
+    """Measured glide of one band step at the corner, each direction as (times, shares)."""
+    try:
+        from benches import glide
+    except ImportError as error:
+        raise model.BenchError(f"the glide of a band step cannot be measured: {error}") from None
+    return {direction: glide.shape(direction) for direction in (1, -1)}
+
+
+def measure_plant(vdd, work):
+    """Settings of the ramp's plant, all from transistor runs at this corner."""
+    header, netlist, _ = spice.environment()
+    vt_lo, vt_hi = monitor.window(vdd)
+    vmid = monitor.middle(vdd)
+    values = model.parameters(header)
+    values.update({"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"])})
+    parts = model.filter_parts(Path(netlist).read_text(), values)
+    times = {}
+
+    # whole bank at the cold end, where the search runs
+    target = N * FREF
+    start = cpu()
+    points = bank_points(vt_lo, vmid, vt_hi)
+    found = grid.measure(f"ramp_bank_t{COLD:+.0f}", points, COLD)
+    bank = [found[(band, vmid)] for band in range(16)]
+    reach = {COLD: (found[(0, vt_lo)], found[(15, vt_hi)])}
+    print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V: " + " ".join(f"{f / 1e9:.4f}" for f in bank) + " GHz",
+          file=sys.stderr)
+    calibrated = {COLD: model.calibrated_band(bank, target)}
+    times["cold bank"] = cpu() - start
+
+    # bands around it at the hot end, with the bank's reach there
+    start = cpu()
+    levels = [float(v) for v in np.linspace(vt_lo - BEYOND, vt_hi + BEYOND, LEVELS)]
+    near = list(range(max(0, calibrated[COLD] - HOT_REACH), min(15, calibrated[COLD] + HOT_REACH) + 1))
+    points = [(15, vt_hi)] + grid.snake(near, levels) + [(0, vt_lo)]
+    holds = [grid.hold_for(GRID_FLOOR * target)] * (len(points) - 1) + [grid.bank_hold(0)]
+    hot = grid.measure(f"ramp_grid_t{HOT:+.0f}", points, HOT, holds)
+    reach[HOT] = (hot[(0, vt_lo)], hot[(15, vt_hi)])
+    calibrated[HOT] = nearest_band({band: hot[(band, vmid)] for band in near}, target)
+    times["hot grid"] = cpu() - start
+
+    # the same bands at the cold end and at room temperature
+    start = cpu()
+    bands = grid_bands(calibrated[COLD], calibrated[HOT])
+    runs = {HOT: hot}
+    for temp in (COLD, ROOM):
+        points = grid.snake(bands, levels)
+        runs[temp] = grid.measure(f"ramp_grid_t{temp:+.0f}", points, temp,
+                                  [grid.hold_for(GRID_FLOOR * target)] * len(points))
+    curves = {band: [] for band in bands}
+    for temp in (COLD, ROOM, HOT):
+        for band in bands:
+            curve = [runs[temp][(band, v)] for v in levels]
+            curves[band].append(curve)
+            print(f"band {band:2d} at {temp:+4.0f} C: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz"
+                                                                   for v, f in zip(levels, curve)), file=sys.stderr)
+    times["cold and room grid"] = cpu() - start
+
+    # pump at each temperature
+    start = cpu()
+    outputs = [vt_lo - 0.05, vt_lo, vmid, vt_hi, vt_hi + 0.05]
+    pairs = []
+    for temp in (COLD, ROOM, HOT):
+        pairs.append(pump_dc.currents(N, outputs, temp=temp))
+        print(f"CP_CODE {N} at {temp:+.0f} C: " + ", ".join(f"{v:.4f} V UP {u * 1e6:.3f} DN {d * 1e6:.3f} uA"
+                                                          for v, (u, d) in zip(outputs, pairs[-1])), file=sys.stderr)
+    times["pump"] = cpu() - start
+
+    start = cpu()
+    shapes = glide_shapes()
+    times["glide"] = cpu() - start
+
+    settings = {
+        "fref": FREF, "vdd": vdd, "vmid": vmid, "filter": list(parts),
+        "oscillator": {"temps": [COLD, ROOM, HOT], "levels": levels, "curves": {str(b): c for b, c in curves.items()},
+                       "bank": {str(COLD): bank}},
+        "pump": {"code": N, "temps": [COLD, ROOM, HOT], "levels": outputs, "pairs": pairs},
+        "glide": {"up": [list(map(float, a)) for a in shapes[1]], "down": [list(map(float, a)) for a in shapes[-1]]},
+        "ramp": {"cold": COLD, "hot": HOT, "degrees_per_us": DEGREES_PER_US, "hold_cycles": HOLD_CYCLES, "n": N,
+                 "step_wait_cycles": rtl_parameters()["HOLDOFF_CYCLES"]},
+        "record": str(work / "ramp_record.npz"),
+    }
+    return settings, calibrated, reach, times
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/ramp")).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settings, calibrated, reach, times = measure_plant(vdd, work)
+    for temp in (COLD, HOT):
+        print(f"at {temp:+.0f} C the bank reaches {reach[temp][0] / 1e9:.4f} to {reach[temp][1] / 1e9:.4f} GHz, "
+              f"and the search picks band {calibrated[temp]} at N = {N}", file=sys.stderr)
+    print(f"reach_low_cold_ghz = {reach[COLD][0] / 1e9:.4f}")
+    print(f"reach_high_cold_ghz = {reach[COLD][1] / 1e9:.4f}")
+    print(f"reach_low_hot_ghz = {reach[HOT][0] / 1e9:.4f}")
+    print(f"reach_high_hot_ghz = {reach[HOT][1] / 1e9:.4f}")
+
+    # both ramps with the controller
+    path = work / "ramp_settings.json"
+    path.write_text(json.dumps(settings))
+    start = cpu()
+    result = simulate("benches.ramp.run", "ramp_top", work / "cocotb", sources=RTL + ["benches/ramp/ramp_top.sv"],
+                      env={"VESRA_RAMP_SETTINGS": str(path)})
+    times["ramps"] = cpu() - start
+    print("CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in times.items()), file=sys.stderr)
+    if not result.get("completed"):
+        raise SimulationError(f"the ramp run stopped at cycle {result.get('cycles')}: {result.get('error')}")
+    if not result.get("locked"):
+        raise figures.FigureError(f"no lock at {COLD:+.0f} C within the run's limit, band {result.get('band')}")
+    print(f"model: {result['model_us_per_cycle']:.1f} us a cycle of CPU, controller and harness "
+          f"{result['other_us_per_cycle']:.1f} us", file=sys.stderr)
+
+    found = report(result, np.load(settings["record"]), rtl_parameters()["HOLDOFF_CYCLES"])
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def report(result, record, window):
+    """Print the figures of a run from its summary and per-cycle record; window is the hold-off."""
+    lock, end, total = result["lock_cycle"], result["end_cycle"], result["cycles"]
+    if any(np.asarray(record[name]).size != total for name in ("temp", "error", "rises", "locked", "band")):
+        raise figures.FigureError(f"the record does not hold the run's {total} cycles")
+    if not 0 <= lock < result["fall_cycle"] < end < total:
+        raise figures.FigureError(f"the run's marks {lock}, {result['fall_cycle']}, {end}, {total} are out of order")
+    ramps, override = slice(lock, end), slice(end, total)
+    errors, rises = record["error"], record["rises"]
+    slips = figures.slips(errors[ramps], rises[ramps])
+    unlocked = figures.unlocked_us(record["locked"][ramps])
+    step_slips = figures.slips(errors[override], rises[override])
+    step_unlocked = float(np.count_nonzero(~np.asarray(record["locked"][override]).astype(bool)) * figures.PERIOD * 1e6)
+
+    phase = figures.unwrapped(errors[lock:], rises[lock:])
+    steps = figures.band_steps(record["band"][lock:], phase, record["temp"][lock:], window)
+    ramp_steps = [step for step in steps if step["cycle"] < end - lock]
+    print(f"locked at {COLD:+.0f} C in band {result['lock_band']}, band {result['hot_band']} at {HOT:+.0f} C, "
+          f"band {result['end_band']} back at {COLD:+.0f} C", file=sys.stderr)
+    print(f"{len(ramp_steps)} band re-selections in the ramps, then {len(steps) - len(ramp_steps)} steps by the "
+          "band override at the cold end:", file=sys.stderr)
+    for step in steps:
+        if step["cycle"] >= end - lock:
+            leg = "override"
+        else:
+            leg = "rising" if step["cycle"] < result["fall_cycle"] - lock else "falling"
+        print(f"  {step['from']:2d} -> {step['to']:2d} at {step['temp']:+7.2f} C ({leg}), peak error "
+              f"{step['peak_deg']:.2f} deg, {step['excursion_deg']:.2f} deg from the error before it", file=sys.stderr)
+    print(f"largest phase error in the ramps {np.max(np.abs(phase[:end - lock])):.2f} deg", file=sys.stderr)
+    worst = figures.worst_step(steps)
+    return {
+        "slips": slips,
+        "unlocked_us": unlocked,
+        "band_step_error_deg": worst["peak_deg"],
+        "band_steps": len(ramp_steps),
+        "band_cold": result["lock_band"],
+        "band_hot": result["hot_band"],
+        "step_slips": step_slips,
+        "step_unlocked_us": step_unlocked,
+    }
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.BenchError, ModelError, PlantError, CaseError, figures.FigureError, measure.MeasureError,
+            spice.SpiceError, pump_dc.RunError, SimulationError, KeyError) as error:
+        sys.exit(f"ramp: {error}")

@@ -1,0 +1,148 @@
+"""The ramp's plant from block measurements: f(band, VTUNE, T), Icp(T) and the glide of a band step."""
+
+import json
+import math
+
+import numpy as np
+
+from benches.model import PumpTable, Tuning
+from model.event import ModelError, Plant
+
+# Bands measured only at VMID serve the band search, which holds VTUNE there
+SEARCH_REACH = 0.01
+# Temperatures a little outside the measured ones are allowed for rounding of the ramp
+TEMP_SLACK = 0.5
+
+
+class PlantError(ValueError):
+    pass
+
+
+def lagrange(temps, temp):
+    """Weights of quadratic (or linear, for two points) interpolation at temp through temps."""
+    weights = []
+    for i, ti in enumerate(temps):
+        w = 1.0
+        for j, tj in enumerate(temps):
+            if j != i:
+                w *= (temp - tj) / (ti - tj)
+        weights.append(w)
+    return weights
+
+
+class Oscillator:
+    """f(band, VTUNE, T): a tuning curve for each grid band at each temperature, interpolated in VTUNE as
+    the model bench does and quadratically in temperature. Bands outside the grid are known at VMID
+    only, at the temperatures of the bank (the cold end), for the band search."""
+
+    def __init__(self, temps, levels, curves, bank, vmid):
+        self.temps = [float(t) for t in temps]
+        if len(self.temps) < 2 or sorted(set(self.temps)) != self.temps:
+            raise PlantError(f"temperatures {temps} must rise, two at least")
+        self.levels = np.asarray(levels, dtype=float)
+        self.vmid = float(vmid)
+        self.grid = sorted(int(b) for b in curves)
+        self.tunings = []
+        for temp in self.temps:
+            table = {}
+            for band in self.grid:
+                curve = np.asarray(curves[band][self.temps.index(temp)], dtype=float)
+                if curve.shape != self.levels.shape or not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+                    raise PlantError(f"band {band} at {temp:g} C: the curve {curve} does not rise with VTUNE")
+                table[band] = curve
+            self.tunings.append(Tuning(self.levels, table))
+        self.bank_temps = sorted(float(t) for t in bank)
+        self.bank = {band: [float(bank[t][band]) for t in self.bank_temps] for band in range(16)}
+        if any(not all(f > 0 for f in fs) for fs in self.bank.values()):
+            raise PlantError("the bank needs a positive frequency for every band at each temperature")
+
+    def _weights(self, temps, temp):
+        if not temps[0] - TEMP_SLACK <= temp <= temps[-1] + TEMP_SLACK:
+            raise ModelError(f"{temp:g} C lies outside the measured {temps[0]:g} to {temps[-1]:g} C")
+        return lagrange(temps, temp) if len(temps) > 1 else [1.0]
+
+    def __call__(self, band, vtune, temp):
+        band = int(band)
+        if band in self.grid:
+            weights = self._weights(self.temps, temp)
+            return sum(w * t.frequency(band, vtune) for w, t in zip(weights, self.tunings))
+        if abs(vtune - self.vmid) > SEARCH_REACH:
+            raise ModelError(f"band {band} was measured at VMID only, and is asked for at {vtune:.4f} V")
+        weights = self._weights(self.bank_temps, temp)
+        f = sum(w * b for w, b in zip(weights, self.bank[band]))
+        # the relative gain of the nearest grid band, at the nearest measured temperature
+        near = min(self.grid, key=lambda b: abs(b - band))
+        tuning = self.tunings[int(np.argmin([abs(t - temp) for t in self.temps]))]
+        relative = tuning.gain(near, self.vmid) / tuning.frequency(near, self.vmid)
+        return f * (1.0 + relative * (vtune - self.vmid))
+
+
+class Pump:
+    """UP and DN currents at one code, linear in the output level and quadratic in temperature."""
+
+    def __init__(self, code, temps, levels, tables):
+        self.code = int(code)
+        self.temps = [float(t) for t in temps]
+        self.tables = [PumpTable(levels, {self.code: pairs}) for pairs in tables]
+
+    def __call__(self, code, vout, temp):
+        if code != self.code:
+            raise ModelError(f"CP_CODE {code} was not measured, only {self.code}")
+        if not self.temps[0] - TEMP_SLACK <= temp <= self.temps[-1] + TEMP_SLACK:
+            raise ModelError(f"{temp:g} C lies outside the pump's {self.temps[0]:g} to {self.temps[-1]:g} C")
+        weights = lagrange(self.temps, temp)
+        pairs = [table.current(code, vout) for table in self.tables]
+        return (sum(w * p[0] for w, p in zip(weights, pairs)), sum(w * p[1] for w, p in zip(weights, pairs)))
+
+
+class Glide:
+    """Share of a band step's frequency change against time since the step, one shape for each direction.
+
+    The model calls it with the time alone, so the bench sets direction before the band changes.
+    """
+
+    def __init__(self, up, down):
+        self.shapes = {}
+        for name, direction, (times, shares) in (("up", 1, up), ("down", -1, down)):
+            times, shares = np.asarray(times, dtype=float), np.asarray(shares, dtype=float)
+            if (times.ndim != 1 or times.shape != shares.shape or times.size < 2 or np.any(np.diff(times) <= 0)
+                    or not np.all(np.isfinite(shares)) or abs(shares[0]) > 0.05 or abs(shares[-1] - 1) > 1e-3):
+                raise PlantError(f"the {name} glide must run from 0 to 1 over rising times")
+            self.shapes[direction] = (times, shares)
+        self.direction = 1
+
+    def __call__(self, elapsed):
+        times, shares = self.shapes[self.direction]
+        if elapsed >= times[-1]:
+            return 1.0
+        return float(np.interp(elapsed, times, shares))
+
+    def length(self, direction):
+        return float(self.shapes[direction][0][-1])
+
+
+def make_plant(settings):
+    """(Plant, Glide) from the settings that the bench writes for the cocotb run."""
+    try:
+        osc = settings["oscillator"]
+        oscillator = Oscillator(osc["temps"], osc["levels"], {int(b): c for b, c in osc["curves"].items()},
+                                {float(t): v for t, v in osc["bank"].items()}, settings["vmid"])
+        pump_data = settings["pump"]
+        pump = Pump(pump_data["code"], pump_data["temps"], pump_data["levels"], pump_data["pairs"])
+        glide = Glide(settings["glide"]["up"], settings["glide"]["down"])
+        plant = Plant(fref=float(settings["fref"]), filter=tuple(float(x) for x in settings["filter"]),
+                      vdd=float(settings["vdd"]), oscillator=oscillator, pump=pump, glide=glide,
+                      delay=float(settings.get("delay", 0.0)))
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlantError(f"the plant settings are incomplete or garbled: {error!r}") from error
+    if not math.isfinite(plant.fref) or plant.fref <= 0:
+        raise PlantError(f"fref {plant.fref} must be positive")
+    return plant, glide
+
+
+def load(path):
+    try:
+        with open(path) as stream:
+            return make_plant(json.load(stream))
+    except (OSError, ValueError) as error:
+        raise PlantError(f"{path}: {error}") from error
