@@ -127,3 +127,256 @@ def test_garbled_step_record_fails():
     phase[3] = np.nan
     with pytest.raises(figures.FigureError):
         figures.band_steps(bands, phase, temps, window=100)
+
+
+# Plant
+
+LEVELS = [0.22, 0.285, 0.35, 0.415, 0.48]
+TEMPS = [-40.0, 27.0, 125.0]
+
+
+def ring(band, vtune, temp):
+    """A bank that slows 0.05 % a degree and bends in temperature, for known answers."""
+    return 3.0e9 * 1.09 ** (band - 7) * (1 + 0.9 * (vtune - 0.35)) * (1 - 5e-4 * (temp - 27) + 1e-6 * (temp - 27) ** 2)
+
+
+def settings(pump_pairs=None, up=None, down=None):
+    curves = {str(b): [[ring(b, v, t) for v in LEVELS] for t in TEMPS] for b in (7, 8, 9, 10)}
+    pairs = pump_pairs or [[[12e-6, 12.5e-6]] * 5, [[16e-6, 16e-6]] * 5, [[21e-6, 20e-6]] * 5]
+    return {
+        "fref": 250e6, "vdd": 0.7, "vmid": 0.35, "filter": [2.45e3, 70e-12, 1.45e-12, 17e3, 0.104e-12],
+        "oscillator": {"temps": TEMPS, "levels": LEVELS, "curves": curves,
+                       "bank": {"-40.0": [ring(b, 0.35, -40) for b in range(16)]}},
+        "pump": {"code": 16, "temps": TEMPS, "levels": [0.2, 0.25, 0.35, 0.45, 0.5], "pairs": pairs},
+        "glide": {"up": up or [[0, 1e-6, 2e-6], [0, 0.3, 1]], "down": down or [[0, 3e-6], [0, 1]]},
+    }
+
+
+def test_oscillator_at_the_measured_points_and_between():
+    osc, _ = plant.make_plant(settings())
+    oscillator = osc.oscillator
+    for temp in TEMPS:
+        assert oscillator(8, 0.285, temp) == pytest.approx(ring(8, 0.285, temp), rel=1e-9)
+    # quadratic in temperature, so a quadratic drift is exact between the points
+    assert oscillator(9, 0.35, 80.0) == pytest.approx(ring(9, 0.35, 80.0), rel=1e-9)
+    assert oscillator(9, 0.30, -10.0) == pytest.approx(ring(9, 0.30, -10.0), rel=1e-6)
+
+
+def test_oscillator_temperature_runs_the_right_way():
+    osc, _ = plant.make_plant(settings())
+    assert osc.oscillator(8, 0.35, 125.0) < osc.oscillator(8, 0.35, 27.0) < osc.oscillator(8, 0.35, -40.0)
+
+
+def test_bank_band_away_from_vmid_is_estimated_from_the_gain():
+    osc, _ = plant.make_plant(settings())
+    assert osc.oscillator(3, 0.35, -40.0) == pytest.approx(ring(3, 0.35, -40.0))
+    assert not osc.oscillator.estimated
+    assert osc.oscillator(3, 0.30, -40.0) == pytest.approx(ring(3, 0.30, -40.0), rel=1e-9)
+    assert osc.oscillator.estimated
+
+
+def test_bank_band_away_from_the_cold_end_is_estimated_from_the_drift():
+    osc, _ = plant.make_plant(settings())
+    # the test ring drifts alike in every band, so the estimate is exact
+    assert osc.oscillator(3, 0.35, 60.0) == pytest.approx(ring(3, 0.35, 60.0), rel=1e-9)
+    assert osc.oscillator.estimated
+
+
+def test_oscillator_outside_the_measured_temperatures_fails():
+    osc, _ = plant.make_plant(settings())
+    with pytest.raises(ModelError):
+        osc.oscillator(8, 0.35, 130.0)
+
+
+def test_pump_interpolates_in_temperature_and_keeps_up_and_down_apart():
+    osc, _ = plant.make_plant(settings())
+    assert osc.pump(16, 0.35, -40.0) == pytest.approx((12e-6, 12.5e-6))
+    assert osc.pump(16, 0.35, 125.0) == pytest.approx((21e-6, 20e-6))
+    up, down = osc.pump(16, 0.35, 60.0)
+    assert 16e-6 < up < 21e-6 and 16e-6 < down < 20e-6
+    with pytest.raises(ModelError):
+        osc.pump(20, 0.35, 27.0)
+
+
+def test_glide_follows_the_direction_set():
+    _, glide = plant.make_plant(settings())
+    glide.direction = 1
+    assert glide(0.5e-6) == pytest.approx(0.15)
+    assert glide(1.5e-6) == pytest.approx(0.65)
+    assert glide(5e-6) == 1.0
+    glide.direction = -1
+    assert glide(1.5e-6) == pytest.approx(0.5)
+    assert glide.length(1) == pytest.approx(2e-6) and glide.length(-1) == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda s: s["oscillator"]["curves"]["8"][1].reverse(),
+    lambda s: s["oscillator"].pop("bank"),
+    lambda s: s["oscillator"]["bank"]["-40.0"].pop(),
+    lambda s: s["glide"].update(up=[[0, 1e-6], [0, 0.5]]),
+    lambda s: s["glide"].update(down=[[1e-6, 0], [0, 1]]),
+    lambda s: s.update(fref="fast"),
+    lambda s: s["pump"].update(pairs=[[[1e-6, 1e-6]] * 5] * 2),
+])
+def test_garbled_plant_fails(change):
+    data = settings()
+    change(data)
+    with pytest.raises(plant.PlantError):
+        osc, _ = plant.make_plant(data)
+        osc.pump(16, 0.35, 27.0)
+
+
+def test_plant_file_round_trip(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(settings()))
+    osc, glide = plant.load(path)
+    assert osc.oscillator(10, 0.415, 27.0) == pytest.approx(ring(10, 0.415, 27.0))
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(plant.PlantError):
+        plant.load(tmp_path / "bad.json")
+    with pytest.raises(plant.PlantError):
+        plant.load(tmp_path / "none.json")
+
+
+# Staircase runs
+
+from benches.ramp import __main__ as bench, grid  # noqa: E402
+
+
+def test_staircase_levels_and_windows():
+    starts = grid.times([1e-9, 1e-9, 2e-9, 0.5e-9])
+    assert starts == pytest.approx([2e-9, 3e-9, 5e-9])
+    text = grid.staircase([0.2, 0.3, "{vdd}", 0.1], starts)
+    assert text.startswith("PWL(0 0.2 2e-09 0.2 2.02e-09 0.3 3e-09 0.3 3.02e-09 {vdd} 5e-09 {vdd} 5.02e-09 0.1")
+    spans = grid.windows(starts, 5.5e-9)
+    assert np.array(spans) == pytest.approx(np.array([(grid.FIRST, 2e-9), (2e-9 + grid.SKIP, 3e-9),
+                                                      (3e-9 + grid.SKIP, 5e-9), (5e-9 + grid.SKIP, 5.5e-9)]))
+
+
+def test_snake_keeps_steps_small():
+    points = grid.snake([7, 8, 9], [0.2, 0.3, 0.4])
+    assert points == [(7, 0.2), (7, 0.3), (7, 0.4), (8, 0.4), (8, 0.3), (8, 0.2), (9, 0.2), (9, 0.3), (9, 0.4)]
+
+
+def test_holds_cover_two_periods():
+    assert grid.hold_for(4e9) == grid.HOLD
+    assert grid.hold_for(1e9) == pytest.approx(grid.SKIP + 2e-9)
+    assert grid.bank_hold(0) > grid.bank_hold(8) >= grid.HOLD
+
+
+def test_deck_steps_band_and_tuning_together():
+    points = [(8, 0.3), (8, 0.4), (9, 0.4)]
+    deck = grid.staircase_deck(points, grid.times([1e-9] * 3))
+    assert "VFAST BAND_FAST 0 {vdd}" in deck
+    assert "VTUNE VTUNE 0 PWL(0 0.3 2e-09 0.3 2.02e-09 0.4 3e-09 0.4 3.02e-09 0.4)" in deck
+    # BAND_T_8 rises for band 9 only, BAND_T_7 is high throughout
+    assert "VBAND8 BAND_T_8 0 PWL(0 0 2e-09 0 2.02e-09 0 3e-09 0 3.02e-09 {vdd})" in deck
+    assert "VBAND7 BAND_T_7 0 PWL(0 {vdd} 2e-09 {vdd} 2.02e-09 {vdd} 3e-09 {vdd} 3.02e-09 {vdd})" in deck
+
+
+def test_measure_needs_two_levels():
+    with pytest.raises(Exception):
+        grid.measure("one", [(8, 0.35)], 27.0)
+
+
+# Band choice
+
+BANK = {band: 2.0e9 * 1.09 ** band for band in range(16)}
+
+
+@pytest.mark.parametrize("target", [3.0e9, 3.9e9, 4.0e9, 4.4e9])
+def test_nearest_band_known_answer(target):
+    near = {band: f for band, f in BANK.items() if 4 <= band <= 12}
+    assert bench.nearest_band(near, target) == min(BANK, key=lambda b: abs(BANK[b] - target))
+
+
+def test_nearest_band_at_the_edge_of_the_measured_fails():
+    near = {band: BANK[band] for band in (7, 8, 9)}
+    with pytest.raises(Exception, match="edge"):
+        bench.nearest_band(near, BANK[7] * 0.97)
+    with pytest.raises(Exception, match="edge"):
+        bench.nearest_band(near, BANK[9] * 1.03)
+    assert bench.nearest_band({band: BANK[band] for band in (0, 1, 2)}, 1e9) == 0
+
+
+def test_garbled_bands_fail():
+    with pytest.raises(Exception):
+        bench.nearest_band({7: 3e9, 9: 4e9, 10: 4.5e9}, 4e9)
+    with pytest.raises(Exception):
+        bench.nearest_band({7: 3e9, 8: 2.9e9, 9: 4e9}, 3.5e9)
+
+
+@pytest.mark.parametrize("cold, hot, bands", [(8, 9, [7, 8, 9, 10]), (9, 8, [7, 8, 9, 10]), (8, 8, [7, 8, 9]),
+                                              (0, 1, [0, 1, 2]), (15, 15, [14, 15])])
+def test_grid_bands_in_both_orders(cold, hot, bands):
+    assert bench.grid_bands(cold, hot) == bands
+
+
+def test_tuning_levels_hold_vmid_exactly():
+    vt_lo, vt_hi = 5 / 14 * 0.735, 9 / 14 * 0.735
+    levels = bench.tuning_levels(vt_lo, 0.3675, vt_hi)
+    assert levels[2] == 0.3675
+    assert levels[0] == pytest.approx(vt_lo - bench.BEYOND) and levels[-1] == pytest.approx(vt_hi + bench.BEYOND)
+    assert np.diff(levels) == pytest.approx(np.full(4, (vt_hi - vt_lo + 2 * bench.BEYOND) / 4))
+
+
+def test_bank_points_reach_both_ends():
+    points = bench.bank_points(0.25, 0.35, 0.45)
+    assert points[0] == (15, 0.45) and points[-1] == (0, 0.25)
+    assert [band for band, v in points if v == 0.35] == list(range(15, -1, -1))
+
+
+# Report of a run
+
+def run_record(bump_ramp=10.0, bump_override=30.0, slip_at=None, dip=0):
+    """Lock at 100, ramps to 3100 with one step at 1000, override steps at 3200 and 3600, end at 4000."""
+    total = 4000
+    error = np.full(total, 1.0, dtype=np.float32)
+    rises = np.ones(total, dtype=np.int8)
+    band = np.full(total, 8, dtype=np.int8)
+    band[1000:] = 9
+    band[3200:3600] = 10
+    for start, peak in ((1000, bump_ramp), (3200, bump_override), (3600, -bump_override / 2)):
+        error[start:start + 50] += peak * np.sin(np.linspace(0, np.pi, 50))
+    if slip_at is not None:
+        rises[slip_at] = 2
+    locked = np.ones(total, dtype=np.int8)
+    locked[:100] = 0
+    locked[2000:2000 + dip] = 0
+    record = {"temp": np.linspace(-40, 125, total), "error": error, "rises": rises, "locked": locked, "band": band}
+    result = {"lock_cycle": 100, "fall_cycle": 1600, "end_cycle": 3100, "cycles": total, "lock_band": 8,
+              "hot_band": 9, "end_band": 9}
+    return result, record
+
+
+def test_report_known_answers():
+    found = bench.report(*run_record(), window=4096)
+    assert found["slips"] == 0 and found["unlocked_us"] == 0
+    assert found["band_steps"] == 1
+    assert found["band_step_error_deg"] == pytest.approx(31.0, abs=0.05)
+    assert found["step_slips"] == 0
+
+
+@pytest.mark.parametrize("ramp, override", [(50.0, 20.0), (20.0, 50.0)])
+def test_report_takes_the_worst_step_in_both_orders(ramp, override):
+    found = bench.report(*run_record(ramp, override), window=4096)
+    assert found["band_step_error_deg"] == pytest.approx(51.0, abs=0.05)
+
+
+def test_report_counts_ramp_slips_and_lost_lock_apart_from_the_override():
+    found = bench.report(*run_record(slip_at=2500, dip=250), window=4096)
+    assert found["slips"] == 1 and found["step_slips"] == 0
+    assert found["unlocked_us"] == pytest.approx(1.0)
+    found = bench.report(*run_record(slip_at=3300), window=4096)
+    assert found["slips"] == 0 and found["step_slips"] == 1
+
+
+def test_report_of_a_short_record_fails():
+    result, record = run_record()
+    record["band"] = record["band"][:-1]
+    with pytest.raises(figures.FigureError):
+        bench.report(result, record, window=4096)
+    result, record = run_record()
+    result["end_cycle"] = 5000
+    with pytest.raises(figures.FigureError):
+        bench.report(result, record, window=4096)

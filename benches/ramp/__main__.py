@@ -55,6 +55,12 @@ def nearest_band(frequencies, target):
     return band
 
 
+def tuning_levels(vt_lo, vmid, vt_hi):
+    """LEVELS evenly spaced from BEYOND below the window to BEYOND above it, VMID exactly in the middle."""
+    step = (vt_hi - vt_lo + 2 * BEYOND) / (LEVELS - 1)
+    return [vmid + (k - LEVELS // 2) * step for k in range(LEVELS)]
+
+
 def grid_bands(cold_band, hot_band):
     """The bands the ramps can reach: both calibrated bands and all between, with one more each side."""
     low, high = sorted((cold_band, hot_band))
@@ -94,7 +100,7 @@ def measure_plant(vdd, work):
 
     # bands around it at the hot end, with the bank's reach there
     start = cpu()
-    levels = [float(v) for v in np.linspace(vt_lo - BEYOND, vt_hi + BEYOND, LEVELS)]
+    levels = tuning_levels(vt_lo, vmid, vt_hi)
     near = list(range(max(0, calibrated[COLD] - HOT_REACH), min(15, calibrated[COLD] + HOT_REACH) + 1))
     points = [(15, vt_hi)] + grid.snake(near, levels) + [(0, vt_lo)]
     holds = [grid.hold_for(GRID_FLOOR * target)] * (len(points) - 1) + [grid.bank_hold(0)]
@@ -174,6 +180,9 @@ def main():
     print(f"model: {result['model_us_per_cycle']:.1f} us a cycle of CPU, controller and harness "
           f"{result['other_us_per_cycle']:.1f} us", file=sys.stderr)
 
+    if result["estimated"]:
+        print("ramp: after a loss of lock the model used bands measured at VMID at the cold end only, scaled by "
+              "the drift and gain of the nearest measured band", file=sys.stderr)
     found = report(result, np.load(settings["record"]), rtl_parameters()["HOLDOFF_CYCLES"])
     for name, value in found.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -9,7 +9,7 @@ from benches.model import PumpTable, Tuning
 from model.event import ModelError, Plant
 
 # Bands measured only at VMID serve the band search, which holds VTUNE there
-SEARCH_REACH = 0.01
+SEARCH_REACH = 0.005
 # Temperatures a little outside the measured ones are allowed for rounding of the ramp
 TEMP_SLACK = 0.5
 
@@ -32,8 +32,12 @@ def lagrange(temps, temp):
 
 class Oscillator:
     """f(band, VTUNE, T): a tuning curve for each grid band at each temperature, interpolated in VTUNE as
-    the model bench does and quadratically in temperature. Bands outside the grid are known at VMID
-    only, at the temperatures of the bank (the cold end), for the band search."""
+    the model bench does and quadratically in temperature.
+
+    Bands outside the grid are measured at VMID only, at the temperatures of the bank (the cold end),
+    for the band search. Anywhere else, which only a loss of lock leads to, they are taken from the
+    bank scaled by the nearest grid band's drift and relative gain, and estimated is set.
+    """
 
     def __init__(self, temps, levels, curves, bank, vmid):
         self.temps = [float(t) for t in temps]
@@ -52,9 +56,12 @@ class Oscillator:
                 table[band] = curve
             self.tunings.append(Tuning(self.levels, table))
         self.bank_temps = sorted(float(t) for t in bank)
+        if not self.bank_temps or any(len(bank[t]) != 16 for t in self.bank_temps):
+            raise PlantError("the bank needs 16 bands at each of its temperatures")
         self.bank = {band: [float(bank[t][band]) for t in self.bank_temps] for band in range(16)}
         if any(not all(f > 0 for f in fs) for fs in self.bank.values()):
             raise PlantError("the bank needs a positive frequency for every band at each temperature")
+        self.estimated = False
 
     def _weights(self, temps, temp):
         if not temps[0] - TEMP_SLACK <= temp <= temps[-1] + TEMP_SLACK:
@@ -67,11 +74,17 @@ class Oscillator:
             weights = self._weights(self.temps, temp)
             return sum(w * t.frequency(band, vtune) for w, t in zip(weights, self.tunings))
         if abs(vtune - self.vmid) > SEARCH_REACH:
-            raise ModelError(f"band {band} was measured at VMID only, and is asked for at {vtune:.4f} V")
-        weights = self._weights(self.bank_temps, temp)
-        f = sum(w * b for w, b in zip(weights, self.bank[band]))
-        # the relative gain of the nearest grid band, at the nearest measured temperature
+            self.estimated = True
         near = min(self.grid, key=lambda b: abs(b - band))
+        if self.bank_temps[0] - TEMP_SLACK <= temp <= self.bank_temps[-1] + TEMP_SLACK:
+            weights = self._weights(self.bank_temps, temp)
+            f = sum(w * b for w, b in zip(weights, self.bank[band]))
+        else:
+            closest = min(self.bank_temps, key=lambda t: abs(t - temp))
+            drift = self(near, self.vmid, temp) / self(near, self.vmid, closest)
+            f = self.bank[band][self.bank_temps.index(closest)] * drift
+            self.estimated = True
+        # the relative gain of the nearest grid band, at the nearest measured temperature
         tuning = self.tunings[int(np.argmin([abs(t - temp) for t in self.temps]))]
         relative = tuning.gain(near, self.vmid) / tuning.frequency(near, self.vmid)
         return f * (1.0 + relative * (vtune - self.vmid))
@@ -83,6 +96,11 @@ class Pump:
     def __init__(self, code, temps, levels, tables):
         self.code = int(code)
         self.temps = [float(t) for t in temps]
+        if len(tables) != len(self.temps) or any(len(pairs) != len(levels) for pairs in tables):
+            raise PlantError(f"the pump needs a current pair at each of {len(levels)} levels and {len(self.temps)} "
+                             "temperatures")
+        if any(not (up > 0 and down > 0) for pairs in tables for up, down in pairs):
+            raise PlantError("the pump's currents must all be positive")
         self.tables = [PumpTable(levels, {self.code: pairs}) for pairs in tables]
 
     def __call__(self, code, vout, temp):
@@ -133,7 +151,7 @@ def make_plant(settings):
         plant = Plant(fref=float(settings["fref"]), filter=tuple(float(x) for x in settings["filter"]),
                       vdd=float(settings["vdd"]), oscillator=oscillator, pump=pump, glide=glide,
                       delay=float(settings.get("delay", 0.0)))
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, IndexError) as error:
         raise PlantError(f"the plant settings are incomplete or garbled: {error!r}") from error
     if not math.isfinite(plant.fref) or plant.fref <= 0:
         raise PlantError(f"fref {plant.fref} must be positive")
