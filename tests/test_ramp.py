@@ -343,7 +343,10 @@ def run_record(bump_ramp=10.0, bump_override=30.0, slip_at=None, dip=0):
     locked = np.ones(total, dtype=np.int8)
     locked[:100] = 0
     locked[2000:2000 + dip] = 0
-    record = {"temp": np.linspace(-40, 125, total), "error": error, "rises": rises, "locked": locked, "band": band}
+    temp = np.full(total, -40.0)
+    temp[100:1600] = np.linspace(-40, 125, 1500)
+    temp[1600:3100] = np.linspace(125, -40, 1500)
+    record = {"temp": temp, "error": error, "rises": rises, "locked": locked, "band": band}
     result = {"lock_cycle": 100, "fall_cycle": 1600, "end_cycle": 3100, "cycles": total, "lock_band": 8,
               "hot_band": 9, "end_band": 9}
     return result, record
@@ -379,4 +382,11 @@ def test_report_of_a_short_record_fails():
     result, record = run_record()
     result["end_cycle"] = 5000
     with pytest.raises(figures.FigureError):
+        bench.report(result, record, window=4096)
+
+
+def test_report_of_a_ramp_that_stopped_short_fails():
+    result, record = run_record()
+    record["temp"][1400:1600] = record["temp"][1399]
+    with pytest.raises(figures.FigureError, match="reached"):
         bench.report(result, record, window=4096)

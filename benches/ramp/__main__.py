@@ -195,6 +195,10 @@ def report(result, record, window):
         raise figures.FigureError(f"the record does not hold the run's {total} cycles")
     if not 0 <= lock < result["fall_cycle"] < end < total:
         raise figures.FigureError(f"the run's marks {lock}, {result['fall_cycle']}, {end}, {total} are out of order")
+    temps = record["temp"]
+    if abs(temps[result["fall_cycle"] - 1] - HOT) > 0.01 or abs(temps[end - 1] - COLD) > 0.01:
+        raise figures.FigureError(f"the ramps reached {temps[result['fall_cycle'] - 1]:g} C and came back to "
+                                  f"{temps[end - 1]:g} C, not {HOT:g} and {COLD:g} C")
     ramps, override = slice(lock, end), slice(end, total)
     errors, rises = record["error"], record["rises"]
     slips = figures.slips(errors[ramps], rises[ramps])

@@ -14,10 +14,9 @@ START = 2.0e-9
 HOLD = 0.8e-9
 EDGE = 20e-12
 SKIP = 0.25e-9
-# Runs at -40 C stopped with a timestep too small at 2.5 ps, so these runs take 2 ps and are made
-# again at 1 ps if that happens too.
-LARGEST_STEP = 2e-12
-SAFE_STEP = 1e-12
+# 50 points a cycle at 4 GHz. A run that stops with a timestep too small is made again at 2 ps.
+LARGEST_STEP = 5e-12
+SAFE_STEP = 2e-12
 # A level must hold two periods after the skip. The bank is guessed no slower than this at band 0
 # and rising at least this much a band.
 SLOWEST = 1.4e9
