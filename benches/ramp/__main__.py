@@ -86,6 +86,11 @@ def measure_plant(vdd, work):
     parts = model.filter_parts(Path(netlist).read_text(), values)
     times = {}
 
+    # glide of a band step
+    start = cpu()
+    shapes = glide_shapes()
+    times["glide"] = cpu() - start
+
     # whole bank at the cold end, where the search runs
     target = N * FREF
     start = cpu()
@@ -135,10 +140,6 @@ def measure_plant(vdd, work):
         print(f"CP_CODE {N} at {temp:+.0f} C: " + ", ".join(f"{v:.4f} V UP {u * 1e6:.3f} DN {d * 1e6:.3f} uA"
                                                           for v, (u, d) in zip(outputs, pairs[-1])), file=sys.stderr)
     times["pump"] = cpu() - start
-
-    start = cpu()
-    shapes = glide_shapes()
-    times["glide"] = cpu() - start
 
     settings = {
         "fref": FREF, "vdd": vdd, "vmid": vmid, "filter": list(parts),
