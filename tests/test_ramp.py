@@ -347,7 +347,7 @@ def run_record(bump_ramp=10.0, bump_override=30.0, slip_at=None, dip=0):
     temp[100:1600] = np.linspace(-40, 125, 1500)
     temp[1600:3100] = np.linspace(125, -40, 1500)
     record = {"temp": temp, "error": error, "rises": rises, "locked": locked, "band": band}
-    result = {"lock_cycle": 100, "fall_cycle": 1600, "end_cycle": 3100, "cycles": total, "lock_band": 8,
+    result = {"cold": -40.0, "hot": 125.0, "lock_cycle": 100, "fall_cycle": 1600, "end_cycle": 3100, "cycles": total, "lock_band": 8,
               "hot_band": 9, "end_band": 9}
     return result, record
 

@@ -196,10 +196,10 @@ def report(result, record, window):
         raise figures.FigureError(f"the record does not hold the run's {total} cycles")
     if not 0 <= lock < result["fall_cycle"] < end < total:
         raise figures.FigureError(f"the run's marks {lock}, {result['fall_cycle']}, {end}, {total} are out of order")
-    temps = record["temp"]
-    if abs(temps[result["fall_cycle"] - 1] - HOT) > 0.01 or abs(temps[end - 1] - COLD) > 0.01:
+    temps, cold, hot = record["temp"], result["cold"], result["hot"]
+    if abs(temps[result["fall_cycle"] - 1] - hot) > 0.01 or abs(temps[end - 1] - cold) > 0.01:
         raise figures.FigureError(f"the ramps reached {temps[result['fall_cycle'] - 1]:g} C and came back to "
-                                  f"{temps[end - 1]:g} C, not {HOT:g} and {COLD:g} C")
+                                  f"{temps[end - 1]:g} C, not {hot:g} and {cold:g} C")
     ramps, override = slice(lock, end), slice(end, total)
     errors, rises = record["error"], record["rises"]
     slips = figures.slips(errors[ramps], rises[ramps])
@@ -210,8 +210,8 @@ def report(result, record, window):
     phase = figures.unwrapped(errors[lock:], rises[lock:])
     steps = figures.band_steps(record["band"][lock:], phase, record["temp"][lock:], window)
     ramp_steps = [step for step in steps if step["cycle"] < end - lock]
-    print(f"locked at {COLD:+.0f} C in band {result['lock_band']}, band {result['hot_band']} at {HOT:+.0f} C, "
-          f"band {result['end_band']} back at {COLD:+.0f} C", file=sys.stderr)
+    print(f"locked at {cold:+.0f} C in band {result['lock_band']}, band {result['hot_band']} at {hot:+.0f} C, "
+          f"band {result['end_band']} back at {cold:+.0f} C", file=sys.stderr)
     print(f"{len(ramp_steps)} band re-selections in the ramps, then {len(steps) - len(ramp_steps)} steps by the "
           "band override at the cold end:", file=sys.stderr)
     for step in steps:

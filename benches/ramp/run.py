@@ -177,7 +177,8 @@ class Ramp:
 
         # one step each way at the cold end
         await self.steps(self.step_wait)
-        return {"locked": True, "estimated": self.plant.oscillator.estimated, "lock_cycle": lock_cycle, "lock_band": lock_band, "rise_cycle": rise,
+        return {"locked": True, "estimated": self.plant.oscillator.estimated, "cold": self.cold, "hot": self.hot,
+                "lock_cycle": lock_cycle, "lock_band": lock_band, "rise_cycle": rise,
                 "fall_cycle": fall, "hot_band": int(self.record["band"][fall - 1]), "end_cycle": end,
                 "end_band": end_band, "cycles": self.count}
 

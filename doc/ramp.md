@@ -66,7 +66,8 @@ direction and peak error.
 
 ## Results
 
-Model figures, plant from the schematic at each corner, commit e6896b6, with a band step taken as
+Model figures, plant from the schematic at each corner, commits 16ca5aa (tt) and e6896b6 (ss, ff), which
+differ only in the order of the runs, with a band step taken as
 sudden (0.3 ns) in place of the glide measurement, which was not in yet:
 
 | Figure | tt | ss | ff |
@@ -78,10 +79,10 @@ sudden (0.3 ns) in place of the glide measurement, which was not in yet:
 | largest phase error in the ramps | 8.7 deg | 20.7 deg | 6.1 deg |
 | band_step_error_deg | 9,088 | 104,095 | 25,301 |
 | step_slips | 30 | 289 | 72 |
-| CPU, transistor runs | 72 s | 61 s | 57 s |
-| CPU, cocotb ramps | 102 s | 87 s | 86 s |
+| CPU, transistor runs | 73 s | 61 s | 57 s |
+| CPU, cocotb ramps | 98 s | 87 s | 86 s |
 
 The ring's frequency at VMID moves by only a few percent from -40 to 125 C at every corner, so VTUNE stays
 inside the window and no ramp re-selects a band. The override steps slip at every corner, because the
-drawn bank steps within a nanosecond (see the note on band-step slips). The model costs 41 to 56 us
-of CPU a cycle and the controller in Icarus with the cocotb harness 48 to 59 us.
+drawn bank steps within a nanosecond (see the note on band-step slips). The model costs 44 to 48 us
+of CPU a cycle and the controller in Icarus with the cocotb harness 52 to 62 us.
