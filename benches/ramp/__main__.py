@@ -67,13 +67,15 @@ def grid_bands(cold_band, hot_band):
     return list(range(max(0, low - 1), min(15, high + 1) + 1))
 
 
-def glide_shapes():
-    """Measured glide of one band step at the corner, each direction as (times, shares)."""
+def glide_shapes(temp):
+    """Measured glide of one band step at the corner's process and supply and at temp, each direction as
+    (times, shares)."""
     try:
         from benches import glide
     except ImportError as error:
         raise model.BenchError(f"the glide of a band step cannot be measured: {error}") from None
-    return {direction: glide.shape(direction) for direction in (1, -1)}
+    found = glide.glide_shape(temp)
+    return {1: found["up"], -1: found["down"]}
 
 
 def measure_plant(vdd, work):
@@ -88,7 +90,7 @@ def measure_plant(vdd, work):
 
     # glide of a band step
     start = cpu()
-    shapes = glide_shapes()
+    shapes = glide_shapes(COLD)
     times["glide"] = cpu() - start
 
     # whole bank at the cold end, where the search runs
