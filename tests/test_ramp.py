@@ -148,7 +148,8 @@ def settings(pump_pairs=None, up=None, down=None):
         "oscillator": {"temps": TEMPS, "levels": LEVELS, "curves": curves,
                        "bank": {"-40.0": [ring(b, 0.35, -40) for b in range(16)]}},
         "pump": {"code": 16, "temps": TEMPS, "levels": [0.2, 0.25, 0.35, 0.45, 0.5], "pairs": pairs},
-        "glide": {"up": up or [[0, 1e-6, 2e-6], [0, 0.3, 1]], "down": down or [[0, 3e-6], [0, 1]]},
+        "glide": [{"temp": -40.0, "up": up or [[0, 1e-6, 2e-6], [0, 0.3, 1]], "down": down or [[0, 3e-6], [0, 1]]},
+                  {"temp": 125.0, "up": [[0, 4e-6], [0, 1]], "down": [[0, 5e-6], [0, 1]]}],
     }
 
 
@@ -198,23 +199,38 @@ def test_pump_interpolates_in_temperature_and_keeps_up_and_down_apart():
         osc.pump(20, 0.35, 27.0)
 
 
-def test_glide_follows_the_direction_set():
+def test_glide_follows_the_direction_and_temperature_set():
     _, glide = plant.make_plant(settings())
-    glide.direction = 1
+    glide.direction, glide.temp = 1, -30.0
     assert glide(0.5e-6) == pytest.approx(0.15)
     assert glide(1.5e-6) == pytest.approx(0.65)
     assert glide(5e-6) == 1.0
     glide.direction = -1
     assert glide(1.5e-6) == pytest.approx(0.5)
-    assert glide.length(1) == pytest.approx(2e-6) and glide.length(-1) == pytest.approx(3e-6)
+    glide.temp = 100.0
+    assert glide(1.5e-6) == pytest.approx(0.3)
+    glide.direction = 1
+    assert glide(1.5e-6) == pytest.approx(0.375)
+    assert glide.length(1, -40.0) == pytest.approx(2e-6) and glide.length(-1, -40.0) == pytest.approx(3e-6)
+    assert glide.length(1, 125.0) == pytest.approx(4e-6) and glide.length(-1, 60.0) == pytest.approx(5e-6)
+
+
+def test_glide_span_known_answer():
+    times = np.linspace(0, 2e-6, 201)
+    assert bench.glide_span(times, times / 2e-6) == pytest.approx(1.6e-6)
+    assert bench.glide_span(times, (times / 2e-6) ** 2) == pytest.approx((0.9 ** 0.5 - 0.1 ** 0.5) * 2e-6, rel=1e-3)
+    with pytest.raises(Exception):
+        bench.glide_span(times, 0.5 * times / 2e-6)
 
 
 @pytest.mark.parametrize("change", [
     lambda s: s["oscillator"]["curves"]["8"][1].reverse(),
     lambda s: s["oscillator"].pop("bank"),
     lambda s: s["oscillator"]["bank"]["-40.0"].pop(),
-    lambda s: s["glide"].update(up=[[0, 1e-6], [0, 0.5]]),
-    lambda s: s["glide"].update(down=[[1e-6, 0], [0, 1]]),
+    lambda s: s["glide"][0].update(up=[[0, 1e-6], [0, 0.5]]),
+    lambda s: s["glide"][1].update(down=[[1e-6, 0], [0, 1]]),
+    lambda s: s.update(glide=[]),
+    lambda s: s["glide"][0].pop("down"),
     lambda s: s.update(fref="fast"),
     lambda s: s["pump"].update(pairs=[[[1e-6, 1e-6]] * 5] * 2),
 ])

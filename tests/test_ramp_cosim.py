@@ -23,7 +23,7 @@ def run_ramp(tmp_path, glide_seconds):
                        "curves": {str(b): [[ring(b, v, t) for v in LEVELS] for t in TEMPS] for b in range(5, 14)},
                        "bank": {"-40.0": [ring(b, 0.35, -40) for b in range(16)]}},
         "pump": {"code": 16, "temps": TEMPS, "levels": [0.2, 0.5], "pairs": [[[16e-6, 16e-6]] * 2] * 3},
-        "glide": {"up": [[0, glide_seconds], [0, 1]], "down": [[0, glide_seconds], [0, 1]]},
+        "glide": [{"temp": -40.0, "up": [[0, glide_seconds], [0, 1]], "down": [[0, glide_seconds], [0, 1]]}],
         "ramp": {"cold": -40.0, "hot": -5.0, "degrees_per_us": 0.25, "hold_cycles": 256, "n": 16,
                  "step_wait_cycles": 4096},
         "record": str(tmp_path / "record.npz"),

@@ -20,6 +20,8 @@ from vesra import measure, monitor, spice
 FREF = 250e6
 N = 16
 COLD, ROOM, HOT = -40.0, 27.0, 125.0
+# glides measured at both ends; a step takes the one nearer its temperature
+GLIDE_TEMPS = (COLD, HOT)
 DEGREES_PER_US = 0.1
 HOLD_CYCLES = 256
 # tuning levels of the grid, from this far outside the window's edges
@@ -67,15 +69,32 @@ def grid_bands(cold_band, hot_band):
     return list(range(max(0, low - 1), min(15, high + 1) + 1))
 
 
-def glide_shapes(temp):
-    """Measured glide of one band step at the corner's process and supply and at temp, each direction as
-    (times, shares)."""
+def glide_shapes(temps):
+    """Measured glide of one band step at the corner's process and supply, each direction at each of temps."""
     try:
         from benches import glide
     except ImportError as error:
         raise model.BenchError(f"the glide of a band step cannot be measured: {error}") from None
-    found = glide.glide_shape(temp)
-    return {1: found["up"], -1: found["down"]}
+    entries = []
+    for temp in temps:
+        found = glide.glide_shape(temp)
+        entries.append({"temp": temp, **{name: [[float(x) for x in found[name][0]], [float(x) for x in found[name][1]]]
+                                         for name in ("up", "down")}})
+        for name in ("up", "down"):
+            times, shares = entries[-1][name]
+            print(f"glide {name} at {temp:+.0f} C: 10 to 90 % in {glide_span(times, shares) * 1e6:.3f} us, "
+                  f"over by {times[-1] * 1e6:.3f} us", file=sys.stderr)
+    return entries
+
+
+def glide_span(times, shares):
+    """Time from the share's first rise through 0.1 to its last rise through 0.9."""
+    times, shares = np.asarray(times, dtype=float), np.asarray(shares, dtype=float)
+    low = measure.crossings(times, shares, 0.1, "rise")
+    high = measure.crossings(times, shares, 0.9, "rise")
+    if low.size == 0 or high.size == 0:
+        raise model.BenchError("the glide does not rise through 10 and 90 % of the step")
+    return float(high[-1] - low[0])
 
 
 def measure_plant(vdd, work):
@@ -90,7 +109,7 @@ def measure_plant(vdd, work):
 
     # glide of a band step
     start = cpu()
-    shapes = glide_shapes(COLD)
+    shapes = glide_shapes(GLIDE_TEMPS)
     times["glide"] = cpu() - start
 
     # whole bank at the cold end, where the search runs
@@ -148,7 +167,7 @@ def measure_plant(vdd, work):
         "oscillator": {"temps": [COLD, ROOM, HOT], "levels": levels, "curves": {str(b): c for b, c in curves.items()},
                        "bank": {str(COLD): bank}},
         "pump": {"code": N, "temps": [COLD, ROOM, HOT], "levels": outputs, "pairs": pairs},
-        "glide": {"up": [list(map(float, a)) for a in shapes[1]], "down": [list(map(float, a)) for a in shapes[-1]]},
+        "glide": shapes,
         "ramp": {"cold": COLD, "hot": HOT, "degrees_per_us": DEGREES_PER_US, "hold_cycles": HOLD_CYCLES, "n": N,
                  "step_wait_cycles": rtl_parameters()["HOLDOFF_CYCLES"]},
         "record": str(work / "ramp_record.npz"),

@@ -114,29 +114,41 @@ class Pump:
 
 
 class Glide:
-    """Share of a band step's frequency change against time since the step, one shape for each direction.
+    """Share of a band step's frequency change against time since the step, one shape for each direction,
+    measured at one or more temperatures.
 
-    The model calls it with the time alone, so the bench sets direction before the band changes.
+    The model calls it with the time alone, so the bench sets direction and temp before the band
+    changes, and the shape measured nearest that temperature is used.
     """
 
-    def __init__(self, up, down):
+    def __init__(self, entries):
         self.shapes = {}
-        for name, direction, (times, shares) in (("up", 1, up), ("down", -1, down)):
-            times, shares = np.asarray(times, dtype=float), np.asarray(shares, dtype=float)
-            if (times.ndim != 1 or times.shape != shares.shape or times.size < 2 or np.any(np.diff(times) <= 0)
-                    or not np.all(np.isfinite(shares)) or abs(shares[0]) > 0.05 or abs(shares[-1] - 1) > 1e-3):
-                raise PlantError(f"the {name} glide must run from 0 to 1 over rising times")
-            self.shapes[direction] = (times, shares)
+        for entry in entries:
+            temp = float(entry["temp"])
+            for name, direction in (("up", 1), ("down", -1)):
+                times, shares = (np.asarray(a, dtype=float) for a in entry[name])
+                if (times.ndim != 1 or times.shape != shares.shape or times.size < 2 or np.any(np.diff(times) <= 0)
+                        or not np.all(np.isfinite(shares)) or abs(shares[0]) > 0.05 or abs(shares[-1] - 1) > 1e-3):
+                    raise PlantError(f"the {name} glide at {temp:g} C must run from 0 to 1 over rising times")
+                self.shapes[temp, direction] = (times, shares)
+        if not self.shapes:
+            raise PlantError("no glide was given")
+        self.temps = sorted({temp for temp, _ in self.shapes})
         self.direction = 1
+        self.temp = self.temps[0]
+
+    def _shape(self, direction, temp):
+        nearest = min(self.temps, key=lambda t: abs(t - temp))
+        return self.shapes[nearest, direction]
 
     def __call__(self, elapsed):
-        times, shares = self.shapes[self.direction]
+        times, shares = self._shape(self.direction, self.temp)
         if elapsed >= times[-1]:
             return 1.0
         return float(np.interp(elapsed, times, shares))
 
-    def length(self, direction):
-        return float(self.shapes[direction][0][-1])
+    def length(self, direction, temp):
+        return float(self._shape(direction, temp)[0][-1])
 
 
 def make_plant(settings):
@@ -147,7 +159,7 @@ def make_plant(settings):
                                 {float(t): v for t, v in osc["bank"].items()}, settings["vmid"])
         pump_data = settings["pump"]
         pump = Pump(pump_data["code"], pump_data["temps"], pump_data["levels"], pump_data["pairs"])
-        glide = Glide(settings["glide"]["up"], settings["glide"]["down"])
+        glide = Glide(settings["glide"])
         plant = Plant(fref=float(settings["fref"]), filter=tuple(float(x) for x in settings["filter"]),
                       vdd=float(settings["vdd"]), oscillator=oscillator, pump=pump, glide=glide,
                       delay=float(settings.get("delay", 0.0)))

@@ -75,6 +75,7 @@ class Ramp:
             controls = controls_of(word)
             if self.band is not None and controls.band != self.band:
                 self.glide.direction = 1 if controls.band > self.band else -1
+                self.glide.temp = self.temp
             self.band = controls.band
             self.controls = controls
 

@@ -9,7 +9,8 @@ slips, time unlocked and the phase error of band steps. The loop itself is the e
 
 Every figure of the plant comes from the corner's own netlists, in this order:
 
-1. The glide of a band step in each direction, from the oscillator's glide measurement.
+1. The glide of a band step in each direction at -40 and 125 C, from the oscillator's glide measurement.
+   A step in the model takes the glide measured nearer its temperature.
 2. The whole bank at VMID at -40 C, with band 0 at VT_LO and band 15 at VT_HI, in one staircase run with
    BAND_FAST high. The band search of the RTL runs here, so it needs every band.
 3. At 125 C, the cold end's calibrated band and two bands either side at five tuning levels, with the
