@@ -260,39 +260,41 @@ from benches.ramp import __main__ as bench, grid  # noqa: E402
 
 
 def test_staircase_levels_and_windows():
-    starts = grid.times([1e-9, 1e-9, 2e-9, 0.5e-9])
+    starts = grid.times(2e-9, [1e-9, 1e-9, 2e-9, 0.5e-9])
     assert starts == pytest.approx([2e-9, 3e-9, 5e-9])
-    text = grid.staircase([0.2, 0.3, "{vdd}", 0.1], starts)
-    assert text.startswith("PWL(0 0.2 2e-09 0.2 2.02e-09 0.3 3e-09 0.3 3.02e-09 {vdd} 5e-09 {vdd} 5.02e-09 0.1")
-    spans = grid.windows(starts, 5.5e-9)
+    text = grid.staircase([0.2, 0.3, 0.4, 0.1], starts)
+    assert text == "PWL(0 0.2 2e-09 0.2 2.02e-09 0.3 3e-09 0.3 3.02e-09 0.4 5e-09 0.4 5.02e-09 0.1)"
+    spans = grid.windows(2e-9, starts, 5.5e-9)
     assert np.array(spans) == pytest.approx(np.array([(grid.FIRST, 2e-9), (2e-9 + grid.SKIP, 3e-9),
                                                       (3e-9 + grid.SKIP, 5e-9), (5e-9 + grid.SKIP, 5.5e-9)]))
 
 
-def test_snake_keeps_steps_small():
-    points = grid.snake([7, 8, 9], [0.2, 0.3, 0.4])
-    assert points == [(7, 0.2), (7, 0.3), (7, 0.4), (8, 0.4), (8, 0.3), (8, 0.2), (9, 0.2), (9, 0.3), (9, 0.4)]
+def test_one_level_is_counted_from_the_start_up_to_the_stop():
+    assert grid.times(2.6e-9, [0.8e-9]) == []
+    assert grid.windows(2.6e-9, [], 2.6e-9) == [(grid.FIRST, 2.6e-9)]
 
 
-def test_holds_cover_two_periods():
+def test_levels_cover_two_periods():
     assert grid.hold_for(4e9) == grid.HOLD
     assert grid.hold_for(1e9) == pytest.approx(grid.SKIP + 2e-9)
-    assert grid.bank_hold(0) > grid.bank_hold(8) >= grid.HOLD
+    assert grid.first_level(1e9) == pytest.approx(grid.FIRST + 2.5e-9)
+    assert grid.first_level(8e9) == grid.START
+    assert grid.guess(0) < grid.guess(8) < grid.guess(15)
 
 
-def test_deck_steps_band_and_tuning_together():
-    points = [(8, 0.3), (8, 0.4), (9, 0.4)]
-    deck = grid.staircase_deck(points, grid.times([1e-9] * 3))
-    assert "VFAST BAND_FAST 0 {vdd}" in deck
-    assert "VTUNE VTUNE 0 PWL(0 0.3 2e-09 0.3 2.02e-09 0.4 3e-09 0.4 3.02e-09 0.4)" in deck
-    # BAND_T_8 rises for band 9 only, BAND_T_7 is high throughout
-    assert "VBAND8 BAND_T_8 0 PWL(0 0 2e-09 0 2.02e-09 0 3e-09 0 3.02e-09 {vdd})" in deck
-    assert "VBAND7 BAND_T_7 0 PWL(0 {vdd} 2e-09 {vdd} 2.02e-09 {vdd} 3e-09 {vdd} 3.02e-09 {vdd})" in deck
+def test_deck_holds_the_band_and_steps_the_tuning(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    deck = grid.staircase_deck(9, [0.3, 0.4], grid.times(2e-9, [1e-9, 1e-9]))
+    assert "VTUNE VTUNE 0 PWL(0 0.3 2e-09 0.3 2.02e-09 0.4)" in deck
+    assert "VBAND8 BAND_T_8 0 {vdd}" in deck and "VBAND9 BAND_T_9 0 0" in deck
+    assert "VFAST BAND_FAST 0 0" in deck
+    assert "VTUNE VTUNE 0 0.35" in grid.staircase_deck(9, [0.35], [])
 
 
-def test_measure_needs_two_levels():
-    with pytest.raises(Exception):
-        grid.measure("one", [(8, 0.35)], 27.0)
+@pytest.mark.parametrize("levels", [[], [0.3, 0.3]])
+def test_measure_needs_distinct_levels(levels):
+    with pytest.raises(Exception, match="distinct"):
+        grid.measure("none", 8, levels, 27.0)
 
 
 # Band choice
@@ -334,12 +336,6 @@ def test_tuning_levels_hold_vmid_exactly():
     assert levels[2] == 0.3675
     assert levels[0] == pytest.approx(vt_lo - bench.BEYOND) and levels[-1] == pytest.approx(vt_hi + bench.BEYOND)
     assert np.diff(levels) == pytest.approx(np.full(4, (vt_hi - vt_lo + 2 * bench.BEYOND) / 4))
-
-
-def test_bank_points_reach_both_ends():
-    points = bench.bank_points(0.25, 0.35, 0.45)
-    assert points[0] == (15, 0.45) and points[-1] == (0, 0.25)
-    assert [band for band, v in points if v == 0.35] == list(range(15, -1, -1))
 
 
 # Report of a run

@@ -20,8 +20,10 @@ from vesra import measure, monitor, spice
 FREF = 250e6
 N = 16
 COLD, ROOM, HOT = -40.0, 27.0, 125.0
-# glides measured at both ends; a step takes the one nearer its temperature
-GLIDE_TEMPS = (COLD, HOT)
+# The glide is measured at the cold end only, where the override steps run, to keep the bench within its
+# CPU budget (60 s a temperature at tt). At tt it is the faster glide of the two ends (4.2 against 6.2 us),
+# so a step that the ramps make elsewhere is judged on the harder glide.
+GLIDE_TEMPS = (COLD,)
 DEGREES_PER_US = 0.1
 HOLD_CYCLES = 256
 # tuning levels of the grid, from this far outside the window's edges
@@ -36,11 +38,6 @@ GRID_FLOOR = 0.75
 def cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
-
-
-def bank_points(vt_lo, vmid, vt_hi):
-    """Band 15 at VT_HI, every band at VMID from 15 down, then band 0 at VT_LO."""
-    return [(15, vt_hi)] + [(band, vmid) for band in range(15, -1, -1)] + [(0, vt_lo)]
 
 
 def nearest_band(frequencies, target):
@@ -112,13 +109,17 @@ def measure_plant(vdd, work):
     shapes = glide_shapes(GLIDE_TEMPS)
     times["glide"] = cpu() - start
 
-    # whole bank at the cold end, where the search runs
+    # whole bank at the cold end, where the search runs, with its reach
     target = N * FREF
     start = cpu()
-    points = bank_points(vt_lo, vmid, vt_hi)
-    found = grid.measure(f"ramp_bank_t{COLD:+.0f}", points, COLD)
-    bank = [found[(band, vmid)] for band in range(16)]
-    reach = {COLD: (found[(0, vt_lo)], found[(15, vt_hi)])}
+    bank, reach = [], {}
+    for band in range(16):
+        extra = {0: [vt_lo], 15: [vt_hi]}.get(band, [])
+        found = grid.measure(f"ramp_bank_b{band:02d}_t{COLD:+.0f}", band, [vmid] + extra, COLD)
+        bank.append(found[vmid])
+        if extra:
+            reach[band] = found[extra[0]]
+    reach = {COLD: (reach[0], reach[15])}
     print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V: " + " ".join(f"{f / 1e9:.4f}" for f in bank) + " GHz",
           file=sys.stderr)
     calibrated = {COLD: model.calibrated_band(bank, target)}
@@ -127,26 +128,26 @@ def measure_plant(vdd, work):
     # bands around it at the hot end, with the bank's reach there
     start = cpu()
     levels = tuning_levels(vt_lo, vmid, vt_hi)
+    slowest = GRID_FLOOR * target
     near = list(range(max(0, calibrated[COLD] - HOT_REACH), min(15, calibrated[COLD] + HOT_REACH) + 1))
-    points = [(15, vt_hi)] + grid.snake(near, levels) + [(0, vt_lo)]
-    holds = [grid.hold_for(GRID_FLOOR * target)] * (len(points) - 1) + [grid.bank_hold(0)]
-    hot = grid.measure(f"ramp_grid_t{HOT:+.0f}", points, HOT, holds)
-    reach[HOT] = (hot[(0, vt_lo)], hot[(15, vt_hi)])
-    calibrated[HOT] = nearest_band({band: hot[(band, vmid)] for band in near}, target)
+    runs = {temp: {} for temp in (COLD, ROOM, HOT)}
+    for band in near:
+        runs[HOT][band] = grid.measure(f"ramp_grid_b{band:02d}_t{HOT:+.0f}", band, levels, HOT, slowest)
+    reach[HOT] = (grid.measure(f"ramp_reach_b00_t{HOT:+.0f}", 0, [vt_lo], HOT)[vt_lo],
+                  grid.measure(f"ramp_reach_b15_t{HOT:+.0f}", 15, [vt_hi], HOT)[vt_hi])
+    calibrated[HOT] = nearest_band({band: runs[HOT][band][vmid] for band in near}, target)
     times["hot grid"] = cpu() - start
 
-    # the same bands at the cold end and at room temperature
+    # the bands in reach at the cold end and at room temperature
     start = cpu()
     bands = grid_bands(calibrated[COLD], calibrated[HOT])
-    runs = {HOT: hot}
     for temp in (COLD, ROOM):
-        points = grid.snake(bands, levels)
-        runs[temp] = grid.measure(f"ramp_grid_t{temp:+.0f}", points, temp,
-                                  [grid.hold_for(GRID_FLOOR * target)] * len(points))
+        for band in bands:
+            runs[temp][band] = grid.measure(f"ramp_grid_b{band:02d}_t{temp:+.0f}", band, levels, temp, slowest)
     curves = {band: [] for band in bands}
     for temp in (COLD, ROOM, HOT):
         for band in bands:
-            curve = [runs[temp][(band, v)] for v in levels]
+            curve = [runs[temp][band][v] for v in levels]
             curves[band].append(curve)
             print(f"band {band:2d} at {temp:+4.0f} C: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz"
                                                                    for v, f in zip(levels, curve)), file=sys.stderr)
