@@ -9,11 +9,13 @@ slips, time unlocked and the phase error of band steps. The loop itself is the e
 
 Every figure of the plant comes from the corner's own netlists, in this order:
 
-1. The glide of a band step in each direction at -40 and 125 C, from the oscillator's glide measurement.
-   A step in the model takes the glide measured nearer its temperature.
-2. The whole bank at VMID at -40 C, with band 0 at VT_LO and band 15 at VT_HI, in one staircase run with
-   BAND_FAST high. The band search of the RTL runs here, so it needs every band.
-3. At 125 C, the cold end's calibrated band and two bands either side at five tuning levels, with the
+1. The glide of a band step in each direction at -40 C, from the glide bench's measurement of the bank's
+   slew-limited drive. The override steps run at that temperature, and at tt it is the faster glide of
+   the two ends (4.2 us from 10 to 90 % against 6.2 us at 125 C), so a step that the ramps make at a
+   higher temperature is judged on the harder glide.
+2. The whole bank at VMID at -40 C, with band 0 at VT_LO and band 15 at VT_HI. The band search of the
+   RTL runs here, so it needs every band.
+3. At 125 C, the cold end's calibrated band and two bands either side at five tuning levels, and the
    bank's reach again. This gives the band that the search would pick at the hot end.
 4. The bands in reach (both calibrated bands and those between, with one more each side) at five tuning
    levels at -40 and 27 C. The levels run evenly from 30 mV below VT_LO to 30 mV above VT_HI, with VMID
@@ -21,12 +23,14 @@ Every figure of the plant comes from the corner's own netlists, in this order:
 5. UP and DN at CP_CODE 16 at five output levels, at -40, 27 and 125 C, from the pump and bias
    transistors.
 
-Each staircase level is held 0.8 ns and counted after 0.25 ns (longer for slow bands, so that two
-periods fit), at a 5 ps longest step. The model takes each band's tuning curve as a cubic spline in
-VTUNE, as the model bench does, and interpolates quadratically between the three temperatures. The pump
-is linear in the output level and quadratic in temperature. Bands off the grid are known only at VMID at
--40 C. After a loss of lock, a new search elsewhere takes them from the bank scaled by the nearest grid
-band's drift, and the bench says so on stderr.
+Each band is a run of its own on the vco bench's deck, which sets the band units' nodes where a held
+band code leaves them, since the bank's drive takes tens of nanoseconds to step even with BAND_FAST
+high. VTUNE steps through the levels in that run, each held 0.8 ns and counted after 0.25 ns (longer for
+slow bands, so that two periods fit), at a 5 ps longest step. The model takes each band's tuning curve
+as a cubic spline in VTUNE, as the model bench does, and interpolates quadratically between the three
+temperatures. The pump is linear in the output level and quadratic in temperature. Bands off the grid
+are known only at VMID at -40 C. After a loss of lock, a new search elsewhere takes them from the bank
+scaled by the nearest grid band's drift, and the bench says so on stderr.
 
 ## Run
 
@@ -67,23 +71,36 @@ direction and peak error.
 
 ## Results
 
-Model figures, plant from the schematic at each corner, commits 16ca5aa (tt) and e6896b6 (ss, ff), which
-differ only in the order of the runs, with a band step taken as
-sudden (0.3 ns) in place of the glide measurement, which was not in yet:
+Model figures, plant from the schematic at each corner, commit d80c469:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | slips | 0 | 0 | 0 |
 | unlocked_us | 0 | 0 | 0 |
 | band re-selections in the ramps | 0 | 0 | 0 |
-| band at -40 C and 125 C | 8, 8 | 11, 11 | 7, 7 |
-| largest phase error in the ramps | 8.7 deg | 20.7 deg | 6.1 deg |
-| band_step_error_deg | 9,088 | 104,095 | 25,301 |
-| step_slips | 30 | 289 | 72 |
-| CPU, transistor runs | 73 s | 61 s | 57 s |
-| CPU, cocotb ramps | 98 s | 87 s | 86 s |
+| band at -40 C and 125 C | 6, 6 | 10, 10 | 4, 4 |
+| calibrated band at -40 C and 125 C | 6, 7 | 10, 11 | 4, 5 |
+| largest phase error in the ramps | 6.6 deg | 15.7 deg | 3.5 deg |
+| band_step_error_deg (override steps) | 4.58 | 4.29 | 6.02 |
+| step_slips | 0 | 0 | 0 |
+| glide at -40 C, 10 to 90 %, up and down | 4.15, 4.70 us | 8.18, 8.62 us | 1.93, 2.32 us |
+| reach at -40 C | 2.50 to 7.39 GHz | 2.16 to 5.78 GHz | 2.72 to 9.00 GHz |
+| reach at 125 C | 2.37 to 6.70 GHz | 2.06 to 5.40 GHz | 2.59 to 7.99 GHz |
 
-The ring's frequency at VMID moves by only a few percent from -40 to 125 C at every corner, so VTUNE stays
-inside the window and no ramp re-selects a band. The override steps slip at every corner, because the
-drawn bank steps within a nanosecond (see the note on band-step slips). The model costs 44 to 48 us
-of CPU a cycle and the controller in Icarus with the cocotb harness 52 to 62 us.
+The ring's frequency at VMID falls by 5 to 7 % from -40 to 125 C, and a band covers about a fifth of its
+frequency over the window, so VTUNE stays inside the window and no ramp re-selects a band. The tracker keeps the band that
+the search found at -40 C, although the search would pick the next band up at 125 C. The override steps
+show what a re-selection costs: under 7 deg of peak error at every corner.
+
+| CPU of one core (s) | tt | ss | ff |
+|---|---|---|---|
+| glide at -40 C | 64 | 64 | 51 |
+| bank at -40 C | 28 | 27 | 28 |
+| bands at 125 C and the reach there | 20 | 20 | 18 |
+| bands at -40 and 27 C | 32 | 32 | 28 |
+| pump at three temperatures | 8 | 7 | 6 |
+| cocotb ramps (Icarus and the model) | 88 | 86 | 84 |
+| whole bench | 242 | 239 | 219 |
+
+The model costs 43 to 45 us of CPU a reference cycle and the controller in Icarus with the cocotb
+harness 50 to 54 us, over about 836,000 cycles.

@@ -6,13 +6,15 @@ under a nanosecond, so a band step moves the oscillator by a whole band (8 to 9 
 detector) within one reference cycle. The loop needs about 25 ns to respond, and the error passes 180
 degrees long before it does.
 
-The bench was run at tt, ss and ff with the step taken as sudden (a glide of 0.3 ns, the stand-in for
-the drawn bank until its glide is measured). Every corner slipped: at tt the step from band 8 to 9 gave
-30 slips and 3.1 us with STATUS.locked low, at ss the step from band 11 to 12 gave 281 slips, lost lock
-and led to a new band search. The short cocotb ramp of the tests shows the same on its own plant, and
-holds lock with a 2 us linear glide.
+The bench was run at tt, ss and ff with the step taken as sudden (a glide of 0.3 ns, in place of the
+glide measurement, which did not exist yet). Every corner slipped (commits 16ca5aa and e6896b6). At tt
+the two steps gave 30 slips, a peak error of 9,088 deg and 3.1 us with STATUS.locked low. At ss they gave
+289 slips, lost lock and led to a new band search. At ff they gave 72 slips. The ramps themselves held
+lock, since no ramp re-selected a band. The short cocotb ramp of the tests shows the same on its own
+plant, and holds lock with a 2 us linear glide.
 
-The fix is the glide of R8 and V2: the unit gates must be driven so that the frequency, not the gate,
-glides over at least 1.5 us, measured on the transistor bank. The bench takes that glide from the
-oscillator's glide measurement, in each direction, as soon as it exists, and band_step_error stays
-pending until then.
+The fix is the glide of R8 and V2, made in the bank: each unit's node is now driven by a slew-limited
+current, so the frequency glides over microseconds, and the bank was narrowed to steps near 6 %. The
+bench takes the glide measured on that drive at -40 C in each direction. At commit d80c469 the
+override steps gave a peak error of 4.58 deg at tt, 4.29 deg at ss and 6.02 deg at ff, with no slip and
+no time unlocked, against glides of 4.2 to 4.7 us at tt, 8.2 to 8.6 us at ss and 1.9 to 2.3 us at ff.
