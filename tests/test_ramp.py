@@ -176,6 +176,16 @@ def test_bank_band_away_from_vmid_is_estimated_from_the_gain():
     assert osc.oscillator.estimated
 
 
+def test_bank_band_not_measured_is_estimated():
+    data = settings()
+    data["oscillator"]["bank_measured"] = [3, 4, 5, 6, 7, 8]
+    osc, _ = plant.make_plant(data)
+    osc.oscillator(4, 0.35, -40.0)
+    assert not osc.oscillator.estimated
+    osc.oscillator(12, 0.35, -40.0)
+    assert osc.oscillator.estimated
+
+
 def test_bank_band_away_from_the_cold_end_is_estimated_from_the_drift():
     osc, _ = plant.make_plant(settings())
     # the test ring drifts alike in every band, so the estimate is exact
@@ -305,16 +315,14 @@ BANK = {band: 2.0e9 * 1.09 ** band for band in range(16)}
 @pytest.mark.parametrize("target", [3.0e9, 3.9e9, 4.0e9, 4.4e9])
 def test_nearest_band_known_answer(target):
     near = {band: f for band, f in BANK.items() if 4 <= band <= 12}
-    assert bench.nearest_band(near, target) == min(BANK, key=lambda b: abs(BANK[b] - target))
+    assert bench.nearest_band(near, target) == (min(BANK, key=lambda b: abs(BANK[b] - target)), False)
 
 
-def test_nearest_band_at_the_edge_of_the_measured_fails():
+def test_nearest_band_at_the_edge_of_the_measured_says_so():
     near = {band: BANK[band] for band in (7, 8, 9)}
-    with pytest.raises(Exception, match="edge"):
-        bench.nearest_band(near, BANK[7] * 0.97)
-    with pytest.raises(Exception, match="edge"):
-        bench.nearest_band(near, BANK[9] * 1.03)
-    assert bench.nearest_band({band: BANK[band] for band in (0, 1, 2)}, 1e9) == 0
+    assert bench.nearest_band(near, BANK[7] * 0.97) == (7, True)
+    assert bench.nearest_band(near, BANK[9] * 1.03) == (9, True)
+    assert bench.nearest_band({band: BANK[band] for band in (0, 1, 2)}, 1e9) == (0, False)
 
 
 def test_garbled_bands_fail():
@@ -322,6 +330,45 @@ def test_garbled_bands_fail():
         bench.nearest_band({7: 3e9, 9: 4e9, 10: 4.5e9}, 4e9)
     with pytest.raises(Exception):
         bench.nearest_band({7: 3e9, 8: 2.9e9, 9: 4e9}, 3.5e9)
+
+
+def test_search_bands_follow_the_binary_search():
+    # target between bands 5 (3.08 GHz) and 6 (3.35 GHz), far from both: trials 8, 4, 6, 5 and the
+    # neighbours of the last trial
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return BANK[band]
+    target = 0.5 * (BANK[5] + BANK[6])
+    assert bench.search_bands(frequency, target) == [4, 5, 6, 8]
+    assert asked[:4] == [8, 4, 6, 5]
+    assert bench.model.calibrated_band([BANK[b] for b in range(16)], target) in bench.search_bands(BANK.get, target)
+
+
+def test_search_bands_take_both_ways_near_the_target():
+    # band 6 lies 1 % above the target, so the search may keep it or not
+    target = BANK[6] / 1.01
+    tried = bench.search_bands(BANK.get, target)
+    assert {4, 5, 6, 7, 8} <= set(tried)
+    far = bench.search_bands(BANK.get, BANK[6] / 1.04)
+    assert 7 not in far
+
+
+def test_search_bands_at_the_ends():
+    assert bench.search_bands(BANK.get, 1e9) == [0, 1, 2, 4, 8]
+    assert bench.search_bands(BANK.get, 1e11) == [8, 12, 14, 15]
+
+
+def test_fill_bank_keeps_the_measured_and_fills_the_rest():
+    measured = {band: BANK[band] for band in (4, 5, 6, 8)}
+    filled = bench.fill_bank(measured)
+    assert len(filled) == 16
+    assert filled[4] == BANK[4] and filled[8] == BANK[8]
+    # the test bank is geometric, so the log-linear fill is exact
+    assert filled == pytest.approx([BANK[b] for b in range(16)], rel=1e-9)
+    with pytest.raises(Exception):
+        bench.fill_bank({4: BANK[4]})
 
 
 @pytest.mark.parametrize("cold, hot, bands", [(8, 9, [7, 8, 9, 10]), (9, 8, [7, 8, 9, 10]), (8, 8, [7, 8, 9]),

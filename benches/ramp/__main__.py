@@ -29,8 +29,9 @@ HOLD_CYCLES = 256
 # tuning levels of the grid, from this far outside the window's edges
 BEYOND = 0.03
 LEVELS = 5
-# the hot run measures this many bands each side of the cold end's band
-HOT_REACH = 2
+# A search decision this near the target is followed both ways, since the controller counts FB_MON
+# in steps of 1.6 % of the target.
+DOUBT = 0.03
 # grid levels hold two periods down to this share of N fref
 GRID_FLOOR = 0.75
 
@@ -41,17 +42,65 @@ def cpu():
 
 
 def nearest_band(frequencies, target):
-    """The band that the search picks among measured ones ({band: frequency at VMID}), which must not
-    be an edge of those measured unless it is an end of the bank."""
+    """The band that the search picks among measured ones ({band: frequency at VMID}), and whether it is
+    an edge of those measured that is not an end of the bank."""
     bands = sorted(frequencies)
     if bands != list(range(bands[0], bands[-1] + 1)):
         raise model.BenchError(f"the measured bands {bands} are not contiguous")
     if any(frequencies[a] >= frequencies[b] for a, b in zip(bands, bands[1:])):
         raise model.BenchError("the bank's frequency does not rise from band to band")
     band = min(bands, key=lambda b: abs(frequencies[b] - target))
-    if (band == bands[0] and band > 0) or (band == bands[-1] and band < 15):
-        raise model.BenchError(f"the band nearest {target / 1e9:g} GHz lies at the edge of bands {bands}")
-    return band
+    return band, (band == bands[0] and band > 0) or (band == bands[-1] and band < 15)
+
+
+def search_bands(frequency, target):
+    """Every band that the controller's search can try, given frequency(band) at VMID.
+
+    The binary search keeps a trial band that runs below the target and then tries the next bit, and at
+    the end it counts the neighbour of its last trial, one up or one down. A trial within DOUBT of the
+    target is followed both ways.
+    """
+    tried = set()
+
+    def walk(result, bit):
+        trial = result | 1 << bit
+        tried.add(trial)
+        f = frequency(trial)
+        below, doubtful = f < target, abs(f / target - 1) < DOUBT
+        if bit == 0:
+            tried.update(b for b in (trial - 1, trial + 1) if 0 <= b <= 15)
+            return
+        if below or doubtful:
+            walk(trial, bit - 1)
+        if not below or doubtful:
+            walk(result, bit - 1)
+
+    walk(0, 3)
+    return sorted(tried)
+
+
+def fill_bank(measured):
+    """All 16 bands from those measured ({band: frequency}), the others log-linear in the band number
+    between and beyond their measured neighbours."""
+    bands = sorted(measured)
+    if len(bands) < 2:
+        raise model.BenchError("the bank needs two measured bands at least")
+    logs = np.log([measured[b] for b in bands])
+    filled = []
+    for band in range(16):
+        if band in measured:
+            filled.append(float(measured[band]))
+            continue
+        if band < bands[0]:
+            a, b = 0, 1
+        elif band > bands[-1]:
+            a, b = -2, -1
+        else:
+            b = int(np.searchsorted(bands, band))
+            a = b - 1
+        slope = (logs[b] - logs[a]) / (bands[b] - bands[a])
+        filled.append(float(np.exp(logs[a] + slope * (band - bands[a]))))
+    return filled
 
 
 def tuning_levels(vt_lo, vmid, vt_hi):
@@ -109,33 +158,42 @@ def measure_plant(vdd, work):
     shapes = glide_shapes(GLIDE_TEMPS)
     times["glide"] = cpu() - start
 
-    # whole bank at the cold end, where the search runs, with its reach
+    # the bands the search can try at the cold end, where it runs, and the bank's reach there
     target = N * FREF
     start = cpu()
-    bank, reach = [], {}
-    for band in range(16):
-        extra = {0: [vt_lo], 15: [vt_hi]}.get(band, [])
-        found = grid.measure(f"ramp_bank_b{band:02d}_t{COLD:+.0f}", band, [vmid] + extra, COLD)
-        bank.append(found[vmid])
-        if extra:
-            reach[band] = found[extra[0]]
-    reach = {COLD: (reach[0], reach[15])}
-    print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V: " + " ".join(f"{f / 1e9:.4f}" for f in bank) + " GHz",
-          file=sys.stderr)
-    calibrated = {COLD: model.calibrated_band(bank, target)}
-    times["cold bank"] = cpu() - start
+    measured = {}
 
-    # bands around it at the hot end, with the bank's reach there
+    def at_vmid(band):
+        if band not in measured:
+            measured[band] = grid.measure(f"ramp_bank_b{band:02d}_t{COLD:+.0f}", band, [vmid], COLD)[vmid]
+        return measured[band]
+
+    tried = search_bands(at_vmid, target)
+    for band in tried:
+        at_vmid(band)
+    bank = fill_bank(measured)
+    reach = {temp: (grid.measure(f"ramp_reach_b00_t{temp:+.0f}", 0, [vt_lo], temp)[vt_lo],
+                    grid.measure(f"ramp_reach_b15_t{temp:+.0f}", 15, [vt_hi], temp)[vt_hi]) for temp in (COLD, HOT)}
+    print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V, bands the search can try: " +
+          " ".join(f"{band} {measured[band] / 1e9:.4f}" for band in tried) + " GHz", file=sys.stderr)
+    calibrated = {COLD: model.calibrated_band(bank, target)}
+    times["cold bank and reach"] = cpu() - start
+
+    # bands about it at the hot end, until the nearest is inside those measured
     start = cpu()
     levels = tuning_levels(vt_lo, vmid, vt_hi)
     slowest = GRID_FLOOR * target
-    near = list(range(max(0, calibrated[COLD] - HOT_REACH), min(15, calibrated[COLD] + HOT_REACH) + 1))
     runs = {temp: {} for temp in (COLD, ROOM, HOT)}
-    for band in near:
-        runs[HOT][band] = grid.measure(f"ramp_grid_b{band:02d}_t{HOT:+.0f}", band, levels, HOT, slowest)
-    reach[HOT] = (grid.measure(f"ramp_reach_b00_t{HOT:+.0f}", 0, [vt_lo], HOT)[vt_lo],
-                  grid.measure(f"ramp_reach_b15_t{HOT:+.0f}", 15, [vt_hi], HOT)[vt_hi])
-    calibrated[HOT] = nearest_band({band: runs[HOT][band][vmid] for band in near}, target)
+    near = [band for band in (calibrated[COLD] - 1, calibrated[COLD], calibrated[COLD] + 1) if 0 <= band <= 15]
+    while True:
+        for band in near:
+            if band not in runs[HOT]:
+                runs[HOT][band] = grid.measure(f"ramp_grid_b{band:02d}_t{HOT:+.0f}", band, levels, HOT, slowest)
+        band, edge = nearest_band({b: runs[HOT][b][vmid] for b in near}, target)
+        if not edge:
+            break
+        near = sorted(set(near) | {band - 1 if band == near[0] else band + 1})
+    calibrated[HOT] = band
     times["hot grid"] = cpu() - start
 
     # the bands in reach at the cold end and at room temperature
@@ -144,6 +202,9 @@ def measure_plant(vdd, work):
     for temp in (COLD, ROOM):
         for band in bands:
             runs[temp][band] = grid.measure(f"ramp_grid_b{band:02d}_t{temp:+.0f}", band, levels, temp, slowest)
+    missing = [band for band in bands if band not in runs[HOT]]
+    if missing:
+        raise model.BenchError(f"bands {missing} were not measured at {HOT:+.0f} C")
     curves = {band: [] for band in bands}
     for temp in (COLD, ROOM, HOT):
         for band in bands:
@@ -166,7 +227,7 @@ def measure_plant(vdd, work):
     settings = {
         "fref": FREF, "vdd": vdd, "vmid": vmid, "filter": list(parts),
         "oscillator": {"temps": [COLD, ROOM, HOT], "levels": levels, "curves": {str(b): c for b, c in curves.items()},
-                       "bank": {str(COLD): bank}},
+                       "bank": {str(COLD): bank}, "bank_measured": sorted(measured)},
         "pump": {"code": N, "temps": [COLD, ROOM, HOT], "levels": outputs, "pairs": pairs},
         "glide": shapes,
         "ramp": {"cold": COLD, "hot": HOT, "degrees_per_us": DEGREES_PER_US, "hold_cycles": HOLD_CYCLES, "n": N,

@@ -35,11 +35,12 @@ class Oscillator:
     the model bench does and quadratically in temperature.
 
     Bands outside the grid are measured at VMID only, at the temperatures of the bank (the cold end),
-    for the band search. Anywhere else, which only a loss of lock leads to, they are taken from the
-    bank scaled by the nearest grid band's drift and relative gain, and estimated is set.
+    for the band search, and only those that the search can try (measured). Anywhere else, which only
+    a loss of lock leads to, they are taken from the bank scaled by the nearest grid band's drift and
+    relative gain, and estimated is set, as it is for a band of the bank that was not measured.
     """
 
-    def __init__(self, temps, levels, curves, bank, vmid):
+    def __init__(self, temps, levels, curves, bank, vmid, measured=None):
         self.temps = [float(t) for t in temps]
         if len(self.temps) < 2 or sorted(set(self.temps)) != self.temps:
             raise PlantError(f"temperatures {temps} must rise, two at least")
@@ -61,6 +62,7 @@ class Oscillator:
         self.bank = {band: [float(bank[t][band]) for t in self.bank_temps] for band in range(16)}
         if any(not all(f > 0 for f in fs) for fs in self.bank.values()):
             raise PlantError("the bank needs a positive frequency for every band at each temperature")
+        self.measured = set(range(16)) if measured is None else {int(b) for b in measured}
         self.estimated = False
 
     def _weights(self, temps, temp):
@@ -76,6 +78,8 @@ class Oscillator:
         if abs(vtune - self.vmid) > SEARCH_REACH:
             self.estimated = True
         near = min(self.grid, key=lambda b: abs(b - band))
+        if band not in self.measured:
+            self.estimated = True
         if self.bank_temps[0] - TEMP_SLACK <= temp <= self.bank_temps[-1] + TEMP_SLACK:
             weights = self._weights(self.bank_temps, temp)
             f = sum(w * b for w, b in zip(weights, self.bank[band]))
@@ -156,7 +160,8 @@ def make_plant(settings):
     try:
         osc = settings["oscillator"]
         oscillator = Oscillator(osc["temps"], osc["levels"], {int(b): c for b, c in osc["curves"].items()},
-                                {float(t): v for t, v in osc["bank"].items()}, settings["vmid"])
+                                {float(t): v for t, v in osc["bank"].items()}, settings["vmid"],
+                                osc.get("bank_measured"))
         pump_data = settings["pump"]
         pump = Pump(pump_data["code"], pump_data["temps"], pump_data["levels"], pump_data["pairs"])
         glide = Glide(settings["glide"])
