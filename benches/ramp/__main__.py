@@ -168,14 +168,20 @@ def measure_plant(vdd, work):
             measured[band] = grid.measure(f"ramp_bank_b{band:02d}_t{COLD:+.0f}", band, [vmid], COLD)[vmid]
         return measured[band]
 
+    # band 0 is also the band that reset leaves
+    reach = {}
+    for temp in (COLD, HOT):
+        ends = []
+        for band, edge in ((0, vt_lo), (15, vt_hi)):
+            found = grid.measure(f"ramp_reach_b{band:02d}_t{temp:+.0f}", band, [vmid, edge], temp)
+            ends.append(found[edge])
+            if temp == COLD:
+                measured[band] = found[vmid]
+        reach[temp] = tuple(ends)
     tried = search_bands(at_vmid, target)
-    for band in tried:
-        at_vmid(band)
     bank = fill_bank(measured)
-    reach = {temp: (grid.measure(f"ramp_reach_b00_t{temp:+.0f}", 0, [vt_lo], temp)[vt_lo],
-                    grid.measure(f"ramp_reach_b15_t{temp:+.0f}", 15, [vt_hi], temp)[vt_hi]) for temp in (COLD, HOT)}
-    print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V, bands the search can try: " +
-          " ".join(f"{band} {measured[band] / 1e9:.4f}" for band in tried) + " GHz", file=sys.stderr)
+    print(f"bank at {COLD:+.0f} C, VMID {vmid:.4f} V, bands the search can try and the ends: " +
+          ", ".join(f"{band} {measured[band] / 1e9:.4f}" for band in sorted(measured)) + " GHz", file=sys.stderr)
     calibrated = {COLD: model.calibrated_band(bank, target)}
     times["cold bank and reach"] = cpu() - start
 
@@ -265,8 +271,8 @@ def main():
           f"{result['other_us_per_cycle']:.1f} us", file=sys.stderr)
 
     if result["estimated"]:
-        print("ramp: after a loss of lock the model used bands measured at VMID at the cold end only, scaled by "
-              "the drift and gain of the nearest measured band", file=sys.stderr)
+        print("ramp: the model estimated from the nearest measured band: " + ", ".join(result["estimated"]),
+              file=sys.stderr)
     found = report(result, np.load(settings["record"]), rtl_parameters()["HOLDOFF_CYCLES"])
     for name, value in found.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

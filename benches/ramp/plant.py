@@ -37,7 +37,8 @@ class Oscillator:
     Bands outside the grid are measured at VMID only, at the temperatures of the bank (the cold end),
     for the band search, and only those that the search can try (measured). Anywhere else, which only
     a loss of lock leads to, they are taken from the bank scaled by the nearest grid band's drift and
-    relative gain, and estimated is set, as it is for a band of the bank that was not measured.
+    relative gain, and estimated is set, as it is for a band of the bank that was not measured. The
+    reasons go in estimates.
     """
 
     def __init__(self, temps, levels, curves, bank, vmid, measured=None):
@@ -63,7 +64,7 @@ class Oscillator:
         if any(not all(f > 0 for f in fs) for fs in self.bank.values()):
             raise PlantError("the bank needs a positive frequency for every band at each temperature")
         self.measured = set(range(16)) if measured is None else {int(b) for b in measured}
-        self.estimated = False
+        self.estimates = set()
 
     def _weights(self, temps, temp):
         if not temps[0] - TEMP_SLACK <= temp <= temps[-1] + TEMP_SLACK:
@@ -76,10 +77,10 @@ class Oscillator:
             weights = self._weights(self.temps, temp)
             return sum(w * t.frequency(band, vtune) for w, t in zip(weights, self.tunings))
         if abs(vtune - self.vmid) > SEARCH_REACH:
-            self.estimated = True
+            self.estimates.add(f"band {band} away from VMID")
         near = min(self.grid, key=lambda b: abs(b - band))
         if band not in self.measured:
-            self.estimated = True
+            self.estimates.add(f"band {band}, which was not measured")
         if self.bank_temps[0] - TEMP_SLACK <= temp <= self.bank_temps[-1] + TEMP_SLACK:
             weights = self._weights(self.bank_temps, temp)
             f = sum(w * b for w, b in zip(weights, self.bank[band]))
@@ -87,11 +88,16 @@ class Oscillator:
             closest = min(self.bank_temps, key=lambda t: abs(t - temp))
             drift = self(near, self.vmid, temp) / self(near, self.vmid, closest)
             f = self.bank[band][self.bank_temps.index(closest)] * drift
-            self.estimated = True
+            self.estimates.add(f"band {band} away from {closest:g} C")
         # the relative gain of the nearest grid band, at the nearest measured temperature
         tuning = self.tunings[int(np.argmin([abs(t - temp) for t in self.temps]))]
         relative = tuning.gain(near, self.vmid) / tuning.frequency(near, self.vmid)
         return f * (1.0 + relative * (vtune - self.vmid))
+
+
+    @property
+    def estimated(self):
+        return bool(self.estimates)
 
 
 class Pump:

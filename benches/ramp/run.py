@@ -27,9 +27,14 @@ SAMPLE = 64
 
 
 def controls_of(word):
-    """Model controls from the controller's out_bits (vesra_ctrl_cosim's packing)."""
+    """Model controls from the controller's out_bits (vesra_ctrl_cosim's packing).
+
+    A band change while PRESET holds the loop open is taken at once. The model glides only on a change
+    of band, so the band 0 of reset would otherwise still be gliding when the search raises BAND_FAST.
+    """
+    preset = bool((word >> 1) & 1)
     return Controls(n=(word >> 4) & 31, cp_code=(word >> 9) & 31, band=band_of((word >> 14) & 0x7FFF),
-                    band_fast=bool((word >> 29) & 1), preset=bool((word >> 1) & 1), cp_en=bool((word >> 2) & 1))
+                    band_fast=bool((word >> 29) & 1) or preset, preset=preset, cp_en=bool((word >> 2) & 1))
 
 
 class Ramp:
@@ -178,7 +183,7 @@ class Ramp:
 
         # one step each way at the cold end
         await self.steps(self.step_wait)
-        return {"locked": True, "estimated": self.plant.oscillator.estimated, "cold": self.cold, "hot": self.hot,
+        return {"locked": True, "estimated": sorted(self.plant.oscillator.estimates), "cold": self.cold, "hot": self.hot,
                 "lock_cycle": lock_cycle, "lock_band": lock_band, "rise_cycle": rise,
                 "fall_cycle": fall, "hot_band": int(self.record["band"][fall - 1]), "end_cycle": end,
                 "end_band": end_band, "cycles": self.count}
