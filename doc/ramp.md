@@ -13,10 +13,15 @@ Every figure of the plant comes from the corner's own netlists, in this order:
    slew-limited drive. The override steps run at that temperature, and at tt it is the faster glide of
    the two ends (4.2 us from 10 to 90 % against 6.2 us at 125 C), so a step that the ramps make at a
    higher temperature is judged on the harder glide.
-2. The whole bank at VMID at -40 C, with band 0 at VT_LO and band 15 at VT_HI. The band search of the
-   RTL runs here, so it needs every band.
-3. At 125 C, the cold end's calibrated band and two bands either side at five tuning levels, and the
-   bank's reach again. This gives the band that the search would pick at the hot end.
+2. At -40 C, where the RTL's band search runs, every band that the search can try at VMID. The bench
+   follows the binary search on the measured frequencies, both ways where a trial lies within 3 % of
+   the target (the controller counts in steps of 1.6 %), and adds the neighbours of each last trial.
+   Bands 0 and 15 are measured at VMID and at VT_LO and VT_HI, for the bank's reach and because reset
+   leaves band 0. The other bands are filled in log-linear in the band number, and the bench names any
+   that the model is asked for.
+3. At 125 C, the bank's reach, and the cold end's calibrated band with one band either side at five
+   tuning levels, widened a band at a time until the band nearest the target lies inside. This gives
+   the band that the search would pick at the hot end.
 4. The bands in reach (both calibrated bands and those between, with one more each side) at five tuning
    levels at -40 and 27 C. The levels run evenly from 30 mV below VT_LO to 30 mV above VT_HI, with VMID
    exactly in the middle.
@@ -30,7 +35,9 @@ slow bands, so that two periods fit), at a 5 ps longest step. The model takes ea
 as a cubic spline in VTUNE, as the model bench does, and interpolates quadratically between the three
 temperatures. The pump is linear in the output level and quadratic in temperature. Bands off the grid
 are known only at VMID at -40 C. After a loss of lock, a new search elsewhere takes them from the bank
-scaled by the nearest grid band's drift, and the bench says so on stderr.
+scaled by the nearest grid band's drift, and the bench says so on stderr. While PRESET holds the loop
+open, a band change is taken at once, because the model glides only on a change of band and would still
+be gliding from reset's band 0 when the search raises BAND_FAST.
 
 ## Run
 
@@ -71,7 +78,8 @@ direction and peak error.
 
 ## Results
 
-Model figures, plant from the schematic at each corner, commit d80c469:
+Model figures, plant from the schematic at each corner, commit 31204d8 (with the pump that holds
+Icp*R1 over temperature and the slew-limited bank):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -80,27 +88,27 @@ Model figures, plant from the schematic at each corner, commit d80c469:
 | band re-selections in the ramps | 0 | 0 | 0 |
 | band at -40 C and 125 C | 6, 6 | 10, 10 | 4, 4 |
 | calibrated band at -40 C and 125 C | 6, 7 | 10, 11 | 4, 5 |
-| largest phase error in the ramps | 6.6 deg | 15.7 deg | 3.5 deg |
-| band_step_error_deg (override steps) | 4.58 | 4.29 | 6.02 |
+| largest phase error in the ramps | 4.4 deg | 8.2 deg | 0.8 deg |
+| band_step_error_deg (override steps, up and down) | 3.80, 2.94 | 2.90, 2.42 | 5.25, 3.77 |
 | step_slips | 0 | 0 | 0 |
 | glide at -40 C, 10 to 90 %, up and down | 4.15, 4.70 us | 8.18, 8.62 us | 1.93, 2.32 us |
 | reach at -40 C | 2.50 to 7.39 GHz | 2.16 to 5.78 GHz | 2.72 to 9.00 GHz |
-| reach at 125 C | 2.37 to 6.70 GHz | 2.06 to 5.40 GHz | 2.59 to 7.99 GHz |
+| reach at 125 C | 2.37 to 6.69 GHz | 2.06 to 5.38 GHz | 2.59 to 7.99 GHz |
 
 The ring's frequency at VMID falls by 5 to 7 % from -40 to 125 C, and a band covers about a fifth of its
-frequency over the window, so VTUNE stays inside the window and no ramp re-selects a band. The tracker keeps the band that
-the search found at -40 C, although the search would pick the next band up at 125 C. The override steps
-show what a re-selection costs: under 7 deg of peak error at every corner.
+frequency over the window, so VTUNE stays inside the window and no ramp re-selects a band. The tracker
+keeps the band that the search found at -40 C, although the search would pick the next band up at
+125 C. The override steps show what a re-selection costs: under 6 deg of peak error at every corner.
 
 | CPU of one core (s) | tt | ss | ff |
 |---|---|---|---|
-| glide at -40 C | 64 | 64 | 51 |
-| bank at -40 C | 28 | 27 | 28 |
-| bands at 125 C and the reach there | 20 | 20 | 18 |
-| bands at -40 and 27 C | 32 | 32 | 28 |
-| pump at three temperatures | 8 | 7 | 6 |
-| cocotb ramps (Icarus and the model) | 88 | 86 | 84 |
-| whole bench | 242 | 239 | 219 |
+| glide at -40 C | 52 | 55 | 50 |
+| bank at -40 C and the reach at both ends | 16 | 16 | 21 |
+| bands at 125 C | 13 | 13 | 12 |
+| bands at -40 and 27 C | 29 | 37 | 28 |
+| pump at three temperatures | 16 | 12 | 8 |
+| cocotb ramps (Icarus and the model) | 82 | 85 | 83 |
+| whole bench | 211 | 219 | 204 |
 
-The model costs 43 to 45 us of CPU a reference cycle and the controller in Icarus with the cocotb
-harness 50 to 54 us, over about 836,000 cycles.
+The model costs 42 to 44 us of CPU a reference cycle and the controller in Icarus with the cocotb
+harness 50 to 52 us, over about 836,000 cycles.

@@ -15,6 +15,6 @@ plant, and holds lock with a 2 us linear glide.
 
 The fix is the glide of R8 and V2, made in the bank: each unit's node is now driven by a slew-limited
 current, so the frequency glides over microseconds, and the bank was narrowed to steps near 6 %. The
-bench takes the glide measured on that drive at -40 C in each direction. At commit d80c469 the
-override steps gave a peak error of 4.58 deg at tt, 4.29 deg at ss and 6.02 deg at ff, with no slip and
+bench takes the glide measured on that drive at -40 C in each direction. At commit 31204d8 the
+override steps gave a peak error of 3.80 deg at tt, 2.90 deg at ss and 5.25 deg at ff, with no slip and
 no time unlocked, against glides of 4.2 to 4.7 us at tt, 8.2 to 8.6 us at ss and 1.9 to 2.3 us at ff.
