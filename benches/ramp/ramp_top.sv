@@ -1,12 +1,5 @@
-// Ramp testbench top: the controller with REF from a clock here. The bench writes one word just after
-// each REF rise, and the blocks below play it out over that reference cycle, so that the bench wakes
-// once a cycle.
-//
-// cycle_in: [0] LOCK, [1] a LOCK dip inside the cycle, [2] VT_HI, [3] VT_LO, [15:4] FB_MON rise in ps
-// after the REF rise (0 for none), [31:16] FB_MON high time in ps. out_word: out_bits[29:0] and the
-// STATUS bits locked and lol, taken inside the controller so that they read right while the register
-// port is busy with a write. Both are integers because cocotb reads and writes those far faster than
-// vectors.
+// Ramp testbench top: the controller with REF from a clock here and its analog inputs played out from
+// one word a cycle
 
 `timescale 1ns / 1ps
 
@@ -18,6 +11,12 @@ module ramp_top (
     output logic        REF,
     output logic [37:0] out_bits
 );
+    // The bench writes cycle_in just after each REF rise and reads out_word, so that it wakes once a
+    // cycle. Both are integers because cocotb reads and writes those far faster than vectors.
+    // cycle_in: [0] LOCK, [1] a LOCK dip inside the cycle, [2] VT_HI, [3] VT_LO, [15:4] FB_MON rise in
+    // ps after the REF rise (0 for none), [31:16] FB_MON high time in ps.
+    // out_word: out_bits[29:0], then STATUS locked and lol, taken inside the controller so that they
+    // read right while the register port is busy with a write.
     integer cycle_in = 0;
     integer out_word;
     logic lock = 1'b0, vt_hi = 1'b0, vt_lo = 1'b0, fb_mon = 1'b0;
