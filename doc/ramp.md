@@ -100,6 +100,15 @@ frequency over the window, so VTUNE stays inside the window and no ramp re-selec
 keeps the band that the search found at -40 C, although the search would pick the next band up at
 125 C. The override steps show what a re-selection costs: under 6 deg of peak error at every corner.
 
+The bench was also run once at the crossings that bear on it, at commit b9614f1 (the same bench). It
+sweeps the temperature itself, so the crossing in temperature alone adds nothing.
+
+| Crossing | slips | unlocked_us | band_step_error_deg | CPU |
+|---|---|---|---|---|
+| ff at 0.665 V | 0 | 0 | 4.75 | 205 s |
+| ss with passives at 0.8 | 0 | 0 | 2.02 | 210 s |
+| ff with passives at 1.2 | 0 | 0 | 7.63 | 222 s |
+
 | CPU of one core (s) | tt | ss | ff |
 |---|---|---|---|
 | glide at -40 C | 52 | 55 | 50 |
