@@ -100,8 +100,9 @@ frequency over the window, so VTUNE stays inside the window and no ramp re-selec
 keeps the band that the search found at -40 C, although the search would pick the next band up at
 125 C. The override steps show what a re-selection costs: under 6 deg of peak error at every corner.
 
-The bench was also run once at the crossings that bear on it, at commit f7a3e5d (the bench of 31204d8, its comments moved). It
-sweeps the temperature itself, so the crossing in temperature alone adds nothing.
+The bench was also run once at the crossings that bear on it, at commit f7a3e5d (the bench of 31204d8
+with its comments moved). It sweeps the temperature itself, so the crossing in temperature alone adds
+nothing.
 
 | Crossing | slips | unlocked_us | band_step_error_deg | CPU |
 |---|---|---|---|---|
