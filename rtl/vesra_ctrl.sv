@@ -6,13 +6,13 @@
 
 module vesra_ctrl #(
     parameter int PRESET_CYCLES = 256,
-    parameter int SETTLE_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 128,
     parameter int COUNT_CYCLES = 512,
     parameter int END_TOLERANCE = 5,
     parameter int LOCK_CYCLES = 64,
     parameter int ACQUIRE_CYCLES = 2048,
     parameter int VT_CYCLES = 16,
-    parameter int HOLDOFF_CYCLES = 4096,
+    parameter int HOLDOFF_CYCLES = 8192,
     parameter int LOL_LIMIT = 4,
     parameter int FB_TOLERANCE = 1,
     parameter int WATCHDOG_CYCLES = 128,

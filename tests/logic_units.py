@@ -11,7 +11,8 @@ from benches.logic.drive import (BAND_MANUAL, CP_MANUAL, ENABLE, PERIOD_PS, TRAC
                                  band_of, start, status_of)
 
 IDLE, START, SETTLE, COUNT, DECIDE, ACQUIRE, LOCKED, FAIL, REF_WAIT = range(9)
-PRESET_CYCLES, COUNT_CYCLES, HOLDOFF_CYCLES, ACQUIRE_CYCLES = 256, 512, 4096, 2048
+SETTLE_CYCLES = 128
+PRESET_CYCLES, COUNT_CYCLES, HOLDOFF_CYCLES, ACQUIRE_CYCLES = 256, 512, 8192, 2048
 LOCKED_PERIOD_PS = 8 * PERIOD_PS
 RESULTS = {}
 
@@ -231,7 +232,7 @@ async def start_up(dut):
     preset_cycles = sum(1 for levels in history if levels["BIAS_EN"] and levels["PRESET"])
     release = next((i for i, levels in enumerate(history) if levels["BIAS_EN"] and not levels["PRESET"]), None)
     check(release is not None, "PRESET never released")
-    check(preset_cycles >= PRESET_CYCLES + 4 * (16 + COUNT_CYCLES), f"PRESET held {preset_cycles} cycles")
+    check(preset_cycles >= PRESET_CYCLES + 4 * (SETTLE_CYCLES + COUNT_CYCLES), f"PRESET held {preset_cycles} cycles")
     before = history[:release]
     check(all(not levels["CP_EN"] and not levels["RSTB"] for levels in before), "pump or detector on before release")
     check(sum(levels["BAND_FAST"] for levels in before) >= len(before) - 4, "BAND_FAST low during the search")

@@ -62,7 +62,7 @@ def test_duplicate_case_name_fails(tmp_path):
 
 def test_rtl_parameters_read_from_source(tmp_path):
     parameters = bench.rtl_parameters()
-    assert parameters["COUNT_CYCLES"] == 512 and parameters["HOLDOFF_CYCLES"] == 4096
+    assert parameters["COUNT_CYCLES"] == 512 and parameters["HOLDOFF_CYCLES"] == 8192
     assert parameters["PRESET_CYCLES"] * 4e-9 >= 1e-6
     broken = tmp_path / "ctrl.sv"
     broken.write_text(logic.ROOT.joinpath("rtl/vesra_ctrl.sv").read_text().replace("HOLDOFF_CYCLES = ", "HOLD = "))

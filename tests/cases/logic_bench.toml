@@ -7,8 +7,10 @@
 # to DN, and a band step glides linearly over 2 us, the order of the least glide planned at ff.
 #
 # drift_per_degree moves the whole table with the model's temperature input, exp(k (T - 27)). At
-# -1 % a degree it is a drift coordinate rather than a real temperature coefficient, so that a band's
-# worth of drift takes about 15 us and the drift cases stay short.
+# -1 % a degree it is a drift coordinate rather than a real temperature coefficient. The drift cases run
+# at 0.25 a us, so that a band's worth of drift takes about 36 us, a little longer than the tracker's
+# hold-off and VT wait (8208 cycles, 32.8 us) and some 40 times faster than the 0.1 C/us ramp moves
+# the ring.
 
 [plant]
 fref_hz = 250e6
@@ -124,7 +126,7 @@ name = "drift_slower"
 kind = "drift"
 n = 16
 band = 9
-ramp_per_us = 0.66
+ramp_per_us = 0.25
 steps = 3
 
 [[case]]
@@ -132,7 +134,7 @@ name = "drift_faster"
 kind = "drift"
 n = 16
 band = 9
-ramp_per_us = -0.66
+ramp_per_us = -0.25
 steps = 3
 
 [[case]]

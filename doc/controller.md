@@ -12,7 +12,8 @@ VMID. PRESET stays high for 256 reference cycles (1.02 us) before the first coun
 VMID through the ladder tap in about 640 ns at ss. The pump stays off (CP_EN low) and the detector in reset
 (RSTB low) for the whole band search, and BAND_FAST is high so the bank follows each trial band at once.
 
-The search is a binary search over bands 0 to 15. Each step waits 16 cycles for the oscillator to settle,
+The search is a binary search over bands 0 to 15. Each step waits 128 cycles (0.51 us) for the oscillator to settle, since even with
+BAND_FAST a unit of the bank takes up to 196 ns (ss) to move,
 then counts FB_MON rises over 512 reference cycles. At lock FB_MON runs at fref/8 for every N, so the target
 is 64 counts. A trial band counting below 64 is kept and the next bit is tried on top of it. After the
 fourth step the search counts the neighbouring band as well and keeps whichever of the two is nearer 64.
@@ -34,7 +35,9 @@ the same edge. locked is set after 64 consecutive cycles with LOCK high. If that
 
 Drift tracking runs when CTRL.track_enable is set and CTRL.band_manual is clear. VT_HI held for 16 cycles
 steps the band one faster, and VT_LO one slower, with BAND_FAST low so the bank glides. After a step the
-tracker waits HOLDOFF_CYCLES (4096 cycles, 16.4 us), longer than the slowest glide that is expected at ss.
+tracker waits HOLDOFF_CYCLES (8192 cycles, 32.8 us). The slowest band step measured on the bank, a falling
+step at ss and 125 C, takes about 28 us from the code change to the end of its glide, most of it spent
+waiting for the unit's node to reach the varactor's range, so the hold-off covers it.
 
 Lock is lost when either of these is seen:
 
