@@ -24,9 +24,10 @@ BANDS = 16
 # enough to settle and then be counted
 START = 2.0e-9
 HOLD = 1.1e-9
-BANK_START = 2.4e-9
-BANK_HOLD = 1.6e-9
 SKIP = 0.3e-9
+# A band unit's node glides for 45 to 196 ns after a code change even with BAND_FAST high, so the bank
+# is measured one band a run with every unit's node set where its code holds it.
+BANK_STOP = 2.0e-9
 # the ring is running at its own frequency from here on
 FIRST = 0.8e-9
 EDGE = 20e-12
@@ -163,24 +164,15 @@ def level_frequencies(time, clock, spans, least=1):
     return np.array(found)
 
 
-def oscillator_deck(band, vtune, fast=False, bands=None):
-    """The vco bench's deck with VTUNE, and the band if bands is given, swapped for staircases."""
+def oscillator_deck(band, vtune):
+    """The vco bench's deck, with VTUNE swapped for a staircase when vtune is a list of levels."""
     deck = vco.deck(band, vtune if np.isscalar(vtune) else vtune[0])
-    swaps = {}
-    if not np.isscalar(vtune):
-        swaps[f"VTUNE VTUNE 0 {vtune[0]}"] = f"VTUNE VTUNE 0 {staircase(vtune, START, HOLD)}"
-    if fast:
-        swaps["VFAST BAND_FAST 0 0"] = "VFAST BAND_FAST 0 {vdd}"
-    if bands is not None:
-        for k in range(BANDS - 1):
-            old = f"VBAND{k} BAND_T_{k} 0 " + ("{vdd}" if k < band else "0")
-            levels = ["{vdd}" if k < b else "0" for b in bands]
-            swaps[old] = f"VBAND{k} BAND_T_{k} 0 " + staircase(levels, BANK_START, BANK_HOLD)
-    for old, new in swaps.items():
-        if deck.count(old) != 1:
-            raise BenchError(f"the vco bench's deck has no line {old!r} to replace")
-        deck = deck.replace(old, new)
-    return deck
+    if np.isscalar(vtune):
+        return deck
+    old = f"VTUNE VTUNE 0 {vtune[0]}"
+    if deck.count(old) != 1:
+        raise BenchError(f"the vco bench's deck has no line {old!r} to replace")
+    return deck.replace(old, f"VTUNE VTUNE 0 {staircase(vtune, START, HOLD)}")
 
 
 def oscillator_run(name, deck, stop):
@@ -196,12 +188,12 @@ def oscillator_run(name, deck, stop):
 
 
 def bank_at(vtune):
-    """Every band's frequency at one VTUNE, stepping the band from 0 to 15 in one run with BAND_FAST set."""
-    bands = list(range(BANDS))
-    deck = oscillator_deck(0, vtune, fast=True, bands=bands)
-    stop = BANK_START + (BANDS - 1) * BANK_HOLD
-    waves = oscillator_run("model_bank", deck, stop)
-    return level_frequencies(waves["time"], waves["v(CK0)"], windows(BANDS, BANK_START, BANK_HOLD))
+    """Every band's frequency at one VTUNE, from one short run a band."""
+    found = []
+    for band in range(BANDS):
+        waves = oscillator_run(f"model_bank{band:02d}", oscillator_deck(band, vtune), BANK_STOP)
+        found.append(level_frequencies(waves["time"], waves["v(CK0)"], [(FIRST, BANK_STOP)])[0])
+    return np.array(found)
 
 
 def tuning_curve(band, levels):

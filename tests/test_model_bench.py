@@ -120,6 +120,52 @@ def test_level_frequencies_fail_without_edges_or_swing():
         bench.level_frequencies(time, clock[:-1], bench.windows(2, 2e-9, 1.2e-9))
 
 
+# Bank
+
+def band_of(deck):
+    """The band a deck sets, read from its .ic of the unit nodes, after checking its BAND_T sources agree."""
+    ic = next(line for line in deck.split("\n") if line.startswith(".ic") and "xring.x" in line)
+    units = [float(word.split("=")[1]) > 0.35 for word in ic.split()[1:]]
+    sources = [line.split()[3] == "{vdd}" for line in deck.split("\n") if line.startswith("VBAND")]
+    assert len(units) == 15 and units == sources
+    assert "VFAST BAND_FAST 0 0" in deck
+    return sum(units)
+
+
+def steady_clock(frequency, stop, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    return {"time": time, "v(CK0)": 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * frequency * time) + 1e-9)}
+
+
+def test_bank_runs_each_band_with_its_units_set(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    seen = []
+
+    def fake_run(name, deck, stop):
+        band = band_of(deck)
+        seen.append(band)
+        return steady_clock(BANK[band], stop)
+
+    monkeypatch.setattr(bench, "oscillator_run", fake_run)
+    found = bench.bank_at(0.35)
+    assert seen == list(range(16))
+    assert found == pytest.approx(BANK, rel=2e-3)
+
+
+def test_bank_fails_on_a_dead_band(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+
+    def fake_run(name, deck, stop):
+        waves = steady_clock(3e9, stop)
+        if band_of(deck) == 7:
+            waves["v(CK0)"] = np.full_like(waves["time"], 0.35)
+        return waves
+
+    monkeypatch.setattr(bench, "oscillator_run", fake_run)
+    with pytest.raises(bench.BenchError):
+        bench.bank_at(0.35)
+
+
 # Band search
 
 BANK = 2.0e9 * 1.09 ** np.arange(16)
