@@ -10,19 +10,19 @@ C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} -300 120 0 0 {name=p4 lab=VTUNE}
 C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=VMID}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=PRESET}
-C {devices/capa.sym} 200 0 0 0 {name=C2 value=\{1.03p*cfac\}}
+C {devices/capa.sym} 200 0 0 0 {name=C2 value=\{1.31p*cfac\}}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {pole at 8 fc} 180 45 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 0 0 0 {name=R1 value=\{2.94k*rfac\}}
+C {devices/res.sym} 700 0 0 0 {name=R1 value=\{2.34k*rfac\}}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l4 sig_type=std_logic lab=NZ}
 T {zero at fc/6} 680 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=C1 value=\{49p*cfac\}}
+C {devices/capa.sym} 1200 0 0 0 {name=C1 value=\{63p*cfac\}}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l5 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {zero at fc/6} 1180 45 0 0 0.2 0.2 {}
-C {devices/res.sym} 1700 0 0 0 {name=R3 value=\{14.5k*rfac\}}
+C {devices/res.sym} 1700 0 0 0 {name=R3 value=\{14.7k*rfac\}}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l8 sig_type=std_logic lab=VTUNE}
 T {pole at 16 fc} 1680 45 0 0 0.2 0.2 {}
