@@ -113,6 +113,33 @@ def phi(lam, dt):
     return math.expm1(x) / lam
 
 
+def _cycles(step, l1, l2, c0, c1, c2, z0, z1, z2, u0, u1, u2, base, slope):
+    """Oscillator cycles over step, and the frequency at its end. Mode 0 is the common mode."""
+    x1, x2 = l1 * step, l2 * step
+    m1, m2 = math.expm1(x1), math.expm1(x2)
+    p1, p2 = m1 / l1, m2 / l2
+    # the integral of p, (p - step) / l, loses its digits for a short step
+    q1 = step * step * (0.5 + x1 / 6.0 + x1 * x1 / 24.0) if -1e-4 < x1 else (p1 - step) / l1
+    q2 = step * step * (0.5 + x2 / 6.0 + x2 * x2 / 24.0) if -1e-4 < x2 else (p2 - step) / l2
+    area = (c0 * (step * z0 + 0.5 * step * step * u0) + c1 * (p1 * z1 + q1 * u1)
+            + c2 * (p2 * z2 + q2 * u2))
+    v = c0 * (z0 + step * u0) + c1 * (z1 + m1 * z1 + p1 * u1) + c2 * (z2 + m2 * z2 + p2 * u2)
+    return base * step + slope * area, base + slope * v
+
+
+def _toggle_step(dt, remaining, *mode):
+    """Step at which the oscillator completes the cycles still left, by Newton's method."""
+    for _ in range(30):
+        done, rate = _cycles(dt, *mode)
+        if not rate > 0:
+            raise ModelError(f"the oscillator stops ({rate:g} Hz) before the divider toggles")
+        correction = (done - remaining) / rate
+        dt -= correction
+        if abs(correction) < 1e-17:
+            return dt
+    raise ModelError("the divider toggle was not found")
+
+
 class Loop:
     """One loop at one corner, advanced a reference cycle at a time.
 
@@ -262,8 +289,8 @@ class Loop:
             self._segment_cache[index] = found
         return found
 
-    def _pump(self, code, v):
-        """(i_up, i_dn) at the pump's output voltage v, interpolated on a fixed grid."""
+    def _pump_piece(self, code, v):
+        """(start, i_up, its slope, i_dn, its slope) of the pump's linear piece on a fixed grid that holds v."""
         index = math.floor(v / PUMP_STEP)
         key = (code, index)
         piece = self._pump_cache.get(key)
@@ -277,8 +304,7 @@ class Loop:
             (u0, d0), (u1, d1) = ends
             piece = self._pump_cache[key] = (index * PUMP_STEP, u0, (u1 - u0) / PUMP_STEP, d0,
                                              (d1 - d0) / PUMP_STEP)
-        start, up, up_slope, down, down_slope = piece
-        return up + up_slope * (v - start), down + down_slope * (v - start)
+        return piece
 
     def _glide(self):
         if self.band_now == self.band_to:
@@ -311,8 +337,9 @@ class Loop:
             current = 0.0
         else:
             n0, n1, n2 = self.node_in
-            up, down = self._pump(controls.cp_code, n0 * z0 + n1 * z1 + n2 * z2)
-            current = up if PD[self.state] else -down
+            v_in = n0 * z0 + n1 * z1 + n2 * z2
+            start, up, up_slope, down, down_slope = self._pump_piece(controls.cp_code, v_in)
+            current = up + up_slope * (v_in - start) if PD[self.state] else -(down + down_slope * (v_in - start))
         l1, l2 = self.l1, self.l2
         u0, u1, u2 = self.b0 * current, self.b1 * current, self.b2 * current
         c0, c1, c2 = self.node_tune
@@ -321,19 +348,6 @@ class Loop:
         base = fa - slope * va
         remaining = self.remaining
 
-        def cycles(step):
-            """Oscillator cycles over step, and the frequency at its end. Mode 0 is the common mode."""
-            x1, x2 = l1 * step, l2 * step
-            m1, m2 = math.expm1(x1), math.expm1(x2)
-            p1, p2 = m1 / l1, m2 / l2
-            # the integral of p, (p - step) / l, loses its digits for a short step
-            q1 = step * step * (0.5 + x1 / 6.0 + x1 * x1 / 24.0) if -1e-4 < x1 else (p1 - step) / l1
-            q2 = step * step * (0.5 + x2 / 6.0 + x2 * x2 / 24.0) if -1e-4 < x2 else (p2 - step) / l2
-            area = (c0 * (step * z0 + 0.5 * step * step * u0) + c1 * (p1 * z1 + q1 * u1)
-                    + c2 * (p2 * z2 + q2 * u2))
-            v = c0 * (z0 + step * u0) + c1 * (z1 + m1 * z1 + p1 * u1) + c2 * (z2 + m2 * z2 + p2 * u2)
-            return base * step + slope * area, base + slope * v
-
         # second-order guess at the toggle, then Newton's method on the exact phase
         f0 = base + slope * v0
         if not f0 > 0:
@@ -341,16 +355,21 @@ class Loop:
         rise = slope * (c0 * u0 + c1 * (l1 * z1 + u1) + c2 * (l2 * z2 + u2))
         root = f0 * f0 + 2.0 * rise * remaining
         guess = 2.0 * remaining / (f0 + math.sqrt(root)) if root > 0 else remaining / f0
+        mode = (l1, l2, c0, c1, c2, z0, z1, z2, u0, u1, u2, base, slope)
         stopped = False
         if guess <= dt:
-            when = self._solve(cycles, guess, remaining)
-            stopped = when <= dt
-            if stopped:
-                dt = when
-        if not stopped:
-            total = cycles(dt)[0]
+            when = _toggle_step(guess, remaining, *mode)
+            if when <= dt:
+                dt, stopped = when, True
+            else:
+                total = _cycles(dt, *mode)[0]
+                if total >= remaining:
+                    # Newton's method from the same guess ends where it did above
+                    dt, stopped = when, True
+        else:
+            total = _cycles(dt, *mode)[0]
             if total >= remaining:
-                dt, stopped = self._solve(cycles, min(guess, dt), remaining), True
+                dt, stopped = _toggle_step(dt, remaining, *mode), True
 
         # exact update of the modes
         m1, m2 = math.expm1(l1 * dt), math.expm1(l2 * dt)
@@ -363,19 +382,6 @@ class Loop:
         else:
             self.remaining = remaining - total
         return stopped
-
-    @staticmethod
-    def _solve(cycles, dt, remaining):
-        """Step at which the oscillator completes the cycles still left, by Newton's method."""
-        for _ in range(30):
-            done, rate = cycles(dt)
-            if not rate > 0:
-                raise ModelError(f"the oscillator stops ({rate:g} Hz) before the divider toggles")
-            correction = (done - remaining) / rate
-            dt -= correction
-            if abs(correction) < 1e-17:
-                return dt
-        raise ModelError("the divider toggle was not found")
 
     def _toggle(self):
         self.remaining = self.controls.n / 2
@@ -408,19 +414,21 @@ class Loop:
     def cycle(self, controls, temp=None):
         """Advance one reference period, from this R rise to the next."""
         self._apply(controls, self.temp if temp is None else temp)
-        self._glide()
+        if self.band_now != self.band_to:
+            self._glide()
         end = self.h + 2
         v_rises, monitor_rises = [], []
         lock_low = not LOCK[self.state]
+        pending, half, advance = self.pending, self.half, self._advance
         while True:
-            r_next = (self.h + 1) * self.half + self.h_offset
-            v_next = self.pending[0][0] if self.pending else math.inf
-            if v_next < r_next:
-                if self._advance(v_next):
+            r_next = (self.h + 1) * half + self.h_offset
+            if pending and pending[0][0] < r_next:
+                # an edge due now needs no step
+                if pending[0][0] != self.t and advance(pending[0][0]):
                     continue
                 self._v_edge(v_rises, monitor_rises)
             else:
-                if self._advance(r_next):
+                if r_next != self.t and advance(r_next):
                     continue
                 self.h += 1
                 if self.h == end:
@@ -430,7 +438,8 @@ class Loop:
 
         # samples at the R rise, before the detector sees it
         lock = bool(LOCK[self.state])
-        vtune = self.vtune
+        c = self.node_tune
+        vtune = c[0] * self.z0 + c[1] * self.z1 + c[2] * self.z2
         frequency = self._segment(vtune)
         self.state = ON_R[self.state]
         self.t = self.h * self.half + self.h_offset
@@ -446,6 +455,6 @@ class Loop:
             vtune=vtune,
             slipped=len(v_rises) != 1,
             band=self.band_now,
-            v_in=self.v_in,
+            v_in=self.node_in[0] * self.z0 + self.node_in[1] * self.z1 + self.node_in[2] * self.z2,
             frequency=frequency[1] + frequency[2] * (vtune - frequency[0]),
         )

@@ -52,8 +52,11 @@ low the pump is off. A band change follows `plant.glide(t)` (the share of the st
 the code changed), evaluated once a cycle, unless BAND_FAST is set or there is no glide. `plant.delay`
 sits between the divider and the detector. The pump is read at its output node (IN), not at VTUNE.
 
-On this machine a cycle in lock takes about 35 us of Python, where a bare Python loop iteration takes
-0.12 us.
+On this machine a cycle in lock takes about 16 us of Python with a straight-line plant (least of five
+runs of 10,000 cycles, N = 16), and about 27 us over a temperature ramp with spline tuning curves at three
+temperatures, where the plant's own lookups after each 0.01 C take about a seventh of the time. The
+oscillator's phase and its Newton solve are plain functions of floats, because a closure made on every
+step cost about 15 % of the cycle.
 
 ## Detector's frequency behaviour
 
@@ -71,7 +74,7 @@ model shows within 0.6 us from VMID at every corner.
 | Item | How |
 |---|---|
 | Filter | R1, C1, C2, R3 and C3 of loop_filter read from the netlist with rfac and cfac, plus the wire load on IN, NZ and VTUNE |
-| Band search | every band at VMID in one run, the band stepped every 1.6 ns with BAND_FAST set; binary search with the neighbour check, as the controller does |
+| Band search | every band at VMID, one 2 ns run a band with each unit's varactor node set by `.ic` where its code holds it; binary search with the neighbour check, as the controller does |
 | Tuning curves | each band that N = 12 to 20 calibrates to, at 10 mV either side of VT_LO and VT_HI, at VMID and 25 % of the window either side, one staircase run a band; cubic spline |
 | Pump | UP and DN at CP_CODE = 12 to 20, at VT_LO, VMID, VT_HI and 50 mV beyond the window, through `benches.pump_dc.currents` |
 
