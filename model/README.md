@@ -88,4 +88,4 @@ before the settling time are counted and printed, and a slip after it bars lock.
 Icp, crossover, bandwidth and margin goes to stderr, with the nine-point lines for the datasheet.
 
 The detector and divider delays are not in the bench's loop. A delay tau costs 360 fc tau of margin, which
-is 0.9 degree for 300 ps at the largest crossover we see (8.3 MHz).
+is 0.9 degree for 300 ps at the largest crossover at the corners (8.4 MHz, at ff).
