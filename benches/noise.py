@@ -244,13 +244,19 @@ def cycle_points(waves, edges, period):
 
 
 def dc_deck(band, vtune):
-    """The vco bench's deck on a steady supply, with no initial conditions, for operating points."""
+    """The vco bench's deck on a steady supply, with no initial conditions, for operating points.
+
+    The band units' nodes get a .nodeset at the levels that the band code leaves them. Without it the
+    sparse solver's operating point failed at some places of the cycle, since each node hangs on a
+    limiter that carries only leakage.
+    """
     lines = vco.deck(band, vtune).split("\n")
     supply = [k for k, line in enumerate(lines) if line.startswith("VDD ")]
     if len(supply) != 1:
         raise measure.MeasureError("the vco bench deck has no single VDD line")
     lines[supply[0]] = "VDD VDD 0 {vdd}"
-    return "\n".join(line for line in lines if not line.startswith(".ic"))
+    units = vco.bank_levels(band, common.vdd())
+    return "\n".join([*(line for line in lines if not line.startswith(".ic")), ".nodeset" + units[len(".ic"):]])
 
 
 def ring_noise(band, vtune, places, voltages, f0):
