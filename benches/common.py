@@ -54,17 +54,21 @@ def oscillator_frequency(vtune, band):
     return vco.received(band, vtune)[0]
 
 
-def find_band(target, vtune=0.35):
-    """The band whose frequency at vtune lies nearest the target, by binary search and a neighbour check."""
+def find_band(target, vtune=0.35, frequency=None):
+    """The band whose frequency at vtune lies nearest the target, by binary search and a neighbour check.
+
+    frequency(vtune, band) measures a band, oscillator_frequency unless given.
+    """
+    frequency = frequency or oscillator_frequency
     low, high = 0, 15
     while low < high:
         middle = (low + high) // 2
-        if oscillator_frequency(vtune, middle) < target:
+        if frequency(vtune, middle) < target:
             low = middle + 1
         else:
             high = middle
     candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
-    return min(candidates, key=lambda band: abs(oscillator_frequency(vtune, band) - target))
+    return min(candidates, key=lambda band: abs(frequency(vtune, band) - target))
 
 
 def tuning_curve(band, points):

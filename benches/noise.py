@@ -5,6 +5,7 @@ from sensitivities (the ring's ISF from charge kicks, stage delays) and .noise d
 The kit's model cards have no noise section, so BSIM-CMG's default flicker and thermal parameters apply.
 """
 
+import functools
 import re
 import subprocess
 import sys
@@ -20,6 +21,8 @@ N = 16
 TARGET = N * common.FREF
 CODE = N
 TUNE_STEP = 0.05
+# the bands that the search visits lie within this at every corner, so no run has to be made again
+TUNE_GUESS = (2.5e9, 6.5e9)
 CAVEAT = ("estimate from simulated sensitivities and .noise densities (ngspice has no periodic noise analysis); "
           "BSIM-CMG default noise parameters (NOIA = 6.25e39), since the kit's cards have no noise section")
 
@@ -49,6 +52,15 @@ HOLD_HENRY = 1e3
 SWITCHING = 2 * common.FREF
 HARMONICS = 15
 REFERENCE_SETTLE = 0.5e-9
+
+# band units
+UNITS = vco.BANDS - 1
+UNIT_STEP = 0.01
+UNIT_SETTLE_CYCLES = 2
+UNIT_CYCLES = 6
+UNIT_SPREAD = 0.01
+UNIT_DEVICE = re.compile(r"(?im)^n?munit(\d+)_([0-2])\s[^\n]*?\bnfin=(\d+)")
+UNIT_OWN = re.compile(r"\.xband\d+\.|\.nmunit\d+_")
 
 RING_NODES = ("xvco.p0", "xvco.p1", "xvco.p2", "xvco.vring")
 OUTPUT_PATH = ("xvco.xreceiver1.a", "xvco.xreceiver1.b", "ck1", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
@@ -140,15 +152,22 @@ def noise_control(output, source, sweep, raw):
 
 # Oscillator: tuning, kicks and the cycle's bias points
 
+@functools.cache
+def oscillator_frequency(vtune, band):
+    """CK0's frequency from the vco bench's own run, sized for the bands near the target."""
+    name = f"noise_b{band:02d}_v{round(vtune * 1e4):04d}"
+    return vco.tuning_run(band, [vtune], TUNE_GUESS, name=name)[0][0]
+
+
 def tuning():
     """Band, VTUNE for the target and Kvco, from the vco bench's own runs at VMID and one step beside it."""
     vdd = common.vdd()
     middle = monitor.middle(vdd)
     low, high = monitor.window(vdd)
-    band = common.find_band(TARGET, vtune=middle)
-    f_middle = common.oscillator_frequency(middle, band)
+    band = common.find_band(TARGET, vtune=middle, frequency=oscillator_frequency)
+    f_middle = oscillator_frequency(middle, band)
     other = middle + (TUNE_STEP if f_middle < TARGET else -TUNE_STEP)
-    f_other = common.oscillator_frequency(other, band)
+    f_other = oscillator_frequency(other, band)
     kvco = (f_other - f_middle) / (other - middle)
     if kvco <= 0:
         raise measure.MeasureError(f"band {band}: the frequency does not rise with VTUNE")
@@ -259,20 +278,24 @@ def dc_deck(band, vtune):
     return "\n".join([*(line for line in lines if not line.startswith(".ic")), ".nodeset" + units[len(".ic"):]])
 
 
+def forced_ring(band, vtune, levels):
+    """The oscillator's DC deck with P0, P1, P2 and VRING held at the given levels, their currents sensed."""
+    body = [dc_deck(band, vtune)]
+    body += [f"VF_{node.split('.')[-1].upper()} {node} 0 {levels[node]:.6f}" for node in RING_NODES]
+    body += ["HSENSE_P SENSE_P 0 VF_P0 1", "HSENSE_R SENSE_R 0 VF_VRING 1", "VNIN NIN 0 DC 0 AC 1", "RNIN NIN 0 1k"]
+    return "\n".join(body)
+
+
 def ring_noise(band, vtune, places, voltages, f0):
     """Per-device thermal and flicker densities into P0 (and VRING) at each bias point of the cycle."""
     # One deck a point, each from a fresh start, since an operating point reached by alter from the
     # previous point failed to converge at some points
-    forced = {node: f"VF_{node.split('.')[-1].upper()}" for node in RING_NODES}
     folder = None
     for p in range(places.size):
-        body = [dc_deck(band, vtune)]
-        body += [f"{source} {node} 0 {voltages[node][p]:.6f}" for node, source in forced.items()]
-        body += ["HSENSE_P SENSE_P 0 VF_P0 1", "HSENSE_R SENSE_R 0 VF_VRING 1", "VNIN NIN 0 DC 0 AC 1",
-                 "RNIN NIN 0 1k"]
+        body = forced_ring(band, vtune, {node: voltages[node][p] for node in RING_NODES})
         control = noise_control("v(SENSE_P)", "VNIN", RING_SWEEP, f"ring_p{p:02d}.raw")
         control += noise_control("v(SENSE_R)", "VNIN", RING_SWEEP, f"ring_r{p:02d}.raw")
-        folder = simulate(f"noise_ring_{p:02d}", "\n".join(body), control)
+        folder = simulate(f"noise_ring_{p:02d}", body, control)
 
     points = {"p": [], "r": []}
     for p in range(places.size):
@@ -324,6 +347,131 @@ def ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places):
         f"{listed[k]}{' (from VRING)' if bridge[k] else ''} {shares[k]:.2f}" for k in np.argsort(-shares)[:6]),
         file=sys.stderr)
     return white, pink
+
+
+# Band units: slow noise on each unit's node moves its capacitance, and so the frequency
+
+def unit_node(unit):
+    return f"xvco.xring.x{unit}"
+
+
+def unit_sizes(text):
+    """Fins of each band unit's capacitors, from the ring's netlist, one value a unit."""
+    found = {}
+    for unit, phase, fins in UNIT_DEVICE.findall(text):
+        found.setdefault(int(unit), {}).setdefault(int(phase), []).append(int(fins))
+    if sorted(found) != list(range(UNITS)) or any(
+            sorted(phases) != [0, 1, 2] or len({fins for each in phases.values() for fins in each}) != 1
+            for phases in found.values()):
+        raise measure.MeasureError(f"the netlist does not hold three equal capacitors for each of {UNITS} band units")
+    return np.array([found[k][0][0] for k in range(UNITS)])
+
+
+def unit_noise(band, vtune, levels):
+    """Each unit node's level and its noise density from every device, with the ring held at one place.
+
+    Returns the node levels (V), the sweep's frequencies and {device: (nodes, frequencies) in V^2/Hz}.
+    """
+    control = ["op", "write units_op.raw", "destroy all"]
+    for k in range(UNITS):
+        control += noise_control(f"v({unit_node(k)})", "VNIN", LOOP_SWEEP, f"unit_{k:02d}.raw")
+    folder = simulate("noise_units", forced_ring(band, vtune, levels), control)
+    op = read_raw(folder / "units_op.raw", "Operating Point")
+    found = np.array([op[f"v({unit_node(k)})"][0] for k in range(UNITS)])
+    sweeps = [read_raw(folder / f"unit_{k:02d}.raw", "Noise Spectral Density Curves") for k in range(UNITS)]
+    frequency = sweeps[0]["frequency"]
+    densities = [device_densities(vectors) for vectors in sweeps]
+    if any(not np.allclose(vectors["frequency"], frequency) for vectors in sweeps) or \
+            any(set(d) != set(densities[0]) for d in densities):
+        raise measure.MeasureError("the band units' noise sweeps differ in frequencies or devices")
+    return found, frequency, {name: np.array([d[name][0] for d in densities]) for name in densities[0]}
+
+
+def unit_groups(levels, vdd):
+    """Units whose node sits low (the unit is in) and high (out), each group's nodes at one level."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (UNITS,) or not np.all(np.isfinite(levels)):
+        raise measure.MeasureError(f"{UNITS} unit node levels are needed")
+    low = levels < vdd / 2
+    groups = [np.nonzero(low)[0], np.nonzero(~low)[0]]
+    for group in groups:
+        if group.size and np.ptp(levels[group]) > UNIT_SPREAD:
+            raise measure.MeasureError(f"units {group.tolist()} sit {np.ptp(levels[group]) * 1e3:.1f} mV apart")
+    return [group for group in groups if group.size]
+
+
+def unit_staircase(levels, groups):
+    """Every unit node's level in each window: as found, then each group UNIT_STEP up and UNIT_STEP down."""
+    rows = [np.array(levels, dtype=float)]
+    for group in groups:
+        for sign in (1, -1):
+            row = rows[0].copy()
+            row[group] += sign * UNIT_STEP
+            rows.append(row)
+    return np.array(rows)
+
+
+def group_gains(frequencies, groups):
+    """Frequency gain (Hz/V) of each group's nodes moved together, from the staircase's frequencies."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (1 + 2 * len(groups),) or not np.all(frequencies > 0):
+        raise measure.MeasureError(f"the staircase needs {1 + 2 * len(groups)} frequencies")
+    return (frequencies[1::2] - frequencies[2::2]) / (2 * UNIT_STEP)
+
+
+def unit_gains(gains, groups, sizes):
+    """Each unit's gain, its group's gain shared by the fins of its capacitors.
+
+    The units of a group sit at one level and are the same device in different widths, so each one
+    carries its share of the group's fins.
+    """
+    sizes = np.asarray(sizes, dtype=float)
+    if len(gains) != len(groups) or sizes.shape != (UNITS,) or np.any(sizes <= 0):
+        raise measure.MeasureError("one gain a group and one size a unit are needed")
+    each = np.zeros(UNITS)
+    for gain, group in zip(gains, groups):
+        each[group] = gain * sizes[group] / sizes[group].sum()
+    return each
+
+
+def unit_timing(count, period):
+    """Hold of each level, the window measured in each and the stop time of a staircase of count levels."""
+    hold = (UNIT_SETTLE_CYCLES + UNIT_CYCLES + 1.5) * period
+    windows = [(vco.START + i * hold + UNIT_SETTLE_CYCLES * period, vco.START + (i + 1) * hold) for i in range(count)]
+    return hold, windows, vco.START + count * hold
+
+
+def unit_run(band, vtune, rows, period):
+    """Frequency of the ring in each window of one run, with every unit node held by a source at rows."""
+    lines = vco.deck(band, vtune).split("\n")
+    bank = vco.bank_levels(band, common.vdd())
+    if bank not in lines:
+        raise measure.MeasureError("the vco bench deck does not set the band units' nodes")
+    hold, windows, stop = unit_timing(len(rows), period)
+    lines = [line for line in lines if line != bank]
+    lines += [f"VX{k} {unit_node(k)} 0 {vco.staircase(list(rows[:, k]), vco.START, hold)}" for k in range(UNITS)]
+    waves = spice.run("noise_units_tran", "\n".join(lines), ["v(xvco.p0)"], stop, step=1e-12, largest=2e-12)
+    return np.array([f for f, _ in vco.level_figures(waves["time"], waves["v(xvco.p0)"], windows, UNIT_CYCLES)])
+
+
+def units_phase_noise(f, band, vtune, levels, period):
+    """Free-running phase PSD of the band units' nodes, each unit's gain measured on the ring."""
+    sizes = unit_sizes(spice.environment()[1].read_text())
+    found, frequency, densities = unit_noise(band, vtune, levels)
+    groups = unit_groups(found, common.vdd())
+    frequencies = unit_run(band, vtune, unit_staircase(found, groups), period)
+    gains = unit_gains(group_gains(frequencies, groups), groups, sizes)
+    names = sorted(densities)
+    stack = np.array([[on_grid(f, frequency, row) for row in densities[name]] for name in names])
+    shared = [not UNIT_OWN.search(name) for name in names]
+    for group, gain in zip(groups, group_gains(frequencies, groups)):
+        print(f"band units {group.tolist()}: nodes at {found[group].min() * 1e3:.1f} to {found[group].max() * 1e3:.1f} mV, "
+              f"{gain / 1e9:.4f} GHz/V together", file=sys.stderr)
+    at = np.argmin(np.abs(frequency - 1e6))
+    print(f"band unit nodes at 1 MHz: {np.sqrt(sum(d[:, at] for d in densities.values()).max()) * 1e9:.2f} nV/rtHz "
+          f"at most; shared devices {np.sqrt(sum(densities[n][:, at] for n, s in zip(names, shared) if s).max()) * 1e9:.3f}"
+          f" nV/rtHz at most", file=sys.stderr)
+    return noise.tuning_node_noise(f, gains, stack, shared)
 
 
 # Pump, filter, monitor, V-to-I and bias at the lock point
@@ -540,6 +688,8 @@ def main():
     names, thermal, flicker, low = ring_noise(band, vtune, places, voltages, f0)
     white, red = ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places)
 
+    units = units_phase_noise(f, band, vtune, {node: voltages[node][0] for node in RING_NODES}, period)
+
     # loop blocks at the lock point
     pump = pump_noise(vtune)
     loop = loop_noise(vtune, vring)
@@ -567,15 +717,23 @@ def main():
 
     spectra["ring thermal"] = white * shaping["oscillator"]
     spectra["ring flicker"] = red * shaping["oscillator"]
+    spectra["band units"] = units * shaping["oscillator"]
     v2i_white, v2i_pink = (on_grid(f, frequency, part) for part in grouped(loop["vring"], lambda name: ".xv2i." in name))
     v2i = noise.supply_noise(f, isf_r, v2i_pink, v2i_white)
     spectra["V-to-I"] = v2i * shaping["oscillator"]
-    free = {"ring": white + red, "V-to-I": v2i}
+    free = {"ring": white + red, "V-to-I": v2i, "band units": units}
     print("free-running L(f), dBc/Hz at 1 and 10 MHz: " + ", ".join(
         f"{name} {10 * np.log10(np.interp(1e6, f, s_phi) / 2):.1f} and {10 * np.log10(np.interp(1e7, f, s_phi) / 2):.1f}"
         for name, s_phi in free.items()), file=sys.stderr)
     print(f"V-to-I noise into VRING: {np.sqrt(v2i_white[0] + v2i_pink[0]) * 1e12:.2f} pA/rtHz at 1 MHz, "
           f"{np.sqrt(v2i_white[-1] + v2i_pink[-1]) * 1e12:.2f} pA/rtHz at 125 MHz", file=sys.stderr)
+    for at in (1e6, 3e7):
+        parts = {name[len("n.xv2i."):]: (on_grid(at, frequency, total), on_grid(at, frequency, pink))
+                 for name, (total, pink) in loop["vring"].items() if ".xv2i." in name}
+        whole = sum(total for total, _ in parts.values())
+        print(f"V-to-I devices' shares at {at / 1e6:g} MHz (flicker part in brackets): " + ", ".join(
+            f"{name} {total / whole:.2f} ({pink / whole:.2f})" for name, (total, pink) in
+            sorted(parts.items(), key=lambda item: -item[1][0])), file=sys.stderr)
 
     # Devices seen as a voltage at VTUNE through the filter's own transimpedance
     def in_pump(name):

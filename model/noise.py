@@ -169,6 +169,27 @@ def supply_noise(f, coefficients, flicker, white):
         / (2 * np.pi * f) ** 2
 
 
+def tuning_node_noise(f, gains, densities, common):
+    """Phase PSD (rad^2/Hz) of noise voltages on nodes that tune the oscillator's frequency.
+
+    gains (Hz/V) holds one value a node and densities (V^2/Hz) is (devices, nodes, offsets). common marks
+    the devices that reach every node, such as a shared bias. A device of one node adds in power. A
+    common device adds in amplitude over the nodes with every gain taken as positive, which bounds it
+    from above.
+    """
+    f = _finite("the offsets", f, positive=True)
+    gains = np.abs(_finite("the node gains", gains))
+    densities = _finite("the node densities", densities)
+    common = np.asarray(common, dtype=bool)
+    if densities.ndim != 3 or densities.shape[1:] != (gains.size, f.size) or common.shape != densities.shape[:1]:
+        raise NoiseError("the node densities must be (devices, nodes, offsets), with one flag a device")
+    if np.any(densities < 0):
+        raise NoiseError("noise densities must be non-negative")
+    own = np.sum(gains[None, :, None] ** 2 * densities[~common], axis=(0, 1))
+    shared = np.sum(np.sum(gains[None, :, None] * np.sqrt(densities[common]), axis=1) ** 2, axis=0)
+    return (own + shared) / f ** 2
+
+
 def switched(up, down, up_harmonics, down_harmonics, share):
     """Baseband PSD of a pump source whose path to the output depends on the pump's state.
 

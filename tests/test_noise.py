@@ -147,6 +147,24 @@ def test_supply_noise_uses_mean_for_flicker_and_mean_square_for_white():
     assert noise.supply_noise(f, c, [0.0], [1e-22]) == pytest.approx(450e24 * 1e-22 / (2 * np.pi * 1e6) ** 2)
 
 
+def test_tuning_node_noise_adds_own_devices_in_power_and_common_ones_in_amplitude():
+    f = np.array([1e6, 1e7])
+    gains = np.array([1e9, -3e9])
+    own = np.array([[[1e-16, 1e-16], [0.0, 0.0]], [[0.0, 0.0], [2e-16, 2e-16]]])
+    # 1e18 * 1e-16 + 9e18 * 2e-16 = 1900 Hz^2/Hz
+    assert noise.tuning_node_noise(f, gains, own, [False, False]) == pytest.approx(1900 / f ** 2)
+    # one device seen at both nodes with 1e-16 each: (1e9 + 3e9)^2 * 1e-16 = 1600 Hz^2/Hz
+    common = np.full((1, 2, 2), 1e-16)
+    assert noise.tuning_node_noise(f, gains, common, [True]) == pytest.approx(1600 / f ** 2)
+    assert noise.tuning_node_noise(f, gains, common, [False]) == pytest.approx(1000 / f ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.tuning_node_noise(f, gains[:1], own, [False, False])
+    with pytest.raises(noise.NoiseError):
+        noise.tuning_node_noise(f, gains, -own, [False, False])
+    with pytest.raises(noise.NoiseError):
+        noise.tuning_node_noise(f, gains, own, [False])
+
+
 def test_switched_pump_sources():
     harmonics = 201
     flat, none = np.ones(harmonics), np.zeros(harmonics)

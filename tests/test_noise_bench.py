@@ -136,3 +136,70 @@ def test_failed_operating_point_lines_are_caught():
     assert bench.FAILED_POINT.search("NOISE operating point failed -")
     assert bench.FAILED_POINT.search("DC solution failed -")
     assert not bench.FAILED_POINT.search("Warning: Dynamic gmin stepping failed")
+
+
+RING_UNITS = "".join(f"NMUNIT{k}_{phase} X{k} P{phase} X{k} VSS nmos_slvt l=100n nfin={52 - 2 * k}\n"
+                     for k in range(15) for phase in range(3))
+
+
+def test_unit_sizes_from_the_ring_netlist():
+    sizes = bench.unit_sizes("NMFIXED0 VSS P0 VSS VSS nmos_slvt l=100n nfin=100\n" + RING_UNITS)
+    assert sizes.tolist() == [52 - 2 * k for k in range(15)]
+    # the ring's netlist can be included twice
+    assert bench.unit_sizes(RING_UNITS + RING_UNITS).tolist() == sizes.tolist()
+    with pytest.raises(measure.MeasureError):
+        bench.unit_sizes(RING_UNITS.replace("NMUNIT14_2", "NMOTHER"))
+    with pytest.raises(measure.MeasureError):
+        bench.unit_sizes(RING_UNITS.replace("P1 X3 VSS nmos_slvt l=100n nfin=46", "P1 X3 VSS nmos_slvt l=100n nfin=47"))
+    with pytest.raises(measure.MeasureError):
+        bench.unit_sizes("")
+
+
+def test_unit_groups_split_in_and_out_units():
+    levels = np.array([0.69] * 7 + [1e-4] * 8)
+    low, high = bench.unit_groups(levels, 0.7)
+    assert low.tolist() == list(range(7, 15)) and high.tolist() == list(range(7))
+    only, = bench.unit_groups(np.full(15, 2e-3), 0.7)
+    assert only.tolist() == list(range(15))
+    with pytest.raises(measure.MeasureError, match="apart"):
+        bench.unit_groups(np.where(np.arange(15) == 3, 0.05, 1e-4), 0.7)
+    with pytest.raises(measure.MeasureError):
+        bench.unit_groups(levels[:-1], 0.7)
+
+
+def test_unit_gains_from_a_known_linear_ring():
+    sizes = np.array([52 - 2 * k for k in range(15)], dtype=float)
+    levels = np.array([0.69] * 7 + [1e-4] * 8)
+    groups = bench.unit_groups(levels, 0.7)
+    # each unit in moves the frequency by 0.02 GHz/V a fin, the units out by nothing
+    each = np.where(levels < 0.35, 0.02e9 * sizes, 0.0)
+    rows = bench.unit_staircase(levels, groups)
+    assert rows.shape == (5, 15)
+    frequencies = 4e9 + (rows - levels) @ each
+    gains = bench.group_gains(frequencies, groups)
+    assert gains == pytest.approx([each.sum(), 0.0], abs=1e3)
+    assert bench.unit_gains(gains, groups, sizes) == pytest.approx(each, abs=1e3)
+    # the groups' gains are told apart when they differ
+    each_out = np.where(levels < 0.35, 0.0, 0.01e9 * sizes)
+    gains = bench.group_gains(4e9 + (rows - levels) @ each_out, groups)
+    assert gains == pytest.approx([0.0, each_out.sum()], abs=1e3)
+    with pytest.raises(measure.MeasureError):
+        bench.group_gains(frequencies[:-1], groups)
+    with pytest.raises(measure.MeasureError):
+        bench.unit_gains(gains[:1], groups, sizes)
+
+
+def test_unit_windows_sit_between_the_staircase_edges():
+    from benches import vco
+    period = 250e-12
+    hold, windows, stop = bench.unit_timing(3, period)
+    edges = [vco.START + (i + 1) * hold for i in range(2)]
+    frequencies = [4.0e9, 4.1e9, 3.9e9]
+    t = np.arange(0, stop, 1e-12)
+    # the ring's frequency steps at each edge of the staircase
+    rate = np.select([t < edges[0], t < edges[1]], frequencies[:2], frequencies[2])
+    phase = np.cumsum(rate) * 1e-12
+    wave = 0.25 + 0.25 * np.sin(2 * np.pi * phase)
+    found = [f for f, _ in vco.level_figures(t, wave, windows, bench.UNIT_CYCLES)]
+    assert found == pytest.approx(frequencies, rel=2e-4)
+    assert all(first >= vco.START for first, _ in windows) and windows[-1][1] <= stop
