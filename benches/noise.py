@@ -45,6 +45,7 @@ SUPPLY_HARMONICS = 2
 POINTS = 24
 RING_SWEEP = "dec 1 1e6 1e10"
 FLICKER_AT = (1e6, 1e7)
+FLICKER_FLOOR = 1e-40
 LOOP_SWEEP = "dec 20 5e5 2e8"
 EDGE_SWEEP = "dec 1 1e6 1e10"
 HOLD_HENRY = 1e3
@@ -68,6 +69,10 @@ OUTPUT_FORCED = ("xrec.a", "xrec.b", "ck", "xbuffer.n1", "xbuffer.n2", "xbuffer.
 REFERENCE_PATH = ("ref", "xref.ra", "xref.rb", "xref.rc", "r", "xpfd.rb")
 FEEDBACK_PATH = ("v", "xpfd.vb")
 CP_PORTS = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
+# ngspice runs .noise with the sparse solver only. With its defaults the forced ring's operating point
+# failed at some points of the cycle (singular matrix); gmin stepping from the start and a larger pivot
+# ratio found every one.
+OPTIONS = ".options sparse noopiter pivrel=0.1"
 # .noise goes on after a failed operating point and prints only these lines
 FAILED_POINT = re.compile(r"(?i)operating point failed|dc solution failed|could not be simulated")
 
@@ -78,10 +83,7 @@ def simulate(name, body, control):
     """Run a deck whose .control part writes ASCII raw files; fail on any ngspice error."""
     header, netlist, folder = spice.environment()
     deck = "\n".join([f"* {name}", f".include {header}", f".include {netlist}", body,
-                      # ngspice runs .noise with the sparse solver only. With its defaults the forced
-                      # ring's operating point failed at some points of the cycle (singular matrix);
-                      # gmin stepping from the start and a larger pivot ratio found every one.
-                      ".options sparse noopiter pivrel=0.1",
+                      OPTIONS,
                       ".control", "set filetype=ascii", *control, ".endc", ".end"])
     path = folder / f"{name}.sp"
     path.write_text(deck + "\n")
@@ -263,27 +265,47 @@ def cycle_points(waves, edges, period):
 
 
 def dc_deck(band, vtune):
-    """The vco bench's deck on a steady supply, with no initial conditions, for operating points.
-
-    The band units' nodes get a .nodeset at the levels that the band code leaves them. Without it the
-    sparse solver's operating point failed at some places of the cycle, since each node hangs on a
-    limiter that carries only leakage.
-    """
+    """The vco bench's deck on a steady supply, with no initial conditions, for operating points."""
     lines = vco.deck(band, vtune).split("\n")
     supply = [k for k, line in enumerate(lines) if line.startswith("VDD ")]
     if len(supply) != 1:
         raise measure.MeasureError("the vco bench deck has no single VDD line")
     lines[supply[0]] = "VDD VDD 0 {vdd}"
-    units = vco.bank_levels(band, common.vdd())
-    return "\n".join([*(line for line in lines if not line.startswith(".ic")), ".nodeset" + units[len(".ic"):]])
+    return "\n".join(line for line in lines if not line.startswith(".ic"))
 
 
-def forced_ring(band, vtune, levels):
-    """The oscillator's DC deck with P0, P1, P2 and VRING held at the given levels, their currents sensed."""
+def forced_ring(band, vtune, levels, units=None):
+    """The oscillator's DC deck with P0, P1, P2 and VRING held at the given levels, their currents sensed.
+
+    units, where given, holds every band unit's node at its level too.
+    """
     body = [dc_deck(band, vtune)]
+    if units is not None:
+        body += [f"VFX{k} {unit_node(k)} 0 {level:.6f}" for k, level in enumerate(units)]
     body += [f"VF_{node.split('.')[-1].upper()} {node} 0 {levels[node]:.6f}" for node in RING_NODES]
     body += ["HSENSE_P SENSE_P 0 VF_P0 1", "HSENSE_R SENSE_R 0 VF_VRING 1", "VNIN NIN 0 DC 0 AC 1", "RNIN NIN 0 1k"]
     return "\n".join(body)
+
+
+def seeded_ring(name, band, vtune, levels):
+    """forced_ring with a .nodeset on every node, from an operating point with the unit nodes at their rails.
+
+    With the band units' nodes free, the operating point failed from a cold start at some places of the
+    cycle and not at others, and which ones moved with a tenth of a millivolt on the ring's nodes. With
+    the unit nodes held it converged at every place, and the free circuit converges from that solution.
+    """
+    rails = [common.vdd() if high else 0.0 for high in vco.thermometer(band)]
+    folder = simulate(f"{name}_seed", forced_ring(band, vtune, levels, rails), ["op", f"write {name}_seed.raw"])
+    op = read_raw(folder / f"{name}_seed.raw", "Operating Point")
+    seeds = [f".nodeset {node}={values[0]:.6g}" for node, values in op.items() if node_voltage(node)]
+    if not seeds:
+        raise measure.MeasureError(f"{name}: the seed operating point lists no node")
+    return "\n".join([forced_ring(band, vtune, levels), *seeds])
+
+
+def node_voltage(name):
+    """Whether an operating point vector is a circuit node's voltage, not a branch or device node."""
+    return name.startswith("v(") and name.endswith(")") and "#" not in name
 
 
 def ring_noise(band, vtune, places, voltages, f0):
@@ -292,7 +314,7 @@ def ring_noise(band, vtune, places, voltages, f0):
     # previous point failed to converge at some points
     folder = None
     for p in range(places.size):
-        body = forced_ring(band, vtune, {node: voltages[node][p] for node in RING_NODES})
+        body = seeded_ring(f"noise_ring_{p:02d}", band, vtune, {node: voltages[node][p] for node in RING_NODES})
         control = noise_control("v(SENSE_P)", "VNIN", RING_SWEEP, f"ring_p{p:02d}.raw")
         control += noise_control("v(SENSE_R)", "VNIN", RING_SWEEP, f"ring_r{p:02d}.raw")
         folder = simulate(f"noise_ring_{p:02d}", body, control)
@@ -322,6 +344,19 @@ def ring_noise(band, vtune, places, voltages, f0):
     return names, thermal, flicker, low
 
 
+def flicker_exponents(first, second):
+    """Each device's flicker exponent from its largest densities over the cycle at FLICKER_AT, 1 where tiny.
+
+    A device that carries no current, such as a band unit's capacitor, reports flicker densities of
+    1e-100 A^2/Hz or less, which are rounding residue and can give any exponent at all.
+    """
+    exponents = []
+    for a, b in zip(np.max(first, axis=1), np.max(second, axis=1)):
+        real = a > FLICKER_FLOOR and b > FLICKER_FLOOR
+        exponents.append(noise.flicker_exponent(FLICKER_AT[0], a, FLICKER_AT[1], b) if real else 1.0)
+    return np.array(exponents)
+
+
 def ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places):
     """Free-running phase PSD of the ring from every device that injects into P0, times three by symmetry.
 
@@ -336,8 +371,7 @@ def ring_phase_noise(f, names, thermal, flicker, low, isf_p, isf_r, places):
     bridge = at_r[chosen] > 0.5 * at_p[chosen]
     sensitivity = np.where(bridge[:, None], (h_p - h_r)[None, :], h_p[None, :])
     white_rows, flicker_rows = thermal["p"][chosen], flicker["p"][chosen]
-    exponents = np.array([noise.flicker_exponent(FLICKER_AT[0], a.max(), FLICKER_AT[1], b.max())
-                          if a.max() > 0 and b.max() > 0 else 1.0 for a, b in zip(flicker_rows, low["p"][chosen])])
+    exponents = flicker_exponents(flicker_rows, low["p"][chosen])
     white, pink = noise.oscillator_noise(f, sensitivity, white_rows, flicker_rows, FLICKER_AT[0], exponents)
     shares = [sum(noise.oscillator_noise(f[:1], sensitivity[k], white_rows[k], flicker_rows[k], FLICKER_AT[0],
                                          exponents[k])) for k in range(sensitivity.shape[0])]
@@ -375,7 +409,7 @@ def unit_noise(band, vtune, levels):
     control = ["op", "write units_op.raw", "destroy all"]
     for k in range(UNITS):
         control += noise_control(f"v({unit_node(k)})", "VNIN", LOOP_SWEEP, f"unit_{k:02d}.raw")
-    folder = simulate("noise_units", forced_ring(band, vtune, levels), control)
+    folder = simulate("noise_units", seeded_ring("noise_units", band, vtune, levels), control)
     op = read_raw(folder / "units_op.raw", "Operating Point")
     found = np.array([op[f"v({unit_node(k)})"][0] for k in range(UNITS)])
     sweeps = [read_raw(folder / f"unit_{k:02d}.raw", "Noise Spectral Density Curves") for k in range(UNITS)]

@@ -203,3 +203,16 @@ def test_unit_windows_sit_between_the_staircase_edges():
     found = [f for f, _ in vco.level_figures(t, wave, windows, bench.UNIT_CYCLES)]
     assert found == pytest.approx(frequencies, rel=2e-4)
     assert all(first >= vco.START for first, _ in windows) and windows[-1][1] <= stop
+
+
+def test_flicker_exponents_skip_rounding_residue():
+    first = np.array([[1e-24, 4e-24], [2e-24, 0.0], [0.0, 1e-101], [1e-101, 3e-105]])
+    second = np.array([[1e-25, 4e-25], [2e-26, 0.0], [1e-105, 0.0], [0.0, 1e-300]])
+    # a 1/f device, a 1/f^2 device, and two that carry no current
+    assert bench.flicker_exponents(first, second) == pytest.approx([1.0, 2.0, 1.0, 1.0])
+    assert bench.flicker_exponents(second[:2], first[:2]) == pytest.approx([-1.0, -2.0])
+
+
+def test_node_voltages_of_an_operating_point():
+    names = ["v(xvco.p0)", "v(xvco.xring.x7)", "i(vf_p0)", "v(n.xvco.xring.nmunit4_0#t)", "vdd#branch"]
+    assert [bench.node_voltage(name) for name in names] == [True, True, False, False, False]
