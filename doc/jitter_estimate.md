@@ -10,7 +10,8 @@ noise sources is never used as a jitter figure.
 ## Lock point
 
 The bench picks the band as the controller would, by the count at VMID, measures the oscillator at VMID
-and 50 mV beside it with the vco bench's own run, and interpolates the VTUNE that gives 4.0 GHz (N = 16).
+and 50 mV beside it with the vco bench's own run (sized for 2.5 to 6.5 GHz, which holds every band the
+search visits), and interpolates the VTUNE that gives 4.0 GHz (N = 16).
 The slope between the two points is Kvco. Icp comes from the pump bench's `currents` at that VTUNE, and the
 filter's transimpedance from an AC run of the filter with the monitor, the V-to-I and the pump as its loads.
 The integral runs from 1 to 125 MHz: jitter = sqrt(2 * integral of L(f)) / (2 pi f0).
@@ -21,6 +22,7 @@ The integral runs from 1 to 125 MHz: jitter = sqrt(2 * integral of L(f)) / (2 pi
 |---|---|---|
 | Ring devices | ISF of a ring node from 24 charge kicks and of VRING from 12 (fitted with the threefold symmetry of a node that feeds every stage), in one transient; each device's noise current into P0 by .noise at 24 places of the cycle with the ring's nodes held | 1 / (1 + G) |
 | V-to-I | its output noise current into VRING, held at its mean; frequency per amp from the mean of the VRING ISF | 1 / (1 + G) |
+| Band units' nodes (X0 to X14) | each node's noise voltage from .noise with the ring held at one place; frequency per volt of each node from one run with every node held by a source | 1 / (1 + G) |
 | R1, R3, every monitor resistor, filter switches | noise voltage at VTUNE with the pump as the filter's load | Kvco / (jf (1 + G)) |
 | Pump devices, bias core | output current in UP and in DN, at the offsets and at 15 harmonics of 500 MHz, folded by the UP window | Z(f) Kvco / (jf (1 + G)) |
 | Reference buffer, detector inputs | each inverter's noise current at its crossing, times its delay over its drive current | N G / (1 + G), as timing |
@@ -31,6 +33,21 @@ mean of h sqrt(S), where h is the phase step per coulomb and S the device's dens
 three ring nodes are taken as identical, so the devices that drive P0 are counted three times. A PMOS of
 the ring takes its noise current out of VRING and puts it into P0, so it meets the difference of the two
 ISFs. The VRING ISF's mean, read as Hz per amp, is printed beside Kvco over the V-to-I's gm as a check.
+
+Each band unit is a varactor between the three phases and its own node X, which its drive holds at VSS
+(unit in) or VDD (unit out) through a long limiter, with 0.8 pF on the node. At DC the limiter sits in
+deep triode and carries only leakage, so its thermal noise, filtered by the 0.8 pF, is the node's noise
+(26 nV/rtHz at 1 MHz at tt, falling as 1/f above a pole near 200 kHz). A slow change of X moves the unit's
+capacitance, and so the frequency. That is a parametric path, which .noise at a held place of the cycle
+does not see, so the units get a term of their own. One transient holds every unit node with a source at
+its operating level, then moves the units that are in by +10 mV and -10 mV together, then the units that
+are out, six cycles a level. The units of one group sit at one level and are the same device in different
+widths, so each unit's gain is its group's gain shared by fins. A device of one unit adds in power over the
+units, and a device shared by all of them (the limiters' reference) adds in amplitude, taken in phase. At
+tt the eight units that are in give 6.02 GHz/V together, 0.92 GHz/V for unit 7, where the glide bench's
+f(X) table for unit 7 gives about 1 GHz/V near 0 V. The units that are out give under 0.01 GHz/V. The
+drive's noise that reaches the phases directly, through the varactor's own capacitance, is in the ring
+term, since the unit nodes stay free in every .noise run.
 
 The pump runs in UP and DN alternately at 500 MHz in lock. Noise at baseband from a device seen in one
 state counts by its mean amplitude over the cycle, and noise near each harmonic folds down by the square of
@@ -47,31 +64,44 @@ these terms are under 0.1 ps each. Supply and substrate noise are not modelled, 
 
 ## Results
 
-From `signoff sim signoff/vesra.toml noise` at commit 0e5412a, on the schematic netlists. Jitter is in ps
-rms from 1 to 125 MHz; every figure is an estimate as described above. The two crossings were run once
-outside CI (`--at temp=-40`, and `--at temp=125 --at vdd=0.665`).
+From `signoff sim signoff/vesra.toml noise` at commit 724ca2e, on the schematic netlists. Jitter is in ps
+rms from 1 to 125 MHz, and every figure is an estimate as described above. The four crossings were run
+once outside CI (`--at temp=-40`, `--at temp=125 --at vdd=0.665`, and `--at rfac=0.8 --at cfac=0.8` and
+`--at rfac=1.2 --at cfac=1.2`).
 
-| | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V |
-|---|---|---|---|---|---|
-| Band, VTUNE (V) | 9, 0.319 | 11, 0.321 | 7, 0.346 | 11, 0.312 | 9, 0.344 |
-| Kvco (GHz/V), Icp (uA) | 4.69, 15.8 | 3.88, 16.2 | 5.04, 16.1 | 5.29, 9.8 | 3.40, 25.1 |
-| Crossover (MHz), margin (deg), from the measured filter | 6.94, 68.7 | 6.81, 65.7 | 6.26, 69.1 | 5.78, 67.3 | 6.41, 69.4 |
-| Free-running ring L(1 MHz), dBc/Hz | -89.5 | -87.0 | -92.2 | | |
-| V-to-I | 1.91 | 2.09 | 1.68 | 2.78 | 1.50 |
-| R3 | 1.60 | 1.71 | 1.40 | 1.92 | 1.22 |
-| Ring, thermal | 0.97 | 1.35 | 0.72 | 1.11 | 1.14 |
-| R1 | 0.56 | 0.58 | 0.51 | 0.67 | 0.43 |
-| Pump | 0.38 | 0.36 | 0.37 | 0.43 | 0.29 |
-| Ring, flicker | 0.09 | 0.11 | 0.08 | 0.12 | 0.08 |
-| Output path | 0.06 | 0.09 | 0.04 | | |
-| Bias into pump | 0.04 | 0.08 | 0.05 | | |
-| Reference path and detector inputs | 0.04 | 0.06 | 0.03 | | |
-| **Total** | **2.76** | **3.10** | **2.39** | **3.65** | **2.31** |
-| CPU time of the bench (s of one core) | 181 | 173 | 174 | 195 | 181 |
+| | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|---|---|---|
+| Band, VTUNE (V) | 7, 0.341 | 11, 0.317 | 4, 0.369 | 10, 0.316 | 8, 0.311 | 11, 0.323 | 4, 0.368 |
+| Kvco (GHz/V), Icp (uA) | 4.24, 16.5 | 4.15, 13.3 | 4.34, 21.4 | 3.53, 13.7 | 4.17, 20.2 | 4.25, 19.0 | 4.28, 14.0 |
+| Crossover (MHz), margin (deg), from the measured filter | 7.86, 68.6 | 7.20, 66.4 | 8.49, 69.2 | 6.47, 67.4 | 7.67, 68.9 | 7.28, 69.0 | 7.89, 65.2 |
+| Free-running L(1 MHz), dBc/Hz: ring, V-to-I, band units | -90.2, -78.9, -88.0 | -87.0, -77.8, -95.1 | -92.8, -80.2, -82.8 | -89.9, -76.6, -92.9 | -88.5, -80.5, -84.8 | -86.8, -77.7, -91.4 | -92.9, -80.7, -85.7 |
+| V-to-I | 2.35 | 3.04 | 1.78 | 3.34 | 2.18 | 2.89 | 1.88 |
+| R3 | 1.25 | 1.63 | 0.96 | 1.12 | 1.27 | 1.32 | 1.24 |
+| Ring, thermal | 0.84 | 1.30 | 0.58 | 0.97 | 1.02 | 1.26 | 0.63 |
+| R1 | 0.52 | 0.66 | 0.41 | 0.46 | 0.53 | 0.55 | 0.51 |
+| Pump | 0.41 | 0.45 | 0.37 | 0.38 | 0.40 | 0.37 | 0.47 |
+| Band units | 0.25 | 0.13 | 0.43 | 0.18 | 0.34 | 0.17 | 0.35 |
+| Ring, flicker | 0.07 | 0.09 | 0.06 | 0.09 | 0.06 | 0.09 | 0.07 |
+| Output path | 0.06 | 0.09 | 0.04 | 0.08 | 0.07 | 0.09 | 0.05 |
+| Reference path and detector inputs | 0.04 | 0.06 | 0.03 | 0.04 | 0.05 | 0.06 | 0.03 |
+| Bias into pump | 0.03 | 0.01 | 0.03 | 0.04 | 0.01 | 0.02 | 0.04 |
+| **Total** | **2.88** | **3.78** | **2.22** | **3.71** | **2.82** | **3.49** | **2.46** |
+| CPU time of the bench (s of one core) | 184 | 197 | 223 | 207 | 205 | 165 | 174 |
 
-The V-to-I's flicker noise and R3 lead everywhere, and most of all at ss and -40 C, where the PTAT pump
-current (9.8 uA at code 16) lowers the loop gain. R3 (17 kOhm) sits in series with VTUNE, so its noise
-reaches the oscillator almost whole up to the R3 C3 pole. A smaller R3 with a larger C3 at the same pole,
-or longer devices in the V-to-I, would lower the two largest terms. The tt figure meets the 3 ps stretch
-goal. Moving the kicks' places changed the tt total by up to 3 % (2.75 to 2.85 ps over three schedules),
-which is the spread to expect from the ISF's sampling.
+The CPU time moves with the load on the machine: the bench took up to 297 s of one core in runs made while
+other work shared it. The monitor's resistors and the other devices seen at VTUNE give under 0.02 ps
+everywhere.
+
+The row is met everywhere, with the least margin at ss (3.78 ps) and ss at -40 C (3.71 ps). The V-to-I
+leads everywhere and makes up 65 to 81 % of the power in the three slow cases. Its noise current into VRING
+(20 pA/rtHz at 1 MHz at ss) is mirrored up from the stage's input node by the mirror's 336 to 80 fins, and
+the ring's frequency per VRING current is larger there (9.2 MHz/uA at ss against 6.1 at tt). At 1 MHz the
+floor device (4 fins, 40 nm, gate on VDD) gives 52 to 68 % of the stage's noise power, most of it flicker,
+and at 30 MHz the mirror's diode leads with 42 to 47 %. A longer floor
+device at the same current, and a mirror run at a lower gm/Id or with a smaller ratio, would lower the
+largest term. R3 (its thermal noise reaches VTUNE almost whole below the R3 C3 pole) is second, and a
+smaller R3 with a larger C3 at the same pole would lower it. The tt figure meets the 3 ps stretch goal.
+
+The band units give 0.13 to 0.43 ps. They weigh most at ff, where band 4 leaves eleven units in and the
+nodes' noise is largest (38 nV/rtHz at 1 MHz). Their free-running noise falls as 1/f^4 above the nodes'
+pole, so the loop removes most of it, and what is left sits near the crossover.
