@@ -1,0 +1,112 @@
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vesra import mismatch
+from vesra.mismatch import MismatchError
+
+CELLS = """* two cells
+.subckt inv A Y VDD VSS
+NMP Y A VDD VDD pmos_rvt l=20n nfin=2
+NMN Y A VSS VSS nmos_rvt l=20n
++ nfin=2
+Cw_Y Y VSS {cwire}
+.ends
+.subckt buf A Y VDD VSS
+X1 A M VDD VSS inv
+X2 M Y VDD VSS inv
+.ends
+"""
+TOP = ["Xa IN OUTA VDD 0 buf", "Xb IN OUTB VDD 0 buf", "Xc IN OUTC VDD 0 inv", "NBENCH OUT IN 0 0 nmos_rvt l=20n nfin=1"]
+
+
+def shifts(seed):
+    definitions, top = mismatch.uniquify(TOP, mismatch.library(CELLS), seed)
+    return mismatch.shifts(definitions), definitions, top
+
+
+def test_every_instance_gets_its_own_value():
+    values, definitions, top = shifts(1)
+    # two buffers of two inverters each and one inverter: ten transistors, ten different values
+    assert len(values) == 10
+    assert len(set(values.values())) == 10
+    assert all(abs(value) < 0.2 for value in values.values())
+
+
+def test_instances_of_one_subcircuit_differ():
+    values, definitions, top = shifts(1)
+    inverters = [block for block in definitions if block.startswith(".subckt inv__")]
+    assert len(inverters) == 5
+    first = [value for key, value in values.items() if key.startswith(inverters[0].split()[1] + ".nmn")]
+    second = [value for key, value in values.items() if key.startswith(inverters[1].split()[1] + ".nmn")]
+    assert first and second and first != second
+
+
+def test_same_seed_same_values_other_seed_other_values():
+    one, _, _ = shifts(1)
+    again, _, _ = shifts(1)
+    other, _, _ = shifts(2)
+    assert list(one.values()) == list(again.values())
+    assert all(a != b for a, b in zip(one.values(), other.values()))
+
+
+def test_draw_depends_on_the_path_only():
+    assert mismatch.draw(1, "xpump.xsteer.nmup_3") == mismatch.draw(1, "XPUMP.XSTEER.NMUP_3")
+    assert mismatch.draw(1, "xpump.xsteer.nmup_3") != mismatch.draw(1, "xpump.xsteer.nmup_4")
+
+
+def test_draw_has_the_stated_sigma():
+    values = np.array([mismatch.draw(1, f"x.n{i}") for i in range(4000)])
+    assert np.std(values) == pytest.approx(0.020, rel=0.05)
+    assert abs(np.mean(values)) < 0.002
+
+
+def test_top_level_devices_and_other_lines_are_kept():
+    values, definitions, top = shifts(1)
+    assert top[3] == TOP[3]
+    assert top[0].split()[-1].startswith("buf__") and top[2].split()[-1].startswith("inv__")
+    assert all("Cw_Y Y VSS {cwire}" in block for block in definitions if block.startswith(".subckt inv__"))
+    assert all("nfin=2 delvtrand=" in line for block in definitions for line in block.split("\n")
+               if line.startswith("NMN"))
+
+
+def test_unknown_subcircuit_and_bad_netlists_fail():
+    with pytest.raises(MismatchError):
+        mismatch.uniquify(["Xa IN OUT VDD 0 nand"], mismatch.library(CELLS), 1)
+    with pytest.raises(MismatchError):
+        mismatch.library(".subckt inv A Y\nNMN Y A 0 0 nmos_rvt\n")
+    with pytest.raises(MismatchError):
+        mismatch.library(CELLS, CELLS.replace("nfin=2", "nfin=3"))
+    drawn = CELLS.replace("NMP Y A VDD VDD pmos_rvt l=20n nfin=2", "NMP Y A VDD VDD pmos_rvt l=20n nfin=2 delvtrand=0")
+    with pytest.raises(MismatchError):
+        mismatch.uniquify(TOP, mismatch.library(drawn), 1)
+    with pytest.raises(MismatchError):
+        mismatch.draw(-1, "x.n")
+
+
+def test_the_kit_model_takes_the_shift(tmp_path):
+    """Two copies of one transistor cell, drawn apart, carry unequal currents in ngspice."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models"
+    cell = ".subckt dev D G S\nNM D G S S nmos_rvt l=20n nfin=1\n.ends\n"
+    top = ["Xa DA G 0 dev", "Xb DB G 0 dev"]
+    definitions, lines = mismatch.uniquify(top, mismatch.library(cell), 1)
+    values = list(mismatch.shifts(definitions).values())
+    deck = "\n".join(["* delvtrand check", f".include {models / 'ngspice/7nm_TT.pm'}", *definitions, *lines,
+                      "VG G 0 0.35", "VA DA 0 0.7", "VB DB 0 0.7", ".control", "op", "print i(VA) i(VB)", ".endc",
+                      ".end"])
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models / 'osdi/bsimcmg.osdi'}\n")
+    (tmp_path / "check.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    currents = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("i(va)", "i(vb)"):
+            currents[words[0]] = -float(words[2])
+    assert done.returncode == 0 and len(currents) == 2, done.stdout + done.stderr
+    # a larger delvtrand gives the larger current in this kit
+    larger = "i(va)" if values[0] > values[1] else "i(vb)"
+    smaller = "i(vb)" if larger == "i(va)" else "i(va)"
+    assert currents[larger] > currents[smaller] * 1.02
