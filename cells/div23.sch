@@ -217,3 +217,9 @@ C {devices/lab_pin.sym} 680 1000 0 0 {name=l134 sig_type=std_logic lab=modb}
 C {devices/lab_pin.sym} 720 1030 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1000 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {drives 4 gates} 680 1045 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1200 1000 0 0 {name=MPKA model=pmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l137 sig_type=std_logic lab=a_y}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l138 sig_type=std_logic lab=a_q}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l139 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l140 sig_type=std_logic lab=VDD}
+T {keeper, weak: 4x min L} 1180 1045 0 0 0.2 0.2 {}
