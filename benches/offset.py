@@ -1,0 +1,246 @@
+"""Static offset at ss under seeded mismatch: transistor divider, reference buffer, detector, pump and bias."""
+
+import argparse
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import common, pump_dc
+from vesra import lockpoint, measure, mismatch, monitor, spice
+
+N = 16
+SEED = 1
+RAMP = 300e-12
+RESET = 0.5e-9
+CLOCK_EDGE = 13e-12
+REF_EDGE = 20e-12
+BUFFER_DELAY = 40e-12
+# R's first whole period after its first rise reads about 2 ps off the second, so the second is measured
+PERIODS = 2
+# 10 ps moves every offset by under 0.2 ps from 5 ps and takes 40 % less CPU; 20 ps stopped at a bench clock edge
+LARGEST_STEP = 10e-12
+CODE = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
+RATIO = " ".join(f"DIV_N_{i}" for i in range(4, -1, -1))
+
+# Bench stand-in for the oscillator and its receiver: a pulse through two inverters, as in the divider bench.
+# These and the monitor's input diode on IB_VM are bench devices and carry no mismatch.
+CLOCK = [
+    "NRX1P CKB CKSRC VDDD VDDD pmos_rvt l=20n nfin=2",
+    "NRX1N CKB CKSRC 0 0 nmos_rvt l=20n nfin=2",
+    "NRX2P CK CKB VDDD VDDD pmos_rvt l=20n nfin=4",
+    "NRX2N CK CKB 0 0 nmos_rvt l=20n nfin=4",
+]
+MONITOR_LOAD = "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2"
+BIAS = "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm"
+PUMP = f"Xpump VDD 0 PD PDB CP_EN {CODE} IB_CP OUT pump"
+
+
+def library():
+    _, cells, _ = spice.environment()
+    levels = [(spice.ROOT / "spice" / f"{name}.spice").read_text() for name in ("pump", "divider")]
+    return mismatch.library(cells.read_text(), *levels)
+
+
+def drawn(seed, name, lines, subcircuits):
+    """Write the instances under lines, drawn with the seed, to a netlist of the run folder."""
+    _, _, folder = spice.environment()
+    definitions, top = mismatch.uniquify(lines, subcircuits, seed)
+    path = Path(folder) / f"{name}_seed{seed}.spice"
+    path.write_text(f"* every transistor drawn with seed {seed}, sigma {mismatch.SIGMA * 1e3:g} mV\n"
+                    + "\n".join(definitions) + "\n")
+    return path, top
+
+
+def currents(seed, vtunes, subcircuits):
+    """The drawn pump's UP and DN currents at each held output voltage, from its DC operating points.
+
+    The bias and pump keep the transient's instance names, so they carry the same draws.
+    """
+    header, _, folder = spice.environment()
+    path, top = drawn(seed, "pump", [BIAS, PUMP], subcircuits)
+    vdd = common.vdd()
+    name = f"offset_currents_seed{seed}"
+    deck = "\n".join([
+        f"* {name}",
+        f".include {header}",
+        f".include {path}",
+        f"VDD VDD 0 {vdd}",
+        common.logic_sources(common.bits("CP_CODE", N, 5) | {"BIAS_EN": 1, "CP_EN": 1}),
+        f"VPD PD 0 {vdd}",
+        "VPDB PDB 0 0",
+        f"VOUT OUT 0 {vtunes[0]}",
+        MONITOR_LOAD,
+        *top,
+        ".option rshunt=1e9",
+        ".control",
+        *pump_dc.point_lines(vtunes, vdd),
+        ".endc",
+        ".end",
+    ])
+    log = control_run(name, deck, folder)
+    try:
+        return pump_dc.parse_points(log, len(vtunes))
+    except pump_dc.RunError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
+
+
+def deck(path, top, rises, vtune, stop):
+    """The drawn circuit with the reference rising at each time of rises and OUT held at vtune.
+
+    With vtune None the circuit has no pump, and nothing is held.
+    """
+    vdd = common.vdd()
+    clock_period = common.PERIOD / N
+    half = common.PERIOD / 2
+    edges = [(0.0, 0.0)]
+    for rise in rises:
+        edges += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + half, vdd), (rise + half + REF_EDGE, 0.0)]
+    reference = " ".join(f"{t:.6e} {v:.4g}" for t, v in edges if t < stop)
+    controls = common.bits("CP_CODE", N, 5) | common.bits("DIV_N", N, 5) | {"BIAS_EN": 1, "CP_EN": 1}
+    return "\n".join([
+        f".include {path}",
+        # The divider's supply ramps from zero, since the TSPC divider has no DC operating point of its own.
+        # Everything else starts from its operating point at full supply: the bias and the pump's mirror
+        # arrays took tens of ns to settle after a ramp. Both supplies are ideal, so after the ramp the two
+        # nets are one supply.
+        f"VDD VDD 0 {vdd}",
+        f"VDDD VDDD 0 PWL(0 0 {RAMP:.6g} {vdd})",
+        f"VCK CKSRC 0 PULSE(0 {vdd} {RAMP + clock_period / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+        f"{clock_period / 2 - CLOCK_EDGE:.6g} {clock_period:.6g})",
+        *CLOCK,
+        f"VREFSRC REFSRC 0 PWL({reference})",
+        "RREF REFSRC REF 500",
+        f"VRSTB RSTB 0 PWL(0 0 {RESET:.6g} 0 {RESET + REF_EDGE:.6g} {vdd})",
+        common.logic_sources(controls),
+        *top,
+        *([] if vtune is None else [
+            f"VHOLD OUT 0 {vtune:.5f}",
+            MONITOR_LOAD,
+        ]),
+        ".option rshunt=1e9",
+    ])
+
+
+def circuit():
+    return [
+        BIAS,
+        "Xref VDD 0 REF R ref_buffer",
+        "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
+        PUMP,
+        f"Xdiv VDDD 0 CK {RATIO} RSTB V FB_MON divider",
+    ]
+
+
+def control_run(name, deck, folder):
+    """Run a deck that carries its own .control part; return its log, or fail on any error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if spice.ERROR.search(line)]
+    if done.returncode != 0 or found:
+        raise spice.SpiceError(f"{name}: ngspice failed ({found[0] if found else 'exit code ' + str(done.returncode)})")
+    return log
+
+
+def first_feedback(seed, subcircuits):
+    """A rise of V after the divider's first whole period, from the drawn divider with the detector as its load
+    and R held low. V's later rises follow a period apart.
+
+    The first period after the reset depends on the draws (the divider's flops do not all start from the
+    reset), so every seed gets this run.
+    """
+    lines = ["Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert", f"Xdiv VDDD 0 CK {RATIO} RSTB V FB_MON divider"]
+    path, top = drawn(seed, "start", lines, subcircuits)
+    stop = RESET + 1.5 * common.PERIOD
+    waves = spice.run(f"offset_start_seed{seed}", deck(path, top, [], None, stop), ["v(v)"], stop, step=1e-12,
+                      largest=LARGEST_STEP)
+    rises = measure.crossings(waves["time"], waves["v(v)"], common.vdd() / 2, "rise")
+    rises = rises[rises > RESET + common.PERIOD / 2]
+    if rises.size < 1:
+        raise measure.MeasureError(f"seed {seed}: V does not rise in the period before {stop * 1e9:.1f} ns")
+    return float(rises[-1])
+
+
+def run_offset(seed, path, top, vtune, currents, first, shift=0.0):
+    """Offset and its parts at one held VTUNE, from the first whole period after R's first rise."""
+    period = common.PERIOD
+    rises = first + shift + period * np.arange(PERIODS + 1)
+    stop = rises[-1] + 0.1 * period
+    name = f"offset_seed{seed}_v{round(vtune * 1e4):04d}" + ("_check" if shift else "")
+    waves = spice.run(name, deck(path, top, rises, vtune, stop),
+                      ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop, step=1e-12,
+                      largest=LARGEST_STEP)
+    level = common.vdd() / 2
+    start = rises[PERIODS - 1]
+    window = (waves["time"] >= start) & (waves["time"] <= start + period)
+    if np.min(waves["v(lock)"][window]) < level:
+        raise measure.MeasureError(f"{name}: LOCK falls, so the detector is not in lock")
+    tracking = float(np.mean(waves["v(xpump.dummy)"][window]) - vtune)
+    parts = lockpoint.lock_offset(waves["time"], waves["v(r)"], waves["v(v)"], waves["i(vhold)"],
+                                  start - 0.1 * period, period, *currents, level)
+    print(f"seed {seed} VTUNE {vtune:.4f} V: offset {parts['offset'] * 1e12:.2f} ps (duty "
+          f"{parts['duty'] * 1e12:.2f}, pump {parts['pump'] * 1e12:.2f}, rest {parts['rest'] * 1e12:.2f}); "
+          f"UP {currents[0] * 1e6:.3f} DN {currents[1] * 1e6:.3f} uA, mean {parts['mean_current'] * 1e9:.1f} nA, "
+          f"shift {parts['shift'] * 1e12:.2f} ps, V duty {parts['duty_v'] * 100:.3f} %, "
+          f"R duty {parts['duty_r'] * 100:.3f} %, DUMMY {tracking * 1e3:+.2f} mV", file=sys.stderr)
+    return parts | {"vtune": vtune, "seed": seed}
+
+
+def seed_offsets(seed, subcircuits, vtunes, check=False):
+    """Offsets at each held VTUNE for one seed, with R's first rise a quarter period after V's."""
+    pairs = currents(seed, vtunes, subcircuits)
+    feedback = first_feedback(seed, subcircuits)
+    path, top = drawn(seed, "offset", circuit(), subcircuits)
+    first = feedback + common.PERIOD / 4 - BUFFER_DELAY
+    results = []
+    for vtune, pair in zip(vtunes, pairs):
+        parts = run_offset(seed, path, top, vtune, pair, first)
+        if check:
+            again = run_offset(seed, path, top, vtune, pair, first, parts["shift"])
+            print(f"check seed {seed} VTUNE {vtune:.4f} V: offset {parts['offset'] * 1e12:.2f} ps from the first "
+                  f"run, {again['offset'] * 1e12:.2f} ps with R moved to that point, where the mean current is "
+                  f"{again['mean_current'] * 1e9:.2f} nA", file=sys.stderr)
+        results.append(parts)
+    return results
+
+
+def seeds_of(text):
+    low, _, high = text.partition("-")
+    return list(range(int(low), int(high or low) + 1))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=seeds_of, default=[SEED])
+    parser.add_argument("--check", action="store_true", help="rerun each seed with R moved to its lock point")
+    args = parser.parse_args()
+    vdd = common.vdd()
+    low, high = monitor.window(vdd)
+    vtunes = (low, monitor.middle(vdd), high)
+    subcircuits = library()
+
+    results = []
+    for seed in args.seeds:
+        results += seed_offsets(seed, subcircuits, vtunes, args.check)
+    total = lockpoint.worst([r["offset"] for r in results])
+    parts = next(r for r in results if r["offset"] == total)
+    common.report({
+        "offset_ps": abs(total) * 1e12,
+        "offset_signed_ps": total * 1e12,
+        "duty_part_ps": parts["duty"] * 1e12,
+        "pump_part_ps": parts["pump"] * 1e12,
+        "rest_part_ps": parts["rest"] * 1e12,
+        "worst_seed": parts["seed"],
+        "worst_vtune_v": parts["vtune"],
+    })
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    common.guarded(main, "offset")
