@@ -25,8 +25,10 @@ Findings on the plan
      - blocker
      - Zero at fc/6, poles at 8 fc and 16 fc; manual CP_CODE clamped to 12 to 20. The filter is placed by
        ``model/linear.py`` from the measured Kvco and Icp.
-     - phase_margin row (model bench, not built yet, pending); the datasheet table of margin and
-       bandwidth at nine points comes with it.
+     - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 68.7, 66.8 and
+       65.5 deg at tt, ss and ff, 62.4 deg at the worst crossing (ff, 125 C, 0.665 V); the filter was
+       re-placed twice from the measured Kvco and Icp (doc/notes/filter-replacement.md,
+       filter-bandwidth-at-crossings.md). The nine-point table is in model/README.md.
    * - R2
      - With one 1 uA instance per unit, one instance's current has a 26 to 40 % sigma and the offset sigma
        is 71 ps (290 ps with a single-instance mirror), so the seeded sample passes by chance.
@@ -51,8 +53,9 @@ Findings on the plan
      - major
      - At least 18 % span per band (Kvco near 0.9 f per volt), units sized for equal frequency ratios,
        filter re-placed for the larger Kvco.
-     - range_low, range_high and band_overlap rows (vco bench, every corner: 12.3, 9.1 and 12.9 %
-       overlap at tt, ss and ff, least band span 18.1 % at ss); the crossings run is pending.
+     - range_low, range_high and band_overlap rows (vco bench, every corner). After the bank was narrowed
+       to steps near 6 % (doc/notes/vco-bank-span.md): 15.3, 13.6 and 16.9 % overlap at tt, ss and ff,
+       least band span 20.2 %, and 13.1 % or more at the four crossings.
    * - R5
      - Ring phases swing only to VRING but feed receivers powered from VDD: 44 % duty at ss, 37 % at tt,
        and the odd-N stretch 9 to 20 ps short at N = 13.
@@ -83,7 +86,11 @@ Findings on the plan
      - major
      - Measure f(Vgate) on transistors and shape the gate drive (or step sub-units), for a glide of at
        least 1.5 us at ff; hold-off longer than a glide; the model uses the measured f(t).
-     - ramp rows and a project row of peak phase error per band step (ramp bench, pending).
+     - glide_time row (glide bench: least glide 4.15, 8.18 and 1.93 us at tt, ss and ff), band_step_error
+       row (ramp bench, the measured glide in the model: 3.8, 2.9 and 5.3 deg), ramp_slips and
+       ramp_unlocked; ``tests/test_ramp_cosim.py`` keeps the sudden step that slips. The controller's
+       hold-off is 32.8 us, longer than the slowest measured step (about 28 us from the code change at ss,
+       125 C; doc/notes/controller-glide-timing.md).
    * - R9
      - At ss with N = 20 band 15 counts 61.9 at VMID although the loop would lock at 0.40 V, so cal_fail is
        set; a binary search can stop a whole band away and lock at 0.21 or 0.49 V.
@@ -97,7 +104,9 @@ Findings on the plan
        ramp and a reversed band step would pass.
      - major
      - The ramp bench measures f(band, VTUNE, T) at -40, 27 and 125 C and the model interpolates it.
-     - ramp rows (pending) and the logic bench cases drift_slower and drift_faster (logic_bench row).
+     - ramp rows (ramp bench, f(band, VTUNE, T) at five tuning levels for every band in reach and Icp(T)
+       from the pump's transistors; the reach and band in use at both ends are printed), and the logic
+       bench cases drift_slower and drift_faster (logic_bench row).
    * - R11
      - The printed F, G, H equations make FGH = 000 absorbing, so Lock never stays high.
      - blocker
@@ -125,7 +134,8 @@ Second set of cases
      - major
      - The ramp model takes measured f(t) of band steps in both directions on the transistor bank and its
        gate drive, at each corner and both temperature ends; glide time becomes a project row.
-     - Not built yet: the glide bench and the ramp bench stand in signoff/pending.
+     - glide_time row (glide bench, both directions, the corner's temperature, -40 and 125 C) and
+       band_step_error row (ramp bench, with the measured glide shape in the model).
    * - S2
      - Lock was undefined. The LOCK flag stays high across the whole +-90 deg linear range, so a pump that
        barely corrects would still read locked.
@@ -159,3 +169,58 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
        test were removed; doc/notes/schematics-as-sources.md.
      - ``tests/test_schematics.py`` (every device has its size reason); the fourteen netlists built
        before and after the move were compared with ``diff`` and are identical.
+   * - V1
+     - At ss, code 16, OUT = 0.4275 V the UP array had 0.185 V across it, so UP was 14.6 uA against DN
+       16.6 uA; UP - DN ran from -14.7 % to +9.4 % over the window at ss (about -62 ps of static offset).
+     - blocker
+     - The DN array's gate comes from a replica loop that holds a replica of the output node at OUT, so DN
+       equals UP wherever OUT sits (doc/notes/pump-window-mismatch.md).
+     - pump_mismatch row (pump_dc bench, codes 12, 16, 20 over the window): 0.06, 0.26 and 0.02 % at tt,
+       ss and ff, at most 0.58 % at the crossings; static_offset row (offset bench).
+   * - V2
+     - A unit's gate slewed from 10 to 90 % in 0.14 ns at ff, and adjacent bands are 8 to 10 % apart, so a
+       band step in lock would slip a cycle.
+     - blocker
+     - Varactor units on one node each, slewed by a current-limited drive into 0.8 pF, and the bank
+       narrowed to steps near 6 % (doc/notes/vco-band-glide.md, vco-bank-span.md).
+     - glide_time row (1.93 us least, at ff), band_step_error, ramp_slips and ramp_unlocked rows;
+       ``tests/test_glide.py``.
+   * - V3
+     - At ff, band 8, the gain at the window's lower edge was about half its mid-window value, and the
+       linear model gave 4.73 MHz of bandwidth at N = 16.
+     - major
+     - A complementary tuning pair and a saturated l = 100 nm mirror in the V-to-I
+       (doc/notes/vco-v2i-gain-at-window-edges.md).
+     - vco bench kvco figures (edge over middle 0.82 to 1.29 at every corner and crossing); bandwidth_low
+       and bandwidth_high rows printed at VT_LO, VMID and VT_HI (model bench: 6.6 to 11.4 MHz over corners
+       and crossings).
+   * - V4
+     - The constant-gm core in weak inversion made Icp PTAT: Icp*R1 was 27.8 % off its tt value at ss,
+       -40 C, and one ramp moved Icp 1.7 times.
+     - major
+     - A VSG/R share beside the kept constant-gm core, both going as 1/R (doc/notes/pump-current-temperature.md).
+     - icp_r1_error row (pump_dc bench, the corner's temperature, -40 and 125 C): 1.2, 4.3 and 3.5 % at
+       tt, ss and ff, at most 8.4 % at the crossings; the model and ramp benches read Icp at their own
+       temperature.
+   * - V6
+     - The vco bench judged the bands at 0.25 and 0.45 V, while the monitor's thresholds are 5/14 and 9/14
+       of VDD (0.2375 to 0.4275 V at ss, 0.2625 to 0.4725 V at ff).
+     - minor
+     - Every bench takes the window from ``vesra.monitor.window`` at the corner's supply
+       (doc/notes/vco-tuning-window.md).
+     - range_low, range_high and band_overlap rows; ``tests/test_monitor.py`` and
+       ``tests/test_vco.py``.
+   * - V7
+     - The V-to-I moved more per volt of VDD than per volt of VTUNE, and no bench saw it.
+     - minor
+     - The new V-to-I pushes 7.76 GHz/V of VDD against a Kvco of 4.07 GHz/V at tt, band 8 (8.73 against
+       4.49 before), from runs outside the benches.
+     - Not covered by a bench yet: supply pushing and the jitter from supply ripple belong to the
+       datasheet (pending as datasheet).
+   * - V8
+     - The jitter budget left out R3, whose thermal noise alone gives about 1.3 ps at tt.
+     - major
+     - The noise bench takes every resistor that reaches VTUNE from .noise at VTUNE, each with its own
+       transfer to the output phase.
+     - jitter row (noise bench): 2.88, 3.78 and 2.22 ps at tt, ss and ff, R3's share 1.25, 1.63 and
+       0.96 ps; doc/jitter_estimate.md.
