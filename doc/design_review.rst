@@ -161,14 +161,6 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - Severity
      - Fix
      - Covered by
-   * - V9
-     - Every leaf cell was drawn by a Python script under a "do not edit" banner, so no cell could be
-       changed or read as a schematic without the script behind it.
-     - minor
-     - The .sch files are the sources. The scripts, their make target, the banner and the byte-for-byte
-       test were removed; doc/notes/schematics-as-sources.md.
-     - ``tests/test_schematics.py`` (every device has its size reason); the fourteen netlists built
-       before and after the move were compared with ``diff`` and are identical.
    * - V1
      - At ss, code 16, OUT = 0.4275 V the UP array had 0.185 V across it, so UP was 14.6 uA against DN
        16.6 uA; UP - DN ran from -14.7 % to +9.4 % over the window at ss (about -62 ps of static offset).
@@ -224,3 +216,11 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
        transfer to the output phase.
      - jitter row (noise bench): 2.88, 3.78 and 2.22 ps at tt, ss and ff, R3's share 1.25, 1.63 and
        0.96 ps; doc/jitter_estimate.md.
+   * - V9
+     - Every leaf cell was drawn by a Python script under a "do not edit" banner, so no cell could be
+       changed or read as a schematic without the script behind it.
+     - minor
+     - The .sch files are the sources. The scripts, their make target, the banner and the byte-for-byte
+       test were removed; doc/notes/schematics-as-sources.md.
+     - ``tests/test_schematics.py`` (every device has its size reason); the fourteen netlists built
+       before and after the move were compared with ``diff`` and are identical.
