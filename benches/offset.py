@@ -22,6 +22,12 @@ BUFFER_DELAY = 40e-12
 PERIODS = 2
 # 10 ps moves every offset by under 0.2 ps from 5 ps and takes 40 % less CPU; 20 ps stopped at a bench clock edge
 LARGEST_STEP = 10e-12
+# The recorded period of V starts this long before its rise, where V is low and flat
+LEAD_IN = common.PERIOD / 8
+# The replayed V keeps every recorded sample that a straight line would miss by more than this
+REPLAY_TOLERANCE = 0.5e-3
+# Low is below this share of the supply at both ends of the recorded period
+FLAT_SHARE = 0.02
 CODE = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
 RATIO = " ".join(f"DIV_N_{i}" for i in range(4, -1, -1))
 
@@ -87,10 +93,11 @@ def currents(seed, vtunes, subcircuits):
         raise measure.MeasureError(f"{name}: {error}") from None
 
 
-def deck(path, top, rises, vtune, stop):
+def deck(path, top, rises, vtune, stop, feedback=None):
     """The drawn circuit with the reference rising at each time of rises and OUT held at vtune.
 
-    With vtune None the circuit has no pump, and nothing is held.
+    With vtune None the circuit has no pump, and nothing is held. With feedback (a PWL text) V is replayed
+    from that source and the deck has no divider, clock or divider supply.
     """
     vdd = common.vdd()
     clock_period = common.PERIOD / N
@@ -99,18 +106,25 @@ def deck(path, top, rises, vtune, stop):
     for rise in rises:
         edges += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + half, vdd), (rise + half + REF_EDGE, 0.0)]
     reference = " ".join(f"{t:.6e} {v:.4g}" for t, v in edges if t < stop)
-    controls = common.bits("CP_CODE", N, 5) | common.bits("DIV_N", N, 5) | {"BIAS_EN": 1, "CP_EN": 1}
-    return "\n".join([
-        f".include {path}",
+    controls = common.bits("CP_CODE", N, 5) | {"BIAS_EN": 1, "CP_EN": 1}
+    if feedback is None:
+        controls |= common.bits("DIV_N", N, 5)
         # The divider's supply ramps from zero, since the TSPC divider has no DC operating point of its own.
         # Everything else starts from its operating point at full supply: the bias and the pump's mirror
         # arrays took tens of ns to settle after a ramp. Both supplies are ideal, so after the ramp the two
         # nets are one supply.
+        source = [
+            f"VDDD VDDD 0 PWL(0 0 {RAMP:.6g} {vdd})",
+            f"VCK CKSRC 0 PULSE(0 {vdd} {RAMP + clock_period / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+            f"{clock_period / 2 - CLOCK_EDGE:.6g} {clock_period:.6g})",
+            *CLOCK,
+        ]
+    else:
+        source = [f"VFB V 0 {feedback}"]
+    return "\n".join([
+        f".include {path}",
         f"VDD VDD 0 {vdd}",
-        f"VDDD VDDD 0 PWL(0 0 {RAMP:.6g} {vdd})",
-        f"VCK CKSRC 0 PULSE(0 {vdd} {RAMP + clock_period / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
-        f"{clock_period / 2 - CLOCK_EDGE:.6g} {clock_period:.6g})",
-        *CLOCK,
+        *source,
         f"VREFSRC REFSRC 0 PWL({reference})",
         "RREF REFSRC REF 500",
         f"VRSTB RSTB 0 PWL(0 0 {RESET:.6g} 0 {RESET + REF_EDGE:.6g} {vdd})",
@@ -119,6 +133,9 @@ def deck(path, top, rises, vtune, stop):
         *([] if vtune is None else [
             f"VHOLD OUT 0 {vtune:.5f}",
             MONITOR_LOAD,
+            # The operating point has PD static, so the buffer carries the whole pump current and DUMMY sat
+            # 55 to 90 mV from OUT, which took 5 ns of steering to recover. It starts at OUT instead.
+            f".ic v(xpump.dummy)={vtune:.5f}",
         ]),
         ".option rshunt=1e9",
     ])
@@ -130,7 +147,6 @@ def circuit():
         "Xref VDD 0 REF R ref_buffer",
         "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
         PUMP,
-        f"Xdiv VDDD 0 CK {RATIO} RSTB V FB_MON divider",
     ]
 
 
@@ -147,32 +163,108 @@ def control_run(name, deck, folder):
     return log
 
 
-def first_feedback(seed, subcircuits):
-    """A rise of V after the divider's first whole period, from the drawn divider with the detector as its load
-    and R held low. V's later rises follow a period apart.
+def simplified(t, v, tolerance):
+    """Indices of the samples that keep a piecewise-linear curve within tolerance of every sample.
 
-    The first period after the reset depends on the draws (the divider's flops do not all start from the
-    reset), so every seed gets this run.
+    Fewer corners in a PWL source mean fewer forced time points in the run that replays it.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("a curve to simplify needs two or more finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("the samples' times must rise")
+    if not tolerance > 0:
+        raise measure.MeasureError(f"the tolerance must be positive, not {tolerance}")
+    keep = {0, t.size - 1}
+    spans = [(0, t.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inside = np.arange(first + 1, last)
+        line = v[first] + (v[last] - v[first]) * (t[inside] - t[first]) / (t[last] - t[first])
+        miss = np.abs(v[inside] - line)
+        worst = int(np.argmax(miss))
+        if miss[worst] > tolerance:
+            middle = int(inside[worst])
+            keep.add(middle)
+            spans += [(first, middle), (middle, last)]
+    return np.array(sorted(keep))
+
+
+def recorded_period(t, v, rise, vdd):
+    """V's samples over one reference period from LEAD_IN before a regular rise, as times from the period's start.
+
+    V must be low at both ends of the period, so that whole periods can be joined end to end.
+    """
+    period = common.PERIOD
+    start, stop = rise - LEAD_IN, rise - LEAD_IN + period
+    if start < t[0] or stop > t[-1]:
+        raise measure.MeasureError(f"the period from {start:g} s is not inside the run ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    samples = np.interp(times, t, v)
+    if max(samples[0], samples[-1]) > FLAT_SHARE * vdd or min(samples[0], samples[-1]) < -FLAT_SHARE * vdd:
+        raise measure.MeasureError(f"V is not low at both ends of the period from {start:g} s "
+                                   f"({samples[0]:.3f} and {samples[-1]:.3f} V)")
+    kept = simplified(times, samples, REPLAY_TOLERANCE)
+    return times[kept] - start, samples[kept]
+
+
+def replay(times, samples, start, count):
+    """A PWL source text that repeats one recorded period count times from start, low before it."""
+    times, samples = np.asarray(times, dtype=float), np.asarray(samples, dtype=float)
+    if times.size < 2 or times[0] != 0 or times.shape != samples.shape or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("a recorded period needs rising times from 0")
+    if int(count) != count or count < 1 or start <= 0:
+        raise measure.MeasureError(f"a replay needs a whole count of 1 or more and a positive start, not {count}, {start}")
+    period = common.PERIOD
+    if times[-1] > period * (1 + 1e-9):
+        raise measure.MeasureError(f"the recorded period lasts {times[-1]:g} s, longer than {period:g} s")
+    points = [(0.0, samples[0])]
+    for k in range(int(count)):
+        # each period's last corner is dropped, since the next period's first lies on it
+        for when, level in zip(times[:-1], samples[:-1]):
+            points.append((start + k * period + when, level))
+    points.append((start + count * period, samples[-1]))
+    return "PWL(" + " ".join(f"{when:.7e} {level:.5g}" for when, level in points) + ")"
+
+
+def first_feedback(seed, subcircuits):
+    """A regular period of V from the drawn divider with the detector as its load and R held low.
+
+    Returns the period's samples (times from LEAD_IN before its rise) for replay. V's later periods
+    repeat it, since the divider's clock is ideal. The first period after the reset depends on the draws
+    (the divider's flops do not all start from the reset), so every seed gets this run.
     """
     lines = ["Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert", f"Xdiv VDDD 0 CK {RATIO} RSTB V FB_MON divider"]
     path, top = drawn(seed, "start", lines, subcircuits)
-    stop = RESET + 1.5 * common.PERIOD
+    vdd = common.vdd()
+    stop = RESET + 2.5 * common.PERIOD - LEAD_IN
     waves = spice.run(f"offset_start_seed{seed}", deck(path, top, [], None, stop), ["v(v)"], stop, step=1e-12,
                       largest=LARGEST_STEP)
-    rises = measure.crossings(waves["time"], waves["v(v)"], common.vdd() / 2, "rise")
-    rises = rises[rises > RESET + common.PERIOD / 2]
-    if rises.size < 1:
-        raise measure.MeasureError(f"seed {seed}: V does not rise in the period before {stop * 1e9:.1f} ns")
-    return float(rises[-1])
+    rises = measure.crossings(waves["time"], waves["v(v)"], vdd / 2, "rise")
+    rises = rises[(rises > RESET + common.PERIOD / 2) & (rises <= RESET + 1.5 * common.PERIOD)]
+    if rises.size != 1:
+        raise measure.MeasureError(f"seed {seed}: V rises {rises.size} times in the period after "
+                                   f"{(RESET + common.PERIOD / 2) * 1e9:.1f} ns, once expected")
+    return recorded_period(waves["time"], waves["v(v)"], float(rises[0]), vdd)
 
 
-def run_offset(seed, path, top, vtune, currents, first, shift=0.0):
-    """Offset and its parts at one held VTUNE, from the first whole period after R's first rise."""
+def run_offset(seed, path, top, vtune, currents, feedback, shift=0.0):
+    """Offset and its parts at one held VTUNE, from the second whole period after R's first rise.
+
+    V is replayed from the recorded period, with its first rise just after the detector's reset ends.
+    """
     period = common.PERIOD
+    times, samples = feedback
+    start = RESET + REF_EDGE + 0.1e-9
+    first = start + LEAD_IN + period / 4 - BUFFER_DELAY
     rises = first + shift + period * np.arange(PERIODS + 1)
     stop = rises[-1] + 0.1 * period
+    source = replay(times, samples, start, int(np.ceil((stop - start) / period)))
     name = f"offset_seed{seed}_v{round(vtune * 1e4):04d}" + ("_check" if shift else "")
-    waves = spice.run(name, deck(path, top, rises, vtune, stop),
+    waves = spice.run(name, deck(path, top, rises, vtune, stop, source),
                       ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop, step=1e-12,
                       largest=LARGEST_STEP)
     level = common.vdd() / 2
@@ -196,12 +288,11 @@ def seed_offsets(seed, subcircuits, vtunes, check=False):
     pairs = currents(seed, vtunes, subcircuits)
     feedback = first_feedback(seed, subcircuits)
     path, top = drawn(seed, "offset", circuit(), subcircuits)
-    first = feedback + common.PERIOD / 4 - BUFFER_DELAY
     results = []
     for vtune, pair in zip(vtunes, pairs):
-        parts = run_offset(seed, path, top, vtune, pair, first)
+        parts = run_offset(seed, path, top, vtune, pair, feedback)
         if check:
-            again = run_offset(seed, path, top, vtune, pair, first, parts["shift"])
+            again = run_offset(seed, path, top, vtune, pair, feedback, parts["shift"])
             print(f"check seed {seed} VTUNE {vtune:.4f} V: offset {parts['offset'] * 1e12:.2f} ps from the first "
                   f"run, {again['offset'] * 1e12:.2f} ps with R moved to that point, where the mean current is "
                   f"{again['mean_current'] * 1e9:.2f} nA", file=sys.stderr)

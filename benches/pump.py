@@ -8,9 +8,14 @@ import numpy as np
 from benches import common, vco
 from vesra import measure, monitor, spice, spur
 
-RATIOS = (12, 16, 20)
+# The 500 MHz ripple goes with CP_CODE = N and the oscillator gain with N, so the spur rises as N squared at
+# any VTUNE and its worst is at the largest ratio.
+RATIOS = (20,)
 GAIN_BAND = 8
 GAIN_STEP = 0.01
+# Band 8 spans 3.80 to 4.76 GHz at tt and 4.53 to 5.80 GHz at ff over the window. A guess that proves
+# short makes the vco bench's staircase run again with a wider one.
+GAIN_GUESS = (3.0e9, 6.5e9)
 PERIODS = 3
 LARGEST_STEP = 40e-12
 STEADY_TOLERANCE = 0.05
@@ -28,11 +33,15 @@ def points(vdd):
 
 
 def log_slopes(vtunes):
-    """d(ln f)/dV of the transistor oscillator at each control voltage, in the gain band."""
+    """d(ln f)/dV of the transistor oscillator at each control voltage, in the gain band.
+
+    Both sides of every point are levels of one staircase run, so the oscillator starts up once.
+    """
+    levels = [vtune + side * GAIN_STEP for vtune in vtunes for side in (-1, 1)]
+    found = vco.tuning_run(GAIN_BAND, levels, GAIN_GUESS, name=f"vco_b{GAIN_BAND:02d}_gain")
     slopes = []
-    for vtune in vtunes:
-        low = vco.received(GAIN_BAND, vtune - GAIN_STEP)[0]
-        high = vco.received(GAIN_BAND, vtune + GAIN_STEP)[0]
+    for index, vtune in enumerate(vtunes):
+        low, high = found[2 * index][0], found[2 * index + 1][0]
         slopes.append(spur.log_slope(low, high, 2 * GAIN_STEP))
         print(f"band {GAIN_BAND} at {vtune:.4f} V: {low / 1e9:.4f} to {high / 1e9:.4f} GHz over "
               f"{2 * GAIN_STEP * 1e3:.0f} mV, {slopes[-1]:.3f} /V", file=sys.stderr)

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from benches import offset
+from vesra.measure import MeasureError
+
+PERIOD = 4e-9
+VDD = 0.665
+
+
+def pulse(t, rise, width=2e-9, edge=20e-12):
+    """A 0 to VDD pulse with linear edges, rising at rise (mid-swing) and falling width later."""
+    up = np.clip((t - rise) / edge + 0.5, 0.0, 1.0)
+    down = np.clip((t - rise - width) / edge + 0.5, 0.0, 1.0)
+    return VDD * (up - down)
+
+
+def test_simplified_keeps_the_corners_of_a_trapezoid_and_drops_the_rest():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    v = pulse(t, 1e-9)
+    kept = offset.simplified(t, v, 0.5e-3)
+    assert 4 <= kept.size <= 8
+    assert kept[0] == 0 and kept[-1] == t.size - 1
+    assert np.max(np.abs(np.interp(t, t[kept], v[kept]) - v)) <= 0.5e-3
+
+
+def test_simplified_follows_a_curve_within_the_tolerance():
+    t = np.linspace(0.0, 1e-9, 2001)
+    v = 0.3 * np.sin(2 * np.pi * t / 1e-9)
+    for tolerance in (1e-3, 0.1e-3):
+        kept = offset.simplified(t, v, tolerance)
+        assert np.max(np.abs(np.interp(t, t[kept], v[kept]) - v)) <= tolerance
+    assert offset.simplified(t, v, 0.1e-3).size > offset.simplified(t, v, 1e-3).size
+
+
+@pytest.mark.parametrize("t, v, tolerance", [
+    (np.array([0.0]), np.array([0.0]), 1e-3),
+    (np.array([0.0, 1.0, 0.5]), np.zeros(3), 1e-3),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 0.0]), 1e-3),
+    (np.array([0.0, 1.0, 2.0]), np.zeros(3), 0.0),
+])
+def test_simplified_refuses_bad_curves(t, v, tolerance):
+    with pytest.raises(MeasureError):
+        offset.simplified(t, v, tolerance)
+
+
+def test_recorded_period_starts_a_lead_in_before_the_rise():
+    t = np.arange(0.0, 12e-9, 1e-12)
+    rise = 3.3e-9
+    v = pulse(t, rise) + pulse(t, rise + PERIOD)
+    times, samples = offset.recorded_period(t, v, rise, VDD)
+    assert times[0] == 0 and times[-1] == pytest.approx(PERIOD)
+    level = np.interp(offset.LEAD_IN, times, samples)
+    assert level == pytest.approx(VDD / 2, abs=0.01)
+    assert np.interp(offset.LEAD_IN + 2e-9, times, samples) == pytest.approx(VDD / 2, abs=0.01)
+
+
+def test_recorded_period_fails_where_v_is_not_low_at_its_ends_or_outside_the_run():
+    t = np.arange(0.0, 12e-9, 1e-12)
+    rise = 3.3e-9
+    wide = pulse(t, rise, width=3.8e-9)
+    with pytest.raises(MeasureError):
+        offset.recorded_period(t, wide, rise, VDD)
+    with pytest.raises(MeasureError):
+        offset.recorded_period(t, pulse(t, 9e-9), 9e-9, VDD)
+
+
+def test_replay_repeats_the_period_with_rises_a_period_apart():
+    t = np.arange(0.0, PERIOD, 1e-12)
+    times = t[offset.simplified(t, pulse(t, 0.5e-9), 0.5e-3)]
+    samples = pulse(times, 0.5e-9)
+    text = offset.replay(times, samples, 0.6e-9, 3)
+    words = text[len("PWL("):-1].split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    grid = np.arange(0.0, 0.6e-9 + 3 * PERIOD, 1e-12)
+    wave = np.interp(grid, points[:, 0], points[:, 1])
+    rises = grid[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert rises.size == 3
+    assert np.diff(rises) == pytest.approx([PERIOD, PERIOD], abs=2e-12)
+    assert rises[0] == pytest.approx(1.1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("times, count, start", [
+    (np.array([0.0]), 1, 1e-9),
+    (np.array([1e-12, 2e-9]), 1, 1e-9),
+    (np.array([0.0, 5e-9]), 1, 1e-9),
+    (np.array([0.0, 2e-9]), 0, 1e-9),
+    (np.array([0.0, 2e-9]), 1.5, 1e-9),
+    (np.array([0.0, 2e-9]), 1, 0.0),
+])
+def test_replay_refuses_a_garbled_period_or_count(times, count, start):
+    with pytest.raises(MeasureError):
+        offset.replay(times, np.zeros_like(times), start, count)
