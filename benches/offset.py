@@ -133,9 +133,11 @@ def deck(path, top, rises, vtune, stop, feedback=None):
         *([] if vtune is None else [
             f"VHOLD OUT 0 {vtune:.5f}",
             MONITOR_LOAD,
-            # The operating point has PD static, so the buffer carries the whole pump current and DUMMY sat
-            # 55 to 90 mV from OUT, which took 5 ns of steering to recover. It starts at OUT instead.
-            f".ic v(xpump.dummy)={vtune:.5f}",
+            # With PD static at the operating point the buffer carries a whole pump current, and DUMMY sat 55
+            # to 90 mV from OUT and took tens of ns to settle. PD and PDB are held at mid-supply for the
+            # operating point, so each pair of switches splits its current and DUMMY starts near its
+            # settled level, where it carries the mean of UP and DN in turn.
+            f".ic v(pd)={vdd / 2:.5f} v(pdb)={vdd / 2:.5f}",
         ]),
         ".option rshunt=1e9",
     ])
