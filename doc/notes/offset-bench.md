@@ -20,25 +20,39 @@ zero at that VTUNE. The filter only adds its ripple to OUT, a triangle that is e
 quarters, so it is left out.
 
 The divider is clocked at 4 GHz by a pulse through two inverters, which stand for the oscillator's receiver.
-It runs from its own supply, ramped from zero because TSPC flops have no operating point. Everything else
-starts from its operating point at full supply, because after a ramp the bias and the pump's 64-instance
-mirror arrays took tens of ns to settle, and the first bench read currents that were still moving. After the
-ramp the two ideal supplies are one net.
+It runs from its own supply, ramped from zero because TSPC flops have no operating point. A first run per
+seed, with R held low and the detector as V's load, records one regular period of V, from 0.5 ns before the
+first rise that follows the divider's first whole period. Since the clock is ideal, V's later periods repeat
+it, so the held-VTUNE runs replay that period from a PWL source (samples kept where a straight line would
+miss by more than 0.5 mV) and carry no divider. This halves the devices of those runs and drops the
+divider's start-up from each of them. The replay moved V's duty by 0.008 % (0.3 ps of duty part).
 
-A short run with R held low gives V's first regular rise for the seed, and R then starts a quarter period
-later through 500 Ω with 20 ps edges. The second whole reference period after R's first rise is measured
-(the first reads about 2 ps off). Moving R later by d takes d off both UP quarters and adds it to both DN
-quarters, so the mean current falls by 2d(Iup + Idn)/Tref with Iup and Idn from the same drawn pump's DC
-operating points, and the zero follows from one run. The bench fails if LOCK falls in the window, if V or R
-misses an edge, or if a run stops early. `python3 -m benches.offset --check`, run by hand, repeats each run
-with R moved to the point found. For seed 1 on today's pump it read 45.10, -12.72 and -79.89 ps against
-44.90, -12.69 and -79.80 ps from the first runs (5 ps step), with mean currents of 4.9, -0.3 and 0.5 nA.
+The bias, reference buffer, detector and pump start from their operating point at full supply, because after
+a ramp the bias and the pump's 64-instance mirror arrays took tens of ns to settle. With PD static at the
+operating point the buffer carries a whole pump current, and DUMMY sat 55 to 90 mV from OUT and took tens of
+ns to recover, which moved the offset by several ps. PD and PDB are therefore held at mid-supply for the
+operating point (an .ic), where each pair of switches splits its current and DUMMY starts near its settled
+level.
+
+V's first replayed rise comes 0.6 ns after the detector's reset ends, and R starts a quarter period later
+through 500 Ω with 20 ps edges. The second whole reference period after R's first rise is measured. Moving R
+later by d takes d off both UP quarters and adds it to both DN quarters, so the mean current falls by
+2d(Iup + Idn)/Tref with Iup and Idn from the same drawn pump's DC operating points, and the zero follows from
+one run. The bench fails if LOCK falls in the window, if V or R misses an edge, if V is not low at both ends
+of its recorded period, or if a run stops early. `python3 -m benches.offset --check`, run by hand, repeats
+each run with R moved to the point found.
+
+The circuit still drifts slowly after the second period. Runs of eight periods for seed 1 at ss (by hand,
+same decks) settled at 7.40, -2.58 and 6.60 ps at VT_LO, the middle and VT_HI, against 5.63, -4.35 and 4.01
+ps from the bench, so the bench reads about 2 ps low. The bench as it was before (divider in every run, no
+.ic) read 3.71, -5.20 and 3.15 ps. A 20 ps longest step stopped at the reference's source node, so the runs
+keep 10 ps.
 
 ## Parts of the offset
 
 The bench prints the duty part from the measured duties of V and R, the pump part from the drawn pump's DC
-currents, and the rest. The rest moves with VTUNE (24, 14 and 4 ps for seed 1) together with the pump
-buffer's error: DUMMY sat 25 mV above OUT at VT_LO and 38 mV below it at VT_HI, so the array drains are
+currents, and the rest. The rest moves with VTUNE (20, 14 and 9 ps for seed 1) together with the pump
+buffer's error: DUMMY sat 18 mV above OUT at VT_LO and 25 mV below it at VT_HI, so the array drains are
 recharged at each steering edge.
 
 ## Results before the pump's repair
@@ -54,3 +68,31 @@ commit to follow this note's commit):
 Both miss 60 ps, and the pump's mismatch over the window is most of it, as the review of the first landing
 expected (UP falls short of DN at the top of the window at ss). Across the seeds the pump current itself
 ranges from 11 to 23 uA at code 16, because the bias is drawn too.
+
+## Results after the pump's repair
+
+Schematic at ss, N = 16, after the replica loop and the bias repair. "Old bench" is the bench at commit
+98d70bf (divider in every run), "new bench" the bench at commit 6cb7ab9.
+
+| Seeds | Bench | Worst offset | At | Pump part there | CPU |
+|---|---|---|---|---|---|
+| 1 | old | 5.20 ps | middle | -15.18 ps | 90.5 s |
+| 1 | new | 5.63 ps | VT_LO | -11.15 ps | 50.2 s |
+| 2 to 8 | old | 89.93 ps | seed 4, VT_HI | 81.20 ps | 665.3 s |
+| 2 to 8 | new | 89.07 ps | seed 4, VT_HI | 81.20 ps | 331.0 s |
+
+Seed 1 passes, but the seeds row misses 60 ps at seeds 2 (62.4 ps), 3 (70.4 ps) and 4 (89.1 ps), all at
+VT_HI. The pump part is most of it: UP runs 8 to 16 % above DN in those seeds. For seed 4 we drew the pump
+again with only one group of devices drawn at a time (DC operating points, same script as the bench's
+currents). UP - DN over the mean came out as follows:
+
+| Drawn | VT_LO | Middle | VT_HI |
+|---|---|---|---|
+| all | +13.56 % | +13.58 % | +16.24 % |
+| output arrays MUP, MDN | +6.46 % | +6.65 % | +6.70 % |
+| replica arrays MPM, MND | +5.36 % | +5.82 % | +5.94 % |
+| replica loop's OTA | +2.33 % | +1.68 % | +4.11 % |
+| switches, buffer, bias and code DAC, each | under 0.2 % | | |
+
+So the four 64-instance arrays set the spread, each about as much as the others, and the OTA adds to it at
+the top of the window, where the UP side is short of headroom. 1 % of UP - DN is 5 ps of offset.

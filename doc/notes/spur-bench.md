@@ -4,14 +4,20 @@ In lock the XOR-type detector drives the pump with a full ±Icp square wave at 5
 by the ripple that this current leaves on VTUNE. The pump bench (`benches/pump.py`) holds the transistor
 detector, pump, filter, bias and monitor in lock around a behavioural oscillator and divider (d_osc), takes
 the ripple on VTUNE over whole reference periods, and turns its 250 and 500 MHz harmonics into spurs with the
-oscillator gain measured on the transistor oscillator at the same corner. The figure is the worst over
-N = 12, 16 and 20 (CP_CODE = N) and VTUNE at VT_LO, the middle and VT_HI of the window at the corner's
-supply, at either harmonic. A ripple of amplitude Vm at fm gives a sideband of 20 log10(Kvco·Vm/(2 fm)).
+oscillator gain measured on the transistor oscillator at the same corner. The figure is the worst over VTUNE
+at VT_LO, the middle and VT_HI of the window at the corner's supply, at either harmonic, with N = 20
+(CP_CODE = 20). A ripple of amplitude Vm at fm gives a sideband of 20 log10(Kvco·Vm/(2 fm)).
+
+Only N = 20 is run because the ripple goes with CP_CODE = N and Kvco with N, so at any VTUNE the spur rises
+as N squared. The bench ran N = 12, 16 and 20 until commit 98d70bf, and at every point of tt and ff N = 20 was
+the worst, by 8.4 to 8.7 dB over N = 12 (8.87 dB for N squared).
 
 ## Oscillator gain
 
 The gain is taken as Kvco = N·fref·d(ln f)/dV, with the log slope measured on the transistor oscillator
-(`benches.vco.received`) in band 8 by central differences over ±10 mV about each VTUNE point. The log slope
+in band 8 by central differences over ±10 mV about each VTUNE point. The six levels are the steps of one
+staircase run (`benches.vco.tuning_run`), so the ring starts up once. Against six separate runs the slopes
+moved by 0.1 % at tt and 0.7 % at ff (0.06 dB of spur). The log slope
 hardly depends on the band, because the bank scales the ring's capacitance while the V-to-I sets its
 current. At tt it came out as follows (same bench code, bands 1 and 14 run once by hand):
 
@@ -71,5 +77,16 @@ Schematic, with today's pump (before the pump repairs of its own branch), bench 
 The limit is -35 dBc. At ff the spur is 6 dB above the plan's -45 dBc budget, because every passive is 0.8
 of its value there and the 500 MHz ripple on VTUNE goes as 1/(C2·R3·C3), nearly twice its tt value.
 
-A corner takes six oscillator runs of about 13 s each and nine loop runs of 17 to 23 s (40 ps longest
-step, about 430 time points a reference period). The bench's limit is set at 13 minutes.
+Schematic, after the pump's replica loop and current repairs, bench at commit 6cb7ab9 (N = 20 only):
+
+| Corner | Worst spur | At | Kvco there | Worst 250 MHz spur | CPU |
+|---|---|---|---|---|---|
+| tt | -43.27 dBc | 0.25 V | 5.37 GHz/V | -56.85 dBc | 66 s |
+| ss | -50.36 dBc | 0.2375 V | 5.05 GHz/V | -58.32 dBc | 65 s |
+| ff | -34.81 dBc | 0.2625 V | 5.94 GHz/V | -55.91 dBc | 73 s |
+
+The full bench at commit 98d70bf on the same circuit gave -43.26 dBc at tt (215 s) and -34.75 dBc at ff
+(223 s). ff misses the limit, and the note on the spur at ff gives the cause.
+
+A corner used to take six oscillator runs of about 13 s each and nine loop runs of 17 to 23 s. It now
+takes one staircase run and three loop runs (40 ps longest step, about 430 time points a reference period).
