@@ -96,3 +96,11 @@ currents). UP - DN over the mean came out as follows:
 
 So the four 64-instance arrays set the spread, each about as much as the others, and the OTA adds to it at
 the top of the window, where the UP side is short of headroom. 1 % of UP - DN is 5 ps of offset.
+
+At ss and 0.19 uA an instance (code 16 over 64), a DC sweep in a scratch deck gave gm/Id of 8.3 /V for
+pmos_lvt at l = 1 um and 9.8 /V for nmos_slvt at l = 2 um, so one instance's current has a sigma of 17 % and
+20 % for 20 mV, and each 64-instance array 2.1 % and 2.4 %. The four arrays and the OTA (1.9 %) give about
+4.6 % of UP - DN, or 23 ps of offset, against the 20 ps that R2 of the design review set. The eight seeds'
+pump parts at the middle of the window spread by about 30 ps. Longer arrays (pmos_lvt at l = 2 um gave
+5.8 /V at a VSG of 0.49 V, nmos_slvt at l = 4 um 6.9 /V) cut that by about 0.7, and the rest has to come from
+more instances an array or a smaller OTA offset. Neither is in this change.
