@@ -8,9 +8,7 @@ import numpy as np
 from benches import common, vco
 from vesra import measure, monitor, spice, spur
 
-# The 500 MHz ripple goes with CP_CODE = N and the oscillator gain with N, so the spur rises as N squared at
-# any VTUNE and its worst is at the largest ratio.
-RATIOS = (20,)
+RATIOS = (12, 16, 20)
 GAIN_BAND = 8
 GAIN_STEP = 0.01
 # Band 8 spans 3.80 to 4.76 GHz at tt and 4.53 to 5.80 GHz at ff over the window. A guess that proves

@@ -5,12 +5,13 @@ by the ripple that this current leaves on VTUNE. The pump bench (`benches/pump.p
 detector, pump, filter, bias and monitor in lock around a behavioural oscillator and divider (d_osc), takes
 the ripple on VTUNE over whole reference periods, and turns its 250 and 500 MHz harmonics into spurs with the
 oscillator gain measured on the transistor oscillator at the same corner. The figure is the worst over VTUNE
-at VT_LO, the middle and VT_HI of the window at the corner's supply, at either harmonic, with N = 20
-(CP_CODE = 20). A ripple of amplitude Vm at fm gives a sideband of 20 log10(Kvco·Vm/(2 fm)).
+at VT_LO, the middle and VT_HI of the window at the corner's supply, at either harmonic, over N = 12, 16
+and 20 (CP_CODE = N). A ripple of amplitude Vm at fm gives a sideband of 20 log10(Kvco·Vm/(2 fm)).
 
-Only N = 20 is run because the ripple goes with CP_CODE = N and Kvco with N, so at any VTUNE the spur rises
-as N squared. The bench ran N = 12, 16 and 20 until commit 98d70bf, and at every point of tt and ff N = 20 was
-the worst, by 8.4 to 8.7 dB over N = 12 (8.87 dB for N squared).
+The ripple goes with CP_CODE = N and Kvco with N, so at any VTUNE the spur rises as N squared. At every
+point of tt and ff at commit 98d70bf N = 20 was the worst, by 8.4 to 8.7 dB over N = 12 (8.87 dB for N
+squared). All three ratios are still run, because a ratio whose ripple departs from that rule (a pump
+code that saturates, say) would otherwise go unseen.
 
 ## Oscillator gain
 
@@ -89,4 +90,4 @@ The full bench at commit 98d70bf on the same circuit gave -43.26 dBc at tt (215 
 (223 s). ff misses the limit, and the note on the spur at ff gives the cause.
 
 A corner used to take six oscillator runs of about 13 s each and nine loop runs of 17 to 23 s. It now
-takes one staircase run and three loop runs (40 ps longest step, about 430 time points a reference period).
+takes one staircase run and the nine loop runs (40 ps longest step, about 430 time points a reference period).
