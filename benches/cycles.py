@@ -1,0 +1,148 @@
+"""Whole loop on transistors for ten reference cycles, started in lock with an imposed phase error, at N = 20, 15 and 13."""
+
+import sys
+
+import numpy as np
+
+from benches import common, vco
+from vesra import cycles, measure, spice
+
+# imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged
+RUNS = ((20, 20.0), (15, -20.0), (13, 20.0))
+CYCLES = 10
+POWER_N = 20
+RSTB_RISE = 0.5e-9
+EDGE = 20e-12
+# the open run only needs the oscillator started and V's first rise after the divider's reset
+OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
+TRIM_FROM = 2e-9
+STEPS_PER_CYCLE = 50
+POINTS = (0.25, 0.35, 0.45)
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)"]
+
+
+def start(ref_delay, release):
+    """Supply at its full level from time zero, the divider and detector held reset up to RSTB_RISE.
+
+    Every source starts at its final level, so the operating point is taken with the circuit powered and
+    no node has to follow a ramp. With RSTB low in it the divider's TSPC cells sit in a defined state.
+    """
+    level = common.vdd()
+    enable = f"PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {level})" if release else "0"
+    return [
+        "VDD VDD 0 {vdd}",
+        f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {EDGE} {EDGE} {common.PERIOD / 2 - EDGE:.6g} "
+        f"{common.PERIOD:.6g})",
+        "RREF REFSRC REF 500",
+        f"VRSTB RSTB 0 PWL(0 0 {RSTB_RISE:.6g} 0 {RSTB_RISE + EDGE:.6g} {level})",
+        f"VCPEN CP_EN 0 {enable}",
+        # a 1 GOhm shunt on every node keeps the cold corner's operating point regular
+        ".option rshunt=1e9",
+        # KLU gives the same edges as the default solver on this deck in 0.7 of the time
+        ".option klu",
+    ]
+
+
+def deck(n, band, vtune, ref_delay, release):
+    controls = common.bits("DIV_N", n, 5) | common.bits("CP_CODE", n, 5) | common.band_bits(band)
+    controls |= {"BIAS_EN": 1, "PRESET": 0, "BAND_FAST": 0}
+    ports = " ".join(["REF", "RSTB", "BIAS_EN", "PRESET", "CP_EN",
+                      *(f"DIV_N_{i}" for i in range(4, -1, -1)), *(f"CP_CODE_{i}" for i in range(4, -1, -1)),
+                      common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "FB_MON"])
+    return "\n".join([
+        spice.levels("vco", "divider", "pump", "vesra_pll"),
+        *start(ref_delay, release),
+        common.logic_sources(controls),
+        f"Xpll VDD 0 {ports} vesra_pll",
+        "Cout CLKOUT 0 20f",
+        f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
+        vco.bank_levels(band, common.vdd(), ring="xpll.xvco.xring"),
+    ])
+
+
+def preset(n):
+    """Band and VTUNE that put the free-running oscillator on N x fref at this corner."""
+    target = n * common.FREF
+    band = common.find_band(target)
+    curve = common.tuning_curve(band, POINTS)
+    return band, curve, common.vtune_for(curve, POINTS, target)
+
+
+def run(n, imposed):
+    band, curve, vtune = preset(n)
+    target = n * common.FREF
+    level = common.vdd() / 2
+    largest = 1.0 / (STEPS_PER_CYCLE * target)
+
+    # open run: V's first rise, R's buffer delay and the oscillator's own frequency inside the deck
+    probe = RSTB_RISE + 0.5e-9
+    early = spice.run(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP,
+                      step=1e-12, largest=largest)
+    t = early["time"]
+    v_rises = measure.crossings(t, early["v(xpll.v)"], level, "rise")
+    r_rises = measure.crossings(t, early["v(xpll.r)"], level, "rise")
+    # R's cycle before the imposed one must start after the reset
+    v_rises = v_rises[v_rises > RSTB_RISE + 0.8 * common.PERIOD]
+    if v_rises.size < 1 or r_rises.size < 1:
+        raise measure.MeasureError(f"N = {n}: no V rise or no R rise in the open run")
+    free = measure.frequency(t, early["v(xpll.ck0)"], level, start=TRIM_FROM)
+    buffer_delay = r_rises[0] - probe
+    release = v_rises[0] + common.PERIOD * (0.25 + imposed / 360.0)
+    ref_delay = release - common.PERIOD - buffer_delay
+    if ref_delay < RSTB_RISE + EDGE:
+        raise measure.MeasureError(f"N = {n}: V's first rise at {v_rises[0]:g} s leaves no R rise before it")
+
+    # The oscillator runs a little off the vco bench's curve inside the deck (0.2 % slow at tt), and over
+    # ten cycles that drift is as large as the pump's answer, so VTUNE is trimmed on the deck's own
+    # frequency. V's first rise moves by under a degree, and the imposed error is measured anyway.
+    trimmed = vtune + (target - free) / float(np.interp(vtune, POINTS, np.gradient(curve, POINTS)))
+    print(f"N {n}: band {band}, VTUNE {vtune:.4f} V gives {free / 1e9:.4f} GHz in the deck, trimmed to "
+          f"{trimmed:.4f} V; first V rise {v_rises[0] * 1e9:.3f} ns, release {release * 1e9:.3f} ns", file=sys.stderr)
+
+    stop = release + (CYCLES + 0.1) * common.PERIOD
+    waves = spice.run(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release), SIGNALS, stop,
+                      step=1e-12, largest=largest)
+    t = waves["time"]
+    r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
+    v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
+    ck_rises = measure.crossings(t, waves["v(xpll.ck0)"], level, "rise")
+    # the R rise at the release may fall a hair either side of it
+    bounds = cycles.window(r_rises, release + common.PERIOD / 4, CYCLES)
+    if abs(bounds[1] - release) > 0.05 * common.PERIOD:
+        raise measure.MeasureError(f"N = {n}: R rose at {bounds[1]:g} s, not at the release {release:g} s")
+    before = ck_rises[(ck_rises > TRIM_FROM) & (ck_rises < release)]
+    held = (before.size - 1) / (before[-1] - before[0])
+    errors = cycles.errors_by_cycle(bounds, v_rises, common.PERIOD)
+    bad, judged = cycles.count_errors(bounds, v_rises, ck_rises, n)
+
+    # C1's voltage stands for the pump's net charge
+    def move(node):
+        return (cycles.mean_between(t, waves[node], bounds[-2], bounds[-1])
+                - cycles.mean_between(t, waves[node], bounds[0], bounds[1]))
+
+    c1_move, vtune_move = move("v(xpll.xfilter.nz)"), move("v(xpll.vtune)")
+    ok = cycles.corrects(errors, c1_move)
+    power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"], bounds[1], bounds[-1])
+    print(f"N {n}: CK0 {held / 1e9:.4f} GHz before the release; error by cycle "
+          + " ".join(f"{e:.2f}" for e in errors) + " deg", file=sys.stderr)
+    print(f"N {n}: {bad} count errors in {judged} checks, C1 moved {c1_move * 1e3:.3f} mV, "
+          f"VTUNE moved {vtune_move * 1e3:.3f} mV, supply power {power * 1e3:.3f} mW", file=sys.stderr)
+    return {"errors": bad, "ok": ok, "power": power, "imposed": errors[0], "final": errors[-1],
+            "c1_move": c1_move, "vtune_move": vtune_move}
+
+
+def main():
+    results = {n: run(n, imposed) for n, imposed in RUNS}
+    figures = {
+        "count_errors": sum(r["errors"] for r in results.values()),
+        "correction_ok": int(all(r["ok"] for r in results.values())),
+        "power_mw": results[POWER_N]["power"] * 1e3,
+    }
+    for n, r in results.items():
+        figures |= {f"imposed_n{n}_deg": r["imposed"], f"final_n{n}_deg": r["final"],
+                    f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3}
+    common.report(figures)
+
+
+if __name__ == "__main__":
+    common.guarded(main, "cycles")

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from vesra import cycles
+from vesra.measure import MeasureError
+
+PERIOD = 4e-9
+
+
+def edges(first, count, period):
+    return first + period * np.arange(count)
+
+
+def locked(n, lead_deg=90.0, count=12):
+    """R, V and clock rises of a loop in lock with V lead_deg ahead of R."""
+    r = edges(2e-9, count, PERIOD)
+    v = r - PERIOD * lead_deg / 360.0
+    ck = edges(v[0] - PERIOD / n / 3, count * n + 2 * n, PERIOD / n)
+    return r, v, ck
+
+
+# window
+
+def test_window_starts_one_rise_before_the_release():
+    r = edges(1e-9, 15, PERIOD)
+    chosen = cycles.window(r, 9.5e-9, 10)
+    assert chosen[0] == pytest.approx(5e-9) and chosen[1] == pytest.approx(9e-9)
+    assert chosen.size == 12 and chosen[-1] == pytest.approx(49e-9)
+
+
+def test_window_short_of_cycles_fails():
+    with pytest.raises(MeasureError):
+        cycles.window(edges(1e-9, 8, PERIOD), 9.5e-9, 10)
+    with pytest.raises(MeasureError):
+        cycles.window(edges(1e-9, 15, PERIOD), 2e-9, 10)
+
+
+# counts
+
+def test_counts_in_lock_are_clean():
+    r, v, ck = locked(20)
+    assert cycles.count_errors(r, v, ck, 20) == (0, 2 * (r.size - 2))
+
+
+def test_count_against_the_wrong_ratio_fails_every_period():
+    r, v, ck = locked(20)
+    bad, judged = cycles.count_errors(r, v, ck, 10)
+    assert bad == judged // 2 and bad == r.size - 2
+
+
+def test_a_missing_clock_edge_is_one_error():
+    r, v, ck = locked(15)
+    inside = np.nonzero((ck > v[5]) & (ck <= v[6]))[0]
+    assert cycles.count_errors(r, v, np.delete(ck, inside[3]), 15)[0] == 1
+
+
+def test_a_slip_counts_the_cycle_and_the_periods():
+    r, v, ck = locked(13)
+    # V half as fast over the whole run: every cycle holds 0 or 2 V rises, and every period 26 edges
+    bad, _ = cycles.count_errors(r, v[::2], ck, 13)
+    assert bad >= r.size - 2
+
+
+def test_counts_need_the_clock_before_v():
+    r, v, ck = locked(20)
+    with pytest.raises(MeasureError):
+        cycles.count_errors(r, v, ck[ck > v[3]], 20)
+    with pytest.raises(MeasureError):
+        cycles.count_errors(r[:2], v, ck, 20)
+
+
+# errors
+
+def test_errors_by_cycle_sign_and_size():
+    r = edges(2e-9, 6, PERIOD)
+    ahead = cycles.errors_by_cycle(r, r - PERIOD * 110.0 / 360.0, PERIOD)
+    behind = cycles.errors_by_cycle(r, r - PERIOD * 70.0 / 360.0, PERIOD)
+    assert ahead == pytest.approx([20.0] * 5) and behind == pytest.approx([-20.0] * 5)
+
+
+def test_mean_between_known_answer_on_uneven_steps():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    x = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    assert cycles.mean_between(t, x, 0.5, 3.5) == pytest.approx(2.0)
+    assert cycles.mean_between(t, 2 * x, 0.5, 3.5) == pytest.approx(4.0)
+
+
+def test_mean_between_outside_the_waveform_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        cycles.mean_between(t, t, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        cycles.mean_between(t, t, 0.6, 0.4)
+
+
+# correction
+
+def test_correction_of_the_right_sign_passes_both_ways():
+    assert cycles.corrects([20.0, 15.0, 9.0], -1e-3)
+    assert cycles.corrects([-20.0, -15.0, -9.0], 1e-3)
+
+
+def test_correction_of_the_wrong_sign_fails_both_ways():
+    assert not cycles.corrects([20.0, 15.0, 9.0], 1e-3)
+    assert not cycles.corrects([-20.0, -15.0, -9.0], -1e-3)
+
+
+def test_a_growing_error_fails():
+    assert not cycles.corrects([20.0, 25.0, 30.0], -1e-3)
+    assert not cycles.corrects([-20.0, -25.0, -30.0], 1e-3)
+
+
+def test_a_small_or_garbled_error_fails():
+    with pytest.raises(MeasureError):
+        cycles.corrects([2.0, 1.0], -1e-3)
+    with pytest.raises(MeasureError):
+        cycles.corrects([20.0, float("nan")], -1e-3)
+    with pytest.raises(MeasureError):
+        cycles.corrects([20.0], -1e-3)
+    with pytest.raises(MeasureError):
+        cycles.corrects([20.0, 10.0], float("nan"))
