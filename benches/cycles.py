@@ -11,6 +11,7 @@ from vesra import cycles, measure, spice
 RUNS = ((20, 20.0), (15, -20.0), (13, 20.0))
 CYCLES = 10
 POWER_N = 20
+RAMP = 300e-12
 RSTB_RISE = 0.5e-9
 EDGE = 20e-12
 # the open run only needs the oscillator started and V's first rise after the divider's reset
@@ -22,15 +23,13 @@ SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfi
 
 
 def start(ref_delay, release):
-    """Supply at its full level from time zero, the divider and detector held reset up to RSTB_RISE.
-
-    Every source starts at its final level, so the operating point is taken with the circuit powered and
-    no node has to follow a ramp. With RSTB low in it the divider's TSPC cells sit in a defined state.
-    """
+    """Supply ramp, the divider and detector held reset up to RSTB_RISE, the pump enabled at the release."""
     level = common.vdd()
     enable = f"PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {level})" if release else "0"
     return [
-        "VDD VDD 0 {vdd}",
+        # The supply ramps from zero, since the TSPC divider has no operating point at full supply: at ss
+        # every gmin and source stepping failed there.
+        f"VDD VDD 0 PWL(0 0 {RAMP:.6g} {{vdd}})",
         f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {EDGE} {EDGE} {common.PERIOD / 2 - EDGE:.6g} "
         f"{common.PERIOD:.6g})",
         "RREF REFSRC REF 500",
@@ -43,6 +42,11 @@ def start(ref_delay, release):
     ]
 
 
+def control_sources(levels):
+    """Static control levels that follow the supply, so no input sits above VDD while it ramps."""
+    return "\n".join(f"V{name} {name} {'VDD' if level else 0} 0" for name, level in levels.items())
+
+
 def deck(n, band, vtune, ref_delay, release):
     controls = common.bits("DIV_N", n, 5) | common.bits("CP_CODE", n, 5) | common.band_bits(band)
     controls |= {"BIAS_EN": 1, "PRESET": 0, "BAND_FAST": 0}
@@ -52,7 +56,7 @@ def deck(n, band, vtune, ref_delay, release):
     return "\n".join([
         spice.levels("vco", "divider", "pump", "vesra_pll"),
         *start(ref_delay, release),
-        common.logic_sources(controls),
+        control_sources(controls),
         f"Xpll VDD 0 {ports} vesra_pll",
         "Cout CLKOUT 0 20f",
         f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
