@@ -19,7 +19,8 @@ OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
 STEPS_PER_CYCLE = 50
 POINTS = (0.25, 0.35, 0.45)
-SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)"]
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
+           "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
 
 
 def start(ref_delay, release):
@@ -129,6 +130,8 @@ def run(n, imposed):
     power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"], bounds[1], bounds[-1])
     print(f"N {n}: CK0 {held / 1e9:.4f} GHz before the release; error by cycle "
           + " ".join(f"{e:.2f}" for e in errors) + " deg", file=sys.stderr)
+    c1 = [cycles.mean_between(t, waves["v(xpll.xfilter.nz)"], a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    print(f"N {n}: C1 by cycle " + " ".join(f"{(v - c1[0]) * 1e3:.3f}" for v in c1) + " mV", file=sys.stderr)
     print(f"N {n}: {bad} count errors in {judged} checks, C1 moved {c1_move * 1e3:.3f} mV, "
           f"VTUNE moved {vtune_move * 1e3:.3f} mV, supply power {power * 1e3:.3f} mW", file=sys.stderr)
     return {"errors": bad, "ok": ok, "power": power, "imposed": errors[0], "final": errors[-1],

@@ -119,3 +119,9 @@ def test_a_small_or_garbled_error_fails():
         cycles.corrects([20.0], -1e-3)
     with pytest.raises(MeasureError):
         cycles.corrects([20.0, 10.0], float("nan"))
+
+
+def test_v_rises_before_the_clock_starts_are_left_alone():
+    r, v, ck = locked(20)
+    early = np.concatenate([[0.1e-9, 0.3e-9], v])
+    assert cycles.count_errors(r, early, ck, 20) == (0, 2 * (r.size - 2))

@@ -25,13 +25,12 @@ def count_errors(r_rises, v_rises, ck_rises, n):
     """Reference cycles that hold other than one V rise, and V periods that hold other than n clock rises.
 
     r_rises bounds the cycles (the first cycle is left out, it only places the first V rise). A V period
-    runs from one V rise to the next and is judged when it ends inside a cycle. Returns (errors, judged).
+    runs from one V rise to the next and is judged when it ends inside a cycle, so V rises while the supply
+    ramps, before the clock runs, are left alone. Returns (errors, judged).
     """
     r_rises, v_rises, ck_rises = (np.asarray(x, dtype=float) for x in (r_rises, v_rises, ck_rises))
     if r_rises.size < 3:
         raise MeasureError("at least two reference cycles after the first are needed")
-    if ck_rises.size == 0 or v_rises.size == 0 or ck_rises[0] > v_rises[0]:
-        raise MeasureError("the clock must run before the first V rise")
     errors, judged = 0, 0
     for first, second in zip(r_rises[1:-1], r_rises[2:]):
         ends = v_rises[(v_rises > first) & (v_rises <= second)]
@@ -39,9 +38,8 @@ def count_errors(r_rises, v_rises, ck_rises, n):
         judged += 1
         for end in ends:
             earlier = v_rises[v_rises < end]
-            if earlier.size == 0:
-                errors += 1
-                continue
+            if earlier.size == 0 or ck_rises.size == 0 or ck_rises[0] > earlier[-1]:
+                raise MeasureError(f"no V rise with the clock running before the one at {end:g} s")
             count = np.count_nonzero((ck_rises > earlier[-1]) & (ck_rises <= end))
             errors += count != n
             judged += 1
