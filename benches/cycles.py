@@ -17,7 +17,8 @@ EDGE = 20e-12
 # the open run only needs the oscillator started and V's first rise after the divider's reset
 OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
-STEPS_PER_CYCLE = 50
+# 50 steps of the 5 GHz cycle at every N: at N = 15 a 5.3 ps step stopped the ff open run at a REF edge
+LARGEST_STEP = 4e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
@@ -77,12 +78,11 @@ def run(n, imposed):
     band, curve, vtune = preset(n)
     target = n * common.FREF
     level = common.vdd() / 2
-    largest = 1.0 / (STEPS_PER_CYCLE * target)
 
     # open run: V's first rise, R's buffer delay and the oscillator's own frequency inside the deck
     probe = RSTB_RISE + 0.5e-9
     early = spice.run(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP,
-                      step=1e-12, largest=largest)
+                      step=1e-12, largest=LARGEST_STEP)
     t = early["time"]
     v_rises = measure.crossings(t, early["v(xpll.v)"], level, "rise")
     r_rises = measure.crossings(t, early["v(xpll.r)"], level, "rise")
@@ -106,7 +106,7 @@ def run(n, imposed):
 
     stop = release + (CYCLES + 0.1) * common.PERIOD
     waves = spice.run(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release), SIGNALS, stop,
-                      step=1e-12, largest=largest)
+                      step=1e-12, largest=LARGEST_STEP)
     t = waves["time"]
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
