@@ -1,0 +1,38 @@
+# Ten reference cycles on transistors
+
+The cycles bench runs the whole deck (every analog block as transistors, no controller) for ten reference
+cycles from a start in lock, at N = 20, 15 and 13. It checks that every V period holds N oscillator cycles
+and that the pump answers an imposed phase error in the right direction, and it gives the supply power at
+5.0 GHz.
+
+## Start in lock
+
+For each N the bench picks the band and VTUNE for N x 250 MHz from the oscillator's tuning curve at the
+corner (three points of the vco level alone), and the filter's nodes and the band units start there by .ic.
+The supply ramps from zero with the control levels following it, and RSTB holds the divider and detector
+reset up to 0.5 ns.
+
+An open run of 6.1 ns with CP_EN low gives three things: the time of V's first regular rise, the reference
+buffer's delay, and the oscillator's frequency inside the deck. The deck runs a little off the oscillator
+alone (up to 0.07 % either way over the corners and N, and 0.2 % slow at tt in a first cut that started at
+full supply), and over ten cycles a 0.2 % error drifts the phase by about 7°, as much as the pump corrects. VTUNE is therefore trimmed by the frequency error over the tuning curve's
+slope before the closed run. The closed run repeats the start with the trimmed VTUNE and places the
+reference so that V leads R by 90° plus the imposed error at the first R rise of the window. CP_EN rises at
+that edge, and the run goes on for ten reference periods.
+
+The imposed error is +20° at N = 20 and 13 and -20° at N = 15 (positive when V is further ahead), so both
+signs are judged. It is measured, not assumed: V's first rise moves by under a degree with the trim.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| count_errors | Reference cycles holding other than one V rise, plus V periods ending in the window that hold other than N rises of CK0, summed over the three runs |
+| correction_ok | 1 when in every run C1's voltage (the pump's net charge) moves against the imposed error and the last error is smaller than the imposed one |
+| power_mw | Supply power at N = 20 over the ten closed cycles, output buffer into 20 fF |
+| imposed_nN_deg, final_nN_deg | Error at the window's first and last R rise |
+| c1_move_nN_mv, vtune_move_nN_mv | Mean over the last cycle less the mean over the cycle before CP_EN rose |
+
+An imposed error under 5° fails the bench, since it can't show a sign. The pump's bias takes about 20 ns to
+recover after CP_EN rises, so the first cycles carry a net UP charge (see the note on the pump's enable);
+the figures above come out right in spite of it.
