@@ -12,7 +12,7 @@ branch brings them back, and in that run PBIAS took 21 ns and NBIAS 20 ns to com
 values at the end of the run (0.242 V and 0.355 V). Both were still moving by 1.3 mV/ns when the run ended
 46 ns in. PBIAS starts falling at once while NBIAS stays near VSS for about a nanosecond and then lags, so
 the UP currents come up before the DN currents, and the filter sees a net UP charge whatever the phase.
-The runs at tt and ff show the same pattern.
+The runs at tt and ff show the same pattern, with 13 to 18 ns to come within 10 % at N = 20.
 
 The ten-cycle runs still show the right sign, because the error is large enough to win once both halves
 carry current. The fix belongs in cp_steer. The enable could steer the output currents into DUMMY and leave
