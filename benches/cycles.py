@@ -97,7 +97,7 @@ def run(n, imposed):
     if ref_delay < RSTB_RISE + EDGE:
         raise measure.MeasureError(f"N = {n}: V's first rise at {v_rises[0]:g} s leaves no R rise before it")
 
-    # The oscillator runs a little off the vco bench's curve inside the deck (0.2 % slow at tt), and over
+    # The oscillator runs a little off the vco bench's curve inside the deck (0.2 % at most so far), and over
     # ten cycles that drift is as large as the pump's answer, so VTUNE is trimmed on the deck's own
     # frequency. V's first rise moves by under a degree, and the imposed error is measured anyway.
     trimmed = vtune + (target - free) / float(np.interp(vtune, POINTS, np.gradient(curve, POINTS)))
@@ -116,6 +116,8 @@ def run(n, imposed):
     if abs(bounds[1] - release) > 0.05 * common.PERIOD:
         raise measure.MeasureError(f"N = {n}: R rose at {bounds[1]:g} s, not at the release {release:g} s")
     before = ck_rises[(ck_rises > TRIM_FROM) & (ck_rises < release)]
+    if before.size < 2:
+        raise measure.MeasureError(f"N = {n}: CK0 does not run before the release")
     held = (before.size - 1) / (before[-1] - before[0])
     errors = cycles.errors_by_cycle(bounds, v_rises, common.PERIOD)
     bad, judged = cycles.count_errors(bounds, v_rises, ck_rises, n)

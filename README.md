@@ -47,10 +47,24 @@ otherwise. The corners are tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +
 | divider_monitor (project row) | 0 | 0 | 0 | 0 | same bench |
 
 The other rows of the specification (bandwidth, phase margin, lock time, temperature ramps, jitter,
-reference spur, static offset, power, the model's agreement, the ten-cycle runs, and the controller's bench,
-reset test and flow) have no bench yet. Each stands in `signoff/pending` with its reason, and CI prints that
-list. The power row is judged at 5.0 GHz by the cycles bench, which is not built. As a guide only, the loop
-run above drew 0.57 mW at 4.0 GHz at tt (all blocks, output buffer into 20 fF included).
+reference spur, static offset, the model's agreement, and the controller's bench, reset test and flow) have
+no bench yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+
+The cycles bench has not yet been through a CI run. Run alone with `signoff sim`, on the schematics, it
+gave the figures below (tt and ff at commit c64e45e, ss at 290f20b with the same bench code). Each run
+starts in lock with the imposed error shown and lasts ten reference cycles.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_count: count errors over N = 20, 15 and 13 | 0 | 0 | 0 | 0 |
+| lock_correction | 1 | 1 | 1 | 1 |
+| power at N = 20 (5.0 GHz), output buffer into 20 fF | ≤ 20 mW (tt) | 0.643 mW | 0.466 mW | 0.925 mW |
+| N = 20: error from +20° imposed to the tenth cycle | | 20.3° to 10.5° | 20.0° to 12.9° | 20.3° to 8.2° |
+| N = 15: error from -20° imposed | | -19.8° to -8.1° | -20.2° to -11.4° | -20.3° to -7.2° |
+| N = 13: error from +20° imposed | | 19.7° to 11.1° | 19.5° to 14.3° | 20.0° to 6.6° |
+
+The pump's bias takes 13 to 21 ns to recover after CP_EN rises, so the first three or four cycles of each
+run carry a net UP charge whatever the error (see the note on the pump's slow bias recovery after CP_EN).
 
 In the loop run (N = 16, band 9, preset VTUNE 0.315 V from the bench's own tuning curve), the error falls
 from 28.5° to its least, -7.4°, about 85 ns after the step, and then creeps back on the filter zero's slow
@@ -88,6 +102,13 @@ benches sharing the machine for the first 25 minutes. A copy of the closed run m
 iteration. The bench's limit is 90 minutes. The other benches take 4 to 20 minutes a corner, and
 `signoff run` runs the benches of every corner side by side, so the whole CI run (67 minutes for the spec
 check) takes about as long as the loop bench.
+
+The cycles bench took 957 s of one core at tt, 951 s at ss and 1,011 s at ff, so its three corners
+use about 50 of the 200 core-minutes that a whole CI run may take. At tt the three closed runs of 44 to 46
+ns took 681 s, the three open runs 90 s and the fourteen oscillator runs for the band search and tuning
+curves 188 s. The closed runs sit at the 4 ps longest step for nearly every point. KLU, which the bench
+selects, took 0.71 of the default solver's time on an 8 ns open run of the deck, with the same edges. The
+bench's limit is 51 minutes.
 
 ## Layout of the repository
 
