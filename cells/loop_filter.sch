@@ -25,11 +25,11 @@ T {zero at fc/6} 1180 45 0 0 0.2 0.2 {}
 C {devices/res.sym} 1700 0 0 0 {name=R3 value=\{7.35k*rfac\}}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l8 sig_type=std_logic lab=VTUNE}
-T {pole at 16 fc, small for its thermal noise at VTUNE} 1680 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 0 0 0 {name=C3 value=\{0.208p*cfac\}}
+T {pole at 13 fc, small for its thermal noise at VTUNE} 1680 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 0 0 0 {name=C3 value=\{0.26p*cfac\}}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l9 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {pole at 16 fc, doubled as R3 was halved; gates add about 3 %} 2180 45 0 0 0.2 0.2 {}
+T {pole at 13 fc for the 500 MHz spur; gates add about 2 %} 2180 45 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2700 0 0 0 {name=MPRI model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l11 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l12 sig_type=std_logic lab=PRESET}
