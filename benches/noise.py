@@ -73,17 +73,20 @@ CP_PORTS = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
 # failed at some points of the cycle (singular matrix); gmin stepping from the start and a larger pivot
 # ratio found every one.
 OPTIONS = ".options sparse noopiter pivrel=0.1"
+# The seed operating point runs no .noise, so it can use KLU, which held where the sparse solver found a
+# singular matrix at one place of the cycle at ss, -40 C
+SEED_OPTIONS = ".options klu"
 # .noise goes on after a failed operating point and prints only these lines
 FAILED_POINT = re.compile(r"(?i)operating point failed|dc solution failed|could not be simulated")
 
 
 # ngspice decks with their own control part
 
-def simulate(name, body, control):
+def simulate(name, body, control, options=OPTIONS):
     """Run a deck whose .control part writes ASCII raw files; fail on any ngspice error."""
     header, netlist, folder = spice.environment()
     deck = "\n".join([f"* {name}", f".include {header}", f".include {netlist}", body,
-                      OPTIONS,
+                      options,
                       ".control", "set filetype=ascii", *control, ".endc", ".end"])
     path = folder / f"{name}.sp"
     path.write_text(deck + "\n")
@@ -295,7 +298,8 @@ def seeded_ring(name, band, vtune, levels):
     the unit nodes held it converged at every place, and the free circuit converges from that solution.
     """
     rails = [common.vdd() if high else 0.0 for high in vco.thermometer(band)]
-    folder = simulate(f"{name}_seed", forced_ring(band, vtune, levels, rails), ["op", f"write {name}_seed.raw"])
+    folder = simulate(f"{name}_seed", forced_ring(band, vtune, levels, rails), ["op", f"write {name}_seed.raw"],
+                      SEED_OPTIONS)
     op = read_raw(folder / f"{name}_seed.raw", "Operating Point")
     seeds = [f".nodeset {node}={values[0]:.6g}" for node, values in op.items() if node_voltage(node)]
     if not seeds:

@@ -216,3 +216,31 @@ def test_flicker_exponents_skip_rounding_residue():
 def test_node_voltages_of_an_operating_point():
     names = ["v(xvco.p0)", "v(xvco.xring.x7)", "i(vf_p0)", "v(n.xvco.xring.nmunit4_0#t)", "vdd#branch"]
     assert [bench.node_voltage(name) for name in names] == [True, True, False, False, False]
+
+
+def test_seed_operating_point_uses_klu_and_noise_runs_sparse(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_simulate(name, body, control, options=bench.OPTIONS):
+        calls.append((name, options))
+        return tmp_path
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(bench, "simulate", fake_simulate)
+    monkeypatch.setattr(bench, "forced_ring", lambda band, vtune, levels, units=None: "* ring")
+    monkeypatch.setattr(bench, "read_raw", lambda path, plot: {"v(xvco.p0)": np.array([0.31]),
+                                                                "i(vf_p0)": np.array([1e-6])})
+    deck = bench.seeded_ring("noise_ring_00", 7, 0.34, {})
+    assert calls == [("noise_ring_00_seed", bench.SEED_OPTIONS)]
+    assert "klu" in bench.SEED_OPTIONS and "sparse" not in bench.SEED_OPTIONS
+    assert "sparse" in bench.OPTIONS
+    assert ".nodeset v(xvco.p0)=0.31" in deck and "vf_p0" not in deck
+
+
+def test_seed_without_nodes_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(bench, "simulate", lambda name, body, control, options=bench.OPTIONS: tmp_path)
+    monkeypatch.setattr(bench, "forced_ring", lambda band, vtune, levels, units=None: "* ring")
+    monkeypatch.setattr(bench, "read_raw", lambda path, plot: {"i(vf_p0)": np.array([1e-6])})
+    with pytest.raises(measure.MeasureError):
+        bench.seeded_ring("noise_ring_00", 7, 0.34, {})
