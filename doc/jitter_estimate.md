@@ -64,44 +64,42 @@ these terms are under 0.1 ps each. Supply and substrate noise are not modelled, 
 
 ## Results
 
-From `signoff sim signoff/vesra.toml noise` at commit 724ca2e, on the schematic netlists. Jitter is in ps
+From `signoff sim signoff/vesra.toml noise` at commit 33ff6ba, on the schematic netlists. Jitter is in ps
 rms from 1 to 125 MHz, and every figure is an estimate as described above. The four crossings were run
 once outside CI (`--at temp=-40`, `--at temp=125 --at vdd=0.665`, and `--at rfac=0.8 --at cfac=0.8` and
 `--at rfac=1.2 --at cfac=1.2`).
 
 | | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|---|---|---|
-| Band, VTUNE (V) | 7, 0.341 | 11, 0.317 | 4, 0.369 | 10, 0.316 | 8, 0.311 | 11, 0.323 | 4, 0.368 |
-| Kvco (GHz/V), Icp (uA) | 4.24, 16.5 | 4.15, 13.3 | 4.34, 21.4 | 3.53, 13.7 | 4.17, 20.2 | 4.25, 19.0 | 4.28, 14.0 |
-| Crossover (MHz), margin (deg), from the measured filter | 7.86, 68.6 | 7.20, 66.4 | 8.49, 69.2 | 6.47, 67.4 | 7.67, 68.9 | 7.28, 69.0 | 7.89, 65.2 |
-| Free-running L(1 MHz), dBc/Hz: ring, V-to-I, band units | -90.2, -78.9, -88.0 | -87.0, -77.8, -95.1 | -92.8, -80.2, -82.8 | -89.9, -76.6, -92.9 | -88.5, -80.5, -84.8 | -86.8, -77.7, -91.4 | -92.9, -80.7, -85.7 |
-| V-to-I | 2.35 | 3.04 | 1.78 | 3.34 | 2.18 | 2.89 | 1.88 |
-| R3 | 1.25 | 1.63 | 0.96 | 1.12 | 1.27 | 1.32 | 1.24 |
-| Ring, thermal | 0.84 | 1.30 | 0.58 | 0.97 | 1.02 | 1.26 | 0.63 |
-| R1 | 0.52 | 0.66 | 0.41 | 0.46 | 0.53 | 0.55 | 0.51 |
-| Pump | 0.41 | 0.45 | 0.37 | 0.38 | 0.40 | 0.37 | 0.47 |
-| Band units | 0.25 | 0.13 | 0.43 | 0.18 | 0.34 | 0.17 | 0.35 |
-| Ring, flicker | 0.07 | 0.09 | 0.06 | 0.09 | 0.06 | 0.09 | 0.07 |
+| Band, VTUNE (V) | 7, 0.343 | 11, 0.317 | 4, 0.370 | 10, 0.318 | 8, 0.311 | 11, 0.324 | 4, 0.370 |
+| Kvco (GHz/V), Icp (uA) | 4.24, 16.5 | 4.15, 13.2 | 4.33, 21.3 | 3.53, 13.7 | 4.16, 20.2 | 4.25, 19.0 | 4.27, 14.0 |
+| Crossover (MHz), margin (deg), from the measured filter | 6.30, 67.9 | 5.78, 66.4 | 6.82, 67.5 | 5.18, 67.1 | 6.19, 67.0 | 5.90, 66.9 | 6.31, 65.5 |
+| Free-running L(1 MHz), dBc/Hz: ring, V-to-I, band units | -90.2, -83.9, -88.0 | -87.1, -82.6, -95.1 | -92.6, -85.6, -82.8 | -89.6, -81.5, -92.9 | -88.5, -85.0, -84.8 | -86.9, -82.4, -91.4 | -92.7, -86.0, -85.6 |
+| V-to-I | 1.61 | 2.08 | 1.18 | 2.30 | 1.53 | 2.01 | 1.25 |
+| R3 | 0.98 | 1.27 | 0.76 | 0.87 | 1.00 | 1.04 | 0.96 |
+| Ring, thermal | 0.94 | 1.44 | 0.67 | 1.12 | 1.14 | 1.40 | 0.72 |
+| R1 | 0.52 | 0.66 | 0.41 | 0.46 | 0.53 | 0.55 | 0.50 |
+| Pump | 0.36 | 0.40 | 0.33 | 0.34 | 0.36 | 0.33 | 0.41 |
+| Band units | 0.32 | 0.16 | 0.54 | 0.23 | 0.43 | 0.21 | 0.45 |
+| Ring, flicker | 0.09 | 0.11 | 0.07 | 0.12 | 0.07 | 0.11 | 0.08 |
 | Output path | 0.06 | 0.09 | 0.04 | 0.08 | 0.07 | 0.09 | 0.05 |
-| Reference path and detector inputs | 0.04 | 0.06 | 0.03 | 0.04 | 0.05 | 0.06 | 0.03 |
-| Bias into pump | 0.03 | 0.01 | 0.03 | 0.04 | 0.01 | 0.02 | 0.04 |
-| **Total** | **2.88** | **3.78** | **2.22** | **3.71** | **2.82** | **3.49** | **2.46** |
-| CPU time of the bench (s of one core) | 184 | 197 | 223 | 207 | 205 | 165 | 174 |
+| Reference path and detector inputs | 0.04 | 0.06 | 0.03 | 0.04 | 0.04 | 0.06 | 0.03 |
+| Bias into pump | 0.03 | 0.01 | 0.02 | 0.03 | 0.01 | 0.01 | 0.03 |
+| **Total** | **2.22** | **2.95** | **1.73** | **2.78** | **2.29** | **2.75** | **1.91** |
+| CPU time of the bench (s of one core) | 173 | 161 | 175 | 172 | 176 | 169 | 181 |
 
-The CPU time moves with the load on the machine: the bench took up to 297 s of one core in runs made while
-other work shared it. The monitor's resistors and the other devices seen at VTUNE give under 0.02 ps
-everywhere.
+The runs were made two at a time on a machine shared with other work. The monitor's resistors and the other
+devices seen at VTUNE give under 0.02 ps everywhere.
 
-The row is met everywhere, with the least margin at ss (3.78 ps) and ss at -40 C (3.71 ps). The V-to-I
-leads everywhere and makes up 65 to 81 % of the power in the three slow cases. Its noise current into VRING
-(20 pA/rtHz at 1 MHz at ss) is mirrored up from the stage's input node by the mirror's 336 to 80 fins, and
-the ring's frequency per VRING current is larger there (9.2 MHz/uA at ss against 6.1 at tt). At 1 MHz the
-floor device (4 fins, 40 nm, gate on VDD) gives 52 to 68 % of the stage's noise power, most of it flicker,
-and at 30 MHz the mirror's diode leads with 42 to 47 %. A longer floor
-device at the same current, and a mirror run at a lower gm/Id or with a smaller ratio, would lower the
-largest term. R3 (its thermal noise reaches VTUNE almost whole below the R3 C3 pole) is second, and a
-smaller R3 with a larger C3 at the same pole would lower it. The tt figure meets the 3 ps stretch goal.
+The row is met everywhere, with the least margin at ss (2.95 ps), and tt meets the 3 ps stretch goal with
+2.22 ps. At 98d70bf, before the V-to-I's mirror was brought near 1:1 and R3 halved, ss gave 4.128 ps
+(V-to-I 3.34, R3 1.80, ring 1.41). The V-to-I still leads in the slow cases. Its noise into VRING is 11.7
+pA/rtHz at 1 MHz at ss (14.8 at tt, 19.0 at ff), and the ring's frequency per VRING current is larger there
+(9.2 MHz/uA at ss against 6.1 at tt). At 1 MHz the floor device gives 44 to 56 % of the V-to-I's noise
+power, most of it flicker, and at 30 MHz MSOURCE leads with 47 or 48 %, all of it thermal. MSOURCE carries
+the ring's current at the gm/Id that the 0.19 V across it at ss allows, so the next cut would have to come
+from the ring's own current. R3 and the ring's thermal noise come next, at 0.9 to 1.4 ps each.
 
-The band units give 0.13 to 0.43 ps. They weigh most at ff, where band 4 leaves eleven units in and the
+The band units give 0.16 to 0.54 ps. They weigh most at ff, where band 4 leaves eleven units in and the
 nodes' noise is largest (38 nV/rtHz at 1 MHz). Their free-running noise falls as 1/f^4 above the nodes'
 pole, so the loop removes most of it, and what is left sits near the crossover.
