@@ -5,8 +5,8 @@ R3 1.80 ps and the ring's thermal noise 1.41 ps. The V-to-I's noise current into
 1 MHz and 15.1 pA/rtHz at 125 MHz.
 
 The V-to-I's tuning pair, floor device and diode sat in an input branch that carried a quarter of the
-output current, and the 336-fin to 80-fin mirror multiplied their noise current by 4.2. In power that made the input
-branch 4.2 times noisier than the same devices drawn at the output's current. At 30 MHz the diode, the floor
+output current, and the 336-fin to 80-fin mirror multiplied their noise current by 4.2. In power that made
+the input branch 4.2 times noisier than the same devices drawn at the output's current. At 30 MHz the diode, the floor
 device and the tuning pair made up 82 % of the V-to-I's noise power, all of it thermal.
 
 R3's thermal noise reaches VTUNE almost whole below the R3 C3 pole (about 100 MHz), so its term scales with
