@@ -12,6 +12,12 @@ FREF = 250e6
 PERIOD = 1.0 / FREF
 SETTLE_BAND_DEG = 5.0
 HOLD_CYCLES = 32
+SUPPLY_RAMP = 300e-12
+# The error has stopped moving when a straight line through its last DRIFT_CYCLES samples rises or falls
+# by less than this a reference cycle. The loop's slow tail (tau near R1 C1, about 40 cycles) then has
+# under two degrees left to go, well inside the settling band.
+DRIFT_CYCLES = 32
+DRIFT_LIMIT_DEG = 0.05
 BAND_NAMES = " ".join(f"BAND_T_{i}" for i in range(14, -1, -1))
 
 
@@ -27,9 +33,16 @@ def band_bits(band):
     return {f"BAND_T_{i}": int(i < band) for i in range(15)}
 
 
-def logic_sources(levels):
-    """Static control levels, as the controller's registers would hold them during the run."""
-    return "\n".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items())
+def logic_sources(levels, ramp=None):
+    """Static control levels, as the controller's registers would hold them during the run.
+
+    With ramp (s), a high level rises with the supply's ramp from zero instead of sitting at the full
+    supply from the start.
+    """
+    def high():
+        return "{vdd}" if ramp is None else f"PWL(0 0 {ramp:.6g} {{vdd}})"
+
+    return "\n".join(f"V{name} {name} 0 {high() if level else 0}" for name, level in levels.items())
 
 
 def stimulus(ref_delay, release, edge=20e-12):
@@ -37,7 +50,7 @@ def stimulus(ref_delay, release, edge=20e-12):
     level = vdd()
     return [
         # The supply ramps from zero, since the TSPC divider has no DC operating point of its own
-        "VDD VDD 0 PWL(0 0 300p {vdd})",
+        f"VDD VDD 0 PWL(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
         f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {edge} {edge} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})",
         "RREF REFSRC REF 500",
         f"VRSTB RSTB 0 PWL(0 0 1n 0 {1e-9 + edge:.6g} {level})",
@@ -94,6 +107,17 @@ def phase_step(name, deck, release, after, step_deg, r_node, v_node, lock_node, 
     deck(ref_delay) gives the circuit with the pump enabled from `release`. Returns the figures and the
     closed run's waveforms.
     """
+    figures, waves, _ = step_response(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra,
+                                      largest)
+    return figures, waves
+
+
+def step_response(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12):
+    """phase_step, with the phase-error trajectory as a third result.
+
+    The trajectory holds the error at each R rise after the first one past the release (times, errors)
+    and the first such R rise with the error there (start_time, start_error).
+    """
     level = vdd() / 2
     early = spice.run(f"{name}_open", deck(0.0), [r_node, v_node], release, step=1e-12, largest=largest)
     v_rises = measure.crossings(early["time"], early[v_node], level, "rise")
@@ -113,18 +137,29 @@ def phase_step(name, deck, release, after, step_deg, r_node, v_node, lock_node, 
     v_rises = measure.crossings(t, waves[v_node], level, "rise")
     r_rises = r_rises[r_rises > release]
     times, errors, slips = measure.phase_errors(r_rises, v_rises, PERIOD)
+    start_error = measure.phase_errors(np.array([r_rises[0] - PERIOD, r_rises[0]]), v_rises, PERIOD)[1][0]
     flag = np.array([np.min(waves[lock_node][(t > a) & (t <= b)]) > level for a, b in zip(r_rises[:-1], r_rises[1:])])
-    locked, settle = measure.settled(times, errors, SETTLE_BAND_DEG, flag, hold=HOLD_CYCLES)
+
+    # settled value and settling time, once the error has stopped moving
+    final, drift = measure.drift(errors, DRIFT_CYCLES)
+    locked, settle = measure.settled(times, errors, SETTLE_BAND_DEG, flag, hold=HOLD_CYCLES, final=final)
+    still = abs(drift) <= DRIFT_LIMIT_DEG
     for when, error in zip(times[::4], errors[::4]):
         print(f"{name}: {(when - release) * 1e9:8.1f} ns {error:8.2f} deg", file=sys.stderr)
+    print(f"{name}: drift over the last {DRIFT_CYCLES} cycles {drift:+.4f} deg a cycle, limit {DRIFT_LIMIT_DEG} "
+          f"deg; settled value {final:+.3f} deg", file=sys.stderr)
+    if not still:
+        print(f"{name}: the error is still moving, so the run does not show lock", file=sys.stderr)
     figures = {
-        "locked": int(locked and slips == 0),
+        "locked": int(locked and still and slips == 0),
         "settle_ns": (settle - release) * 1e9,
         "slips": slips,
         "start_error_deg": errors[0],
-        "final_error_deg": float(np.mean(errors[-8:])),
+        "final_error_deg": final,
+        "drift_deg_per_cycle": drift,
     }
-    return figures, waves
+    response = {"times": times, "errors": errors, "start_time": float(r_rises[0]), "start_error": float(start_error)}
+    return figures, waves, response
 
 
 def report(figures):

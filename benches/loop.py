@@ -1,17 +1,27 @@
-"""Whole loop on transistors at one corner: preset band and VTUNE, a 30 degree phase step, run to settling."""
+"""Whole loop on transistors at one corner: preset band and VTUNE, a 30 degree phase step, run to settling,
+and the event-driven model from the same start."""
+
+import os
+import resource
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from benches import common, vco
-from vesra import spice
+from benches import common, pump_dc, vco
+from benches import model as model_bench
+from model.event import Controls, Loop, ModelError, Plant
+from vesra import measure, monitor, spice
 
 N = 16
 TARGET = N * common.FREF
 STEP_DEG = 30.0
-RELEASE = 30e-9
-AFTER = 300e-9
-# The whole deck needs a 2 ps longest step: with 5 ps the transient stopped with a timestep too small
-LARGEST_STEP = 2e-12
+# the oscillator and divider run at their own frequency about 8 ns after the supply ramp
+RELEASE = 20e-9
+AFTER = 360e-9
+# 50 steps an oscillator cycle at 4 GHz
+LARGEST_STEP = 5e-12
+CURVE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 
 
 def deck(band, vtune):
@@ -25,32 +35,83 @@ def deck(band, vtune):
         return "\n".join([
             spice.levels("vco", "divider", "pump", "vesra_pll"),
             *common.stimulus(ref_delay, RELEASE),
-            common.logic_sources(controls),
+            common.logic_sources(controls, ramp=common.SUPPLY_RAMP),
             f"Xpll VDD 0 {ports} vesra_pll",
             "Cout CLKOUT 0 20f",
             f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
             vco.bank_levels(band, common.vdd(), ring="xpll.xvco.xring"),
+            # Trapezoidal steps of 5 ps leave nodes that rest near 0 V ringing by about 10 uV from step to
+            # step, and with the default 1 uV node tolerance Newton's method then failed at such a node
+            # until the step collapsed. 10 uV is still far below reltol on every moving node.
+            ".option vntol=1e-5",
         ])
 
     return with_delay
 
 
+def model_response(band, points, curve, vtune, phase_deg, cycles):
+    """Event-driven loop from an R rise at t = 0, at the corner: (times, phase errors) of each cycle.
+
+    The oscillator is the band's measured tuning curve, the pump its UP and DN currents at CP_CODE = N,
+    and the filter its netlist values at the corner.
+    """
+    header, netlist, _ = spice.environment()
+    values = model_bench.parameters(header)
+    values.update({"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"])})
+    parts = model_bench.filter_parts(Path(netlist).read_text(), values)
+    tuning = model_bench.Tuning(points, {band: curve})
+
+    vdd = common.vdd()
+    low, high = monitor.window(vdd)
+    outputs = [low - 0.05, low, monitor.middle(vdd), high, high + 0.05]
+    pump = model_bench.PumpTable(outputs, {N: pump_dc.currents(N, outputs)})
+    for level, (up, down) in zip(outputs, pump.table[N]):
+        print(f"model: pump at {level:.4f} V UP {up * 1e6:.3f} uA DN {down * 1e6:.3f} uA", file=sys.stderr)
+
+    plant = Plant(fref=common.FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
+    controls = Controls(n=N, cp_code=N, band=band)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    loop = Loop(plant, controls, vtune=vtune, phase_deg=phase_deg, temp=temp)
+    steps = [loop.cycle(controls, temp) for _ in range(cycles)]
+    return np.array([c.time for c in steps]), np.array([c.phase_error_deg for c in steps])
+
+
 def main():
     band = common.find_band(TARGET)
-    points = (0.25, 0.35, 0.45)
-    vtune = common.vtune_for(common.tuning_curve(band, points), points, TARGET)
-    figures, waves = common.phase_step("loop", deck(band, vtune), RELEASE, AFTER, STEP_DEG,
-                                       "v(xpll.r)", "v(xpll.v)", "v(lock)", ["v(xpll.vtune)", "i(vdd)"],
-                                       largest=LARGEST_STEP)
+    curve = common.tuning_curve(band, CURVE_POINTS)
+    vtune = common.vtune_for(curve, CURVE_POINTS, TARGET)
+    figures, waves, response = common.step_response(
+        "loop", deck(band, vtune), RELEASE, AFTER, STEP_DEG, "v(xpll.r)", "v(xpll.v)", "v(lock)",
+        ["v(xpll.vtune)", "i(vdd)"], largest=LARGEST_STEP)
+
+    # model from the transistors' state at the first R rise after the release
+    start = response["start_time"]
+    start_vtune = float(np.interp(start, waves["time"], waves["v(xpll.vtune)"]))
+    times, errors = model_response(band, CURVE_POINTS, curve, start_vtune, response["start_error"],
+                                   response["times"].size)
+    for when, error, model in zip(response["times"][::8], response["errors"][::8], errors[::8]):
+        print(f"loop: {(when - RELEASE) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {model:8.2f} deg",
+              file=sys.stderr)
+    agreement = measure.trajectory_gap(response["times"], response["errors"], times + start, errors, STEP_DEG,
+                                       common.PERIOD / 100)
+
     late = waves["time"] > waves["time"][-1] - 100e-9
     figures |= {
+        "agreement_pct": agreement,
+        "model_final_error_deg": float(errors[-1]),
         "band": band,
         "vtune_preset_v": vtune,
+        "vtune_start_v": start_vtune,
         "vtune_final_v": float(np.mean(waves["v(xpll.vtune)"][late])),
         "power_4ghz_mw": float(-common.vdd() * np.mean(waves["i(vdd)"][late]) * 1e3),
     }
     common.report(figures)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop: ngspice CPU {spent.ru_utime + spent.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    common.guarded(main, "loop")
+    try:
+        common.guarded(main, "loop")
+    except (model_bench.BenchError, ModelError, pump_dc.RunError) as error:
+        sys.exit(f"loop: {error}")

@@ -91,15 +91,19 @@ def band_figures(lows, highs):
     return float(lows.min()), float(highs.max()), float(overlap.min())
 
 
-def settled(times, error, band, lock=None, hold=None):
+def settled(times, error, band, lock=None, hold=None, final=None):
     """When a phase error enters band about its final value and stays there to the end.
 
     times and error are sampled once a reference cycle. lock, if given, is the lock flag at the
-    same instants, and must be high over the last `hold` samples. Returns (locked, settle time),
-    settle time being the first sample after which the error stays within band of its last value.
+    same instants, and must be high over the last `hold` samples. final is the settled value, the
+    last sample unless given. Returns (locked, settle time), settle time being the first sample after
+    which the error stays within band of final.
     """
     times, error = _check(times, error)
-    final = error[-1]
+    if final is None:
+        final = error[-1]
+    elif not np.isfinite(final):
+        raise MeasureError("the settled value is not a number")
     outside = np.nonzero(np.abs(error - final) > band)[0]
     first = 0 if outside.size == 0 else outside[-1] + 1
     if first >= error.size:
@@ -115,6 +119,38 @@ def settled(times, error, band, lock=None, hold=None):
                 raise MeasureError("the lock flag must have one finite value a sample")
             locked = locked and bool(np.all(lock[-hold:] > 0.5))
     return bool(locked), float(times[first])
+
+
+def drift(error, cycles):
+    """Settled value and drift of a phase error sampled once a reference cycle.
+
+    A straight line is fitted to the last `cycles` samples. Returns (its value at the last sample,
+    its slope in units a sample).
+    """
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or cycles < 2 or error.size < cycles:
+        raise MeasureError(f"{error.size} samples, {cycles} needed for the drift")
+    late = error[-cycles:]
+    if not np.all(np.isfinite(late)):
+        raise MeasureError("the phase error holds a value that is not a number")
+    slope, offset = np.polyfit(np.arange(cycles, dtype=float), late, 1)
+    return float(offset + slope * (cycles - 1)), float(slope)
+
+
+def trajectory_gap(times, error, other_times, other_error, step, tolerance):
+    """Largest gap between two phase-error trajectories sampled at the same instants, in percent of step.
+
+    Sample k of one must lie within tolerance (s) of sample k of the other.
+    """
+    times, error = _check(times, error)
+    other_times, other_error = _check(other_times, other_error)
+    if times.size != other_times.size:
+        raise MeasureError(f"the trajectories hold {times.size} and {other_times.size} samples")
+    if not np.all(np.abs(times - other_times) <= tolerance):
+        raise MeasureError("the trajectories are not sampled at the same instants")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("the step must be a nonzero number")
+    return float(np.max(np.abs(error - other_error)) / abs(step) * 100.0)
 
 
 def phase_errors(r_rises, v_rises, period, lead=0.25):
