@@ -148,3 +148,64 @@ def test_phase_errors_rejects_bad_input():
         measure.phase_errors([1e-9, 5e-9], [0.5e-9], 0.0)
     with pytest.raises(measure.MeasureError):
         measure.phase_errors([5e-9, 1e-9], [0.5e-9], 4e-9)
+
+
+def test_drift_known_answer():
+    error = 5.0 - 0.04 * np.arange(100)
+    final, slope = measure.drift(error, 32)
+    assert slope == pytest.approx(-0.04) and final == pytest.approx(error[-1])
+    rising = measure.drift(error[::-1], 32)
+    assert rising[1] == pytest.approx(0.04) and rising[0] == pytest.approx(error[0])
+
+
+def test_drift_of_a_still_error_with_ripple():
+    error = np.full(64, 2.0) + 0.3 * (-1.0) ** np.arange(64)
+    final, slope = measure.drift(error, 32)
+    assert abs(slope) < 0.02 and final == pytest.approx(2.0, abs=0.3)
+
+
+def test_drift_rejects_short_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.drift(np.zeros(20), 32)
+    garbled = np.zeros(40)
+    garbled[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.drift(garbled, 32)
+
+
+def test_settled_against_a_given_final_value():
+    times = np.arange(100) * 4e-9
+    # an undershoot to -4 degrees that creeps back to 0 after the last sample
+    error = 30.0 * np.exp(-times / 20e-9) - 4.0 * np.exp(-times / 400e-9)
+    near_last = measure.settled(times, error, 5.0)[1]
+    near_zero = measure.settled(times, error, 5.0, final=0.0)[1]
+    assert near_zero == pytest.approx(28e-9)
+    assert near_last == pytest.approx(times[np.nonzero(error <= error[-1] + 5.0)[0][0]]) == pytest.approx(32e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(times, error, 5.0, final=float("nan"))
+
+
+def test_trajectory_gap_known_answer_in_both_orders():
+    times = np.arange(50) * 4e-9
+    first = 30.0 * np.exp(-times / 40e-9)
+    second = first.copy()
+    second[10] += 3.0
+    second[20] -= 1.5
+    assert measure.trajectory_gap(times, first, times, second, 30.0, 4e-11) == pytest.approx(10.0)
+    assert measure.trajectory_gap(times, second, times, first, 30.0, 4e-11) == pytest.approx(10.0)
+    assert measure.trajectory_gap(times, first, times, second, -30.0, 4e-11) == pytest.approx(10.0)
+
+
+def test_trajectory_gap_rejects_mismatched_or_garbled_input():
+    times = np.arange(50) * 4e-9
+    error = np.zeros(50)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_gap(times, error, times[:-1], error[:-1], 30.0, 4e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_gap(times, error, times + 4e-9, error, 30.0, 4e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_gap(times, error, times, error, 0.0, 4e-11)
+    garbled = error.copy()
+    garbled[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_gap(times, error, times, garbled, 30.0, 4e-11)
