@@ -24,6 +24,11 @@ AFTER = 360e-9
 LARGEST_STEP = 5e-12
 SAFE_STEP = 2e-12
 CURVE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
+# The model starts from the transistors' state at the first R rise this long after the release. In the first
+# cycles after CP_EN rises the pump's own nodes are still settling (VTUNE rose 1.2 mV in the first cycle
+# with V 29 degrees ahead), which the model leaves out.
+MODEL_START = 8e-9
+FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 
 
 def deck(band, vtune):
@@ -51,11 +56,11 @@ def deck(band, vtune):
     return with_delay
 
 
-def model_response(band, points, curve, vtune, phase_deg, cycles):
+def model_response(band, points, curve, nodes, phase_deg, cycles):
     """Event-driven loop from an R rise at t = 0, at the corner: (times, phase errors) of each cycle.
 
-    The oscillator is the band's measured tuning curve, the pump its UP and DN currents at CP_CODE = N,
-    and the filter its netlist values at the corner.
+    nodes holds the filter's IN, NZ and VTUNE at the start. The oscillator is the band's measured tuning
+    curve, the pump its UP and DN currents at CP_CODE = N, and the filter its netlist values at the corner.
     """
     header, netlist, _ = spice.environment()
     values = model_bench.parameters(header)
@@ -73,7 +78,8 @@ def model_response(band, points, curve, vtune, phase_deg, cycles):
     plant = Plant(fref=common.FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
     controls = Controls(n=N, cp_code=N, band=band)
     temp = float(os.environ["SIGNOFF_TEMP"])
-    loop = Loop(plant, controls, vtune=vtune, phase_deg=phase_deg, temp=temp)
+    loop = Loop(plant, controls, vtune=nodes[2], phase_deg=phase_deg, temp=temp)
+    loop.z0, loop.z1, loop.z2 = (float(x) for x in loop.filter.to_modes @ np.asarray(nodes, dtype=float))
     steps = [loop.cycle(controls, temp) for _ in range(cycles)]
     return np.array([c.time for c in steps]), np.array([c.phase_error_deg for c in steps])
 
@@ -82,7 +88,7 @@ def closed_run(band, vtune):
     for largest in (LARGEST_STEP, SAFE_STEP):
         try:
             return common.step_response("loop", deck(band, vtune), RELEASE, AFTER, STEP_DEG, "v(xpll.r)",
-                                        "v(xpll.v)", "v(lock)", ["v(xpll.vtune)", "i(vdd)"], largest=largest)
+                                        "v(xpll.v)", "v(lock)", ["i(vdd)", *FILTER_NODES], largest=largest)
         except spice.SpiceError as error:
             if largest == SAFE_STEP or "timestep too small" not in str(error).lower():
                 raise
@@ -97,24 +103,28 @@ def main():
     vtune = common.vtune_for(curve, CURVE_POINTS, TARGET)
     figures, waves, response = closed_run(band, vtune)
 
-    # model from the transistors' state at the first R rise after the release
-    start = response["start_time"]
-    start_vtune = float(np.interp(start, waves["time"], waves["v(xpll.vtune)"]))
-    times, errors = model_response(band, CURVE_POINTS, curve, start_vtune, response["start_error"],
-                                   response["times"].size)
-    for when, error, model in zip(response["times"][::8], response["errors"][::8], errors[::8]):
-        print(f"loop: {(when - RELEASE) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {model:8.2f} deg",
+    # model from the transistors' state at an R rise once the pump has settled
+    rises = np.concatenate([[response["start_time"]], response["times"]])
+    errors = np.concatenate([[response["start_error"]], response["errors"]])
+    first = int(np.argmax(rises >= RELEASE + MODEL_START))
+    if rises[first] < RELEASE + MODEL_START or rises.size - first < 2:
+        raise measure.MeasureError("the run is too short for the model's comparison")
+    nodes = [float(np.interp(rises[first], waves["time"], waves[node])) for node in FILTER_NODES]
+    times, model = model_response(band, CURVE_POINTS, curve, nodes, errors[first], rises.size - first - 1)
+    for when, error, other in zip(rises[first + 1::8], errors[first + 1::8], model[::8]):
+        print(f"loop: {(when - RELEASE) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {other:8.2f} deg",
               file=sys.stderr)
-    agreement = measure.trajectory_gap(response["times"], response["errors"], times + start, errors, STEP_DEG,
+    agreement = measure.trajectory_gap(rises[first + 1:], errors[first + 1:], times + rises[first], model, STEP_DEG,
                                        common.PERIOD / 100)
 
     late = waves["time"] > waves["time"][-1] - 100e-9
     figures |= {
         "agreement_pct": agreement,
-        "model_final_error_deg": float(errors[-1]),
+        "model_start_ns": (rises[first] - RELEASE) * 1e9,
+        "model_final_error_deg": float(model[-1]),
         "band": band,
         "vtune_preset_v": vtune,
-        "vtune_start_v": start_vtune,
+        "vtune_model_start_v": nodes[2],
         "vtune_final_v": float(np.mean(waves["v(xpll.vtune)"][late])),
         "power_4ghz_mw": float(-common.vdd() * np.mean(waves["i(vdd)"][late]) * 1e3),
     }
