@@ -24,10 +24,10 @@ AFTER = 360e-9
 LARGEST_STEP = 5e-12
 SAFE_STEP = 2e-12
 CURVE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
-# The model starts from the transistors' state at the first R rise this long after the release. In the first
-# cycles after CP_EN rises the pump's own nodes are still settling (VTUNE rose 1.2 mV in the first cycle
-# with V 29 degrees ahead), which the model leaves out.
-MODEL_START = 8e-9
+# The model starts from the transistors' state at the first R rise this long after the release. The pump's
+# current builds up over about 25 ns after CP_EN rises (to 93 % after 24 ns at tt), and the model's pump
+# switches on at once.
+MODEL_START = 24e-9
 FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 
 
