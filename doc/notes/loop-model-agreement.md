@@ -1,0 +1,46 @@
+# Loop bench: the model against the transistors
+
+The loop bench runs the event-driven model next to the whole transistor deck and prints agreement_pct, the
+largest gap between the two phase-error trajectories over the closed run, in percent of the 30 degree step.
+The model's oscillator is the band's tuning curve from the vco bench at the corner (five points, 0.25 to
+0.45 V, cubic spline), its pump the DC UP and DN currents of the pump at CP_CODE = 16 (pump_dc, five output
+levels), and its filter the loop_filter netlist values at the corner with the wire loads. The two are
+compared cycle by cycle at the same R rises (vesra.measure.trajectory_gap).
+
+## First comparison: 32 %
+
+Started at the first R rise after the release with every filter node at the transistors' VTUNE, the model
+fell from 29.5 to 15 degrees in the first 16 ns, while the transistors fell only to 24.5 degrees. Later
+the two ran within 1.5 degrees of each other. The gap was 9.6 degrees, 32 % of the step (loop bench, tt,
+commit fc4d5cb, schematic).
+
+Two things caused it:
+
+- The pump's current builds up slowly after CP_EN rises. In a scratch deck at tt (bias_cgm and the pump
+  at code 16, PD switching at 50 % and 250 MHz, OUT held at 0.341 V), the current in each half cycle was
+  4.0 uA 3 to 7 ns after the enable, 8.4 uA at 7 to 11 ns, 11.4 uA at 11 to 15 ns, 14.7 uA at 19 to 23 ns
+  (89 %) and 16.0 uA at 27 to 31 ns, against 16.5 uA settled. The model's pump switches on at once.
+- VTUNE alone is a poor start state. It carries the pump's ripple and the proportional part of the
+  filter's response, while NZ holds the integrated charge. Started later in the run from VTUNE alone, the
+  model was 38 % off.
+
+## Fix
+
+The bench now saves IN (the pump's output), NZ and VTUNE, and starts the model from all three at the first
+R rise at least 24 ns after the release, when the pump is within about 7 % of its current. From a scratch
+run of the same deck to 80 ns (tt, commit f347533, schematic, VTUNE preset 0.3409 V) the gap over those
+80 ns was:
+
+| Model started after the release | Gap (% of the step) |
+|---|---|
+| 0 ns | 31.0 |
+| 8 ns | 11.7 |
+| 16 ns | 4.7 |
+| 24 ns | 5.9 |
+
+Over the rest of the run the transistors settle 1.4 degrees below the model (-1.41 against -0.45 degrees at
+360 ns in the first comparison), which adds about 1 degree.
+
+The pump's slow start is left open. It costs the loop about two cycles of correction after every enable,
+and the model does not know of it. Either the pump's bias should be kept running while CP_EN is low, or the
+model's pump should follow the measured build-up.
