@@ -43,8 +43,9 @@ sources follow the supply ramp. Should a run still stop with a timestep too smal
 old 2 ps and the bench says so on stderr. At tt 40 ns of the whole deck took 163 s of CPU at 5 ps against
 about 104 s for 12 ns at 2 ps, so the bench's transient costs about 4.1 s of CPU a nanosecond instead of
 8.7 s. The whole loop bench at tt (commit fc4d5cb, schematic, 20 ns open and 360 ns closed) went through at
-5 ps and took 1805 s of ngspice CPU on a machine with 7 to 8 of its 8 cores busy. Its oscillator ran
-within 0.006 % of a 2 ps run of the same deck over the first 12 ns.
+5 ps and took 1805 s of ngspice CPU on a machine with 7 to 8 of its 8 cores busy. At 5 ps the divider's
+period 8 to 12 ns into the run was 4004.5 ps, against 4002.0 ps at 2 ps (0.06 %, about 0.6 mV of VTUNE,
+which the loop takes up).
 
 At ff the 5 ps run is still not safe. With vntol = 10 uV it stopped at 9.8 ns (node xpll.ib_vm), and with
 reltol 2e-4 added at 16.0 ns (node ref). The same deck at a 2 ps longest step ran through 40 ns at ff in 340 s
