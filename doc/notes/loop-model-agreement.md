@@ -38,8 +38,10 @@ run of the same deck to 80 ns (tt, commit f347533, schematic, VTUNE preset 0.340
 | 16 ns | 4.7 |
 | 24 ns | 5.9 |
 
-Over the rest of the run the transistors settle 1.4 degrees below the model (-1.41 against -0.45 degrees at
-360 ns in the first comparison), which adds about 1 degree.
+Over the rest of the run the transistors settle about 1 degree below the model. The loop bench then gave
+agreement_pct = 6.16 % (loop bench, tt, commit f347533, schematic), with the model started 26.45 ns after
+the release at 21.3 degrees and a largest gap of 1.85 degrees. At the end of the 360 ns the transistors sat at
+-1.41 degrees and the model at -0.48 degrees.
 
 The pump's slow start is left open. It costs the loop about two cycles of correction after every enable,
 and the model does not know of it. Either the pump's bias should be kept running while CP_EN is low, or the
