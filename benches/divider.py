@@ -15,6 +15,8 @@ SETTLE = 2
 PERIODS = 4
 MONITOR_N = 12
 WORKERS = 2
+# 100 steps a clock cycle. At 50 (4 ps) V's duty moved by 0.02 to 0.06 % from the 1 ps runs, at 100 by 0.001 %.
+LARGEST_STEP = 1.0 / (100 * FREQUENCY)
 
 # Bench clock: a PULSE with real edges through a receiver-like inverter pair, and a detector-like load on V.
 CLOCK = """
@@ -63,7 +65,8 @@ def simulate(n):
     # N = 12 runs long enough for two FB_MON rises from any starting phase
     v_periods = SETTLE + (17 if n == MONITOR_N else PERIODS + 2)
     stop = RAMP + (v_periods + 1) * n / FREQUENCY
-    return spice.run(f"divider_n{n}", deck(n, stop), ["v(ck)", "v(v)", "v(fb_mon)"], stop, step=1e-12)
+    return spice.run(f"divider_n{n}", deck(n, stop), ["v(ck)", "v(v)", "v(fb_mon)"], stop, step=1e-12,
+                     largest=LARGEST_STEP)
 
 
 def main():

@@ -10,6 +10,8 @@ STEP_DEG = 30.0
 RELEASE = 20e-9
 AFTER = 500e-9
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
+# 50 ps gave the 10 ps run's phase errors within 0.02 degrees over the first 40 ns after the release
+LARGEST_STEP = 50e-12
 
 
 def deck(curve, vtune):
@@ -38,8 +40,9 @@ def deck(curve, vtune):
             f".model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
             "RV VSRC V 500",
             f".ic v(cpout)={vtune:.5f} v(vtune)={vtune:.5f} v(xfilter.nz)={vtune:.5f}",
-            # A tight charge tolerance keeps a 10 ps longest step from running into a sharp edge; with
-            # the default the transient failed with a timestep too small at a reference edge.
+            # A tight charge tolerance keeps the steps short at every edge; with the default the
+            # transient failed with a timestep too small at a reference edge. Between edges the steps
+            # may then grow to LARGEST_STEP.
             ".option chgtol=1e-16",
         ])
 
@@ -51,7 +54,7 @@ def main():
     curve = common.tuning_curve(band, FIT_POINTS)
     vtune = common.vtune_for(curve, FIT_POINTS, TARGET)
     figures, _ = common.phase_step("settle", deck(curve, vtune), RELEASE, AFTER, STEP_DEG, "v(r)", "v(v)", "v(lock)",
-                                       largest=10e-12)
+                                       largest=LARGEST_STEP)
     common.report(figures | {"band": band, "vtune_preset_v": vtune})
 
 

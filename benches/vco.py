@@ -18,6 +18,8 @@ START = 1.5e-9
 SETTLE = 0.5e-9
 # band 0's frequencies at the window's edges lie inside this at every corner
 FIRST_GUESS = (1.3e9, 4.0e9)
+# a single level is asked for near the loop's 3 to 5 GHz; a band outside this is run again from what it showed
+LEVEL_GUESS = (2.5e9, 6.5e9)
 RUNS = 3
 
 
@@ -166,7 +168,7 @@ def rough_frequencies(time, clock, windows):
     return seen
 
 
-def received(band, vtune, temp=None, guess=(1.0e9, 10.0e9)):
+def received(band, vtune, temp=None, guess=LEVEL_GUESS):
     """Frequency (Hz) and duty of CK0 for one band and tuning voltage."""
     name = f"vco_b{band:02d}_v{round(vtune * 1000):03d}" + ("" if temp is None else f"_t{temp:g}")
     return tuning_run(band, [vtune], guess, temp, name)[0]

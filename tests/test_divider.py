@@ -91,3 +91,23 @@ def test_garbled_input_fails():
         period_duties(t, bad, 0.35)
     with pytest.raises(MeasureError):
         worst_duty_error([])
+
+
+def test_runs_are_stepped_from_the_clock(monkeypatch):
+    from benches import divider
+    from vesra import spice
+
+    asked = {}
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        asked[name] = (stop, largest)
+        return {}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    divider.simulate(20)
+    divider.simulate(12)
+    assert asked["divider_n20"][1] == pytest.approx(2e-12)
+    assert asked["divider_n12"][1] == pytest.approx(2e-12)
+    # the monitor's ratio runs longer
+    assert asked["divider_n12"][0] > asked["divider_n20"][0]

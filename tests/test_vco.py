@@ -182,3 +182,21 @@ def test_a_guess_that_never_fits_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     with pytest.raises(MeasureError, match="did not fit"):
         vco.tuning_run(4, [0.25, 0.45], (2.0e9, 3.0e9))
+
+
+def test_a_single_level_is_sized_for_the_loop_range(monkeypatch):
+    fake = FakeRun([4.0e9])
+    monkeypatch.setattr(vco, "run", fake)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    frequency, _ = vco.received(7, 0.35)
+    assert frequency == pytest.approx(4.0e9, rel=2e-3)
+    assert fake.steps == [pytest.approx(1.0 / (50 * 6.5e9))]
+
+
+def test_a_slow_band_at_a_single_level_is_run_again(monkeypatch):
+    fake = FakeRun([1.6e9])
+    monkeypatch.setattr(vco, "run", fake)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    frequency, _ = vco.received(0, 0.35)
+    assert frequency == pytest.approx(1.6e9, rel=2e-3)
+    assert len(fake.steps) == 2
