@@ -17,6 +17,9 @@ NEAR = (5e-12, 20e-12)
 LOAD_PD = "3f"
 LOAD_LOCK = "1f"
 SOURCE_OHMS = 1000
+# An eighth of an input edge, 2.5 ps. The 1 ps runs gave the same states and settling times, for over twice
+# the CPU. 5 ps stopped with a timestep too small at ff.
+LARGEST_STEP = EDGE / 8
 STATE_NODES = ("v(xdut.f)", "v(xdut.g)", "v(xdut.h)")
 OUTPUT_NODES = ("v(pd)", "v(pdb)", "v(lock)")
 INPUT_NODES = ("v(r)", "v(v)")
@@ -271,7 +274,7 @@ def main():
         raise FlowError("SIGNOFF_VDD is not set")
     steps = plan()
     stop = steps[-1].start + STEP
-    waves = run("pfd_flow", deck(steps), list(SIGNALS), stop, step=1e-12)
+    waves = run("pfd_flow", deck(steps), list(SIGNALS), stop, step=1e-12, largest=LARGEST_STEP)
     wrong, glitches, settle, findings = analyse(waves, steps, vdd)
     for line in findings:
         print(line, file=sys.stderr)

@@ -135,3 +135,21 @@ def test_near_step_allows_either_order():
     assert step.states == {11, 7}
     assert step.changes["PD"] == 2
     assert step.ends["LOCK"] == {0, 1}
+
+
+def test_bench_run_is_stepped_from_the_edge(monkeypatch, capsys):
+    from vesra import spice
+
+    asked = {}
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        asked["largest"] = largest
+        return ideal(bench.plan())
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bench.main()
+    assert asked["largest"] == pytest.approx(2.5e-12)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert printed["wrong_transitions"] == "0"
+    assert float(printed["settle_ps"]) == pytest.approx(40.0, abs=2.0)
