@@ -16,7 +16,10 @@ PERIODS = 4
 MONITOR_N = 12
 WORKERS = 2
 # 100 steps a clock cycle. At 50 (4 ps) V's duty moved by 0.02 to 0.06 % from the 1 ps runs, at 100 by 0.001 %.
+# Some runs stop at 2 ps with a timestep too small at the bench clock's receiver, at random times and
+# corners, so such a run is made again at 1 ps.
 LARGEST_STEP = 1.0 / (100 * FREQUENCY)
+SAFE_STEP = 1e-12
 
 # Bench clock: a PULSE with real edges through a receiver-like inverter pair, and a detector-like load on V.
 CLOCK = """
@@ -65,8 +68,16 @@ def simulate(n):
     # N = 12 runs long enough for two FB_MON rises from any starting phase
     v_periods = SETTLE + (17 if n == MONITOR_N else PERIODS + 2)
     stop = RAMP + (v_periods + 1) * n / FREQUENCY
-    return spice.run(f"divider_n{n}", deck(n, stop), ["v(ck)", "v(v)", "v(fb_mon)"], stop, step=1e-12,
-                     largest=LARGEST_STEP)
+    signals = ["v(ck)", "v(v)", "v(fb_mon)"]
+    try:
+        return spice.run(f"divider_n{n}", deck(n, stop), signals, stop, step=1e-12, largest=LARGEST_STEP)
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
+        print(f"divider_n{n}: the {LARGEST_STEP * 1e12:g} ps run stopped short, run again with "
+              f"{SAFE_STEP * 1e12:g} ps steps", file=sys.stderr)
+        return spice.run(f"divider_n{n}", deck(n, stop), signals, stop, step=1e-12, largest=SAFE_STEP)
 
 
 def main():

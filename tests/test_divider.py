@@ -111,3 +111,34 @@ def test_runs_are_stepped_from_the_clock(monkeypatch):
     assert asked["divider_n12"][1] == pytest.approx(2e-12)
     # the monitor's ratio runs longer
     assert asked["divider_n12"][0] > asked["divider_n20"][0]
+
+
+def test_a_run_that_stops_short_is_made_again_at_one_picosecond(monkeypatch):
+    from benches import divider
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        if len(steps) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 2e-08)")
+        return {"done": True}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    assert divider.simulate(15) == {"done": True}
+    assert steps == [pytest.approx(2e-12), pytest.approx(1e-12)]
+
+
+def test_other_run_failures_are_not_retried(monkeypatch):
+    from benches import divider
+    from vesra import spice
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        raise spice.SpiceError(f"{name}: ngspice failed (could not find model)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(spice.SpiceError, match="could not find"):
+        divider.simulate(15)
