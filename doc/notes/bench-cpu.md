@@ -1,0 +1,34 @@
+# CPU of the short benches
+
+The sign-off budget is 200 core-minutes for every bench at every corner, and each bench other than the
+loop should stay under 5 minutes a corner. The table gives the CPU of one `signoff sim` of each bench
+(user and system time of the bench and every ngspice run under it), on schematic netlists. The machine
+was shared with other work at 2 to 8 runs on 8 cores, which inflates CPU time by up to about a third, so
+small differences mean little.
+
+| bench | corner | before (s) | after (s) | figures before | figures after |
+|---|---|---|---|---|---|
+| settle | tt | 895 | 648 | locked, settle 123.3 ns, final 0.197 deg | locked, settle 119.3 ns, final 0.205 deg |
+| settle | ss | | 601 | | locked, settle 67.3 ns, final -0.271 deg |
+| settle | ff | | 687 | | locked, settle 147.4 ns, final 0.399 deg |
+| divider | tt | 782 | 549 | duty error 0.3196 %, no count or monitor errors | duty error 0.3188 %, no count or monitor errors |
+| divider | ss | | 530 | | duty error 0.4082 %, no count or monitor errors |
+| divider | ff | | 657 | | duty error 0.2781 %, no count or monitor errors |
+| pfd_flow | tt | 136 (ngspice only) | 67 | settle 111.2 ps, no wrong states or glitches | settle 111.3 ps, no wrong states or glitches |
+| pfd_flow | ss | | 69 | | settle 159.1 ps, no wrong states or glitches |
+| pfd_flow | ff | 130 (ngspice only) | 61 | settle 83.0 ps, no wrong states or glitches | settle 83.1 ps, no wrong states or glitches |
+
+Before is commit 98d70bf and after is commit 61a2eac for settle, 522a019 for pfd_flow and ce1d10d for
+the divider. The pfd_flow before figures come from the bench's own
+deck run by hand at 1 ps. Empty cells were not run.
+
+The settle run is now about two thirds of its former CPU, and still takes 10 to 11 minutes a corner. Its
+time goes to the edges of each reference cycle, which the tight charge tolerance and the trtol of 1 that
+XSPICE imposes keep at 1 to 3 ps steps. Looser settings stop with a timestep too small (see the note on
+longer steps in the settle, pfd_flow and divider decks), so the rest of the saving waits on the cause of
+those stops. The divider saves less than its step suggests because some of its runs stop at 2 ps and are
+made again at 1 ps (one of nine at tt and ss, five of nine at ff).
+
+The single-level oscillator runs that settle, loop and the spur bench use to find the band and fit the
+tuning curve are now sized for 2.5 to 6.5 GHz instead of 1 to 10 GHz, and a band outside that is run
+again. At tt each run fell from about 13 s to 4.5 s, and band 7's frequencies moved by 0.005 to 0.03 %.
