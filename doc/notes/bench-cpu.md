@@ -17,6 +17,11 @@ small differences mean little.
 | pfd_flow | tt | 136 (ngspice only) | 67 | settle 111.2 ps, no wrong states or glitches | settle 111.3 ps, no wrong states or glitches |
 | pfd_flow | ss | | 69 | | settle 159.1 ps, no wrong states or glitches |
 | pfd_flow | ff | 130 (ngspice only) | 61 | settle 83.0 ps, no wrong states or glitches | settle 83.1 ps, no wrong states or glitches |
+| vco | tt | | 134 | | fmin 2.386 GHz, fmax 6.960 GHz, overlap 15.3 % |
+| glide | tt | | 157 | | glide 4.154 us, fast step 95.7 ns |
+
+The vco and glide benches were measured at commit 9e6a810. Neither uses the changed single-level
+runs, their steps were already sized from each band's expected frequency, and both were left as they are.
 
 Before is commit 98d70bf and after is commit 61a2eac for settle, 522a019 for pfd_flow and ce1d10d for
 the divider. The pfd_flow before figures come from the bench's own
