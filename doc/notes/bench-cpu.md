@@ -19,9 +19,11 @@ small differences mean little.
 | pfd_flow | ff | 130 (ngspice only) | 61 | settle 83.0 ps, no wrong states or glitches | settle 83.1 ps, no wrong states or glitches |
 | vco | tt | | 134 | | fmin 2.386 GHz, fmax 6.960 GHz, overlap 15.3 % |
 | glide | tt | | 157 | | glide 4.154 us, fast step 95.7 ns |
+| model | tt | | 148 | | bandwidth 7.88 to 9.28 MHz, margin 68.7 deg, lock 0.296 us |
+| ramp | tt | | 194 | | no slips, band step error 4.81 deg |
 
-The vco and glide benches were measured at commit 9e6a810. Neither uses the changed single-level
-runs, their steps were already sized from each band's expected frequency, and both were left as they are.
+The vco, glide, model and ramp benches were measured at commit 9e6a810. Neither uses the changed single-level
+runs, their oscillator steps were already sized from each band's expected frequency, and all four were left as they are.
 
 Before is commit 98d70bf and after is commit 61a2eac for settle, 522a019 for pfd_flow and ce1d10d for
 the divider. The pfd_flow before figures come from the bench's own
