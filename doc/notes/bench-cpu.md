@@ -22,8 +22,9 @@ small differences mean little.
 | model | tt | | 148 | | bandwidth 7.88 to 9.28 MHz, margin 68.7 deg, lock 0.296 us |
 | ramp | tt | | 194 | | no slips, band step error 4.81 deg |
 
-The vco, glide, model and ramp benches were measured at commit 9e6a810. Neither uses the changed single-level
-runs, their oscillator steps were already sized from each band's expected frequency, and all four were left as they are.
+The vco, glide, model and ramp benches were measured at commit 9e6a810 (later commits change documents
+only). None of them uses the changed single-level runs, their oscillator steps were already sized from
+each band's expected frequency, and all four were left as they are.
 
 Before is commit 98d70bf and after is commit 61a2eac for settle, 522a019 for pfd_flow and ce1d10d for
 the divider. The pfd_flow before figures come from the bench's own
