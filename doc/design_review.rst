@@ -36,17 +36,19 @@ Findings on the plan
      - Fixed output arrays of 64 repeated instances a side, all active at every code, CP_CODE setting
        their reference current through an arrayed NMOS-to-PMOS mirror; sigma budgeted over every device.
        The first cut's budget gives 28 ps against 20 ps (pump_matching in signoff/pending).
-     - static_offset row at ss, seed 1 (offset bench, not built yet, pending), and a project row over
-       seeds 2 to 8 (pending).
+     - static_offset row at ss, seed 1 (offset bench, worst over the window: 5.6 ps at commit 6cb7ab9),
+       and the offset_seeds project row over seeds 2 to 8, which misses with 89.1 ps (seed 4, VT_HI) and
+       stands in signoff/pending with pump_matching.
    * - R3
      - One bench for block measurements, model, loop, settle and cycles runs 40 to 55 min at tt, past the
        30 min default, so every tt figure would fail.
      - major
-     - Separate benches (vco, pfd_flow, divider, settle and loop now; model, ramp, noise and cycles
-       later), each measuring only what its own figures need. The loop bench's limit (90 min) is set from
-       a measured copy of its closed run: about 1,090 transistors, 66 min of one core on a loaded machine.
-     - The loop bench's timing in the README; the deck grew past the plan's 750 transistors (pump arrays,
-       hazard-free detector, static divider flops), which is why its limit exceeds 30 min.
+     - Separate benches (vco, glide, pfd_flow, divider, settle, loop, model, ramp, noise, pump, offset
+       and cycles), each measuring only what its own figures need. Every bench's limit is three times its
+       measured CPU.
+     - The CPU table in the README. The deck grew past the plan's 750 transistors (pump arrays,
+       hazard-free detector, static divider flops). At a 5 ps longest step the loop bench takes 31 minutes
+       of one core at tt, and its limit of 93 minutes is three times that (finding V10).
    * - R4
      - A 13 % band span with 5 % overlap caps each step at 7.6 % and the bank at 2.42:1; a band with an
        11.1 % span beside a 7.6 % step overlaps by 3.2 %.
@@ -71,7 +73,7 @@ Findings on the plan
      - major
      - The control bit is timed clear of every reload window.
      - divider bench, N = 12 to 20 at every corner (project rows divider_count and divider_duty); N = 15
-       in the cycles bench (pending).
+       in the whole transistor deck in the cycles bench (lock_count row, tt, ss and ff).
    * - R7
      - With V stuck low the detector toggles states 5 and 8, and LOCK sampled on the REF edge reads 1 every
        cycle; with REF stopped the controller freezes with locked = 1.
@@ -194,6 +196,16 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - icp_r1_error row (pump_dc bench, the corner's temperature, -40 and 125 C): 1.2, 4.3 and 3.5 % at
        tt, ss and ff, at most 8.4 % at the crossings; the model and ramp benches read Icp at their own
        temperature.
+   * - V5
+     - The loop's settling time was read against the mean of the last eight cycles while the error still
+       moved 0.3 deg every 16 ns, so it depended on where the run stopped (117 ns against the run's end,
+       about 180 ns against the value the error was heading for).
+     - minor
+     - The settled value is the end of a straight line fitted to the error over the last 32 cycles, its
+       slope is the drift, and lock needs a drift of at most 0.05 deg a cycle; the loop runs 360 ns closed
+       (doc/notes/loop-settling-drift.md).
+     - ``vesra.measure.drift`` and ``settled`` with their tests; lock_typical (loop bench) and lock_settle
+       (settle bench) rows, which print the settled value and the drift.
    * - V6
      - The vco bench judged the bands at 0.25 and 0.45 V, while the monitor's thresholds are 5/14 and 9/14
        of VDD (0.2375 to 0.4275 V at ss, 0.2625 to 0.4725 V at ff).
@@ -214,8 +226,9 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - major
      - The noise bench takes every resistor that reaches VTUNE from .noise at VTUNE, each with its own
        transfer to the output phase.
-     - jitter row (noise bench): 2.88, 3.78 and 2.22 ps at tt, ss and ff, R3's share 1.25, 1.63 and
-       0.96 ps; doc/jitter_estimate.md.
+     - jitter row (noise bench): 2.22, 2.95 and 1.73 ps at tt, ss and ff, R3's share 0.98, 1.27 and
+       0.76 ps, after the V-to-I's mirror was brought near 1:1 and R3 halved (4.13 ps at ss before);
+       doc/jitter_estimate.md, doc/notes/noise-v2i-mirror-ratio.md.
    * - V9
      - Every leaf cell was drawn by a Python script under a "do not edit" banner, so no cell could be
        changed or read as a schematic without the script behind it.
@@ -224,3 +237,15 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
        test were removed; doc/notes/schematics-as-sources.md.
      - ``tests/test_schematics.py`` (every device has its size reason); the fourteen netlists built
        before and after the move were compared with ``diff`` and are identical.
+   * - V10
+     - The loop bench ran at a 2 ps longest step (about 60 minutes of one core) because 5 ps stopped with
+       "timestep too small", and two clean-clone CI runs ended on time-outs alone.
+     - blocker
+     - Nodes that rest near 0 V ring by about 10 uV from one step to the next, so the decks of the whole
+       loop take a 10 uV node tolerance, and the loop runs at 5 ps (31 minutes of one core at tt). The
+       control sources follow the supply ramp. The settle, divider and detector runs take steps sized from
+       their edges, the offset bench replays the divider's recorded V, and every bench's minutes are three
+       times its measured CPU (doc/notes/loop-timestep.md, short-bench-timestep.md, bench-cpu.md).
+     - The README's CPU table, from the logs of one clean-clone CI run. The device behind the stops at 5 ps
+       at ff is not found, and settle, divider and cycles take 10 to 17 minutes of CPU a corner, over the
+       5 minutes aimed for.
