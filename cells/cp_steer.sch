@@ -236,13 +236,13 @@ C {devices/lab_pin.sym} 720 1250 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {holds MUO off when disabled} 680 1295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1200 1250 0 0 {name=MGUOC model=nmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l157 sig_type=std_logic lab=GUO}
-C {devices/lab_pin.sym} 1180 1250 0 0 {name=l158 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1180 1250 0 0 {name=l158 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l159 sig_type=std_logic lab=SUO}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {2x fins: series pair} 1180 1295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1700 1250 0 0 {name=MGUOD model=nmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 1720 1220 0 0 {name=l161 sig_type=std_logic lab=SUO}
-C {devices/lab_pin.sym} 1680 1250 0 0 {name=l162 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1680 1250 0 0 {name=l162 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1720 1280 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1250 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {2x fins: series pair} 1680 1295 0 0 0.2 0.2 {}
@@ -260,13 +260,13 @@ C {devices/lab_pin.sym} 2720 1250 0 0 {name=l172 sig_type=std_logic lab=VDD}
 T {holds MDD on when disabled} 2680 1295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3200 1250 0 0 {name=MGDDC model=nmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 3220 1220 0 0 {name=l173 sig_type=std_logic lab=GDD}
-C {devices/lab_pin.sym} 3180 1250 0 0 {name=l174 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3180 1250 0 0 {name=l174 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3220 1280 0 0 {name=l175 sig_type=std_logic lab=SDD}
 C {devices/lab_pin.sym} 3220 1250 0 0 {name=l176 sig_type=std_logic lab=VSS}
 T {same as MGUOC} 3180 1295 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3700 1250 0 0 {name=MGDDD model=nmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 3720 1220 0 0 {name=l177 sig_type=std_logic lab=SDD}
-C {devices/lab_pin.sym} 3680 1250 0 0 {name=l178 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3680 1250 0 0 {name=l178 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 3720 1280 0 0 {name=l179 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3720 1250 0 0 {name=l180 sig_type=std_logic lab=VSS}
 T {same as MGUOD} 3680 1295 0 0 0.2 0.2 {}
@@ -284,13 +284,13 @@ C {devices/lab_pin.sym} 720 1500 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {holds MDO off when disabled} 680 1545 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1200 1500 0 0 {name=MGDOC model=pmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l189 sig_type=std_logic lab=GDO}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l190 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l190 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l191 sig_type=std_logic lab=SDO}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l192 sig_type=std_logic lab=VDD}
 T {2x fins: series pair} 1180 1545 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1700 1500 0 0 {name=MGDOD model=pmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 1720 1470 0 0 {name=l193 sig_type=std_logic lab=SDO}
-C {devices/lab_pin.sym} 1680 1500 0 0 {name=l194 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1680 1500 0 0 {name=l194 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1720 1530 0 0 {name=l195 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 1500 0 0 {name=l196 sig_type=std_logic lab=VDD}
 T {2x fins: series pair} 1680 1545 0 0 0.2 0.2 {}
@@ -308,13 +308,13 @@ C {devices/lab_pin.sym} 2720 1500 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {holds MUD on when disabled} 2680 1545 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3200 1500 0 0 {name=MGUDC model=pmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 3220 1470 0 0 {name=l205 sig_type=std_logic lab=GUD}
-C {devices/lab_pin.sym} 3180 1500 0 0 {name=l206 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3180 1500 0 0 {name=l206 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3220 1530 0 0 {name=l207 sig_type=std_logic lab=SUD}
 C {devices/lab_pin.sym} 3220 1500 0 0 {name=l208 sig_type=std_logic lab=VDD}
 T {same as MGDOC} 3180 1545 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3700 1500 0 0 {name=MGUDD model=pmos_lvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 3720 1470 0 0 {name=l209 sig_type=std_logic lab=SUD}
-C {devices/lab_pin.sym} 3680 1500 0 0 {name=l210 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 3680 1500 0 0 {name=l210 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 3720 1530 0 0 {name=l211 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3720 1500 0 0 {name=l212 sig_type=std_logic lab=VDD}
 T {same as MGDOD} 3680 1545 0 0 0.2 0.2 {}
