@@ -15,7 +15,8 @@ the UP currents come up before the DN currents, and the filter sees a net UP cha
 The runs at tt and ff show the same pattern, with 13 to 18 ns to come within 10 % at N = 20.
 
 The ten-cycle runs still show the right sign, because the error is large enough to win once both halves
-carry current. The fix belongs in cp_steer. The enable could steer the output currents into DUMMY and leave
-the bias running, or a short precharge could bring PBIAS and NBIAS near their working levels. It is listed
-as pump_enable in the open items until the pump is changed. The controller raises CP_EN when it enters
-ACQUIRE, so the recovery adds to every acquisition but does not touch a loop that is already locked.
+carry current. The controller raises CP_EN when it enters ACQUIRE, so the recovery added to every
+acquisition but did not touch a loop that was already locked.
+
+The fix is described in "Pump enable at the switch gates". The bias now runs whatever
+CP_EN is, and the enable steers both currents into DUMMY at the output switches instead.
