@@ -3,8 +3,8 @@
 CP_EN no longer touches the pump's bias. The reference branch, the two 64-unit arrays and the replica
 loop that sets NBIAS run whenever IB_CP flows, and CP_EN only decides where the array currents go. While
 CP_EN is low, both the UP and the DN current are steered into DUMMY, which the buffer holds at OUT, so OUT
-sees no charge and the arrays' gates stay at their working levels. When CP_EN rises, the next PD edge
-steers the currents as usual.
+sees almost no charge and the arrays' gates stay at their working levels. As soon as CP_EN rises, the
+switches follow PD and PDB again.
 
 ## Gate logic
 
