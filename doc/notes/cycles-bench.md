@@ -33,6 +33,8 @@ signs are judged. It is measured, not assumed: V's first rise moves by under a d
 | imposed_nN_deg, final_nN_deg | Error at the window's first and last R rise |
 | c1_move_nN_mv, vtune_move_nN_mv | Mean over the last cycle less the mean over the cycle before CP_EN rose |
 
-An imposed error under 5° fails the bench, since it can't show a sign. The pump's bias takes about 20 ns to
-recover after CP_EN rises, so the first cycles carry a net UP charge (see the note on the pump's enable);
-the figures above come out right in spite of it.
+An imposed error under 5° fails the bench, since it can't show a sign. Up to commit 824da95 the pump's bias
+took about 20 ns to recover after CP_EN rose, so the first cycles carried a net UP charge. The enable now
+only steers the currents and leaves the bias running (see the note on the pump's enable), and at tt the
+error left after ten cycles fell from 10.6° to 8.9° at N = 20, -8.5° to -6.7° at N = 15 and 11.2° to 10.3°
+at N = 13 (cycles bench, tt, commits 824da95 and a4db38d, schematic).

@@ -43,6 +43,8 @@ agreement_pct = 6.16 % (loop bench, tt, commit f347533, schematic), with the mod
 the release at 21.3 degrees and a largest gap of 1.85 degrees. At the end of the 360 ns the transistors sat at
 -1.41 degrees and the model at -0.48 degrees.
 
-The pump's slow start is left open. It costs the loop about two cycles of correction after every enable,
-and the model does not know of it. Either the pump's bias should be kept running while CP_EN is low, or the
-model's pump should follow the measured build-up.
+The pump's slow start cost the loop about two cycles of correction after every enable, and the model did
+not know of it. The pump's enable has since been changed to leave the bias running while CP_EN is low (see
+the note on the pump's enable). The loop bench still starts the model 24 ns after the release, so the
+first cycles of the step are still left out of the comparison; the bench has not yet been run with an
+earlier start.
