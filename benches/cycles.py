@@ -19,6 +19,9 @@ OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
 # 50 steps of the 5 GHz cycle at every N: at N = 15 a 5.3 ps step stopped the ff open run at a REF edge
 LARGEST_STEP = 4e-12
+# Some runs at ff stop at 4 ps with a timestep too small at a REF edge, at times that move with any change of
+# the deck; such a run is made again at 2 ps, which went through in every case tried
+SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
@@ -74,6 +77,18 @@ def preset(n):
     return band, curve, common.vtune_for(curve, POINTS, target)
 
 
+def simulate(name, body, signals, stop):
+    try:
+        return spice.run(name, body, signals, stop, step=1e-12, largest=LARGEST_STEP)
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
+        print(f"{name}: the {LARGEST_STEP * 1e12:g} ps run stopped short, run again with {SAFE_STEP * 1e12:g} ps "
+              "steps", file=sys.stderr)
+        return spice.run(name, body, signals, stop, step=1e-12, largest=SAFE_STEP)
+
+
 def run(n, imposed):
     band, curve, vtune = preset(n)
     target = n * common.FREF
@@ -81,8 +96,7 @@ def run(n, imposed):
 
     # open run: V's first rise, R's buffer delay and the oscillator's own frequency inside the deck
     probe = RSTB_RISE + 0.5e-9
-    early = spice.run(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP,
-                      step=1e-12, largest=LARGEST_STEP)
+    early = simulate(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP)
     t = early["time"]
     v_rises = measure.crossings(t, early["v(xpll.v)"], level, "rise")
     r_rises = measure.crossings(t, early["v(xpll.r)"], level, "rise")
@@ -105,8 +119,7 @@ def run(n, imposed):
           f"{trimmed:.4f} V; first V rise {v_rises[0] * 1e9:.3f} ns, release {release * 1e9:.3f} ns", file=sys.stderr)
 
     stop = release + (CYCLES + 0.1) * common.PERIOD
-    waves = spice.run(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release), SIGNALS, stop,
-                      step=1e-12, largest=LARGEST_STEP)
+    waves = simulate(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release), SIGNALS, stop)
     t = waves["time"]
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")

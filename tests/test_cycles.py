@@ -125,3 +125,32 @@ def test_v_rises_before_the_clock_starts_are_left_alone():
     r, v, ck = locked(20)
     early = np.concatenate([[0.1e-9, 0.3e-9], v])
     assert cycles.count_errors(r, early, ck, 20) == (0, 2 * (r.size - 2))
+
+
+def test_a_run_that_stops_short_is_made_again_at_two_picoseconds(monkeypatch):
+    from benches import cycles as bench
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        if len(steps) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.4e-08)")
+        return {"done": True}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert bench.simulate("cycles_n20", "", [], 5e-8) == {"done": True}
+    assert steps == [4e-12, 2e-12]
+
+
+def test_other_simulator_failures_are_not_retried(monkeypatch):
+    from benches import cycles as bench
+    from vesra import spice
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        raise spice.SpiceError(f"{name}: ngspice failed (unable to open input file)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError, match="unable to open"):
+        bench.simulate("cycles_n20", "", [], 5e-8)
