@@ -169,8 +169,9 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - blocker
      - The DN array's gate comes from a replica loop that holds a replica of the output node at OUT, so DN
        equals UP wherever OUT sits (doc/notes/pump-window-mismatch.md).
-     - pump_mismatch row (pump_dc bench, codes 12, 16, 20 over the window): 0.06, 0.26 and 0.02 % at tt,
-       ss and ff, at most 0.58 % at the crossings; static_offset row (offset bench).
+     - pump_mismatch row (pump_dc bench, codes 12, 16, 20 over the window): 0.06, 0.23 and 0.02 % at tt,
+       ss and ff, at most 0.59 % at the four crossings (ss with passives at 0.8), after the pump's enable
+       change (pump_dc bench at commit 5ee15f1, the corners in the CI run and the crossings in single runs); static_offset row (offset bench, ss, seed 1, worst over the window).
    * - V2
      - A unit's gate slewed from 10 to 90 % in 0.14 ns at ff, and adjacent bands are 8 to 10 % apart, so a
        band step in lock would slip a cycle.
@@ -185,16 +186,18 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - major
      - A complementary tuning pair and a saturated l = 100 nm mirror in the V-to-I
        (doc/notes/vco-v2i-gain-at-window-edges.md).
-     - vco bench kvco figures (edge over middle 0.82 to 1.29 at every corner and crossing); bandwidth_low
+     - vco bench kvco figures (edge over middle 0.82 to 1.29 at every corner and crossing, again after the
+       V-to-I's mirror change, at commit 5ee15f1); bandwidth_low
        and bandwidth_high rows printed at VT_LO, VMID and VT_HI (model bench: 6.6 to 11.4 MHz over corners
-       and crossings).
+       and crossings before R3 was halved and C3 raised; the corners after it are in the README's results,
+       and the crossings were not rerun).
    * - V4
      - The constant-gm core in weak inversion made Icp PTAT: Icp*R1 was 27.8 % off its tt value at ss,
        -40 C, and one ramp moved Icp 1.7 times.
      - major
      - A VSG/R share beside the kept constant-gm core, both going as 1/R (doc/notes/pump-current-temperature.md).
-     - icp_r1_error row (pump_dc bench, the corner's temperature, -40 and 125 C): 1.2, 4.3 and 3.5 % at
-       tt, ss and ff, at most 8.4 % at the crossings; the model and ramp benches read Icp at their own
+     - icp_r1_error row (pump_dc bench, the corner's temperature, -40 and 125 C): 1.3, 3.9 and 3.6 % at
+       tt, ss and ff, at most 7.2 % at the four crossings (ss with passives at 0.8), from the same runs; the model and ramp benches read Icp at their own
        temperature.
    * - V5
      - The loop's settling time was read against the mean of the last eight cycles while the error still
