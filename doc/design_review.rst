@@ -25,8 +25,9 @@ Findings on the plan
      - blocker
      - Zero at fc/6, poles at 8 fc and 16 fc; manual CP_CODE clamped to 12 to 20. The filter is placed by
        ``model/linear.py`` from the measured Kvco and Icp.
-     - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 68.7, 66.8 and
-       65.5 deg at tt, ss and ff, 62.4 deg at the worst crossing (ff, 125 C, 0.665 V); the filter was
+     - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 67.5, 66.6 and
+       64.5 deg at tt, ss and ff in the CI run at commit 5ee15f1, after R3 was halved and C3 raised; 62.4 deg
+       at the worst crossing (ff, 125 C, 0.665 V) before that change, not rerun since; the filter was
        re-placed twice from the measured Kvco and Icp (doc/notes/filter-replacement.md,
        filter-bandwidth-at-crossings.md). The nine-point table is in model/README.md.
    * - R2

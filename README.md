@@ -24,54 +24,123 @@ pre-layout design: every block is a transistor schematic, and nothing analog is 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a clean clone
-of this repository, and stands in that run's report (build/signoff/vesra/report.json). The last column
-names the bench; `signoff sim signoff/vesra.toml BENCH --corner C` runs it alone. All figures are from
-transistor schematics, with 0.15 fF of estimated wire load on every local net, unless that column says
-otherwise. The corners are tt (0.70 V, 27 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V,
--40 °C, passives -20 %).
+Every figure in the first two tables comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a
+clean clone of this repository at commit 5ee15f1, and stands in that run's report
+(build/signoff/vesra/report.json). The Bench column names the bench, which
+`signoff sim signoff/vesra.toml BENCH --corner C` runs alone, and the Source column says what the figure is
+taken from: the transistor schematics (with 0.15 fF of estimated wire load on every local net), the
+phase-domain model fed by transistor runs at the corner, or an estimate from simulated device noise. Nothing
+is from an extracted layout, since nothing analog is drawn on ASAP7. The corners are tt (0.70 V, 27 °C),
+ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| lock_typical: whole loop on transistors locks after a 30° step | 1 | 1 | | | loop |
-| loop settling to ±5° of the final error, LOCK high for the last 32 cycles, no slip (printed, no row) | | 117 ns | | | loop |
-| lock_settle: behavioural oscillator and divider, transistor detector, pump and filter | 1 | 1 (51 ns) | 1 (51 ns) | 1 (183 ns) | settle; transistors around a behavioural oscillator and divider, fitted to the tuning curve that the bench measures on the transistor oscillator at the corner |
-| range_low: band 0 at VTUNE = 0.25 V | ≤ 3.0 GHz | 1.70 | 1.52 | 1.90 | vco |
-| range_high: band 15 at VTUNE = 0.45 V | ≥ 5.0 GHz | 7.45 | 5.93 | 9.27 | same bench |
-| band_overlap | ≥ 5 % | 12.3 | 9.1 | 12.9 | same bench |
-| detector_transitions, wrong | 0 | 0 | 0 | 0 | pfd_flow |
-| detector_glitches | 0 | 0 | 0 | 0 | same bench |
-| detector_settle (project row) | ≤ 200 ps | 111 | 159 | 83 | same bench |
-| divider_count (project row), N = 12 to 20 at 5 GHz | 0 | 0 | 0 | 0 | divider |
-| divider_duty (project row) | ≤ 0.5 % | 0.32 | 0.41 | 0.28 | same bench |
-| divider_monitor (project row) | 0 | 0 | 0 | 0 | same bench |
+### Rows of the specification
 
-The other rows of the specification (bandwidth, phase margin, lock time, temperature ramps, jitter,
-reference spur, static offset, the model's agreement, and the controller's bench, reset test and flow) have
-no bench yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 3 GHz | 2.377 | 2.049 | 2.714 | vco | schematic |
+| range_high | ≥ 5 GHz | 6.96 | 5.386 | 9.017 | vco | schematic |
+| band_overlap | ≥ 5 % | 15.25 | 13.62 | 16.85 | vco | schematic |
+| bandwidth_low | ≥ 5 MHz | 8.026 | 7.189 | 8.482 | model | model |
+| bandwidth_high | ≤ 15 MHz | 8.026 | 7.189 | 8.482 | model | model |
+| phase_margin | ≥ 50 deg | 67.54 | 66.6 | 64.47 | model | model |
+| lock_time | ≤ 2 us | 0.292 | 0.472 | 0.252 | model | model |
+| ramp_slips | ≤ 0 cycles | 0 | 0 | 0 | ramp | model with the RTL |
+| ramp_unlocked | ≤ 0 us | 0 | 0 | 0 | ramp | model with the RTL |
+| jitter | ≤ 4 ps | 2.223 | 2.941 | 1.732 | noise | estimate |
+| jitter_stretch | ≤ 3 ps | 2.223 |  |  | noise | estimate |
+| reference_spur | ≤ -35 dBc | -45.13 | -52.23 | -36.6 | pump | schematic |
+| static_offset (seed 1) | ≤ 60 ps |  | 7.397 |  | offset | schematic |
+| power | ≤ 20 mW | 0.8617 |  |  | cycles | schematic |
+| detector_transitions | ≤ 0 transitions | 0 | 0 | 0 | pfd_flow | schematic |
+| detector_glitches | ≤ 0 glitches | 0 | 0 | 0 | pfd_flow | schematic |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
+| model_agreement | ≤ 20 % | 4.877 |  |  | loop | schematic |
+| lock_settle | ≥ 1 | 1 | 1 | 1 | settle | schematic, behavioural oscillator and divider |
+| lock_count | ≤ 0 cycles | 0 | 0 | 0 | cycles | schematic |
+| lock_correction | ≥ 1 | 1 | 1 | 1 | cycles | schematic |
+| logic_bench | ≤ 0 checks | 0 |  |  | logic | RTL and model |
+| logic_reset | ≤ 0 outputs | 0 |  |  | logic | RTL |
+| flow_violations | ≤ 0 violations |  |  |  | flow (not built) | |
+| setup_slack_slow | ≥ 0 ns |  |  |  | flow (not built) | |
+| hold_slack_slow | ≥ 0 ns |  |  |  | flow (not built) | |
+| setup_slack_fast | ≥ 0 ns |  |  |  | flow (not built) | |
+| hold_slack_fast | ≥ 0 ns |  |  |  | flow (not built) | |
 
-The cycles bench has not yet been through a CI run. Run alone with `signoff sim`, on the schematics, it
-gave the figures below (tt and ff at commit c64e45e, ss at 290f20b with the same bench code). Each run
-starts in lock with the imposed error shown and lasts ten reference cycles.
+The flow rows (flow_violations and the four slack rows) have no bench yet, because the controller has not
+been through the kit's OpenROAD flow. They stand in `signoff/pending`, which CI prints, together with the
+parts of the specification that are not built yet (the doubled wire loads, the crossings, the last two
+faults, the datasheet, the controller in the settling runs) and the figures that are not met yet.
 
-| Figure | Limit | tt | ss | ff |
+### Project rows
+
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| divider_count | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
+| divider_duty | ≤ 0.5 % | 0.3188 | 0.4082 | 0.2781 | divider | schematic |
+| divider_monitor | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
+| glide_time | ≥ 1.5 us | 4.153 | 8.187 | 1.933 | glide | schematic |
+| detector_settle | ≤ 200 ps | 111.3 | 159.1 | 83.1 | pfd_flow | schematic |
+| band_step_error | ≤ 45 deg | 4.947 | 3.704 | 6.69 | ramp | model with the RTL |
+| pump_mismatch | ≤ 2 % | 0.0607 | 0.2282 | 0.0228 | pump_dc | schematic |
+| icp_r1_error | ≤ 15 % | 1.275 | 3.904 | 3.638 | pump_dc | schematic |
+| offset_seeds | ≤ 60 ps |  | no figure (see below) |  | offset_seeds | schematic |
+
+offset_seeds misses. In this run seed 3 gave 73.0 ps at VT_HI and seed 4 84.7 ps at VT_LO, and then the
+bench stopped with a timestep too small in seed 4 at VT_HI, so it printed no figure. At commit 6cb7ab9 the
+whole bench gave 89.1 ps (seed 4, VT_HI), and seeds 2, 3 and 4 gave more than 60 ps, all at VT_HI, where
+the pump's UP ran 8 to 16 % above DN in those draws. The output and replica arrays of the pump give most of it, and the replica loop's
+amplifier the rest (see the note on the offset bench). The row stands in `signoff/pending` with pump_matching,
+whose budget gives an offset sigma of about 23 ps at ss against 20 ps.
+
+### What the benches show
+
+In the loop run (N = 16, band 7, preset VTUNE 0.3425 V from the bench's own tuning curve), the 30° step
+settles within 5° of its settled value 42.7 ns after the release. The settled value is -1.21°, the end of a
+straight line fitted over the last 32 cycles, whose slope (the drift) is 0.036° a cycle against the 0.05°
+that lock requires. The event-driven model, started from the transistors' filter state 26.7 ns after the
+release, stays within 4.9 % of the step of the transistors over the rest of the run and settles at -0.44°.
+The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs with a fitted behavioural oscillator and divider
+(settle bench) settle in 111, 55 and 135 ns at tt, ss and ff.
+
+In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 13, and the
+pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.5° to 13.1° after ten
+cycles. The pump's enable now leaves its bias running, so the first cycle already carries the full
+correction.
+
+The jitter figures are estimates. ngspice has no periodic noise analysis, so the noise bench measures each
+source's sensitivity and noise density on the schematic and the model shapes them through the closed loop
+(doc/jitter_estimate.md, which also gives the four crossings). The kit's model cards have no noise
+section, so BSIM-CMG's default flicker and thermal parameters apply. The V-to-I is the largest source at
+every corner, then R3 and the ring's thermal noise.
+
+The reference spur is the detector's own ±Icp square wave at 500 MHz through the filter, since the XOR-type
+detector pumps for half of every reference period in lock. It is worst at N = 20 and VT_LO, and worst at ff
+where every passive is 0.8 of its value. The R3 C3 pole sits at 83 MHz to hold it (see the notes on the spur
+at ff and on the V-to-I's mirror ratio).
+
+Power at 5.0 GHz is 0.86 mW at tt (cycles bench, N = 20, the whole deck over ten reference cycles, the
+output buffer driving 20 fF), far under the 20 mW limit. Most of it is the ring and the V-to-I. The
+V-to-I's input branch, widened for noise, costs about 0.2 mW of it.
+
+`doc/plots/lock_tt.png` shows a lock transient and `doc/plots/tuning_tt.png` the band edges at tt, both
+drawn by `scripts/plots.py` from earlier runs of the loop and vco benches (before the V-to-I and bank
+changed), and not redrawn from this run.
+
+## Controller
+
+The controller (`rtl/vesra_ctrl.sv`, described in doc/controller.md) runs the start-up sequence, the band
+search with its neighbour check, drift tracking and loss-of-lock detection, and holds the registers below.
+It is clocked by REF, with a watchdog clocked by FB_MON.
+
+| Address | Register | Bits | Reset | Use |
 |---|---|---|---|---|
-| lock_count: count errors over N = 20, 15 and 13 | 0 | 0 | 0 | 0 |
-| lock_correction | 1 | 1 | 1 | 1 |
-| power at N = 20 (5.0 GHz), output buffer into 20 fF | ≤ 20 mW (tt) | 0.643 mW | 0.466 mW | 0.925 mW |
-| N = 20: error from +20° imposed to the tenth cycle | | 20.3° to 10.5° | 20.0° to 12.9° | 20.3° to 8.2° |
-| N = 15: error from -20° imposed | | -19.8° to -8.1° | -20.2° to -11.4° | -20.3° to -7.2° |
-| N = 13: error from +20° imposed | | 19.7° to 11.1° | 19.5° to 14.3° | 20.0° to 6.6° |
+| 0 | CTRL | 0 enable, 1 band_manual, 2 cp_manual, 3 track_enable | 0 | Clearing enable returns to idle and clears STATUS, except bad_n |
+| 1 | DIV_N | 4:0 | 16 | N, 12 to 20. Any other value (all 8 bits count) is refused, sets bad_n and keeps the old N. A new legal N restarts from the preset |
+| 2 | CP_CODE | 4:0 | 16 | Manual pump code, clamped to 12 to 20 when written. Reads the code in use, which is DIV_N unless cp_manual is set |
+| 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
+| 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only. lol and ref_lost are sticky until enable is cleared; bad_n until a legal DIV_N is written |
 
-The pump's bias takes 13 to 21 ns to recover after CP_EN rises, so the first three or four cycles of each
-run carry a net UP charge whatever the error (see the note on the pump's slow bias recovery after CP_EN).
-
-In the loop run (N = 16, band 9, preset VTUNE 0.315 V from the bench's own tuning curve), the error falls
-from 28.5° to its least, -7.4°, about 85 ns after the step, and then creeps back on the filter zero's slow
-tail. It is -1.9° at the end of the 300 ns run and still moving by about 0.3° every 16 ns, so "final" here
-means the run's last eight cycles. VTUNE settles 3.4 mV above the preset, because the whole deck runs
-0.4 % slower than the oscillator alone. `doc/plots/lock_tt.png` shows the transient and
-`doc/plots/tuning_tt.png` the band edges at tt.
+Addresses 5 to 7 read 0.
 
 ## Running it
 
@@ -90,25 +159,46 @@ SIGNOFF PASS is signed off. While some rows are open the run ends in SIGNOFF OPE
 While designing, one bench at one corner is run with `signoff sim signoff/vesra.toml BENCH --corner tt`.
 The bench decks include the models, corner parameters and leaf netlists that signoff hands them.
 
+
 ## CPU time
 
-The loop bench is the longest run. It measures the oscillator's tuning curve in the preset band, runs the
-whole transistor deck open for 30 ns to place the reference, then runs it closed for 300 ns at a longest
-step of 2 ps. The deck holds about 1,110 transistors (pump 348, divider 238, oscillator with receivers and
-output buffers 174, detector 166, monitor 121, bias 46, filter switches 8, reference buffer 8). In the CI
-run above the whole bench took 67 minutes of wall time, 57 of them for the closed run, with the other
-benches sharing the machine for the first 25 minutes. A copy of the closed run made outside signoff took
-166,008 time points and 609,340 Newton iterations in 3,940 s of one core, about 5.4 us per transistor and
-iteration. The bench's limit is 90 minutes. The other benches take 4 to 20 minutes a corner, and
-`signoff run` runs the benches of every corner side by side, so the whole CI run (67 minutes for the spec
-check) takes about as long as the loop bench.
+Every bench ends its log with its CPU time, the bench's own and its simulator runs' (user and system), and
+the table gives those lines from the logs of the CI run above (build/signoff/vesra/spec/BENCH/CORNER/
+command.log). signoff starts every corner's benches together, so the benches shared the eight cores and the
+wall time of the run was 54 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
+its CPU at its slowest corner, measured in single-bench runs on a shared machine before this run.
 
-The cycles bench took 957 s of one core at tt, 951 s at ss and 1,011 s at ff, so its three corners
-use about 50 of the 200 core-minutes that a whole CI run may take. At tt the three closed runs of 44 to 46
-ns took 681 s, the three open runs 90 s and the fourteen oscillator runs for the band search and tuning
-curves 188 s. The closed runs sit at the 4 ps longest step for nearly every point. KLU, which the bench
-selects, took 0.71 of the default solver's time on an 8 ns open run of the deck, with the same edges. The
-bench's limit is 51 minutes.
+| Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Limit (minutes) |
+|---|---|---|---|---|
+| cycles | 1092 | 1054 | 2011 | 51 |
+| divider | 711 | 643 | 685 | 33 |
+| glide | 156 | 112 | 106 | 8 |
+| logic | 32 |  |  | 2 |
+| loop | 2385 |  |  | 93 |
+| model | 189 | 162 | 176 | 8 |
+| noise | 191 | 184 | 219 | 9 |
+| offset |  | 61 |  | 4 |
+| offset_seeds (stopped in seed 4) |  | 149 |  | 17 |
+| pfd_flow | 69 | 67 | 68 | 4 |
+| pump | 224 | 199 | 264 | 12 |
+| pump_dc | 19 | 15 | 20 | 2 |
+| ramp | 239 | 245 | 221 | 10 |
+| settle | 934 | 852 | 1014 | 35 |
+| vco | 149 | 150 | 163 | 7 |
+
+The sum over benches and corners is 254 core-minutes, over the 200 aimed for, and the run took 54 minutes of
+wall time (264 minutes of user CPU in all, the tests and netlists included). Four benches pass 5 minutes a
+corner: loop (40 minutes at tt, against 30 aimed for), cycles (18 to 34 minutes), settle (14 to 17),
+divider (11 to 12). cycles at ff took 34 minutes because its 4 ps closed run at
+N = 20 stopped with a timestep too small and was made again at 2 ps.
+
+The loop bench runs the whole transistor deck, about 1,120 transistors, for 20 ns open and 360 ns closed at
+a 5 ps longest step, and then the event-driven model from the same start. The settle bench's time goes to
+the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold the
+step at 1 to 3 ps, the divider bench repeats at 1 ps each run that stops at 2 ps, and the cycles bench runs
+the whole deck at a 4 ps step for three ratios. A looser step stops each of them with "timestep too small"
+on nodes next to an ideal source or at rest near 0 V, and the device behind it is not found yet (see the notes
+on the loop timestep and on the short benches' timestep).
 
 ## Layout of the repository
 
@@ -122,8 +212,8 @@ bench's limit is 51 minutes.
 | model/ | Phase-domain model: linear and event-driven parts (see model/README.md) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review, notes on design failures, plots |
-| tests/ | pytest tests of every measurement and of the netlister and schematic scripts |
+| tests/ | pytest tests of every measurement, the netlister and the schematics; planted faults in tests/faults/ |
 
 Leaf netlists are built by `make netlists` (`scripts/netlist.py`), which adds the wire load `cwire` to every
 local net and names the kit's devices the way its OSDI models need. The plots in `doc/plots` are drawn by
-`scripts/plots.py` from the run folders named above.
+`scripts/plots.py` from bench run folders.
