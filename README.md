@@ -103,9 +103,9 @@ The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs with a fitted behavio
 (settle bench) settle in 111, 55 and 135 ns at tt, ss and ff.
 
 In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 13, and the
-pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.5° to 13.1° after ten
-cycles. The pump's enable now leaves its bias running, so the first cycle already carries the full
-correction.
+pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.5° to 13.1° of it after
+ten cycles. The pump's enable now leaves its bias running, so the pump carries its full current from the
+first cycle after CP_EN rises (see the note on the pump's enable).
 
 The jitter figures are estimates. ngspice has no periodic noise analysis, so the noise bench measures each
 source's sensitivity and noise density on the schematic and the model shapes them through the closed loop
@@ -119,8 +119,9 @@ where every passive is 0.8 of its value. The R3 C3 pole sits at 83 MHz to hold i
 at ff and on the V-to-I's mirror ratio).
 
 Power at 5.0 GHz is 0.86 mW at tt (cycles bench, N = 20, the whole deck over ten reference cycles, the
-output buffer driving 20 fF), far under the 20 mW limit. Most of it is the ring and the V-to-I. The
-V-to-I's input branch, widened for noise, costs about 0.2 mW of it.
+output buffer driving 20 fF), far under the 20 mW limit. Power by block has not been measured. The V-to-I's
+input branch, widened for noise, carries 0.37 mA instead of 0.09 mA at tt (see the note on the V-to-I's
+mirror ratio), about 0.2 mW of the total.
 
 `doc/plots/lock_tt.png` shows a lock transient and `doc/plots/tuning_tt.png` the band edges at tt, both
 drawn by `scripts/plots.py` from earlier runs of the loop and vco benches (before the V-to-I and bank
