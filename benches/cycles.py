@@ -78,15 +78,7 @@ def preset(n):
 
 
 def simulate(name, body, signals, stop):
-    try:
-        return spice.run(name, body, signals, stop, step=1e-12, largest=LARGEST_STEP)
-    except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
-        print(f"{name}: the {LARGEST_STEP * 1e12:g} ps run stopped short, run again with {SAFE_STEP * 1e12:g} ps "
-              "steps", file=sys.stderr)
-        return spice.run(name, body, signals, stop, step=1e-12, largest=SAFE_STEP)
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
 
 
 def run(n, imposed):

@@ -69,15 +69,7 @@ def simulate(n):
     v_periods = SETTLE + (17 if n == MONITOR_N else PERIODS + 2)
     stop = RAMP + (v_periods + 1) * n / FREQUENCY
     signals = ["v(ck)", "v(v)", "v(fb_mon)"]
-    try:
-        return spice.run(f"divider_n{n}", deck(n, stop), signals, stop, step=1e-12, largest=LARGEST_STEP)
-    except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
-        print(f"divider_n{n}: the {LARGEST_STEP * 1e12:g} ps run stopped short, run again with "
-              f"{SAFE_STEP * 1e12:g} ps steps", file=sys.stderr)
-        return spice.run(f"divider_n{n}", deck(n, stop), signals, stop, step=1e-12, largest=SAFE_STEP)
+    return spice.run_or_retry(f"divider_n{n}", deck(n, stop), signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
 
 
 def main():

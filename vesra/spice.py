@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -100,3 +101,16 @@ def read(path, signals):
     waves = {"time": table[:, 0]}
     waves.update({signal: table[:, i + 1] for i, signal in enumerate(signals)})
     return waves
+
+
+def run_or_retry(name, body, signals, stop, step, largest, safe):
+    """run at the longest step `largest`, and once more at `safe` if that run stops with a timestep too small."""
+    try:
+        return run(name, body, signals, stop, step=step, largest=largest)
+    except SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
+        print(f"{name}: the {largest * 1e12:g} ps run stopped short, run again with {safe * 1e12:g} ps steps",
+              file=sys.stderr)
+        return run(name, body, signals, stop, step=step, largest=safe)
