@@ -20,3 +20,12 @@ reference cycles, each of which must start after a clock edge.
 The longest step was first set at 1/50 of the oscillator cycle at each N. At ff, N = 15 (5.3 ps) the open run
 stopped with "timestep too small" at 1.107 ns, blaming node REF just after the reference's first edge. The
 bench now uses 4 ps, 1/50 of the 5 GHz cycle, at every N, and all three corners run through with it.
+
+## Closed run at ff stopped at 4 ps
+
+After the pump's enable change the closed run at ff, N = 20, stopped 14.8 ns in with "timestep too small"
+at node ref (CI run at commit 9e41cc0, schematic), where the same bench had gone through before the change.
+The stop moves with any change of the deck, as in the loop and divider decks, and its device is not
+found. A run that stops this way is now made again at a 2 ps longest step (`vesra.spice.run_or_retry`).
+In the CI run at commit 5ee15f1 the ff closed run at N = 20 was made again at 2 ps and went through, and
+the bench took 2,011 s of CPU at ff against about 1,070 s at tt and ss.

@@ -104,3 +104,13 @@ pmos_lvt at l = 1 um and 9.8 /V for nmos_slvt at l = 2 um, so one instance's cur
 pump parts at the middle of the window spread by about 30 ps. Longer arrays (pmos_lvt at l = 2 um gave
 5.8 /V at a VSG of 0.49 V, nmos_slvt at l = 4 um 6.9 /V) cut that by about 0.7, and the rest has to come from
 more instances an array or a smaller OTA offset. Neither is in this change.
+
+## Seed 4 at VT_HI stopped short
+
+In the CI run at commit 5ee15f1, after the pump's enable change, the offset_seeds bench stopped 1.22 ns
+into the held-VTUNE run of seed 4 at VT_HI with "timestep too small" at node ref, after seed 3 had given
+72.97 ps at VT_HI and seed 4 84.67 ps at VT_LO, so the bench printed no figure. The same kind of stop met
+seed 1 at ss with the first cut of the enable gates and went away when PD and PDB were moved to the rail
+end of the gate stacks (see the note on the pump's enable). The fix still to make is the retry at a
+smaller step that the divider and cycles benches have (`vesra.spice.run_or_retry`), here at 5 ps in place
+of 10 ps; the row stays in signoff/pending until it is made and the pump's matching is mended.
