@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
-NOT_DEVICES = {"devices/lab_pin.sym", "devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym"}
+NOT_DEVICES = {"devices/lab_pin.sym", "devices/lab_wire.sym", "devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym",
+               "devices/noconn.sym"}
 REASON_DISTANCE = 150
 
 COMPONENT = re.compile(r"^C \{(\S+)\} (\S+) (\S+) \S+ \S+ \{(.*)\}$")
