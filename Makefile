@@ -24,7 +24,7 @@ build/netlists-wire2/%.spice: cells/%.sch $(SOURCES)
 
 # Every bench at every corner on the doubled wire loads; outside CI, results in build/signoff/vesra-wire2
 wire-loads: netlists netlists-wire2
-	signoff run signoff/vesra.toml -D netlists=netlists-wire2 -D wires=-wire2
+	signoff run signoff/vesra.toml -D netlists=netlists-wire2 -D variant=-wire2
 
 # Each block's shortest bench at the four crossings; outside CI, figures into doc/datasheet.md
 crossings: netlists
