@@ -53,3 +53,15 @@ def test_a_child_that_is_a_leaf_of_its_own_is_left_out():
 def test_a_leaf_placed_in_another_leaf_leaves_its_ports_to_the_parent():
     text = netlist.with_wire_load(RAW, "cell", child=True)
     assert sorted(line.split()[1] for line in text.split("\n") if line.startswith("Cw_")) == ["MID"]
+
+
+def test_a_set_with_its_own_wire_load_writes_the_value():
+    text = netlist.with_wire_load(RAW, "cell", cwire="0.3f")
+    loads = [line for line in text.split("\n") if line.startswith("Cw_")]
+    assert len(loads) == 3 and all(line.split()[3] == "0.3f" for line in loads) and "{cwire}" not in text
+
+
+def test_raw_netlist_keeps_devices_as_drawn_without_loads():
+    text = netlist.for_netgen(RAW)
+    assert text.startswith(".subckt cell VDD VSS A Y\n")
+    assert "MN1[1] Y A VSS VSS nmos_rvt l=20n nfin=2" in text and "Cw_" not in text and text.endswith(".ends\n.end\n")
