@@ -15,7 +15,7 @@ import numpy as np
 
 from benches import common, pump_dc, vco
 from model import noise
-from vesra import measure, monitor, spice
+from vesra import flatten, measure, monitor, spice
 
 N = 16
 TARGET = N * common.FREF
@@ -53,6 +53,9 @@ HOLD_HENRY = 1e3
 SWITCHING = 2 * common.FREF
 HARMONICS = 15
 REFERENCE_SETTLE = 0.5e-9
+REFERENCE_PERIODS = 2.3
+DIVIDER_SETTLE = 1.5e-9
+DIVIDER_PERIODS = 2
 
 # band units
 UNITS = vco.BANDS - 1
@@ -66,8 +69,30 @@ UNIT_OWN = re.compile(r"\.xband\d+\.|\.nmunit\d+_")
 RING_NODES = ("xvco.p0", "xvco.p1", "xvco.p2", "xvco.vring")
 OUTPUT_PATH = ("xvco.xreceiver1.a", "xvco.xreceiver1.b", "ck1", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
 OUTPUT_FORCED = ("xrec.a", "xrec.b", "ck", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
-REFERENCE_PATH = ("ref", "xref.ra", "xref.rb", "xref.rc", "r", "xpfd.rb")
-FEEDBACK_PATH = ("v", "xpfd.vb")
+REFERENCE_PATH = ("ref", "xref.ra", "xref.rb", "xref.rc", "r")
+DIVIDER_N = 16
+
+# Edge paths to PD, each named by the nets its stages drive, the first net being the path's input. Each path
+# times one or both edges of R or V and starts from the given edge of its first net, and every stage inverts.
+# The div23 chain is left out because VR retimes its output on CK0, so its edges never reach V.
+EDGE_PATHS = (
+    ("detector", ("R rise",), "rise", ("r", "xpfd.hc", "xpfd.h", "xpfd.pn", "pd")),
+    ("detector", ("R fall",), "fall", ("r", "xpfd.rb", "xpfd.ha", "xpfd.h", "xpfd.pn", "pd")),
+    ("detector", ("V rise",), "rise", ("v", "xpfd.vb", "xpfd.hd", "xpfd.h", "xpfd.pn", "pd")),
+    ("detector", ("V fall",), "fall", ("v", "xpfd.he", "xpfd.h", "xpfd.pn", "pd")),
+    ("divider", ("V rise",), "rise", ("ck0", "xdiv.xout.r_y", "xdiv.xout.vr", "xdiv.xout.vpre", "v")),
+    ("divider", ("V fall",), "rise", ("ck0", "xdiv.xout.vr", "xdiv.xout.vpre", "v")),
+    # both of V's edges leave VR on a rising edge of CK0
+    ("CK0 receiver", ("V rise", "V fall"), "rise", ("xvco.xreceiver0.a", "xvco.xreceiver0.b", "ck0")),
+)
+# instances of each run whose devices drive the paths' nets: cell, instance path and nets in port order
+BLOCKS = {
+    "detector": ("pfd_kikkert", "xpfd", ("vdd", "0", "r", "v", "rstb", "pd", "pdb", "lock")),
+    "divider": ("divider", "xdiv", ("vdd", "0", "ck0", *("vdd" if DIVIDER_N >> i & 1 else "0" for i in range(4, -1, -1)),
+                                    "vdd", "v", "fb_mon")),
+    "CK0 receiver": ("ring_receiver", "xvco.xreceiver0", ("vdd", "0", "xvco.p0", "ck0")),
+}
+LONGEST_STAGE = 100e-12
 CP_PORTS = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
 # ngspice runs .noise with the sparse solver only. With its defaults the forced ring's operating point
 # failed at some points of the cycle (singular matrix); gmin stepping from the start and a larger pivot
@@ -229,11 +254,12 @@ def oscillator_edges(waves, start):
     return edges
 
 
-def kick_run(band, vtune, period):
+def kick_run(band, vtune, period, extra=()):
     kicks = kick_schedule(period)
     stop = kicks[-1][0] + (KICK_CYCLES + 1) * period
     body = "\n".join([vco.deck(band, vtune), *kick_sources(kicks)])
-    signals = [f"v({node})" for node in RING_NODES + OUTPUT_PATH]
+    nodes = RING_NODES + OUTPUT_PATH
+    signals = [f"v({node})" for node in nodes + tuple(sorted(set(extra) - set(nodes)))]
     waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=1e-12)
 
     edges = oscillator_edges(waves, FIT_FROM)
@@ -625,24 +651,49 @@ def stage_delays(waves, path, edge, start):
     return np.array(delays), np.array(inputs)
 
 
-def reference_run():
-    """The reference buffer driving the detector, and V into the detector, each from a 500 Ohm source."""
+def reference_run(signals):
+    """The reference buffer driving the detector, and V into the detector, each from a 500 Ohm source.
+
+    V leads R by a quarter period, and RSTB is released before the first edge, so the detector runs the
+    forward sequence from state 5 as it does in lock.
+    """
     vdd = common.vdd()
     edge = 20e-12
     period = common.PERIOD
     body = "\n".join([
         "VDD VDD 0 PWL(0 0 300p {vdd})",
-        f"VREFSRC REFSRC 0 PULSE(0 {vdd} {period / 4:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+        f"VREFSRC REFSRC 0 PULSE(0 {vdd} {3 * period / 4:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
         "RREF REFSRC REF 500",
         f"VVSRC VSRC 0 PULSE(0 {vdd} {period / 2:.6g} {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
         "RV VSRC V 500",
-        "VRSTB RSTB 0 0",
+        f"VRSTB RSTB 0 PWL(0 0 {period / 4:.6g} 0 {period / 4 + edge:.6g} {vdd})",
         "Xref VDD 0 REF R ref_buffer",
         "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
         ".option rshunt=1e9",
     ])
-    signals = [f"v({node})" for node in REFERENCE_PATH + FEEDBACK_PATH]
-    return spice.run("noise_reference", body, signals, 1.15 * period, step=1e-12, largest=2e-12)
+    signals = sorted(set(signals) | set(REFERENCE_PATH))
+    return spice.run("noise_reference", body, [f"v({node})" for node in signals], REFERENCE_PERIODS * period,
+                     step=1e-12, largest=2e-12)
+
+
+def divider_run(f0, signals):
+    """The divider at N = 16 clocked at f0 through a receiver fed by a sine, V loaded by the detector."""
+    vdd = common.vdd()
+    bits = " ".join(BLOCKS["divider"][2][3:8])
+    body = "\n".join([
+        spice.levels("divider"),
+        "VDD VDD 0 PWL(0 0 300p {vdd})",
+        f"VPIN PIN 0 SIN({vdd / 2:.6g} {vdd / 2:.6g} {f0:.6g})",
+        "Xrec VDD 0 PIN CK0 ring_receiver",
+        f"Xdiv VDD 0 CK0 {bits} VDD V FB_MON divider",
+        "VR R 0 0",
+        "VRSTB RSTB 0 0",
+        "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
+        ".option rshunt=1e9",
+    ])
+    stop = DIVIDER_SETTLE + DIVIDER_PERIODS * DIVIDER_N / f0
+    return spice.run("noise_divider", body, [f"v({node})" for node in sorted(signals)], stop, step=1e-12,
+                     largest=0.01 / f0)
 
 
 def edge_noise(stages, f0):
@@ -681,6 +732,180 @@ def edge_noise(stages, f0):
     return result
 
 
+# Paths traced through the detector, the divider and CK0's receiver
+
+def netlist_text():
+    """The leaf netlists that signoff gives the bench, with the divider level above its cells."""
+    return spice.environment()[1].read_text() + "\n" + (spice.ROOT / "spice" / "divider.spice").read_text()
+
+
+def flat_block(name, text):
+    """One of BLOCKS flattened: its flat netlist, instance path and {port: net outside}."""
+    cell, prefix, nets = BLOCKS[name]
+    try:
+        flat = flatten.flatten(text, cell)
+        ports, _ = flatten.elements(flat)
+    except flatten.NetlistError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
+    if len(ports) != len(nets):
+        raise measure.MeasureError(f"{cell} has {len(ports)} ports, and {len(nets)} nets are given for it")
+    return {"flat": flat, "prefix": prefix, "ports": dict(zip(ports, nets))}
+
+
+def local_net(block, net):
+    """A net of the bench deck by its name inside the block."""
+    inside = [port for port, outside in block["ports"].items() if outside == net and net not in ("0", "vdd")]
+    if inside:
+        return inside[0]
+    if net.startswith(block["prefix"] + "."):
+        return net[len(block["prefix"]) + 1:].replace(".", "/")
+    raise measure.MeasureError(f"{net} is not a net of {block['prefix']}")
+
+
+def deck_net(block, net):
+    return block["ports"].get(net, f"{block['prefix']}.{net.replace('/', '.')}")
+
+
+def plan_paths(text, paths=EDGE_PATHS):
+    """Each path's stages with the devices that drive them, and the nets each label's run must record.
+
+    A stage must read the net before it on its path, so a path that names a net no stage reads fails.
+    """
+    if not paths:
+        raise measure.MeasureError("no edge path is named")
+    blocks = {}
+    plans, signals = [], {}
+    for label, timed, edge, nets in paths:
+        if label not in BLOCKS or len(nets) < 2 or edge not in ("rise", "fall") or not timed or \
+                any(not re.fullmatch(r"[RV] (rise|fall)", name) for name in timed):
+            raise measure.MeasureError(f"garbled edge path {label!r} {timed} {edge} {nets}")
+        block = blocks.setdefault(label, flat_block(label, text))
+        stages = []
+        for before, net in zip(nets[:-1], nets[1:]):
+            output, driver = local_net(block, net), local_net(block, before)
+            try:
+                chosen, inputs, _ = flatten.driving_group(block["flat"], output)
+            except flatten.NetlistError as error:
+                raise measure.MeasureError(f"{label}: {error}") from None
+            if driver not in inputs:
+                raise measure.MeasureError(f"{label}: the devices that drive {net} do not read {before}")
+            stages.append({"output": output, "input": driver, "elements": chosen,
+                           "reads": {name: deck_net(block, name) for name in inputs}})
+        recorded = signals.setdefault(label, set())
+        recorded |= set(nets) | {outside for stage in stages for outside in stage["reads"].values()}
+        plans.append({"label": label, "timed": timed, "edge": edge, "nets": nets, "stages": stages})
+    return plans, {label: sorted(names - {"0", "vdd"}) for label, names in signals.items()}
+
+
+def middle(waves, net, start):
+    signal = waves[f"v({net})"][waves["time"] >= start]
+    return 0.5 * (signal.max() + signal.min())
+
+
+def path_crossings(waves, nets, edge, start, longest=LONGEST_STAGE):
+    """Crossing times along a path, one row for each edge that runs through all of it.
+
+    A row starts from a crossing of the last net after start and takes, for each net before it, that
+    net's last crossing (in the direction the inversions give) no more than longest earlier.
+    """
+    times = waves["time"]
+    directions = [edge if k % 2 == 0 else ("fall" if edge == "rise" else "rise") for k in range(len(nets))]
+    found = [measure.crossings(times, waves[f"v({net})"], middle(waves, net, start), direction)
+             for net, direction in zip(nets, directions)]
+    rows = []
+    for end in found[-1][found[-1] >= start]:
+        row = [end]
+        for earlier in reversed(found[:-1]):
+            before = earlier[(earlier < row[0]) & (earlier >= row[0] - longest)]
+            if before.size == 0:
+                break
+            row.insert(0, before[-1])
+        else:
+            if row[0] >= start:
+                rows.append(row)
+    if not rows:
+        raise measure.MeasureError(f"no {edge} edge of {nets[0]} runs through {', '.join(nets[1:])} "
+                                   f"within {longest * 1e12:g} ps a stage")
+    return np.array(rows), directions
+
+
+def traced_stages(plans, runs, starts):
+    """Delay, drive levels and weight of every stage on the paths, a stage shared by paths taken once.
+
+    Paths share a stage where they pass the same output in the same direction from the same input. A
+    stage on both edges of R (or of V) moves both by the same slow current, so its flicker counts at
+    full weight, and a stage on one edge at half.
+    """
+    merged = {}
+    for plan in plans:
+        waves, start = runs[plan["label"]], starts[plan["label"]]
+        rows, directions = path_crossings(waves, plan["nets"], plan["edge"], start)
+        for k, stage in enumerate(plan["stages"], start=1):
+            levels = {name: level_at(waves, outside, rows[:, k]) for name, outside in stage["reads"].items()}
+            key = (plan["label"], plan["nets"][k], directions[k], plan["nets"][k - 1])
+            entry = merged.setdefault(key, {**stage, "label": plan["label"], "net": plan["nets"][k],
+                                            "direction": directions[k], "timed": set(), "delays": [],
+                                            "levels": [], "middle": middle(waves, plan["nets"][k], start)})
+            entry["timed"] |= set(plan["timed"])
+            entry["delays"].append(float(np.median(rows[:, k] - rows[:, k - 1])))
+            entry["levels"].append(levels)
+    stages = []
+    for entry in merged.values():
+        sides = {name.split()[0] for name in entry["timed"]}
+        if len(sides) != 1:
+            raise measure.MeasureError(f"{entry['net']} is on paths of both R and V")
+        entry["chains"] = 2 // len(entry["timed"])
+        entry["delay"] = float(np.mean(entry["delays"]))
+        entry["levels"] = {name: float(np.mean([each[name] for each in entry["levels"]])) for name in entry["reads"]}
+        stages.append(entry)
+    return stages
+
+
+def level_at(waves, net, when):
+    if net == "0":
+        return 0.0
+    if net == "vdd":
+        return common.vdd()
+    return float(np.median(np.interp(when, waves["time"], waves[f"v({net})"])))
+
+
+def group_node(net):
+    if net == "vdd":
+        return "VDD"
+    if net in flatten.SUPPLIES:
+        return "0"
+    return "G_" + re.sub(r"\W", "_", net)
+
+
+def group_deck(stage):
+    """A stage's own devices with every net they read held where the transient had it as the output
+    crossed, and the output held at its mid-swing."""
+    body = ["VDD VDD 0 {vdd}"]
+    for name, kind, terminals, rest in stage["elements"]:
+        body.append(" ".join([name, *(group_node(net) for net in terminals), *rest]))
+    body.append(f"VFOUT {group_node(stage['output'])} 0 {stage['middle']:.6f}")
+    body += [f"VFIN{k} {group_node(name)} 0 {stage['levels'][name]:.6f}" for k, name in enumerate(stage["reads"])]
+    body += ["HSENSE SENSE 0 VFOUT 1", "VNIN NIN 0 DC 0 AC 1", "RNIN NIN 0 1k", ".option rshunt=1e9"]
+    return "\n".join(body)
+
+
+def group_noise(stages, f0):
+    """Drive current, flicker density and white density at f0 of each traced stage, as edge_noise gives them."""
+    result = []
+    for k, stage in enumerate(stages):
+        control = ["op", f"write group_op{k:02d}.raw", "destroy all"]
+        control += noise_control("v(SENSE)", "VNIN", EDGE_SWEEP, f"group_{k:02d}.raw")
+        folder = simulate(f"noise_group_{k:02d}", group_deck(stage), control)
+        op = read_raw(folder / f"group_op{k:02d}.raw", "Operating Point")
+        vectors = read_raw(folder / f"group_{k:02d}.raw", "Noise Spectral Density Curves")
+        frequency = vectors["frequency"]
+        total = vectors["onoise_spectrum"] ** 2
+        pink = sum(pair[1] for pair in device_densities(vectors).values())
+        white = np.exp(np.interp(np.log(f0), np.log(frequency), np.log(np.maximum(total - pink, 1e-300))))
+        result.append((abs(op["i(vfout)"][0]), frequency, pink, white))
+    return result
+
+
 # The estimate
 
 def grouped(densities, pick):
@@ -714,8 +939,9 @@ def on_grid(f, frequency, values):
 
 
 def main():
+    plans, recorded = plan_paths(netlist_text())
     band, vtune, kvco = tuning()
-    period, isf_p, isf_r, waves, edges = kick_run(band, vtune, 1.0 / TARGET)
+    period, isf_p, isf_r, waves, edges = kick_run(band, vtune, 1.0 / TARGET, recorded["CK0 receiver"])
     f0 = 1.0 / period
     places, voltages = cycle_points(waves, edges, period)
     vring = float(np.mean(voltages["xvco.vring"]))
@@ -795,12 +1021,11 @@ def main():
     for name, density in at_vtune.items():
         spectra[name] = on_grid(f, frequency, density) * shaping["vtune"]
 
-    # reference, feedback and output paths
-    reference = reference_run()
+    # reference and output paths
+    reference = reference_run(recorded["detector"])
     stages = []
     for label, path, forced, source, chains, rate in (
             ("reference", REFERENCE_PATH, REFERENCE_PATH, reference, 2, 2 * common.FREF),
-            ("feedback", FEEDBACK_PATH, FEEDBACK_PATH, reference, 2, 2 * common.FREF),
             ("output", OUTPUT_PATH, OUTPUT_FORCED, waves, 1, f0)):
         start = REFERENCE_SETTLE if source is reference else FIT_FROM
         for edge in ("rise", "fall")[:chains]:
@@ -810,14 +1035,28 @@ def main():
                                "delay": delay, "chains": chains, "rate": rate})
     measured = edge_noise(stages, f0)
     timing = {}
-    for label in ("reference", "feedback", "output"):
+    for label in ("reference", "output"):
         rows = [(stage, result) for stage, result in zip(stages, measured) if stage["label"] == label]
         timing[label] = sum(noise.edge_timing(stage["delay"], current, on_grid(f, sweep, pink), white,
                                               stage["chains"], stage["rate"])
                             for stage, (current, sweep, pink, white) in rows)
     spectra["reference path"] = timing["reference"] * shaping["reference"]
-    spectra["detector V input"] = timing["feedback"] * shaping["reference"]
     spectra["output path"] = timing["output"] * (2 * np.pi * f0) ** 2
+
+    # detector, divider and CK0's receiver, traced stage by stage; every one times R or V
+    runs = {"detector": reference, "divider": divider_run(f0, recorded["divider"]), "CK0 receiver": waves}
+    starts = {"detector": REFERENCE_SETTLE, "divider": DIVIDER_SETTLE, "CK0 receiver": FIT_FROM}
+    traced = traced_stages(plans, runs, starts)
+    for stage, (current, sweep, pink, white) in zip(traced, group_noise(traced, f0)):
+        part = noise.edge_timing(stage["delay"], current, on_grid(f, sweep, pink), white, stage["chains"],
+                                 2 * common.FREF)
+        timing[stage["label"]] = timing.get(stage["label"], 0) + part
+        print(f"stage {stage['label']} {stage['net']} {stage['direction']} from {stage['input']} "
+              f"({', '.join(sorted(stage['timed']))}): delay {stage['delay'] * 1e12:.1f} ps, drive "
+              f"{current * 1e6:.1f} uA, flicker {np.sqrt(on_grid(1e6, sweep, pink)) * 1e12:.3f} pA/rtHz at 1 MHz, "
+              f"{noise.jitter(f, part * shaping['reference'], f0) * 1e12:.4f} ps at the output", file=sys.stderr)
+    for label in ("detector", "divider", "CK0 receiver"):
+        spectra[label] = timing[label] * shaping["reference"]
 
     total = sum(spectra.values())
     jitter = noise.jitter(f, total, f0)
