@@ -244,3 +244,127 @@ def test_seed_without_nodes_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "read_raw", lambda path, plot: {"i(vf_p0)": np.array([1e-6])})
     with pytest.raises(measure.MeasureError):
         bench.seeded_ring("noise_ring_00", 7, 0.34, {})
+
+
+# Stages traced by net through the detector, the divider and CK0's receiver
+
+LIBRARY = """.subckt inv A Y VDD VSS nfn=1 nfp=1
+M1 Y A VSS VSS nmos_rvt l=20n nfin={nfn}
+M2 Y A VDD VDD pmos_rvt l=20n nfin={nfp}
+.ends
+.subckt nand2 A B Y VDD VSS nfn=1 nfp=1
+N1 Y A mid VSS nmos_rvt l=20n nfin={nfn}
+N2 mid B VSS VSS nmos_rvt l=20n nfin={nfn}
+N3 Y A VDD VDD pmos_rvt l=20n nfin={nfp}
+N4 Y B VDD VDD pmos_rvt l=20n nfin={nfp}
+.ends
+.subckt cell VDD VSS A B Q
+x1 A B S VDD VSS nand2 nfn=3 nfp=2
+x2 S Q VDD VSS inv nfn=4 nfp=5
+.ends
+.end
+"""
+
+
+@pytest.fixture
+def one_block(monkeypatch):
+    monkeypatch.setattr(bench, "BLOCKS", {"detector": ("cell", "xc", ("vdd", "0", "a", "b", "q"))})
+
+
+def test_plan_finds_each_stage_through_gate_instances(one_block):
+    plans, recorded = bench.plan_paths(LIBRARY, [("detector", ("R rise",), "rise", ("a", "xc.s", "q"))])
+    stages = plans[0]["stages"]
+    assert [(stage["output"], stage["input"]) for stage in stages] == [("s", "a"), ("q", "s")]
+    assert sorted(name for name, _, _, _ in stages[0]["elements"]) == ["Nx1_N1", "Nx1_N2", "Nx1_N3", "Nx1_N4"]
+    assert stages[0]["reads"] == {"a": "a", "b": "b"}
+    assert stages[1]["reads"] == {"s": "xc.s"}
+    assert recorded == {"detector": ["a", "b", "q", "xc.s"]}
+
+
+@pytest.mark.parametrize("path", [
+    ("nothing", ("R rise",), "rise", ("a", "xc.s")),       # no such block
+    ("detector", ("R rise",), "up", ("a", "xc.s")),        # no such edge
+    ("detector", ("X rise",), "rise", ("a", "xc.s")),      # times neither R nor V
+    ("detector", (), "rise", ("a", "xc.s")),               # times nothing
+    ("detector", ("R rise",), "rise", ("a",)),             # no stage
+    ("detector", ("R rise",), "rise", ("b", "q")),         # Q's gate does not read B
+    ("detector", ("R rise",), "rise", ("xc.s", "a")),      # nothing drives A, stages swapped
+    ("detector", ("R rise",), "rise", ("a", "xd.s")),      # a net of another instance
+])
+def test_garbled_or_wrong_paths_fail(one_block, path):
+    with pytest.raises(measure.MeasureError):
+        bench.plan_paths(LIBRARY, [path])
+
+
+def test_no_path_or_a_netlist_without_the_cell_fails(one_block):
+    with pytest.raises(measure.MeasureError):
+        bench.plan_paths(LIBRARY, [])
+    with pytest.raises(measure.MeasureError):
+        bench.plan_paths(LIBRARY.replace(".subckt cell", ".subckt other"), [("detector", ("R rise",), "rise",
+                                                                              ("a", "xc.s"))])
+
+
+def test_path_crossings_of_a_known_chain():
+    delays = [12e-12, 30e-12, 7e-12]
+    waves = inverter_chain(delays)
+    nets = ("n0", "n1", "n2", "n3")
+    for edge, flipped in (("rise", "fall"), ("fall", "rise")):
+        rows, directions = bench.path_crossings(waves, nets, edge, 0.2e-9)
+        assert directions == [edge, flipped, edge, flipped]
+        assert len(rows) == 3
+        assert np.diff(rows, axis=1) == pytest.approx(np.tile(delays, (3, 1)), abs=0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        bench.path_crossings(waves, ("n0", "n2", "n1", "n3"), "rise", 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.path_crossings(waves, nets, "rise", 0.2e-9, longest=20e-12)
+
+
+@pytest.mark.parametrize("early, late", [(60e-12, 25e-12), (25e-12, 60e-12)])
+def test_path_crossings_take_the_last_input_edge(early, late):
+    """An input that rises twice before the output falls: the later rise times the stage, in either order
+    of the two gaps."""
+    t = np.arange(0, 1e-9, 0.5e-12)
+    first, second = 0.4e-9, 0.4e-9 + max(early, late) - min(early, late)
+    output = 0.4e-9 + max(early, late)
+
+    def step(at, rising=True):
+        ramp = np.clip((t - at) / 4e-12, 0, 1)
+        return ramp if rising else 1 - ramp
+
+    a = 0.7 * (step(first) - step(first + 5e-12) + step(second))
+    waves = {"time": t, "v(a)": a, "v(y)": 0.7 * step(output, rising=False)}
+    rows, _ = bench.path_crossings(waves, ("a", "y"), "rise", 0.1e-9)
+    assert rows[0, 1] - rows[0, 0] == pytest.approx(min(early, late), abs=1e-12)
+
+
+def plan(timed, nets=("n0", "n1", "n2"), label="detector"):
+    stages = [{"output": b, "input": a, "elements": [], "reads": {a: a}} for a, b in zip(nets[:-1], nets[1:])]
+    return {"label": label, "timed": timed, "edge": "rise", "nets": nets, "stages": stages}
+
+
+def test_shared_stages_count_once_at_full_weight():
+    waves = inverter_chain([12e-12, 30e-12])
+    runs, starts = {"detector": waves}, {"detector": 0.2e-9}
+    stages = bench.traced_stages([plan(("R rise",)), plan(("R fall",), ("n0", "n1"))], runs, starts)
+    assert [(stage["net"], stage["chains"]) for stage in stages] == [("n1", 1), ("n2", 2)]
+    assert stages[0]["timed"] == {"R rise", "R fall"}
+    assert stages[0]["delay"] == pytest.approx(12e-12, abs=0.2e-12)
+    assert stages[1]["delay"] == pytest.approx(30e-12, abs=0.2e-12)
+    # n1 falls as n2 crosses, 30 ps after n1's own crossing, so it sits at its rail
+    assert stages[1]["levels"]["n1"] == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(measure.MeasureError, match="both R and V"):
+        bench.traced_stages([plan(("R rise",)), plan(("V rise",))], runs, starts)
+
+
+def test_group_deck_holds_what_the_stage_reads(monkeypatch):
+    stage = {"output": "x1/y", "middle": 0.35, "levels": {"a": 0.61, "x1/k": 0.02},
+             "reads": {"a": "a", "x1/k": "xc.x1.k"},
+             "elements": [("Nx1_N1", "N", ["x1/y", "a", "x1/mid", "vss"], ["nmos_rvt", "nfin=3"]),
+                          ("Nx1_N2", "N", ["x1/mid", "x1/k", "0", "vss"], ["nmos_rvt", "nfin=3"]),
+                          ("Nx1_N3", "N", ["x1/y", "a", "vdd", "vdd"], ["pmos_rvt", "nfin=2"])]}
+    deck = bench.group_deck(stage).split("\n")
+    assert "Nx1_N1 G_x1_y G_a G_x1_mid 0 nmos_rvt nfin=3" in deck
+    assert "Nx1_N3 G_x1_y G_a VDD VDD pmos_rvt nfin=2" in deck
+    assert "VFOUT G_x1_y 0 0.350000" in deck
+    assert "VFIN0 G_a 0 0.610000" in deck and "VFIN1 G_x1_k 0 0.020000" in deck
+    assert "HSENSE SENSE 0 VFOUT 1" in deck
