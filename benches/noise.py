@@ -70,7 +70,7 @@ RING_NODES = ("xvco.p0", "xvco.p1", "xvco.p2", "xvco.vring")
 OUTPUT_PATH = ("xvco.xreceiver1.a", "xvco.xreceiver1.b", "ck1", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
 OUTPUT_FORCED = ("xrec.a", "xrec.b", "ck", "xbuffer.n1", "xbuffer.n2", "xbuffer.n3", "clkout")
 REFERENCE_PATH = ("ref", "xref.ra", "xref.rb", "xref.rc", "r")
-DIVIDER_N = 16
+DIVIDER_BITS = tuple("vdd" if N >> i & 1 else "0" for i in range(4, -1, -1))
 
 # Edge paths to PD, each named by the nets its stages drive, the first net being the path's input. Each path
 # times one or both edges of R or V and starts from the given edge of its first net, and every stage inverts.
@@ -88,8 +88,7 @@ EDGE_PATHS = (
 # instances of each run whose devices drive the paths' nets: cell, instance path and nets in port order
 BLOCKS = {
     "detector": ("pfd_kikkert", "xpfd", ("vdd", "0", "r", "v", "rstb", "pd", "pdb", "lock")),
-    "divider": ("divider", "xdiv", ("vdd", "0", "ck0", *("vdd" if DIVIDER_N >> i & 1 else "0" for i in range(4, -1, -1)),
-                                    "vdd", "v", "fb_mon")),
+    "divider": ("divider", "xdiv", ("vdd", "0", "ck0", *DIVIDER_BITS, "vdd", "v", "fb_mon")),
     "CK0 receiver": ("ring_receiver", "xvco.xreceiver0", ("vdd", "0", "xvco.p0", "ck0")),
 }
 LONGEST_STAGE = 100e-12
@@ -679,7 +678,7 @@ def reference_run(signals):
 def divider_run(f0, signals):
     """The divider at N = 16 clocked at f0 through a receiver fed by a sine, V loaded by the detector."""
     vdd = common.vdd()
-    bits = " ".join(BLOCKS["divider"][2][3:8])
+    bits = " ".join(DIVIDER_BITS)
     body = "\n".join([
         spice.levels("divider"),
         "VDD VDD 0 PWL(0 0 300p {vdd})",
@@ -691,7 +690,7 @@ def divider_run(f0, signals):
         "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
         ".option rshunt=1e9",
     ])
-    stop = DIVIDER_SETTLE + DIVIDER_PERIODS * DIVIDER_N / f0
+    stop = DIVIDER_SETTLE + DIVIDER_PERIODS * N / f0
     return spice.run("noise_divider", body, [f"v({node})" for node in sorted(signals)], stop, step=1e-12,
                      largest=0.01 / f0)
 
