@@ -79,8 +79,8 @@ gates. The bench names each path by the nets its stages drive (ref_buffer has an
 
 R's rising edge reaches hc directly, so the detector's own rb inverter is only on R's falling edge, and vb
 only on V's rising edge. Both inverters used to be counted on both edges. The paths were found from the
-transients below by walking back from each PD edge to the input that crossed last, and the bench checks
-them on every run. A stage must read the net before it, and each net must cross no more than 100 ps after
+transients below by walking back from each PD edge to the input that crossed last, leaving out PDB and
+pt, which cross with PD through the pass gate. The bench checks them on every run. A stage must read the net before it, and each net must cross no more than 100 ps after
 the one before, or the bench stops.
 
 A stage is found by its net and not by its devices. The bench flattens the netlists of the detector, the
