@@ -1,13 +1,14 @@
 """Each leaf cell, as drawn now, is the circuit it was before the redraw: netgen finds the same devices,
 sizes and connections in its netlist as in tests/cases/cells_before."""
 
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from vesra.flatten import NetlistError, flattened
 
 ROOT = Path(__file__).resolve().parent.parent
 BEFORE = ROOT / "tests/cases/cells_before"
@@ -43,67 +44,6 @@ def raw_netlist(schematic, folder):
     return out
 
 
-def subcircuits(text):
-    """{name: (ports, defaults, body lines)} of a netlist whose continuations are joined."""
-    found, inside = {}, None
-    for line in text.split("\n"):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-            inside = found.setdefault(words[1].lower(), (ports, defaults, []))
-        elif words[0].lower() == ".ends":
-            inside = None
-        elif inside is not None:
-            inside[2].append(words)
-    return found
-
-
-def flattened(path, cell):
-    """The cell as one flat .subckt: every instance of a subcircuit in the file expanded, its nets named
-    by path and its parameters (a bare name, or one in braces) replaced by the instance's values.
-
-    netgen flattens such instances itself but keeps each parameter's default, so it would read every
-    gate at its default size.
-    """
-    library = subcircuits(Path(path).read_text())
-    if cell not in library:
-        raise CompareError(f"{path} defines no subcircuit {cell}")
-
-    def expand(name, nets, values, prefix, depth=0):
-        if depth > 20:
-            raise CompareError(f"{name} is nested too deep")
-        ports, defaults, body = library[name]
-        values = {**defaults, **values}
-        lines = []
-        for words in body:
-            def net(word):
-                return nets.get(word, f"{prefix}{word}")
-            plain = [word for word in words if "=" not in word]
-            given = dict(word.split("=", 1) for word in words if "=" in word)
-            given = {key: values.get(re.sub(r"^\{(\w+)\}$", r"\1", value), value) for key, value in given.items()}
-            kind = words[0][0].upper()
-            if kind == "X":
-                child = plain[-1].lower()
-                if child not in library:
-                    raise CompareError(f"{words[0]} in {name} places {child}, which the file does not define")
-                inner = dict(zip(library[child][0], (net(word) for word in plain[1:-1])))
-                lines += expand(child, inner, given, f"{prefix}{words[0]}/", depth + 1)
-                continue
-            count = 4 if kind in "MN" else 2
-            terminals = [net(word) for word in plain[1:1 + count]]
-            # the element letter stays first, so netgen still knows the device
-            lines.append(" ".join([f"{words[0][0]}{prefix}{words[0]}".replace("/", "_"), *terminals, *plain[1 + count:],
-                                   *(f"{key}={value}" for key, value in given.items())]))
-        return lines
-
-    ports = library[cell][0]
-    body = expand(cell, {port: port for port in ports}, {}, "")
-    return "\n".join([f".subckt {cell} {' '.join(ports)}", *body, ".ends", ".end"]) + "\n"
-
-
 def passives(path):
     """Sorted (kind, value) of every resistor, capacitor and inductor, since netgen does not compare
     values written as expressions."""
@@ -124,8 +64,13 @@ def compare(cell, before, after, folder):
             raise CompareError(f"{path} does not exist")
     folder = Path(folder)
     (folder / "setup.tcl").write_text(SETUP)
-    (folder / "before.spice").write_text(flattened(before, cell))
-    (folder / "after.spice").write_text(flattened(after, cell))
+    # netgen flattens gate instances itself but keeps each parameter's default, so it would read every
+    # gate at its default size
+    try:
+        (folder / "before.spice").write_text(flattened(before, cell))
+        (folder / "after.spice").write_text(flattened(after, cell))
+    except NetlistError as error:
+        raise CompareError(str(error)) from None
     before, after = folder / "before.spice", folder / "after.spice"
     report = folder / f"{cell}.out"
     report.unlink(missing_ok=True)

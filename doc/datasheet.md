@@ -21,4 +21,33 @@ uses comes from the oscillator bench on the same set.
 ## Crossings
 
 <!-- crossings: written by scripts/crossings.py (make crossings), do not edit -->
+
+Each block's shortest bench at the four crossings, one `signoff sim` run each (commit 4738447; the runs of each bench are listed below), on the schematic netlists with the 0.15 fF wire loads. A figure marked (missed) fails its row there.
+
+| Bench | Row | ss, -40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, passives -20 % | ff, passives +20 % |
+|---|---|---|---|---|---|
+| divider | divider_count | 0 periods | 0 periods | 0 periods | 0 periods |
+| divider | divider_duty | 0.7086 % (missed) | 0.3025 % | 0.4082 % | 0.2781 % |
+| divider | divider_monitor | 0 periods | 0 periods | 0 periods | 0 periods |
+| noise | jitter | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
+| noise | jitter_stretch | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
+| pfd_flow | detector_transitions | 0 transitions | 0 transitions | 0 transitions | 0 transitions |
+| pfd_flow | detector_glitches | 0 glitches | 0 glitches | 0 glitches | 0 glitches |
+| pfd_flow | detector_settle | 129.4 ps | 112.4 ps | 159.1 ps | 83.1 ps |
+| pump_dc | pump_mismatch | 0.0361 % | 0.21 % | 0.5884 % | 0.0142 % |
+| pump_dc | icp_r1_error | 3.9043 % | 2.5447 % | 7.1814 % | 1.8782 % |
+| vco | range_low | 2.1462 GHz | 2.2345 GHz | 2.0024 GHz | 2.7247 GHz |
+| vco | range_high | 5.7852 GHz | 6.8008 GHz | 5.3788 GHz | 9.0031 GHz |
+| vco | band_overlap | 13.243 % | 13.036 % | 14.609 % | 16.494 % |
+
+Benches by block and the commit of their runs: divider for div23, div_out (4738447); model for loop_filter (4738447); noise for vmon (4738447); pfd_flow for ref_buffer, pfd_kikkert (4738447); pump_dc for cp_steer, cp_buffer, bias_cgm (4738447); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
+
+Runs that failed:
+
+- divider at ss, -40 °C, 0.665 V: exit code 1
+- model at ss, -40 °C, 0.665 V: model: figure 'bw_mhz=6.8196..11.709' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ss-cold.sim.model/spec)
+- model at ff, 125 °C, 0.665 V: model: figure 'bw_mhz=6.9614..8.7246' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ff-hot-low.sim.model/spec)
+- model at ss, passives -20 %: model: figure 'bw_mhz=6.7904..8.7184' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ss-passives-low.sim.model/spec)
+- model at ff, passives +20 %: model: figure 'bw_mhz=8.7368..10.258' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ff-passives-high.sim.model/spec)
+
 <!-- end of crossings -->
