@@ -58,7 +58,8 @@ def parse(bench, text):
             for pair in line.split(": ", 1)[1].split(", "):
                 name, _, value = pair.partition("=")
                 try:
-                    figures[name.strip()] = float(value)
+                    # a name printed more than once is shown as its least..greatest value
+                    figures[name.strip()] = tuple(float(number) for number in value.split("..")) if ".." in value else float(value)
                 except ValueError:
                     raise CrossingError(f"{bench}: figure {pair!r} is not a number") from None
         elif line.startswith("row "):
@@ -83,13 +84,18 @@ def run(bench, crossing, commit):
     output = done.stdout + done.stderr
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / f"build/crossing-{bench}-{key}.log").write_text(output)
+    return result(bench, output, done.returncode, commit)
+
+
+def result(bench, output, code, commit):
+    """What one run gave; signoff sim exits 1 when a row is missed, which is a figure, not a failed run."""
     try:
         figures, rows = parse(bench, output)
     except CrossingError as error:
         last = [line for line in output.strip().split("\n") if line.strip()][-1:] or ["no output"]
         return {"commit": commit, "error": f"{error} ({last[0][:160]})"}
-    if done.returncode != 0:
-        return {"commit": commit, "figures": figures, "rows": rows, "error": f"exit code {done.returncode}"}
+    if code != 0 and not any(verdict == "missed" for _, verdict, _ in rows):
+        return {"commit": commit, "figures": figures, "rows": rows, "error": f"exit code {code}"}
     return {"commit": commit, "figures": figures, "rows": rows}
 
 
@@ -141,6 +147,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--benches", nargs="+", help="run only these; the others come from the last record")
+    parser.add_argument("--reread", action="store_true", help="read the last runs' logs again, and run nothing")
     args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -154,10 +161,22 @@ def main():
         if not RECORD.exists():
             raise CrossingError(f"{RECORD} holds no earlier runs; run every bench first")
         results = {tuple(key.split("@")): value for key, value in json.loads(RECORD.read_text()).items()}
-    jobs = [(bench, crossing) for bench in (args.benches or benches) for crossing in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        found = list(pool.map(lambda job: run(*job, commit), jobs))
-    results.update({(bench, crossing[0]): result for (bench, crossing), result in zip(jobs, found)})
+    if args.reread:
+        if not RECORD.exists():
+            raise CrossingError(f"{RECORD} holds no earlier runs")
+        record = json.loads(RECORD.read_text())
+        for bench in benches:
+            for key, *_ in CROSSINGS:
+                log = ROOT / f"build/crossing-{bench}-{key}.log"
+                if not log.exists():
+                    raise CrossingError(f"{log} does not exist")
+                # the exit code is not in the log, so a run that printed no missed row reads as passed
+                results[(bench, key)] = result(bench, log.read_text(), 0, record.get(f"{bench}@{key}", {}).get("commit", "unknown"))
+    else:
+        jobs = [(bench, crossing) for bench in (args.benches or benches) for crossing in CROSSINGS]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            found = list(pool.map(lambda job: run(*job, commit), jobs))
+        results.update({(bench, crossing[0]): result for (bench, crossing), result in zip(jobs, found)})
     missing = [f"{bench} at {c[0]}" for bench in benches for c in CROSSINGS if (bench, c[0]) not in results]
     if missing:
         raise CrossingError(f"no result for {', '.join(missing)}")

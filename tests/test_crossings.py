@@ -21,6 +21,17 @@ def test_figures_and_rows_are_read():
     assert rows == [("pump_mismatch", "met", "0.0361 %"), ("icp_r1_error", "missed", "23.5 %")]
 
 
+def test_a_figure_printed_more_than_once_is_a_range():
+    text = OUTPUT.replace("icp_r1_error_pct=3.9043", "bw_mhz=6.8196..11.709")
+    assert crossings.parse("pump_dc", text)[0]["bw_mhz"] == (6.8196, 11.709)
+
+
+def test_a_missed_row_is_a_figure_and_a_silent_failure_is_not():
+    assert "error" not in crossings.result("pump_dc", OUTPUT, 1, "abc")
+    assert "error" in crossings.result("pump_dc", OUTPUT.replace("missed on", "met on"), 1, "abc")
+    assert "error" in crossings.result("pump_dc", "Traceback: something broke\n", 1, "abc")
+
+
 def test_a_row_that_was_not_measured_is_a_miss():
     text = OUTPUT.replace("row icp_r1_error, missed on the schematic: 23.5 % (at most 15) at ss temp=-40.0",
                           "row icp_r1_error, not measured: the bench printed no icp_r1_error_pct")
