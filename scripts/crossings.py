@@ -84,10 +84,10 @@ def run(bench, crossing, commit):
     output = done.stdout + done.stderr
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / f"build/crossing-{bench}-{key}.log").write_text(output)
-    return result(bench, output, done.returncode, commit)
+    return outcome(bench, output, done.returncode, commit)
 
 
-def result(bench, output, code, commit):
+def outcome(bench, output, code, commit):
     """What one run gave; signoff sim exits 1 when a row is missed, which is a figure, not a failed run."""
     try:
         figures, rows = parse(bench, output)
@@ -171,7 +171,7 @@ def main():
                 if not log.exists():
                     raise CrossingError(f"{log} does not exist")
                 # the exit code is not in the log, so a run that printed no missed row reads as passed
-                results[(bench, key)] = result(bench, log.read_text(), 0, record.get(f"{bench}@{key}", {}).get("commit", "unknown"))
+                results[(bench, key)] = outcome(bench, log.read_text(), 0, record.get(f"{bench}@{key}", {}).get("commit", "unknown"))
     else:
         jobs = [(bench, crossing) for bench in (args.benches or benches) for crossing in CROSSINGS]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -27,9 +27,9 @@ def test_a_figure_printed_more_than_once_is_a_range():
 
 
 def test_a_missed_row_is_a_figure_and_a_silent_failure_is_not():
-    assert "error" not in crossings.result("pump_dc", OUTPUT, 1, "abc")
-    assert "error" in crossings.result("pump_dc", OUTPUT.replace("missed on", "met on"), 1, "abc")
-    assert "error" in crossings.result("pump_dc", "Traceback: something broke\n", 1, "abc")
+    assert "error" not in crossings.outcome("pump_dc", OUTPUT, 1, "abc")
+    assert "error" in crossings.outcome("pump_dc", OUTPUT.replace("missed on", "met on"), 1, "abc")
+    assert "error" in crossings.outcome("pump_dc", "Traceback: something broke\n", 1, "abc")
 
 
 def test_a_row_that_was_not_measured_is_a_miss():

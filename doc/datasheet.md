@@ -29,6 +29,10 @@ Each block's shortest bench at the four crossings, one `signoff sim` run each (c
 | divider | divider_count | 0 periods | 0 periods | 0 periods | 0 periods |
 | divider | divider_duty | 0.7086 % (missed) | 0.3025 % | 0.4082 % | 0.2781 % |
 | divider | divider_monitor | 0 periods | 0 periods | 0 periods | 0 periods |
+| model | bandwidth_low | 6.8196 MHz | 6.9614 MHz | 6.7904 MHz | 8.7368 MHz |
+| model | bandwidth_high | 11.709 MHz | 8.7246 MHz | 8.7184 MHz | 10.258 MHz |
+| model | phase_margin | 61.107 deg | 61.806 deg | 62.103 deg | 62.875 deg |
+| model | lock_time | 0.572 us | 0.248 us | 0.256 us | 0.548 us |
 | noise | jitter | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
 | noise | jitter_stretch | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
 | pfd_flow | detector_transitions | 0 transitions | 0 transitions | 0 transitions | 0 transitions |
@@ -41,13 +45,5 @@ Each block's shortest bench at the four crossings, one `signoff sim` run each (c
 | vco | band_overlap | 13.243 % | 13.036 % | 14.609 % | 16.494 % |
 
 Benches by block and the commit of their runs: divider for div23, div_out (4738447); model for loop_filter (4738447); noise for vmon (4738447); pfd_flow for ref_buffer, pfd_kikkert (4738447); pump_dc for cp_steer, cp_buffer, bias_cgm (4738447); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
-
-Runs that failed:
-
-- divider at ss, -40 °C, 0.665 V: exit code 1
-- model at ss, -40 °C, 0.665 V: model: figure 'bw_mhz=6.8196..11.709' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ss-cold.sim.model/spec)
-- model at ff, 125 °C, 0.665 V: model: figure 'bw_mhz=6.9614..8.7246' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ff-hot-low.sim.model/spec)
-- model at ss, passives -20 %: model: figure 'bw_mhz=6.7904..8.7184' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ss-passives-low.sim.model/spec)
-- model at ff, passives +20 %: model: figure 'bw_mhz=8.7368..10.258' is not a number (Not a sign-off. Schematic of cp_steer, cp_buffer, loop_filter, v2i, ring and 4 more; runs in build/signoff/vesra-x-ff-passives-high.sim.model/spec)
 
 <!-- end of crossings -->
