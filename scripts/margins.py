@@ -66,6 +66,15 @@ def values(path):
     return found
 
 
+def combined(paths):
+    """values() of several files, a later file's row at a corner replacing an earlier one's, so that a
+    bench run again alone takes the place of its figures in the whole run."""
+    found = {}
+    for path in paths:
+        found.update(values(path))
+    return found
+
+
 def worst(found, name, corner, low, high):
     """The value nearest its limit at a corner, or None where the row was not measured there."""
     numbers = found.get((name, corner))
@@ -115,13 +124,14 @@ def written_into(text, section):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("base", type=Path, help="values.csv of the run on the 0.15 fF set")
-    parser.add_argument("doubled", type=Path, help="values.csv of the run on the 0.3 fF set")
+    parser.add_argument("--base", type=Path, nargs="+", required=True,
+                        help="values.csv of the runs on the 0.15 fF set, later ones replacing earlier ones")
+    parser.add_argument("--doubled", type=Path, nargs="+", required=True, help="the same on the 0.3 fF set")
     parser.add_argument("--names", nargs=2, default=("the CI run", "the wire-load run"),
                         help="how the datasheet names the two runs")
     args = parser.parse_args()
     spec = rows(ROOT / "signoff/vesra.limits.toml", ROOT / "signoff/vesra.toml")
-    section = table(spec, values(args.base), values(args.doubled), args.names)
+    section = table(spec, combined(args.base), combined(args.doubled), args.names)
     DATASHEET.write_text(written_into(DATASHEET.read_text(), section))
 
 

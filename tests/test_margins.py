@@ -66,3 +66,11 @@ def test_the_project_rows_are_read():
     spec = margins.rows(margins.ROOT / "signoff/vesra.limits.toml", margins.ROOT / "signoff/vesra.toml")
     names = [row[0] for row in spec]
     assert "range_low" in names and "divider_duty" in names and len(names) == len(set(names))
+
+
+def test_a_later_run_replaces_only_its_own_rows(tmp_path):
+    whole = write(tmp_path, "whole.csv", CSV)
+    again = write(tmp_path, "again.csv", "row,where,value,unit,netlist\nrange_low,ss,2.2,GHz,schematic\n")
+    found = margins.combined([whole, again])
+    assert found[("range_low", "ss")] == [2.2] and found[("range_low", "tt")] == [2.4]
+    assert margins.combined([again, whole])[("range_low", "ss")] == [2.0]
