@@ -13,8 +13,9 @@ DATASHEET = ROOT / "doc/datasheet.md"
 BEGIN = "<!-- margins: written by scripts/margins.py, do not edit -->"
 END = "<!-- end of margins -->"
 CORNERS = ("tt", "ss", "ff")
-# figures that do not come from a transistor bench
-SOURCES = {"model": "model", "logic": "logic", "flow": "flow"}
+# where a bench's figures come from, where that is not the transistor schematics alone
+SOURCES = {"model": "model", "ramp": "model with the RTL", "noise": "estimate", "logic": "RTL and model",
+           "settle": "schematic, behavioural oscillator and divider", "flow": "flow"}
 
 
 class MarginError(RuntimeError):

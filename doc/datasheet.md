@@ -22,7 +22,7 @@ uses comes from the oscillator bench on the same set.
 
 <!-- crossings: written by scripts/crossings.py (make crossings), do not edit -->
 
-Each block's shortest bench at the four crossings, one `signoff sim` run each (commit 4738447; the runs of each bench are listed below), on the schematic netlists with the 0.15 fF wire loads. A figure marked (missed) fails its row there.
+Each block's shortest bench at the four crossings, one `signoff sim` run each (commit 4738447, ec60275; the runs of each bench are listed below), on the schematic netlists with the 0.15 fF wire loads. A figure marked (missed) fails its row there.
 
 | Bench | Row | ss, -40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, passives -20 % | ff, passives +20 % |
 |---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Each block's shortest bench at the four crossings, one `signoff sim` run each (c
 | model | bandwidth_high | 11.709 MHz | 8.7246 MHz | 8.7184 MHz | 10.258 MHz |
 | model | phase_margin | 61.107 deg | 61.806 deg | 62.103 deg | 62.875 deg |
 | model | lock_time | 0.572 us | 0.248 us | 0.256 us | 0.548 us |
-| noise | jitter | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
-| noise | jitter_stretch | 2.7765 ps | 2.2846 ps | 2.7293 ps | 1.908 ps |
+| noise | jitter | 2.7809 ps | 2.2886 ps | 2.7356 ps | 1.9104 ps |
+| noise | jitter_stretch | 2.7809 ps | 2.2886 ps | 2.7356 ps | 1.9104 ps |
 | pfd_flow | detector_transitions | 0 transitions | 0 transitions | 0 transitions | 0 transitions |
 | pfd_flow | detector_glitches | 0 glitches | 0 glitches | 0 glitches | 0 glitches |
 | pfd_flow | detector_settle | 129.4 ps | 112.4 ps | 159.1 ps | 83.1 ps |
@@ -44,6 +44,6 @@ Each block's shortest bench at the four crossings, one `signoff sim` run each (c
 | vco | range_high | 5.7852 GHz | 6.8008 GHz | 5.3788 GHz | 9.0031 GHz |
 | vco | band_overlap | 13.243 % | 13.036 % | 14.609 % | 16.494 % |
 
-Benches by block and the commit of their runs: divider for div23, div_out (4738447); model for loop_filter (4738447); noise for vmon (4738447); pfd_flow for ref_buffer, pfd_kikkert (4738447); pump_dc for cp_steer, cp_buffer, bias_cgm (4738447); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
+Benches by block and the commit of their runs: divider for div23, div_out (4738447); model for loop_filter (4738447); noise for vmon (ec60275); pfd_flow for ref_buffer, pfd_kikkert (4738447); pump_dc for cp_steer, cp_buffer, bias_cgm (4738447); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
 
 <!-- end of crossings -->
