@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname nfn=@nfn nfp=@nfp"
+template="name=x1 nfn=1 nfp=1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -60 0 -60 {}
+L 4 -40 60 0 60 {}
+L 4 -40 -60 -40 60 {}
+A 4 0 0 60 270 180 {}
+A 4 65 0 5 0 360 {}
+L 4 -60 -40 -40 -40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
+L 4 -60 40 -40 40 {}
+L 4 70 0 80 0 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=A dir=in}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=B dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=C dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=D dir=in}
+B 5 -62.5 37.5 -57.5 42.5 {name=E dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=Y dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {A} -36 -45 0 0 0.1 0.1 {}
+T {B} -36 -25 0 0 0.1 0.1 {}
+T {C} -36 -5 0 0 0.1 0.1 {}
+T {D} -36 15 0 0 0.1 0.1 {}
+T {E} -36 35 0 0 0.1 0.1 {}
+T {@name} 5 -80 0 0 0.15 0.15 {}
+T {@nfn/@nfp} 5 65 0 0 0.1 0.1 {}
+T {A next to Y} -40 72 0 0 0.1 0.1 {}
