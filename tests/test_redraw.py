@@ -14,12 +14,13 @@ BEFORE = ROOT / "tests/cases/cells_before"
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
 KIT_DEVICES = [f"{kind}mos_{flavour}" for kind in "np" for flavour in ("rvt", "lvt", "slvt", "sram")]
 
-# Sizes compare exactly, and parallel devices stay separate devices, so a split or merged device is a change
+# Sizes compare exactly, and parallel devices stay separate devices, so a split or merged device is a change.
+# netgen goes on past an error in a setup file, so compare() fails when the log reports one.
 SETUP = """
 foreach model {%s} {
   foreach circuit {-circuit1 -circuit2} {
-    if {[lsearch [cell list $circuit] $model] >= 0} {
-      permute "$circuit $model" 1 3
+    if {[lsearch [cells list -all $circuit] $model] >= 0} {
+      permute "$circuit $model" drain source
       property "$circuit $model" parallel none
       property "$circuit $model" series none
       property "$circuit $model" tolerance {nfin 0} {l 0}
@@ -129,8 +130,10 @@ def compare(cell, before, after, folder):
     before, after = folder / "before.spice", folder / "after.spice"
     report = folder / f"{cell}.out"
     report.unlink(missing_ok=True)
-    subprocess.run(["netgen", "-batch", "lvs", f"{before.name} {cell}", f"{after.name} {cell}", "setup.tcl", report.name],
-                   cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["netgen", "-batch", "lvs", f"{before.name} {cell}", f"{after.name} {cell}", "setup.tcl", report.name],
+                          cwd=folder, capture_output=True, text=True, timeout=300)
+    if "errors reading the setup file" in done.stdout + done.stderr:
+        raise CompareError(f"netgen could not read the comparison setup: {(done.stdout + done.stderr).strip()[-300:]}")
     if not report.exists():
         raise CompareError(f"netgen wrote no report for {cell}")
     text = report.read_text()
@@ -212,6 +215,17 @@ def test_gates_placed_as_symbols_match_at_their_instance_sizes(tmp_path):
     assert compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", resized), tmp_path) is not None
     defaulted = GATES.replace("inv nfn=2 nfp=3", "inv nfp=3")
     assert compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", defaulted), tmp_path) is not None
+
+
+def test_source_and_drain_may_be_swapped(tmp_path):
+    swapped = CELL.replace("M2 B A VDD VDD", "M2 VDD A B VDD")
+    assert compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", swapped), tmp_path) is None
+
+
+def test_a_setup_that_netgen_can_not_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "SETUP", "no_such_command\n")
+    with pytest.raises(CompareError, match="setup"):
+        compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", CELL), tmp_path)
 
 
 def test_a_missing_netlist_or_garbled_report_fails(tmp_path):
