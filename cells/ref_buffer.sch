@@ -4,56 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {Reference buffer, four inverters, last pair as in div_out} -500 -130 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=REF}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=R}
-C {asap7/nfet.sym} 200 0 0 0 {name=MAN model=nmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input stage, light load on REF} 180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 700 0 0 0 {name=MAP model=pmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {input stage, light load on REF} 680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1200 0 0 0 {name=MBN model=nmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {restores the edge from the pad} 1180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1700 0 0 0 {name=MBP model=pmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {restores the edge from the pad} 1680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2200 0 0 0 {name=MCN model=nmos_rvt nfin=4 l=20n}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l17 sig_type=std_logic lab=rc}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l18 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {matches div_out output stage} 2180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2700 0 0 0 {name=MCP model=pmos_rvt nfin=4 l=20n}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l21 sig_type=std_logic lab=rc}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {matches div_out output stage} 2680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3200 0 0 0 {name=MDN model=nmos_rvt nfin=4 l=20n}
-C {devices/lab_pin.sym} 3220 -30 0 0 {name=l25 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l26 sig_type=std_logic lab=rc}
-C {devices/lab_pin.sym} 3220 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {matches div_out output stage} 3180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3700 0 0 0 {name=MDP model=pmos_rvt nfin=4 l=20n}
-C {devices/lab_pin.sym} 3720 -30 0 0 {name=l29 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l30 sig_type=std_logic lab=rc}
-C {devices/lab_pin.sym} 3720 30 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3720 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {matches div_out output stage} 3680 45 0 0 0.2 0.2 {}
+T {Reference buffer, four inverters, last pair as in div_out} -100 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 0 -160 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 -120 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=REF}
+C {devices/opin.sym} 1000 0 0 0 {name=p4 lab=R}
+N 0 0 160 0 {}
+C {gates/inv.sym} 200 0 0 0 {name=xa nfn=2 nfp=2 l=20n}
+T {input stage, light load on REF} 150 45 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
+N 240 0 360 0 {}
+C {devices/lab_wire.sym} 300 0 0 0 {name=l3 sig_type=std_logic lab=ra}
+C {gates/inv.sym} 400 0 0 0 {name=xb nfn=2 nfp=2 l=20n}
+T {restores the edge from the pad} 350 45 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 440 0 560 0 {}
+C {devices/lab_wire.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=rb}
+C {gates/inv.sym} 600 0 0 0 {name=xc nfn=4 nfp=4 l=20n}
+T {matches div_out output stage} 550 45 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
+N 640 0 760 0 {}
+C {devices/lab_wire.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=rc}
+C {gates/inv.sym} 800 0 0 0 {name=xd nfn=4 nfp=4 l=20n}
+T {matches div_out output stage} 750 45 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
+N 840 0 1000 0 {}
+T {Operating point at tt (build/op/op.sp on the netlist at commit 4e221a6, driving pfd_kikkert's R input)} -100 200 0 0 0.2 0.2 {}
+T {REF low: ra 0.70 V, rb 0 V, rc 0.70 V, R 0 V, I(VDD) 1.0 nA} -100 230 0 0 0.2 0.2 {}
+T {REF high: I(VDD) 1.0 nA. Supply charge 2.0 fC per REF rise, 0.9 fC per REF fall} -100 260 0 0 0.2 0.2 {}
