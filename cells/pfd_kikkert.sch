@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 1700 2445 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 2505 0 0 {name=l139 sig_type=std_logic lab=VSS}
 N 1740 2475 2600 2475 {}
 
-T {Operating point at tt (build/op/op.sp on the netlist at commit 4e221a6, 3 fF on PD and PDB, 1 fF on LOCK)} 2000 -300 0 0 0.2 0.2 {}
+T {Operating point from a transient at tt on the netlist at commit 4e221a6, 3 fF on PD and PDB, 1 fF on LOCK (see the cell note)} 2000 -300 0 0 0.2 0.2 {}
 T {Reset (RSTB low, R = V = 0): F 0 V, G 0.70 V, H 0.70 V, PD 0.70 V, PDB 0 V, LOCK 0.70 V, I(VDD) 14 nA} 2000 -270 0 0 0.2 0.2 {}
 T {Quiescent I(VDD) in lock: state 5 15 nA, state 2 39 nA, state 7 29 nA, state 4 40 nA} 2000 -240 0 0 0.2 0.2 {}
 T {Supply charge per edge in lock: V rise 7.4 fC, R rise 6.9 fC, V fall 9.2 fC, R fall 8.6 fC} 2000 -210 0 0 0.2 0.2 {}

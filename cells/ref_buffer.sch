@@ -33,6 +33,6 @@ T {matches div_out output stage} 750 45 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N 840 0 1000 0 {}
-T {Operating point at tt (build/op/op.sp on the netlist at commit 4e221a6, driving pfd_kikkert's R input)} -100 200 0 0 0.2 0.2 {}
+T {Operating point from a transient at tt on the netlist at commit 4e221a6, driving pfd_kikkert (see the cell note)} -100 200 0 0 0.2 0.2 {}
 T {REF low: ra 0.70 V, rb 0 V, rc 0.70 V, R 0 V, I(VDD) 1.0 nA} -100 230 0 0 0.2 0.2 {}
-T {REF high: I(VDD) 1.0 nA. Supply charge 2.0 fC per REF rise, 0.9 fC per REF fall} -100 260 0 0 0.2 0.2 {}
+T {REF high: ra 0 V, rb 0.70 V, rc 0 V, R 0.70 V, I(VDD) 1.0 nA. Supply charge 2.0 fC per REF rise, 0.9 fC per REF fall} -100 260 0 0 0.2 0.2 {}

@@ -82,40 +82,117 @@ The cell is drawn directly from factored forms of these equations. Factoring onl
 hazard covers are kept:
 
 ```
+F    = H&R&V # F&(!H # V # R)
+G    = !H&R&!V # G&(!V # R # H)
 H    = !R&!V&(H # G # F) # R&V&(!F # !G # H) # !F&G&H&(R # !V) # F&!G&H&(V # !R)
 LOCK = R&(!G&V # F&!V # F&!G) # !R&(!F&G # G&!V # !F&V) # !F&!G&V # F&G&!V
 ```
 
-Every product is an OAI or NAND gate and every sum is a NAND, with RSTB entered in the last gate of each
-variable (an AOI21 with RST for F, a NAND3 for G and a NAND5 for H). Inverters give !R, !V, !F, !G and !H.
-PD is taken from H through two inverters, and PDB through an always-on pass gate and one inverter, so both
-see two stages. A weak inverter pair (nfin 1, l 40n) between them aligns the crossings. The cell has 166
-transistors.
+Every product is one term gate, which gives its complement (fa = !(H&R&V)), and every sum is one NAND of the
+term gates, with RSTB entered in the last gate of each variable (an AOI21 with RST for F, a NAND3 for G and a
+NAND5 for H). The schematic places the gates of cells/gates and has one row for each variable, with the
+product that each term gate makes written beside it, so the rows read like the equations above. Inverters
+give !R, !V, !F, !G and !H (nets RB, VB, FB, GB, HB). PD is taken from H through two inverters, and PDB
+through an always-on pass gate and one inverter, so both see two stages. A weak inverter pair (nfin 1, l 40n)
+between them aligns the crossings. The cell has 166 transistors in 30 gates.
+
+| Net | Gate | Inputs A to E | nfn/nfp | Product or use |
+|---|---|---|---|---|
+| fa | nand3 | H R V | 3/2 | H&R&V |
+| fc | oai31 | HB V R F | 2/2 | F&(!H # V # R) |
+| F | aoi21 | fa fc RST | 2/3 | sum, 0 in reset |
+| ga | nand3 | HB R VB | 3/2 | !H&R&!V |
+| gc | oai31 | VB R H G | 2/2 | G&(!V # R # H) |
+| G | nand3 | ga gc RSTB | 3/2 | sum, 1 in reset |
+| ha | oai311 | H G F RB VB | 3/3 | !R&!V&(H # G # F) |
+| hc | oai311 | FB GB H R V | 3/3 | R&V&(!F # !G # H) |
+| hd | oai2111 | R VB FB G H | 3/2 | !F&G&H&(R # !V) |
+| he | oai2111 | V RB F GB H | 3/2 | F&!G&H&(V # !R) |
+| H | nand5 | ha hc hd he RSTB | 8/2 | sum, 1 in reset |
+| la | aoai222 | R GB V F VB | 2/2 | R&(!G&V # F&!V # F&!G) |
+| lc | aoai222_dbtop | RB G VB FB V | 2/2 | !R&(!F&G # G&!V # !F&V) |
+| ld | nand3 | FB GB V | 2/2 | !F&!G&V |
+| le | nand3 | F G VB | 2/2 | F&G&!V |
+| lk | nand4 | la lc ld le | 3/2 | raw LOCK |
+| lf, LOCK | inv, l 80n | lk, lf | 1/1 | slow stages |
+| RB, FB, GB, HB | inv | R, F, G, H | 2/2 | literals |
+| VB | inv | V | 3/2 | literal, fast fall for H |
+| RST | inv | RSTB | 1/1 | reset only |
+| pn, PD | inv | H, pn | 2/2, 3/3 | PD stages |
+| pt, PDB | tgate (B = VDD, C = VSS), inv | H, pt | 2/2, 3/3 | PDB stages |
+
+The gate's stack order is part of the circuit: input A is next to the output in every NAND, and the pull-up
+order of the two LOCK gates differs (aoai222 and aoai222_dbtop), because that is how the cell was built and sized. Every
+gate output keeps its net name, and the literals and state variables, which fan out to many gates, are joined
+by labels.
+
+## Sizing
 
 H rises through one parallel PMOS but falls through its five-high NMOS stack, and PD rises on R edges and
-falls on V edges in lock. The H stack therefore has 8 fins and the !V inverter a 3-fin NMOS, which brings the
-two delays within about 5 ps of each other at tt (R to PD 71 ps, V to PD 73 to 80 ps).
+falls on V edges in lock. In the first cut the stack had 4 fins and V edges reached PD about 28 ps after R
+edges (95 ps against 67 ps at tt), which moves the lock point by the same amount against a budget of 10 ps
+for detector and buffer skew. The H stack therefore has 8 fins and the !V inverter a 3-fin NMOS, which brings
+the two delays within about 10 ps of each other at tt. The operating-point run below gives R to PD
+71 ps on both R edges and V to PD 80 ps on V's rise and 73 ps on its fall, measured from the detector pins. A trial that
+also weakened the H pull-up and skewed the PD inverters overshot, making V edges 38 ps faster, and was
+dropped.
 
 LOCK leaves the NAND4 through two slow inverters (nfin 1, l 80n). When R and V change within one state step of
 each other, the second edge can reach the LOCK gate while a state variable is still moving, and the raw flag
-can pulse for about one gate delay. The behavioural model shows the same pulses (`check_near()`), and no
+can pulse for about one gate delay. At ss the first cut showed such a pulse from state 1 with R leading V by
+20 ps (LOCK to 0.47 V for about 30 ps). The behavioural model shows the same pulses (`check_near()`), and no
 state assignment among the 258 avoids them. The slow stages remove pulses that short, and they are still far
-faster than the quarter reference period that a real loss of lock lasts.
+faster than the quarter reference period that a real loss of lock lasts. PD has no such pulses.
+
+The term gates that feed back a state variable (fc, gc) and the LOCK terms are at minimum size. The three-high
+stacks of fa and ga have 3 fins.
+
+## Operating point
+
+From a transient of the netlist at tt (commit 4e221a6, schematic) with R and V driven through ref_buffer as
+in pfd_flow, 3 fF on PD and PDB and 1 fF on LOCK. The deck holds RSTB low for 1 ns, then runs the forward
+sequence twice with 1 ns between edges. Charges are integrated over 0.9 ns after each edge of the second
+cycle.
+
+| Condition | State | F G H | PD PDB LOCK | I(VDD) |
+|---|---|---|---|---|
+| reset, R = V = 0 | 5 | 0 1 1 | 1 0 1 | 14 nA |
+| RSTB high, R = V = 0 | 5 | 0 1 1 | 1 0 1 | 15 nA |
+| V high | 2 | 0 0 0 | 0 1 1 | 39 nA |
+| R and V high | 7 | 1 0 1 | 1 0 1 | 29 nA |
+| R high | 4 | 1 1 0 | 0 1 1 | 40 nA |
+
+| Edge in lock | Supply charge |
+|---|---|
+| V rises (5 to 2) | 7.4 fC |
+| R rises (2 to 7) | 6.9 fC |
+| V falls (7 to 4) | 9.2 fC |
+| R falls (4 to 5) | 8.6 fC |
+
+One reference period in lock therefore draws 32 fC, which is 8 uA or 5.6 uW at 250 MHz and 0.7 V.
 
 ## Timing
 
-Measured with `signoff sim signoff/vesra.toml pfd_flow --corner CORNER` on the schematic. Settling runs from
-the last input edge at the detector pins to the last mid-rail crossing of F, G, H, PD, PDB or LOCK.
-
-| Corner | Wrong transitions | Glitches | Worst settling |
-|---|---|---|---|
-| tt | 0 | 0 | 111 ps |
-| ss | 0 | 0 | 159 ps |
-| ff | 0 | 0 | 83 ps |
-
-The bench drives 241 steps: every one of the 24 transitions (each from a walk through the table), and from
+pfd_flow drives 241 steps: every one of the 24 transitions (each from a walk through the table), and from
 every state R and V together, each leading by 5 ps and by 20 ps, after a reset and a walk to that state. A
-near-coincident step may end in the state of either order of its edges.
+near-coincident step may end in the state of either order of its edges. Settling runs from the last input
+edge at the detector pins to the last mid-rail crossing of F, G, H, PD, PDB or LOCK.
+
+| Run | Corner | Wrong transitions | Glitches | Worst settling | CPU |
+|---|---|---|---|---|---|
+| CI at 5ee15f1, schematic drawn device by device | tt | 0 | 0 | 111.3 ps | 69 s |
+| CI at 5ee15f1, schematic drawn device by device | ss | 0 | 0 | 159.1 ps | 67 s |
+| CI at 5ee15f1, schematic drawn device by device | ff | 0 | 0 | 83.1 ps | 68 s |
+| `signoff sim` at 023cf1b, drawn device by device | tt | 0 | 0 | 111.3 ps | 66 s |
+| `signoff sim` at 8d7c04e, drawn from gates | tt | 0 | 0 | 111.3 ps | 66 s |
+
+The redrawn cell is the same circuit, which the redraw test checks against the earlier netlist by netgen,
+so only tt was run again.
+
+Any deck that holds the detector at ff needs `.option rshunt=1e10`. At ff and -40 C the nodes between series
+devices that are all off get no conductance from the kit's OSDI devices, and ngspice finds no operating point
+(node values nan inside the five-high stack of H). The 10 GOhm shunts carry 70 pA at full swing and change no
+result. pfd_flow also needs a longest step of 2.5 ps, because 5 ps stopped at ff with trouble at node ref.
 
 ## Differences from the printed equations
 
