@@ -36,5 +36,5 @@ must draw the latch from inv and tgate instead.
 The library's test compares each gate, placed at nfn 2 and nfp 3, with the same circuit written out flat by
 netgen, and two placed NAND3 gates at different sizes with their flat circuit. A swapped stack or a size
 taken from the wrong placement fails it. An ngspice operating point at tt of every logic gate in every input
-combination (226 points, nfn = nfp = 2) gave outputs within 3 uV of the right rail, and a transient at tt
+combination (226 points, nfn = nfp = 2) gave outputs within 20 uV of the right rail, and a transient at tt
 showed the latch holding and passing and the pass gate passing (commit 6761ba6, from the schematics).
