@@ -22,6 +22,8 @@ BUFFER_DELAY = 40e-12
 PERIODS = 2
 # 10 ps moves every offset by under 0.2 ps from 5 ps and takes 40 % less CPU; 20 ps stopped at a bench clock edge
 LARGEST_STEP = 10e-12
+# Seed 4 at VT_HI stopped at 10 ps with a timestep too small at node ref; such a run is made again at 5 ps
+SAFE_STEP = 5e-12
 # The recorded period of V starts this long before its rise, where V is low and flat
 LEAD_IN = common.PERIOD / 8
 # The replayed V keeps every recorded sample that a straight line would miss by more than this
@@ -165,6 +167,10 @@ def control_run(name, deck, folder):
     return log
 
 
+def simulate(name, body, signals, stop):
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
+
+
 def simplified(t, v, tolerance):
     """Indices of the samples that keep a piecewise-linear curve within tolerance of every sample.
 
@@ -243,8 +249,7 @@ def first_feedback(seed, subcircuits):
     path, top = drawn(seed, "start", lines, subcircuits)
     vdd = common.vdd()
     stop = RESET + 2.5 * common.PERIOD - LEAD_IN
-    waves = spice.run(f"offset_start_seed{seed}", deck(path, top, [], None, stop), ["v(v)"], stop, step=1e-12,
-                      largest=LARGEST_STEP)
+    waves = simulate(f"offset_start_seed{seed}", deck(path, top, [], None, stop), ["v(v)"], stop)
     rises = measure.crossings(waves["time"], waves["v(v)"], vdd / 2, "rise")
     rises = rises[(rises > RESET + common.PERIOD / 2) & (rises <= RESET + 1.5 * common.PERIOD)]
     if rises.size != 1:
@@ -266,9 +271,8 @@ def run_offset(seed, path, top, vtune, currents, feedback, shift=0.0):
     stop = rises[-1] + 0.1 * period
     source = replay(times, samples, start, int(np.ceil((stop - start) / period)))
     name = f"offset_seed{seed}_v{round(vtune * 1e4):04d}" + ("_check" if shift else "")
-    waves = spice.run(name, deck(path, top, rises, vtune, stop, source),
-                      ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop, step=1e-12,
-                      largest=LARGEST_STEP)
+    waves = simulate(name, deck(path, top, rises, vtune, stop, source),
+                     ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop)
     level = common.vdd() / 2
     start = rises[PERIODS - 1]
     window = (waves["time"] >= start) & (waves["time"] <= start + period)

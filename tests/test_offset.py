@@ -92,3 +92,49 @@ def test_replay_repeats_the_period_with_rises_a_period_apart():
 def test_replay_refuses_a_garbled_period_or_count(times, count, start):
     with pytest.raises(MeasureError):
         offset.replay(times, np.zeros_like(times), start, count)
+
+
+def test_a_run_that_stops_short_is_made_again_at_five_picoseconds(monkeypatch):
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append((step, largest))
+        if len(steps) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.22e-09)")
+        return {"done": True}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert offset.simulate("offset_seed4_v0550", "", [], 9e-9) == {"done": True}
+    assert steps == [(1e-12, 10e-12), (1e-12, 5e-12)]
+
+
+def test_a_run_that_stops_short_twice_fails(monkeypatch):
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.22e-09)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        offset.simulate("offset_seed4_v0550", "", [], 9e-9)
+    assert steps == [10e-12, 5e-12]
+
+
+def test_other_simulator_failures_are_not_retried(monkeypatch):
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        raise spice.SpiceError(f"{name}: ngspice failed (unable to open input file)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError, match="unable to open"):
+        offset.simulate("offset_seed4_v0550", "", [], 9e-9)
+    assert steps == [10e-12]
