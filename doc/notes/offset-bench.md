@@ -111,6 +111,26 @@ In the CI run at commit 5ee15f1, after the pump's enable change, the offset_seed
 into the held-VTUNE run of seed 4 at VT_HI with "timestep too small" at node ref, after seed 3 had given
 72.97 ps at VT_HI and seed 4 84.67 ps at VT_LO, so the bench printed no figure. The same kind of stop met
 seed 1 at ss with the first cut of the enable gates and went away when PD and PDB were moved to the rail
-end of the gate stacks (see the note on the pump's enable). The fix still to make is the retry at a
-smaller step that the divider and cycles benches have (`vesra.spice.run_or_retry`), here at 5 ps in place
-of 10 ps; the row stays in signoff/pending until it is made and the pump's matching is mended.
+end of the gate stacks (see the note on the pump's enable).
+
+Every run of the bench now goes through `vesra.spice.run_or_retry`, as in the divider and cycles benches.
+A run that stops with a timestep too small at 10 ps is made once more at 5 ps, and any other failure, or a
+second stop, still fails the bench. In the run below five of the 21 held-VTUNE runs were made again, and
+every one finished at 5 ps. Note that a retried run reads the duty part about 0.6 ps apart from a 10 ps
+run of the same seed (seed 4 gave -2.05 ps at 5 ps and -2.69 ps at 10 ps).
+
+With the retry, offset_seeds at ss on the schematic at commit bfdcd30 gave the following (ngspice CPU
+427.6 s):
+
+| Seed | VT_LO | Middle | VT_HI |
+|---|---|---|---|
+| 2 | 42.82 ps | 40.70 ps | 60.28 ps |
+| 3 | 63.17 ps | 50.28 ps | 72.97 ps |
+| 4 | 84.67 ps | 77.42 ps | 89.76 ps |
+| 5 | 29.84 ps | 42.76 ps | 34.89 ps |
+| 6 | -28.11 ps | -26.08 ps | -35.94 ps |
+| 7 | 24.24 ps | 18.11 ps | 21.86 ps |
+| 8 | 16.47 ps | 10.16 ps | 1.71 ps |
+
+The row read 89.76 ps (seed 4, VT_HI, pump part 81.00 ps). The pump's arrays were then resized, as the
+note on the pump arrays' matching describes.
