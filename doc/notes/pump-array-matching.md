@@ -103,7 +103,10 @@ offset_seeds took 17 min 57 s of wall time, so its time-out went from 17 to 30 m
 2 to 5 minutes. The loop, cycles, settle, ramp, noise, pump and model benches also carry the pump and were
 not rerun, so their run times and time-outs are not checked.
 
-The matching budget is still not met at tt. The DC script at tt (27 C, 0.7 V, seeds 1 to 40) gives a
-spread at the middle of the window of 5.03 % with 256 instances against 6.50 % before, that is 25 ps
-against 20 ps. At ss it gives 4.18 % (21 ps) against 5.51 % before. The OTA's offset is still the largest single
-share at VT_HI, and a smaller OTA offset (more instances in its input pair and loads) is the next step.
+## Still open
+
+The matching budget is still not met. The DC script at tt (27 C, 0.7 V, seeds 1 to 40) gives a spread at
+the middle of the window of 5.03 % with 256 instances against 6.50 % before, that is 25 ps against 20 ps.
+At ss it gives 4.18 % (21 ps) against 5.51 % before. The arrays are now the larger share (3.9 % at ss) and
+the OTA adds 2.5 % at VT_HI. More instances would close it at a further cost in simulation time, and a
+smaller OTA offset (more instances in its input pair and loads) would take the rest at the window edges.
