@@ -1,8 +1,12 @@
 # Pump arrays sized for matching
 
-The pump's four current arrays (MUP and MDN at the output, MPM and MND in the replica) now have 256
-instances each, and the UP reference MREF has 33. The unit device is unchanged (pmos_lvt at l = 1 um,
-nmos_slvt at l = 2 um, one fin). Before, the arrays had 64 instances and MREF had 8.
+This is an attempt at the offset_seeds row that was measured and not taken into the design yet. It gave
+the pump's four current arrays (MUP and MDN at the output, MPM and MND in the replica) 256 instances each,
+and the UP reference MREF 33, against 64 and 8 in the design. The unit device was unchanged (pmos_lvt at
+l = 1 um, nmos_slvt at l = 2 um, one fin). The design keeps 64 and 8 for now, because every transistor
+bench that holds the pump would run two to five times longer (see Cost) and the loop, cycles and settle
+benches were not run with it. The attempt was made on branch commits 9e498a7 and 70e2b7c, whose cp_steer
+differs from the design only in the five instance counts.
 
 ## Cause
 
@@ -99,9 +103,10 @@ duty part about 0.6 ps apart from the 10 ps runs, which is the size of the margi
 
 ## Cost
 
-offset_seeds took 17 min 57 s of wall time, so its time-out went from 17 to 30 minutes, and pump_dc's from
-2 to 5 minutes. The loop, cycles, settle, ramp, noise, pump and model benches also carry the pump and were
-not rerun, so their run times and time-outs are not checked.
+offset_seeds took 17 min 57 s of wall time, against its 17 minute time-out, and pump_dc rose from 20 s to
+99 s. The loop, cycles, settle, ramp, noise, pump and model benches also carry the pump and were not run
+with the larger arrays. The loop bench already takes 40 minutes of CPU at tt and cycles 34 minutes at ff,
+so the arrays wait until those benches' run times are brought down.
 
 ## Still open
 
