@@ -291,3 +291,8 @@ C {devices/lab_pin.sym} 1120 440 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {drives 4 gates} 1130 464 0 0 0.15 0.15 {}
 N 1120 470 1120 760 {}
 N 1120 390 1240 390 {}
+T {Operating point at tt, first cell of the chain at N = 16} 1750 -440 0 0 0.2 0.2 {}
+T {I(VDD) 8.8 uA with a 5 GHz clock on CKI} 1750 -400 0 0 0.2 0.2 {}
+T {I(VDD) 151 nA 4 ns after CKI stops low} 1750 -370 0 0 0.2 0.2 {}
+T {held state: a_x 0.70 V, a_y 0.70 V, a_q 0.00 V, a_qb 0.70 V, CKO 0.00 V} 1750 -340 0 0 0.2 0.2 {}
+T {b_x 0.70 V, b_y 0.70 V, modb 0.46 V (floating), MODO 0.00 V} 1750 -310 0 0 0.2 0.2 {}

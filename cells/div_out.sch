@@ -636,3 +636,9 @@ N 3270 1800 2420 1800 {}
 N 2420 1800 2420 1880 {}
 N 2420 1880 2440 1880 {}
 C {devices/lab_wire.sym} 2840 1800 0 0 {name=l231 sig_type=std_logic lab=f3b}
+T {Operating point at tt, N = 16} 2100 -280 0 0 0.2 0.2 {}
+T {I(VDD) 5.6 uA with a 5 GHz clock on CK} 2100 -240 0 0 0.2 0.2 {}
+T {I(VDD) 39 nA 4 ns after CK stops low} 2100 -210 0 0 0.2 0.2 {}
+T {held state: t 0.00 V, tb 0.70 V, t_a 0.70 V, t_s 0.70 V, f1 0.00 V, f2 0.70 V, FB_MON 0.00 V} 2100 -180 0 0 0.2 0.2 {}
+T {cb 0.70 V, c 0.00 V, eb 0.70 V, e 0.00 V, P0 0.00 V, P1 0.00 V, EXTB 0.00 V} 2100 -150 0 0 0.2 0.2 {}
+T {vr 0.54 V (floating), vrb 0.00 V, f_x 0.14 V (floating), vf 0.00 V, vpre 0.00 V, V 0.70 V} 2100 -120 0 0 0.2 0.2 {}
