@@ -10,4 +10,4 @@ the same counts and duty to four digits), but the offset at ss with seed 1 moved
 Nothing in the cell needs fixing. Figures of the offset and offset_seeds benches from before the gate cells
 are not comparable seed by seed with later ones, and the same will happen in the detector when it is placed
 from gates. Keying the draw on the old flat device names would keep the seeds, but the gates have no such
-names, so we keep the path key and rerun both offset benches after the redraws.
+names. The path key therefore stays, and both offset benches need a new run once the redraws are in.
