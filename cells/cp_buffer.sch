@@ -4,74 +4,107 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer, complementary inputs summed at DUMMY} -500 -130 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=IN}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=DUMMY}
-C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=NBIAS}
-C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=PBIAS}
-C {asap7/nfet.sym} 200 0 0 0 {name=MTN model=nmos_lvt nfin=8 l=100n}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail near 1.2 Icp} 180 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 700 0 0 0 {name=MIN1 model=nmos_slvt nfin=4 l=40n}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l7 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {slvt for low input range} 680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1200 0 0 0 {name=MIN2 model=nmos_slvt nfin=4 l=40n}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {same as MIN1} 1180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1700 0 0 0 {name=MLN1 model=pmos_lvt nfin=2 l=60n}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {mirror load} 1680 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2200 0 0 0 {name=MLN2 model=pmos_lvt nfin=2 l=60n}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l17 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l18 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {same as MLN1} 2180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2700 0 0 0 {name=MTP model=pmos_lvt nfin=8 l=60n}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l21 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {tail near 1.2 Icp} 2680 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3200 0 0 0 {name=MIP1 model=pmos_slvt nfin=4 l=40n}
-C {devices/lab_pin.sym} 3220 -30 0 0 {name=l25 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l26 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 3220 30 0 0 {name=l27 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {slvt for high input range} 3180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3700 0 0 0 {name=MIP2 model=pmos_slvt nfin=4 l=40n}
-C {devices/lab_pin.sym} 3720 -30 0 0 {name=l29 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l30 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 3720 30 0 0 {name=l31 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 3720 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {same as MIP1} 3680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 200 250 0 0 {name=MLP1 model=nmos_lvt nfin=2 l=60n}
-C {devices/lab_pin.sym} 220 220 0 0 {name=l33 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 180 250 0 0 {name=l34 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 220 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {mirror load} 180 295 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 700 250 0 0 {name=MLP2 model=nmos_lvt nfin=2 l=60n}
-C {devices/lab_pin.sym} 720 220 0 0 {name=l37 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 680 250 0 0 {name=l38 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 720 280 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {same as MLP1} 680 295 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 250 0 0 {name=CDUM value=\{1p*cfac\}}
-C {devices/lab_pin.sym} 1200 220 0 0 {name=l41 sig_type=std_logic lab=DUMMY}
-C {devices/lab_pin.sym} 1200 280 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {holds DUMMY through the 500 MHz steering} 1180 295 0 0 0.2 0.2 {}
+T {Unity-gain buffer, complementary inputs summed at DUMMY} -220 -440 0 0 0.3 0.3 {}
+T {Operating point at tt, code 16, OUT held at 0.350 V, CP_EN low} -220 -390 0 0 0.2 0.2 {}
+T {I(MTN) 13.2 uA} 200 90 0 0 0.2 0.2 {}
+T {TN 0.110 V} 200 -35 0 0 0.2 0.2 {}
+T {LN 0.300 V} 90 -135 0 0 0.2 0.2 {}
+T {I(MTP) 16.4 uA} 665 -245 0 0 0.2 0.2 {}
+T {TP 0.626 V} 630 -150 0 0 0.2 0.2 {}
+T {LP 0.375 V} 730 -25 0 0 0.2 0.2 {}
+T {DUMMY 0.3496 V} 410 -110 0 0 0.2 0.2 {}
+N 0 -260 80 -260 {}
+N 80 -260 280 -260 {}
+N 280 -260 620 -260 {}
+N 0 230 180 230 {}
+N 180 230 340 230 {}
+N 340 230 520 230 {}
+N 520 230 720 230 {}
+N 80 -260 80 -230 {}
+N 80 -200 80 -230 {}
+N 280 -260 280 -230 {}
+N 280 -200 280 -230 {}
+N 120 -200 180 -200 {}
+N 180 -200 240 -200 {}
+N 180 -200 180 -140 {}
+N 80 -140 180 -140 {}
+N 80 -170 80 -140 {}
+N 80 -140 80 -100 {}
+N 280 -170 280 -130 {}
+N 280 -130 280 -100 {}
+N 280 -130 400 -130 {}
+N 80 -40 80 -10 {}
+N 280 -40 280 -10 {}
+N 80 -10 180 -10 {}
+N 180 -10 280 -10 {}
+N 180 -10 180 20 {}
+N 180 50 180 80 {}
+N 180 80 180 230 {}
+N 20 50 140 50 {}
+N 400 -130 400 -70 {}
+N 400 -70 400 -10 {}
+N 400 -10 400 110 {}
+N 400 110 400 170 {}
+N 320 -70 400 -70 {}
+N 400 -70 480 -70 {}
+N 520 -100 520 -130 {}
+N 720 -100 720 -130 {}
+N 520 -130 620 -130 {}
+N 620 -130 720 -130 {}
+N 620 -130 620 -170 {}
+N 620 -200 620 -230 {}
+N 620 -230 620 -260 {}
+N 660 -200 1000 -200 {}
+N 520 -40 520 -10 {}
+N 520 -10 520 20 {}
+N 400 -10 520 -10 {}
+N 520 50 520 80 {}
+N 520 80 520 230 {}
+N 720 50 720 80 {}
+N 720 80 720 230 {}
+N 560 50 620 50 {}
+N 620 50 680 50 {}
+N 620 50 620 -10 {}
+N 620 -10 720 -10 {}
+N 720 -40 720 -10 {}
+N 720 -10 720 20 {}
+N 340 110 400 110 {}
+N 340 170 340 230 {}
+N -220 -70 -150 -70 {}
+N -150 -70 40 -70 {}
+N -150 -70 -150 280 {}
+N -150 280 960 280 {}
+N 960 280 960 -70 {}
+N 960 -70 760 -70 {}
+C {devices/iopin.sym} 0 -260 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 230 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -220 -70 0 0 {name=p3 lab=IN}
+C {devices/iopin.sym} 400 170 0 0 {name=p4 lab=DUMMY}
+C {devices/ipin.sym} 20 50 0 0 {name=p5 lab=NBIAS}
+C {devices/ipin.sym} 1000 -200 0 1 {name=p6 lab=PBIAS}
+C {asap7/nfet.sym} 160 50 0 0 {name=MTN model=nmos_lvt nfin=8 l=100n}
+T {tail near 1.2 Icp} 135 60 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 60 -70 0 0 {name=MIN1 model=nmos_slvt nfin=4 l=40n}
+C {devices/lab_pin.sym} 80 -70 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {slvt for low input range} 35 -60 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 300 -70 0 1 {name=MIN2 model=nmos_slvt nfin=4 l=40n}
+C {devices/lab_pin.sym} 280 -70 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {same as MIN1} 325 -55 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 100 -200 2 0 {name=MLN1 model=pmos_lvt nfin=2 l=60n}
+T {mirror load} 75 -190 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 260 -200 2 1 {name=MLN2 model=pmos_lvt nfin=2 l=60n}
+T {same as MLN1} 285 -190 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 640 -200 2 0 {name=MTP model=pmos_lvt nfin=8 l=60n}
+T {tail near 1.2 Icp} 665 -190 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 740 -70 2 0 {name=MIP1 model=pmos_slvt nfin=4 l=40n}
+C {devices/lab_pin.sym} 720 -70 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {slvt for high input range} 765 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 500 -70 2 1 {name=MIP2 model=pmos_slvt nfin=4 l=40n}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {same as MIP1} 525 -60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 700 50 0 0 {name=MLP1 model=nmos_lvt nfin=2 l=60n}
+T {mirror load} 725 60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 540 50 0 1 {name=MLP2 model=nmos_lvt nfin=2 l=60n}
+T {same as MLP1} 515 60 0 1 0.2 0.2 {}
+C {devices/capa.sym} 340 140 0 0 {name=CDUM value=\{1p*cfac\}}
+T {holds DUMMY through the 500 MHz steering} 310 130 0 1 0.2 0.2 {}
