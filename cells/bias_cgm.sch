@@ -4,124 +4,151 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=BIAS_EN}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=IB_CP}
-C {devices/opin.sym} -300 160 0 0 {name=p5 lab=IB_VM}
-C {asap7/pfet.sym} 200 0 0 0 {name=MENI model=pmos_rvt nfin=1 l=20n}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=BIAS_EN}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {min inverter, static} 180 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 700 0 0 0 {name=MENN model=nmos_rvt nfin=1 l=20n}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=BIAS_EN}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {min inverter, static} 680 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1200 0 0 0 {name=MOFFP model=pmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=BIAS_EN}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {pulls VP high when off} 1180 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1700 0 0 0 {name=MOFFN model=nmos_rvt nfin=2 l=20n}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {pulls VN low when off} 1680 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2200 0 0 0 {name=MN1[1:0] model=nmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l17 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l18 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {2 instances to average offset} 2180 45 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2700 0 0 0 {name=MN2[15:0] model=nmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l21 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l23 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {K = 8 against MN1} 2680 45 0 0 0.2 0.2 {}
-C {devices/res.sym} 3200 0 0 0 {name=RGM value=\{65k*rfac\}}
-C {devices/lab_pin.sym} 3200 -30 0 0 {name=l25 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 3200 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {sets 1 uA at tt, I ~ 1/R} 3180 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3700 0 0 0 {name=MP1[3:0] model=pmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 3720 -30 0 0 {name=l27 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l28 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 3720 30 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3720 0 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {matches MP2, 2x L for ro} 3680 45 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 250 0 0 {name=MP2[3:0] model=pmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 220 220 0 0 {name=l31 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 180 250 0 0 {name=l32 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 220 280 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 250 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {diode, 4 instances of 1/4 uA} 180 295 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 700 250 0 0 {name=MSU1 model=pmos_rvt nfin=1 l=2u}
-C {devices/lab_pin.sym} 720 220 0 0 {name=l35 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 680 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 280 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l38 sig_type=std_logic lab=VDD}
-T {long L keeps the pull-up near 0.5 uA} 680 295 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1200 250 0 0 {name=MSU2[3:0] model=nmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l39 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1180 250 0 0 {name=l40 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 1220 280 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {2x MN1, sinks 2 uA against MSU1} 1180 295 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1700 250 0 0 {name=MSU3 model=nmos_rvt nfin=1 l=20n}
-C {devices/lab_pin.sym} 1720 220 0 0 {name=l43 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 1680 250 0 0 {name=l44 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1720 280 0 0 {name=l45 sig_type=std_logic lab=SX}
-C {devices/lab_pin.sym} 1720 250 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {kicks VP low until VN rises} 1680 295 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2200 250 0 0 {name=MSU4 model=nmos_rvt nfin=1 l=20n}
-C {devices/lab_pin.sym} 2220 220 0 0 {name=l47 sig_type=std_logic lab=SX}
-C {devices/lab_pin.sym} 2180 250 0 0 {name=l48 sig_type=std_logic lab=BIAS_EN}
-C {devices/lab_pin.sym} 2220 280 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 250 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {no kick while disabled} 2180 295 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2700 250 0 0 {name=MCP model=pmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 2720 220 0 0 {name=l51 sig_type=std_logic lab=IB_CP}
-C {devices/lab_pin.sym} 2680 250 0 0 {name=l52 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 2720 280 0 0 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 250 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {one MP2 instance: PTAT share} 2680 295 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3200 250 0 0 {name=MVM[3:0] model=pmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 3220 220 0 0 {name=l55 sig_type=std_logic lab=IB_VM}
-C {devices/lab_pin.sym} 3180 250 0 0 {name=l56 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 3220 280 0 0 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3220 250 0 0 {name=l58 sig_type=std_logic lab=VDD}
-T {copies MP2, 1 uA out} 3180 295 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3700 250 0 0 {name=MCS model=nmos_rvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 3720 220 0 0 {name=l59 sig_type=std_logic lab=CG}
-C {devices/lab_pin.sym} 3680 250 0 0 {name=l60 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 3720 280 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3720 250 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {one MN1 instance: PTAT sink} 3680 295 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 200 500 0 0 {name=MC1 model=pmos_lvt nfin=1 l=40n}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l63 sig_type=std_logic lab=CG}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l64 sig_type=std_logic lab=CX}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {its VSG across RCT: CTAT share} 180 545 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 500 0 0 {name=RCT value=\{320k*rfac\}}
-C {devices/lab_pin.sym} 700 470 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 530 0 0 {name=l68 sig_type=std_logic lab=CX}
-T {CTAT share, I ~ 1/R, flat Icp*R1} 680 545 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1200 500 0 0 {name=MC2 model=pmos_slvt nfin=2 l=40n}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l69 sig_type=std_logic lab=IB_CP}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l70 sig_type=std_logic lab=CG}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l71 sig_type=std_logic lab=CX}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {slvt: headroom to IB_CP at ss cold} 1180 545 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1700 500 0 0 {name=MOFFC model=pmos_rvt nfin=1 l=20n}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l73 sig_type=std_logic lab=CG}
-C {devices/lab_pin.sym} 1680 500 0 0 {name=l74 sig_type=std_logic lab=BIAS_EN}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {parks CG high when off} 1680 545 0 0 0.2 0.2 {}
+T {Constant-gm bias with start-up, and the pump reference built from PTAT and CTAT shares} -150 -480 0 0 0.3 0.3 {}
+T {Operating point at tt, BIAS_EN high, IB_CP into the pump at code 16, IB_VM into a 2-fin diode} -150 -430 0 0 0.2 0.2 {}
+T {I(MP2) 0.99 uA, I(MP1) 1.02 uA, I(MSU1) 0.57 uA} 450 -390 0 0 0.2 0.2 {}
+T {IB_CP 1.07 uA (MCP 0.26 uA, MC2 0.81 uA), IB_VM 1.02 uA} 1000 -390 0 0 0.2 0.2 {}
+T {VP 0.406 V} 530 -160 0 0 0.2 0.2 {}
+T {VN 0.322 V} 810 -130 0 0 0.2 0.2 {}
+T {VR 0.064 V} 610 -10 0 0 0.2 0.2 {}
+T {SU 0.013 V} 210 -150 0 0 0.2 0.2 {}
+T {CX 0.441 V} 1200 -160 0 0 0.2 0.2 {}
+T {CG 0.246 V} 1460 -110 0 0 0.2 0.2 {}
+N -150 -300 1800 -300 {}
+N -150 300 1450 300 {}
+N -150 80 -20 80 {}
+N -20 30 -20 80 {}
+N -20 80 -20 130 {}
+N 20 30 20 0 {}
+N 20 60 20 80 {}
+N 20 80 20 100 {}
+N 20 130 20 160 {}
+N 20 160 20 300 {}
+N 20 80 70 80 {}
+N 70 80 70 130 {}
+N 70 130 100 130 {}
+N 140 130 140 160 {}
+N 140 160 140 300 {}
+N 200 -300 200 -230 {}
+N 200 -200 200 -230 {}
+N 200 -170 200 -120 {}
+N 200 -120 200 -100 {}
+N 200 -120 280 -120 {}
+N 280 -120 280 -70 {}
+N 280 -70 310 -70 {}
+N 200 -70 200 -40 {}
+N 200 -40 200 300 {}
+N 350 -100 350 -140 {}
+N 350 -140 450 -140 {}
+N 450 -140 600 -140 {}
+N 350 -40 350 0 {}
+N 350 30 350 60 {}
+N 350 60 350 300 {}
+N 450 -300 450 -230 {}
+N 450 -200 450 -230 {}
+N 450 -170 450 -140 {}
+N 600 -300 600 -230 {}
+N 600 -200 600 -230 {}
+N 800 -300 800 -230 {}
+N 800 -200 800 -230 {}
+N 640 -200 680 -200 {}
+N 680 -200 760 -200 {}
+N 600 -160 680 -160 {}
+N 680 -160 680 -200 {}
+N 600 -170 600 -160 {}
+N 600 -160 600 -140 {}
+N 600 -140 600 -100 {}
+N 640 -70 720 -70 {}
+N 720 -70 760 -70 {}
+N 800 -170 800 -110 {}
+N 800 -110 800 -100 {}
+N 800 -110 720 -110 {}
+N 720 -110 720 -70 {}
+N 600 -40 600 0 {}
+N 600 60 600 300 {}
+N 800 -70 800 -40 {}
+N 800 -40 800 300 {}
+N 1000 -300 1000 -230 {}
+N 1000 -200 1000 -230 {}
+N 1000 -170 1000 -60 {}
+N 1000 -60 1300 -60 {}
+N 1300 -90 1300 -60 {}
+N 1300 -60 1300 40 {}
+N 1300 -300 1300 -260 {}
+N 1300 -200 1410 -200 {}
+N 1300 -200 1300 -150 {}
+N 1450 -300 1450 -230 {}
+N 1450 -200 1450 -230 {}
+N 1450 -170 1450 -120 {}
+N 1450 -120 1450 -70 {}
+N 1340 -120 1450 -120 {}
+N 1450 -40 1450 -10 {}
+N 1450 -10 1450 300 {}
+N 1550 -300 1550 -230 {}
+N 1550 -200 1550 -230 {}
+N 1550 -170 1550 -120 {}
+N 1550 -120 1450 -120 {}
+N 1800 -300 1800 -230 {}
+N 1800 -200 1800 -230 {}
+N 1800 -170 1800 -60 {}
+C {devices/iopin.sym} -150 -300 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -150 300 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -150 80 0 0 {name=p3 lab=BIAS_EN}
+C {devices/opin.sym} 1300 40 0 0 {name=p4 lab=IB_CP}
+C {devices/opin.sym} 1800 -60 0 0 {name=p5 lab=IB_VM}
+C {asap7/pfet.sym} 0 30 2 1 {name=MENI model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {min inverter, static} -25 40 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 0 130 0 0 {name=MENN model=nmos_rvt nfin=1 l=20n}
+T {min inverter, static} -25 140 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 120 130 0 0 {name=MOFFN model=nmos_rvt nfin=2 l=20n}
+C {devices/lab_pin.sym} 140 100 0 1 {name=l13 sig_type=std_logic lab=VN}
+T {pulls VN low when off} 160 165 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 180 -200 2 1 {name=MSU1 model=pmos_rvt nfin=1 l=2u}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {long L keeps the pull-up near 0.5 uA} 155 -190 0 1 0.2 0.2 {}
+C {devices/lab_wire.sym} 240 -120 0 0 {name=l35 sig_type=std_logic lab=SU}
+C {devices/lab_wire.sym} 600 -120 3 0 {name=l31 sig_type=std_logic lab=VP}
+C {devices/lab_wire.sym} 800 -140 3 0 {name=l17 sig_type=std_logic lab=VN}
+C {asap7/nfet.sym} 180 -70 0 0 {name=MSU2[3:0] model=nmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 160 -70 0 0 {name=l40 sig_type=std_logic lab=VN}
+T {2x MN1, sinks 2 uA against MSU1} 155 -60 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 330 -70 0 0 {name=MSU3 model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 350 -70 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {kicks VP low until VN rises} 375 -60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 330 30 0 0 {name=MSU4 model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 310 30 0 0 {name=l48 sig_type=std_logic lab=BIAS_EN}
+T {no kick while disabled} 375 40 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 430 -200 2 1 {name=MOFFP model=pmos_rvt nfin=2 l=20n}
+C {devices/lab_pin.sym} 410 -200 0 0 {name=l10 sig_type=std_logic lab=BIAS_EN}
+T {pulls VP high when off} 405 -185 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 620 -200 2 0 {name=MP2[3:0] model=pmos_rvt nfin=1 l=40n}
+T {diode, 4 instances of 1/4 uA} 575 -190 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 780 -200 2 1 {name=MP1[3:0] model=pmos_rvt nfin=1 l=40n}
+T {matches MP2, 2x L for ro} 825 -190 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 620 -70 0 1 {name=MN2[15:0] model=nmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {K = 8 against MN1} 645 -55 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 780 -70 0 0 {name=MN1[1:0] model=nmos_rvt nfin=1 l=40n}
+T {2 instances to average offset} 825 -60 0 0 0.2 0.2 {}
+C {devices/res.sym} 600 30 0 0 {name=RGM value=\{65k*rfac\}}
+T {sets 1 uA at tt, I ~ 1/R} 620 20 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 980 -200 2 1 {name=MCP model=pmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 960 -200 0 0 {name=l52 sig_type=std_logic lab=VP}
+T {one MP2 instance: PTAT share} 1025 -190 0 0 0.2 0.2 {}
+C {devices/res.sym} 1300 -230 0 0 {name=RCT value=\{320k*rfac\}}
+T {CTAT share, I ~ 1/R, flat Icp*R1} 1280 -250 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 1320 -120 2 0 {name=MC2 model=pmos_slvt nfin=2 l=40n}
+C {devices/lab_pin.sym} 1300 -120 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {slvt: headroom to IB_CP at ss cold} 1275 -110 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 1430 -200 2 1 {name=MC1 model=pmos_lvt nfin=1 l=40n}
+T {its VSG across RCT: CTAT share} 1405 -185 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 1430 -40 0 0 {name=MCS model=nmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 1410 -40 0 0 {name=l60 sig_type=std_logic lab=VN}
+T {one MN1 instance: PTAT sink} 1475 -30 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1570 -200 2 0 {name=MOFFC model=pmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 1590 -200 0 1 {name=l74 sig_type=std_logic lab=BIAS_EN}
+T {parks CG high when off} 1595 -185 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1780 -200 2 1 {name=MVM[3:0] model=pmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 1760 -200 0 0 {name=l56 sig_type=std_logic lab=VP}
+T {copies MP2, 1 uA out} 1825 -190 0 0 0.2 0.2 {}
