@@ -131,6 +131,9 @@ C {devices/lab_pin.sym} 600 -70 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {K = 8 against MN1} 645 -55 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 780 -70 0 0 {name=MN1[1:0] model=nmos_rvt nfin=1 l=40n}
 T {2 instances to average offset} 825 -60 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 600 -20 3 0 {name=l25 sig_type=std_logic lab=VR}
+C {devices/lab_wire.sym} 1450 -95 3 0 {name=l59 sig_type=std_logic lab=CG}
+C {devices/lab_wire.sym} 1300 -175 3 0 {name=l68 sig_type=std_logic lab=CX}
 C {devices/res.sym} 600 30 0 0 {name=RGM value=\{65k*rfac\}}
 T {sets 1 uA at tt, I ~ 1/R} 620 20 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 980 -200 2 1 {name=MCP model=pmos_rvt nfin=1 l=40n}

@@ -106,5 +106,9 @@ C {asap7/nfet.sym} 700 50 0 0 {name=MLP1 model=nmos_lvt nfin=2 l=60n}
 T {mirror load} 725 60 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 540 50 0 1 {name=MLP2 model=nmos_lvt nfin=2 l=60n}
 T {same as MLP1} 515 60 0 1 0.2 0.2 {}
+C {devices/lab_wire.sym} 180 5 3 0 {name=l1 sig_type=std_logic lab=TN}
+C {devices/lab_wire.sym} 620 -150 3 0 {name=l21 sig_type=std_logic lab=TP}
+C {devices/lab_wire.sym} 80 -120 3 0 {name=l5 sig_type=std_logic lab=LN}
+C {devices/lab_wire.sym} 720 5 3 0 {name=l25 sig_type=std_logic lab=LP}
 C {devices/capa.sym} 340 140 0 0 {name=CDUM value=\{1p*cfac\}}
 T {holds DUMMY through the 500 MHz steering} 310 130 0 1 0.2 0.2 {}
