@@ -6,13 +6,13 @@ S {}
 E {}
 T {Unity-gain buffer, complementary inputs summed at DUMMY} -220 -440 0 0 0.3 0.3 {}
 T {Operating point at tt, code 16, OUT held at 0.350 V, CP_EN low} -220 -390 0 0 0.2 0.2 {}
-T {I(MTN) 13.2 uA} 200 90 0 0 0.2 0.2 {}
-T {TN 0.110 V} 200 -35 0 0 0.2 0.2 {}
-T {LN 0.300 V} 90 -135 0 0 0.2 0.2 {}
-T {I(MTP) 16.4 uA} 665 -245 0 0 0.2 0.2 {}
-T {TP 0.626 V} 630 -150 0 0 0.2 0.2 {}
-T {LP 0.375 V} 730 -25 0 0 0.2 0.2 {}
-T {DUMMY 0.3496 V} 410 -110 0 0 0.2 0.2 {}
+T {I(MTN) 11.5 uA} 200 90 0 0 0.2 0.2 {}
+T {TN 0.079 V} 200 -35 0 0 0.2 0.2 {}
+T {LN 0.404 V} 90 -135 0 0 0.2 0.2 {}
+T {I(MTP) 11.3 uA} 665 -245 0 0 0.2 0.2 {}
+T {TP 0.654 V} 630 -150 0 0 0.2 0.2 {}
+T {LP 0.279 V} 730 -25 0 0 0.2 0.2 {}
+T {DUMMY 0.3497 V} 410 -110 0 0 0.2 0.2 {}
 N 0 -260 80 -260 {}
 N 80 -260 280 -260 {}
 N 280 -260 620 -260 {}
@@ -84,27 +84,27 @@ C {devices/ipin.sym} 20 50 0 0 {name=p5 lab=NBIAS}
 C {devices/ipin.sym} 1000 -200 0 1 {name=p6 lab=PBIAS}
 C {asap7/nfet.sym} 160 50 0 0 {name=MTN model=nmos_lvt nfin=8 l=100n}
 T {tail near 1.2 Icp} 135 60 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 60 -70 0 0 {name=MIN1 model=nmos_slvt nfin=4 l=40n}
+C {asap7/nfet.sym} 60 -70 0 0 {name=MIN1 model=nmos_slvt nfin=4 l=100n}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {slvt for low input range} 35 -60 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 300 -70 0 1 {name=MIN2 model=nmos_slvt nfin=4 l=40n}
+T {slvt for low input range, 100n L for offset} 35 -60 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 300 -70 0 1 {name=MIN2 model=nmos_slvt nfin=4 l=100n}
 C {devices/lab_pin.sym} 280 -70 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {same as MIN1} 325 -55 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 100 -200 2 0 {name=MLN1 model=pmos_lvt nfin=2 l=60n}
-T {mirror load} 75 -190 0 1 0.2 0.2 {}
-C {asap7/pfet.sym} 260 -200 2 1 {name=MLN2 model=pmos_lvt nfin=2 l=60n}
+C {asap7/pfet.sym} 100 -200 2 0 {name=MLN1 model=pmos_lvt nfin=8 l=60n}
+T {mirror load, 8 fins: low VSG for headroom} 75 -190 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 260 -200 2 1 {name=MLN2 model=pmos_lvt nfin=8 l=60n}
 T {same as MLN1} 285 -190 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 640 -200 2 0 {name=MTP model=pmos_lvt nfin=8 l=60n}
 T {tail near 1.2 Icp} 665 -190 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 740 -70 2 0 {name=MIP1 model=pmos_slvt nfin=4 l=40n}
+C {asap7/pfet.sym} 740 -70 2 0 {name=MIP1 model=pmos_slvt nfin=4 l=100n}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {slvt for high input range} 765 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 500 -70 2 1 {name=MIP2 model=pmos_slvt nfin=4 l=40n}
+T {slvt for high input range, 100n L for offset} 765 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 500 -70 2 1 {name=MIP2 model=pmos_slvt nfin=4 l=100n}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {same as MIP1} 525 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 700 50 0 0 {name=MLP1 model=nmos_lvt nfin=2 l=60n}
-T {mirror load} 725 60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 540 50 0 1 {name=MLP2 model=nmos_lvt nfin=2 l=60n}
+C {asap7/nfet.sym} 700 50 0 0 {name=MLP1 model=nmos_lvt nfin=8 l=60n}
+T {mirror load, 8 fins: low VSG for headroom} 725 60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 540 50 0 1 {name=MLP2 model=nmos_lvt nfin=8 l=60n}
 T {same as MLP1} 515 60 0 1 0.2 0.2 {}
 C {devices/lab_wire.sym} 180 5 3 0 {name=l1 sig_type=std_logic lab=TN}
 C {devices/lab_wire.sym} 620 -150 3 0 {name=l21 sig_type=std_logic lab=TP}

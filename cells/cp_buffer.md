@@ -20,39 +20,46 @@ current at once.
 
 ## Sizing
 
-- The tails (MTN 8 fins at l = 100 nm, MTP 8 fins at l = 60 nm) carry about 1.2 Icp, so each half can absorb
-  a whole array current when PD holds still.
-- The input pairs are slvt (4 fins, l = 40 nm) to widen the input range at both ends of the window.
-- The mirror loads are lvt with 2 fins at l = 60 nm.
+- The tails (MTN 8 fins at l = 100 nm, MTP 8 fins at l = 60 nm) take their gates from the pump's arrays, so
+  the buffer's current follows Icp. More tail current only costs headroom at the window edges.
+- The input pairs are slvt (4 fins) to widen the input range at both ends of the window, and 100 nm long to
+  keep the offset from their unequal drain voltages small.
+- The mirror loads are lvt with 8 fins at l = 60 nm. The wide loads run at a low VSG, which leaves the pairs
+  drain voltage where one half's tail runs out of headroom.
 
 ## Operating point at tt
 
-From the DC deck build/op/op_tt.sp (bias_cgm, cp_steer and cp_buffer on the netlist, commits 7e0e65d and
-8c3cc5c give the same values), code 16, OUT held at 0.350 V, CP_EN low so that both array currents go into
-DUMMY and cancel.
+From a DC deck outside the benches (bias_cgm, cp_steer and cp_buffer on the netlist), code 16, OUT held at
+0.350 V, CP_EN low so that both array currents go into DUMMY and cancel.
 
 | Quantity | Value |
 |---|---|
-| DUMMY against IN | 0.3496 V against 0.350 V |
-| TN, I(MTN) | 0.110 V, 13.2 uA |
-| TP, I(MTP) | 0.626 V, 16.4 uA |
-| LN, LP | 0.300 V, 0.375 V |
-| I(MIN1), I(MIN2) | 6.55 uA, 6.66 uA |
-| I(MIP1), I(MIP2) | 8.11 uA, 8.26 uA |
+| DUMMY against IN | 0.3497 V against 0.350 V |
+| TN, I(MTN) | 0.079 V, 11.5 uA |
+| TP, I(MTP) | 0.654 V, 11.3 uA |
+| LN, LP | 0.404 V, 0.279 V |
+| I(MIN1), I(MIN2) | 5.82 uA, 5.69 uA |
+| I(MIP1), I(MIP2) | 5.68 uA, 5.59 uA |
 
-With PD held high and CP_EN high the buffer sinks the whole DN current (16.5 uA), and DUMMY sits 66 mV below
-IN (0.284 V). With PD held low it sources the UP current and DUMMY sits 69 mV above IN. The benches never
+With PD held still and CP_EN high the buffer carries a whole array current, and DUMMY sits well off IN
+(66 mV below it with PD high and 69 mV above it with PD low, before the change below). The benches never
 hold PD still in lock, and the offset bench starts DUMMY near its switching level for that reason.
 
 ## Figures
 
-The buffer has no row of its own. Its error shows in the pump's mismatch while PD switches. In a transient
-with PD at 500 MHz and 50 % duty into 50 pF (ss, code 16, schematic, a script outside the benches) DUMMY sat
-22 mV below OUT at VT_HI and 11 mV above it at VT_LO, where UP - DN averaged -1.27 % and +0.58 % against
--0.17 % in the middle of the window. pump_dc, which holds PD still, gives 0.0607 % at tt (CI at 5ee15f1) and
-0.0613 % at tt after the drawing (commit 8c3cc5c).
+The buffer has no row of its own. Its error shows in the pump's mismatch while PD switches. DUMMY - OUT
+with CP_EN low (static) and with PD switching at 500 MHz (mean over 15 to 21 ns, code 16, OUT held), from
+decks outside the benches on the schematic netlists:
 
-## Open
+| Corner, level | static | switching | mean current into OUT while switching |
+|---|---|---|---|
+| ss, VT_LO 0.2375 V | +4.8 mV | +5.2 mV | +15.9 nA (UP - DN +0.23 %) |
+| ss, VT_HI 0.4275 V | -3.2 mV | -2.1 mV | +13.0 nA (+0.22 %) |
+| tt, VT_LO 0.25 V | +3.7 mV | +4.0 mV | -9.0 nA (-0.11 %) |
+| tt, VT_HI 0.45 V | -2.8 mV | -2.3 mV | +11.3 nA (+0.14 %) |
+| ff, VT_LO and VT_HI | +2.9 and -2.3 mV | not run | not run |
 
-At 0.665 V the complementary pairs run short of tail headroom at the window edges, which gives the DUMMY
-offsets above (pump_buffer_offset).
+Before the mirror loads were widened and the pairs lengthened, the same decks gave +16.2 and -12.5 mV
+switching at ss (UP - DN +1.00 % and -0.49 %). pump_dc, which holds PD still, gives 0.2209 % at ss and
+0.0614 % at tt with this buffer, and 0.0607 %, 0.2282 % and 0.0228 % at tt, ss and ff with the former one
+(CI at 5ee15f1). The note "Pump buffer offset at the window edges" has the variants that were tried.

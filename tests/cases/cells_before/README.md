@@ -5,3 +5,7 @@ when every leaf cell was still placed device by device with a label on each pin.
 netlist of one cell, without wire loads. tests/test_redraw.py compares each redrawn cell with its file here by
 netgen: the same devices, sizes and connections. A cell whose redraw changed the circuit on purpose has a
 note under doc/notes/ that says what changed, and its file here is written again from the new schematic.
+
+cp_buffer.spice was written again when the buffer's mirror loads went from 2 to 8 fins and its input pairs
+from l = 40 nm to 100 nm, against DUMMY's offset at the window edges (see the note "Pump buffer offset at
+the window edges").
