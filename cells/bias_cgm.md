@@ -35,7 +35,7 @@ soon as VN rises.
 
 ## Operating point at tt
 
-From the DC deck build/op/op_tt.sp (bias_cgm, cp_steer and cp_buffer on the netlist, commit 7e0e65d),
+From a DC deck outside the benches (bias_cgm, cp_steer and cp_buffer on the netlist, commit 7e0e65d),
 BIAS_EN high, IB_CP into the pump at code 16, IB_VM into a 2-fin diode.
 
 | Quantity | Value |

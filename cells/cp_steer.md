@@ -56,8 +56,8 @@ replica loop keep running. The pump then carries its full current from the first
 
 ## Operating point at tt
 
-From a DC deck of bias_cgm, cp_steer and cp_buffer on the netlist (build/op/op_tt.sp, the pump_dc deck with
-node and device prints, commits 7e0e65d and 8c3cc5c give the same values), code 16, OUT held at 0.350 V,
+From a DC deck of bias_cgm, cp_steer and cp_buffer on the netlist (outside the benches, the pump_dc deck with node
+and device prints, commits 7e0e65d and 8c3cc5c give the same values), code 16, OUT held at 0.350 V,
 CP_EN high and PD high.
 
 | Quantity | Value |
