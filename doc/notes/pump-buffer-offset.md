@@ -60,5 +60,7 @@ and the tails carry less: MTN 11.5 uA and MTP 11.3 uA instead of 13.2 and 16.4 u
 draws about 6 uA less.
 
 pump_dc, schematic: 0.2288 % and 3.9045 % at ss before (commit 6ef4cb2), 0.2209 % and 3.906 % after;
-0.0613 % and 1.2754 % at tt before (commit 8c3cc5c), 0.0614 % and 1.2753 % after (pump_mismatch and icp_r1_error). The
-offset, offset_seeds, pump and noise benches were not rerun with the new buffer.
+0.0613 % and 1.2754 % at tt before (commit 8c3cc5c), 0.0614 % and 1.2753 % after (pump_mismatch and icp_r1_error). The pump
+bench at tt gave -45.12 dBc after (commit 0bbe5bc) against -45.13 dBc before (commit 8c3cc5c), with the
+250 MHz spur at -62.43 dBc against -64.40 dBc. The offset, offset_seeds and noise benches and the pump bench
+at ss and ff were not rerun with the new buffer.
