@@ -24,8 +24,8 @@ T {PB} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=BAND dir=in}
 L 4 -80 80 -60 80 {}
 T {BAND} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=X dir=inout}
-L 4 -80 100 -60 100 {}
-T {X} -55 94 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=X dir=inout}
+L 4 60 40 80 40 {}
+T {X} 55 34 0 1 0.15 0.15 {}
 T {band_slice} -55 125 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}
