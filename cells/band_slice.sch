@@ -59,3 +59,7 @@ C {asap7/nfet.sym} 280 150 0 0 {name=MLIMN model=nmos_rvt nfin=1 l=400n}
 T {1/32 of the NB diode, long L for tens of nA} 380 160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 540 30 0 0 {name=CRAMP value=\{0.8p*cfac\}}
 T {ramp: about 2 us over 0.25 V at ff} 560 40 0 0 0.2 0.2 {}
+T {Operating point at tt, ring stopped (VRING 0 V), band 9} -180 300 0 0 0.2 0.2 {}
+T {X 0.698 V with BAND high (unit out), 0.04 mV with BAND low (unit in)} -180 322 0 0 0.2 0.2 {}
+T {NB 0.306 V, PB 0.395 V} -180 344 0 0 0.2 0.2 {}
+T {I(MLIMP) 39 nA, I(MLIMN) 36 nA with X held at 0.35 V} -180 366 0 0 0.2 0.2 {}

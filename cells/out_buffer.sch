@@ -77,3 +77,6 @@ C {asap7/pfet.sym} 800 -60 2 1 {name=MBUFP3 model=pmos_rvt nfin=32 l=20n}
 T {drives 20 fF at 5 GHz} 830 -150 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 800 60 0 0 {name=MBUFN3 model=nmos_rvt nfin=32 l=20n}
 T {matches the PMOS} 830 130 0 0 0.2 0.2 {}
+T {Operating point at tt} -160 300 0 0 0.2 0.2 {}
+T {IN low, N1 and N3 high, N2 and CLKOUT low, I(VDD) 1.2 nA} -160 322 0 0 0.2 0.2 {}
+T {I(VDD) 91.9 uA mean at 4.52 GHz into 20 fF} -160 344 0 0 0.2 0.2 {}

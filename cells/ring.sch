@@ -633,3 +633,10 @@ N 4200 1700 4200 1620 {lab=P2}
 N 4170 1740 4170 1780 {lab=X14}
 N 4230 1740 4230 1780 {lab=X14}
 C {devices/lab_pin.sym} 4200 1740 1 0 {name=lb14h sig_type=std_logic lab=VSS}
+T {Operating point at tt, band 9, VTUNE 0.35 V (VMID), 4.52 GHz} 3300 -300 0 0 0.2 0.2 {}
+T {VRING 0.512 V, I(VRING) 387 uA} 3300 -278 0 0 0.2 0.2 {}
+T {P0 swings 0 to 0.521 V} 3300 -256 0 0 0.2 0.2 {}
+T {I(MREF) 1.09 uA, I(MPBDIODE) 1.17 uA} 3300 -234 0 0 0.2 0.2 {}
+T {NB 0.306 V, PB 0.395 V} 3300 -212 0 0 0.2 0.2 {}
+T {X0 to X8 0.70 V (units out), X9 to X14 1.7 mV (units in)} 3300 -190 0 0 0.2 0.2 {}
+T {Each unit 39 nA up, 36 nA down with X at 0.35 V} 3300 -168 0 0 0.2 0.2 {}

@@ -52,3 +52,7 @@ C {asap7/pfet.sym} 620 -60 2 0 {name=MDIODE model=pmos_rvt nfin=320 l=100n}
 T {near 1:1 with MSOURCE, so the input branch's noise is not multiplied} 520 -140 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 780 -60 2 1 {name=MSOURCE model=pmos_rvt nfin=336 l=100n}
 T {ring current, long L for flicker, saturated with 0.2 V across it} 820 -110 0 0 0.2 0.2 {}
+T {Operating point at tt, band 9, VTUNE 0.35 V (VMID), ring running} -160 320 0 0 0.2 0.2 {}
+T {I(MDIODE) 405 uA, I(MSOURCE) 387 uA} -160 342 0 0 0.2 0.2 {}
+T {I(MFLOOR) 371 uA, I(MTUNEN) 45.3 uA, I(MTUNEP) 11.1 uA} -160 364 0 0 0.2 0.2 {}
+T {Diode node 0.279 V, VRING 0.512 V} -160 386 0 0 0.2 0.2 {}

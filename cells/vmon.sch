@@ -473,3 +473,10 @@ C {devices/lab_pin.sym} 400 370 0 0 {name=ll43 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=ll44 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} -100 140 0 0 {name=ll46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -100 700 0 0 {name=ll47 sig_type=std_logic lab=VSS}
+T {Operating point at tt, VTUNE 0.35 V, CLK 250 MHz, IB_VM from bias_cgm} -100 780 0 0 0.2 0.2 {}
+T {VH 0.450 V, VMID 0.350 V, VL 0.250 V, 100 uA in the ladder} -100 802 0 0 0.2 0.2 {}
+T {I(MD) 1.00 uA, IB_VM 0.322 V} -100 824 0 0 0.2 0.2 {}
+T {I(MHT) 1.99 uA, I(MLT) 1.93 uA} -100 846 0 0 0.2 0.2 {}
+T {Preamp outputs 0.676 V (MHA) and 0.326 V (MHB), 0.688 V (MLA) and 0.326 V (MLB)} -100 868 0 0 0.2 0.2 {}
+T {I(MHS) and I(MLS) 0.25 uA mean, VT_HI and VT_LO low} -100 890 0 0 0.2 0.2 {}
+T {Thresholds 0.4507 V (VT_HI) and 0.2487 V (VT_LO)} -100 912 0 0 0.2 0.2 {}
