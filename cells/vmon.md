@@ -58,12 +58,12 @@ The ladder takes almost all of the monitor's current.
 
 From benches/blocks_dc.py (monitor step) at tt, with VTUNE ramped slowly across each threshold:
 
-| Figure | Before the redraw (023cf1b) | After (21a7318) |
+| Figure | Before the redraw (023cf1b) | After (efd6ae9) |
 |---|---|---|
-| VT_HI threshold | 0.4507 V | see below |
-| VT_LO threshold | 0.2487 V | see below |
-| Offset from VH, VL | +0.72 mV, -1.30 mV | see below |
-| VTUNE kickback | 0.41 mV | see below |
+| VT_HI threshold | 0.4507 V | 0.4507 V |
+| VT_LO threshold | 0.2487 V | 0.2487 V |
+| Offset from VH, VL | +0.72 mV, -1.30 mV | +0.72 mV, -1.30 mV |
+| VTUNE kickback | 0.41 mV | 0.41 mV |
 
 The pump bench, which runs the monitor in the loop's deck, gives a reference spur of -45.13 dBc at tt both
 before and after the redraw (commits 023cf1b and 21a7318, schematic).
