@@ -51,10 +51,10 @@ C {asap7/pfet.sym} 80 -60 2 1 {name=MSENSEP model=pmos_rvt nfin=4 l=20n}
 T {self-biased at its trip point} 130 -140 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 80 60 0 0 {name=MSENSEN model=nmos_rvt nfin=4 l=20n}
 T {matches MSENSEP} 140 90 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 280 -60 2 1 {name=MDRIVEP model=pmos_rvt nfin=6 l=20n}
+C {asap7/pfet.sym} 280 -60 2 1 {name=MDRIVEP model=pmos_rvt nfin=4 l=20n}
 T {drives about 2 fF} 330 -130 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 280 60 0 0 {name=MDRIVEN model=nmos_rvt nfin=6 l=20n}
-T {matches MDRIVEP} 340 90 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 280 60 0 0 {name=MDRIVEN model=nmos_rvt nfin=12 l=20n}
+T {3x MDRIVEP, trips low for duty} 340 90 0 0 0.2 0.2 {}
 T {Operating point at tt} -260 320 0 0 0.2 0.2 {}
-T {A and B 0.348 V (trip point), I(VDD) 17.7 uA with IN held at 0.35 V} -260 342 0 0 0.2 0.2 {}
-T {A 0.332 V and B 0.315 V mean, I(VDD) 14.4 uA on P0 at 4.52 GHz} -260 364 0 0 0.2 0.2 {}
+T {A and B 0.348 V (trip point), I(VDD) 15.5 uA with IN held at 0.35 V} -260 342 0 0 0.2 0.2 {}
+T {A 0.334 V and B 0.318 V mean, I(VDD) 15.1 uA on P0 at 4.52 GHz} -260 364 0 0 0.2 0.2 {}

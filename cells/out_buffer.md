@@ -37,8 +37,8 @@ From the runs under build/op on the netlists of commit 21a7318:
 
 ## Measured figures
 
-At tt in band 9 with VTUNE at 0.32 V (4.00 GHz) CLKOUT is high for 53.4 % of the period against the
-50 +- 3 % it must hold, and at 5.0 GHz (band 11, 0.37 V) for 52.6 %. These were measured before the last
-V-to-I and bank changes. The error comes from the ring waveform through the receiver (see the note on
-ring_receiver), since the buffer itself only follows CK1, which was at 53.5 % and 52.7 % in those runs.
-This is open.
+The buffer only follows CK1, so CLKOUT carries the receiver's duty (see the note on ring_receiver). With the
+receiver's output stage at 12 and 4 fins, CLKOUT is high for 50.67 % of the period at 4.06 GHz (band 9,
+VTUNE 0.25 V) and 49.13 % at 5.06 GHz (band 13, VTUNE 0.25 V), against 52.94 % and 51.73 % with the old
+6 and 6 fins, in a deck of our own under build/op at tt on the schematic. The target is 50 +- 3 %. Only tt
+has been run, so the duty at the other corners is open.

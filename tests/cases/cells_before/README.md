@@ -5,3 +5,8 @@ when every leaf cell was still placed device by device with a label on each pin.
 netlist of one cell, without wire loads. tests/test_redraw.py compares each redrawn cell with its file here by
 netgen: the same devices, sizes and connections. A cell whose redraw changed the circuit on purpose has a
 note under doc/notes/ that says what changed, and its file here is written again from the new schematic.
+
+Written again after the redraw:
+
+- ring_receiver: the output inverter went from 6 and 6 fins to 4 fins (MDRIVEP) and 12 fins (MDRIVEN), which
+  lowers its trip point and brings the received duty towards 50 % (doc/notes/receiver-duty-skew.md).
