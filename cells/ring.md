@@ -97,6 +97,10 @@ with the same result:
 | Gain, band 15 | 6.270, 6.917, 6.357 GHz/V |
 | Received duty on CK0 | 50.85 to 54.81 % |
 
+The receiver's output stage was changed after these runs to trim the duty (see the note on
+ring_receiver). The vco bench at tt on that schematic gave fmin 2.3795 GHz, fmax 6.9665 GHz, a least overlap
+of 15.214 % and CK0 at 46.93 to 53.12 %.
+
 From the CI run at commit 5ee15f1 (schematic):
 
 | Row | tt | ss | ff |
