@@ -310,8 +310,8 @@ C {devices/lab_pin.sym} 1500 2445 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1500 2505 0 0 {name=l136 sig_type=std_logic lab=VSS}
 N 1540 2475 1660 2475 {}
 C {devices/lab_wire.sym} 1600 2475 0 0 {name=l137 sig_type=std_logic lab=lf}
-C {gates/inv.sym} 1700 2475 0 0 {name=xlock nfn=1 nfp=1 l=80n}
-T {slow stage, eats pulses of one state step} 1650 2520 0 0 0.2 0.2 {}
+C {gates/inv.sym} 1700 2475 0 0 {name=xlock nfn=2 nfp=2 l=20n}
+T {plain restoring stage, drives LOCK load} 1650 2520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 2445 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 2505 0 0 {name=l139 sig_type=std_logic lab=VSS}
 N 1740 2475 2600 2475 {}

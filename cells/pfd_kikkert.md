@@ -114,7 +114,8 @@ between them aligns the crossings. The cell has 166 transistors in 30 gates.
 | ld | nand3 | FB GB V | 2/2 | !F&!G&V |
 | le | nand3 | F G VB | 2/2 | F&G&!V |
 | lk | nand4 | la lc ld le | 3/2 | raw LOCK |
-| lf, LOCK | inv, l 80n | lk, lf | 1/1 | slow stages |
+| lf | inv, l 80n | lk | 1/1 | slow stage, filters LOCK pulses |
+| LOCK | inv | lf | 2/2 | restoring stage, drives the LOCK load |
 | RB, FB, GB, HB | inv | R, F, G, H | 2/2 | literals |
 | VB | inv | V | 3/2 | literal, fast fall for H |
 | RST | inv | RSTB | 1/1 | reset only |
@@ -137,12 +138,15 @@ the two delays within about 10 ps of each other at tt. The operating-point run b
 also weakened the H pull-up and skewed the PD inverters overshot, making V edges 38 ps faster, and was
 dropped.
 
-LOCK leaves the NAND4 through two slow inverters (nfin 1, l 80n). When R and V change within one state step of
+LOCK leaves the NAND4 through one slow inverter (nfin 1, l 80n) and one 2-fin inverter. When R and V change within one state step of
 each other, the second edge can reach the LOCK gate while a state variable is still moving, and the raw flag
 can pulse for about one gate delay. At ss the first cut showed such a pulse from state 1 with R leading V by
 20 ps (LOCK to 0.47 V for about 30 ps). The behavioural model shows the same pulses (`check_near()`), and no
-state assignment among the 258 avoids them. The slow stages remove pulses that short, and they are still far
-faster than the quarter reference period that a real loss of lock lasts. PD has no such pulses.
+state assignment among the 258 avoids them. The slow stage removes pulses that short, and it is still far
+faster than the quarter reference period that a real loss of lock lasts. PD has no such pulses. A second
+slow stage, as drawn first, left LOCK undecided at the end of the slowest steps at ss with doubled wire
+loads, and only added delay, since the first stage does all the filtering (see the note on the detector's
+LOCK at doubled wire loads).
 
 The term gates that feed back a state variable (fc, gc) and the LOCK terms are at minimum size. The three-high
 stacks of fa and ga have 3 fins.

@@ -9,3 +9,7 @@ note under doc/notes/ that says what changed, and its file here is written again
 cp_buffer.spice was written again when the buffer's mirror loads went from 2 to 8 fins and its input pairs
 from l = 40 nm to 100 nm, against DUMMY's offset at the window edges (see the note "Pump buffer offset at
 the window edges").
+
+pfd_kikkert.spice was written again when LOCK's second inverter went from 1 fin at l = 80 nm to 2 fins at
+l = 20 nm, because it left LOCK undecided at ss with doubled wire loads (see the note "LOCK too slow at
+doubled wire loads").
