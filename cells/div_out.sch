@@ -79,10 +79,10 @@ T {static, toggles at fref} 670 66 0 0 0.15 0.15 {}
 N 720 0 750 0 {}
 N 750 0 780 0 {}
 C {devices/lab_wire.sym} 735 0 0 0 {name=l26 sig_type=std_logic lab=t_s}
-C {gates/inv.sym} 820 0 0 0 {name=xtq nfn=1 nfp=1 l=20n}
+C {gates/inv.sym} 820 0 0 0 {name=xtq nfn=2 nfp=2 l=20n}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {static, toggles at fref} 790 40 0 0 0.15 0.15 {}
+T {2 fins, T reaches P0 before cell0 reads it} 790 40 0 0 0.15 0.15 {}
 N 860 0 890 0 {}
 N 890 0 890 120 {}
 N 890 0 960 0 {}
@@ -115,21 +115,21 @@ N 220 -100 220 -20 {}
 N 220 -20 240 -20 {}
 C {devices/lab_wire.sym} 640 -100 0 0 {name=l39 sig_type=std_logic lab=tb}
 T {program bits: P0, P1 and EXTB for the chain} 0 480 0 0 0.25 0.25 {}
-C {gates/nand2.sym} 100 600 0 0 {name=xcb nfn=1 nfp=1}
+C {gates/nand2.sym} 100 600 0 0 {name=xcb nfn=2 nfp=2}
 C {devices/lab_pin.sym} 40 590 0 0 {name=l40 sig_type=std_logic lab=DIV_N_0}
 C {devices/lab_pin.sym} 40 610 0 0 {name=l41 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 100 550 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 650 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {static control, min size} 110 666 0 0 0.15 0.15 {}
+T {2 fins, on the T to P0 path} 110 666 0 0 0.15 0.15 {}
 N 160 600 200 600 {}
 N 200 600 240 600 {}
 N 200 600 200 740 {}
 N 200 740 440 740 {}
 C {devices/lab_wire.sym} 180 600 0 0 {name=l44 sig_type=std_logic lab=cb}
-C {gates/inv.sym} 280 600 0 0 {name=xc nfn=1 nfp=1 l=20n}
+C {gates/inv.sym} 280 600 0 0 {name=xc nfn=2 nfp=2 l=20n}
 C {devices/lab_pin.sym} 280 570 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {static control, min size} 250 640 0 0 0.15 0.15 {}
+T {2 fins, on the T to P0 path} 250 640 0 0 0.15 0.15 {}
 N 320 600 360 600 {}
 N 360 600 360 900 {}
 N 360 900 440 900 {}
@@ -144,18 +144,18 @@ C {devices/lab_pin.sym} 100 890 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {static control, min size} 70 900 0 0 0.15 0.15 {}
 N 140 860 220 860 {}
 C {devices/lab_wire.sym} 180 860 0 0 {name=l51 sig_type=std_logic lab=b0b}
-C {gates/tgate.sym} 500 760 0 0 {name=xp0h nfn=1 nfp=1}
+C {gates/tgate.sym} 500 760 0 0 {name=xp0h nfn=2 nfp=2}
 C {devices/lab_pin.sym} 440 760 0 0 {name=l52 sig_type=std_logic lab=DIV_N_1}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l53 sig_type=std_logic lab=b0b}
 C {devices/lab_pin.sym} 500 700 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 820 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {mux, min size} 510 826 0 0 0.15 0.15 {}
-C {gates/tgate.sym} 500 920 0 0 {name=xp0l nfn=1 nfp=1}
+T {mux, 2 fins for the P0 race} 510 826 0 0 0.15 0.15 {}
+C {gates/tgate.sym} 500 920 0 0 {name=xp0l nfn=2 nfp=2}
 C {devices/lab_pin.sym} 440 920 0 0 {name=l56 sig_type=std_logic lab=b0b}
 C {devices/lab_pin.sym} 440 940 0 0 {name=l57 sig_type=std_logic lab=DIV_N_1}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 980 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {mux, min size} 510 986 0 0 0.15 0.15 {}
+T {mux, 2 fins for the P0 race} 510 986 0 0 0.15 0.15 {}
 N 560 760 600 760 {}
 N 600 760 600 840 {}
 N 600 840 600 920 {}
@@ -230,6 +230,13 @@ N 520 1560 920 1560 {}
 N 920 1560 1080 1560 {}
 N 1080 1560 1220 1560 {}
 N 1220 1560 1420 1560 {}
+N 1420 1560 1480 1560 {}
+N 1480 1310 1480 1390 {}
+C {asap7/nfet.sym} 1460 1420 0 0 {name=MNVFH model=nmos_rvt nfin=1 l=20n}
+C {devices/lab_pin.sym} 1440 1420 0 0 {name=l545 sig_type=std_logic lab=n0b}
+C {devices/lab_pin.sym} 1480 1420 0 1 {name=l546 sig_type=std_logic lab=VSS}
+T {holds VF low at even N, min size} 1490 1470 0 0 0.15 0.15 {}
+N 1480 1450 1480 1560 {}
 C {asap7/pfet.sym} 100 1160 2 1 {name=MPRT model=pmos_rvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 80 1160 0 0 {name=l85 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 120 1160 0 1 {name=l86 sig_type=std_logic lab=VDD}
@@ -387,10 +394,10 @@ N 1420 1290 1480 1290 {}
 N 1480 1290 1480 1310 {}
 N 1480 1310 1540 1310 {}
 C {devices/lab_wire.sym} 1450 1290 0 0 {name=l127 sig_type=std_logic lab=vf}
-C {gates/nor2.sym} 1600 1300 0 0 {name=xvpre nfn=1 nfp=4}
+C {gates/nor2.sym} 1600 1300 0 0 {name=xvpre nfn=2 nfp=2}
 C {devices/lab_pin.sym} 1600 1250 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 1350 0 0 {name=l129 sig_type=std_logic lab=VSS}
-T {4 fins up, 1 fin down, evens out V's rise and fall} 1610 1366 0 0 0.15 0.15 {}
+T {2 fins up and down, evens out V's rise and fall with VF held} 1610 1366 0 0 0.15 0.15 {}
 N 1660 1300 1720 1300 {}
 C {devices/lab_wire.sym} 1690 1300 0 0 {name=l130 sig_type=std_logic lab=vpre}
 C {gates/inv.sym} 1760 1300 0 0 {name=xv nfn=4 nfp=4 l=20n}

@@ -51,14 +51,19 @@ from inv and tgate rather than the latch gate so that the state nets (t_a, t_ab,
 same in f1 to f3) keep their names. Each latch node has a keeper made of an inverter and a transmission gate
 that is off while the latch is transparent. Always-on weak inverters (nfin 1, l = 80 nm) were tried first
 and lost the fight against the input gate, so T never toggled. Everything in the toggles and the program
-logic is at minimum size, since it runs at the reference rate or below.
+logic is at minimum size, since it runs at the reference rate or below, except the path from T to P0 (the
+T driver, the cb NAND, the c inverter and the P0 mux, 2 fins each). P0 must settle between T's toggle on
+mod0 and cell 0's next read of it, and at ss with doubled wire loads the minimum-size path lost that race
+and every odd N counted one cycle too many.
 
 VR and VF are drawn from transistors because the gate library has no TSPC stages. VR matches VF's sizes
 (2 fins in the second and third stages) so that the two edges that make V see the same delay. The clocked
-device in each first stage sits next to the output node to avoid charge sharing from the data stack. The
-NOR that combines VR and VF has 4-fin PMOS and a 1-fin NMOS. With equal sizes its two series PMOS made V's
-falling edge about 23 ps late and gave 50.58 % at N = 16. The V driver (4 fins each) matches ref_buffer's last
-stage, so R and V leave through the same stage.
+device in each first stage sits next to the output node to avoid charge sharing from the data stack. At
+even N VF is idle, and MNVFH (gated by n0b) holds it at VSS, since a floating VF rose to about 0.3 V by
+charge sharing and slowed V's falling edge. The NOR that combines VR and VF has 2 fins up and down. It had
+4-fin PMOS and a 1-fin NMOS while VF floated, which made up for the slow edge at tt but left N = 12 at
+0.71 % from 50 % at ss and -40 °C. The V driver (4 fins each) matches ref_buffer's last stage, so R and V
+leave through the same stage. The measurements are in the note on the divider at doubled wire loads.
 
 ## Operating point at tt
 

@@ -14,6 +14,6 @@ In the edge model that makes it the largest divider stage (0.062 ps at tt, 0.067
 It also slows V's falling edge, and the NOR's sizes that bring N = 16 to 50 % duty were chosen with this in
 place.
 
-Fix, not made yet: hold VF low statically at even N, for example with a small NMOS from VF to VSS gated by
+Fix (made since, see the note on the divider at doubled wire loads): hold VF low statically at even N, for example with a small NMOS from VF to VSS gated by
 n0b, or give VF a clocked keeper as the toggle flop's nodes have. The divider and noise benches must be run
 again afterwards, since V's falling edge will move.

@@ -13,3 +13,7 @@ the window edges").
 pfd_kikkert.spice was written again when LOCK's second inverter went from 1 fin at l = 80 nm to 2 fins at
 l = 20 nm, because it left LOCK undecided at ss with doubled wire loads (see the note "LOCK too slow at
 doubled wire loads").
+
+div_out.spice was written again when the P0 path (T driver, cb NAND, c inverter and the P0 mux) went to 2
+fins, the NOR that makes VPRE to 2 and 2 fins, and MNVFH was added to hold VF low at even N (see the note
+"Divider at doubled wire loads").
