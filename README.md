@@ -160,6 +160,31 @@ SIGNOFF PASS is signed off. While some rows are open the run ends in SIGNOFF OPE
 While designing, one bench at one corner is run with `signoff sim signoff/vesra.toml BENCH --corner tt`.
 The bench decks include the models, corner parameters and leaf netlists that signoff hands them.
 
+Two more targets run outside CI and write their tables into doc/datasheet.md:
+
+```
+make wire-loads     # every bench at tt, ss and ff on the netlists with doubled wire loads (about 53 minutes on 8 cores)
+make crossings      # each block's shortest bench at the four crossings (about 25 minutes on 3 cores)
+```
+
+Nothing analog is drawn on ASAP7, so the layout step of this IP is a second netlist set,
+build/netlists-wire2, in which every local net carries 0.3 fF instead of 0.15 fF. `make wire-loads` runs
+`signoff run` on it as the variant vesra-wire2 (its reports land in build/signoff/vesra-wire2), and
+`scripts/margins.py` puts its figures beside those of the CI run. `make crossings` runs
+`scripts/crossings.py`, which takes each block's shortest bench to ss at -40 °C, ff at 125 °C and 0.665 V,
+and ss and ff with the passives spread the other way.
+
+## Cells
+
+Each leaf cell is an xschem schematic in cells/ with a note beside it (cells/NAME.md) that gives its
+operation, ports, sizing, operating point at tt and measured figures. The detector, the divider's output
+cell and the reference buffer place small gate cells from cells/gates/ (inverter, NAND, NOR, AOI/OAI,
+transmission gate), each with its fin counts as parameters. `scripts/netlist.py` writes a gate's
+subcircuit into every leaf that places it. `tests/test_redraw.py` compares every cell with its netlist
+before it was redrawn from labelled devices into wired schematics (tests/cases/cells_before), by netgen, so
+a redraw cannot change a device, size or connection unnoticed. A deliberate change writes that reference
+again and says why in tests/cases/cells_before/README.md.
+
 
 ## CPU time
 
