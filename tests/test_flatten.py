@@ -83,3 +83,12 @@ def test_flattened_reads_a_file(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(GATES)
     assert flatten.flattened(path, "cell") == flatten.flatten(GATES, "cell")
+
+
+def test_a_subcircuit_defined_twice_the_same_way_is_read_once():
+    gate = ".subckt inv A Y VDD VSS nfn=1 nfp=1\nM1 Y A VSS VSS nmos_rvt l=20n nfin={nfn}\n.ends\n"
+    cell = ".subckt top VDD VSS A Y\nx1 A Y VDD VSS inv nfn=2\n.ends\n"
+    library = flatten.subcircuits(gate + cell + gate)
+    assert len(library["inv"][2]) == 1
+    with pytest.raises(flatten.NetlistError):
+        flatten.subcircuits(gate + cell + gate.replace("nfin={nfn}", "nfin=3"))

@@ -11,8 +11,12 @@ class NetlistError(RuntimeError):
 
 
 def subcircuits(text):
-    """{name: (ports, defaults, body lines)} of a netlist whose continuations are joined."""
-    found, inside = {}, None
+    """{name: (ports, defaults, body lines)} of a netlist whose continuations are joined.
+
+    A gate cell's subcircuit comes once with every leaf that places it, so a name may be defined more than
+    once, but only the same way each time (ngspice keeps the first).
+    """
+    found, inside, name = {}, None, None
     for line in text.split("\n"):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -20,8 +24,12 @@ def subcircuits(text):
         if words[0].lower() == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
             defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-            inside = found.setdefault(words[1].lower(), (ports, defaults, []))
+            name, inside = words[1].lower(), (ports, defaults, [])
         elif words[0].lower() == ".ends":
+            if inside is not None:
+                if name in found and found[name] != inside:
+                    raise NetlistError(f"subcircuit {name} is defined twice, differently")
+                found.setdefault(name, inside)
             inside = None
         elif inside is not None:
             inside[2].append(words)
