@@ -146,16 +146,6 @@ M14 n4 B VSS VSS nmos_rvt l=20n nfin=2
 M1 Y C A VDD pmos_rvt l=20n nfin=3
 M2 Y B A VSS nmos_rvt l=20n nfin=2
 """,
-    "latch": """
-M1 s C A VDD pmos_rvt l=20n nfin=3
-M2 s B A VSS nmos_rvt l=20n nfin=2
-M3 Y s VDD VDD pmos_rvt l=20n nfin=3
-M4 Y s VSS VSS nmos_rvt l=20n nfin=2
-M5 k Y VDD VDD pmos_rvt l=20n nfin=3
-M6 k Y VSS VSS nmos_rvt l=20n nfin=2
-M7 s B k VDD pmos_rvt l=20n nfin=3
-M8 s C k VSS nmos_rvt l=20n nfin=2
-""",
 }
 NAMES = sorted(path.stem for path in GATES.glob("*.sch"))
 

@@ -26,10 +26,8 @@ second gate (aoi21_ctop, aoai222_dbtop) rather than a remapping of pins.
 | aoai222 | A B C D E Y | !(A&(B&C # D&E # D&B)) | NMOS A next to Y, then branches B-C, D-E, D-B. Pull-up groups from VDD: B C, D E, D B |
 | aoai222_dbtop | A B C D E Y | !(A&(B&C # D&E # D&B)) | as aoai222, pull-up groups from VDD: D B, B C, D E |
 | tgate | A B C Y | A to Y while B is high and C low | NMOS gate B, PMOS gate C |
-| latch | A B C Y | Y = !A while B is high (C = !B), held while B is low | input pass gate into node s, inverter to Y, keeper inverter to k, keeper pass gate back to s |
 
-The latch keeps its storage node (s) and keeper node (k) inside, so a cell that needs those nets by name
-must draw the latch from inv and tgate instead.
+The divider's latches are drawn from inv and tgate, since their storage and keeper nets keep their names.
 
 ## Checks
 
@@ -37,4 +35,4 @@ The library's test compares each gate, placed at nfn 2 and nfp 3, with the same 
 netgen, and two placed NAND3 gates at different sizes with their flat circuit. A swapped stack or a size
 taken from the wrong placement fails it. An ngspice operating point at tt of every logic gate in every input
 combination (226 points, nfn = nfp = 2) gave outputs within 20 uV of the right rail, and a transient at tt
-showed the latch holding and passing and the pass gate passing (commit 6761ba6, from the schematics).
+showed the pass gate passing (commit 6761ba6, from the schematics).
