@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vesra import sections  # noqa: E402
 DATASHEET = ROOT / "doc/datasheet.md"
 # every result so far, so that one bench can be run again alone
 RECORD = ROOT / "build/crossings.json"
@@ -137,10 +139,10 @@ def table(results):
 
 
 def written_into(text, section):
-    """The datasheet with its crossings section replaced."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise CrossingError("the datasheet has no single crossings section to replace")
-    return text[:text.index(BEGIN)] + section + text[text.index(END) + len(END):]
+    try:
+        return sections.replaced(text, BEGIN, END, section)
+    except sections.SectionError as error:
+        raise CrossingError(str(error)) from None
 
 
 def main():

@@ -9,6 +9,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vesra import sections  # noqa: E402
 DATASHEET = ROOT / "doc/datasheet.md"
 BEGIN = "<!-- margins: written by scripts/margins.py, do not edit -->"
 END = "<!-- end of margins -->"
@@ -118,9 +120,10 @@ def table(spec, base, doubled, names):
 
 
 def written_into(text, section):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise MarginError("the datasheet has no single margins section to replace")
-    return text[:text.index(BEGIN)] + section + text[text.index(END) + len(END):]
+    try:
+        return sections.replaced(text, BEGIN, END, section)
+    except sections.SectionError as error:
+        raise MarginError(str(error)) from None
 
 
 def main():

@@ -15,10 +15,50 @@ to 0.3 fF (`make wire-loads`, which runs every bench at tt, ss and ff on that se
 gives every row of the specification at each corner on both sets. The oscillator gain that the model
 uses comes from the oscillator bench on the same set.
 
+The 0.15 fF figures come from the clean-clone CI run named in the README. The 0.3 fF figures come from the
+whole `make wire-loads` run at commit 023cf1b (52 minutes of wall time, 227 minutes of CPU), except for
+pfd_flow, divider, offset and offset_seeds, which were run again on the doubled set with `signoff sim` at
+commits c6fc1b5 and e31b631, after the detector and the divider had been mended for it. The other benches'
+0.3 fF figures are from before the pump buffer's change and before the leaf cells were redrawn, so the
+mismatch draws of the offset benches differ between the two columns (a transistor's draw follows its
+instance path, which the gate cells renamed).
+
+### What the doubled loads moved
+
+The whole run at 023cf1b failed four rows at ss, all in the detector and the divider, whose nodes carry a
+few femtofarads so that 0.15 fF more is a large share:
+
+| Row at ss | 0.15 fF, before the repair | 0.3 fF, before the repair | 0.3 fF, after it |
+|---|---|---|---|
+| detector_glitches | 0 | 32 | 0 |
+| detector_settle | 159.1 ps | 205.3 ps | 189.6 ps |
+| divider_count | 0 | 24 periods | 0 |
+| divider_duty | 0.41 % | 3.55 % | 0.36 % |
+
+The detector's LOCK output left through two slow inverters, and the second of them, which only added
+delay, left LOCK undecided at the end of the slowest flow-table steps. It is now a plain 2-fin inverter.
+In the divider, the toggle T must reach P0 before cell 0 reads it, and at ss the minimum-size path from T
+through the cb NAND, the c inverter and the P0 mux lost that race, so every odd N counted one cycle too
+many. That path is now 2 fins. Both changes are in both netlist sets (see the notes on the detector's
+LOCK and on the divider at doubled wire loads).
+
+The detector's settling at ss keeps about 10 ps of its 200 ps limit on the doubled loads, against 46 ps on
+the estimated ones, which is the largest margin lost. It is now set by the state variable F in the step
+from state 10 to 9 on a V edge. Sizing F's gates for more margin has not been tried. The other rows moved
+little, because the nodes that set them carry far more than 0.15 fF of device capacitance: the ring's
+phases drive 96-fin stages, and the filter's capacitors are picofarads.
+
 <!-- margins: written by scripts/margins.py, do not edit -->
 <!-- end of margins -->
 
 ## Crossings
+
+The crossings are the corners' extremes taken apart: ss transistors at -40 °C, ff transistors at 125 °C and
+0.665 V, and each process corner with the passives spread the other way. At ss and -40 °C the divider's
+duty at N = 12 was 0.71 % from 50 %, against 0.5 %, because VF, idle at even N, floated up by charge
+sharing and slowed V's falling edge. VF is now held low at even N and the NOR that makes VPRE was
+rebalanced, and the case is kept as the row divider_duty_cold, which CI runs at ss and -40 °C. The model
+bench's bandwidth and phase margin at the crossings are the first since R3 was halved and C3 raised.
 
 <!-- crossings: written by scripts/crossings.py (make crossings), do not edit -->
 
