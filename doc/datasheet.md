@@ -62,7 +62,7 @@ bench's bandwidth and phase margin at the crossings are the first since R3 was h
 
 <!-- crossings: written by scripts/crossings.py (make crossings), do not edit -->
 
-Each block's shortest bench at the four crossings, one `signoff sim` run each (commit 4738447, e31b631, ec60275; the runs of each bench are listed below), on the schematic netlists with the 0.15 fF wire loads. A figure marked (missed) fails its row there.
+Each block's shortest bench at the four crossings, one `signoff sim` run each (commit 4738447, e31b631, ec60275, f6cd35c; the runs of each bench are listed below), on the schematic netlists with the 0.15 fF wire loads. A figure marked (missed) fails its row there.
 
 | Bench | Row | ss, -40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, passives -20 % | ff, passives +20 % |
 |---|---|---|---|---|---|
@@ -78,12 +78,12 @@ Each block's shortest bench at the four crossings, one `signoff sim` run each (c
 | pfd_flow | detector_transitions | 0 transitions | 0 transitions | 0 transitions | 0 transitions |
 | pfd_flow | detector_glitches | 0 glitches | 0 glitches | 0 glitches | 0 glitches |
 | pfd_flow | detector_settle | 129.4 ps | 112.4 ps | 154.2 ps | 83.1 ps |
-| pump_dc | pump_mismatch | 0.0361 % | 0.21 % | 0.5884 % | 0.0142 % |
-| pump_dc | icp_r1_error | 3.9043 % | 2.5447 % | 7.1814 % | 1.8782 % |
+| pump_dc | pump_mismatch | 0.0376 % | 0.2009 % | 0.5796 % | 0.0122 % |
+| pump_dc | icp_r1_error | 3.906 % | 2.5465 % | 7.1834 % | 1.8778 % |
 | vco | range_low | 2.1462 GHz | 2.2345 GHz | 2.0024 GHz | 2.7247 GHz |
 | vco | range_high | 5.7852 GHz | 6.8008 GHz | 5.3788 GHz | 9.0031 GHz |
 | vco | band_overlap | 13.243 % | 13.036 % | 14.609 % | 16.494 % |
 
-Benches by block and the commit of their runs: divider for div23, div_out (e31b631); model for loop_filter (4738447); noise for vmon (ec60275); pfd_flow for ref_buffer, pfd_kikkert (e31b631); pump_dc for cp_steer, cp_buffer, bias_cgm (4738447); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
+Benches by block and the commit of their runs: divider for div23, div_out (e31b631); model for loop_filter (4738447); noise for vmon (ec60275); pfd_flow for ref_buffer, pfd_kikkert (e31b631); pump_dc for cp_steer, cp_buffer, bias_cgm (f6cd35c); vco for v2i, ring, band_slice, ring_receiver, out_buffer (4738447).
 
 <!-- end of crossings -->
