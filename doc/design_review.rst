@@ -26,8 +26,8 @@ Findings on the plan
      - Zero at fc/6, poles at 8 fc and 16 fc; manual CP_CODE clamped to 12 to 20. The filter is placed by
        ``model/linear.py`` from the measured Kvco and Icp.
      - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 67.5, 66.6 and
-       64.5 deg at tt, ss and ff in the CI run at commit 5ee15f1, after R3 was halved and C3 raised; 62.4 deg
-       at the worst crossing (ff, 125 C, 0.665 V) before that change, not rerun since; the filter was
+       64.5 deg at tt, ss and ff in the CI run at commit 5ee15f1, after R3 was halved and C3 raised; at least
+       61.1 deg at the four crossings after it (model bench at commit 4738447, doc/datasheet.md); the filter was
        re-placed twice from the measured Kvco and Icp (doc/notes/filter-replacement.md,
        filter-bandwidth-at-crossings.md). The nine-point table is in model/README.md.
    * - R2
@@ -189,9 +189,8 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
        (doc/notes/vco-v2i-gain-at-window-edges.md).
      - vco bench kvco figures (edge over middle 0.82 to 1.29 at every corner and crossing, again after the
        V-to-I's mirror change, at commit 5ee15f1); bandwidth_low
-       and bandwidth_high rows printed at VT_LO, VMID and VT_HI (model bench: 6.6 to 11.4 MHz over corners
-       and crossings before R3 was halved and C3 raised; the corners after it are in the README's results,
-       and the crossings were not rerun).
+       and bandwidth_high rows printed at VT_LO, VMID and VT_HI (model bench: 6.79 to 11.71 MHz at the four
+       crossings after R3 was halved and C3 raised, commit 4738447; the corners are in the README's results).
    * - V4
      - The constant-gm core in weak inversion made Icp PTAT: Icp*R1 was 27.8 % off its tt value at ss,
        -40 C, and one ramp moved Icp 1.7 times.
