@@ -25,8 +25,8 @@ Findings on the plan
      - blocker
      - Zero at fc/6, poles at 8 fc and 16 fc; manual CP_CODE clamped to 12 to 20. The filter is placed by
        ``model/linear.py`` from the measured Kvco and Icp.
-     - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 67.5, 66.6 and
-       64.5 deg at tt, ss and ff in the CI run at commit 5ee15f1, after R3 was halved and C3 raised; at least
+     - phase_margin row (model bench, least over N = 12 to 20 at VT_LO, VMID and VT_HI): 66.7, 64.4 and
+       64.5 deg at tt, ss and ff in the CI run at commit c6fc1b5, after R3 was halved and C3 raised; at least
        61.1 deg at the four crossings after it (model bench at commit 4738447, doc/datasheet.md); the filter was
        re-placed twice from the measured Kvco and Icp (doc/notes/filter-replacement.md,
        filter-bandwidth-at-crossings.md). The nine-point table is in model/README.md.

@@ -25,7 +25,7 @@ pre-layout design: every block is a transistor schematic, and nothing analog is 
 ## Results
 
 Every figure in the first two tables comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a
-clean clone of this repository at commit 5ee15f1, and stands in that run's report
+clean clone of this repository at commit c6fc1b5, and stands in that run's report
 (build/signoff/vesra/report.json). The Bench column names the bench, which
 `signoff sim signoff/vesra.toml BENCH --corner C` runs alone, and the Source column says what the figure is
 taken from: the transistor schematics (with 0.15 fF of estimated wire load on every local net), the
@@ -40,21 +40,21 @@ ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 | range_low | ≤ 3 GHz | 2.377 | 2.049 | 2.714 | vco | schematic |
 | range_high | ≥ 5 GHz | 6.96 | 5.386 | 9.017 | vco | schematic |
 | band_overlap | ≥ 5 % | 15.25 | 13.62 | 16.85 | vco | schematic |
-| bandwidth_low | ≥ 5 MHz | 8.026 | 7.189 | 8.482 | model | model |
-| bandwidth_high | ≤ 15 MHz | 8.026 | 7.189 | 8.482 | model | model |
-| phase_margin | ≥ 50 deg | 67.54 | 66.6 | 64.47 | model | model |
+| bandwidth_low | ≥ 5 MHz | 8.026 | 7.188 | 8.482 | model | model |
+| bandwidth_high | ≤ 15 MHz | 9.533 | 9.226 | 9.876 | model | model |
+| phase_margin | ≥ 50 deg | 66.71 | 64.37 | 64.47 | model | model |
 | lock_time | ≤ 2 us | 0.292 | 0.472 | 0.252 | model | model |
 | ramp_slips | ≤ 0 cycles | 0 | 0 | 0 | ramp | model with the RTL |
 | ramp_unlocked | ≤ 0 us | 0 | 0 | 0 | ramp | model with the RTL |
-| jitter | ≤ 4 ps | 2.223 | 2.941 | 1.732 | noise | estimate |
-| jitter_stretch | ≤ 3 ps | 2.223 |  |  | noise | estimate |
-| reference_spur | ≤ -35 dBc | -45.13 | -52.23 | -36.6 | pump | schematic |
-| static_offset (seed 1) | ≤ 60 ps |  | 7.397 |  | offset | schematic |
-| power | ≤ 20 mW | 0.8617 |  |  | cycles | schematic |
+| jitter | ≤ 4 ps | 2.226 | 2.946 | 1.734 | noise | estimate |
+| jitter_stretch | ≤ 3 ps | 2.226 |  |  | noise | estimate |
+| reference_spur | ≤ -35 dBc | -45.12 | -52.16 | -36.61 | pump | schematic |
+| static_offset (seed 1) | ≤ 60 ps |  | 9.167 |  | offset | schematic |
+| power | ≤ 20 mW | 0.858 |  |  | cycles | schematic |
 | detector_transitions | ≤ 0 transitions | 0 | 0 | 0 | pfd_flow | schematic |
 | detector_glitches | ≤ 0 glitches | 0 | 0 | 0 | pfd_flow | schematic |
 | lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
-| model_agreement | ≤ 20 % | 4.877 |  |  | loop | schematic |
+| model_agreement | ≤ 20 % | 5.722 |  |  | loop | schematic |
 | lock_settle | ≥ 1 | 1 | 1 | 1 | settle | schematic, behavioural oscillator and divider |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | cycles | schematic |
 | lock_correction | ≥ 1 | 1 | 1 | 1 | cycles | schematic |
@@ -68,37 +68,41 @@ ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
 The flow rows (flow_violations and the four slack rows) have no bench yet, because the controller has not
 been through the kit's OpenROAD flow. They stand in `signoff/pending`, which CI prints, together with the
-parts of the specification that are not built yet (the doubled wire loads, the crossings, the last two
-faults, the datasheet, the controller in the settling runs) and the figures that are not met yet.
+parts of the specification that are not built yet (the last two faults, the datasheet, the controller in
+the settling runs) and the figures that are not met yet. The doubled wire loads and the crossings are in
+doc/datasheet.md.
 
 ### Project rows
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
-| divider_duty | ≤ 0.5 % | 0.3188 | 0.4082 | 0.2781 | divider | schematic |
+| divider_duty | ≤ 0.5 % | 0.2002 | 0.2966 | 0.1381 | divider | schematic |
 | divider_monitor | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
+| divider_duty_cold | ≤ 0.5 % |  | 0.2457 |  | divider | schematic |
 | glide_time | ≥ 1.5 us | 4.153 | 8.187 | 1.933 | glide | schematic |
-| detector_settle | ≤ 200 ps | 111.3 | 159.1 | 83.1 | pfd_flow | schematic |
+| detector_settle | ≤ 200 ps | 111.3 | 154.2 | 83.1 | pfd_flow | schematic |
 | band_step_error | ≤ 45 deg | 4.947 | 3.704 | 6.69 | ramp | model with the RTL |
-| pump_mismatch | ≤ 2 % | 0.0607 | 0.2282 | 0.0228 | pump_dc | schematic |
-| icp_r1_error | ≤ 15 % | 1.275 | 3.904 | 3.638 | pump_dc | schematic |
-| offset_seeds | ≤ 60 ps |  | no figure (see below) |  | offset_seeds | schematic |
+| pump_mismatch | ≤ 2 % | 0.0614 | 0.2209 | 0.0584 | pump_dc | schematic |
+| icp_r1_error | ≤ 15 % | 1.275 | 3.906 | 3.638 | pump_dc | schematic |
+| offset_seeds | ≤ 60 ps |  | 94.52 |  | offset_seeds | schematic |
 
-offset_seeds misses. In this run seed 3 gave 73.0 ps at VT_HI and seed 4 84.7 ps at VT_LO, and then the
-bench stopped with a timestep too small in seed 4 at VT_HI, so it printed no figure. At commit 6cb7ab9 the
-whole bench gave 89.1 ps (seed 4, VT_HI), and seeds 2, 3 and 4 gave more than 60 ps, all at VT_HI, where
-the pump's UP ran 8 to 16 % above DN in those draws. The output and replica arrays of the pump give most of it, and the replica loop's
-amplifier the rest (see the note on the offset bench). The row stands in `signoff/pending` with pump_matching,
-whose budget gives an offset sigma of about 23 ps at ss against 20 ps.
+offset_seeds misses. In this run the worst of each seed over the window was 56.5, 75.0, 94.5, 51.6, 35.4,
+34.3 and 19.3 ps for seeds 2 to 8, the three worst at VT_HI, where the pump's UP runs above DN in those
+draws. The pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see
+the notes on the offset bench and on the pump's array matching). A transistor's mismatch draw follows its
+instance path, so the redraw from gate cells gave the detector's and div_out's devices new draws: the same
+bench gave 89.76 ps before the redraw and the pump buffer change (commit bfdcd30). Arrays of 256 instances a side gave 59.3 ps, but
+they stay out of the design until the benches that hold the pump run faster. The row stands in `signoff/pending` with
+pump_matching.
 
 ### What the benches show
 
 In the loop run (N = 16, band 7, preset VTUNE 0.3425 V from the bench's own tuning curve), the 30° step
-settles within 5° of its settled value 42.7 ns after the release. The settled value is -1.21°, the end of a
-straight line fitted over the last 32 cycles, whose slope (the drift) is 0.036° a cycle against the 0.05°
+settles within 5° of its settled value 42.7 ns after the release. The settled value is -1.43°, the end of a
+straight line fitted over the last 32 cycles, whose slope (the drift) is 0.038° a cycle against the 0.05°
 that lock requires. The event-driven model, started from the transistors' filter state 26.7 ns after the
-release, stays within 4.9 % of the step of the transistors over the rest of the run and settles at -0.44°.
+release, stays within 5.7 % of the step of the transistors over the rest of the run and settles at -0.43°.
 The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs with a fitted behavioural oscillator and divider
 (settle bench) settle in 111, 55 and 135 ns at tt, ss and ff.
 
@@ -191,32 +195,32 @@ again and says why in tests/cases/cells_before/README.md.
 Every bench ends its log with its CPU time, the bench's own and its simulator runs' (user and system), and
 the table gives those lines from the logs of the CI run above (build/signoff/vesra/spec/BENCH/CORNER/
 command.log). signoff starts every corner's benches together, so the benches shared the eight cores and the
-wall time of the run was 54 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
+wall time of the run was 49.5 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
 its CPU at its slowest corner, measured in single-bench runs on a shared machine before this run.
 
 | Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Limit (minutes) |
 |---|---|---|---|---|
-| cycles | 1092 | 1054 | 2011 | 51 |
-| divider | 711 | 643 | 685 | 33 |
-| glide | 156 | 112 | 106 | 8 |
+| cycles | 1021 | 975 | 1813 | 51 |
+| divider | 696 | 596, 695 at -40 °C | 749 | 33 |
+| glide | 166 | 123 | 109 | 8 |
 | logic | 32 |  |  | 2 |
-| loop | 2385 |  |  | 93 |
-| model | 189 | 162 | 176 | 8 |
-| noise | 191 | 184 | 219 | 9 |
-| offset |  | 61 |  | 4 |
-| offset_seeds (stopped in seed 4) |  | 149 |  | 17 |
-| pfd_flow | 69 | 67 | 68 | 4 |
-| pump | 224 | 199 | 264 | 12 |
-| pump_dc | 19 | 15 | 20 | 2 |
-| ramp | 239 | 245 | 221 | 10 |
-| settle | 934 | 852 | 1014 | 35 |
-| vco | 149 | 150 | 163 | 7 |
+| loop | 2024 |  |  | 93 |
+| model | 174 | 152 | 169 | 8 |
+| noise | 246 | 248 | 244 | 9 |
+| offset |  | 94 |  | 4 |
+| offset_seeds |  | 536 |  | 17 |
+| pfd_flow | 85 | 77 | 71 | 4 |
+| pump | 220 | 220 | 282 | 12 |
+| pump_dc | 20 | 15 | 25 | 2 |
+| ramp | 216 | 226 | 233 | 10 |
+| settle | 863 | 799 | 940 | 35 |
+| vco | 138 | 126 | 149 | 7 |
 
-The sum over benches and corners is 254 core-minutes, over the 200 aimed for, and the run took 54 minutes of
-wall time (264 minutes of user CPU in all, the tests and netlists included). Four benches pass 5 minutes a
-corner: loop (40 minutes at tt, against 30 aimed for), cycles (18 to 34 minutes), settle (14 to 17),
-divider (11 to 12). cycles at ff took 34 minutes because its 4 ps closed run at
-N = 20 stopped with a timestep too small and was made again at 2 ps.
+The divider also runs at ss and -40 °C for the divider_duty_cold row (695 s). The sum over benches and
+corners is 259 core-minutes, over the 200 aimed for, and the run took 49.5 minutes of wall time (270
+minutes of user CPU in all, the tests and netlists included). Four benches pass 5 minutes a corner: loop
+(34 minutes at tt, against 30 aimed for), cycles (16 to 30 minutes), settle (13 to 16) and divider (10 to
+12).
 
 The loop bench runs the whole transistor deck, about 1,120 transistors, for 20 ns open and 360 ns closed at
 a 5 ps longest step, and then the event-driven model from the same start. The settle bench's time goes to
@@ -230,14 +234,16 @@ on the loop timestep and on the short benches' timestep).
 
 | Folder | Contents |
 |---|---|
-| cells/ | Leaf cells as xschem schematics, the sources of the design, each device's size reason beside it |
+| cells/ | Leaf cells as xschem schematics, the sources of the design, each device's size reason beside it, and a note on each (NAME.md) |
+| cells/gates/ | Gate cells placed by the detector, the reference buffer and the divider's output cell |
 | xschem/ | xschemrc and the ASAP7 device symbols |
 | spice/ | Hand-written levels above the leaves: vco, divider, pump, vesra_pll |
 | benches/ | Command benches run by signoff and a characterisation script (blocks_dc) |
 | vesra/ | Measurement code, the detector's flow table, the ngspice runner |
 | model/ | Phase-domain model: linear and event-driven parts (see model/README.md) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, notes on design failures, plots |
+| doc/ | Datasheet (doubled wire loads and crossings), design review, notes on design failures, plots |
+| scripts/ | The netlister, the crossings and margins tables of the datasheet, the plots |
 | tests/ | pytest tests of every measurement, the netlister and the schematics; planted faults in tests/faults/ |
 
 Leaf netlists are built by `make netlists` (`scripts/netlist.py`), which adds the wire load `cwire` to every

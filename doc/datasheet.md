@@ -49,6 +49,50 @@ little, because the nodes that set them carry far more than 0.15 fF of device ca
 phases drive 96-fin stages, and the filter's capacitors are picofarads.
 
 <!-- margins: written by scripts/margins.py, do not edit -->
+
+Figures as value (margin to the nearer limit, in the row's unit) at each corner, from the CI run at commit c6fc1b5 (0.15 fF on every local net) and the wire-load run at 023cf1b with pfd_flow, divider, offset and offset_seeds run again at e31b631 and c6fc1b5 (0.3 fF). A figure marked * has lost more than half its margin with the doubled loads.
+
+| Row | Limit | Unit | Source | tt 0.15 fF | tt 0.3 fF | ss 0.15 fF | ss 0.3 fF | ff 0.15 fF | ff 0.3 fF |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | at most 3 | GHz | schematic | 2.377 (+0.623) | 2.367 (+0.633) | 2.049 (+0.951) | 2.038 (+0.962) | 2.714 (+0.286) | 2.705 (+0.295) |
+| range_high | at least 5 | GHz | schematic | 6.96 (+1.96) | 6.888 (+1.89) | 5.386 (+0.386) | 5.324 (+0.324) | 9.017 (+4.02) | 8.938 (+3.94) |
+| band_overlap | at least 5 | % | schematic | 15.25 (+10.2) | 15.28 (+10.3) | 13.62 (+8.62) | 13.65 (+8.65) | 16.85 (+11.9) | 16.89 (+11.9) |
+| bandwidth_low | at least 5 | MHz | model | 8.026 (+3.03) | 8.032 (+3.03) | 7.188 (+2.19) | 7.16 (+2.16) | 8.482 (+3.48) | 8.427 (+3.43) |
+| bandwidth_high | at most 15 | MHz | model | 9.533 (+5.47) | 9.448 (+5.55) | 9.226 (+5.77) | 9.187 (+5.81) | 9.876 (+5.12) | 9.81 (+5.19) |
+| phase_margin | at least 50 | deg | model | 66.71 (+16.7) | 66.77 (+16.8) | 64.37 (+14.4) | 64.49 (+14.5) | 64.47 (+14.5) | 64.44 (+14.4) |
+| lock_time | at most 2 | us | model | 0.292 (+1.71) | 0.328 (+1.67) | 0.472 (+1.53) | 0.536 (+1.46) | 0.252 (+1.75) | 0.248 (+1.75) |
+| ramp_slips | at most 0 | cycles | model with the RTL | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| ramp_unlocked | at most 0 | us | model with the RTL | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| jitter | at most 4 | ps | estimate | 2.226 (+1.77) | 2.201 (+1.8) | 2.946 (+1.05) | 2.912 (+1.09) | 1.734 (+2.27) | 1.72 (+2.28) |
+| jitter_stretch (stretch) | at most 3 | ps | estimate | 2.226 (+0.774) | 2.201 (+0.799) | – | – | – | – |
+| reference_spur | at most -35 | dBc | schematic | -45.12 (+10.1) | -45.17 (+10.2) | -52.16 (+17.2) | -52.26 (+17.3) | -36.61 (+1.61) | -36.6 (+1.6) |
+| static_offset | at most 60 | ps | schematic | – | – | 9.167 (+50.8) | 10.5 (+49.5) | – | – |
+| power | at most 20 | mW | schematic | 0.858 (+19.1) | 0.8822 (+19.1) | – | – | – | – |
+| detector_transitions | at most 0 | transitions | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| detector_glitches | at most 0 | glitches | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| lock_typical | at least 1 |  | schematic | 1 (+0) | 1 (+0) | – | – | – | – |
+| model_agreement | at most 20 | % | schematic | 5.722 (+14.3) | 5.169 (+14.8) | – | – | – | – |
+| lock_settle | at least 1 |  | schematic, behavioural oscillator and divider | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| lock_count | at most 0 | cycles | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| lock_correction | at least 1 |  | schematic | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| logic_bench | at most 0 | checks | RTL and model | 0 (+0) | 0 (+0) | – | – | – | – |
+| logic_reset | at most 0 | outputs | RTL and model | 0 (+0) | 0 (+0) | – | – | – | – |
+| flow_violations | at most 0 | violations | flow | – | – | – | – | – | – |
+| setup_slack_slow | at least 0 | ns | flow | – | – | – | – | – | – |
+| hold_slack_slow | at least 0 | ns | flow | – | – | – | – | – | – |
+| setup_slack_fast | at least 0 | ns | flow | – | – | – | – | – | – |
+| hold_slack_fast | at least 0 | ns | flow | – | – | – | – | – | – |
+| divider_count | at most 0 | periods | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| divider_duty | at most 0.5 | % | schematic | 0.2002 (+0.3) | 0.2265 (+0.273) | 0.2966 (+0.203) | 0.3558 (+0.144) | 0.1381 (+0.362) | 0.1537 (+0.346) |
+| divider_monitor | at most 0 | periods | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
+| divider_duty_cold | at most 0.5 | % | schematic | – | – | 0.2457 (+0.254) | 0.2976 (+0.202) | – | – |
+| glide_time | at least 1.5 | us | schematic | 4.153 (+2.65) | 4.159 (+2.66) | 8.187 (+6.69) | 8.19 (+6.69) | 1.933 (+0.433) | 1.934 (+0.434) |
+| detector_settle | at most 200 | ps | schematic | 111.3 (+88.7) | 134.6 (+65.4) | 154.2 (+45.8) | 189.6 (+10.4) * | 83.1 (+117) | 98.6 (+101) |
+| band_step_error | at most 45 | deg | model with the RTL | 4.947 (+40.1) | 4.914 (+40.1) | 3.704 (+41.3) | 3.549 (+41.5) | 6.69 (+38.3) | 6.48 (+38.5) |
+| pump_mismatch | at most 2 | % | schematic | 0.0614 (+1.94) | 0.0607 (+1.94) | 0.2209 (+1.78) | 0.2282 (+1.77) | 0.0584 (+1.94) | 0.0228 (+1.98) |
+| icp_r1_error | at most 15 | % | schematic | 1.275 (+13.7) | 1.275 (+13.7) | 3.906 (+11.1) | 3.904 (+11.1) | 3.638 (+11.4) | 3.638 (+11.4) |
+| offset_seeds | at most 60 | ps | schematic | – | – | 94.52 (-34.5) missed | 101.8 (-41.8) missed | – | – |
+
 <!-- end of margins -->
 
 ## Crossings
