@@ -40,7 +40,9 @@ delay, left LOCK undecided at the end of the slowest flow-table steps. It is now
 In the divider, the toggle T must reach P0 before cell 0 reads it, and at ss the minimum-size path from T
 through the cb NAND, the c inverter and the P0 mux lost that race, so every odd N counted one cycle too
 many. That path is now 2 fins. Both changes are in both netlist sets (see the notes on the detector's
-LOCK and on the divider at doubled wire loads).
+LOCK and on the divider at doubled wire loads). In the same run the offset and offset_seeds benches stopped
+with a timestep too small and gave no figure, before those benches retried at a smaller step. Their 0.3 fF
+figures come from the later runs.
 
 The detector's settling at ss keeps about 10 ps of its 200 ps limit on the doubled loads, against 46 ps on
 the estimated ones, which is the largest margin lost. It is now set by the state variable F in the step
