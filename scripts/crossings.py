@@ -138,13 +138,6 @@ def table(results):
     return "\n".join(lines)
 
 
-def written_into(text, section):
-    try:
-        return sections.replaced(text, BEGIN, END, section)
-    except sections.SectionError as error:
-        raise CrossingError(str(error)) from None
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
@@ -187,12 +180,12 @@ def main():
     for (bench, key), result in sorted(results.items()):
         print(f"{bench} {key}: " + ("; ".join(f"{r} {v} {w}" for r, v, w in result.get("rows", [])) or "no rows")
               + (f"; error: {result['error']}" if "error" in result else ""))
-    DATASHEET.write_text(written_into(DATASHEET.read_text(), table(results)))
+    DATASHEET.write_text(sections.replaced(DATASHEET.read_text(), BEGIN, END, table(results)))
     return 1 if any("error" in result for result in results.values()) else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except CrossingError as error:
+    except (CrossingError, sections.SectionError) as error:
         sys.exit(f"crossings: {error}")

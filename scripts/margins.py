@@ -119,13 +119,6 @@ def table(spec, base, doubled, names):
     return "\n".join(lines)
 
 
-def written_into(text, section):
-    try:
-        return sections.replaced(text, BEGIN, END, section)
-    except sections.SectionError as error:
-        raise MarginError(str(error)) from None
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--base", type=Path, nargs="+", required=True,
@@ -136,11 +129,11 @@ def main():
     args = parser.parse_args()
     spec = rows(ROOT / "signoff/vesra.limits.toml", ROOT / "signoff/vesra.toml")
     section = table(spec, combined(args.base), combined(args.doubled), args.names)
-    DATASHEET.write_text(written_into(DATASHEET.read_text(), section))
+    DATASHEET.write_text(sections.replaced(DATASHEET.read_text(), BEGIN, END, section))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MarginError as error:
+    except (MarginError, sections.SectionError) as error:
         sys.exit(f"margins: {error}")

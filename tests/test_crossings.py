@@ -59,13 +59,3 @@ def test_table_marks_misses_and_failed_runs():
     assert line.count("23.5 % (missed)") == 3 and "no figure" in line
     assert "- pump_dc at ff, 125 °C, 0.665 V: no figures in the output" in text
     assert "pump_dc for cp_steer, cp_buffer, bias_cgm (abc1234, unknown)" in text
-
-
-def test_the_section_is_replaced_once_or_refused():
-    page = f"# Datasheet\n\n{crossings.BEGIN}\nold\n{crossings.END}\n\nmore\n"
-    new = crossings.written_into(page, f"{crossings.BEGIN}\nnew\n{crossings.END}")
-    assert "new" in new and "old" not in new and new.endswith("more\n")
-    with pytest.raises(crossings.CrossingError):
-        crossings.written_into("# Datasheet\n", "x")
-    with pytest.raises(crossings.CrossingError):
-        crossings.written_into(page + page, "x")
