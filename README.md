@@ -222,6 +222,13 @@ minutes of user CPU in all, the tests and netlists included). Four benches pass 
 (34 minutes at tt, against 30 aimed for), cycles (16 to 30 minutes), settle (13 to 16) and divider (10 to
 12).
 
+Against the CI run at 5ee15f1, four benches grew. noise (244 to 248 s, from 184 to 219 s) now runs a divider
+transient at N = 16 and noise decks for the divider's and detector's stages. offset (94 s, from 61 s) and
+offset_seeds (536 s, from 149 s when it stopped in seed 4) retry at 5 ps each run whose 10 ps run stops
+with a timestep too small: all three of offset's runs and 15 of offset_seeds' 21 did so here, and
+offset_seeds now finishes every seed. pfd_flow (71 to 85 s, from 67 to 69 s) runs the same deck with one
+inverter resized; single runs of it took 62 to 81 s, so the rest is the shared cores.
+
 The loop bench runs the whole transistor deck, about 1,120 transistors, for 20 ns open and 360 ns closed at
 a 5 ps longest step, and then the event-driven model from the same start. The settle bench's time goes to
 the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold the
