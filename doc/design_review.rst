@@ -36,10 +36,12 @@ Findings on the plan
      - blocker
      - Fixed output arrays of 64 repeated instances a side, all active at every code, CP_CODE setting
        their reference current through an arrayed NMOS-to-PMOS mirror; sigma budgeted over every device.
-       The first cut's budget gives 28 ps against 20 ps (pump_matching in signoff/pending).
-     - static_offset row at ss, seed 1 (offset bench, worst over the window: 5.6 ps at commit 6cb7ab9),
-       and the offset_seeds project row over seeds 2 to 8, which misses with 89.1 ps (seed 4, VT_HI) and
-       stands in signoff/pending with pump_matching.
+       The drawn pump's UP - DN spread over 40 seeds gives 27.5 ps at ss against 20 ps (pump_matching in
+       signoff/pending); 256 instances a side gave 21 ps and are not in the design yet
+       (doc/notes/pump-array-matching.md).
+     - static_offset row at ss, seed 1 (offset bench, worst over the window: 9.2 ps in the CI run at commit
+       c6fc1b5), and the offset_seeds project row over seeds 2 to 8, which misses with 94.5 ps (seed 4,
+       VT_HI) in that run and stands in signoff/pending with pump_matching.
    * - R3
      - One bench for block measurements, model, loop, settle and cycles runs 40 to 55 min at tt, past the
        30 min default, so every tt figure would fail.
