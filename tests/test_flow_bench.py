@@ -96,3 +96,31 @@ def test_block_size_from_metrics():
 def test_block_size_refuses_missing_metrics(metrics):
     with pytest.raises(FlowError):
         flow.block_size(metrics)
+
+
+# routed block plot
+
+def plots():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("plots", Path(__file__).resolve().parent.parent / "scripts/plots.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_routed_plot_of_a_small_layout(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell("vesra_ctrl")
+    top.shapes(layout.layer(20, 0)).insert(db.Box(0, 0, 2000, 500))
+    layout.write(str(tmp_path / "block.gds"))
+    plots().routed(tmp_path / "block.gds", tmp_path / "block.png", size=100)
+    assert (tmp_path / "block.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_routed_plot_refuses_a_missing_layout(tmp_path):
+    module = plots()
+    with pytest.raises(module.measure.MeasureError):
+        module.routed(tmp_path / "6_final.gds", tmp_path / "block.png")

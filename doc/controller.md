@@ -94,6 +94,83 @@ PRESET_CYCLES let a short transistor run start enabled in a manual band.
 
 Addresses 5 to 7 read 0. With band_manual set, the search is skipped and cal_done stays low.
 
+## Implementation
+
+The controller is taken through the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform asap7)
+from synthesis to detailed routing and the final report. The flow folder holds config.mk, the constraints
+(constraint.sdc), the script run after the clock tree (post_cts.tcl) and the timing script (slack.tcl).
+The flow bench runs it:
+
+```
+signoff sim signoff/vesra.toml flow --corner tt
+```
+
+which calls `python3 -m benches.flow`. The bench runs `make finish` in the ORFS Makefile with WORK_HOME
+in its own run folder (build/signoff/.../flow/tt/orfs), so nothing is written into $FLOW_HOME or the
+repository. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang) and maps to
+the slow library (CORNER = WC). Every later step loads both corners, slow with the SS NLDM libraries and
+fast with the FF ones, so placement, the tree and global routing repair against both. NUM_CORES is 2.
+
+The stock flow repairs timing after the tree against port delays taken before it. We skip that step
+(SKIP_CTS_REPAIR_TIMING = 1) and do it in post_cts.tcl instead: it sets clock_tree_built, reads the
+constraints again so that the port delays count from the built tree, and then runs repair_timing (at most
+50 passes) and detailed placement. Hold is repaired with a 20 ps margin (HOLD_SLACK_MARGIN).
+
+### Constraints
+
+The SDC is in ps and fF, as the asap7 Liberty is.
+
+| Item | Value |
+|---|---|
+| REF | 4000 ps (250 MHz) |
+| FB_MON | 4000 ps, although it runs at fref/8 when locked |
+| Uncertainty | 20 ps setup, 10 ps hold |
+| Derate | 0.95 early, 1.05 late, on cells and nets |
+| reg_addr, reg_wdata, reg_we | input delay 0 to 1000 ps from REF |
+| Every output | output delay 0 to 1000 ps from REF, 2 fF load |
+| Input drive | BUFx2_ASAP7_75t_R, clocks included |
+| RST_N, LOCK, VT_HI, VT_LO | max delay 2000 ps, no hold check |
+| REF to FB_MON and back | max delay 2000 ps without clock latency, no hold check |
+
+Once the tree is built, port delays count from the mean arrival of REF at the registers (at_mean_arrival
+from signoff's sdc.tcl), so an input that meets its budget meets it at a typical register. The
+asynchronous inputs go only to synchronisers, the two reset synchronisers and the lock catcher's set, so
+they get a plain bound to keep their wires short. The two clocks are unrelated and cross only through
+synchronisers. The FB_MON count crosses in Gray code, which needs the skew between its bits to stay below
+one FB_MON period, and the 2000 ps bound covers that with a wide margin.
+
+### Timing script and figures
+
+slack.tcl loads the routed 6_final.odb with the flow's SPEF in one OpenROAD session for each corner, reads
+only that corner's Liberty and the committed constraints with the tree built, propagates the clocks, sets
+the derate again and prints the worst setup and hold slack with recovery and removal included. The bench
+converts them from the session's time unit to ns. It fails, and prints no figure, when the flow stops,
+when a result or report is missing, when a slack line is absent or unreadable, or when nothing was timed.
+The routing figure is the number of markers in 5_route_drc.rpt, which must agree with the router's last
+violation count in its log.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 1.836 |
+| hold_slack_slow_ns | 0.0564 |
+| setup_slack_fast_ns | 1.925 |
+| hold_slack_fast_ns | 0.0178 |
+
+These come from the flow bench at commit 5dfc5da (signoff sim, corner tt, run on 22 December 2026), from
+the RTL through the flow, not from the model. The block has 1848 standard cells (221 registers, 160 tap
+cells, 226 tie cells and 43 hold buffers among them), with 215.3 um2 of cell area in a 471 um2 core (46 %
+used, die 669 um2). The slow corner's setup slack sits on the Gray-code crossing against its 2000 ps bound,
+and the fast corner's hold slack on the second stage of the lock catcher's synchroniser, just under the
+flow's 20 ps repair margin. The
+bench took 396 s of CPU (user and system, the flow and both timing runs) and 4.5 minutes of wall time.
+
+doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_final.gds by
+`python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
+
+The [[fault]] tests/faults/sdc_period_in_ns.patch writes the REF period as 4.0, in ns, into the ps
+constraints, and the setup rows must then fail.
+
 ## Verification
 
 tests/logic_units.py holds cocotb unit tests of the registers, the FB_MON count, the band search over 31
