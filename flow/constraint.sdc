@@ -26,9 +26,11 @@ set_input_delay {*}$outside -min 0 $register_inputs
 set_output_delay {*}$outside -max 1000 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# The asynchronous inputs only reach synchronisers, the reset synchronisers and the lock catcher's set. A
-# bound of half a period keeps their wires short; hold is meaningless with no clock behind them.
+# The asynchronous inputs only reach synchronisers, the reset synchronisers and the lock catcher's set. REF
+# is their clock only so that every endpoint has one. A bound of half a period keeps their wires short, and
+# their hold check means nothing, since their edges keep no time with REF.
 set async_inputs [get_ports {RST_N LOCK VT_HI VT_LO}]
+set_input_delay 0 -clock REF $async_inputs
 set_max_delay 2000 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

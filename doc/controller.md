@@ -129,13 +129,14 @@ The SDC is in ps and fF, as the asap7 Liberty is.
 | reg_addr, reg_wdata, reg_we | input delay 0 to 1000 ps from REF |
 | Every output | output delay 0 to 1000 ps from REF, 2 fF load |
 | Input drive | BUFx2_ASAP7_75t_R, clocks included |
-| RST_N, LOCK, VT_HI, VT_LO | max delay 2000 ps, no hold check |
+| RST_N, LOCK, VT_HI, VT_LO | nominal clock REF, max delay 2000 ps, no hold check |
 | REF to FB_MON and back | max delay 2000 ps without clock latency, no hold check |
 
 Once the tree is built, port delays count from the mean arrival of REF at the registers (at_mean_arrival
 from signoff's sdc.tcl), so an input that meets its budget meets it at a typical register. The
 asynchronous inputs go only to synchronisers, the two reset synchronisers and the lock catcher's set, so
-they get a plain bound to keep their wires short. The two clocks are unrelated and cross only through
+they get a plain bound to keep their wires short. REF is given to them as a clock only so that every
+endpoint has one and check_setup stays clean. The two clocks are unrelated and cross only through
 synchronisers. The FB_MON count crosses in Gray code, which needs the skew between its bits to stay below
 one FB_MON period, and the 2000 ps bound covers that with a wide margin.
 
@@ -169,7 +170,7 @@ doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_f
 `python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
 
 The [[fault]] tests/faults/sdc_period_in_ns.patch writes the REF period as 4.0, in ns, into the ps
-constraints. Applied to a copy of commit f3bd21e and run once there (signoff sim, corner tt, 22 December
+constraints. Applied to a copy of commit 5dfc5da and run once there (signoff sim, corner tt, 22 December
 2026), the flow still finished, with setup slack of -1.540 ns at the slow corner and -1.266 ns at the fast
 one, no routing violations and hold met. It is the longest case of the bench, 501 s of flow and 872 s
 of CPU, mostly in repair_timing after the tree (bounded at 50 passes, 70 s) and after global routing
