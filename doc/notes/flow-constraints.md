@@ -9,4 +9,4 @@ LOCK, VT_HI, VT_LO) and three unconstrained endpoints, the first stages of the L
 synchroniser. Their max delay of 2000 ps did time those paths, but an input with no clock leaves its
 endpoints without one. The asynchronous inputs now get an input delay of 0 against REF, which the max delay
 and the false hold path then override, and check_setup is clean. The figures of the flow bench did not
-move (commit 78d735d against 5dfc5da, same slack at both corners).
+move (the run at commit 87f4b03 gave the same five figures as the one at 5dfc5da).
