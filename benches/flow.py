@@ -5,9 +5,12 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from benches.common import report
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -118,7 +121,7 @@ def main():
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
     if work.exists():
-        subprocess.run(["rm", "-rf", str(work)], check=True)
+        shutil.rmtree(work)
     work.mkdir(parents=True)
     results = work / "results" / "asap7" / DESIGN / VARIANT
     reports = work / "reports" / "asap7" / DESIGN / VARIANT
@@ -143,8 +146,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {cells} standard cells, {area:.1f} um2, run folder {work}")
     print(f"flow: CPU {used.ru_utime + used.ru_stime:.0f} s in the flow and the timing runs")
-    for key, value in figures.items():
-        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    report(figures)
 
 
 if __name__ == "__main__":
