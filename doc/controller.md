@@ -170,11 +170,12 @@ doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_f
 `python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
 
 The [[fault]] tests/faults/sdc_period_in_ns.patch writes the REF period as 4.0, in ns, into the ps
-constraints. Applied to a copy of commit 5dfc5da and run once there (signoff sim, corner tt, 22 December
+constraints. Applied to a copy of commit 87f4b03 and run once there (signoff sim, corner tt, 22 December
 2026), the flow still finished, with setup slack of -1.540 ns at the slow corner and -1.266 ns at the fast
-one, no routing violations and hold met. It is the longest case of the bench, 501 s of flow and 872 s
-of CPU, mostly in repair_timing after the tree (bounded at 50 passes, 70 s) and after global routing
-(the stock step, which gave up by itself after 155 s). The bench's 25 minutes are sized from this run.
+one, no routing violations and hold met. It is the longest case of the bench, 8.2 minutes of wall time
+and 834 s of CPU, mostly in repair_timing after the tree (bounded at 50 passes, 56 s) and after global
+routing (the stock step, which stops by itself, 125 s). The bench's 25 minutes are about three times this
+run.
 
 ## Verification
 
