@@ -154,17 +154,17 @@ violation count in its log.
 |---|---|
 | route_violations | 0 |
 | setup_slack_slow_ns | 1.836 |
-| hold_slack_slow_ns | 0.0564 |
+| hold_slack_slow_ns | 0.05635 |
 | setup_slack_fast_ns | 1.925 |
-| hold_slack_fast_ns | 0.0178 |
+| hold_slack_fast_ns | 0.01776 |
 
-These come from the flow bench at commit 87f4b03 (signoff sim, corner tt, run on 22 December 2026), from
+These come from the flow bench at commit 9e1abe5 (signoff sim, corner tt, run on 22 December 2026), from
 the RTL through the flow, not from the model. The block has 1848 standard cells (221 registers, 160 tap
 cells, 226 tie cells and 44 hold buffers among them), with 215.3 um2 of cell area in a 471 um2 core (46 %
 used, die 669 um2). The slow corner's setup slack sits on the Gray-code crossing against its 2000 ps bound,
 and the fast corner's hold slack on the second stage of the lock catcher's synchroniser, just under the
-flow's 20 ps repair margin. The bench took 411 s of CPU (user and system, the flow and both timing runs)
-and 4.7 minutes of wall time.
+flow's 20 ps repair margin. The bench took 426 s of CPU (user and system, the flow and both timing runs)
+and 4.8 minutes of wall time.
 
 doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_final.gds by
 `python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
