@@ -213,3 +213,10 @@ leaves it and LOCK stays low. `test_printed_equations_are_absorbed_at_zero` and
 | PD polarity | low on average when V is fast | same, and PD = 1 sources pump current | XNOR(R, V) in the forward sequence |
 | LOCK | four terms | eight terms | the last four are consensus terms against static-1 hazards |
 | Reset | all three variables to 0 (& Rst) | F to 0, G and H to 1 (state 5) | 000 was absorbing; state 5 starts the forward sequence |
+
+## Planted fault
+
+tests/faults/pfd_consensus_term_missing.patch ties the NAND5 input that hd drives to VDD, which leaves the
+term !F&G&H&(R # !V) out of H. State 8 (RV = 10, FGH = 011) is held by that term alone, so the detector
+leaves it. The pfd_flow bench on a copy with the patch gave 48 glitches and 14 wrong transitions at tt, ss
+and ff alike (signoff sim at each corner, schematic), against 0 and 0 without it.
