@@ -97,6 +97,17 @@ def closed_run(band, vtune):
                   file=sys.stderr)
 
 
+def write_response(path, times, errors, first, model):
+    """Phase error at every R rise after the release, the model's beside it from its start on."""
+    if model.size != times.size - first - 1:
+        raise measure.MeasureError(f"{model.size} model cycles for {times.size - first - 1} transistor cycles")
+    with Path(path).open("w") as handle:
+        handle.write("time_ns,transistors_deg,model_deg\n")
+        for k, (when, error) in enumerate(zip(times, errors)):
+            other = f"{model[k - first - 1]:.4f}" if k > first else ""
+            handle.write(f"{when * 1e9:.4f},{error:.4f},{other}\n")
+
+
 def main():
     band = common.find_band(TARGET)
     curve = common.tuning_curve(band, CURVE_POINTS)
@@ -114,6 +125,7 @@ def main():
     for when, error, other in zip(rises[first + 1::8], errors[first + 1::8], model[::8]):
         print(f"loop: {(when - RELEASE) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {other:8.2f} deg",
               file=sys.stderr)
+    write_response(spice.environment()[2] / "response.csv", rises - RELEASE, errors, first, model)
     agreement = measure.trajectory_gap(rises[first + 1:], errors[first + 1:], times + rises[first], model, STEP_DEG,
                                        common.PERIOD / 100)
 

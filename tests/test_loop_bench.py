@@ -106,3 +106,18 @@ def test_too_few_cycles_for_the_drift_fails(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(lambda t: np.zeros(np.shape(t))))
     with pytest.raises(measure.MeasureError):
         common.step_response("test", lambda delay: "", RELEASE, 60e-9, 30.0, "r", "v", "lock")
+
+
+def test_response_table_puts_model_beside_its_cycles(tmp_path):
+    times = np.array([0.0, 4e-9, 8e-9, 12e-9])
+    errors = np.array([30.0, 20.0, 10.0, 5.0])
+    path = tmp_path / "response.csv"
+    loop.write_response(path, times, errors, 1, np.array([11.0, 6.0]))
+    rows = [line.split(",") for line in path.read_text().split("\n")[1:] if line]
+    assert [row[2] for row in rows] == ["", "", "11.0000", "6.0000"]
+    assert float(rows[1][0]) == pytest.approx(4.0) and float(rows[3][1]) == 5.0
+
+
+def test_response_table_refuses_a_model_of_the_wrong_length(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop.write_response(tmp_path / "response.csv", np.zeros(4), np.zeros(4), 1, np.zeros(3))
