@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import common, vco
-from vesra import cycles, measure, spice
+from vesra import cycles, measure, spice, supplies
 
 # imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged
 RUNS = ((20, 20.0), (15, -20.0), (13, 20.0))
@@ -25,6 +25,9 @@ SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
+# The top level with a supply pin for each block, each fed from VDD through an ammeter, for power by block
+TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
+BLOCKS = [pin.removeprefix("VDD_") for pin in BLOCK_PINS.values()]
 
 
 def start(ref_delay, release):
@@ -59,10 +62,12 @@ def deck(n, band, vtune, ref_delay, release):
                       *(f"DIV_N_{i}" for i in range(4, -1, -1)), *(f"CP_CODE_{i}" for i in range(4, -1, -1)),
                       common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "FB_MON"])
     return "\n".join([
-        spice.levels("vco", "divider", "pump", "vesra_pll"),
+        spice.levels("vco", "divider", "pump"),
+        TOP,
         *start(ref_delay, release),
         control_sources(controls),
-        f"Xpll VDD 0 {ports} vesra_pll",
+        *(f"VI_{block} VDD VDD_{block} 0" for block in BLOCKS),
+        f"Xpll {' '.join(f'VDD_{block}' for block in BLOCKS)} 0 {ports} vesra_pll_split",
         "Cout CLKOUT 0 20f",
         f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
         vco.bank_levels(band, common.vdd(), ring="xpll.xvco.xring"),
@@ -111,7 +116,8 @@ def run(n, imposed):
           f"{trimmed:.4f} V; first V rise {v_rises[0] * 1e9:.3f} ns, release {release * 1e9:.3f} ns", file=sys.stderr)
 
     stop = release + (CYCLES + 0.1) * common.PERIOD
-    waves = simulate(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release), SIGNALS, stop)
+    waves = simulate(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release),
+                     SIGNALS + [f"i(vi_{block})" for block in BLOCKS], stop)
     t = waves["time"]
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
@@ -135,13 +141,17 @@ def run(n, imposed):
     c1_move, vtune_move = move("v(xpll.xfilter.nz)"), move("v(xpll.vtune)")
     ok = cycles.corrects(errors, c1_move)
     power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"], bounds[1], bounds[-1])
+    by_block = {block: common.vdd() * cycles.mean_between(t, waves[f"i(vi_{block})"], bounds[1], bounds[-1])
+                for block in BLOCKS}
     print(f"N {n}: CK0 {held / 1e9:.4f} GHz before the release; error by cycle "
           + " ".join(f"{e:.2f}" for e in errors) + " deg", file=sys.stderr)
     c1 = [cycles.mean_between(t, waves["v(xpll.xfilter.nz)"], a, b) for a, b in zip(bounds[:-1], bounds[1:])]
     print(f"N {n}: C1 by cycle " + " ".join(f"{(v - c1[0]) * 1e3:.3f}" for v in c1) + " mV", file=sys.stderr)
     print(f"N {n}: {bad} count errors in {judged} checks, C1 moved {c1_move * 1e3:.3f} mV, "
           f"VTUNE moved {vtune_move * 1e3:.3f} mV, supply power {power * 1e3:.3f} mW", file=sys.stderr)
-    return {"errors": bad, "ok": ok, "power": power, "imposed": errors[0], "final": errors[-1],
+    print(f"N {n}: power by block " + ", ".join(f"{block} {value * 1e6:.1f} uW" for block, value in by_block.items())
+          + f", {sum(by_block.values()) * 1e3:.3f} mW in all", file=sys.stderr)
+    return {"errors": bad, "ok": ok, "power": power, "by_block": by_block, "imposed": errors[0], "final": errors[-1],
             "c1_move": c1_move, "vtune_move": vtune_move}
 
 
@@ -152,6 +162,7 @@ def main():
         "correction_ok": int(all(r["ok"] for r in results.values())),
         "power_mw": results[POWER_N]["power"] * 1e3,
     }
+    figures |= {f"power_{block}_uw": value * 1e6 for block, value in results[POWER_N]["by_block"].items()}
     for n, r in results.items():
         figures |= {f"imposed_n{n}_deg": r["imposed"], f"final_n{n}_deg": r["final"],
                     f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3}
