@@ -8,6 +8,94 @@ project's benches, run on the leaf cells' schematic netlists with an estimated w
 net, or from the phase-domain model where marked. Nothing analog is drawn on ASAP7, so no figure comes from
 an extracted layout.
 
+## Pins
+
+The IP is the analog top level vesra_pll (spice/vesra_pll.spice) and the controller vesra_ctrl
+(rtl/vesra_ctrl.sv), which the integrator places beside it in the digital rows and connects as below.
+
+| Pin | Dir | Block | Use |
+|---|---|---|---|
+| VDD, VSS | supply | vesra_pll | 0.665 to 0.735 V, one supply for every block |
+| REF | in | vesra_pll, vesra_ctrl | 250 MHz reference, rail to rail |
+| CLKOUT | out | vesra_pll | N x 250 MHz, drives up to 20 fF |
+| RST_N | in | vesra_ctrl | Reset, active low, asynchronous assertion |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | vesra_ctrl | Register writes, clocked by REF |
+| reg_rdata[7:0] | out | vesra_ctrl | Register read, one REF cycle after reg_addr |
+
+Between the two blocks, the controller drives BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0],
+BAND_T[14:0] and BAND_FAST, and reads LOCK, VT_HI, VT_LO and FB_MON. The controller's description gives
+each of them.
+
+## Registers
+
+| Address | Register | Bits | Reset | Use |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 band_manual, 2 cp_manual, 3 track_enable | 0 | Clearing enable returns to idle and clears STATUS, except bad_n |
+| 1 | DIV_N | 4:0 | 16 | N, 12 to 20. Any other value is refused, sets bad_n and keeps the old N |
+| 2 | CP_CODE | 4:0 | 16 | Manual pump code (uA), clamped to 12 to 20. Reads the code in use, which is DIV_N unless cp_manual is set |
+| 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
+| 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only |
+
+A normal start writes DIV_N, then CTRL = 0x09 (enable and track_enable). The controller turns on the bias,
+holds the filter at VMID for 256 reference cycles, searches the sixteen bands for the one whose count is
+nearest the target (each trial takes 640 reference cycles, 2.56 us), closes the loop and sets
+STATUS.locked after 64 cycles with LOCK high. Drift tracking then steps the band by one when VTUNE leaves
+its window, so the loop stays locked from -40 to 125 °C.
+
+## Operating range
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 0.665 | 0.70 | 0.735 | V |
+| Junction temperature | -40 | 27 | 125 | °C |
+| Reference frequency | | 250 | | MHz |
+| N | 12 | | 20 | |
+| Output frequency | 3.0 | | 5.0 | GHz |
+| Load on CLKOUT | | | 20 | fF |
+
+The corners of every table are tt (0.70 V, 27 °C, passives nominal), ss (0.665 V, 125 °C, passives +20 %)
+and ff (0.735 V, -40 °C, passives -20 %).
+
+## Loop dynamics
+
+<!-- dynamics: written by scripts/datasheet.py, do not edit -->
+<!-- end of dynamics -->
+
+## Supply sensitivity
+
+The V-to-I has two gates tied to VDD, so the oscillator moves with the supply as well as with VTUNE. The loop
+follows slow supply changes, but ripple near and above the loop bandwidth reaches the output as jitter.
+
+<!-- supply: written by scripts/datasheet.py, do not edit -->
+<!-- end of supply -->
+
+## Power by block
+
+<!-- power: written by scripts/datasheet.py, do not edit -->
+<!-- end of power -->
+
+## Settling with the controller
+
+<!-- settle: written by scripts/datasheet.py, do not edit -->
+<!-- end of settle -->
+
+## Controller layout
+
+<!-- flow: written by scripts/datasheet.py, do not edit -->
+<!-- end of flow -->
+
+![Routed controller](plots/controller_routed.png)
+
+## Plots
+
+The plots are drawn by scripts/plots.py from the bench folders of the CI run named in the README.
+
+![Tuning curves at tt](plots/tuning_tt.png)
+
+![Lock after a phase step at tt, transistors and model](plots/lock_tt.png)
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
 ## Margins with doubled wire loads
 
 The layout step of this IP is a second netlist set with every local net's wire load doubled, from 0.15 fF
