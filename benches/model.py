@@ -37,6 +37,12 @@ EDGE = 20e-12
 LARGEST_STEP = 2.5e-12
 SAFE_STEP = 1e-12
 
+# Supply pushing: one bank-sized run at VDD -10 mV and one at +10 mV, VTUNE held in volts
+PUSH_STEP = 0.01
+# Supply ripple of 10 mV amplitude at each of these
+RIPPLE = 0.01
+RIPPLE_FREQUENCIES = (1e6, 10e6, 100e6)
+
 # Tuning levels close either side of the window's edges, so that Kvco there is a central difference
 NEAR = 0.01
 
@@ -164,9 +170,12 @@ def level_frequencies(time, clock, spans, least=1):
     return np.array(found)
 
 
-def oscillator_deck(band, vtune):
-    """The vco bench's deck, with VTUNE swapped for a staircase when vtune is a list of levels."""
-    deck = vco.deck(band, vtune if np.isscalar(vtune) else vtune[0])
+def oscillator_deck(band, vtune, supply=0.0):
+    """The vco bench's deck, with VTUNE swapped for a staircase when vtune is a list of levels.
+
+    supply moves VDD and the levels taken from it by that many volts.
+    """
+    deck = vco.deck(band, vtune if np.isscalar(vtune) else vtune[0], supply=supply)
     if np.isscalar(vtune):
         return deck
     old = f"VTUNE VTUNE 0 {vtune[0]}"
@@ -194,6 +203,35 @@ def bank_at(vtune):
         waves = oscillator_run(f"model_bank{band:02d}", oscillator_deck(band, vtune), BANK_STOP)
         found.append(level_frequencies(waves["time"], waves["v(CK0)"], [(FIRST, BANK_STOP)])[0])
     return np.array(found)
+
+
+def supply_pushing(lower, upper, step=PUSH_STEP):
+    """Kpush (Hz/V) from the frequencies with VDD moved by -step and +step."""
+    lower, upper, step = float(lower), float(upper), float(step)
+    if not all(np.isfinite(value) and value > 0 for value in (lower, upper, step)):
+        raise BenchError(f"pushing needs two positive frequencies and a positive step ({lower:g}, {upper:g}, {step:g})")
+    return (upper - lower) / (2 * step)
+
+
+def pushing_at(band, vtune):
+    """Kpush of one band at one VTUNE, from a bank-sized run at each shifted supply."""
+    found = []
+    for step in (-PUSH_STEP, PUSH_STEP):
+        name = f"model_push{band:02d}_{'m' if step < 0 else 'p'}{round(abs(step) * 1000):02d}"
+        waves = oscillator_run(name, oscillator_deck(band, vtune, step), BANK_STOP)
+        found.append(level_frequencies(waves["time"], waves["v(CK0)"], [(FIRST, BANK_STOP)])[0])
+        print(f"band {band:2d} at {vtune:.4f} V, VDD {step * 1000:+.0f} mV: {found[-1] / 1e9:.4f} GHz", file=sys.stderr)
+    return supply_pushing(*found)
+
+
+def ripple_jitter(row, n, parts, kpush, fref=FREF, amplitude=RIPPLE, frequencies=RIPPLE_FREQUENCIES):
+    """Peak-to-peak period jitter (s) at the output from a supply ripple at each of frequencies.
+
+    row is loop_point's result at the locked point, which sets the loop's 1 - H.
+    """
+    return [linear.ripple_period_jitter(fm, amplitude, kpush, n * fref,
+                                        linear.error_transfer(fm, row["icp"], row["kvco"], n, parts))
+            for fm in frequencies]
 
 
 def tuning_curve(band, levels):
@@ -375,6 +413,14 @@ def main():
             f"{name} bw {table[(n, name)]['bandwidth'] / 1e6:.2f} MHz pm {table[(n, name)]['margin']:.1f} deg"
             for name in points), file=sys.stderr)
 
+    # supply ripple through the locked loop at N = 16
+    kpush = pushing_at(chosen[16], vmid)
+    jitter = ripple_jitter(table[(16, "vmid")], 16, parts, kpush)
+    print(f"N = 16, band {chosen[16]} at VMID: Kpush {kpush / 1e9:.4f} GHz/V against Kvco "
+          f"{table[(16, 'vmid')]['kvco'] / 1e9:.4f} GHz/V; " + ", ".join(
+              f"{fm / 1e6:g} MHz ripple {j * 1e12:.4f} ps p-p period jitter"
+              for fm, j in zip(RIPPLE_FREQUENCIES, jitter)), file=sys.stderr)
+
     # event-driven lock from the calibrated band at VMID
     plant = Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
     lock_times = []
@@ -386,6 +432,8 @@ def main():
             lock_times.append(when * 1e6)
 
     for name, value in figures(table, lock_times, chosen[16]):
+        print(f"{name} = {value:.5g}")
+    for name, value in ripple_figures(kpush, jitter):
         print(f"{name} = {value:.5g}")
 
 
@@ -403,6 +451,15 @@ def figures(table, lock_times, band):
     for name in names:
         found.append((f"kvco_n16_{name}_ghz_per_v", table[(16, name)]["kvco"] / 1e9))
         found.append((f"icp_n16_{name}_ua", table[(16, name)]["icp"] * 1e6))
+    return found
+
+
+def ripple_figures(kpush, jitter, frequencies=RIPPLE_FREQUENCIES):
+    """Printed figures: Kpush at N = 16, then the ripple's period jitter at each ripple frequency."""
+    if len(jitter) != len(frequencies) or not all(np.isfinite(j) and j >= 0 for j in jitter) or not np.isfinite(kpush):
+        raise BenchError("the ripple jitter needs one finite figure for each ripple frequency")
+    found = [("kpush_n16_vmid_ghz_per_v", kpush / 1e9)]
+    found += [(f"ripple_jitter_{fm / 1e6:g}mhz_ps", j * 1e12) for fm, j in zip(frequencies, jitter)]
     return found
 
 

@@ -21,6 +21,9 @@ FIRST_GUESS = (1.3e9, 4.0e9)
 # a single level is asked for near the loop's 3 to 5 GHz; a band outside this is run again from what it showed
 LEVEL_GUESS = (2.5e9, 6.5e9)
 RUNS = 3
+# supply pushing is taken at the band whose window middle lies nearest 4 GHz, 10 mV either side of VDD
+PUSH_TARGET = 4.0e9
+PUSH_STEP = 0.01
 
 
 def thermometer(band):
@@ -48,14 +51,24 @@ def vdd():
         raise measure.MeasureError("SIGNOFF_VDD is not set: run the bench through signoff") from None
 
 
-def deck(band, vtune, temp=None):
-    """The vco level with CK0 on a divider-sized load and CK1 on the output buffer."""
-    lines = [levels("vco"), "VDD VDD 0 PWL(0 0 100p {vdd})", f"VTUNE VTUNE 0 {vtune}", "VFAST BAND_FAST 0 0"]
+def rail(supply=0.0):
+    """The supply as deck text, moved by supply volts from the corner's VDD."""
+    return "{vdd}" if supply == 0 else f"{{vdd{supply:+.6g}}}"
+
+
+def deck(band, vtune, temp=None, supply=0.0):
+    """The vco level with CK0 on a divider-sized load and CK1 on the output buffer.
+
+    supply moves VDD and every level taken from it (band code, unit nodes) by that many volts, while
+    VTUNE stays where it is.
+    """
+    lines = [levels("vco"), f"VDD VDD 0 PWL(0 0 100p {rail(supply)})", f"VTUNE VTUNE 0 {vtune}",
+             "VFAST BAND_FAST 0 0"]
     if temp is not None:
         # a .temp after the header's own wins
         lines.append(f".temp {temp:g}")
     for k, high in enumerate(thermometer(band)):
-        lines.append(f"VBAND{k} BAND_T_{k} 0 " + ("{vdd}" if high else "0"))
+        lines.append(f"VBAND{k} BAND_T_{k} 0 " + (rail(supply) if high else "0"))
     bands = " ".join(f"BAND_T_{k}" for k in range(BANDS - 2, -1, -1))
     lines += [
         f"Xvco VDD 0 VTUNE {bands} BAND_FAST CK0 CK1 CK2 vco",
@@ -65,7 +78,7 @@ def deck(band, vtune, temp=None):
         # A symmetric ring can rest at its balance point. We ramp the supply from zero, which gives an
         # operating point that always converges, with P1 held off balance at the start.
         ".ic v(xvco.p1)=0.3",
-        bank_levels(band, vdd()),
+        bank_levels(band, vdd() + supply),
         # At -40 C every node of the unpowered circuit hangs on leakage alone, and the operating point
         # failed. A 1 Gohm shunt on each node (under 1 nA) keeps the matrix regular.
         ".option rshunt=1e9",
@@ -126,7 +139,7 @@ def clock_figures(time, clock, settle=START):
     return level_figures(time, clock, [(settle, time[-1] if time.size else settle)], least=5)[0]
 
 
-def tuning_run(band, values, guess, temp=None, name=None):
+def tuning_run(band, values, guess, temp=None, name=None, supply=0.0):
     """Frequency and duty of CK0 at each VTUNE in values, from one staircase run of one band.
 
     guess is (lowest, highest) frequency expected. The step is set for POINTS_PER_CYCLE at the highest
@@ -137,7 +150,7 @@ def tuning_run(band, values, guess, temp=None, name=None):
     low, high = guess
     for _ in range(RUNS):
         step, hold, stop = timing(low, high, len(values))
-        text = deck(band, values[0], temp).replace(f"VTUNE VTUNE 0 {values[0]}",
+        text = deck(band, values[0], temp, supply).replace(f"VTUNE VTUNE 0 {values[0]}",
                                                    f"VTUNE VTUNE 0 {staircase(values, START, hold)}")
         waves = run(name, text, ["v(CK0)"], stop, step=step)
         windows = [(START + i * hold + SETTLE, START + (i + 1) * hold) for i in range(len(values))]
@@ -198,6 +211,53 @@ def gains(values, frequencies):
     return tuple(gain(frequencies[i], frequencies[i + 1], values[i + 1] - values[i]) for i in (0, 2, 4))
 
 
+def pushing_band(lows, highs, target=PUSH_TARGET):
+    """The band whose frequency halfway between its window-edge frequencies lies nearest target."""
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if lows.shape != (BANDS,) or highs.shape != (BANDS,) or not np.all(np.isfinite(lows + highs)):
+        raise measure.MeasureError("pushing needs both window-edge frequencies of all 16 bands")
+    if np.any(lows <= 0) or np.any(highs <= lows):
+        raise measure.MeasureError("a band's frequency does not rise across the window")
+    return int(np.argmin(np.abs(0.5 * (lows + highs) - target)))
+
+
+def supply_figures(values, lower, upper, step=PUSH_STEP):
+    """Supply pushing and Kvco (Hz/V) halfway between two VTUNE levels.
+
+    lower and upper hold the frequencies at values with VDD moved by -step and +step. Each supply's
+    frequency at the middle is the mean of its two levels, and Kvco is the mean of the two supplies'
+    slopes, which puts both figures at the corner's own VDD.
+    """
+    values = np.asarray(values, dtype=float)
+    lower, upper = np.asarray(lower, dtype=float), np.asarray(upper, dtype=float)
+    if values.shape != (2,) or lower.shape != (2,) or upper.shape != (2,):
+        raise measure.MeasureError("pushing needs two VTUNE levels and two frequencies at each supply")
+    if not np.all(np.isfinite(np.concatenate([values, lower, upper]))) or np.any(lower <= 0) or np.any(upper <= 0):
+        raise measure.MeasureError("a pushing frequency is missing or not positive")
+    if not step > 0 or not values[1] > values[0]:
+        raise measure.MeasureError("the supply step and the VTUNE span must be positive")
+
+    pushing = (upper.mean() - lower.mean()) / (2 * step)
+    kvco = 0.5 * (gain(*lower, values[1] - values[0]) + gain(*upper, values[1] - values[0]))
+    if not kvco > 0:
+        raise measure.MeasureError(f"the frequency does not rise with VTUNE at the pushing point ({kvco:g} Hz/V)")
+    return pushing, kvco
+
+
+def pushing_point(level, lows, highs):
+    """Band, VTUNE, supply pushing and Kvco at the window's middle, from one run at each shifted supply."""
+    band = pushing_band(lows, highs)
+    values = tuning_levels(level, True)[2:4]
+    found = {}
+    for step in (-PUSH_STEP, PUSH_STEP):
+        name = f"vco_push_b{band:02d}_{'m' if step < 0 else 'p'}{round(abs(step) * 1000):02d}"
+        found[step] = [f for f, _ in tuning_run(band, values, (lows[band], highs[band]), name=name, supply=step)]
+        print(f"pushing band {band}, VDD {level + step:.4f} V: " + ", ".join(
+            f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(values, found[step])), file=sys.stderr)
+    pushing, kvco = supply_figures(values, found[-PUSH_STEP], found[PUSH_STEP])
+    return band, float(np.mean(values)), pushing, kvco
+
+
 def main():
     level = vdd()
     low_edge, high_edge = monitor.window(level)
@@ -232,6 +292,13 @@ def main():
     print(f"span_min_pct = {spans.min():.3f}")
     steps = (np.array(lows[1:]) / np.array(lows[:-1]) - 1) * 100
     print(f"step_max_pct = {steps.max():.3f}")
+
+    # supply pushing beside Kvco, in MHz/mV (the same number as GHz/V)
+    band, vtune, pushing, slope = pushing_point(level, lows, highs)
+    print(f"pushing at band {band}, VTUNE {vtune:.4f} V: {pushing / 1e9:.4f} GHz/V against Kvco "
+          f"{slope / 1e9:.4f} GHz/V, ratio {pushing / slope:.3f}", file=sys.stderr)
+    print(f"pushing_mhz_per_mv = {pushing / 1e9:.4f}")
+    print(f"kvco_mhz_per_mv = {slope / 1e9:.4f}")
 
 
 if __name__ == "__main__":

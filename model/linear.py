@@ -76,3 +76,37 @@ def _error_transfer(icp, kvco, n, parts):
     z_num, z_den = a * b, y_num * b
     g_num, g_den = k * z_num, z_den * np.poly1d([1.0, 0.0])
     return g_den.coeffs, (g_den + g_num).coeffs
+
+
+def error_transfer(f, icp, kvco, n, parts):
+    """1 - H(s) = 1 / (1 + G(s)): how much of a disturbance at the oscillator the loop leaves at the output."""
+    return 1.0 / (1.0 + open_loop(f, icp, kvco, n, parts))
+
+
+def supply_phase(f, kpush, error):
+    """Output phase per volt of supply ripple (rad/V): Kpush/s through the loop's high-pass.
+
+    kpush is the oscillator's supply pushing in Hz/V and error is 1 - H at f.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return 2.0 * np.pi * kpush / s * error
+
+
+def ripple_period_jitter(fm, amplitude, kpush, f0, error):
+    """Peak-to-peak deviation of the output period from its mean (s) under a supply ripple of
+    amplitude * sin(2 pi fm t).
+
+    The output phase swings by phi = |Vdd(s) Kpush/s (1 - H)|, so each edge moves by x = phi / (2 pi f0)
+    and a period, the difference of two edges 1/f0 apart, by 2 x sin(pi fm / f0) either way.
+    """
+    fm, amplitude, kpush, f0 = (float(value) for value in (fm, amplitude, kpush, f0))
+    error = complex(error)
+    if not all(np.isfinite(value) for value in (fm, amplitude, kpush, f0, error.real, error.imag)):
+        raise ValueError("a ripple jitter input is not a number")
+    if not 0 < fm < f0 / 2 or amplitude < 0:
+        raise ValueError(f"a ripple of {amplitude:g} V at {fm:g} Hz on a {f0:g} Hz output cannot be judged")
+
+    phase = amplitude * abs(supply_phase(fm, kpush, error))
+    edge = phase / (2.0 * np.pi * f0)
+    period = 2.0 * edge * np.sin(np.pi * fm / f0)
+    return 2.0 * period
