@@ -41,3 +41,49 @@ def test_phase_step_settles_to_zero_with_right_sign():
     assert error[0] == pytest.approx(30.0)
     assert abs(error[-1]) < 0.1
     assert linear.phase_step(ICP, KVCO, N, parts, -30.0, 1e-6)[1][0] == pytest.approx(-30.0)
+
+
+def test_ripple_jitter_open_loop_by_hand():
+    # 8 GHz/V and 10 mV move the frequency 80 MHz either way at 4 GHz, so the period moves
+    # 80e6 / 4e9^2 = 5 ps either way, 10 ps peak to peak
+    assert linear.ripple_period_jitter(1e6, 0.01, 8e9, 4e9, 1.0) == pytest.approx(10e-12, rel=1e-6)
+    assert linear.ripple_period_jitter(1e6, 0.02, 8e9, 4e9, 1.0) == pytest.approx(20e-12, rel=1e-6)
+    assert linear.ripple_period_jitter(1e6, 0.01, -8e9, 4e9, 1.0) == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_ripple_jitter_falls_as_the_ripple_nears_the_output():
+    # a period averages the ripple over a quarter of its cycle at f0/4, so sin(x)/x of the slow figure
+    near = linear.ripple_period_jitter(1e9, 0.01, 8e9, 4e9, 1.0)
+    assert near == pytest.approx(10e-12 * np.sin(np.pi / 4) / (np.pi / 4), rel=1e-9)
+
+
+def test_ripple_jitter_scales_with_the_loop_error():
+    assert linear.ripple_period_jitter(1e6, 0.01, 8e9, 4e9, 0.25j) == pytest.approx(2.5e-12, rel=1e-6)
+
+
+def test_error_transfer_is_one_minus_closed_loop():
+    parts = linear.place(ICP, KVCO, N, 5.6e6)
+    f = np.array([1e5, 1e6, 1e7, 1e8])
+    g = linear.open_loop(f, ICP, KVCO, N, parts)
+    assert linear.error_transfer(f, ICP, KVCO, N, parts) == pytest.approx(1 - g / (1 + g))
+    magnitude = abs(linear.error_transfer(f, ICP, KVCO, N, parts))
+    assert magnitude[0] < 0.01
+    assert magnitude[-1] == pytest.approx(1.0, abs=0.05)
+
+
+def test_supply_phase_is_an_integrator_with_sign():
+    assert linear.supply_phase(1e6, 8e9, 1.0) == pytest.approx(-8e3j)
+    assert linear.supply_phase(2e6, -8e9, 1.0) == pytest.approx(4e3j)
+
+
+@pytest.mark.parametrize("fm, amplitude, kpush, f0, error", [
+    (0.0, 0.01, 8e9, 4e9, 1.0),
+    (3e9, 0.01, 8e9, 4e9, 1.0),
+    (1e6, -0.01, 8e9, 4e9, 1.0),
+    (1e6, 0.01, np.nan, 4e9, 1.0),
+    (1e6, 0.01, 8e9, 4e9, complex(np.inf, 0)),
+    (1e6, 0.01, 8e9, 0.0, 1.0),
+])
+def test_ripple_jitter_fails_on_garbled_input(fm, amplitude, kpush, f0, error):
+    with pytest.raises(ValueError):
+        linear.ripple_period_jitter(fm, amplitude, kpush, f0, error)

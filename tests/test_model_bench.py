@@ -311,3 +311,73 @@ def test_oscillator_run_retries_only_a_timestep_failure(monkeypatch):
     monkeypatch.setattr(bench.spice, "run", broken)
     with pytest.raises(bench.spice.SpiceError):
         bench.oscillator_run("probe", "deck", 1e-9)
+
+
+# Supply pushing and ripple
+
+def test_supply_pushing_sign_and_step():
+    assert bench.supply_pushing(3.93e9, 4.07e9) == pytest.approx(7.0e9)
+    assert bench.supply_pushing(4.07e9, 3.93e9) == pytest.approx(-7.0e9)
+    assert bench.supply_pushing(3.93e9, 4.07e9, step=0.02) == pytest.approx(3.5e9)
+
+
+@pytest.mark.parametrize("lower, upper, step", [(np.nan, 4e9, 0.01), (0.0, 4e9, 0.01), (4e9, 4.1e9, 0.0),
+                                                (4e9, np.inf, 0.01)])
+def test_supply_pushing_fails_on_garbled_input(lower, upper, step):
+    with pytest.raises(bench.BenchError):
+        bench.supply_pushing(lower, upper, step)
+
+
+def test_pushing_runs_move_the_supply_both_ways(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    seen = []
+
+    def fake_run(name, deck, stop):
+        supply = next(line for line in deck.split("\n") if line.startswith("VDD "))
+        assert "VTUNE VTUNE 0 0.35" in deck
+        assert band_of(deck.replace("{vdd-0.01}", "{vdd}").replace("{vdd+0.01}", "{vdd}")) == 9
+        seen.append(name)
+        return steady_clock(4.0e9 + (70e6 if "{vdd+0.01}" in supply else -70e6 if "{vdd-0.01}" in supply else 1e9),
+                            stop)
+
+    monkeypatch.setattr(bench, "oscillator_run", fake_run)
+    assert bench.pushing_at(9, 0.35) == pytest.approx(7.0e9, rel=0.02)
+    assert len(seen) == 2 and seen[0] != seen[1]
+
+
+def test_pushing_fails_on_a_dead_supply_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+
+    def fake_run(name, deck, stop):
+        waves = steady_clock(4e9, stop)
+        if "{vdd+0.01}" in deck:
+            waves["v(CK0)"] = np.full_like(waves["time"], 0.35)
+        return waves
+
+    monkeypatch.setattr(bench, "oscillator_run", fake_run)
+    with pytest.raises(bench.BenchError):
+        bench.pushing_at(9, 0.35)
+
+
+def test_ripple_jitter_through_the_loop():
+    parts = bench.linear.place(16e-6, 4e9, 16, 6e6)
+    slow, middle, fast = bench.ripple_jitter(row(8e6, 65.0), 16, parts, 8e9)
+    # with no loop, 2 * 8e9 * 0.01 / 4e9^2 = 10 ps at any slow ripple, and the loop leaves |1 - H| of it
+    gain = bench.linear.open_loop(1e6, 16e-6, 4e9, 16, parts)
+    assert slow == pytest.approx(10e-12 / abs(1 + gain), rel=1e-4)
+    assert slow < 0.3 * fast
+    # far above the loop the oscillator is on its own, less the sin(x)/x of 100 MHz over a 250 ps period
+    assert fast == pytest.approx(10e-12 * np.sin(np.pi / 40) / (np.pi / 40), rel=0.03)
+
+
+def test_ripple_figures_names_and_units():
+    found = dict(bench.ripple_figures(7.5e9, [0.1e-12, 1.2e-12, 9.8e-12]))
+    assert found == pytest.approx({"kpush_n16_vmid_ghz_per_v": 7.5, "ripple_jitter_1mhz_ps": 0.1,
+                                   "ripple_jitter_10mhz_ps": 1.2, "ripple_jitter_100mhz_ps": 9.8})
+
+
+@pytest.mark.parametrize("kpush, jitter", [(7.5e9, [1e-12, 2e-12]), (7.5e9, [1e-12, np.nan, 2e-12]),
+                                           (np.nan, [1e-12, 2e-12, 3e-12]), (7.5e9, [1e-12, -2e-12, 3e-12])])
+def test_ripple_figures_fail_on_garbled_input(kpush, jitter):
+    with pytest.raises(bench.BenchError):
+        bench.ripple_figures(kpush, jitter)

@@ -200,3 +200,112 @@ def test_a_slow_band_at_a_single_level_is_run_again(monkeypatch):
     frequency, _ = vco.received(0, 0.35)
     assert frequency == pytest.approx(1.6e9, rel=2e-3)
     assert len(fake.steps) == 2
+
+
+def test_deck_moves_the_supply_and_its_levels_but_not_vtune(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    low, high = vco.deck(3, 0.35, supply=-0.01), vco.deck(3, 0.35, supply=0.01)
+    assert "VDD VDD 0 PWL(0 0 100p {vdd-0.01})" in low
+    assert "VDD VDD 0 PWL(0 0 100p {vdd+0.01})" in high
+    assert "VBAND2 BAND_T_2 0 {vdd+0.01}" in high
+    assert "v(xvco.xring.x2)=0.71 v(xvco.xring.x3)=0 " in high
+    assert "v(xvco.xring.x2)=0.69 " in low
+    assert "VTUNE VTUNE 0 0.35" in low and "VTUNE VTUNE 0 0.35" in high
+    assert "{vdd}" not in high
+
+
+def edge_bank(middles, spread=0.2e9):
+    middles = np.asarray(middles, dtype=float)
+    return middles - spread, middles + spread
+
+
+@pytest.mark.parametrize("middles, band", [
+    (3.0e9 + 0.15e9 * np.arange(16), 7),
+    (2.5e9 + 0.25e9 * np.arange(16), 6),
+])
+def test_pushing_band_is_nearest_four_gigahertz(middles, band):
+    # 4.05 GHz beats 3.90 in the first bank, 4.00 is exact in the second
+    assert vco.pushing_band(*edge_bank(middles)) == band
+
+
+def test_pushing_band_picks_the_nearer_side_both_ways():
+    below = 3.0e9 + 0.2e9 * np.arange(16)
+    below[4], below[5] = 3.97e9, 4.1e9
+    assert vco.pushing_band(*edge_bank(below)) == 4
+    above = below.copy()
+    above[4], above[5] = 3.9e9, 4.02e9
+    assert vco.pushing_band(*edge_bank(above)) == 5
+
+
+@pytest.mark.parametrize("lows, highs", [
+    (np.full(15, 3.9e9), np.full(15, 4.1e9)),
+    (np.full(16, 3.9e9), np.full(16, 3.8e9)),
+    (np.r_[np.nan, np.full(15, 3.9e9)], np.full(16, 4.1e9)),
+])
+def test_pushing_band_fails_on_a_garbled_bank(lows, highs):
+    with pytest.raises(MeasureError):
+        vco.pushing_band(lows, highs)
+
+
+def plane(values, pushing, kvco, step=0.01, f0=4.0e9, middle=0.35):
+    """Frequencies of an oscillator that is linear in VTUNE and VDD, at both shifted supplies."""
+    return [[f0 + kvco * (v - middle) + pushing * shift for v in values] for shift in (-step, step)]
+
+
+def test_supply_figures_known_answer():
+    values = [0.3375, 0.3625]
+    lower, upper = plane(values, 7.0e9, 4.5e9)
+    pushing, kvco = vco.supply_figures(values, lower, upper)
+    assert pushing == pytest.approx(7.0e9)
+    assert kvco == pytest.approx(4.5e9)
+
+
+def test_supply_figures_catch_a_swapped_supply_and_the_step():
+    values = [0.3375, 0.3625]
+    lower, upper = plane(values, 7.0e9, 4.5e9)
+    assert vco.supply_figures(values, upper, lower)[0] == pytest.approx(-7.0e9)
+    # the runs are 2 steps apart, so a step twice as large halves the figure
+    assert vco.supply_figures(values, lower, upper, step=0.02)[0] == pytest.approx(3.5e9)
+    lower, upper = plane(values, -2.0e9, 4.5e9)
+    assert vco.supply_figures(values, lower, upper)[0] == pytest.approx(-2.0e9)
+
+
+def test_supply_figures_kvco_is_the_mean_of_both_supplies():
+    values = [0.3375, 0.3625]
+    lower = [4.0e9, 4.1e9]
+    upper = [4.2e9, 4.35e9]
+    assert vco.supply_figures(values, lower, upper)[1] == pytest.approx(5.0e9)
+
+
+@pytest.mark.parametrize("values, lower, upper", [
+    ([0.3375], [4.0e9], [4.1e9]),
+    ([0.3375, 0.3625], [4.0e9, np.nan], [4.1e9, 4.2e9]),
+    ([0.3375, 0.3625], [4.0e9, 4.1e9], [0.0, 4.2e9]),
+    ([0.3625, 0.3375], [4.0e9, 4.1e9], [4.1e9, 4.2e9]),
+    ([0.3375, 0.3625], [4.1e9, 4.0e9], [4.2e9, 4.1e9]),
+    ([0.3375, 0.3625], [4.0e9, 4.1e9, 4.2e9], [4.1e9, 4.2e9]),
+])
+def test_supply_figures_fail_on_garbled_input(values, lower, upper):
+    with pytest.raises(MeasureError):
+        vco.supply_figures(values, lower, upper)
+
+
+def test_pushing_point_runs_both_supplies_at_the_middle(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    middles = 3.0e9 + 0.15e9 * np.arange(16)
+    lows, highs = edge_bank(middles)
+    runs = []
+
+    def fake_tuning_run(band, values, guess, temp=None, name=None, supply=0.0):
+        runs.append((band, tuple(values), supply, name))
+        return [(f, 0.5) for f in plane(values, 8.0e9, 4.0e9, f0=middles[band])[supply > 0]]
+
+    monkeypatch.setattr(vco, "tuning_run", fake_tuning_run)
+    band, vtune, pushing, kvco = vco.pushing_point(0.7, lows, highs)
+    assert band == 7
+    assert vtune == pytest.approx(0.35)
+    assert pushing == pytest.approx(8.0e9)
+    assert kvco == pytest.approx(4.0e9)
+    assert [r[2] for r in runs] == [-0.01, 0.01]
+    assert runs[0][1] == pytest.approx((0.3375, 0.3625))
+    assert runs[0][3] != runs[1][3]
