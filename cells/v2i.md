@@ -60,7 +60,9 @@ same before (commit 023cf1b) and after (21a7318) the redraw:
 The edge gains stay at 0.90 of the middle gain or more at tt, ss and ff. The widest case is ss at -40 C (0.82 at
 the lower edge, 1.29 at the upper edge), where the NMOS is still near threshold in the lower half. The
 PMOS term also takes some of the supply pushing away: at tt in band 8 the frequency moves 7.76 GHz per volt
-of VDD against a tuning gain of 4.07 GHz/V.
+of VDD against a tuning gain of 4.07 GHz/V. The vco bench now prints pushing beside Kvco at the band nearest
+4 GHz (commit 96a3f18, schematic): 8.49 against 4.29 MHz/mV at tt, 9.25 against 4.19 at ss and 7.01
+against 4.38 at ff. See the note on supply pushing for the jitter it causes through the loop.
 
 The V-to-I is the largest jitter source at every corner (jitter estimate, CI run at commit 5ee15f1: 2.223,
 2.941 and 1.732 ps in all at tt, ss and ff, an estimate from simulated device noise with BSIM-CMG's default

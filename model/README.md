@@ -77,6 +77,7 @@ model shows within 0.6 us from VMID at every corner.
 | Band search | every band at VMID, one 2 ns run a band with each unit's varactor node set by `.ic` where its code holds it; binary search with the neighbour check, as the controller does |
 | Tuning curves | each band that N = 12 to 20 calibrates to, at 10 mV either side of VT_LO and VT_HI, at VMID and 25 % of the window either side, one staircase run a band; cubic spline |
 | Pump | UP and DN at CP_CODE = 12 to 20, at VT_LO, VMID, VT_HI and 50 mV beyond the window, through `benches.pump_dc.currents` |
+| Supply pushing | N = 16's band at VMID, one 2 ns run with VDD 10 mV low and one with it 10 mV high, VTUNE held in volts |
 
 It then prints bw_mhz at N = 16 with Kvco and Icp at VT_LO, VMID and VT_HI, pm_deg as the least margin over
 N = 12 to 20 at each of those points, and lock_us, the longest lock over N = 12, 16 and 20 from the
@@ -87,5 +88,28 @@ at the edge of the detector's range with the frequency pulling outward slips bef
 before the settling time are counted and printed, and a slip after it bars lock. The full table of Kvco,
 Icp, crossover, bandwidth and margin goes to stderr, with the nine-point lines for the datasheet.
 
+The bench also prints kpush_n16_vmid_ghz_per_v and the period jitter that a supply ripple of 10 mV
+amplitude at 1, 10 and 100 MHz causes at N = 16 (ripple_jitter_1mhz_ps and so on). See the next section.
+
 The detector and divider delays are not in the bench's loop. A delay tau costs 360 fc tau of margin, which
 is 0.9 degree for 300 ps at the largest crossover at the corners (8.4 MHz, at ff).
+
+## Supply ripple
+
+A supply ripple v(t) moves the oscillator's frequency by Kpush v(t), and the loop fights the resulting
+phase like any other disturbance at the oscillator. The output phase per volt of supply is therefore
+
+    Phi_out(s) / Vdd(s) = 2 pi Kpush / s * (1 - H(s)),    1 - H(s) = 1 / (1 + G(s))
+
+with G the open loop of `linear.open_loop` at N = 16, VMID and the corner's own Kvco and Icp.
+
+For a ripple A sin(2 pi fm t) the phase swings by phi = A |Phi_out/Vdd| at fm, and every output edge moves
+by x = phi / (2 pi f0) either way, with f0 = 16 x 250 MHz. A period is the gap between two edges 1/f0
+apart, so it moves by 2 x sin(pi fm / f0) either way. We quote the period jitter as the peak-to-peak
+deviation of the period from its mean, which is twice that. For a slow ripple and no loop this reduces
+to 2 Kpush A / f0^2: 8 GHz/V and 10 mV at 4 GHz give 10 ps. The rms value over the ripple's cycle is the
+peak-to-peak figure divided by 2 sqrt(2).
+
+Only the oscillator's pushing is modelled. The pump, divider and detector see the same ripple, and the
+detector samples once a reference cycle, so a ripple near 125 MHz and above is only roughly described by
+this continuous-time loop.
