@@ -48,8 +48,9 @@ The two benches agree on pushing within 1 % at each corner. The 10 MHz figures e
 
 ## CPU
 
-User and system time of the bench and its ngspice runs, as the bench prints it. The machine was shared
-with other runs, which moves these by up to about a third.
+User and system time of the bench and its ngspice runs, as the bench prints it, against the same benches
+before the pushing runs were added. The machine was shared with other runs, which moves these by up to
+about a third.
 
 | Bench | tt | ss | ff | Before (tt, ss, ff) |
 |---|---|---|---|---|
