@@ -147,6 +147,19 @@ It is clocked by REF, with a watchdog clocked by FB_MON.
 
 Addresses 5 to 7 read 0.
 
+## Planted faults
+
+Each [[fault]] in signoff/vesra.toml is a patch that signoff applies to a copy of the project, and the row
+named beside it must then fail at every corner where it runs. Each patch begins by saying that it is a
+deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/pump_code_reversed.patch | CP_CODE wired into the pump in reverse bit order | bandwidth_low (model bench) |
+| tests/faults/pfd_consensus_term_missing.patch | The consensus term !F&G&H&(R # !V) left out of the detector's H | detector_glitches (pfd_flow bench) |
+| tests/faults/no_neighbour_check.patch | The band search without its neighbour count | logic_bench (logic bench) |
+| tests/faults/sdc_period_in_ns.patch | REF's period written in ns into the controller's ps constraints | setup_slack_slow (flow bench) |
+
 ## Running it
 
 Two commands, from a clone:
@@ -251,6 +264,8 @@ on the loop timestep and on the short benches' timestep).
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet (doubled wire loads and crossings), design review, notes on design failures, plots |
 | scripts/ | The netlister, the crossings and margins tables of the datasheet, the plots |
+| rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
+| flow/ | The controller's configuration and constraints for the stock OpenROAD flow, and its slack script |
 | tests/ | pytest tests of every measurement, the netlister and the schematics; planted faults in tests/faults/ |
 
 Leaf netlists are built by `make netlists` (`scripts/netlist.py`), which adds the wire load `cwire` to every
