@@ -15,6 +15,8 @@ GAIN_STEP = 0.01
 # short makes the vco bench's staircase run again with a wider one.
 GAIN_GUESS = (3.0e9, 6.5e9)
 PERIODS = 3
+# A run whose last two periods still differ is made again this long, and judged on its own last two
+LONG_PERIODS = 6
 LARGEST_STEP = 40e-12
 STEADY_TOLERANCE = 0.05
 PHASE_LIMIT_DEG = 45.0
@@ -91,9 +93,21 @@ def deck(n, vtune, slope):
 
 def case(n, vtune, slope):
     """Ripple harmonics at 250 and 500 MHz, and their spurs, for one ratio and control voltage."""
-    period = common.PERIOD
     name = f"spur_n{n}_v{round(vtune * 1e4):04d}"
-    waves = spice.run(name, deck(n, vtune, slope), ["v(vtune)", "v(r)", "v(v)", "v(lock)"], PERIODS * period,
+    try:
+        return judged(name, n, vtune, slope, PERIODS)
+    except NotSteady as error:
+        print(f"pump: {error}; run again over {LONG_PERIODS} periods", file=sys.stderr)
+        return judged(f"{name}_long", n, vtune, slope, LONG_PERIODS)
+
+
+class NotSteady(measure.MeasureError):
+    pass
+
+
+def judged(name, n, vtune, slope, periods):
+    period = common.PERIOD
+    waves = spice.run(name, deck(n, vtune, slope), ["v(vtune)", "v(r)", "v(v)", "v(lock)"], periods * period,
                       step=1e-12, largest=LARGEST_STEP)
     t, control = waves["time"], waves["v(vtune)"]
 
@@ -106,11 +120,11 @@ def case(n, vtune, slope):
         raise measure.MeasureError(f"{name}: not in lock (phase errors {np.round(errors, 1).tolist()} deg, "
                                    f"{slips} slips, LOCK low {np.min(waves['v(lock)'][late]) < level})")
 
-    first = spur.ripple(t, control, period, period, 1)
-    second = spur.ripple(t, control, 2 * period, period, 1)
+    first = spur.ripple(t, control, (periods - 2) * period, period, 1)
+    second = spur.ripple(t, control, (periods - 1) * period, period, 1)
     if not spur.steady(first, second, STEADY_TOLERANCE):
-        raise measure.MeasureError(f"{name}: the ripple is not periodic yet ({first * 1e6} and {second * 1e6} uV)")
-    amplitudes = spur.ripple(t, control, period, period, PERIODS - 1)
+        raise NotSteady(f"{name}: the ripple is not periodic yet ({first * 1e6} and {second * 1e6} uV)")
+    amplitudes = spur.ripple(t, control, (periods - 2) * period, period, 2)
     kvco = n * common.FREF * slope
     spurs = [spur.spur_dbc(kvco, a, h * common.FREF) for h, a in zip((1, 2), amplitudes)]
     result = {"n": n, "vtune": vtune, "kvco": kvco, "ripple_250": amplitudes[0], "ripple_500": amplitudes[1],

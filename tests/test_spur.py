@@ -98,3 +98,30 @@ def test_worst_in_both_orders():
         spur.worst([])
     with pytest.raises(MeasureError):
         spur.worst([low, {"n": 16}])
+
+
+def test_pump_case_runs_again_longer_only_when_the_ripple_still_moves(monkeypatch):
+    from benches import pump
+
+    calls = []
+
+    def judged(name, n, vtune, slope, periods):
+        calls.append((name, periods))
+        if periods == pump.PERIODS:
+            raise pump.NotSteady(f"{name}: the ripple is not periodic yet")
+        return {"periods": periods}
+
+    monkeypatch.setattr(pump, "judged", judged)
+    assert pump.case(20, 0.25, 1.0) == {"periods": pump.LONG_PERIODS}
+    assert calls == [("spur_n20_v2500", pump.PERIODS), ("spur_n20_v2500_long", pump.LONG_PERIODS)]
+
+
+def test_pump_case_does_not_retry_a_run_out_of_lock(monkeypatch):
+    from benches import pump
+
+    def judged(name, n, vtune, slope, periods):
+        raise MeasureError(f"{name}: not in lock")
+
+    monkeypatch.setattr(pump, "judged", judged)
+    with pytest.raises(MeasureError):
+        pump.case(20, 0.25, 1.0)
