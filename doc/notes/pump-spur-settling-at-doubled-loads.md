@@ -1,6 +1,6 @@
 # Pump bench stopped on the doubled wire loads
 
-In the whole run on the doubled wire loads at commit 7b0f6a3 (`signoff run` with netlists-wire2, spec only),
+In the whole run on the doubled wire loads at commit d91e0b1 (`signoff run` with netlists-wire2, spec only),
 the pump bench stopped at tt in the case N = 20, VTUNE = VT_LO with "the ripple is not periodic yet": the
 250 MHz component of VTUNE's ripple was 99.8 uV over the first reference period and 48.0 uV over the second,
 against 1025 and 1029 uV at 500 MHz. The bench asks the two periods to agree within 5 % of the largest
