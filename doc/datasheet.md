@@ -103,13 +103,15 @@ to 0.3 fF (`make wire-loads`, which runs every bench at tt, ss and ff on that se
 gives every row of the specification at each corner on both sets. The oscillator gain that the model
 uses comes from the oscillator bench on the same set.
 
-The 0.15 fF figures come from the clean-clone CI run named in the README. The 0.3 fF figures come from the
-whole `make wire-loads` run at commit 023cf1b (52 minutes of wall time, 227 minutes of CPU), except for
-pfd_flow, divider, offset and offset_seeds, which were run again on the doubled set with `signoff sim` at
-commits c6fc1b5 and e31b631, after the detector and the divider had been mended for it. The other benches'
-0.3 fF figures are from before the pump buffer's change and before the leaf cells were redrawn, so the
-mismatch draws of the offset benches differ between the two columns (a transistor's draw follows its
-instance path, which the gate cells renamed).
+The 0.15 fF figures come from the clean-clone CI run named in the README. The 0.3 fF figures come from a
+second whole run of every bench on the doubled set at commit d91e0b1, after the redraw and every circuit
+change (`signoff run` with netlists-wire2 and `--only spec`, 76 minutes of wall time on 3 workers, 236
+minutes of CPU). In that run the pump bench stopped at tt in one case whose ripple was still settling after
+three periods; the bench now runs such a case again over six periods, and its tt figure on the doubled set
+comes from `signoff sim` at commit 40b5fda (see the note on the pump spur at doubled loads). The settle
+figures on the doubled set come from the settle bench as it was at d91e0b1, before the controller ran in
+it, and the flow rows have no doubled-load figure, since the controller is standard cells routed by the
+flow. The faults were not planted on the doubled set.
 
 ### What the doubled loads moved
 
