@@ -101,18 +101,20 @@ def vtune_for(curve, points, target, window=(0.25, 0.45)):
     return vtune
 
 
-def phase_step(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12):
+def phase_step(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12,
+               digital=()):
     """Run the loop open up to the release, place the reference so that the step is step_deg, then close it.
 
     deck(ref_delay) gives the circuit with the pump enabled from `release`. Returns the figures and the
-    closed run's waveforms.
+    closed run's waveforms. The event nodes in digital go to the closed run's VCD file.
     """
     figures, waves, _ = step_response(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra,
-                                      largest)
+                                      largest, digital)
     return figures, waves
 
 
-def step_response(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12):
+def step_response(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12,
+                  digital=()):
     """phase_step, with the phase-error trajectory as a third result.
 
     The trajectory holds the error at each R rise after the first one past the release (times, errors)
@@ -131,7 +133,7 @@ def step_response(name, deck, release, after, step_deg, r_node, v_node, lock_nod
           f"reference delay {ref_delay * 1e12:.1f} ps", file=sys.stderr)
 
     waves = spice.run(name, deck(ref_delay), [r_node, v_node, lock_node, *extra], release + after, step=1e-12,
-                      largest=largest)
+                      largest=largest, **({"digital": digital} if digital else {}))
     t = waves["time"]
     r_rises = measure.crossings(t, waves[r_node], level, "rise")
     v_rises = measure.crossings(t, waves[v_node], level, "rise")

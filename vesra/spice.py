@@ -31,17 +31,20 @@ def levels(*names):
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
 
 
-def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=None):
+def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=None, digital=()):
     """Run one transient and return {signal: samples} with 'time' added.
 
     body holds the circuit and its sources; the .control part is written here. step is the first and
     printing step, largest the longest internal step. temp (deg C) replaces the corner's temperature
-    where given. The run fails unless it reaches its stop time and every signal comes back.
+    where given. The XSPICE event nodes named in digital are written to NAME.vcd in the folder. The run
+    fails unless it reaches its stop time and every signal comes back.
     """
     header, netlist, place = environment()
     folder = Path(folder or place)
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
+    vcd = folder / f"{name}.vcd"
+    vcd.unlink(missing_ok=True)
     step = step or stop / 20000
     deck = "\n".join([
         f"* {name}",
@@ -55,6 +58,7 @@ def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=No
         *([] if temp is None else [f"option temp={temp:g}"]),
         f"tran {step:.6g} {stop:.6g}" + (f" 0 {largest:.6g}" if largest else ""),
         f"wrdata {data} " + " ".join(signals),
+        *([f"eprvcd {' '.join(digital)} > {vcd}"] if digital else []),
         ".endc",
         ".end",
     ])
