@@ -1,8 +1,7 @@
 // vesra_ctrl_cosim for ngspice's Icarus shim, with out_bits split into ports of at most 32 bits
 
-// The shim keeps each port's value in one 32-bit word, so a 38-bit output port loses its upper bits and
-// hangs the transient on its first change. The high part comes first, so the XSPICE output list still
-// reads out_bits[37] down to out_bits[0].
+// The shim holds each port in one 32-bit word, and a 38-bit output port hung the transient. The high
+// part comes first, so the XSPICE output list still reads out_bits[37] down to out_bits[0].
 module vesra_ctrl_ivlng #(
     parameter logic [3:0] RESET_CTRL = 4'b0000,
     parameter logic [4:0] RESET_DIV_N = 5'd16,
