@@ -124,3 +124,23 @@ at tt, the tt filter, an ideal 1 uA a code pump and a 2 us linear glide. The cas
 
 The [[fault]] tests/faults/no_neighbour_check.patch removes the neighbour count, and the bench then reports
 11 failed checks, in every case that locks at N = 15 or 16 and in inside_bottom.
+
+### With the transistor blocks
+
+The settle bench runs the RTL inside ngspice through d_cosim and Icarus, around the transistor reference
+buffer, detector, pump, filter, bias and monitor and a behavioural oscillator and divider. The bench compiles
+vesra_ctrl_ivlng, which only splits out_bits into ports of at most 32 bits for ngspice's Icarus shim, into
+its run folder at run time, with RESET_CTRL = enable, band_manual and track_enable, RESET_BAND set to the
+band the bench found and PRESET_CYCLES = 3. REF (the reference pin, ahead of the reference buffer), LOCK,
+VT_HI and VT_LO reach the controller through adc_bridges with 10 ps of delay, and FB_MON is the behavioural
+divider's output divided by 8. reg_addr is tied to 4, so reg_rdata shows STATUS. BIAS_EN, PRESET, CP_EN,
+RSTB and CP_CODE drive the transistor blocks through dac_bridges with 20 ps edges, and d_cosim adds 20 ps
+of clock-to-output delay.
+
+RST_N rises half a period before a reference edge, so that PRESET falls and CP_EN and RSTB rise on the
+first reference edge at or after 28 ns. BIAS_EN comes three periods earlier, which leaves IB_CP about 12 ns
+to come up, and the filter starts from the bench's .ic, which the short PRESET barely moves. The outputs are
+read back from the run's VCD file. The bench reports STATUS.locked at the end (ctrl_locked) and when it was
+set (ctrl_locked_ns, from the release), the changes of BAND_T after the release (band_changes) and the
+number of output bits that were ever X or Z (unknown_outputs). settle.locked needs the loop's own lock and
+ctrl_locked, with no band change and no unknown output.
