@@ -157,7 +157,8 @@ make signoff                                                  # sign-off: signof
 ```
 
 `.ci/run` does both, then runs `signoff run` on every configuration in `signoff/`. The tools it needs come
-with the machine: xschem 3.4, ngspice 45 with the kit's BSIM-CMG OSDI model, GNU make, Python 3.11, and
+with the machine: xschem 3.4, ngspice 45 with the kit's BSIM-CMG OSDI model and its Icarus shim (ivlng), Icarus
+Verilog 13, GNU make, Python 3.11, and
 `signoff`, the project's sign-off tool. `signoff` judges what the project builds, and only a run that ends in
 SIGNOFF PASS is signed off. While some rows are open the run ends in SIGNOFF OPEN, which is not a sign-off.
 
