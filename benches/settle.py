@@ -112,8 +112,12 @@ def controller_lines(vvp, library, ref_delay):
         f"Actrl [{inputs}] [{outputs}] controller",
         f'.model controller d_cosim(simulation="{library / "ivlng.so"}" sim_args=["{vvp}"] '
         f'lib_args=["{library / "libvvp.so"}" "{library / "ivlng"}"] delay={OUTPUT_DELAY})',
-        f"Adrive [{' '.join(cosim.out_node(bit) for bit in driven)}] [{' '.join(DRIVEN[bit] for bit in driven)}] drive",
+        f"Adrive [{' '.join(cosim.out_node(bit) for bit in driven)}] [{' '.join(DRIVEN[bit] + '_D' for bit in driven)}] "
+        "drive",
         f".model drive dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})",
+        # A high output follows the supply while it ramps, as a flop on VDD would. With PRESET at the full
+        # level from 20 ps and the bias still off, the ss run stopped at 0.34 ns with a timestep too small.
+        *[f"B{name} {name} 0 V=v({name}_D)*v(VDD)/{vdd}" for name in (DRIVEN[bit] for bit in driven)],
     ]
 
 

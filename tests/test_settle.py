@@ -44,9 +44,10 @@ def test_controller_ports_in_order(corner):
     assert "Atie6 in_6 low" in text and "Atie17 in_17 low" in text
     drive = text.split("Adrive [")[1]
     sources, nodes = drive.split("]")[0].split(), drive.split("[")[1].split("]")[0].split()
-    assert dict(zip(sources, nodes)) == {"out_0": "BIAS_EN", "out_1": "PRESET", "out_2": "CP_EN", "out_3": "RSTB",
-                                         "out_9": "CP_CODE_0", "out_13": "CP_CODE_4", "out_10": "CP_CODE_1",
-                                         "out_11": "CP_CODE_2", "out_12": "CP_CODE_3"}
+    assert dict(zip(sources, nodes)) == {"out_0": "BIAS_EN_D", "out_1": "PRESET_D", "out_2": "CP_EN_D",
+                                         "out_3": "RSTB_D", "out_9": "CP_CODE_0_D", "out_13": "CP_CODE_4_D",
+                                         "out_10": "CP_CODE_1_D", "out_11": "CP_CODE_2_D", "out_12": "CP_CODE_3_D"}
+    assert "BPRESET PRESET 0 V=v(PRESET_D)*v(VDD)/0.7" in text
     assert "delay=2e-11" in text
 
 
@@ -54,6 +55,7 @@ def digital_deck(vvp, library, ref_delay):
     """The controller's lines around ideal sources in place of the transistor blocks."""
     return "\n".join([
         f"VREF REF 0 PULSE(0 0.7 {ref_delay} 20p 20p 1.98n 4n)",
+        "VDD VDD 0 0.7",
         "VLOCK LOCK 0 0.7",
         "VHI VT_HI 0 0",
         "VLO VT_LO 0 0",
