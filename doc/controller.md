@@ -135,7 +135,8 @@ band the bench found and PRESET_CYCLES = 3. REF (the reference pin, ahead of the
 VT_HI and VT_LO reach the controller through adc_bridges with 10 ps of delay, and FB_MON is the behavioural
 divider's output divided by 8. reg_addr is tied to 4, so reg_rdata shows STATUS. BIAS_EN, PRESET, CP_EN,
 RSTB and CP_CODE drive the transistor blocks through dac_bridges with 20 ps edges, and d_cosim adds 20 ps
-of clock-to-output delay.
+of clock-to-output delay. Each of those levels is scaled by the supply, so that a high output follows VDD
+while it ramps.
 
 RST_N rises half a period before a reference edge, so that PRESET falls and CP_EN and RSTB rise on the
 first reference edge at or after 28 ns. BIAS_EN comes three periods earlier, which leaves IB_CP about 12 ns
