@@ -15,7 +15,9 @@ N = 16
 TARGET = N * common.FREF
 STEP_DEG = 30.0
 RELEASE = 28e-9
-AFTER = 500e-9
+# PRESET is high from reset to the release and pulls C1 a few mV towards VMID, so at ss the loop still
+# drifted by 0.06 degrees a cycle 500 ns after the release.
+AFTER = 600e-9
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 # 50 ps gave the 10 ps run's phase errors within 0.02 degrees over the first 40 ns after the release
 LARGEST_STEP = 50e-12
