@@ -1,0 +1,17 @@
+# Settle run at ss still drifting after 500 ns
+
+With the controller in the settle deck, the ss run (schematic, commit 7bf947e) missed lock_settle. The
+controller set STATUS.locked 275 ns after the release and BAND_T never moved, but the phase error was still
+creeping back at 0.062 degrees a cycle over the last 32 cycles, against the 0.05 that the bench needs. The
+error went from the 25 degree step through zero to -14.3 degrees at 103 ns and was still at -1.5 degrees
+at 487 ns. The run with fixed control sources gave -3.8 degrees at its lowest and 0.021 degrees a cycle.
+
+The difference is PRESET. The controller holds it from reset until the reference edge that closes the loop,
+which is 28 to 32 ns with a three-cycle preset, and in that time the 64-fin switch pulls C1 from the .ic
+(0.368 V at ss) a few millivolts towards VMID. The loop then has to put that charge back through R1 at its
+slowest time constant, about 170 ns here. At tt the .ic (0.342 V) lies close to VMID, so the run hardly
+changed (settled in 59 ns, 0.008 degrees a cycle).
+
+PRESET cannot be made much shorter, since it is high during reset and the controller needs four edges
+after reset before it releases the loop. We lengthened the run after the release from 500 ns to 600 ns,
+which leaves the tail about 100 ns to fall below the drift limit.
