@@ -191,12 +191,3 @@ def test_locked_needs_the_loop(monkeypatch, corner, capsys):
     run_main(monkeypatch, corner, 0, GOOD)
     assert "locked = 0" in capsys.readouterr().out
 
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_a_vvp_that_does_not_load_fails(corner):
-    vvp = corner / "controller.vvp"
-    vvp.write_text("garbage\n")
-    spice.run("settle", digital_deck(vvp, settle.ivlng_folder(), 1e-9), ["v(cp_en)"], 50e-9, step=10e-12,
-              largest=50e-12, digital=[cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)])
-    with pytest.raises(spice.SpiceError, match="co-simulation failed"):
-        settle.check_cosim_log(corner, "settle")

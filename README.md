@@ -68,8 +68,8 @@ ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
 The flow rows (flow_violations and the four slack rows) have no bench yet, because the controller has not
 been through the kit's OpenROAD flow. They stand in `signoff/pending`, which CI prints, together with the
-parts of the specification that are not built yet (the last two faults, the datasheet, the controller in
-the settling runs) and the figures that are not met yet. The doubled wire loads and the crossings are in
+parts of the specification that are not built yet (the last two faults and the datasheet) and the figures
+that are not met yet. The doubled wire loads and the crossings are in
 doc/datasheet.md.
 
 ### Project rows
@@ -105,6 +105,23 @@ that lock requires. The event-driven model, started from the transistors' filter
 release, stays within 5.7 % of the step of the transistors over the rest of the run and settles at -0.43°.
 The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs with a fitted behavioural oscillator and divider
 (settle bench) settle in 111, 55 and 135 ns at tt, ss and ff.
+
+Since that run the settle bench closes the loop with the controller's RTL, which ngspice runs in Icarus
+through d_cosim (see the controller document, section With the transistor blocks). The controller drives
+BIAS_EN, PRESET, CP_EN, RSTB and CP_CODE, starts in the band that the bench found, and releases the loop on
+the first reference edge after 28 ns. Single-bench runs of the bench as of commit 5892045 (schematic,
+behavioural oscillator and divider) met lock_settle at tt, ss and ff with these figures:
+
+| Corner | settle_ns | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 55.3 | 0.448 | 0.0036 | 275.3 | 0 | 0 | 895 |
+| ss | 295.4 | -0.520 | 0.035 | 275.4 | 0 | 0 | 863 |
+| ff | 151.4 | 0.504 | 0.0007 | 275.4 | 0 | 0 | 1022 |
+
+The controller set STATUS.locked 275.3 to 275.4 ns after the release at every corner. That is 64 cycles
+of LOCK high plus the synchronisers and the register read-back, so LOCK stayed high from the first cycle
+after the release. PRESET is high from reset until the release and pulls C1 a few millivolts towards VMID,
+which gives the ss run a slow tail that the 600 ns run lets fall below the drift limit.
 
 In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 13, and the
 pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.5° to 13.1° of it after
@@ -214,7 +231,7 @@ its CPU at its slowest corner, measured in single-bench runs on a shared machine
 | pump | 220 | 220 | 282 | 12 |
 | pump_dc | 20 | 15 | 25 | 2 |
 | ramp | 216 | 226 | 233 | 10 |
-| settle | 863 | 799 | 940 | 35 |
+| settle | 863 | 799 | 940 | 38 |
 | vco | 138 | 126 | 149 | 7 |
 
 The divider also runs at ss and -40 °C for the divider_duty_cold row (695 s). The sum over benches and

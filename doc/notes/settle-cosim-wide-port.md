@@ -19,3 +19,8 @@ and the release timing.
 
 The shim also advances Icarus in whole time units, and Icarus takes 1 s as its unit when no timescale is
 given, so the bench compiles the RTL with +timescale+1ps/1ps in an iverilog command file.
+
+A controller image that Icarus cannot load shows up in the ngspice log as a mismatch between the XSPICE and
+co-simulator input counts, and the bench fails on that line. In one of three such runs ngspice instead
+waited forever after the load failed, so no test runs that case. A hung run ends at the bench's time limit,
+which signoff reports as a failure.

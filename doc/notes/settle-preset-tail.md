@@ -12,6 +12,6 @@ which is 28 to 32 ns with a three-cycle preset, and in that time the 64-fin swit
 slowest time constant, about 170 ns here. At tt the .ic (0.342 V) lies close to VMID, so the run hardly
 changed (settled in 59 ns, 0.008 degrees a cycle).
 
-PRESET cannot be made much shorter, since it is high during reset and the controller needs four edges
-after reset before it releases the loop. We lengthened the run after the release from 500 ns to 600 ns,
+PRESET cannot be made much shorter, since it is high during reset and the controller releases the loop
+five reference edges after reset at the earliest. We lengthened the run after the release from 500 ns to 600 ns,
 which leaves the tail about 100 ns to fall below the drift limit.
