@@ -140,7 +140,8 @@ while it ramps.
 
 RST_N rises half a period before a reference edge, so that PRESET falls and CP_EN and RSTB rise on the
 first reference edge at or after 28 ns. BIAS_EN comes three periods earlier, which leaves IB_CP about 12 ns
-to come up, and the filter starts from the bench's .ic, which the short PRESET barely moves. The outputs are
+to come up. The filter starts from the bench's .ic, and PRESET, high from reset to the release, pulls C1 a
+few millivolts towards VMID in that time, so the run continues 600 ns after the release. The outputs are
 read back from the run's VCD file. The bench reports STATUS.locked at the end (ctrl_locked) and when it was
 set (ctrl_locked_ns, from the release), the changes of BAND_T after the release (band_changes) and the
 number of output bits that were ever X or Z (unknown_outputs). settle.locked needs the loop's own lock and

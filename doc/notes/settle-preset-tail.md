@@ -14,4 +14,6 @@ changed (settled in 59 ns, 0.008 degrees a cycle).
 
 PRESET cannot be made much shorter, since it is high during reset and the controller releases the loop
 five reference edges after reset at the earliest. We lengthened the run after the release from 500 ns to 600 ns,
-which leaves the tail about 100 ns to fall below the drift limit.
+which leaves the tail about 100 ns to fall below the drift limit. The ss run at commit 5892045 then ended
+at 0.035 degrees a cycle and met lock_settle, with the error within 5 degrees of its settled value from
+295 ns after the release.
