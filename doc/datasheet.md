@@ -109,8 +109,8 @@ change (`signoff run` with netlists-wire2 and `--only spec`, 76 minutes of wall 
 minutes of CPU). In that run the pump bench stopped at tt in one case whose ripple was still settling after
 three periods; the bench now runs such a case again over six periods, and its tt figure on the doubled set
 comes from `signoff sim` at commit 40b5fda (see the note on the pump spur at doubled loads). The settle
-figures on the doubled set come from the settle bench as it was at d91e0b1, before the controller ran in
-it, and the flow rows have no doubled-load figure, since the controller is standard cells routed by the
+bench on the doubled set was run again with the controller in it, at each corner with `signoff sim` at
+commit 8f7a430, and the flow rows have no doubled-load figure, since the controller is standard cells routed by the
 flow. The faults were not planted on the doubled set.
 
 ### What the doubled loads moved
