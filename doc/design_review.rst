@@ -224,8 +224,10 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - minor
      - The new V-to-I pushes 7.76 GHz/V of VDD against a Kvco of 4.07 GHz/V at tt, band 8 (8.73 against
        4.49 before), from runs outside the benches.
-     - Not covered by a bench yet: supply pushing and the jitter from supply ripple belong to the
-       datasheet (pending as datasheet).
+     - The vco bench prints supply pushing beside Kvco at its band nearest 4 GHz, and the model bench the
+       period jitter from 10 mV of supply ripple at 1, 10 and 100 MHz through the closed loop; the
+       datasheet's supply table gives both at every corner (doc/notes/supply-pushing.md). No row judges
+       them.
    * - V8
      - The jitter budget left out R3, whose thermal noise alone gives about 1.3 ps at tt.
      - major
