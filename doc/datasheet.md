@@ -59,6 +59,15 @@ and ff (0.735 V, -40 °C, passives -20 %).
 ## Loop dynamics
 
 <!-- dynamics: written by scripts/datasheet.py, do not edit -->
+
+Bandwidth (closed-loop -3 dB of the phase transfer) and phase margin from the model bench at each corner (CI run at commit fba1953), each at the three tuning points VT_LO, VMID and VT_HI of the N's band. A cell gives the bandwidth range in MHz and the least phase margin.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | 6.21 to 7.04 MHz, 67.5° | 5.30 to 6.64 MHz, 67.8° | 6.70 to 7.75 MHz, 64.5° |
+| 16 | 8.03 to 9.53 MHz, 67.8° | 7.19 to 9.23 MHz, 66.1° | 8.48 to 9.88 MHz, 66.8° |
+| 20 | 10.14 to 12.21 MHz, 66.7° | 8.63 to 11.28 MHz, 64.4° | 10.20 to 12.01 MHz, 67.7° |
+
 <!-- end of dynamics -->
 
 ## Supply sensitivity
@@ -67,28 +76,97 @@ The V-to-I has two gates tied to VDD, so the oscillator moves with the supply as
 follows slow supply changes, but ripple near and above the loop bandwidth reaches the output as jitter.
 
 <!-- supply: written by scripts/datasheet.py, do not edit -->
+
+Kvco and supply pushing from the vco bench, and the period jitter that a 10 mV sinusoidal supply ripple would cause through the closed loop at N = 16, from the model bench (CI run at commit fba1953).
+
+| Corner | Kvco (MHz/mV) | Pushing (MHz/mV of VDD) | Ripple at 1 MHz (ps) | 10 MHz (ps) | 100 MHz (ps) |
+|---|---|---|---|---|---|
+| tt | 4.29 | 8.49 | 1.21 | 11.5 | 10.8 |
+| ss | 4.19 | 9.25 | 1.68 | 13.7 | 11.8 |
+| ff | 4.38 | 7.01 | 0.699 | 8.98 | 9.03 |
+
 <!-- end of supply -->
+
+Pushing is from the schematic and the ripple jitter from the model, which takes Kvco, the pump current and
+the pushing from the same corner. The period jitter is the peak-to-peak deviation of the period from its
+mean, and it scales with the ripple's amplitude. At tt, 10 mV at 10 MHz gives 11.5 ps, so the supply must
+keep its ripple near the loop bandwidth under about 0.9 mV for 1 ps. Only the oscillator's pushing is
+modelled here. The pump, divider and detector see the same ripple and are left out (see the note on supply
+pushing).
 
 ## Power by block
 
 <!-- power: written by scripts/datasheet.py, do not edit -->
+
+Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, from the cycles bench (CI run at commit fba1953, schematic). Each block's VDD pin is fed through its own ammeter in a copy of the top level; the total is the supply's own current, which also feeds the bench's control levels.
+
+| Block | Cells | tt (uW) | ss (uW) | ff (uW) |
+|---|---|---|---|---|
+| bias | bias_cgm | 3.6 | 3.4 | 4.4 |
+| ref | ref_buffer | 0.6 | 0.5 | 0.8 |
+| pfd | pfd_kikkert | 4.6 | 3.9 | 5.6 |
+| pump | cp_steer and cp_buffer | 35.0 | 25.1 | 51.5 |
+| filter | loop_filter | 0.0 | 0.0 | 0.0 |
+| mon | vmon | 73.2 | 56.0 | 99.8 |
+| vco | v2i, ring, bank and receivers | 654.2 | 442.6 | 1005.0 |
+| div | div23 and div_out | 13.8 | 12.4 | 16.3 |
+| out | out_buffer (20 fF load) | 72.9 | 64.1 | 84.1 |
+| sum of blocks | | 857.9 | 608.1 | 1267.5 |
+| supply | | 858.0 | 608.1 | 1267.0 |
+
 <!-- end of power -->
 
 ## Settling with the controller
 
 <!-- settle: written by scripts/datasheet.py, do not edit -->
+
+The settling run with the controller in d_cosim (CI run at commit fba1953): transistor detector, pump, filter, bias and monitor, behavioural oscillator and divider fitted at the corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| loop locked and held | 1 | 1 | 1 |
+| controller's STATUS.locked | 1 | 1 | 1 |
+| STATUS.locked set (ns after the release) | 275.3 | 275.4 | 275.4 |
+| settled (ns after the release) | 55.32 | 295.4 | 151.4 |
+| band changes | 0 | 0 | 0 |
+| unknown controller outputs | 0 | 0 | 0 |
+
 <!-- end of settle -->
 
 ## Controller layout
 
 <!-- flow: written by scripts/datasheet.py, do not edit -->
+
+The controller through the stock OpenROAD flow for ASAP7 (CI run at commit fba1953), timed one corner at a time with a 5 % derate.
+
+| Figure | Value |
+|---|---|
+| violations after detailed routing | 0 |
+| setup slack, slow (ns) | 1.836 |
+| hold slack, slow (ns) | 0.05635 |
+| setup slack, fast (ns) | 1.925 |
+| hold slack, fast (ns) | 0.01776 |
+
 <!-- end of flow -->
+
+The block holds 1848 standard cells (215.3 um2 of cells) in the CI run. Setup is tightest on the FB_MON
+count's Gray-code crossing, and hold at the fast corner on the lock catcher's synchroniser, which the flow
+repairs with a 20 ps margin. The controller's description gives the constraints.
 
 ![Routed controller](plots/controller_routed.png)
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the bench folders of the CI run named in the README.
+The plots are drawn by scripts/plots.py from the bench folders of the CI run at commit fba1953: the
+tuning curves from the vco bench, the lock transient from the loop bench (transistors, with the event-driven
+model started from the transistors' filter state 26.7 ns after the release), the phase noise from the noise
+bench (an estimate from simulated device noise, with BSIM-CMG's default noise parameters, since the kit's
+model cards have none), all at tt, and the routed controller from the flow bench's GDS.
+
+```
+python3 scripts/plots.py --vco RUN/vco/tt --loop RUN/loop/tt --noise RUN/noise/tt
+python3 scripts/plots.py routed RUN/flow/tt/orfs/results/asap7/vesra_ctrl/base/6_final.gds
+```
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -115,7 +193,11 @@ flow. The faults were not planted on the doubled set.
 
 ### What the doubled loads moved
 
-The whole run at 023cf1b failed four rows at ss, all in the detector and the divider, whose nodes carry a
+In the latest run on the doubled set (d91e0b1) every row is met at every corner except offset_seeds, which
+misses on both sets (101.8 ps on the doubled set against 94.5 ps). The run's only other stop, the pump bench's one case at tt, was a bench that judged its ripple too early, not a
+circuit miss.
+
+An earlier whole run, at 023cf1b, failed four rows at ss, all in the detector and the divider, whose nodes carry a
 few femtofarads so that 0.15 fF more is a large share:
 
 | Row at ss | 0.15 fF, before the repair | 0.3 fF, before the repair | 0.3 fF, after it |
@@ -142,38 +224,38 @@ phases drive 96-fin stages, and the filter's capacitors are picofarads.
 
 <!-- margins: written by scripts/margins.py, do not edit -->
 
-Figures as value (margin to the nearer limit, in the row's unit) at each corner, from the CI run at commit c6fc1b5 (0.15 fF on every local net) and the wire-load run at 023cf1b with pfd_flow, divider, offset and offset_seeds run again at e31b631 and c6fc1b5 (0.3 fF). A figure marked * has lost more than half its margin with the doubled loads.
+Figures as value (margin to the nearer limit, in the row's unit) at each corner, from the CI run at commit fba1953 (0.15 fF on every local net) and the wire-load run at d91e0b1 (pump at ss and ff read from that run's bench logs, since its tt stop left the row without values), with pump at tt run again at 40b5fda and settle at 8f7a430 (0.3 fF). A figure marked * has lost more than half its margin with the doubled loads.
 
 | Row | Limit | Unit | Source | tt 0.15 fF | tt 0.3 fF | ss 0.15 fF | ss 0.3 fF | ff 0.15 fF | ff 0.3 fF |
 |---|---|---|---|---|---|---|---|---|---|
 | range_low | at most 3 | GHz | schematic | 2.377 (+0.623) | 2.367 (+0.633) | 2.049 (+0.951) | 2.038 (+0.962) | 2.714 (+0.286) | 2.705 (+0.295) |
 | range_high | at least 5 | GHz | schematic | 6.96 (+1.96) | 6.888 (+1.89) | 5.386 (+0.386) | 5.324 (+0.324) | 9.017 (+4.02) | 8.938 (+3.94) |
 | band_overlap | at least 5 | % | schematic | 15.25 (+10.2) | 15.28 (+10.3) | 13.62 (+8.62) | 13.65 (+8.65) | 16.85 (+11.9) | 16.89 (+11.9) |
-| bandwidth_low | at least 5 | MHz | model | 8.026 (+3.03) | 8.032 (+3.03) | 7.188 (+2.19) | 7.16 (+2.16) | 8.482 (+3.48) | 8.427 (+3.43) |
+| bandwidth_low | at least 5 | MHz | model | 8.026 (+3.03) | 8.032 (+3.03) | 7.188 (+2.19) | 7.159 (+2.16) | 8.482 (+3.48) | 8.427 (+3.43) |
 | bandwidth_high | at most 15 | MHz | model | 9.533 (+5.47) | 9.448 (+5.55) | 9.226 (+5.77) | 9.187 (+5.81) | 9.876 (+5.12) | 9.81 (+5.19) |
 | phase_margin | at least 50 | deg | model | 66.71 (+16.7) | 66.77 (+16.8) | 64.37 (+14.4) | 64.49 (+14.5) | 64.47 (+14.5) | 64.44 (+14.4) |
 | lock_time | at most 2 | us | model | 0.292 (+1.71) | 0.328 (+1.67) | 0.472 (+1.53) | 0.536 (+1.46) | 0.252 (+1.75) | 0.248 (+1.75) |
 | ramp_slips | at most 0 | cycles | model with the RTL | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | ramp_unlocked | at most 0 | us | model with the RTL | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
-| jitter | at most 4 | ps | estimate | 2.226 (+1.77) | 2.201 (+1.8) | 2.946 (+1.05) | 2.912 (+1.09) | 1.734 (+2.27) | 1.72 (+2.28) |
-| jitter_stretch (stretch) | at most 3 | ps | estimate | 2.226 (+0.774) | 2.201 (+0.799) | – | – | – | – |
-| reference_spur | at most -35 | dBc | schematic | -45.12 (+10.1) | -45.17 (+10.2) | -52.16 (+17.2) | -52.26 (+17.3) | -36.61 (+1.61) | -36.6 (+1.6) |
+| jitter | at most 4 | ps | estimate | 2.226 (+1.77) | 2.204 (+1.8) | 2.946 (+1.05) | 2.917 (+1.08) | 1.734 (+2.27) | 1.721 (+2.28) |
+| jitter_stretch (stretch) | at most 3 | ps | estimate | 2.226 (+0.774) | 2.204 (+0.796) | – | – | – | – |
+| reference_spur | at most -35 | dBc | schematic | -45.12 (+10.1) | -45.15 (+10.1) | -52.16 (+17.2) | -52.19 (+17.2) | -36.61 (+1.61) | -36.6 (+1.6) |
 | static_offset | at most 60 | ps | schematic | – | – | 9.167 (+50.8) | 10.5 (+49.5) | – | – |
-| power | at most 20 | mW | schematic | 0.858 (+19.1) | 0.8822 (+19.1) | – | – | – | – |
+| power | at most 20 | mW | schematic | 0.858 (+19.1) | 0.8785 (+19.1) | – | – | – | – |
 | detector_transitions | at most 0 | transitions | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | detector_glitches | at most 0 | glitches | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | lock_typical | at least 1 |  | schematic | 1 (+0) | 1 (+0) | – | – | – | – |
-| model_agreement | at most 20 | % | schematic | 5.722 (+14.3) | 5.169 (+14.8) | – | – | – | – |
+| model_agreement | at most 20 | % | schematic | 5.722 (+14.3) | 5.542 (+14.5) | – | – | – | – |
 | lock_settle | at least 1 |  | schematic, behavioural oscillator and divider | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | lock_count | at most 0 | cycles | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | lock_correction | at least 1 |  | schematic | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | logic_bench | at most 0 | checks | RTL and model | 0 (+0) | 0 (+0) | – | – | – | – |
 | logic_reset | at most 0 | outputs | RTL and model | 0 (+0) | 0 (+0) | – | – | – | – |
-| flow_violations | at most 0 | violations | flow | – | – | – | – | – | – |
-| setup_slack_slow | at least 0 | ns | flow | – | – | – | – | – | – |
-| hold_slack_slow | at least 0 | ns | flow | – | – | – | – | – | – |
-| setup_slack_fast | at least 0 | ns | flow | – | – | – | – | – | – |
-| hold_slack_fast | at least 0 | ns | flow | – | – | – | – | – | – |
+| flow_violations | at most 0 | violations | flow | 0 (+0) | – | – | – | – | – |
+| setup_slack_slow | at least 0 | ns | flow | 1.836 (+1.84) | – | – | – | – | – |
+| hold_slack_slow | at least 0 | ns | flow | 0.05635 (+0.0563) | – | – | – | – | – |
+| setup_slack_fast | at least 0 | ns | flow | 1.925 (+1.93) | – | – | – | – | – |
+| hold_slack_fast | at least 0 | ns | flow | 0.01776 (+0.0178) | – | – | – | – | – |
 | divider_count | at most 0 | periods | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | divider_duty | at most 0.5 | % | schematic | 0.2002 (+0.3) | 0.2265 (+0.273) | 0.2966 (+0.203) | 0.3558 (+0.144) | 0.1381 (+0.362) | 0.1537 (+0.346) |
 | divider_monitor | at most 0 | periods | schematic | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
@@ -181,8 +263,8 @@ Figures as value (margin to the nearer limit, in the row's unit) at each corner,
 | glide_time | at least 1.5 | us | schematic | 4.153 (+2.65) | 4.159 (+2.66) | 8.187 (+6.69) | 8.19 (+6.69) | 1.933 (+0.433) | 1.934 (+0.434) |
 | detector_settle | at most 200 | ps | schematic | 111.3 (+88.7) | 134.6 (+65.4) | 154.2 (+45.8) | 189.6 (+10.4) * | 83.1 (+117) | 98.6 (+101) |
 | band_step_error | at most 45 | deg | model with the RTL | 4.947 (+40.1) | 4.914 (+40.1) | 3.704 (+41.3) | 3.549 (+41.5) | 6.69 (+38.3) | 6.48 (+38.5) |
-| pump_mismatch | at most 2 | % | schematic | 0.0614 (+1.94) | 0.0607 (+1.94) | 0.2209 (+1.78) | 0.2282 (+1.77) | 0.0584 (+1.94) | 0.0228 (+1.98) |
-| icp_r1_error | at most 15 | % | schematic | 1.275 (+13.7) | 1.275 (+13.7) | 3.906 (+11.1) | 3.904 (+11.1) | 3.638 (+11.4) | 3.638 (+11.4) |
+| pump_mismatch | at most 2 | % | schematic | 0.0614 (+1.94) | 0.0614 (+1.94) | 0.2209 (+1.78) | 0.2209 (+1.78) | 0.0584 (+1.94) | 0.0584 (+1.94) |
+| icp_r1_error | at most 15 | % | schematic | 1.275 (+13.7) | 1.275 (+13.7) | 3.906 (+11.1) | 3.906 (+11.1) | 3.638 (+11.4) | 3.638 (+11.4) |
 | offset_seeds | at most 60 | ps | schematic | – | – | 94.52 (-34.5) missed | 101.8 (-41.8) missed | – | – |
 
 <!-- end of margins -->
