@@ -25,11 +25,12 @@ pre-layout design: every block is a transistor schematic, and nothing analog is 
 ## Results
 
 Every figure in the first two tables comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a
-clean clone of this repository at commit c6fc1b5, and stands in that run's report
+clean clone of this repository at commit fba1953, and stands in that run's report
 (build/signoff/vesra/report.json). The Bench column names the bench, which
 `signoff sim signoff/vesra.toml BENCH --corner C` runs alone, and the Source column says what the figure is
 taken from: the transistor schematics (with 0.15 fF of estimated wire load on every local net), the
-phase-domain model fed by transistor runs at the corner, or an estimate from simulated device noise. Nothing
+phase-domain model fed by transistor runs at the corner, an estimate from simulated device noise, or the
+controller's RTL (in Icarus, or through the OpenROAD flow). Nothing
 is from an extracted layout, since nothing analog is drawn on ASAP7. The corners are tt (0.70 V, 27 °C),
 ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
@@ -55,21 +56,21 @@ ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 | detector_glitches | ≤ 0 glitches | 0 | 0 | 0 | pfd_flow | schematic |
 | lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
 | model_agreement | ≤ 20 % | 5.722 |  |  | loop | schematic |
-| lock_settle | ≥ 1 | 1 | 1 | 1 | settle | schematic, behavioural oscillator and divider |
+| lock_settle | ≥ 1 | 1 | 1 | 1 | settle | schematic, behavioural oscillator and divider, RTL in d_cosim |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | cycles | schematic |
 | lock_correction | ≥ 1 | 1 | 1 | 1 | cycles | schematic |
 | logic_bench | ≤ 0 checks | 0 |  |  | logic | RTL and model |
 | logic_reset | ≤ 0 outputs | 0 |  |  | logic | RTL |
-| flow_violations | ≤ 0 violations |  |  |  | flow (not built) | |
-| setup_slack_slow | ≥ 0 ns |  |  |  | flow (not built) | |
-| hold_slack_slow | ≥ 0 ns |  |  |  | flow (not built) | |
-| setup_slack_fast | ≥ 0 ns |  |  |  | flow (not built) | |
-| hold_slack_fast | ≥ 0 ns |  |  |  | flow (not built) | |
+| flow_violations | ≤ 0 violations | 0 |  |  | flow | RTL through the flow |
+| setup_slack_slow | ≥ 0 ns | 1.836 |  |  | flow | RTL through the flow |
+| hold_slack_slow | ≥ 0 ns | 0.05635 |  |  | flow | RTL through the flow |
+| setup_slack_fast | ≥ 0 ns | 1.925 |  |  | flow | RTL through the flow |
+| hold_slack_fast | ≥ 0 ns | 0.01776 |  |  | flow | RTL through the flow |
 
-The flow rows (flow_violations and the four slack rows) have no bench yet, because the controller has not
-been through the kit's OpenROAD flow. They stand in `signoff/pending`, which CI prints, together with the
-parts of the specification that are not built yet (the last two faults and the datasheet) and the figures
-that are not met yet. The doubled wire loads and the crossings are in
+The flow rows come from the controller's RTL through the kit's stock OpenROAD flow (flow bench): 1848
+standard cells, no violation after detailed routing, and the slack timed one corner at a time with a 5 %
+derate (doc/controller.md, section Implementation). What is not met yet stands in `signoff/pending`, which
+CI prints. The doubled wire loads, the crossings, the supply figures and power by block are in
 doc/datasheet.md.
 
 ### Project rows
@@ -103,8 +104,12 @@ settles within 5° of its settled value 42.7 ns after the release. The settled v
 straight line fitted over the last 32 cycles, whose slope (the drift) is 0.038° a cycle against the 0.05°
 that lock requires. The event-driven model, started from the transistors' filter state 26.7 ns after the
 release, stays within 5.7 % of the step of the transistors over the rest of the run and settles at -0.43°.
-The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs with a fitted behavioural oscillator and divider
-(settle bench) settle in 111, 55 and 135 ns at tt, ss and ff.
+The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs (settle bench) put the controller's RTL in the
+loop through ngspice's d_cosim under Icarus, around the transistor detector, pump, filter, bias and monitor
+and a behavioural oscillator and divider fitted at the corner. The controller starts enabled in the preset
+band, drives BIAS_EN, PRESET, CP_EN, RSTB and CP_CODE, and reads LOCK, VT_HI, VT_LO and FB_MON. The loop
+settles 55, 295 and 151 ns after the release at tt, ss and ff (at ss the preset's pull on C1 leaves a slow
+tail), the controller sets STATUS.locked 275 ns after it at every corner, and the band never moves.
 
 Since that run the settle bench closes the loop with the controller's RTL, which ngspice runs in Icarus
 through d_cosim (see the controller document, section With the transistor blocks). The controller drives
@@ -124,7 +129,7 @@ after the release. PRESET is high from reset until the release and pulls C1 a fe
 which gives the ss run a slow tail that the 600 ns run lets fall below the drift limit.
 
 In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 13, and the
-pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.5° to 13.1° of it after
+pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.4° to 13.5° of it after
 ten cycles. The pump's enable now leaves its bias running, so the pump carries its full current from the
 first cycle after CP_EN rises (see the note on the pump's enable).
 
@@ -140,13 +145,18 @@ where every passive is 0.8 of its value. The R3 C3 pole sits at 83 MHz to hold i
 at ff and on the V-to-I's mirror ratio).
 
 Power at 5.0 GHz is 0.86 mW at tt (cycles bench, N = 20, the whole deck over ten reference cycles, the
-output buffer driving 20 fF), far under the 20 mW limit. Power by block has not been measured. The V-to-I's
-input branch, widened for noise, carries 0.37 mA instead of 0.09 mA at tt (see the note on the V-to-I's
-mirror ratio), about 0.2 mW of the total.
+output buffer driving 20 fF), far under the 20 mW limit. The bench feeds each block's supply pin through its
+own ammeter in a copy of the top level: the oscillator (V-to-I, ring, bank and receivers) takes 654 uW, the
+monitor 73 uW, the output buffer 73 uW and the pump 35 uW at tt, and the datasheet gives every block at
+every corner.
 
-`doc/plots/lock_tt.png` shows a lock transient and `doc/plots/tuning_tt.png` the band edges at tt, both
-drawn by `scripts/plots.py` from earlier runs of the loop and vco benches (before the V-to-I and bank
-changed), and not redrawn from this run.
+The oscillator moves about twice as much per mV of VDD as per mV of VTUNE (8.5 against 4.3 MHz/mV at tt,
+vco bench), because the V-to-I has gates tied to VDD. Through the closed loop, 10 mV of supply ripple at
+10 MHz gives 11.5 ps of peak-to-peak period jitter at tt (model bench), so the supply must hold its ripple
+near the loop bandwidth under about 1 mV. No row judges these figures.
+
+The datasheet's four plots (tuning curves, the lock transient beside the model's, phase noise by source and
+the routed controller) are drawn by `scripts/plots.py` from the bench folders of this run.
 
 ## Controller
 
@@ -226,39 +236,39 @@ again and says why in tests/cases/cells_before/README.md.
 Every bench ends its log with its CPU time, the bench's own and its simulator runs' (user and system), and
 the table gives those lines from the logs of the CI run above (build/signoff/vesra/spec/BENCH/CORNER/
 command.log). signoff starts every corner's benches together, so the benches shared the eight cores and the
-wall time of the run was 49.5 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
+wall time of the run was 51.8 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
 its CPU at its slowest corner, measured in single-bench runs on a shared machine before this run.
 
 | Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Limit (minutes) |
 |---|---|---|---|---|
-| cycles | 1021 | 975 | 1813 | 51 |
-| divider | 696 | 596, 695 at -40 °C | 749 | 33 |
-| glide | 166 | 123 | 109 | 8 |
-| logic | 32 |  |  | 2 |
-| loop | 2024 |  |  | 93 |
-| model | 174 | 152 | 169 | 8 |
-| noise | 246 | 248 | 244 | 9 |
-| offset |  | 94 |  | 4 |
-| offset_seeds |  | 536 |  | 17 |
-| pfd_flow | 85 | 77 | 71 | 4 |
-| pump | 220 | 220 | 282 | 12 |
-| pump_dc | 20 | 15 | 25 | 2 |
-| ramp | 216 | 226 | 233 | 10 |
-| settle | 863 | 799 | 940 | 38 |
-| vco | 138 | 126 | 149 | 7 |
+| cycles | 958 | 937 | 1942 | 51 |
+| divider | 691 | 541, 705 at -40 °C | 789 | 33 |
+| flow | 344 |  |  | 25 |
+| glide | 176 | 127 | 104 | 8 |
+| logic | 29 |  |  | 2 |
+| loop | 2141 |  |  | 93 |
+| model | 167 | 148 | 164 | 8 |
+| noise | 213 | 223 | 218 | 9 |
+| offset |  | 81 |  | 4 |
+| offset_seeds |  | 562 |  | 17 |
+| pfd_flow | 70 | 68 | 63 | 4 |
+| pump | 199 | 191 | 237 | 12 |
+| pump_dc | 23 | 16 | 23 | 2 |
+| ramp | 198 | 204 | 205 | 10 |
+| settle | 1002 | 883 | 1091 | 38 |
+| vco | 139 | 123 | 155 | 7 |
 
-The divider also runs at ss and -40 °C for the divider_duty_cold row (695 s). The sum over benches and
-corners is 259 core-minutes, over the 200 aimed for, and the run took 49.5 minutes of wall time (270
-minutes of user CPU in all, the tests and netlists included). Four benches pass 5 minutes a corner: loop
-(34 minutes at tt, against 30 aimed for), cycles (16 to 30 minutes), settle (13 to 16) and divider (10 to
-12).
+The divider also runs at ss and -40 °C for the divider_duty_cold row (705 s). The sum over benches and
+corners is 269 core-minutes, over the 200 aimed for, and the run took 51.8 minutes of wall time (291
+minutes of user CPU in all, the tests, netlists and the four planted faults included; the faults check took
+423 s of wall time). Four benches pass 5 minutes a corner: loop (36 minutes at tt, against 30 aimed for),
+cycles (16 to 32 minutes), settle (15 to 18) and divider (9 to 13).
 
-Against the CI run at 5ee15f1, four benches grew. noise (244 to 248 s, from 184 to 219 s) now runs a divider
-transient at N = 16 and noise decks for the divider's and detector's stages. offset (94 s, from 61 s) and
-offset_seeds (536 s, from 149 s when it stopped in seed 4) retry at 5 ps each run whose 10 ps run stops
-with a timestep too small: all three of offset's runs and 15 of offset_seeds' 21 did so here, and
-offset_seeds now finishes every seed. pfd_flow (71 to 85 s, from 67 to 69 s) runs the same deck with one
-inverter resized; single runs of it took 62 to 81 s, so the rest is the shared cores.
+Against the CI run at c6fc1b5, two benches were added or grew. flow (344 s) is new. settle (883 to 1091 s,
+from 799 to 940 s) now runs the controller in d_cosim and goes on 600 ns after the release instead of 500 ns.
+The vco and model benches each make two short supply-shifted runs for the pushing figures (about 12 s and
+5 s a corner), and the cycles bench saves one ammeter current for each block, which left its time within
+the spread of the shared machine.
 
 The loop bench runs the whole transistor deck, about 1,120 transistors, for 20 ns open and 360 ns closed at
 a 5 ps longest step, and then the event-driven model from the same start. The settle bench's time goes to
