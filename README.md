@@ -34,6 +34,17 @@ controller's RTL (in Icarus, or through the OpenROAD flow). Nothing
 is from an extracted layout, since nothing analog is drawn on ASAP7. The corners are tt (0.70 V, 27 °C),
 ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
+A release run (`signoff run signoff/vesra.toml --release`) was made once, on a clean clone at the same
+commit. It ended as below, because a release lets no open item stand and offset_seeds has not been shown
+out of reach:
+
+```
+FAIL  spec         36 of 37 items passed, 2490 s
+        fail offset_seeds: 94.52 ps (at most 60) at ss
+PASS  faults       4 of 4 items passed, 456 s
+SIGNOFF FAIL vesra (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
 ### Rows of the specification
 
 | Row | Limit | tt | ss | ff | Bench | Source |
