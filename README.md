@@ -36,7 +36,7 @@ ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
 A release run (`signoff run signoff/vesra.toml --release`) was made once, on a clean clone at the same
 commit. It ended as below, because a release lets no open item stand and offset_seeds has not been shown
-out of reach:
+out of reach (the fail line is shown without the pending reason that follows it):
 
 ```
 FAIL  spec         36 of 37 items passed, 2490 s
