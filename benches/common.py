@@ -45,14 +45,22 @@ def logic_sources(levels, ramp=None):
     return "\n".join(f"V{name} {name} 0 {high() if level else 0}" for name, level in levels.items())
 
 
-def stimulus(ref_delay, release, edge=20e-12):
-    """Supply ramp, reference through its source resistance, reset and pump enable at the release."""
+def supply_and_reference(ref_delay, edge=20e-12):
+    """Supply ramp and the reference through its source resistance."""
     level = vdd()
     return [
         # The supply ramps from zero, since the TSPC divider has no DC operating point of its own
         f"VDD VDD 0 PWL(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
         f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {edge} {edge} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})",
         "RREF REFSRC REF 500",
+    ]
+
+
+def stimulus(ref_delay, release, edge=20e-12):
+    """Supply ramp, reference through its source resistance, reset and pump enable at the release."""
+    level = vdd()
+    return [
+        *supply_and_reference(ref_delay, edge),
         f"VRSTB RSTB 0 PWL(0 0 1n 0 {1e-9 + edge:.6g} {level})",
         f"VCPEN CP_EN 0 PWL(0 0 {release:.6g} 0 {release + edge:.6g} {level})",
         # Every node gets 1 GOhm to ground, since nodes between off devices have no DC path at -40 C

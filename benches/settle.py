@@ -132,10 +132,7 @@ def deck(curve, vtune, vvp, library):
         level = common.vdd()
         return "\n".join([
             spice.levels("pump"),
-            f"VDD VDD 0 PWL(0 0 {common.SUPPLY_RAMP:.6g} {{vdd}})",
-            f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {EDGE} {EDGE} {common.PERIOD / 2 - EDGE:.6g} "
-            f"{common.PERIOD:.6g})",
-            "RREF REFSRC REF 500",
+            *common.supply_and_reference(ref_delay, EDGE),
             ".option rshunt=1e9",
             *controller_lines(vvp, library, ref_delay),
             "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
