@@ -226,8 +226,10 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
        4.49 before), from runs outside the benches.
      - The vco bench prints supply pushing beside Kvco at its band nearest 4 GHz, and the model bench the
        period jitter from 10 mV of supply ripple at 1, 10 and 100 MHz through the closed loop; the
-       datasheet's supply table gives both at every corner (doc/notes/supply-pushing.md). No row judges
-       them.
+       datasheet's supply table gives both at every corner (doc/notes/supply-pushing.md). In the CI run at
+       fba1953: pushing 8.49, 9.25 and 7.01 MHz/mV against Kvco 4.29, 4.19 and 4.38 MHz/mV at tt, ss and
+       ff (vco bench, schematic), and 11.5 ps peak-to-peak period jitter from 10 mV at 10 MHz at tt (model
+       bench). No row judges them.
    * - V8
      - The jitter budget left out R3, whose thermal noise alone gives about 1.3 ps at tt.
      - major
