@@ -58,7 +58,8 @@ def control_sources(levels):
 def deck(n, band, vtune, ref_delay, release):
     controls = common.bits("DIV_N", n, 5) | common.bits("CP_CODE", n, 5) | common.band_bits(band)
     controls |= {"BIAS_EN": 1, "PRESET": 0, "BAND_FAST": 0}
-    ports = " ".join(["REF", "RSTB", "BIAS_EN", "PRESET", "CP_EN",
+    # DIV_RSTB on the RSTB net: the divider and detector leave reset together, as with a manual band
+    ports = " ".join(["REF", "RSTB", "RSTB", "BIAS_EN", "PRESET", "CP_EN",
                       *(f"DIV_N_{i}" for i in range(4, -1, -1)), *(f"CP_CODE_{i}" for i in range(4, -1, -1)),
                       common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "FB_MON"])
     return "\n".join([

@@ -39,7 +39,7 @@ RTL = ["vesra_sync.sv", "vesra_reset_sync.sv", "vesra_lock_catch.sv", "vesra_fb_
        "vesra_ctrl_cosim.sv", "vesra_ctrl_ivlng.sv"]
 TOP = "vesra_ctrl_ivlng"
 # in_bits of vesra_ctrl_cosim
-IN_WIDTH = 18
+IN_WIDTH = 20
 REF_BIT, RST_N_BIT, FB_MON_BIT, LOCK_BIT, VT_HI_BIT, VT_LO_BIT = range(6)
 ADDR_LOW = 7
 # controller outputs that drive the transistor blocks, by out_bits index

@@ -29,7 +29,7 @@ set_output_delay {*}$outside -min 0 [all_outputs]
 # The asynchronous inputs only reach synchronisers, the reset synchronisers and the lock catcher's set. REF
 # is their clock only so that every endpoint has one. A bound of half a period keeps their wires short, and
 # their hold check means nothing, since their edges keep no time with REF.
-set async_inputs [get_ports {RST_N LOCK VT_HI VT_LO}]
+set async_inputs [get_ports {RST_N LOCK VT_HI VT_LO WIN_HI WIN_LO}]
 set_input_delay 0 -clock REF $async_inputs
 set_max_delay 2000 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -1,15 +1,18 @@
-// Vesra loop controller, clocked by REF. On enable it starts the bias, holds the filter at VMID and
-// finds the band by counting FB_MON over 512 reference cycles per step, in a binary search that ends
-// with a count of the neighbouring band. It then closes the loop, declares lock after 64 clean LOCK
-// cycles, steps the band towards the middle of the tuning window when VT_HI or VT_LO persists, and
-// restarts from the preset on loss of lock or, through a watchdog clocked by FB_MON, a stopped REF.
+// Vesra loop controller, clocked by REF. On enable it starts the bias, holds the filter at VMID, releases
+// the divider and finds the band by counting FB_MON over 256 reference cycles per step, in a binary search
+// that ends with a count of the neighbouring band. It then closes the loop, declares lock after 64 cycles
+// with LOCK high and the phase inside the lock window, steps the band towards the middle of the tuning
+// window when VT_HI or VT_LO persists, and restarts from the preset on loss of lock or, through a watchdog
+// clocked by FB_MON, a stopped REF.
 
 module vesra_ctrl #(
     parameter int PRESET_CYCLES = 256,
     parameter int SETTLE_CYCLES = 128,
-    parameter int COUNT_CYCLES = 512,
-    parameter int END_TOLERANCE = 5,
+    parameter int COUNT_CYCLES = 256,
+    parameter int END_TOLERANCE = 2,
+    parameter int FAST_HOLD_CYCLES = 64,
     parameter int LOCK_CYCLES = 64,
+    parameter int WINDOW_CYCLES = 4,
     parameter int ACQUIRE_CYCLES = 2048,
     parameter int VT_CYCLES = 16,
     parameter int HOLDOFF_CYCLES = 8192,
@@ -28,11 +31,14 @@ module vesra_ctrl #(
     input  logic        LOCK,
     input  logic        VT_HI,
     input  logic        VT_LO,
+    input  logic        WIN_HI,
+    input  logic        WIN_LO,
     input  logic        FB_MON,
     output logic        BIAS_EN,
     output logic        PRESET,
     output logic        CP_EN,
     output logic        RSTB,
+    output logic        DIV_RSTB,
     output logic [4:0]  DIV_N,
     output logic [4:0]  CP_CODE,
     output logic [14:0] BAND_T,
@@ -45,6 +51,8 @@ module vesra_ctrl #(
     output logic [7:0]  reg_rdata
 );
     localparam logic [7:0] TARGET = 8'(COUNT_CYCLES / 8);
+    // the FB_MON check while locked counts over a fixed 512 cycles, whatever the search's count
+    localparam logic [7:0] MONITOR_TARGET = 8'd64;
     localparam logic [3:0] FIRST_TRIAL = 4'd8;
 
     localparam logic [2:0] ADDR_CTRL = 3'd0;
@@ -52,6 +60,7 @@ module vesra_ctrl #(
     localparam logic [2:0] ADDR_CP_CODE = 3'd2;
     localparam logic [2:0] ADDR_BAND = 3'd3;
     localparam logic [2:0] ADDR_STATUS = 3'd4;
+    localparam logic [2:0] ADDR_COUNT = 3'd5;
 
     typedef enum logic [3:0] {
         IDLE, START, SETTLE, COUNT, DECIDE, ACQUIRE, LOCKED, FAIL, REF_WAIT
@@ -60,12 +69,12 @@ module vesra_ctrl #(
     logic rst_n;
 
     // synchronised inputs
-    logic       lock_s, vt_hi_s, vt_lo_s, caught, caught_s, ref_lost_fb, ref_lost_s;
+    logic       lock_s, vt_hi_s, vt_lo_s, win_hi_s, win_lo_s, caught, caught_s, ref_lost_fb, ref_lost_s;
     logic [3:0] gray_fb, gray_s;
 
     // FB_MON counting
     logic [3:0] fb_bin, fb_last, fb_delta;
-    logic [7:0] window_count, count_final;
+    logic [7:0] window_count, count_final, last_count;
     logic [8:0] fb_timer;
     logic [7:0] heartbeat_count;
 
@@ -87,7 +96,8 @@ module vesra_ctrl #(
     logic [8:0]  dist_lo, dist_hi;
     logic        pick_hi;
     logic [6:0]  good_run;
-    logic        good;
+    logic        good, in_window;
+    logic [2:0]  out_run;
     logic [15:0] low_history;
     logic [4:0]  low_count, low_count_next;
     logic [4:0]  hi_run, lo_run;
@@ -96,8 +106,9 @@ module vesra_ctrl #(
     vesra_reset_sync reset_sync (.clk(REF), .rst_n(RST_N), .rst_sync_n(rst_n));
 
     // input synchronisers
-    vesra_sync #(.WIDTH(3)) status_in (
-        .clk(REF), .rst_n(rst_n), .d({LOCK, VT_HI, VT_LO}), .q({lock_s, vt_hi_s, vt_lo_s}));
+    vesra_sync #(.WIDTH(5)) status_in (
+        .clk(REF), .rst_n(rst_n), .d({LOCK, VT_HI, VT_LO, WIN_HI, WIN_LO}),
+        .q({lock_s, vt_hi_s, vt_lo_s, win_hi_s, win_lo_s}));
     vesra_lock_catch lock_catch (.clk(REF), .rst_n(rst_n), .lock(LOCK), .caught(caught));
     vesra_sync #(.WIDTH(1), .RESET_VALUE(1'b1)) caught_in (
         .clk(REF), .rst_n(rst_n), .d(caught), .q(caught_s));
@@ -172,9 +183,11 @@ module vesra_ctrl #(
     assign pick_hi = has_hi && dist_hi < dist_lo;
 
     // lock checks
-    assign good = lock_s && !caught_s;
+    assign in_window = !win_hi_s && !win_lo_s;
+    assign good = lock_s && !caught_s && in_window;
     assign low_count_next = low_count + {4'd0, caught_s} - {4'd0, low_history[15]};
-    assign fb_wrong = count_final > TARGET + 8'(FB_TOLERANCE) || count_final < TARGET - 8'(FB_TOLERANCE);
+    assign fb_wrong = count_final > MONITOR_TARGET + 8'(FB_TOLERANCE) ||
+                      count_final < MONITOR_TARGET - 8'(FB_TOLERANCE);
 
     // sequencer
     always_ff @(posedge REF or negedge rst_n) begin
@@ -192,8 +205,10 @@ module vesra_ctrl #(
             count_lo <= '0;
             count_hi <= '0;
             window_count <= '0;
+            last_count <= '0;
             fb_timer <= '0;
             good_run <= '0;
+            out_run <= '0;
             low_history <= '0;
             low_count <= '0;
             hi_run <= '0;
@@ -262,6 +277,7 @@ module vesra_ctrl #(
                     timer <= timer + 16'd1;
                     if (timer == 16'(COUNT_CYCLES - 1)) begin
                         timer <= '0;
+                        last_count <= count_final;
                         state <= SETTLE;
                         if (neighbour) begin
                             if (measure_hi)
@@ -297,8 +313,8 @@ module vesra_ctrl #(
                     end
                 end
 
-                // Hold BAND_FAST for a few cycles after the band is chosen, so the bank reaches it
-                // before the loop closes.
+                // Hold BAND_FAST after the band is chosen until the bank has moved to it, which takes up to
+                // 196 ns at ss, so that no slow glide is left when the loop closes.
                 DECIDE: begin
                     timer <= timer + 16'd1;
                     if (timer == 16'd0) begin
@@ -308,7 +324,7 @@ module vesra_ctrl #(
                         end else begin
                             band <= pick_hi ? lo_band + 4'd1 : lo_band;
                         end
-                    end else if (timer == 16'd3) begin
+                    end else if (timer == 16'(FAST_HOLD_CYCLES)) begin
                         cal_done <= 1'b1;
                         timer <= '0;
                         good_run <= '0;
@@ -329,6 +345,7 @@ module vesra_ctrl #(
                         low_count <= '0;
                         hi_run <= '0;
                         lo_run <= '0;
+                        out_run <= '0;
                         state <= LOCKED;
                     end else if (timer == 16'(ACQUIRE_CYCLES - 1)) begin
                         lol <= 1'b1;
@@ -342,6 +359,7 @@ module vesra_ctrl #(
                     low_count <= low_count_next;
                     fb_timer <= fb_timer + 9'd1;
                     window_count <= fb_timer == 9'd511 ? 8'd0 : count_final;
+                    out_run <= in_window ? 3'd0 : out_run + 3'd1;
 
                     // drift tracking, timer holding off the next step
                     if (timer != 16'd0) begin
@@ -360,12 +378,18 @@ module vesra_ctrl #(
                         end
                     end
 
-                    // loss of lock
+                    // loss of lock, or the phase out of the window: the second keeps the band and waits
+                    // for 64 good cycles again, with ACQUIRE's time limit
                     if (low_count_next >= 5'(LOL_LIMIT) || (fb_timer == 9'd511 && fb_wrong)) begin
                         locked <= 1'b0;
                         lol <= 1'b1;
                         timer <= '0;
                         state <= START;
+                    end else if (!in_window && out_run == 3'(WINDOW_CYCLES - 1)) begin
+                        locked <= 1'b0;
+                        timer <= '0;
+                        good_run <= '0;
+                        state <= ACQUIRE;
                     end
                 end
 
@@ -390,6 +414,7 @@ module vesra_ctrl #(
             PRESET <= 1'b1;
             CP_EN <= 1'b0;
             RSTB <= 1'b0;
+            DIV_RSTB <= 1'b0;
             BAND_FAST <= 1'b0;
             BAND_T <= '0;
             CP_CODE <= RESET_CP_CODE;
@@ -399,6 +424,9 @@ module vesra_ctrl #(
             PRESET <= state != ACQUIRE && state != LOCKED;
             CP_EN <= state == ACQUIRE || state == LOCKED;
             RSTB <= state == ACQUIRE || state == LOCKED;
+            // The divider runs from the search on, and in REF_WAIT too, where the watchdog needs FB_MON to
+            // see REF return.
+            DIV_RSTB <= state != IDLE && state != START;
             BAND_FAST <= state == START || state == SETTLE || state == COUNT || state == DECIDE;
             for (int i = 0; i < 15; i++)
                 BAND_T[i] <= band_in_use > 4'(i);
@@ -409,6 +437,7 @@ module vesra_ctrl #(
                 ADDR_CP_CODE: reg_rdata <= {3'd0, CP_CODE};
                 ADDR_BAND: reg_rdata <= {4'd0, band_in_use};
                 ADDR_STATUS: reg_rdata <= {2'd0, bad_n, cal_fail, cal_done, ref_lost, lol, locked};
+                ADDR_COUNT: reg_rdata <= last_count;
                 default: reg_rdata <= '0;
             endcase
         end

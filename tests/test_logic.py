@@ -21,7 +21,7 @@ def test_controller_unit(units, name):
 
 def test_reset_test_passes_the_controller(tmp_path):
     result = logic.simulate("benches.logic.reset_test", "vesra_ctrl_cosim", tmp_path)
-    assert result["outputs"] == 38
+    assert result["outputs"] == 39
     assert result["unknown_outputs"] == 0
 
 
@@ -38,7 +38,7 @@ def test_missing_source_fails(tmp_path):
 
 def test_broken_source_fails(tmp_path):
     broken = tmp_path / "broken.sv"
-    broken.write_text("module vesra_ctrl_cosim (input logic [17:0] in_bits, output logic [37:0] out_bits)\n")
+    broken.write_text("module vesra_ctrl_cosim (input logic [19:0] in_bits, output logic [38:0] out_bits)\n")
     with pytest.raises(logic.SimulationError):
         logic.simulate("benches.logic.reset_test", "vesra_ctrl_cosim", tmp_path / "run", sources=[broken])
 

@@ -36,9 +36,9 @@ def test_the_loop_closes_on_the_first_reference_edge_after_the_release(ref_delay
 def test_controller_ports_in_order(corner):
     text = "\n".join(settle.controller_lines("c.vvp", corner, 0.0))
     ports = text.split("Actrl [")[1].split("]")[0].split()
-    assert ports[0] == "in_17" and ports[-1] == f"in_{settle.REF_BIT}" and len(ports) == settle.IN_WIDTH
+    assert ports[0] == "in_19" and ports[-1] == f"in_{settle.REF_BIT}" and len(ports) == settle.IN_WIDTH
     outputs = text.split("Actrl [")[1].split("[")[1].split("]")[0].split()
-    assert outputs[0] == "out_37" and outputs[-1] == "out_0"
+    assert outputs[0] == "out_38" and outputs[-1] == "out_0"
     # STATUS is address 4, reg_addr[2] is in_bits[9]
     assert "Atie9 in_9 high" in text and "Atie7 in_7 low" in text and "Atie8 in_8 low" in text
     assert "Atie6 in_6 low" in text and "Atie17 in_17 low" in text

@@ -7,7 +7,7 @@ import numpy as np
 
 from vesra.measure import MeasureError
 
-OUT_WIDTH = 38
+OUT_WIDTH = 39
 # out_bits of vesra_ctrl_cosim: (lowest bit, width)
 FIELDS = {
     "BIAS_EN": (0, 1),
@@ -19,6 +19,7 @@ FIELDS = {
     "BAND_T": (14, 15),
     "BAND_FAST": (29, 1),
     "reg_rdata": (30, 8),
+    "DIV_RSTB": (38, 1),
 }
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 

@@ -10,7 +10,7 @@ from cocotb.types import LogicArray
 from benches.logic import RESULT_ENV
 
 HALF_PERIOD_PS = 2000
-IN_WIDTH = 18
+IN_WIDTH = 20
 REF, RST_N, FB_MON = 0, 1, 2
 ADDR_LOW = 7
 
