@@ -8,6 +8,11 @@ retimes t to CK in VR (a rising-edge TSPC flop) and, for odd N only, copies VR h
 both halves come out N/2 cycles long. For N = 15 the chain alternates 7 and 8 cycles and V is high for 7.5.
 Three more toggles divide t by 8 for the controller's feedback monitor FB_MON.
 
+RSTB low holds only the first chain cell (through RST0), so the chain, T, V and FB_MON stop where they are
+and nothing else is reset. The pin therefore comes from the controller's own divider reset, DIV_RSTB, which
+is high from the band search on. Tied to the detector's RSTB, which is low for the whole search, FB_MON
+never ran and every search ended in cal_fail.
+
 ## Ports
 
 | Port | Direction | Use |
@@ -16,7 +21,7 @@ Three more toggles divide t by 8 for the controller's feedback monitor FB_MON.
 | CK | in | received oscillator clock, same as the first chain cell |
 | MOD | in | chain output, MODO of the first div23 |
 | DIV_N_4 to DIV_N_0 | in | division ratio N, static |
-| RSTB | in | reset, active low |
+| RSTB | in | reset, active low; the controller's DIV_RSTB, not the detector's RSTB |
 | P0, P1 | out | program bits of the first and second chain cells |
 | EXTB | out | high while the chain runs two cells (third cell reset, second cell last) |
 | RST0 | out | reset of the first chain cell, !RSTB |

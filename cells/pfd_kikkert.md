@@ -13,7 +13,7 @@ When V runs fast PD is held low, and when R runs fast PD is held high, which pul
 | VDD, VSS | supply | 0.7 V |
 | R | in | buffered reference, from ref_buffer |
 | V | in | divider output |
-| RSTB | in | reset, active low, forces state 5 |
+| RSTB | in | reset, active low, forces state 5; the detector's alone, the divider has DIV_RSTB |
 | PD | out | 1 makes the pump source current (VTUNE rises, the oscillator speeds up) |
 | PDB | out | complement of PD, edges aligned with it |
 | LOCK | out | high in the forward sequence (states 5, 2, 7, 4) |
