@@ -38,6 +38,7 @@ class Plant:
     pump: Callable
     glide: Optional[Callable] = None
     delay: float = 0.0
+    fast_glide: Optional[Callable] = None
 
 
 @dataclass
@@ -48,6 +49,7 @@ class Controls:
     band_fast: bool = False
     preset: bool = False
     cp_en: bool = True
+    div_rstb: bool = True
 
 
 @dataclass
@@ -65,6 +67,7 @@ class Cycle:
     band: float = 0.0
     v_in: float = 0.0
     frequency: float = 0.0
+    pd_mean: float = math.nan
 
 
 class Filter:
@@ -105,12 +108,88 @@ class Filter:
         return self.to_nodes @ z
 
 
+class Window:
+    """The lock-window detector: PD through two RC sections, compared with two thresholds at each R rise.
+
+    Levels are shares of VDD. WIN_HI is high above the upper threshold (V leads R by too little) and
+    WIN_LO below the lower one. The sections are taken as unloaded, each its own first-order lag.
+    """
+
+    def __init__(self, taus, shares, level=1.0):
+        taus = tuple(float(t) for t in taus)
+        shares = tuple(float(x) for x in shares)
+        if len(taus) != 2 or not all(math.isfinite(t) and t > 0 for t in taus):
+            raise ModelError(f"the window needs two positive time constants, not {taus}")
+        if len(shares) != 2 or not 0.0 < shares[0] < shares[1] < 1.0:
+            raise ModelError(f"the window's thresholds {shares} must rise within 0 to 1 of VDD")
+        self.taus = taus
+        self.low, self.high = shares
+        self.first = self.second = float(level)
+
+    def step(self, pd_share, dt):
+        """Advance dt seconds with PD's mean held at pd_share, and return the second section's level."""
+        if not (math.isfinite(pd_share) and 0.0 <= pd_share <= 1.0) or not dt > 0:
+            raise ModelError(f"PD's mean {pd_share} over {dt} s is not a share of VDD over a time")
+        t1, t2 = self.taus
+        y1, y2 = self.first - pd_share, self.second - pd_share
+        e1, e2 = math.exp(-dt / t1), math.exp(-dt / t2)
+        if abs(t1 - t2) < 1e-6 * t1:
+            cross = dt / t1 * e1
+        else:
+            cross = t1 * (e1 - e2) / (t1 - t2)
+        self.first = pd_share + y1 * e1
+        self.second = pd_share + y2 * e2 + y1 * cross
+        return self.second
+
+    def sample(self, pd_share, dt):
+        """(WIN_HI, WIN_LO) at the R rise that ends a cycle of dt seconds with PD's mean at pd_share."""
+        level = self.step(pd_share, dt)
+        return level > self.high, level < self.low
+
+    def cycles_to_cross(self, pd_share, period, limit=10000):
+        """Cycles until the output of a window at rest changes, with PD's mean held, or None."""
+        start = self.flags()
+        for count in range(1, limit + 1):
+            if self.sample(pd_share, period) != start:
+                return count
+        return None
+
+    def flags(self):
+        return self.second > self.high, self.second < self.low
+
+
+def pd_share(theta_deg):
+    """PD's mean over a cycle of the forward sequence, V leading R by theta_deg."""
+    if not 0.0 <= theta_deg <= 180.0:
+        raise ModelError(f"a lead of {theta_deg} degrees is outside the forward sequence")
+    return 1.0 - theta_deg / 180.0
+
+
 def phi(lam, dt):
     """(exp(lam dt) - 1) / lam, which is dt at lam = 0."""
     x = lam * dt
     if abs(x) < 1e-9:
         return dt * (1.0 + 0.5 * x)
     return math.expm1(x) / lam
+
+
+def elapsed_at(curve, share, longest=1e-3):
+    """Time after a band step at which curve(t) first reaches share, by bisection."""
+    if share <= curve(0.0):
+        return 0.0
+    high = 1e-9
+    while curve(high) < share:
+        high *= 2.0
+        if high > longest:
+            raise ModelError(f"the glide never reaches {share:.3f} of its step")
+    low = 0.0
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if curve(middle) < share:
+            low = middle
+        else:
+            high = middle
+    return high
 
 
 def _cycles(step, l1, l2, c0, c1, c2, z0, z1, z2, u0, u1, u2, base, slope):
@@ -170,11 +249,12 @@ class Loop:
         self.controls = replace(controls)
         self._check(controls)
         self.settings = (controls.n, controls.cp_code, controls.band, controls.band_fast, controls.preset,
-                         controls.cp_en)
+                         controls.cp_en, controls.div_rstb)
         self.temp = float(temp)
         self.temp_key = None
         self.band_from = self.band_to = self.band_now = float(controls.band)
         self.band_changed = 0.0
+        self.glide_curve = plant.glide
         self._point_cache = {}
         self._segment_cache = {}
         self._pump_cache = {}
@@ -231,7 +311,7 @@ class Loop:
         if temp != self.temp:
             self._tune_temperature(float(temp))
         settings = (controls.n, controls.cp_code, controls.band, controls.band_fast, controls.preset,
-                    controls.cp_en)
+                    controls.cp_en, controls.div_rstb)
         if settings == self.settings:
             return
         self.settings = settings
@@ -239,14 +319,39 @@ class Loop:
         old = self.controls
         if controls.n != old.n:
             self.remaining = max(0.0, self.remaining + (controls.n - old.n) / 2)
+        if controls.div_rstb and not old.div_rstb:
+            # We assume that the chain restarts from its reset state and gives its first toggle a whole
+            # half period (N/2 cycles) after the release.
+            self.remaining = controls.n / 2
+        curve = self._curve(controls.band_fast)
         if controls.band != self.band_to:
-            if controls.band_fast or self.plant.glide is None:
+            if curve is None:
                 self.band_from = self.band_to = self.band_now = float(controls.band)
             else:
                 self.band_from, self.band_to = self.band_now, float(controls.band)
                 self.band_changed = self.t
+                self.glide_curve = curve
             self._segment_cache.clear()
+        elif curve is not self.glide_curve and self.band_now != self.band_to:
+            self._switch_curve(curve)
         self.controls = replace(controls)
+
+    def _curve(self, band_fast):
+        """The glide that a band step follows with BAND_FAST at this level, None for an instant step."""
+        if self.plant.glide is None:
+            return None
+        return self.plant.fast_glide if band_fast else self.plant.glide
+
+    def _switch_curve(self, curve):
+        """Go on with a glide under way along another curve, from the share it has reached."""
+        share = float(self.glide_curve(self.t - self.band_changed))
+        if curve is None or share >= 1.0:
+            self.band_now = self.band_from = self.band_to
+        else:
+            self.band_now = self.band_from + max(0.0, share) * (self.band_to - self.band_from)
+            self.band_changed = self.t - elapsed_at(curve, share)
+            self.glide_curve = curve
+        self._segment_cache.clear()
 
     # Node voltages
 
@@ -309,7 +414,7 @@ class Loop:
     def _glide(self):
         if self.band_now == self.band_to:
             return
-        share = float(self.plant.glide(self.t + self.half - self.band_changed))
+        share = float(self.glide_curve(self.t + self.half - self.band_changed))
         if share >= 1.0:
             self.band_now = self.band_from = self.band_to
         else:
@@ -347,6 +452,16 @@ class Loop:
         va, fa, slope = self._segment(v0)
         base = fa - slope * va
         remaining = self.remaining
+        stopped = False
+
+        # A held divider (DIV_RSTB low) never toggles, whatever the oscillator does
+        if not controls.div_rstb:
+            m1, m2 = math.expm1(l1 * dt), math.expm1(l2 * dt)
+            self.z0 = z0 + dt * u0
+            self.z1 = z1 + m1 * z1 + m1 / l1 * u1
+            self.z2 = z2 + m2 * z2 + m2 / l2 * u2
+            self.t += dt
+            return False
 
         # second-order guess at the toggle, then Newton's method on the exact phase
         f0 = base + slope * v0
@@ -356,7 +471,6 @@ class Loop:
         root = f0 * f0 + 2.0 * rise * remaining
         guess = 2.0 * remaining / (f0 + math.sqrt(root)) if root > 0 else remaining / f0
         mode = (l1, l2, c0, c1, c2, z0, z1, z2, u0, u1, u2, base, slope)
-        stopped = False
         if guess <= dt:
             when = _toggle_step(guess, remaining, *mode)
             if when <= dt:
@@ -420,17 +534,27 @@ class Loop:
         v_rises, monitor_rises = [], []
         lock_low = not LOCK[self.state]
         pending, half, advance = self.pending, self.half, self._advance
+
+        # PD's time high in the cycle, added up at every change of the detector's state
+        start = since = self.t
+        high = 0.0
         while True:
             r_next = (self.h + 1) * half + self.h_offset
             if pending and pending[0][0] < r_next:
                 # an edge due now needs no step
                 if pending[0][0] != self.t and advance(pending[0][0]):
                     continue
+                if PD[self.state]:
+                    high += self.t - since
+                since = self.t
                 self._v_edge(v_rises, monitor_rises)
             else:
                 if r_next != self.t and advance(r_next):
                     continue
                 self.h += 1
+                if PD[self.state]:
+                    high += self.t - since
+                since = self.t
                 if self.h == end:
                     break
                 self.state = ON_R[self.state]
@@ -443,6 +567,7 @@ class Loop:
         frequency = self._segment(vtune)
         self.state = ON_R[self.state]
         self.t = self.h * self.half + self.h_offset
+        pd_mean = high / (self.t - start) if self.t > start else float(PD[self.state])
         return Cycle(
             time=self.t,
             phase_error_deg=((self.t - self.last_v_rise) / self.period - 0.25) * 360.0,
@@ -457,4 +582,5 @@ class Loop:
             band=self.band_now,
             v_in=self.node_in[0] * self.z0 + self.node_in[1] * self.z1 + self.node_in[2] * self.z2,
             frequency=frequency[1] + frequency[2] * (vtune - frequency[0]),
+            pd_mean=pd_mean,
         )

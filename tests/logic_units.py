@@ -1,9 +1,11 @@
 """Unit tests of the controller in Icarus under cocotb: registers, counters, search, lock checks, watchdog."""
 
 import json
+import math
 import os
 
 import cocotb
+from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from benches.logic import RESULT_ENV
@@ -12,8 +14,14 @@ from benches.logic.drive import (BAND_MANUAL, CP_MANUAL, ENABLE, PERIOD_PS, TRAC
 
 IDLE, START, SETTLE, COUNT, DECIDE, ACQUIRE, LOCKED, FAIL, REF_WAIT = range(9)
 SETTLE_CYCLES = 128
-PRESET_CYCLES, COUNT_CYCLES, HOLDOFF_CYCLES, ACQUIRE_CYCLES = 256, 512, 8192, 2048
+PRESET_CYCLES, COUNT_CYCLES, HOLDOFF_CYCLES, ACQUIRE_CYCLES = 256, 256, 8192, 2048
+TARGET, END_TOLERANCE = 32, 2
+FAST_HOLD_CYCLES, LOCK_CYCLES, WINDOW_CYCLES = 64, 64, 4
+# the FB_MON check while locked counts over 512 cycles against 64, whatever the search's count
+MONITOR_CYCLES = 512
 LOCKED_PERIOD_PS = 8 * PERIOD_PS
+# lead of V over R at the window's edges, where PD's mean crosses 9/14 and 5/14 of VDD
+WINDOW_DEG = (180 * 5 / 14, 180 * 9 / 14)
 RESULTS = {}
 
 
@@ -57,10 +65,11 @@ def expected_count(period_ps):
 
 
 class Locked:
-    """FB_MON at the search table until ACQUIRE, then at exactly eight reference periods."""
+    """FB_MON at the search table until ACQUIRE, then at exactly eight reference periods, V leading R by
+    theta degrees."""
 
-    def __init__(self, dut, period_ps):
-        self.dut, self.period_ps, self.override = dut, period_ps, None
+    def __init__(self, dut, period_ps, theta=90.0):
+        self.dut, self.period_ps, self.override, self.theta = dut, period_ps, None, theta
 
     def __call__(self, band):
         if self.override is not None:
@@ -71,14 +80,37 @@ class Locked:
 
 
 class Bench:
-    """One clock and one oscillator for a whole cocotb test; the plant can be swapped."""
+    """One clock, one oscillator and the window comparators for a whole cocotb test; the plant can be
+    swapped."""
 
     def __init__(self, dut):
         self.dut = dut
         self.ports = Ports(dut)
         self.plant = lambda band: None
+        self.oscillator = Oscillator(dut, lambda band: self.plant(band))
         start(self.ports.clock())
-        start(Oscillator(dut, lambda band: self.plant(band)).run())
+        start(self.oscillator.run())
+        start(self.window())
+
+    def window_levels(self):
+        """(WIN_HI, WIN_LO) from the plant's phase, as the window detector would give them."""
+        dut = self.dut
+        # the detector's reset holds PD at VDD
+        if not dut.RSTB.value.is_resolvable or not int(dut.RSTB.value):
+            return 1, 0
+        period = self.plant(band_of(dut.BAND_T.value)) if self.oscillator.running() else None
+        if period is None:
+            return 1, 0
+        theta = getattr(self.plant, "theta", None)
+        if theta is None:
+            # a frequency error leaves PD at a rail: low when V runs fast, high when it runs slow
+            return int(period >= LOCKED_PERIOD_PS), int(period < LOCKED_PERIOD_PS)
+        return int(theta < WINDOW_DEG[0]), int(theta > WINDOW_DEG[1])
+
+    async def window(self):
+        while True:
+            await FallingEdge(self.dut.REF)
+            self.dut.WIN_HI.value, self.dut.WIN_LO.value = self.window_levels()
 
     async def bring_up(self, plant, control=ENABLE | TRACK_ENABLE, n=16):
         self.plant = lambda band: None
@@ -103,10 +135,10 @@ async def registers(dut):
     await ports.reset()
 
     # reset values
-    for name, value in (("CTRL", 0), ("DIV_N", 16), ("CP_CODE", 16), ("BAND", 8), ("STATUS", 0)):
+    for name, value in (("CTRL", 0), ("DIV_N", 16), ("CP_CODE", 16), ("BAND", 8), ("STATUS", 0), ("COUNT", 0)):
         read = await ports.read(name)
         check(read == value, f"{name} reads {read} after reset, not {value}")
-    for address in (5, 6, 7):
+    for address in (6, 7):
         await FallingEdge(dut.REF)
         dut.reg_addr.value = address
         await ports.wait(2)
@@ -157,9 +189,11 @@ async def registers(dut):
         await ports.wait(2)
         check(band_of(dut.BAND_T.value) == band, f"BAND_T decodes {band_of(dut.BAND_T.value)}, not {band}")
 
-    # STATUS is read only
+    # STATUS and COUNT are read only
     await ports.write("STATUS", 0x3F)
     check(await ports.read("STATUS") == 0, "STATUS took a write")
+    await ports.write("COUNT", 0x55)
+    check(await ports.read("COUNT") == 0, "COUNT took a write")
     save()
 
 
@@ -167,7 +201,7 @@ async def registers(dut):
 async def fb_count(dut):
     check = Checks(dut, "fb_count")
     bench = Bench(dut)
-    for counts in (40.0, 63.4, 64.0, 100.0):
+    for counts in (20.0, 31.7, 32.0, 50.0):
         period = round(COUNT_CYCLES * PERIOD_PS / counts)
         ports = await bench.bring_up(lambda band: period)
         seen = []
@@ -181,40 +215,74 @@ async def fb_count(dut):
     save()
 
 
+def measured(count):
+    return {math.floor(count), math.ceil(count)}
+
+
+def certain_choice(counts):
+    """The band that every count the search can measure leads to, or None where a count's resolution decides."""
+    best = min(counts, key=lambda band: abs(counts[band] - TARGET))
+    worst = max(abs(c - TARGET) for c in measured(counts[best]))
+    for other in (best - 1, best + 1):
+        if other in counts and min(abs(c - TARGET) for c in measured(counts[other])) <= worst:
+            return None
+    distances = {abs(c - TARGET) for c in measured(counts[best])}
+    if min(distances) <= END_TOLERANCE < max(distances):
+        return None
+    return best
+
+
 @cocotb.test()
 async def band_search(dut):
     check = Checks(dut, "band_search")
     bench = Bench(dut)
     bands = range(16)
-    searches = 0
-    for scale in (1.0, 0.97, 1.03, 1.06, 0.91, 0.62, 0.58, 0.55, 0.45, 1.62, 1.75, 1.95, 2.2):
+    searches = decide_steps = 0
+    for scale in (1.0, 0.97, 1.03, 1.06, 0.91, 0.62, 0.58, 0.55, 0.45, 1.62, 1.75, 1.95, 2.2, 0.985, 1.045):
         for n in (12, 16, 20):
             period = table_period(n=n, scale=scale)
-            distance = {band: abs(expected_count(period(band)) - 64) for band in bands}
-            best = min(bands, key=distance.get)
-            second = sorted(distance.values())[1]
-            if second - distance[best] < 1.5 or 4.0 < distance[best] < 6.5:
+            counts = {band: expected_count(period(band)) for band in bands}
+            best = certain_choice(counts)
+            if best is None:
                 continue
             ports = await bench.bring_up(period, n=n)
             searches += 1
             windows = 0
+            band, counted, fast = None, None, 0
             for _ in range(8000):
                 await FallingEdge(dut.REF)
                 windows += state(dut) == COUNT and int(dut.timer.value) == 0
+                if state(dut) == COUNT and int(dut.timer.value) == COUNT_CYCLES - 1:
+                    counted = band_of(dut.BAND_T.value)
+                if band_of(dut.BAND_T.value) != band:
+                    band, fast = band_of(dut.BAND_T.value), 0
+                fast += int(dut.BAND_FAST.value)
                 if state(dut) in (ACQUIRE, FAIL):
                     break
+            for _ in range(3):
+                await FallingEdge(dut.REF)
+                fast += int(dut.BAND_FAST.value)
             status = await ports.status()
-            band = band_of(dut.BAND_T.value)
             label = f"N = {n}, scale {scale}"
-            if distance[best] > 5:
+            if abs(counts[best] - TARGET) > END_TOLERANCE:
                 check(status["cal_fail"] and not status["cal_done"], f"{label}: no cal_fail ({status})")
                 check(int(dut.PRESET.value) == 1 and int(dut.CP_EN.value) == 0, f"{label}: loop closed after cal_fail")
             else:
                 check(status["cal_done"] and not status["cal_fail"], f"{label}: search ended with {status}")
                 check(band == best, f"{label}: band {band}, nearest is {best}")
-            check(windows == (4 if period(15) > COUNT_CYCLES * PERIOD_PS / 64 else 5),
-                  f"{label}: {windows} count windows")
-    check(searches == 31, f"{searches} searches ran, not 31")
+                # BAND_FAST stays high for the hold after the last band change, exactly so when DECIDE made it
+                check(fast == FAST_HOLD_CYCLES or fast == FAST_HOLD_CYCLES + SETTLE_CYCLES + COUNT_CYCLES + 1,
+                      f"{label}: BAND_FAST high {fast} cycles after the last band change")
+                decide_steps += fast == FAST_HOLD_CYCLES
+            # band 15 kept ends the search without a neighbour count
+            allowed = {4 if count < TARGET else 5 for count in measured(counts[15])}
+            check(windows in allowed, f"{label}: {windows} count windows")
+            # COUNT holds the search's last count, which was made in the band then in use
+            count = await ports.read("COUNT")
+            check(count == int(dut.last_count.value) and count in measured(counts[counted]),
+                  f"{label}: COUNT reads {count} for band {counted}, which counts {counts[counted]:.2f}")
+    check(searches == 30, f"{searches} searches ran, not 30")
+    check(decide_steps >= 3, f"only {decide_steps} searches changed the band in DECIDE")
     save()
 
 
@@ -222,14 +290,19 @@ async def band_search(dut):
 async def start_up(dut):
     check = Checks(dut, "start_up")
     bench = Bench(dut)
-    ports = await bench.bring_up(table_period())
+    ports = await bench.bring_up(Locked(dut, table_period()))
     history = []
     for _ in range(4000):
         await FallingEdge(dut.REF)
-        history.append({name: int(getattr(dut, name).value) for name in ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "BAND_FAST")})
+        history.append({name: int(getattr(dut, name).value)
+                        for name in ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "DIV_RSTB", "BAND_FAST")})
         if state(dut) == LOCKED:
             break
     preset_cycles = sum(1 for levels in history if levels["BIAS_EN"] and levels["PRESET"])
+    held = [i for i, levels in enumerate(history) if levels["BIAS_EN"] and not levels["DIV_RSTB"]]
+    check(len(held) == PRESET_CYCLES and held == list(range(held[0], held[0] + PRESET_CYCLES)),
+          f"DIV_RSTB low for {len(held)} cycles after BIAS_EN rose, not the preset's {PRESET_CYCLES}")
+    check(all(levels["DIV_RSTB"] for levels in history[held[-1] + 1:]), "DIV_RSTB fell again after the preset")
     release = next((i for i, levels in enumerate(history) if levels["BIAS_EN"] and not levels["PRESET"]), None)
     check(release is not None, "PRESET never released")
     check(preset_cycles >= PRESET_CYCLES + 4 * (SETTLE_CYCLES + COUNT_CYCLES), f"PRESET held {preset_cycles} cycles")
@@ -308,8 +381,8 @@ async def loss_of_lock(dut):
         await ports.write("CTRL", ENABLE | BAND_MANUAL)
         plant.override = None
         await to_locked(ports, check)
-        plant.override = round(COUNT_CYCLES * PERIOD_PS / counts)
-        waited = await until(ports, lambda: state(dut) != LOCKED, 3 * COUNT_CYCLES)
+        plant.override = round(MONITOR_CYCLES * PERIOD_PS / counts)
+        waited = await until(ports, lambda: state(dut) != LOCKED, 3 * MONITOR_CYCLES)
         check((waited is not None) == lost, f"FB_MON at {counts} per window: lock lost {waited is not None}")
         if lost:
             check((await ports.status())["lol"], f"FB_MON at {counts}: lol not set")
@@ -422,3 +495,82 @@ async def new_n(dut):
     check(state(dut) == START and int(dut.PRESET.value) == 1, "a new N did not restart from the preset")
     check(int(dut.CP_CODE.value) == 17, f"CP_CODE {int(dut.CP_CODE.value)} after N = 17")
     save()
+
+
+@cocotb.test()
+async def divider_reset(dut):
+    check = Checks(dut, "divider_reset")
+    bench = Bench(dut)
+    plant = Locked(dut, table_period())
+    ports = await bench.bring_up(plant, control=ENABLE | BAND_MANUAL)
+
+    # the preset holds the divider, so FB_MON stays still
+    await until(ports, lambda: int(dut.BIAS_EN.value) == 1, 10)
+    edges, level = bench.oscillator.edges, int(dut.FB_MON.value)
+    for _ in range(PRESET_CYCLES - 2):
+        await FallingEdge(dut.REF)
+        check(int(dut.DIV_RSTB.value) == 0, "DIV_RSTB high during the preset")
+    check(bench.oscillator.edges == edges and int(dut.FB_MON.value) == level, "FB_MON moved during the preset")
+    await until(ports, lambda: state(dut) == SETTLE, 8)
+    await ports.wait(SETTLE_CYCLES)
+    check(bench.oscillator.edges > edges + 5, "FB_MON did not start after the preset")
+    await to_locked(ports, check)
+
+    # DIV_RSTB held low while locked stops FB_MON, and releasing it starts it again
+    await FallingEdge(dut.REF)
+    dut.DIV_RSTB.value = Force(0)
+    await ports.wait(2)
+    edges, level = bench.oscillator.edges, int(dut.FB_MON.value)
+    await ports.wait(200)
+    check(bench.oscillator.edges == edges and int(dut.FB_MON.value) == level, "FB_MON moved with DIV_RSTB held low")
+    dut.DIV_RSTB.value = Release()
+    await ports.wait(40)
+    check(int(dut.DIV_RSTB.value) == 1 and bench.oscillator.edges >= edges + 4,
+          f"FB_MON gave {bench.oscillator.edges - edges} rises in 40 cycles after the release")
+    save()
+
+
+@cocotb.test()
+async def lock_window(dut):
+    check = Checks(dut, "lock_window")
+    bench = Bench(dut)
+    plant = Locked(dut, table_period(), theta=60.0)
+    ports = await bench.bring_up(plant, control=ENABLE | BAND_MANUAL)
+
+    # outside the window lock never counts, and ACQUIRE ends in its time-out
+    await until(ports, lambda: state(dut) == ACQUIRE, PRESET_CYCLES + 10)
+    waited = await until(ports, lambda: state(dut) != ACQUIRE, ACQUIRE_CYCLES + 10)
+    status = await ports.status()
+    check(waited is not None and waited >= ACQUIRE_CYCLES - 10 and not status["locked"] and status["lol"],
+          f"60 degrees: left ACQUIRE after {waited} cycles with {status}")
+
+    # inside, lock comes after the lock count and the synchroniser
+    for theta in (70.0, 110.0):
+        plant.theta = theta
+        await ports.write("CTRL", 0)
+        await ports.write("CTRL", ENABLE | BAND_MANUAL)
+        await until(ports, lambda: state(dut) == ACQUIRE, PRESET_CYCLES + 10)
+        waited = await until(ports, lambda: state(dut) == LOCKED, ACQUIRE_CYCLES)
+        check(waited is not None and LOCK_CYCLES <= waited <= LOCK_CYCLES + 4,
+              f"{theta} degrees: locked {waited} cycles into ACQUIRE")
+
+    # outside for WINDOW_CYCLES - 1 cycles keeps lock, for WINDOW_CYCLES clears it and keeps the band
+    plant.theta = 90.0
+    band = band_of(dut.BAND_T.value)
+    for theta in (130.0, 50.0):
+        for cycles, lost in ((WINDOW_CYCLES - 1, False), (WINDOW_CYCLES, True)):
+            await to_locked(ports, check)
+            await ports.wait(8)
+            plant.theta = theta
+            await ports.wait(cycles)
+            plant.theta = 90.0
+            left = await until(ports, lambda: state(dut) != LOCKED, 8)
+            status = await ports.status()
+            label = f"{theta} degrees for {cycles} cycles"
+            check((left is not None) == lost, f"{label}: lock lost {left is not None}")
+            if lost:
+                check(state(dut) == ACQUIRE and not status["locked"] and not status["lol"]
+                      and band_of(dut.BAND_T.value) == band and int(dut.CP_EN.value) == 1,
+                      f"{label}: state {state(dut)}, {status}, band {band_of(dut.BAND_T.value)}")
+    save()
+

@@ -5,7 +5,8 @@ import pytest
 from benches import logic
 from benches.logic import drive
 
-UNITS = ("registers", "fb_count", "band_search", "start_up", "loss_of_lock", "drift_tracking", "watchdog", "new_n")
+UNITS = ("registers", "fb_count", "band_search", "start_up", "loss_of_lock", "drift_tracking", "watchdog", "new_n",
+         "divider_reset", "lock_window")
 
 
 @pytest.fixture(scope="module")

@@ -42,12 +42,28 @@ def main():
             print(f"    FAILED: {failure}")
         if entry.get("error"):
             print(entry["error"], file=sys.stderr)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic: CPU {used.ru_utime + used.ru_stime:.1f} s in the simulators")
     if broken:
         print(f"logic: cases that did not finish: {', '.join(broken)}", file=sys.stderr)
         return 1
+
+    # power-up from enable
+    power_up = [cases[name]["figures"] for name in names if cases[name]["kind"] == "power_up"]
+    if not power_up or any(not figures for figures in power_up):
+        print("logic: the power-up cases gave no figures", file=sys.stderr)
+        return 1
+    print("power-up from enable: corner, N, band chosen, its window holds N fREF, time to STATUS.locked")
+    for figures in power_up:
+        band = "none" if figures["band"] is None else figures["band"]
+        time = f"{figures['calibration_us']:.3f} us" if figures["locked"] else \
+            f"no lock within {figures['calibration_us']:.3f} us"
+        print(f"    {figures['corner']} N {figures['n']:2d}: band {band}, "
+              f"{'no' if figures['band_error'] else 'yes'}, {time}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: CPU {used.ru_utime + used.ru_stime:.1f} s in the simulators")
     print(f"failures = {failures}")
+    print(f"band_errors = {sum(figures['band_error'] for figures in power_up)}")
+    # a case without lock gives the time it waited, which bounds its calibration time from below
+    print(f"calibration_us = {max(figures['calibration_us'] for figures in power_up):.3f}")
     return 0
 
 

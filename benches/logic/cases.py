@@ -16,6 +16,7 @@ from benches.logic.drive import ADDRESS, ENABLE, TRACK_ENABLE, band_of, outputs,
 from model.event import Loop
 
 PERIOD_PS = 4000
+PERIOD = PERIOD_PS * 1e-12
 LOCK_DIP_PS = (1000, 1300)
 INPUTS_PS = 3900
 ADDRESS_PS = 2500
@@ -27,7 +28,9 @@ class Closed:
 
     def __init__(self, dut, spec, case):
         self.dut = dut
-        self.plant = bench.make_plant(spec, case.get("scale", 1.0))
+        self.corner = case.get("corner", "tt")
+        self.plant = bench.make_plant(spec, self.corner, case.get("scale", 1.0))
+        self.window = bench.make_window(spec, self.corner)
         self.temp = 27.0
         self.ramp = 0.0              # drift coordinate per cycle
         self.events = []
@@ -36,6 +39,7 @@ class Closed:
         self.writes = deque()
         self.writing = False
         self.applied = "STATUS"
+        self.written = {}
         self.levels = None
         self.status = None
         self.rdata = None
@@ -46,6 +50,7 @@ class Closed:
         self.source = None
         self.model_time = 0.0
         self.watchers = []
+        self.before = []
         self.read_only = False
 
     # stimulus plumbing
@@ -82,7 +87,8 @@ class Closed:
 
     def start_model(self, vtune=None):
         vtune = self.plant.vdd / 2 if vtune is None else vtune
-        levels = self.levels or {"DIV_N": 16, "CP_CODE": 16, "band": 8, "BAND_FAST": 0, "PRESET": 1, "CP_EN": 0}
+        levels = self.levels or {"DIV_N": 16, "CP_CODE": 16, "band": 8, "BAND_FAST": 0, "PRESET": 1, "CP_EN": 0,
+                                 "DIV_RSTB": 0}
         self.source = Loop(self.plant, bench.controls(levels), vtune=vtune, phase_deg=0.0, temp=self.temp)
         self.model_time = 0.0
 
@@ -101,11 +107,17 @@ class Closed:
         if reading == "STATUS" and self.rdata is not None:
             self.status = status_of(self.rdata)
 
+        for hook in self.before:
+            hook(self)
         self.cycle = self.source.cycle(bench.controls(self.levels), temp=self.temp)
         self.temp += self.ramp
         for rise in self.cycle.fb_mon_rises:
             offset = min(max(round((rise - self.model_time) * 1e12), 1), PERIOD_PS - 1)
             self.fb_rise(start + offset)
+
+        # The detector's reset holds PD at VDD (state 5), which the window filter sees while RSTB is low
+        pd = self.cycle.pd_mean if self.levels["RSTB"] else 1.0
+        self.win_hi, self.win_lo = self.window.sample(pd, self.cycle.time - self.model_time)
         self.model_time = self.cycle.time
 
         self.at(start + PERIOD_PS // 2, self.set("REF", 0))
@@ -115,6 +127,8 @@ class Closed:
         self.at(start + INPUTS_PS, self.set("LOCK", self.cycle.lock))
         self.at(start + INPUTS_PS, self.set("VT_HI", self.cycle.vt_hi))
         self.at(start + INPUTS_PS, self.set("VT_LO", self.cycle.vt_lo))
+        self.at(start + INPUTS_PS, self.set("WIN_HI", self.win_hi))
+        self.at(start + INPUTS_PS, self.set("WIN_LO", self.win_lo))
         self.registers(start)
 
         self.cycles += 1
@@ -135,6 +149,8 @@ class Closed:
         if self.writes:
             name, value = self.writes.popleft()
             self.writing = True
+            # the write is taken by the next REF rise
+            self.written[name] = self.cycles + 1
 
             def write():
                 dut.reg_addr.value = ADDRESS[name]
@@ -185,7 +201,7 @@ class Closed:
         frequency = self.plant.oscillator(levels["band"], vtune, self.temp)
         period = round(8 * levels["DIV_N"] / frequency * 1e12)
         when = (self.last_fb_rise or start) + period
-        while when < start + duration_ps:
+        while levels["DIV_RSTB"] and when < start + duration_ps:
             self.fb_rise(when)
             when += period
         await self.run_events(start + duration_ps)
@@ -195,10 +211,12 @@ class Closed:
 class Case:
     def __init__(self, dut, spec, case, parameters):
         self.dut = dut
+        self.spec = spec
         self.case = case
         self.parameters = parameters
         self.failures = []
         self.notes = []
+        self.figures = {}
         self.run = Closed(dut, spec, case)
 
     def check(self, condition, message):
@@ -210,12 +228,13 @@ class Case:
     @property
     def lock_limit(self):
         p = self.parameters
-        return p["PRESET_CYCLES"] + 5 * (16 + p["COUNT_CYCLES"]) + p["ACQUIRE_CYCLES"] + 1000
+        return (p["PRESET_CYCLES"] + 5 * (p["SETTLE_CYCLES"] + p["COUNT_CYCLES"] + 2) + p["FAST_HOLD_CYCLES"]
+                + p["ACQUIRE_CYCLES"] + 1000)
 
     async def reset(self):
         dut, run = self.dut, self.run
         await Timer(1, unit="ps")
-        for name in ("REF", "FB_MON", "LOCK", "VT_HI", "VT_LO", "reg_we", "reg_wdata"):
+        for name in ("REF", "FB_MON", "LOCK", "VT_HI", "VT_LO", "WIN_HI", "WIN_LO", "reg_we", "reg_wdata"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = ADDRESS["STATUS"]
         dut.RST_N.value = 0
@@ -230,16 +249,31 @@ class Case:
         await self.run.write("DIV_N", n)
         await self.run.write("CTRL", ENABLE | TRACK_ENABLE)
 
-    async def lock(self, n, band):
-        """Enable at N and wait for lock, checking the start-up on the way."""
+    def since_enable(self):
+        """Cycles from the REF rise that took the enable to the last one stepped."""
+        return self.run.cycles - 1 - self.run.written["CTRL"]
+
+    async def lock(self, n, band=None):
+        """Enable at N and wait for lock, checking the start-up on the way. The band is checked unless None."""
         run = self.run
-        seen = {"preset": 0, "open": True, "ever_locked": False}
+        seen = {"preset": 0, "open": True, "held": 0, "held_rises": 0, "band_change": None, "close": None,
+                "gliding": 0}
 
         def start_up(run):
             levels = run.levels
             if levels["BIAS_EN"] and levels["PRESET"]:
                 seen["preset"] += 1
                 seen["open"] &= not levels["CP_EN"] and not levels["RSTB"]
+            if levels["BIAS_EN"] and not levels["DIV_RSTB"]:
+                seen["held"] += 1
+                seen["held_rises"] += len(run.cycle.fb_mon_rises)
+            if seen["close"] is None:
+                if levels["band"] != seen.get("band"):
+                    seen["band"], seen["band_change"] = levels["band"], run.cycles
+                if levels["CP_EN"]:
+                    seen["close"] = run.cycles
+            if seen["close"] is not None and isinstance(run.source, Loop):
+                seen["gliding"] += run.source.band_now != run.source.band_to
         run.watchers.append(start_up)
         await self.enable(n)
         waited = await run.until(run.locked, self.lock_limit)
@@ -247,16 +281,26 @@ class Case:
         if not self.check(waited is not None, f"no lock within {self.lock_limit} cycles ({run.status})"):
             return False
         status, levels = run.status, run.levels
-        self.notes.append(f"locked at N {n} in band {levels['band']} {waited} cycles after enable, "
+        self.notes.append(f"locked at N {n} in band {levels['band']} {self.since_enable()} cycles after enable, "
                           f"VTUNE {run.cycle.vtune:.3f} V")
         self.check(seen["preset"] >= self.parameters["PRESET_CYCLES"], f"PRESET held only {seen['preset']} cycles")
         self.check(seen["open"], "pump or detector enabled while PRESET was high")
+        self.check(seen["held"] == self.parameters["PRESET_CYCLES"],
+                   f"DIV_RSTB low for {seen['held']} cycles of the preset, not {self.parameters['PRESET_CYCLES']}")
+        self.check(seen["held_rises"] == 0, f"{seen['held_rises']} FB_MON rises while DIV_RSTB was low")
+        self.check(seen["gliding"] == 0,
+                   f"band still gliding in {seen['gliding']} cycles between the loop closing and lock")
+        if self.case.get("decide_step") and seen["close"] is not None:
+            gap = seen["close"] - seen["band_change"]
+            self.check(gap < self.parameters["COUNT_CYCLES"],
+                       f"the last band change came {gap} cycles before the loop closed, not in DECIDE")
         self.check(status["cal_done"] and not status["cal_fail"] and not status["lol"], f"status at lock {status}")
-        self.check(levels["band"] == band, f"locked in band {levels['band']}, expected {band}")
+        if band is not None:
+            self.check(levels["band"] == band, f"locked in band {levels['band']}, expected {band}")
         self.check(levels["DIV_N"] == n and levels["CP_CODE"] == n,
                    f"DIV_N {levels['DIV_N']} and CP_CODE {levels['CP_CODE']} at N {n}")
-        self.check(not levels["BAND_FAST"] and not levels["PRESET"] and levels["CP_EN"] and levels["RSTB"],
-                   f"outputs at lock {levels}")
+        self.check(not levels["BAND_FAST"] and not levels["PRESET"] and levels["CP_EN"] and levels["RSTB"]
+                   and levels["DIV_RSTB"], f"outputs at lock {levels}")
         return True
 
     async def hold(self, cycles):
@@ -355,6 +399,8 @@ class Case:
         holdoff = self.parameters["HOLDOFF_CYCLES"] + self.parameters["VT_CYCLES"]
         steps, problems, band = [], set(), [run.levels["band"]]
         run.ramp = case["ramp_per_us"] * PERIOD_PS * 1e-6
+        # a step glides for glide_seconds, and the loop then needs about a microsecond
+        settle = round((self.spec["corner"][run.corner]["glide_seconds"] + 1e-6) / PERIOD)
 
         def watch(run):
             levels = run.levels
@@ -371,12 +417,13 @@ class Case:
                     problems.add("BAND_FAST high on a tracking step")
                 steps.append(run.cycles)
                 band.append(levels["band"])
-            if steps and run.cycles - steps[-1] == 1500 and (run.cycle.vt_hi if direction > 0 else run.cycle.vt_lo):
-                problems.add(f"VTUNE not back inside the window 6 us after the step to band {band[-1]}")
+            if steps and run.cycles - steps[-1] == settle and (run.cycle.vt_hi if direction > 0 else run.cycle.vt_lo):
+                problems.add(f"VTUNE not back inside the window {settle * PERIOD * 1e6:.1f} us after the step "
+                             f"to band {band[-1]}")
         run.watchers.append(watch)
         await run.until(lambda: len(steps) >= case["steps"], case["steps"] * (holdoff + 6000))
         run.ramp = 0.0
-        await run.cycles_of(1600)
+        await run.cycles_of(settle + 100)
         run.watchers.remove(watch)
         for problem in sorted(problems):
             self.check(False, problem)
@@ -396,12 +443,12 @@ class Case:
 
         def look():
             seen.update({name: str(getattr(dut, name).value) for name in
-                         ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "BAND_FAST", "DIV_N", "CP_CODE", "BAND_T")})
+                         ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "DIV_RSTB", "BAND_FAST", "DIV_N", "CP_CODE", "BAND_T")})
         start = get_sim_time("ps")
         run.at(start + PERIOD_PS + LOCK_DIP_PS[1], assert_reset)
         run.at(start + PERIOD_PS + LOCK_DIP_PS[1] + 10, look)
         await run.cycles_of(5)
-        expected = {"BIAS_EN": "0", "PRESET": "1", "CP_EN": "0", "RSTB": "0", "BAND_FAST": "0",
+        expected = {"BIAS_EN": "0", "PRESET": "1", "CP_EN": "0", "RSTB": "0", "DIV_RSTB": "0", "BAND_FAST": "0",
                     "DIV_N": "10000", "CP_CODE": "10000", "BAND_T": "0" * 15}
         self.check(seen == expected, f"outputs just after reset {seen}")
         dut.RST_N.value = 1
@@ -429,6 +476,99 @@ class Case:
         await self.hold(400)
 
 
+    async def kind_power_up(self):
+        case, run = self.case, self.run
+        n, corner = case["n"], case["corner"]
+        chosen = []
+
+        def search_end(run):
+            if not chosen and run.status and (run.status["cal_done"] or run.status["cal_fail"]):
+                chosen.append(None if run.status["cal_fail"] else run.levels["band"])
+        run.watchers.append(search_end)
+        locked = await self.lock(n, case.get("band"))
+        run.watchers.remove(search_end)
+        frequency = n * run.plant.fref
+        band = chosen[0] if chosen else None
+        table = bench.table(self.spec, corner)
+        holds = band is not None and table.holds(band, frequency)
+        self.figures = {"corner": corner, "n": n, "band": band, "band_error": not holds,
+                        "calibration_us": self.since_enable() * PERIOD * 1e6, "locked": locked}
+        if band is not None:
+            low, high = table(band, table.low) / 1e9, table(band, table.high) / 1e9
+            self.notes.append(f"{corner} N {n}: band {band} ({low:.3f} to {high:.3f} GHz, target "
+                              f"{frequency / 1e9:.2f} GHz), {'locked' if locked else 'no lock'} "
+                              f"{self.figures['calibration_us']:.3f} us after enable")
+        else:
+            self.notes.append(f"{corner} N {n}: the search ended without a band ({run.status})")
+        if locked:
+            await self.hold(600 if "band" in case else 100)
+
+    def held_phase(self, theta):
+        run = self.run
+        return bench.HeldPhase(run.plant, theta, run.cycle.vtune, run.model_time, run.levels["band"])
+
+    async def kind_window_closed(self):
+        case, run = self.case, self.run
+        inside = "within" in case
+        closed = []
+
+        def swap(run):
+            if not closed and run.levels["CP_EN"]:
+                closed.append(run.cycles)
+                run.source = self.held_phase(case["theta_deg"])
+        run.before.append(swap)
+        await self.enable(case["n"])
+        waited = await run.until(lambda: bool(closed), self.lock_limit)
+        run.before.remove(swap)
+        if not self.check(waited is not None, f"the loop never closed ({run.status})"):
+            return
+        self.check(run.levels["band"] == case["band"], f"closed in band {run.levels['band']}, expected {case['band']}")
+        locked = await run.until(run.locked, case["cycles"])
+        if inside:
+            self.check(locked is not None and self.parameters["LOCK_CYCLES"] <= locked <= case["within"],
+                       f"{case['theta_deg']} degrees held: locked seen {locked} cycles after the loop closed, "
+                       f"expected {self.parameters['LOCK_CYCLES']} to {case['within']}")
+            self.notes.append(f"{case['theta_deg']} degrees held: locked seen {locked} cycles after the loop closed")
+            if locked is not None:
+                await self.hold(100)
+        else:
+            self.check(locked is None, f"{case['theta_deg']} degrees held: locked set {locked} cycles after the "
+                       "loop closed")
+            self.check(run.levels["CP_EN"] and not run.status["lol"],
+                       f"{case['theta_deg']} degrees held: the loop was opened ({run.status})")
+            self.notes.append(f"{case['theta_deg']} degrees held: no lock over {case['cycles']} cycles, "
+                              f"WIN_HI {int(run.win_hi)} and WIN_LO {int(run.win_lo)} at the end")
+
+    async def kind_window_leave(self):
+        case, run = self.case, self.run
+        if not await self.lock(case["n"], case["band"]):
+            return
+        await self.hold(100)
+        held = self.held_phase(90.0)
+        run.source = held
+        await self.hold(50)
+        band = run.levels["band"]
+
+        held.theta = case["theta_deg"]
+        cleared = await run.until(lambda: not run.locked(), case["within"] + 50)
+        self.check(cleared is not None and self.parameters["WINDOW_CYCLES"] <= cleared <= case["within"],
+                   f"lead of {case['theta_deg']} degrees: locked cleared {cleared} cycles after the jump, "
+                   f"expected {self.parameters['WINDOW_CYCLES']} to {case['within']}")
+        self.notes.append(f"lead of {case['theta_deg']} degrees: locked cleared {cleared} cycles after the jump")
+        if cleared is None:
+            return
+        status, levels = run.status, run.levels
+        self.check(not status["lol"] and status["cal_done"] and levels["CP_EN"] and not levels["PRESET"]
+                   and levels["band"] == band, f"after leaving the window: {status}, band {levels['band']}, "
+                   f"CP_EN {levels['CP_EN']}, PRESET {levels['PRESET']}")
+
+        held.theta = 90.0
+        again = await run.until(run.locked, self.parameters["ACQUIRE_CYCLES"])
+        self.check(again is not None and run.levels["band"] == band and not run.status["lol"],
+                   f"back at 90 degrees: locked again after {again} cycles in band {run.levels['band']} ({run.status})")
+        self.notes.append(f"back at 90 degrees: locked again {again} cycles later")
+
+
 @cocotb.test()
 async def logic_cases(dut):
     spec, cases = bench.load(os.environ.get(bench.CASES_ENV, bench.CASES))
@@ -446,6 +586,7 @@ async def logic_cases(dut):
             dut._log.error("%s crashed:\n%s", case["name"], entry["error"])
         entry["failures"] = runner.failures
         entry["notes"] = runner.notes
+        entry["figures"] = runner.figures
         entry["cycles"] = runner.run.cycles
         results.append(entry)
         with open(os.environ[RESULT_ENV], "w") as stream:

@@ -4,10 +4,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 PERIOD_PS = 4000
-ADDRESS = {"CTRL": 0, "DIV_N": 1, "CP_CODE": 2, "BAND": 3, "STATUS": 4}
+ADDRESS = {"CTRL": 0, "DIV_N": 1, "CP_CODE": 2, "BAND": 3, "STATUS": 4, "COUNT": 5}
 ENABLE, BAND_MANUAL, CP_MANUAL, TRACK_ENABLE = 1, 2, 4, 8
 STATUS_BITS = ("locked", "lol", "ref_lost", "cal_done", "cal_fail", "bad_n")
-OUTPUTS = ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "DIV_N", "CP_CODE", "BAND_T", "BAND_FAST")
+OUTPUTS = ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "DIV_RSTB", "DIV_N", "CP_CODE", "BAND_T", "BAND_FAST")
 
 
 class PortError(ValueError):
@@ -54,7 +54,7 @@ class Ports:
 
     def quiet(self):
         dut = self.dut
-        for name in ("REF", "FB_MON", "LOCK", "VT_HI", "VT_LO", "reg_we"):
+        for name in ("REF", "FB_MON", "LOCK", "VT_HI", "VT_LO", "WIN_HI", "WIN_LO", "reg_we"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = ADDRESS["STATUS"]
         dut.reg_wdata.value = 0
@@ -107,26 +107,36 @@ class Ports:
 
 
 class Oscillator:
-    """FB_MON from a free-running oscillator: period_ps(band) in picoseconds, or None for a still FB_MON."""
+    """FB_MON from a free-running oscillator: period_ps(band) in picoseconds, or None for a still FB_MON.
+
+    FB_MON holds its level while DIV_RSTB is low, as the divider does, and toggles again half a period
+    after the release.
+    """
 
     def __init__(self, dut, period_ps):
         self.dut = dut
         self.period_ps = period_ps
         self.edges = 0
+        self.level = 0
+
+    def running(self):
+        value = self.dut.DIV_RSTB.value
+        return value.is_resolvable and int(value) == 1
 
     async def run(self):
         dut = self.dut
         while True:
             band = band_of(dut.BAND_T.value) if dut.BAND_T.value.is_resolvable else 0
             period = self.period_ps(band)
-            if period is None:
-                await Timer(PERIOD_PS, unit="ps")
+            if period is None or not self.running():
+                await Timer(PERIOD_PS // 4, unit="ps")
                 continue
-            dut.FB_MON.value = 1
-            self.edges += 1
-            await Timer(period // 2, unit="ps")
-            dut.FB_MON.value = 0
-            await Timer(period - period // 2, unit="ps")
+            await Timer(period // 2 if self.level else period - period // 2, unit="ps")
+            if not self.running():
+                continue
+            self.level ^= 1
+            dut.FB_MON.value = self.level
+            self.edges += self.level
 
 
 def start(coroutine):

@@ -5,7 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from model.event import Controls, Cycle, Plant
+from model.event import Controls, Cycle, Plant, Window, pd_share
 from vesra import flow_table, monitor
 
 from . import ROOT
@@ -20,8 +20,14 @@ KINDS = {
     "drift": {"n", "band", "ramp_per_us", "steps"},
     "reset": {"n", "band", "n_after", "band_after"},
     "illegal_n": {"n", "band", "values"},
+    "power_up": {"n", "corner"},
+    "window_closed": {"n", "band", "theta_deg", "cycles"},
+    "window_leave": {"n", "band", "theta_deg", "within"},
 }
-OPTIONAL = {"name", "kind", "scale", "neighbour", "miss"}
+OPTIONAL = {"name", "kind", "scale", "neighbour", "miss", "corner", "within", "decide_step", "band"}
+COMMON = {"fref_hz", "pump_amps_per_code", "drift_per_degree", "window_shares"}
+CORNER = {"vdd", "filter", "vtune_points", "bands_ghz", "glide_seconds", "fast_glide_seconds", "window_tau_seconds"}
+CORNERS = ("tt", "ss", "ff")
 BANDS = 16
 
 
@@ -33,12 +39,17 @@ def rtl_parameters(path=ROOT / "rtl/vesra_ctrl.sv"):
     """Default values of the controller's integer parameters, read from its source."""
     text = Path(path).read_text()
     found = dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text))
-    needed = ("PRESET_CYCLES", "COUNT_CYCLES", "END_TOLERANCE", "LOCK_CYCLES", "ACQUIRE_CYCLES", "VT_CYCLES",
-              "HOLDOFF_CYCLES")
+    needed = ("PRESET_CYCLES", "SETTLE_CYCLES", "COUNT_CYCLES", "END_TOLERANCE", "FAST_HOLD_CYCLES", "LOCK_CYCLES",
+              "WINDOW_CYCLES", "ACQUIRE_CYCLES", "VT_CYCLES", "HOLDOFF_CYCLES")
     missing = [name for name in needed if name not in found]
     if missing:
         raise CaseError(f"{path} has no default for {', '.join(missing)}")
     return {name: int(value) for name, value in found.items()}
+
+
+def target(parameters):
+    """FB_MON rises that a band on target gives in one search count."""
+    return parameters["COUNT_CYCLES"] / 8
 
 
 class Table:
@@ -62,28 +73,51 @@ class Table:
         """FB_MON rises over `cycles` reference cycles with VTUNE at VMID."""
         return self(band, monitor.middle(vdd)) * cycles / (fref * n * 8)
 
+    def holds(self, band, frequency):
+        """Whether the band reaches frequency between the table's two points (VT_LO and VT_HI)."""
+        return self(band, self.low) <= frequency <= self(band, self.high)
+
+
+def _positive(values, count, name, where):
+    if (not isinstance(values, list) or len(values) != count
+            or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in values)):
+        raise CaseError(f"{where}: {name} needs {count} positive numbers, not {values!r}")
+
 
 def load(path=CASES):
-    """The plant's settings and the list of cases, checked."""
+    """The plant's settings ({"plant": ..., "corner": {name: ...}}) and the list of cases, checked."""
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CaseError(f"{path}: {error}") from error
-    plant, cases = data.get("plant"), data.get("case")
-    if not isinstance(plant, dict) or not isinstance(cases, list) or not cases:
-        raise CaseError(f"{path} needs a [plant] table and [[case]] entries")
-    needed = {"fref_hz", "vdd", "filter", "pump_amps_per_code", "glide_seconds", "drift_per_degree",
-              "vtune_points", "bands_ghz"}
-    if set(plant) != needed:
-        raise CaseError(f"[plant] has {sorted(plant)}, not {sorted(needed)}")
-    rows = plant["bands_ghz"]
-    if len(rows) != BANDS or any(len(row) != 2 or not 0 < row[0] < row[1] for row in rows):
-        raise CaseError("bands_ghz needs 16 rows of two rising frequencies")
-    if any(a[0] >= b[0] or a[1] >= b[1] for a, b in zip(rows, rows[1:])):
-        raise CaseError("bands_ghz must rise from band to band")
-    if len(plant["filter"]) != 5 or len(plant["vtune_points"]) != 2:
-        raise CaseError("filter needs five parts and vtune_points two voltages")
+    plant, corners, cases = data.get("plant"), data.get("corner"), data.get("case")
+    if not isinstance(plant, dict) or not isinstance(corners, dict) or not isinstance(cases, list) or not cases:
+        raise CaseError(f"{path} needs a [plant] table, [corner.NAME] tables and [[case]] entries")
+    if set(plant) != COMMON:
+        raise CaseError(f"[plant] has {sorted(plant)}, not {sorted(COMMON)}")
+    shares = plant["window_shares"]
+    if not (isinstance(shares, list) and len(shares) == 2 and 0 < shares[0] < shares[1] < 1):
+        raise CaseError(f"window_shares {shares!r} must be two rising shares of VDD")
+    if sorted(corners) != sorted(CORNERS):
+        raise CaseError(f"the corners are {sorted(corners)}, not {sorted(CORNERS)}")
+    for name, corner in corners.items():
+        where = f"[corner.{name}]"
+        if set(corner) != CORNER:
+            raise CaseError(f"{where} has {sorted(corner)}, not {sorted(CORNER)}")
+        rows = corner["bands_ghz"]
+        if len(rows) != BANDS or any(len(row) != 2 or not 0 < row[0] < row[1] for row in rows):
+            raise CaseError(f"{where}: bands_ghz needs 16 rows of two rising frequencies")
+        if any(a[0] >= b[0] or a[1] >= b[1] for a, b in zip(rows, rows[1:])):
+            raise CaseError(f"{where}: bands_ghz must rise from band to band")
+        _positive(corner["filter"], 5, "filter", where)
+        _positive(corner["window_tau_seconds"], 2, "window_tau_seconds", where)
+        _positive([corner["vdd"], corner["glide_seconds"], corner["fast_glide_seconds"]], 3,
+                  "vdd and the glides", where)
+        window = monitor.window(corner["vdd"])
+        if len(corner["vtune_points"]) != 2 or any(abs(a - b) > 1e-4 for a, b in zip(corner["vtune_points"], window)):
+            raise CaseError(f"{where}: vtune_points {corner['vtune_points']} are not VT_LO and VT_HI "
+                            f"({window[0]:.4f} and {window[1]:.4f} V)")
     names = set()
     for case in cases:
         kind = case.get("kind")
@@ -101,27 +135,42 @@ def load(path=CASES):
         for key in ("band", "band_after"):
             if key in case and case[key] not in range(BANDS):
                 raise CaseError(f"case {case['name']}: {key} = {case[key]} is outside 0 to 15")
+        if case.get("corner", "tt") not in CORNERS:
+            raise CaseError(f"case {case['name']}: corner {case['corner']!r} is not one of {', '.join(CORNERS)}")
         if not case.get("scale", 1.0) > 0:
             raise CaseError(f"case {case['name']}: scale must be positive")
-    return plant, cases
+        if "theta_deg" in case and not 0 < case["theta_deg"] < 180:
+            raise CaseError(f"case {case['name']}: theta_deg must lie inside the forward sequence, 0 to 180")
+    return {"plant": plant, "corner": corners}, cases
 
 
-def table(plant, scale=1.0):
-    return Table(plant["vtune_points"], plant["bands_ghz"], scale, plant["drift_per_degree"])
+def table(spec, corner="tt", scale=1.0):
+    settings = spec["corner"][corner]
+    return Table(settings["vtune_points"], settings["bands_ghz"], scale, spec["plant"]["drift_per_degree"])
 
 
-def make_plant(plant, scale=1.0):
-    amps = float(plant["pump_amps_per_code"])
-    glide = float(plant["glide_seconds"])
+def linear_glide(length):
+    return lambda t: min(1.0, max(0.0, t / length))
+
+
+def make_plant(spec, corner="tt", scale=1.0):
+    amps = float(spec["plant"]["pump_amps_per_code"])
+    settings = spec["corner"][corner]
     return Plant(
-        fref=float(plant["fref_hz"]),
-        filter=tuple(float(x) for x in plant["filter"]),
-        vdd=float(plant["vdd"]),
-        oscillator=table(plant, scale),
+        fref=float(spec["plant"]["fref_hz"]),
+        filter=tuple(float(x) for x in settings["filter"]),
+        vdd=float(settings["vdd"]),
+        oscillator=table(spec, corner, scale),
         pump=lambda code, vtune, temp: (code * amps, code * amps),
-        glide=lambda t: min(1.0, max(0.0, t / glide)),
+        glide=linear_glide(float(settings["glide_seconds"])),
         delay=0.0,
+        fast_glide=linear_glide(float(settings["fast_glide_seconds"])),
     )
+
+
+def make_window(spec, corner="tt"):
+    """The lock-window detector at rest with PD at VDD, as the detector's reset leaves it."""
+    return Window(spec["corner"][corner]["window_tau_seconds"], spec["plant"]["window_shares"], level=1.0)
 
 
 def nearest_band(counts, target):
@@ -138,7 +187,7 @@ def controls(levels):
     """Model controls from the controller's outputs (drive.outputs)."""
     return Controls(n=levels["DIV_N"], cp_code=levels["CP_CODE"], band=levels["band"],
                     band_fast=bool(levels["BAND_FAST"]), preset=bool(levels["PRESET"]),
-                    cp_en=bool(levels["CP_EN"]))
+                    cp_en=bool(levels["CP_EN"]), div_rstb=bool(levels["DIV_RSTB"]))
 
 
 class StuckV:
@@ -171,6 +220,40 @@ class StuckV:
             self.vtune = min(max(self.vtune, 0.0), self.vdd)
         self.state = flow_table.TABLE[low].on_r
         self.time += self.period
+        pd_mean = 0.5 * (flow_table.TABLE[high].pd + flow_table.TABLE[low].pd)
         return Cycle(time=self.time, phase_error_deg=math.nan, v_rises=[], fb_mon_rises=[], lock=lock,
                      lock_low=bool(lows), vt_hi=self.vtune > self.high, vt_lo=self.vtune < self.low,
-                     vtune=self.vtune, slipped=True)
+                     vtune=self.vtune, slipped=True, pd_mean=pd_mean)
+
+
+class HeldPhase:
+    """V at exactly the reference frequency, leading R by theta_deg, with VTUNE held where the loop left it.
+
+    It stands in for the model where a case needs a phase error that the loop would otherwise correct,
+    as a leak into the filter or a pump imbalance would hold it. The detector then walks the forward
+    sequence, so LOCK stays high and PD's mean is 1 - theta/180. FB_MON rises on every eighth V rise, and
+    V stops while DIV_RSTB is low.
+    """
+
+    def __init__(self, plant, theta_deg, vtune, time, band=0.0):
+        self.period = 1.0 / plant.fref
+        self.low, self.high = monitor.window(plant.vdd)
+        self.theta = float(theta_deg)
+        self.vtune = float(vtune)
+        self.time = float(time)
+        self.band = float(band)
+        self.v_count = 0
+
+    def cycle(self, controls, temp=27.0):
+        pd_mean = pd_share(self.theta)
+        self.time += self.period
+        rises, monitor_rises = [], []
+        if controls.div_rstb:
+            rise = self.time - self.theta / 360.0 * self.period
+            rises.append(rise)
+            self.v_count += 1
+            if self.v_count % 8 == 0:
+                monitor_rises.append(rise)
+        return Cycle(time=self.time, phase_error_deg=self.theta - 90.0, v_rises=rises, fb_mon_rises=monitor_rises,
+                     lock=True, lock_low=False, vt_hi=self.vtune > self.high, vt_lo=self.vtune < self.low,
+                     vtune=self.vtune, slipped=len(rises) != 1, band=self.band, pd_mean=pd_mean)

@@ -6,12 +6,14 @@ import math
 import numpy as np
 
 from benches.model import PumpTable, Tuning
-from model.event import ModelError, Plant
+from model.event import ModelError, Plant, Window
 
 # Bands measured only at VMID serve the band search, which holds VTUNE there
 SEARCH_REACH = 0.005
 # Temperatures a little outside the measured ones are allowed for rounding of the ramp
 TEMP_SLACK = 0.5
+# The lock-window detector's two RC sections and thresholds at tt, for settings that give none
+WINDOW = {"taus": [10e-9, 10e-9], "shares": [5 / 14, 9 / 14]}
 
 
 class PlantError(ValueError):
@@ -179,6 +181,15 @@ def make_plant(settings):
     if not math.isfinite(plant.fref) or plant.fref <= 0:
         raise PlantError(f"fref {plant.fref} must be positive")
     return plant, glide
+
+
+def make_window(settings):
+    """The lock-window detector at rest with PD at VDD, as the detector's reset leaves it."""
+    window = settings.get("window", WINDOW)
+    try:
+        return Window(window["taus"], window["shares"], level=1.0)
+    except (KeyError, TypeError) as error:
+        raise PlantError(f"the window settings are incomplete or garbled: {error!r}") from error
 
 
 def load(path):

@@ -27,14 +27,15 @@ SAMPLE = 64
 
 
 def controls_of(word):
-    """Model controls from the controller's out_bits (vesra_ctrl_cosim's packing).
+    """Model controls from ramp_top's out_word (vesra_ctrl_cosim's packing, DIV_RSTB at bit 3).
 
     A band change while PRESET holds the loop open is taken at once. The model glides only on a change
     of band, so the band 0 of reset would otherwise still be gliding when the search raises BAND_FAST.
     """
     preset = bool((word >> 1) & 1)
     return Controls(n=(word >> 4) & 31, cp_code=(word >> 9) & 31, band=band_of((word >> 14) & 0x7FFF),
-                    band_fast=bool((word >> 29) & 1) or preset, preset=preset, cp_en=bool((word >> 2) & 1))
+                    band_fast=bool((word >> 29) & 1) or preset, preset=preset, cp_en=bool((word >> 2) & 1),
+                    div_rstb=bool((word >> 3) & 1))
 
 
 class Ramp:
@@ -42,6 +43,7 @@ class Ramp:
         self.dut = dut
         self.settings = settings
         self.plant, self.glide = plants.make_plant(settings)
+        self.window = plants.make_window(settings)
         ramp = settings["ramp"]
         self.cold, self.hot = float(ramp["cold"]), float(ramp["hot"])
         self.per_cycle = float(ramp["degrees_per_us"]) * PERIOD_PS * 1e-6
@@ -64,7 +66,7 @@ class Ramp:
         self.band = None
         self.status = 0
         self.last_fb = None
-        self.fb_high = 16000
+        self.fb_high = 4000
         self.model_time = 0.0
         self.model_cpu = 0.0
         self.sampled = 0
@@ -92,16 +94,21 @@ class Ramp:
             cycle = self.loop.cycle(self.controls, temp=self.temp)
             self.model_cpu += time.process_time() - start
             self.sampled += 1
-        bits = int(cycle.lock) | int(cycle.lock_low) << 1 | int(cycle.vt_hi) << 2 | int(cycle.vt_lo) << 3
+        # RSTB equals CP_EN, and the detector's reset holds PD at VDD
+        pd = cycle.pd_mean if self.controls.cp_en else 1.0
+        win_hi, win_lo = self.window.sample(pd, cycle.time - self.model_time)
+        bits = (int(cycle.lock) | int(cycle.lock_low) << 1 | int(cycle.vt_hi) << 2 | int(cycle.vt_lo) << 3
+                | int(win_hi) << 30 | int(win_lo) << 31)
         for rise in cycle.fb_mon_rises:
             offset = min(max(round((rise - self.model_time) * 1e12), FB_EARLIEST_PS), PERIOD_PS - 1)
             when = self.model_time + offset * 1e-12
             if self.last_fb is not None:
-                self.fb_high = min(max(round((when - self.last_fb) * 0.5e12), 1), 0xFFFF)
+                self.fb_high = min(max(round((when - self.last_fb) * 0.125e12), 1), 0x3FFF)
             self.last_fb = when
             bits |= offset << 4 | self.fb_high << 16
         self.model_time = cycle.time
-        dut.cycle_in.value = bits
+        # cycle_in is a signed 32-bit integer
+        dut.cycle_in.value = bits - (1 << 32) if bits >> 31 else bits
 
         if recording:
             k = self.count

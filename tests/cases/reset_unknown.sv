@@ -2,8 +2,8 @@
 // input that is unknown during reset, so three output bits are unknown after reset.
 
 module reset_unknown (
-    input  logic [17:0] in_bits,
-    output logic [37:0] out_bits
+    input  logic [19:0] in_bits,
+    output logic [38:0] out_bits
 );
     logic unreset;
     logic data_seen;
@@ -17,5 +17,5 @@ module reset_unknown (
         else
             data_seen <= in_bits[6];
 
-    assign out_bits = {30'd0, in_bits[1] ? data_seen : in_bits[6], 1'b0, 1'bz, 1'b0, unreset, 3'b000};
+    assign out_bits = {31'd0, in_bits[1] ? data_seen : in_bits[6], 1'b0, 1'bz, 1'b0, unreset, 3'b000};
 endmodule
