@@ -182,8 +182,9 @@ It is clocked by REF, with a watchdog clocked by FB_MON.
 | 2 | CP_CODE | 4:0 | 16 | Manual pump code, clamped to 12 to 20 when written. Reads the code in use, which is DIV_N unless cp_manual is set |
 | 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
 | 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only. lol and ref_lost are sticky until enable is cleared; bad_n until a legal DIV_N is written |
+| 5 | COUNT | 7:0 | 0 | Read only. FB_MON rises in the last completed search count (32 on target) |
 
-Addresses 5 to 7 read 0.
+Addresses 6 and 7 read 0.
 
 ## Planted faults
 

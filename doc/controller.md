@@ -7,29 +7,94 @@ synchronously in each domain.
 
 ## Operation
 
+### Start-up and band search
+
 When CTRL.enable is set, the controller turns on BIAS_EN and holds PRESET, which keeps the filter's nodes at
 VMID. PRESET stays high for 256 reference cycles (1.02 us) before the first count, because C1 settles to
-VMID through the ladder tap in about 640 ns at ss. The pump stays off (CP_EN low) and the detector in reset
-(RSTB low) for the whole band search, and BAND_FAST is high so the bank follows each trial band at once.
+VMID through the ladder tap in about 640 ns at ss. The divider has its own reset, DIV_RSTB, which is low in
+IDLE and for these 256 cycles. It holds the divider's first 2/3 cell, so the chain stops and V and FB_MON
+keep their last level. DIV_RSTB rises with the first trial band and stays high from then on. The pump
+stays off (CP_EN low) and the detector in reset (RSTB low) for the whole search, and BAND_FAST is high so
+the bank follows each trial band quickly.
 
-The search is a binary search over bands 0 to 15. Each step waits 128 cycles (0.51 us) for the oscillator to settle, since even with
-BAND_FAST a unit of the bank takes up to 196 ns (ss) to move,
-then counts FB_MON rises over 512 reference cycles. At lock FB_MON runs at fref/8 for every N, so the target
-is 64 counts. A trial band counting below 64 is kept and the next bit is tried on top of it. After the
-fourth step the search counts the neighbouring band as well and keeps whichever of the two is nearer 64.
-For example, with the logic bench's bank at N = 16, band 8 counts 60 and band 9 counts 65 or 66; the
-binary search alone ends in band 8 and the neighbour count moves it to band 9, where the loop locks at
-VTUNE = 0.32 V instead of 0.42 V.
+The search is a binary search over bands 0 to 15. Each trial waits 128 cycles (0.51 us) for the oscillator
+to settle and then counts FB_MON rises over 256 cycles. FB_MON runs at fref/8 when the band is right for
+N, so the target is 32 counts. A trial band counting below 32 is kept and the next bit is tried on top of
+it. After the fourth trial the search counts the neighbouring band as well and keeps whichever of the two
+is nearer 32. For example, on the vco bench's tt table at N = 16, band 6 counts 30.4 and band 7 counts
+32.3. The binary search alone ends in band 6 and the neighbour count moves it to band 7. When the fourth
+trial is band 15 and it is kept, there is no neighbour to count and the search ends after four trials.
 
-The chosen band is accepted when its count is within END_TOLERANCE (5 counts, 7.8 %) of 64. The bank gives
-each band at least 18 % of span over the tuning window, so 5 counts keeps the target inside the band's
-window with some room for the lower Kvco at the bottom of the window. This matters only for bands 0 and 15,
-since two neighbouring bands always straddle the target elsewhere. Beyond the tolerance cal_fail is set and
-the loop stays open with PRESET held.
+A count resolves one FB_MON rise in 32 (3.1 %), and neighbouring bands lie about 6 % apart, so two bands
+can measure the same distance from the target. The tie goes to the lower band. This is harmless because
+neighbouring bands overlap by at least 13.6 % of their span (band_overlap at ss), so both hold the target
+inside the tuning window. At ss and N = 16, for example, band 11 counts 32.5 and band 10 counts 30.9, and
+the bench's search takes band 10, where the loop locks at VTUNE = 0.369 V.
 
-Once a band is accepted, PRESET and BAND_FAST are released, RSTB goes high and the pump is enabled, all on
-the same edge. locked is set after 64 consecutive cycles with LOCK high. If that does not happen within
-2048 cycles (8.2 us), lol is set and the sequence starts again from the preset.
+The chosen band is accepted when its count is within END_TOLERANCE (2 counts, 6.25 %) of 32. This matters
+only for bands 0 and 15, since two neighbouring bands straddle the target elsewhere. Beyond the tolerance
+cal_fail is set and the loop stays open with PRESET held. The last count of the search can be read in the
+COUNT register.
+
+### Closing the loop
+
+Once a band is accepted, BAND_FAST stays high for FAST_HOLD_CYCLES (64 cycles, 256 ns) more, because the
+neighbour count can move the band one last time and even with BAND_FAST a unit takes up to 196 ns (ss) to
+move. If BAND_FAST fell earlier, the rest of that step would glide at the slow rate for microseconds after
+the loop closed. Then PRESET and BAND_FAST fall and RSTB and CP_EN rise, all on the same edge.
+
+locked is set after 64 consecutive cycles in which LOCK is high, the lock catcher saw no dip, and the phase
+is inside the lock window (WIN_HI and WIN_LO both low). If that does not happen within 2048 cycles
+(8.2 us), lol is set and the sequence starts again from the preset.
+
+### Lock window
+
+LOCK is high in all four states of the detector's forward sequence, so on its own it only says that the
+phase error is within ±90°. The lock-window detector narrows that. Its PD is the XNOR of R and V in the
+forward sequence, so its mean over a cycle is VDD (1 - θ/180), with θ V's lead over R in degrees. At the
+lock point (θ = 90°) that is VDD/2. PD is averaged by two RC sections of about 10 ns each and compared at
+every R rise with 5/14 and 9/14 of VDD.
+
+| Output | High when | Lead θ |
+|---|---|---|
+| WIN_HI | averaged PD above 9/14 VDD | below 64.3° |
+| WIN_LO | averaged PD below 5/14 VDD | above 115.7° |
+
+The window is ±25.7° around the lock point. In the detector's frequency states PD sits at a rail, outside
+the window, and in reset (RSTB low) PD is held at VDD, so WIN_HI is high when the loop closes and falls as
+the filter follows PD. The controller synchronises both inputs. While locked, WINDOW_CYCLES (4) consecutive
+cycles outside the window clear locked and return to ACQUIRE. The band is kept, lol is not set and no new
+search is made, so locked comes back after 64 good cycles once the phase returns.
+
+In the logic bench (tt, 10 ns sections) the window adds these delays, counted in reference cycles:
+
+| Event | Window filter | Synchroniser | Count | STATUS read | Total |
+|---|---|---|---|---|---|
+| Loop closes with θ held at 75° | 9 (from PD at VDD) | 1 | 64 | 1 | 75 to locked |
+| Loop closes with θ held at 105° | 6 | 1 | 64 | 1 | 72 to locked |
+| θ jumps from 90° to 130° or 50° while locked | 6 (from VDD/2) | 2 | 4 | 1 | 13 to locked cleared |
+
+At close the filter's first cycle is the cycle in which the loop closes, which is why the synchroniser
+counts one cycle there and two after a jump between cycles.
+
+### Calibration time
+
+From the REF edge that takes CTRL.enable to STATUS.locked at the register port, the controller spends:
+
+| Step | Cycles |
+|---|---|
+| IDLE to START | 1 |
+| Preset, divider held | 256 |
+| Five trials of 128 settling and 256 counting cycles | 1920 |
+| DECIDE with the BAND_FAST hold | 65 |
+| Lock count | 64 |
+| STATUS register | 1 |
+
+That is 2307 cycles (9.23 us) if the phase were inside the window from the close. The window filter leaves
+the detector's reset at VDD and needs 6 to 9 cycles at tt to come inside, the synchroniser adds two, and
+the loop's own pull-in adds the rest. When band 15 is kept the search has four trials and is 384 cycles
+shorter. In the logic bench the power-up cases took 2321 to 2390 cycles (9.28 to 9.56 us) over the tt, ss
+and ff tables at N = 12, 16 and 20, against the goal of 10 us (calibration_time row).
 
 ### While locked
 
@@ -44,15 +109,18 @@ Lock is lost when either of these is seen:
 - LOCK was low at some point in 4 of the last 16 cycles. A flop set asynchronously by LOCK low and cleared
   by every REF edge catches dips shorter than a reference period.
 - FB_MON counts other than 63, 64 or 65 over a 512-cycle window. This catches a stopped V, for which the
-  detector alternates between two states and LOCK can read high at every REF edge.
+  detector alternates between two states and LOCK can read high at every REF edge. This check keeps its
+  own 512-cycle window, whatever the search's count.
 
 Loss of lock clears locked, sets lol and restarts from the preset, including a new band search.
 
 The watchdog in the FB_MON domain watches a heartbeat that the reference domain toggles every 128 REF
 cycles. If the heartbeat stays still for 128 FB_MON cycles (1.3 us at the fastest FB_MON, 14 us at the
 slowest), it raises ref_lost. When REF returns, the reference domain sees the flag, sets STATUS.ref_lost,
-opens the loop and waits until the watchdog clears, which needs two more heartbeat changes, and then starts
-again from the preset.
+opens the loop and waits in REF_WAIT until the watchdog clears, which needs two more heartbeat changes, and
+then starts again from the preset. Note that the watchdog is clocked by FB_MON, so DIV_RSTB must stay high
+in REF_WAIT. With the divider held there, FB_MON would stop, the watchdog could never clear and the
+controller would wait for good.
 
 ## Ports
 
@@ -62,11 +130,13 @@ again from the preset.
 | RST_N | in | 1 | async | Reset, active low |
 | LOCK | in | 1 | async | Detector lock flag; dips are caught within a cycle |
 | VT_HI, VT_LO | in | 1 each | async | Monitor comparators, synchronised |
+| WIN_HI, WIN_LO | in | 1 each | async | Lock-window comparators (phase lead below 64.3° or above 115.7°), synchronised |
 | FB_MON | in | 1 | own clock | Divider output / 8 |
 | BIAS_EN | out | 1 | REF | Bias on |
 | PRESET | out | 1 | REF | Filter nodes held at VMID |
 | CP_EN | out | 1 | REF | Pump enable |
 | RSTB | out | 1 | REF | Detector reset, active low |
+| DIV_RSTB | out | 1 | REF | Divider reset, active low. Low in IDLE and during the preset |
 | DIV_N | out | 5 | REF | Divider ratio |
 | CP_CODE | out | 5 | REF | Pump current in uA |
 | BAND_T | out | 15 | REF | Band thermometer: band b drives BAND_T[0] to BAND_T[b-1] high |
@@ -77,10 +147,16 @@ again from the preset.
 | reg_rdata | out | 8 | REF | Read data, registered (one cycle after reg_addr) |
 
 Every output comes straight from a flop. For ngspice's d_cosim, vesra_ctrl_cosim packs the inputs into
-in_bits[17:0] (REF, RST_N, FB_MON, LOCK, VT_HI, VT_LO, reg_we, reg_addr[2:0], reg_wdata[7:0] from bit 0 up)
-and the outputs into out_bits[37:0] (BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0], BAND_T[14:0],
-BAND_FAST, reg_rdata[7:0] from bit 0 up). Its parameters RESET_CTRL, RESET_DIV_N, RESET_BAND and
-PRESET_CYCLES let a short transistor run start enabled in a manual band.
+in_bits[19:0] and the outputs into out_bits[38:0]:
+
+| Vector | Bits, from bit 0 up |
+|---|---|
+| in_bits | REF, RST_N, FB_MON, LOCK, VT_HI, VT_LO, reg_we, reg_addr[2:0], reg_wdata[7:0], WIN_HI (18), WIN_LO (19) |
+| out_bits | BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0], BAND_T[14:0], BAND_FAST, reg_rdata[7:0], DIV_RSTB (38) |
+
+Its parameters RESET_CTRL, RESET_DIV_N, RESET_BAND, PRESET_CYCLES, SETTLE_CYCLES and COUNT_CYCLES let a
+short transistor run start enabled in a manual band. vesra_ctrl_ivlng splits out_bits into out_high[6:0]
+and out_low[31:0] for ngspice's Icarus shim.
 
 ## Registers
 
@@ -91,8 +167,9 @@ PRESET_CYCLES let a short transistor run start enabled in a manual band.
 | 2 | CP_CODE | 4:0 | 16 | Manual pump code, clamped to 12 to 20 when written. Reads the code in use, which is DIV_N unless cp_manual is set |
 | 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
 | 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only. lol and ref_lost are sticky until enable is cleared; bad_n until a legal DIV_N is written |
+| 5 | COUNT | 7:0 | 0 | Read only. FB_MON rises in the last completed search count (32 on target), which is the count of the last band measured |
 
-Addresses 5 to 7 read 0. With band_manual set, the search is skipped and cal_done stays low.
+Addresses 6 and 7 read 0. With band_manual set, the search is skipped and cal_done stays low.
 
 ## Implementation
 
@@ -153,18 +230,18 @@ violation count in its log.
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 1.836 |
-| hold_slack_slow_ns | 0.05635 |
-| setup_slack_fast_ns | 1.925 |
-| hold_slack_fast_ns | 0.01776 |
+| setup_slack_slow_ns | 1.837 |
+| hold_slack_slow_ns | 0.05312 |
+| setup_slack_fast_ns | 1.926 |
+| hold_slack_fast_ns | 0.01862 |
 
-These come from the flow bench at commit 9e1abe5 (signoff sim, corner tt, run on 22 December 2026), from
-the RTL through the flow, not from the model. The block has 1848 standard cells (221 registers, 160 tap
-cells, 226 tie cells and 44 hold buffers among them), with 215.3 um2 of cell area in a 471 um2 core (46 %
-used, die 669 um2). The slow corner's setup slack sits on the Gray-code crossing against its 2000 ps bound,
-and the fast corner's hold slack on the second stage of the lock catcher's synchroniser, just under the
-flow's 20 ps repair margin. The bench took 426 s of CPU (user and system, the flow and both timing runs)
-and 4.8 minutes of wall time.
+These come from the flow bench at commit 6be2e45 (signoff sim, corner tt), from the RTL through the flow,
+not from the model. The RTL is that of commit 26f4aed, with DIV_RSTB, WIN_HI, WIN_LO and the COUNT
+register. The block has 1914 standard cells, 239 of them registers (217 clocked by REF and 22 by FB_MON),
+with 223.6 um2 of cell area in a 495 um2 core (45 % used). The slow corner's setup slack sits on the
+Gray-code crossing (fb_domain.count[3] to fb_in.meta[3]) against its 2000 ps bound, and the fast corner's
+hold slack on the second stage of that synchroniser (fb_in.q[3]), just under the flow's 20 ps repair
+margin. The bench took 366 s of CPU (user and system, the flow and both timing runs).
 
 doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_final.gds by
 `python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
@@ -179,34 +256,69 @@ run.
 
 ## Verification
 
-tests/logic_units.py holds cocotb unit tests of the registers, the FB_MON count, the band search over 31
-targets (13 bank scalings at N = 12, 16 and 20), the start-up sequence, loss of lock, drift tracking, the
-watchdog and a change of N. They run under pytest (tests/test_logic.py).
+tests/logic_units.py holds cocotb unit tests of the registers (the COUNT register included), the FB_MON
+count, the band search over 30 targets (15 bank scalings at N = 12, 16 and 20, leaving out those where a
+count's resolution decides between two bands), the start-up sequence, loss of lock, drift tracking, the
+watchdog, a change of N, the divider reset and the lock window. Their plants obey the netlist: FB_MON holds
+its level while DIV_RSTB is low, and WIN_HI and WIN_LO follow the plant's own phase (held high while RSTB
+holds the detector in reset). They run under pytest (tests/test_logic.py).
 
 The logic bench (`python3 -m benches.logic`) first runs the reset test on vesra_ctrl_cosim in Icarus: reset
 is held with every data input unknown, then released, every register is read and FB_MON is started, and any
 output bit that is ever X or Z is counted (unknown_outputs). It then closes the controller around the
-event-driven model (model/event.py). Every reference cycle the outputs set the model's controls, the model
-advances one period, and its Cycle drives FB_MON's edges at their times, LOCK (with a 300 ps dip inside a
-cycle that had a low), VT_HI and VT_LO. Every failed check counts towards failures.
+event-driven model (model/event.py). Every reference cycle the outputs set the model's controls, DIV_RSTB
+included, the model advances one period, and its Cycle drives FB_MON's edges at their times, LOCK (with a
+300 ps dip inside a cycle that had a low), VT_HI and VT_LO. PD's mean over the cycle goes through the
+model's window filter (model.event.Window), which drives WIN_HI and WIN_LO; while RSTB is low the filter
+sees PD at VDD. Every failed check counts towards failures.
 
-The plant is fixed and typed into tests/cases/logic_bench.toml: a geometric bank shaped after the vco bench
-at tt, the tt filter, an ideal 1 uA a code pump and a 2 us linear glide. The cases are:
+The plant is typed into tests/cases/logic_bench.toml. Each corner has the vco bench's band table at tt, ss
+and ff, loop_filter's parts times the corner's rfac and cfac, a straight-line glide (fast and slow, from
+the glide bench) and the window's time constants. The pump is an ideal 1 uA a code. A band step glides at
+the fast rate while BAND_FAST is high and goes on at the slow rate once it falls. Every case but the
+power-up ones at ss and ff runs on the tt plant.
+
+The power-up cases give two figures. band_errors counts the cases whose chosen band does not hold N fREF
+between its frequencies at VT_LO and VT_HI, and calibration_us is the longest time from the REF edge that
+takes CTRL.enable to STATUS.locked at the register port. A case that never locks gives the time it waited.
 
 | Case | Checks |
 |---|---|
-| lock_n12, lock_n16, lock_n20 | Band found, cal_done, locked, PRESET held at least 256 cycles with the pump off, then 600 cycles of lock without a slip |
-| neighbour_n15 | Target between bands 7 and 8, where the binary search alone ends in band 7 |
+| lock_n12, lock_n16, lock_n20 | From enable on the tt table: band found, cal_done, locked, PRESET held at least 256 cycles with the pump off, DIV_RSTB low for exactly those 256 cycles with no FB_MON rise, no glide left when the loop closes, then 600 cycles of lock without a slip |
+| power_up_ss_n*, power_up_ff_n* | The same from enable on the ss and ff tables, with 100 cycles of lock |
+| neighbour_n15 | Target between bands 5 and 6, where the binary search alone ends in band 5 |
 | beyond_top, beyond_bottom | Target outside the end band's window: cal_fail and the loop left open for 1000 cycles |
 | inside_top, inside_bottom | Target just inside the end band's window: lock in band 15 or 0 |
 | v_stuck_low, v_stuck_high | V stops after lock (the detector's flow table with V held, in place of the model): lol within 64 cycles, no new lock, loop left open |
 | ref_stopped | REF stops for 10 us: ref_lost, then a new lock in the same band |
-| drift_slower, drift_faster | The table drifts while locked: three single steps the right way, at least a hold-off apart, VTUNE back in the window 6 us after each, locked held throughout |
+| drift_slower, drift_faster | The table drifts while locked: two single steps the right way, a hold-off apart, VTUNE back in the window a glide and 1 us after each, locked held throughout |
 | reset_in_lock | Reset mid-cycle: outputs at reset values at once, registers at reset values after, lock again at N = 20 |
 | illegal_n | DIV_N of 21, 11, 0, 31 and 255 refused with bad_n, lock kept |
+| window_60_deg | A lead of 60° held from the close (HeldPhase): no lock over 2000 cycles, loop left closed |
+| window_75_deg, window_105_deg | A lead of 75° or 105° held from the close: locked seen 75 or 72 cycles after it, not before 64 |
+| window_leave_130_deg, window_leave_50_deg | After lock the lead jumps from 90° to 130° or 50°: locked cleared within 13 cycles, not before 4, band and pump kept, lol clear; back at 90° it locks again |
 
-The [[fault]] tests/faults/no_neighbour_check.patch removes the neighbour count, and the bench then reports
-11 failed checks, in every case that locks at N = 15 or 16 and in inside_bottom.
+HeldPhase stands in for the model in the window cases. It holds V at exactly fREF with a fixed lead over R,
+as a leak into the filter would, so the detector walks the forward sequence with LOCK high and PD's mean at
+1 - θ/180. The plant behind the drift cases moves 0.17 % a us, a band in about 37 us, just slower than the
+tracker's own step rate.
+
+At commit 6be2e45 the bench (signoff sim, model and RTL) gave failures 0, band_errors 0, unknown_outputs 0
+and calibration_us 9.56 (ss, N = 16) in 31 s of CPU. The bands chosen and the times to lock were:
+
+| Corner | N = 12 | N = 16 | N = 20 |
+|---|---|---|---|
+| tt | band 2, 9.332 us | band 7, 9.296 us | band 10, 9.472 us |
+| ss | band 5, 9.300 us | band 10, 9.560 us | band 15, 9.344 us |
+| ff | band 0, 9.488 us | band 4, 9.284 us | band 7, 9.404 us |
+
+tests/test_logic_bench.py runs lock_n16 with FAST_HOLD_CYCLES set to 3, the hold the controller once had.
+BAND_FAST then falls a few cycles into the fast step of DECIDE and the band is still gliding when the loop
+closes, which the bench reports as a failed check. With the hold of 64 it does not.
+
+The [[fault]] tests/faults/no_neighbour_check.patch removes the neighbour count. On a copy of commit 6be2e45
+with it applied, the bench reported 19 failed checks (every case at N = 15 or 16 on the tt table, lock_n12,
+inside_bottom and power_up_ff_n12), band_errors 1 and calibration_us 21.2, and passes without it.
 
 ### With the transistor blocks
 

@@ -42,6 +42,29 @@ nearest the target (each trial takes 640 reference cycles, 2.56 us), closes the 
 STATUS.locked after 64 cycles with LOCK high. Drift tracking then steps the band by one when VTUNE leaves
 its window, so the loop stays locked from -40 to 125 °C.
 
+## Calibration
+
+After CTRL.enable the controller holds the filter at VMID and the divider in reset for 256 reference
+cycles, then finds the band in five settle-and-count trials of 128 + 256 cycles, holds BAND_FAST for 64
+cycles so that the last band step ends fast, and closes the loop. STATUS.locked follows once the phase has
+stayed inside the lock window (±25.7° around the lock point) for 64 cycles, after the window filter has
+left the detector's reset. Without the window filter and the loop's pull-in that makes 2307 cycles
+(9.23 us).
+
+From the REF edge that takes the enable to STATUS.locked at the register port, the logic bench (signoff
+sim at commit 6be2e45, controller RTL around the event-driven model with the vco bench's band tables)
+gave:
+
+| Corner | N = 12 | N = 16 | N = 20 | Bands chosen |
+|---|---|---|---|---|
+| tt | 9.332 us | 9.296 us | 9.472 us | 2, 7, 10 |
+| ss | 9.300 us | 9.560 us | 9.344 us | 5, 10, 15 |
+| ff | 9.488 us | 9.284 us | 9.404 us | 0, 4, 7 |
+
+Every chosen band holds N x 250 MHz between its frequencies at VT_LO and VT_HI (band_choice), and the
+longest time is 9.56 us against the goal of 10 us (calibration_time). The plant's pump is ideal and no
+transistor run has yet been made from enable.
+
 ## Operating range
 
 | Parameter | Min | Typ | Max | Unit |

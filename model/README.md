@@ -25,8 +25,9 @@ The time of each toggle is found by Newton's method on that integral.
 ```python
 from model.event import Plant, Controls, Loop
 
-plant = Plant(fref=250e6, filter=(r1, c1, c2, r3, c3), vdd=0.70, oscillator=f, pump=i, glide=None, delay=0.0)
-controls = Controls(n=16, cp_code=16, band=9, band_fast=False, preset=False, cp_en=True)
+plant = Plant(fref=250e6, filter=(r1, c1, c2, r3, c3), vdd=0.70, oscillator=f, pump=i, glide=None, delay=0.0,
+              fast_glide=None)
+controls = Controls(n=16, cp_code=16, band=9, band_fast=False, preset=False, cp_en=True, div_rstb=True)
 loop = Loop(plant, controls, vtune=0.35, phase_deg=30.0, temp=27.0)
 cycle = loop.cycle(controls, temp=27.0)
 ```
@@ -42,6 +43,7 @@ cycle = loop.cycle(controls, temp=27.0)
 | vtune | VTUNE at this R rise (V) |
 | slipped | the cycle held other than one V rise |
 | band, v_in, frequency | band in force (fractional while gliding), the pump's output voltage, the oscillator's frequency |
+| pd_mean | PD's mean over the cycle as a share of VDD, from the flow-table states the cycle stepped through |
 
 A Loop starts at an R rise with every filter node at `vtune` and V's last rise 90 + phase_deg degrees
 before it, in the forward-sequence state of the inputs. Note that the filter starts at rest, so the first
@@ -49,8 +51,21 @@ cycle has no ripple yet. That is worth about half a degree for a loop such as ou
 small steps. For those, `loop.shift(phase_deg)` delays R between cycles after the loop has settled, which
 is a reference phase step. With PRESET the filter nodes sit at VMID and the pump is off, and with CP_EN
 low the pump is off. A band change follows `plant.glide(t)` (the share of the step done t seconds after
-the code changed), evaluated once a cycle, unless BAND_FAST is set or there is no glide. `plant.delay`
-sits between the divider and the detector. The pump is read at its output node (IN), not at VTUNE.
+the code changed), evaluated once a cycle, or `plant.fast_glide(t)` while BAND_FAST is high. When
+BAND_FAST changes during a glide, the glide goes on along the other curve from the share it has reached.
+A step is taken at once when there is no glide, or when BAND_FAST is high and there is no fast glide.
+`plant.delay` sits between the divider and the detector. The pump is read at its output node (IN), not at
+VTUNE.
+
+With `div_rstb` low the divider is held as DIV_RSTB holds it on transistors: the first chain cell stops,
+so V and FB_MON keep their last level, while the detector still sees R. On release we assume the chain
+restarts from its reset state and gives its first toggle a whole half period (N/2 oscillator cycles)
+later. On transistors the cells behind the first keep whatever state they stopped in, so the first
+toggle can come earlier.
+
+`Window` is the lock-window detector: PD's mean through two unloaded first-order sections, compared with
+two shares of VDD at every R rise. `Window.sample(cycle.pd_mean, dt)` gives WIN_HI and WIN_LO, and
+`pd_share(theta)` is PD's mean with V leading R by theta degrees in the forward sequence (1 - theta/180).
 
 On this machine a cycle in lock takes about 16 us of Python with a straight-line plant (least of five
 runs of 10,000 cycles, N = 16), and about 27 us over a temperature ramp with spline tuning curves at three
