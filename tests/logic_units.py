@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from benches.logic import RESULT_ENV
 from benches.logic.drive import (BAND_MANUAL, CP_MANUAL, ENABLE, PERIOD_PS, TRACK_ENABLE, Oscillator, Ports,
-                                 band_of, start, status_of)
+                                 band_of, start)
 
 IDLE, START, SETTLE, COUNT, DECIDE, ACQUIRE, LOCKED, FAIL, REF_WAIT = range(9)
 SETTLE_CYCLES = 128

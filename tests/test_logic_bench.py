@@ -1,5 +1,4 @@
 import math
-import tomllib
 
 import numpy as np
 import pytest
@@ -8,7 +7,6 @@ from benches import logic
 from benches.logic import __main__ as bench_main
 from benches.logic import plant as bench
 from model.event import Controls, Window, pd_share
-from vesra import monitor
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from benches.logic import RESULT_ENV
 from benches.logic import plant as bench
-from benches.logic.drive import ADDRESS, ENABLE, TRACK_ENABLE, band_of, outputs, status_of
+from benches.logic.drive import ADDRESS, ENABLE, TRACK_ENABLE, outputs, status_of
 from model.event import Loop
 
 PERIOD_PS = 4000
