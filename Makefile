@@ -1,7 +1,7 @@
 # Vesra build and checks
 PYTHON ?= python3
 CELLS := ref_buffer pfd_kikkert cp_steer cp_buffer loop_filter v2i ring band_slice ring_receiver \
-         div23 div_out bias_cgm vmon out_buffer
+         div23 div_out bias_cgm vmon lock_window out_buffer
 SCHEMATICS := $(wildcard $(CELLS:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlists/%.spice)
 # The layout step on ASAP7: the same cells with every local net's wire load doubled, 0.15 to 0.3 fF

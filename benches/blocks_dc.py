@@ -31,8 +31,9 @@ SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nosdi {MODELS / 'osdi/bsimcmg
 SUPPLY = """
 VDD vdd 0 PWL(0 0 50n {vdd})
 VEN en 0 PWL(0 0 50n {vdd})
-XB vdd 0 en cp vm bias_cgm
+XB vdd 0 en cp vm win bias_cgm
 NLCP cp cp 0 0 nmos_rvt l=20n nfin=1
+NLWIN win win 0 0 nmos_rvt l=40n nfin=2
 """
 CLOCK = """
 VCK ck0 0 PULSE(0 {vdd} 61n 15p 15p 1.985n 4n)
@@ -90,13 +91,15 @@ def at(waves, signal, time):
 
 def bias(folder, corner):
     """Start-up from a supply ramp, then both output currents into diode loads."""
-    body = SUPPLY.replace("XB vdd 0 en cp vm", "XB vdd 0 en cpo vmo") + """
+    body = SUPPLY.replace("XB vdd 0 en cp vm win", "XB vdd 0 en cpo vmo wino") + """
 VMCP cpo cp 0
 VMVM vmo vmd 0
+VMWIN wino win 0
 NLVM vmd vmd 0 0 nmos_rvt l=20n nfin=1
 """
-    waves = simulate(folder, corner, "bias", ["bias_cgm"], body, ["i(VMCP)", "i(VMVM)", "v(xb.su)"], "0.1n 1u")
+    waves = simulate(folder, corner, "bias", ["bias_cgm"], body, ["i(VMCP)", "i(VMVM)", "i(VMWIN)", "v(xb.su)"], "0.1n 1u")
     figures = {"ib_cp_ua": at(waves, "i(VMCP)", 1e-6) * 1e6, "ib_vm_ua": at(waves, "i(VMVM)", 1e-6) * 1e6,
+               "ib_win_ua": at(waves, "i(VMWIN)", 1e-6) * 1e6,
                "startup_node_v": at(waves, "v(xb.su)", 1e-6)}
     if figures["ib_cp_ua"] < 0.2:
         raise BenchError(f"bias at {corner} did not start ({figures['ib_cp_ua']:.3f} uA)")

@@ -61,7 +61,8 @@ def deck(n, band, vtune, ref_delay, release):
     # DIV_RSTB on the RSTB net: the divider and detector leave reset together, as with a manual band
     ports = " ".join(["REF", "RSTB", "RSTB", "BIAS_EN", "PRESET", "CP_EN",
                       *(f"DIV_N_{i}" for i in range(4, -1, -1)), *(f"CP_CODE_{i}" for i in range(4, -1, -1)),
-                      common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "FB_MON"])
+                      common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "WIN_HI", "WIN_LO",
+                      "FB_MON"])
     return "\n".join([
         spice.levels("vco", "divider", "pump"),
         TOP,

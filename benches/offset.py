@@ -34,15 +34,15 @@ CODE = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
 RATIO = " ".join(f"DIV_N_{i}" for i in range(4, -1, -1))
 
 # Bench stand-in for the oscillator and its receiver: a pulse through two inverters, as in the divider bench.
-# These and the monitor's input diode on IB_VM are bench devices and carry no mismatch.
+# These and the monitors' input diodes on IB_VM and IB_WIN are bench devices and carry no mismatch.
 CLOCK = [
     "NRX1P CKB CKSRC VDDD VDDD pmos_rvt l=20n nfin=2",
     "NRX1N CKB CKSRC 0 0 nmos_rvt l=20n nfin=2",
     "NRX2P CK CKB VDDD VDDD pmos_rvt l=20n nfin=4",
     "NRX2N CK CKB 0 0 nmos_rvt l=20n nfin=4",
 ]
-MONITOR_LOAD = "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2"
-BIAS = "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm"
+MONITOR_LOAD = "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2\nNWINLOAD IB_WIN IB_WIN 0 0 nmos_rvt l=40n nfin=2"
+BIAS = "Xbias VDD 0 BIAS_EN IB_CP IB_VM IB_WIN bias_cgm"
 PUMP = f"Xpump VDD 0 PD PDB CP_EN {CODE} IB_CP OUT pump"
 
 

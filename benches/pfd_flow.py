@@ -173,6 +173,8 @@ def deck(steps):
         "xdut vdd 0 r v rstb pd pdb lock pfd_kikkert",
         f"Cpd pd 0 {LOAD_PD}",
         f"Cpdb pdb 0 {LOAD_PD}",
+        "* the lock window's inverters load PD and PDB as in the top level",
+        "xwindow vdd 0 pd pdb pd_mean lock_window",
         f"Clock lock 0 {LOAD_LOCK}",
         "* The operating point fails at ff and -40 C without this: the floating nodes inside off",
         "* stacks get no conductance from the OSDI devices. 10 GOhm a node is far below any leakage here.",

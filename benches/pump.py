@@ -60,6 +60,7 @@ def deck(n, vtune, slope):
     ref_delay = FIRST_RISE + period / 4 - BUFFER_DELAY
     latches = " ".join(f"v(xmon.{name})={level}" for name, level in
                        (("hq", vdd), ("hqb", 0), ("lq", vdd), ("lqb", 0)))
+    window_nodes = " ".join(f"v({node})={vdd / 2:.5f}" for node in ("pd_mean", "xwindow.s1", "xwindow.sd"))
     return "\n".join([
         spice.levels("pump"),
         f"VDD VDD 0 {vdd}",
@@ -67,10 +68,12 @@ def deck(n, vtune, slope):
         "RREF REFSRC REF 500",
         f"VRSTB RSTB 0 PWL(0 0 100p 0 120p {vdd})",
         common.logic_sources(controls),
-        "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
+        "Xbias VDD 0 BIAS_EN IB_CP IB_VM IB_WIN bias_cgm",
+        "NWINLOAD IB_WIN IB_WIN 0 0 nmos_rvt l=40n nfin=2",
         "Xref VDD 0 REF R ref_buffer",
         "Xpfd VDD 0 R V RSTB PD PDB LOCK pfd_kikkert",
         f"Xpump VDD 0 PD PDB CP_EN {cp} IB_CP CPOUT pump",
+        "Xwindow VDD 0 PD PDB PD_MEAN lock_window",
         "Xfilter VDD 0 CPOUT VTUNE VMID PRESET loop_filter",
         "Xmon VDD 0 VTUNE R IB_VM VT_HI VT_LO VMID vmon",
         # The V-to-I's input device loads VTUNE as in the oscillator. VRING has no ring on it, which only
@@ -86,7 +89,7 @@ def deck(n, vtune, slope):
         "RV VSRC V 500",
         # The monitor's output latches would start balanced, and their fall stopped the run with a time
         # step too small, so they start set.
-        f".ic v(cpout)={vtune:.5f} v(vtune)={vtune:.5f} v(xfilter.nz)={vtune:.5f} {latches}",
+        f".ic v(cpout)={vtune:.5f} v(vtune)={vtune:.5f} v(xfilter.nz)={vtune:.5f} {latches} {window_nodes}",
         ".option rshunt=1e9 chgtol=1e-16",
     ])
 

@@ -112,7 +112,7 @@ def currents(code, vouts, temp=None):
     """UP and DN currents (A, both positive) at CP_CODE = code with OUT held at each voltage of vouts.
 
     Runs in signoff's folder on its header and netlist, which must hold cp_steer, cp_buffer and bias_cgm.
-    The pump takes IB_CP from bias_cgm, whose IB_VM feeds a copy of the monitor's input diode. temp
+    The pump takes IB_CP from bias_cgm, whose IB_VM and IB_WIN feed copies of the monitors' input diodes. temp
     (deg C) replaces the corner's temperature where given.
     """
     header, netlist, folder = spice.environment()
@@ -133,8 +133,9 @@ def currents(code, vouts, temp=None):
         "VPD PD 0 {vdd}",
         "VPDB PDB 0 0",
         f"VOUT OUT 0 {vouts[0]}",
-        "Xbias VDD 0 BIAS_EN IB_CP IB_VM bias_cgm",
+        "Xbias VDD 0 BIAS_EN IB_CP IB_VM IB_WIN bias_cgm",
         "NVMLOAD IB_VM IB_VM 0 0 nmos_rvt l=40n nfin=2",
+        "NWINLOAD IB_WIN IB_WIN 0 0 nmos_rvt l=40n nfin=2",
         "Xpump VDD 0 PD PDB CP_EN CP_CODE_4 CP_CODE_3 CP_CODE_2 CP_CODE_1 CP_CODE_0 IB_CP OUT pump",
         # 1 GOhm on every node keeps the matrix regular where cold devices carry leakage alone
         ".option rshunt=1e9",

@@ -91,11 +91,16 @@ N 1550 -120 1450 -120 {}
 N 1800 -300 1800 -230 {}
 N 1800 -200 1800 -230 {}
 N 1800 -170 1800 -60 {}
+N 1800 -300 2000 -300 {}
+N 2000 -300 2000 -230 {}
+N 2000 -200 2000 -230 {}
+N 2000 -170 2000 -60 {}
 C {devices/iopin.sym} -150 -300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -150 300 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -150 80 0 0 {name=p3 lab=BIAS_EN}
 C {devices/opin.sym} 1300 40 0 0 {name=p4 lab=IB_CP}
 C {devices/opin.sym} 1800 -60 0 0 {name=p5 lab=IB_VM}
+C {devices/opin.sym} 2000 -60 0 0 {name=p6 lab=IB_WIN}
 C {asap7/pfet.sym} 0 30 2 1 {name=MENI model=pmos_rvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 T {min inverter, static} -25 40 0 1 0.2 0.2 {}
@@ -155,3 +160,6 @@ T {parks CG high when off} 1595 -185 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1780 -200 2 1 {name=MVM[3:0] model=pmos_rvt nfin=1 l=40n}
 C {devices/lab_pin.sym} 1760 -200 0 0 {name=l56 sig_type=std_logic lab=VP}
 T {copies MP2, 1 uA out} 1825 -190 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1980 -200 2 1 {name=MWIN[3:0] model=pmos_rvt nfin=1 l=40n}
+C {devices/lab_pin.sym} 1960 -200 0 0 {name=l76 sig_type=std_logic lab=VP}
+T {matches MVM, 1 uA to the window's vmon} 2025 -190 0 0 0.2 0.2 {}

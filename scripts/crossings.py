@@ -42,6 +42,7 @@ BLOCKS = {
     "div23": "divider",
     "div_out": "divider",
     "vmon": "noise",
+    "lock_window": "lock_window",
 }
 
 # signoff sim's row line: "row NAME, STATUS[ on the schematic]: VALUE UNIT (LIMITS) at WHERE"

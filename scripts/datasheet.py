@@ -19,8 +19,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 DYNAMICS = re.compile(r"^datasheet (\w+) N = (\d+): " + ", ".join(
     rf"{point} bw ([0-9.]+) MHz pm ([0-9.]+) deg" for point in POINTS) + "$")
 BLOCKS = {"bias": "bias_cgm", "ref": "ref_buffer", "pfd": "pfd_kikkert", "pump": "cp_steer and cp_buffer",
-          "filter": "loop_filter", "mon": "vmon", "vco": "v2i, ring, bank and receivers", "div": "div23 and div_out",
-          "out": "out_buffer (20 fF load)"}
+          "filter": "loop_filter", "mon": "vmon", "window": "lock_window", "window_mon": "vmon of the lock window",
+          "vco": "v2i, ring, bank and receivers", "div": "div23 and div_out", "out": "out_buffer (20 fF load)"}
 
 
 class DatasheetError(RuntimeError):

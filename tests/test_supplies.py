@@ -20,9 +20,9 @@ def test_each_block_gets_its_own_supply_pin():
     assert lines[-1] == ".ends top_split"
 
 
-def test_the_product_top_splits_into_nine_blocks():
+def test_the_product_top_splits_into_eleven_blocks():
     text, pins = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
-    assert len(pins) == 9 and pins["Xvco"] == "VDD_vco"
+    assert len(pins) == 11 and pins["Xvco"] == "VDD_vco" and pins["Xwindow_mon"] == "VDD_window_mon"
     assert text.split("\n")[0].split()[1:4] == ["vesra_pll_split", "VDD_bias", "VDD_ref"]
 
 

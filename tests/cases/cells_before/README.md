@@ -17,3 +17,9 @@ doubled wire loads").
 div_out.spice was written again when the P0 path (T driver, cb NAND, c inverter and the P0 mux) went to 2
 fins, the NOR that makes VPRE to 2 and 2 fins, and MNVFH was added to hold VF low at even N (see the note
 "Divider at doubled wire loads").
+
+bias_cgm.spice was written again when the cell gained its third output, IB_WIN, a copy of MVM (MWIN, four
+1-fin instances on VP) that biases the lock window's monitor (see the note "Lock window").
+
+lock_window.spice is the cell as first drawn. It came after the redraw, so it has no earlier netlist, and
+its file here was written from its schematic when it was added (see the note "Lock window").
