@@ -4,7 +4,7 @@ The core is a constant-gm loop in weak inversion. MN1 (2 instances, diode) and M
 share their gates on VN, MN2 runs over RGM, and the PMOS mirror MP2 (diode) and MP1 (4 instances each)
 forces the two branches to carry the same current. That current is close to n·kT·ln 8 / (q·RGM), about
 1 uA at tt, and it rises in proportion to absolute temperature. IB_VM is a straight copy of it (MVM) for
-the monitor. IB_CP is built from two shares that both go as 1/R. MCP, one MP2 instance, gives a quarter of
+the monitor, and IB_WIN a second one (MWIN) for the lock window's monitor. IB_CP is built from two shares that both go as 1/R. MCP, one MP2 instance, gives a quarter of
 the core's PTAT current. MC1 carries a copy of one MN1 instance (MCS), and its VSG, which falls with
 temperature, sits across RCT. The RCT current passes through the slvt cascode MC2 into IB_CP. The sum is flat
 to a few percent over temperature, and since both shares scale as 1/R, Icp times R1 holds over the passive
@@ -24,6 +24,7 @@ soon as VN rises.
 | BIAS_EN | in | high runs the bias |
 | IB_CP | out | about 1 uA into the pump's MIB diode, flat over temperature |
 | IB_VM | out | about 1 uA PTAT into the monitor |
+| IB_WIN | out | about 1 uA PTAT into the lock window's monitor |
 
 ## Sizing
 
@@ -32,6 +33,8 @@ soon as VN rises.
 - MSU1 is 2 um long. At 500 nm it carried about 2 uA, SU stayed at 0.25 to 0.37 V after start-up, MSU3 kept
   pulling current out of VP, and IB_CP read 2.1 uA at tt. Four MN1 copies in MSU2 now hold SU near 10 mV.
 - MC2 is slvt to leave IB_CP headroom into the pump's diode at ss cold.
+- MWIN matches MVM (four 1-fin instances on VP). Each monitor has its own line because its MD diode takes
+  the whole 1 uA, and two diodes on one line would halve it.
 
 ## Operating point at tt
 
@@ -65,3 +68,8 @@ Before the CTAT share was added the pump current went from 12.4 uA at -40 C to 2
 worst case now is ss with passives at 0.8 and 125 C (8.4 %), where the larger current runs the pump's
 reference mirror short of headroom. The start-up was checked with benches/blocks_dc.py at ss cold, tt, ss,
 ff and ff hot at 0.665 V, where IB_CP came up to 0.87 to 1.36 uA and SU settled at 8 to 27 mV.
+
+IB_WIN was added later (commit 8facfb1). It loads VP with four more gates and changes nothing else. pump_dc
+at tt (signoff sim, schematic) gives 16.71, 16.52 and 16.388 uA at -40, 27 and 125 C and an icp_r1_error of
+1.2758 %. In the lock_window bench's deck at tt IB_WIN carries 1.016 uA into the window monitor's diode at
+0.322 V.

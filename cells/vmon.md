@@ -8,6 +8,10 @@ clocked tail, a NAND set-reset latch that holds the decision through the prechar
 VT_HI is high while VTUNE is above VH and VT_LO is high while VTUNE is below VL. VMID also drives the loop
 filter's preset.
 
+The top level places a second, identical instance (Xwindow_mon) for the lock window. It compares PD's mean
+from lock_window instead of VTUNE, takes its bias from IB_WIN and is clocked by R as well, and its VT_HI and
+VT_LO become WIN_HI and WIN_LO (see lock_window).
+
 ## Ports
 
 | Port | Direction | Use |

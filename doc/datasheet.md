@@ -23,7 +23,7 @@ The IP is the analog top level vesra_pll (spice/vesra_pll.spice) and the control
 | reg_rdata[7:0] | out | vesra_ctrl | Register read, one REF cycle after reg_addr |
 
 Between the two blocks, the controller drives BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0],
-BAND_T[14:0] and BAND_FAST, and reads LOCK, VT_HI, VT_LO and FB_MON. The controller's description gives
+BAND_T[14:0] and BAND_FAST, and reads LOCK, VT_HI, VT_LO, WIN_HI, WIN_LO and FB_MON. The controller's description gives
 each of them.
 
 ## Registers
@@ -39,7 +39,7 @@ each of them.
 A normal start writes DIV_N, then CTRL = 0x09 (enable and track_enable). The controller turns on the bias,
 holds the filter at VMID for 256 reference cycles, searches the sixteen bands for the one whose count is
 nearest the target (each trial takes 640 reference cycles, 2.56 us), closes the loop and sets
-STATUS.locked after 64 cycles with LOCK high. Drift tracking then steps the band by one when VTUNE leaves
+STATUS.locked after 64 cycles with LOCK high and the phase inside the lock window. Drift tracking then steps the band by one when VTUNE leaves
 its window, so the loop stays locked from -40 to 125 °C.
 
 ## Operating range
@@ -93,6 +93,31 @@ mean, and it scales with the ripple's amplitude. At tt, 10 mV at 10 MHz gives 11
 keep its ripple near the loop bandwidth under about 0.9 mV for 1 ps. Only the oscillator's pushing is
 modelled here. The pump, divider and detector see the same ripple and are left out (see the note on supply
 pushing).
+
+## Lock detector
+
+LOCK from the detector is high anywhere in its forward sequence, that is for any lead of V over R between 0
+and 180°. The lock window narrows this to the lock point. PD's mean over a reference cycle is
+VDD·(1 - θ/180) for a lead of θ degrees, and a second monitor compares it, after two 10 ns RC sections,
+with 9/14 and 5/14 of VDD. WIN_HI is high when V leads by less than 64.3° or R runs fast, and WIN_LO when V
+leads by more than 115.7° or V runs fast. The controller counts its 64 lock cycles only with both low, and
+clears STATUS.locked after four cycles in a row with either high, keeping the band.
+
+From the lock_window bench at commit 8facfb1 (schematic), with the filter's lag taken out:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lower edge, WIN_HI (deg of lead) | 64.93 | 66.08 | 65.15 |
+| Upper edge, WIN_LO (deg of lead) | 116.43 | 115.93 | 116.02 |
+| Half-widths from 90° (deg) | 25.07, 26.43 | 23.92, 25.93 | 24.85, 26.02 |
+| Filter lag behind a phase ramp (ns) | 30.0 | 43.2 | 19.2 |
+| Flag change after the lead crossed an edge (cycles) | 8.2 | 11.6 | 5.5 |
+
+The edges are resolved to ±0.4°, and comparator mismatch, which the bench does not draw, adds about 1.8°
+sigma to each. By the step response of the ideal sections, a held 60° error reaches its flag 4.7 cycles
+after it starts at tt (6.7 at ss, 3.0 at ff), so with the sampling, the synchroniser and the four cycles
+STATUS.locked clears within about 12 reference cycles at tt and 14 at ss. The window's monitor takes 105 uA
+at tt, most of it in its ladder.
 
 ## Power by block
 
