@@ -75,3 +75,6 @@ filter's lag is left out. The sweep resolves the threshold to ±0.375°.
 
 The lag column is the time from the lead passing the edge to the first changed decision. It includes up to
 one cycle of sampling.
+
+In the whole deck (cycles bench at tt, commit d1ae840, schematic) the cell draws 1.5 uW and its monitor
+73.1 uW at 5.0 GHz.

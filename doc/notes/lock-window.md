@@ -99,3 +99,10 @@ two inputs stay balanced. pfd_flow and the pump bench now place the cell as the 
 | pump: bench CPU | 170 s | 180 s |
 
 The skew rows come from pfd_flow's waveforms with and without the window's instance in the deck.
+
+## Whole deck
+
+The cycles bench at tt (commit d1ae840, schematic) runs the whole top level with the window. Its rows are
+still met (lock_count 0, lock_correction 1), and the power at 5.0 GHz is 0.934 mW, of which the window cell
+takes 1.5 uW and its monitor 73.1 uW. The bench took 959 s of CPU. The offset bench at ss (same commit) still
+gives 9.167 ps, and pump_dc at tt an icp_r1_error of 1.2758 %.
