@@ -1,14 +1,21 @@
-"""Whole loop on transistors for ten reference cycles, started in lock with an imposed phase error, at N = 20, 15 and 13."""
+"""Whole loop on transistors for ten reference cycles from an imposed phase error at N = 20, 15 and 12, with the
+event-driven model beside each run."""
 
+import os
+import resource
 import sys
 
 import numpy as np
 
-from benches import common, vco
+from benches import common, pump_dc, vco
+from benches import model as model_bench
+from model.event import ModelError
 from vesra import cycles, measure, spice, supplies
 
-# imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged
-RUNS = ((20, 20.0), (15, -20.0), (13, 20.0))
+# Imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged. N = 12 and 20
+# put the model beside the transistors in the lowest and highest bands the loop uses, where the band units'
+# slow nodes part them most and least, and N = 15 keeps an odd ratio through the half-cycle stage.
+RUNS = ((20, 20.0), (15, -20.0), (12, 20.0))
 CYCLES = 10
 POWER_N = 20
 RAMP = 300e-12
@@ -25,6 +32,7 @@ SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
+FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 # The top level with a supply pin for each block, each fed from VDD through an ammeter, for power by block
 TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
 BLOCKS = [pin.removeprefix("VDD_") for pin in BLOCK_PINS.values()]
@@ -152,8 +160,19 @@ def run(n, imposed):
           f"VTUNE moved {vtune_move * 1e3:.3f} mV, supply power {power * 1e3:.3f} mW", file=sys.stderr)
     print(f"N {n}: power by block " + ", ".join(f"{block} {value * 1e6:.1f} uW" for block, value in by_block.items())
           + f", {sum(by_block.values()) * 1e3:.3f} mW in all", file=sys.stderr)
+
+    # model from the release: the filter where the transistors hold it, the oscillator moved to the deck's own
+    # frequency before the release, V's phase as imposed
+    nodes = [float(np.interp(bounds[1], t, waves[node])) for node in FILTER_NODES]
+    offset = held - model_bench.Tuning(POINTS, {band: curve}).frequency(band, trimmed)
+    plant = model_bench.corner_plant(n, band, POINTS, curve, offset)
+    times, model = model_bench.released_run(plant, n, band, nodes, errors[0], CYCLES, float(os.environ["SIGNOFF_TEMP"]))
+    agreement = model_bench.agreement(bounds[1:], errors, times, model)
+    print(f"N {n}: model from IN {nodes[0]:.5f} V, NZ {nodes[1]:.5f} V, VTUNE {nodes[2]:.5f} V, oscillator "
+          f"{offset / 1e6:+.3f} MHz from its curve; error by cycle " + " ".join(f"{e:.2f}" for e in model)
+          + f" deg, {agreement:.2f} % of the imposed error apart", file=sys.stderr)
     return {"errors": bad, "ok": ok, "power": power, "by_block": by_block, "imposed": errors[0], "final": errors[-1],
-            "c1_move": c1_move, "vtune_move": vtune_move}
+            "c1_move": c1_move, "vtune_move": vtune_move, "agreement": agreement, "model_final": model[-1]}
 
 
 def main():
@@ -162,13 +181,22 @@ def main():
         "count_errors": sum(r["errors"] for r in results.values()),
         "correction_ok": int(all(r["ok"] for r in results.values())),
         "power_mw": results[POWER_N]["power"] * 1e3,
+        "agreement_pct": max(r["agreement"] for r in results.values()),
     }
     figures |= {f"power_{block}_uw": value * 1e6 for block, value in results[POWER_N]["by_block"].items()}
     for n, r in results.items():
         figures |= {f"imposed_n{n}_deg": r["imposed"], f"final_n{n}_deg": r["final"],
-                    f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3}
+                    f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3,
+                    f"agreement_n{n}_pct": r["agreement"], f"model_final_n{n}_deg": r["model_final"]}
     common.report(figures)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cycles: CPU {own.ru_utime + own.ru_stime:.0f} s in the bench, {spent.ru_utime + spent.ru_stime:.0f} s "
+          "in ngspice", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    common.guarded(main, "cycles")
+    try:
+        common.guarded(main, "cycles")
+    except (model_bench.BenchError, ModelError, pump_dc.RunError) as error:
+        sys.exit(f"cycles: {error}")

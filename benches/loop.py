@@ -1,17 +1,16 @@
 """Whole loop on transistors at one corner: preset band and VTUNE, a 30 degree phase step, run to settling,
-and the event-driven model from the same start."""
+and the event-driven model from the same release."""
 
 import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches import common, pump_dc, vco
 from benches import model as model_bench
-from model.event import Controls, Loop, ModelError, Plant
-from vesra import measure, monitor, spice
+from model.event import ModelError
+from vesra import measure, spice
 
 N = 16
 TARGET = N * common.FREF
@@ -19,16 +18,14 @@ STEP_DEG = 30.0
 # the oscillator and divider run at their own frequency about 8 ns after the supply ramp
 RELEASE = 20e-9
 AFTER = 360e-9
+EDGE = 20e-12
 # 50 steps an oscillator cycle at 4 GHz. A run that still stops with a timestep too small is made again
 # at the 2 ps that the whole deck ran at before.
 LARGEST_STEP = 5e-12
 SAFE_STEP = 2e-12
 CURVE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
-# The model starts from the transistors' state at the first R rise this long after the release. The pump's
-# current builds up over about 25 ns after CP_EN rises (to 93 % after 24 ns at tt), and the model's pump
-# switches on at once.
-MODEL_START = 24e-9
 FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(lock)", "i(vdd)", *FILTER_NODES]
 
 
 def deck(band, vtune):
@@ -39,10 +36,10 @@ def deck(band, vtune):
                       *(f"DIV_N_{i}" for i in range(4, -1, -1)), *(f"CP_CODE_{i}" for i in range(4, -1, -1)),
                       common.BAND_NAMES, "BAND_FAST", "CLKOUT", "LOCK", "VT_HI", "VT_LO", "FB_MON"])
 
-    def with_delay(ref_delay):
+    def with_delay(ref_delay, release):
         return "\n".join([
             spice.levels("vco", "divider", "pump", "vesra_pll"),
-            *common.stimulus(ref_delay, RELEASE),
+            *common.stimulus(ref_delay, release, EDGE),
             common.logic_sources(controls, ramp=common.SUPPLY_RAMP),
             f"Xpll VDD 0 {ports} vesra_pll",
             "Cout CLKOUT 0 20f",
@@ -57,52 +54,89 @@ def deck(band, vtune):
     return with_delay
 
 
-def model_response(band, points, curve, nodes, phase_deg, cycles):
-    """Event-driven loop from an R rise at t = 0, at the corner: (times, phase errors) of each cycle.
+def simulate(name, body, signals, stop):
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
 
-    nodes holds the filter's IN, NZ and VTUNE at the start. The oscillator is the band's measured tuning
-    curve, the pump its UP and DN currents at CP_CODE = N, and the filter its netlist values at the corner.
+
+def open_figures(waves, period=common.PERIOD):
+    """V's last rise, V's period and R's delay behind its source, from the open run.
+
+    The run has the reference source's first edge at t = 0. Only its second half is used, where the
+    oscillator and divider run at their own frequency.
     """
-    header, netlist, _ = spice.environment()
-    values = model_bench.parameters(header)
-    values.update({"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"])})
-    parts = model_bench.filter_parts(Path(netlist).read_text(), values)
-    tuning = model_bench.Tuning(points, {band: curve})
-
-    vdd = common.vdd()
-    low, high = monitor.window(vdd)
-    outputs = [low - 0.05, low, monitor.middle(vdd), high, high + 0.05]
-    pump = model_bench.PumpTable(outputs, {N: pump_dc.currents(N, outputs)})
-    for level, (up, down) in zip(outputs, pump.table[N]):
-        print(f"model: pump at {level:.4f} V UP {up * 1e6:.3f} uA DN {down * 1e6:.3f} uA", file=sys.stderr)
-
-    plant = Plant(fref=common.FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
-    controls = Controls(n=N, cp_code=N, band=band)
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    loop = Loop(plant, controls, vtune=nodes[2], phase_deg=phase_deg, temp=temp)
-    loop.z0, loop.z1, loop.z2 = (float(x) for x in loop.filter.to_modes @ np.asarray(nodes, dtype=float))
-    steps = [loop.cycle(controls, temp) for _ in range(cycles)]
-    return np.array([c.time for c in steps]), np.array([c.phase_error_deg for c in steps])
+    t = waves["time"]
+    level = common.vdd() / 2
+    late = t[-1] / 2
+    v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
+    r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
+    v_rises, r_rises = v_rises[v_rises > late], r_rises[r_rises > late]
+    if v_rises.size < 2 or r_rises.size < 2:
+        raise measure.MeasureError("too few feedback or reference edges before the release")
+    return {
+        "v_last": float(v_rises[-1]),
+        "v_period": float(np.mean(np.diff(v_rises))),
+        "buffer_delay": float(np.median(r_rises % period)),
+    }
 
 
-def closed_run(band, vtune):
-    for largest in (LARGEST_STEP, SAFE_STEP):
-        try:
-            return common.step_response("loop", deck(band, vtune), RELEASE, AFTER, STEP_DEG, "v(xpll.r)",
-                                        "v(xpll.v)", "v(lock)", ["i(vdd)", *FILTER_NODES], largest=largest)
-        except spice.SpiceError as error:
-            if largest == SAFE_STEP or "timestep too small" not in str(error).lower():
-                raise
-            # signoff reads the simulator's failure text in a bench's output as a failed bench, so it is not echoed
-            print(f"loop: the {largest * 1e12:g} ps run stopped short, run again with {SAFE_STEP * 1e12:g} ps steps",
-                  file=sys.stderr)
+def placement(found, step_deg, release=RELEASE, period=common.PERIOD):
+    """(reference source delay, R rise at which the pump is enabled) for an imposed error of step_deg.
+
+    The R rise comes at or after release with V's last rise 90 + step_deg degrees ahead of it. V keeps its
+    open-run period up to there.
+    """
+    lead = period * (0.25 + step_deg / 360.0)
+    first = found["v_last"] + lead
+    count = max(0, int(np.ceil((release - first) / found["v_period"] - 1e-9)))
+    rise = first + count * found["v_period"]
+    return float((rise - found["buffer_delay"]) % period), float(rise)
+
+
+def judge(waves, release, period=common.PERIOD):
+    """Figures and the trajectory of the closed run, whose pump is enabled at the R rise at release.
+
+    The trajectory holds that R rise and every later one with the phase error there, the imposed error
+    first.
+    """
+    t = waves["time"]
+    level = common.vdd() / 2
+    r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
+    v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
+    index = int(np.argmin(np.abs(r_rises - release)))
+    if abs(r_rises[index] - release) > period / 20 or index < 1:
+        raise measure.MeasureError(f"no R rise at the release ({release:g} s)")
+    rises = r_rises[index:]
+    _, errors, _ = measure.phase_errors(r_rises[index - 1:], v_rises, period)
+    times, after, slips = measure.phase_errors(rises, v_rises, period)
+    flag = np.array([np.min(waves["v(lock)"][(t > a) & (t <= b)]) > level for a, b in zip(rises[:-1], rises[1:])])
+
+    # settled value and settling time, once the error has stopped moving
+    final, drift = measure.drift(after, common.DRIFT_CYCLES)
+    locked, settle = measure.settled(times, after, common.SETTLE_BAND_DEG, flag, hold=common.HOLD_CYCLES,
+                                     final=final)
+    still = abs(drift) <= common.DRIFT_LIMIT_DEG
+    for when, error in zip(rises[::4], errors[::4]):
+        print(f"loop: {(when - release) * 1e9:8.1f} ns {error:8.2f} deg", file=sys.stderr)
+    print(f"loop: drift over the last {common.DRIFT_CYCLES} cycles {drift:+.4f} deg a cycle, limit "
+          f"{common.DRIFT_LIMIT_DEG} deg; settled value {final:+.3f} deg", file=sys.stderr)
+    if not still:
+        print("loop: the error is still moving, so the run does not show lock", file=sys.stderr)
+    figures = {
+        "locked": int(locked and still and slips == 0),
+        "settle_ns": (settle - release) * 1e9,
+        "slips": slips,
+        "start_error_deg": float(errors[0]),
+        "final_error_deg": final,
+        "drift_deg_per_cycle": drift,
+    }
+    return figures, rises, errors
 
 
 def write_response(path, times, errors, first, model):
     """Phase error at every R rise after the release, the model's beside it from its start on."""
     if model.size != times.size - first - 1:
         raise measure.MeasureError(f"{model.size} model cycles for {times.size - first - 1} transistor cycles")
-    with Path(path).open("w") as handle:
+    with open(path, "w") as handle:
         handle.write("time_ns,transistors_deg,model_deg\n")
         for k, (when, error) in enumerate(zip(times, errors)):
             other = f"{model[k - first - 1]:.4f}" if k > first else ""
@@ -113,37 +147,51 @@ def main():
     band = common.find_band(TARGET)
     curve = common.tuning_curve(band, CURVE_POINTS)
     vtune = common.vtune_for(curve, CURVE_POINTS, TARGET)
-    figures, waves, response = closed_run(band, vtune)
+    body = deck(band, vtune)
 
-    # model from the transistors' state at an R rise once the pump has settled
-    rises = np.concatenate([[response["start_time"]], response["times"]])
-    errors = np.concatenate([[response["start_error"]], response["errors"]])
-    first = int(np.argmax(rises >= RELEASE + MODEL_START))
-    if rises[first] < RELEASE + MODEL_START or rises.size - first < 2:
-        raise measure.MeasureError("the run is too short for the model's comparison")
-    nodes = [float(np.interp(rises[first], waves["time"], waves[node])) for node in FILTER_NODES]
-    times, model = model_response(band, CURVE_POINTS, curve, nodes, errors[first], rises.size - first - 1)
-    for when, error, other in zip(rises[first + 1::8], errors[first + 1::8], model[::8]):
-        print(f"loop: {(when - RELEASE) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {other:8.2f} deg",
+    # open run: V's phase and period, and R's delay behind its source
+    early = simulate("loop_open", body(0.0, 2 * RELEASE), SIGNALS[:2], RELEASE)
+    found = open_figures(early)
+    ref_delay, release = placement(found, STEP_DEG)
+    print(f"loop: V period before the release {found['v_period'] * 1e9:.4f} ns, R {found['buffer_delay'] * 1e12:.1f} ps "
+          f"behind REF; release at {release * 1e9:.3f} ns",
+          file=sys.stderr)
+
+    # closed run: the pump is enabled at the R rise with the imposed error
+    waves = simulate("loop", body(ref_delay, release), SIGNALS, release + AFTER)
+    figures, rises, errors = judge(waves, release)
+
+    # model from the release: the filter where the transistors hold it, the oscillator moved to the deck's own
+    # frequency, V's phase as imposed
+    nodes = [float(np.interp(release, waves["time"], waves[node])) for node in FILTER_NODES]
+    deck_frequency = N / found["v_period"]
+    offset = deck_frequency - model_bench.Tuning(CURVE_POINTS, {band: curve}).frequency(band, vtune)
+    print(f"loop: filter at the release IN {nodes[0]:.5f} V, NZ {nodes[1]:.5f} V, VTUNE {nodes[2]:.5f} V "
+          f"(preset {vtune:.5f} V); oscillator {deck_frequency / 1e9:.5f} GHz in the deck, "
+          f"{offset / 1e6:+.3f} MHz from its curve", file=sys.stderr)
+    plant = model_bench.corner_plant(N, band, CURVE_POINTS, curve, offset)
+    times, model = model_bench.released_run(plant, N, band, nodes, errors[0], rises.size - 1,
+                                            float(os.environ["SIGNOFF_TEMP"]))
+    for when, error, other in zip(rises[1::8], errors[1::8], model[::8]):
+        print(f"loop: {(when - release) * 1e9:8.1f} ns transistors {error:8.2f} deg, model {other:8.2f} deg",
               file=sys.stderr)
-    write_response(spice.environment()[2] / "response.csv", rises - RELEASE, errors, first, model)
-    agreement = measure.trajectory_gap(rises[first + 1:], errors[first + 1:], times + rises[first], model, STEP_DEG,
-                                       common.PERIOD / 100)
+    write_response(spice.environment()[2] / "response.csv", rises - release, errors, 0, model)
+    agreement = model_bench.agreement(rises, errors, times, model)
 
     late = waves["time"] > waves["time"][-1] - 100e-9
     figures |= {
         "agreement_pct": agreement,
-        "model_start_ns": (rises[first] - RELEASE) * 1e9,
         "model_final_error_deg": float(model[-1]),
         "band": band,
         "vtune_preset_v": vtune,
-        "vtune_model_start_v": nodes[2],
         "vtune_final_v": float(np.mean(waves["v(xpll.vtune)"][late])),
         "power_4ghz_mw": float(-common.vdd() * np.mean(waves["i(vdd)"][late]) * 1e3),
     }
     common.report(figures)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop: ngspice CPU {spent.ru_utime + spent.ru_stime:.0f} s", file=sys.stderr)
+    print(f"loop: CPU {own.ru_utime + own.ru_stime:.0f} s in the bench, {spent.ru_utime + spent.ru_stime:.0f} s "
+          "in ngspice", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -367,6 +367,58 @@ def lock_figures(cycles):
     return True, when, int(slipped[times < when].sum())
 
 
+# Event-driven runs beside a transistor run
+
+def corner_plant(n, band, levels, curve, offset=0.0):
+    """The event-driven plant at the corner for one band and CP_CODE = n.
+
+    The filter is the netlist's at the corner, the oscillator the band's tuning curve measured at levels
+    and moved by offset (Hz), and the pump its DC currents at five output levels.
+    """
+    header, netlist, _ = spice.environment()
+    values = parameters(header)
+    values.update({"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"])})
+    parts = filter_parts(Path(netlist).read_text(), values)
+    tuning = Tuning(levels, {band: np.asarray(curve, dtype=float) + offset})
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    low, high = monitor.window(vdd)
+    outputs = [low - 0.05, low, monitor.middle(vdd), high, high + 0.05]
+    pump = PumpTable(outputs, {n: pump_dc.currents(n, outputs)})
+    for level, (up, down) in zip(outputs, pump.table[n]):
+        print(f"model: CP_CODE {n} at {level:.4f} V UP {up * 1e6:.3f} uA DN {down * 1e6:.3f} uA", file=sys.stderr)
+    return Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
+
+
+def released_run(plant, n, band, nodes, phase_deg, cycles, temp):
+    """The event-driven loop from the R rise at which a transistor run enables its pump.
+
+    nodes holds the filter's IN, NZ and VTUNE there and phase_deg V's lead from its lock point. Returns
+    (times after that rise, phase errors) at each of the next `cycles` R rises.
+    """
+    controls = Controls(n=n, cp_code=n, band=band)
+    loop = Loop(plant, controls, vtune=nodes[2], phase_deg=phase_deg, temp=temp)
+    loop.z0, loop.z1, loop.z2 = (float(x) for x in loop.filter.to_modes @ np.asarray(nodes, dtype=float))
+    steps = [loop.cycle(controls, temp) for _ in range(cycles)]
+    return np.array([c.time for c in steps]), np.array([c.phase_error_deg for c in steps])
+
+
+def agreement(rises, errors, model_times, model_errors):
+    """Largest gap between the transistors' and the model's phase errors, in percent of the imposed error.
+
+    rises and errors are the transistor run's R rises and phase errors, the first being the rise at which
+    the pump is enabled and the error imposed there. The model's times count from that rise.
+    """
+    rises, errors = np.asarray(rises, dtype=float), np.asarray(errors, dtype=float)
+    model_times, model_errors = np.asarray(model_times, dtype=float), np.asarray(model_errors, dtype=float)
+    if rises.shape != errors.shape or rises.ndim != 1 or rises.size < 2:
+        raise measure.MeasureError("the transistor run needs its release and one cycle after it")
+    if model_times.size != rises.size - 1:
+        raise measure.MeasureError(f"{model_times.size} model cycles for {rises.size - 1} transistor cycles")
+    return measure.trajectory_gap(rises[1:], errors[1:], model_times + rises[0], model_errors, errors[0],
+                                  PERIOD / 100)
+
+
 def main():
     header, netlist, _ = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
