@@ -30,12 +30,18 @@ LARGEST_STEP = 4e-12
 # the deck; such a run is made again at 2 ps, which went through in every case tried
 SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
-SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)", "i(vearly)",
            "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
 FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 # The top level with a supply pin for each block, each fed from VDD through an ammeter, for power by block
 TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
 BLOCKS = [pin.removeprefix("VDD_") for pin in BLOCK_PINS.values()]
+# The bias and the pump take their supply at full level from t = 0, so they start from their own operating
+# point. From the supply ramp, the pump's bias settles with a time constant of 10 ns at tt and about 20 ns at
+# ss (PBIAS still 38 mV off at ss, code 12, 45 ns in), and the pump carried almost no current for the first
+# three reference cycles after the release. Under the controller the bias runs for microseconds first.
+EARLY_BLOCKS = ("bias", "pump")
+EARLY_CONTROLS = ("BIAS_EN", "CP_CODE")
 
 
 def start(ref_delay, release):
@@ -46,6 +52,7 @@ def start(ref_delay, release):
         # The supply ramps from zero, since the TSPC divider has no operating point at full supply: at ss
         # every gmin and source stepping failed there.
         f"VDD VDD 0 PWL(0 0 {RAMP:.6g} {{vdd}})",
+        "VEARLY VDD_EARLY 0 {vdd}",
         f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {EDGE} {EDGE} {common.PERIOD / 2 - EDGE:.6g} "
         f"{common.PERIOD:.6g})",
         "RREF REFSRC REF 500",
@@ -59,8 +66,16 @@ def start(ref_delay, release):
 
 
 def control_sources(levels):
-    """Static control levels that follow the supply, so no input sits above VDD while it ramps."""
-    return "\n".join(f"V{name} {name} {'VDD' if level else 0} 0" for name, level in levels.items())
+    """Static control levels that follow their block's supply, so no input sits above it while it ramps."""
+    def high(name):
+        return "VDD_EARLY" if name.startswith(EARLY_CONTROLS) else "VDD"
+
+    return "\n".join(f"V{name} {name} {high(name) if level else 0} 0" for name, level in levels.items())
+
+
+def block_supplies():
+    """Each block's ammeter, from the early supply for the bias and the pump and from VDD for the rest."""
+    return [f"VI_{block} {'VDD_EARLY' if block in EARLY_BLOCKS else 'VDD'} VDD_{block} 0" for block in BLOCKS]
 
 
 def deck(n, band, vtune, ref_delay, release):
@@ -75,7 +90,7 @@ def deck(n, band, vtune, ref_delay, release):
         TOP,
         *start(ref_delay, release),
         control_sources(controls),
-        *(f"VI_{block} VDD VDD_{block} 0" for block in BLOCKS),
+        *block_supplies(),
         f"Xpll {' '.join(f'VDD_{block}' for block in BLOCKS)} 0 {ports} vesra_pll_split",
         "Cout CLKOUT 0 20f",
         f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
@@ -149,7 +164,7 @@ def run(n, imposed):
 
     c1_move, vtune_move = move("v(xpll.xfilter.nz)"), move("v(xpll.vtune)")
     ok = cycles.corrects(errors, c1_move)
-    power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"], bounds[1], bounds[-1])
+    power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"] + waves["i(vearly)"], bounds[1], bounds[-1])
     by_block = {block: common.vdd() * cycles.mean_between(t, waves[f"i(vi_{block})"], bounds[1], bounds[-1])
                 for block in BLOCKS}
     print(f"N {n}: CK0 {held / 1e9:.4f} GHz before the release; error by cycle "

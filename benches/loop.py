@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from benches import common, pump_dc, vco
+from benches import cycles as cycles_bench
 from benches import model as model_bench
 from model.event import ModelError
 from vesra import measure, spice
@@ -15,8 +16,10 @@ from vesra import measure, spice
 N = 16
 TARGET = N * common.FREF
 STEP_DEG = 30.0
-# the oscillator and divider run at their own frequency about 8 ns after the supply ramp
-RELEASE = 20e-9
+# The oscillator runs at its own frequency 2 ns after the supply ramp and the divider from its first V rise
+# after reset, near 4 ns. The bias and the pump start from their operating point on their own supply.
+SETTLED = 4e-9
+RELEASE = 12e-9
 AFTER = 360e-9
 EDGE = 20e-12
 # 50 steps an oscillator cycle at 4 GHz. A run that still stops with a timestep too small is made again
@@ -25,7 +28,7 @@ LARGEST_STEP = 5e-12
 SAFE_STEP = 2e-12
 CURVE_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
-SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(lock)", "i(vdd)", *FILTER_NODES]
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(lock)", "i(vdd)", "i(vearly)", *FILTER_NODES]
 
 
 def deck(band, vtune):
@@ -38,10 +41,13 @@ def deck(band, vtune):
 
     def with_delay(ref_delay, release):
         return "\n".join([
-            spice.levels("vco", "divider", "pump", "vesra_pll"),
+            spice.levels("vco", "divider", "pump"),
             *common.stimulus(ref_delay, release, EDGE),
-            common.logic_sources(controls, ramp=common.SUPPLY_RAMP),
-            f"Xpll VDD 0 {ports} vesra_pll",
+            "VEARLY VDD_EARLY 0 {vdd}",
+            cycles_bench.control_sources(controls),
+            cycles_bench.TOP,
+            *cycles_bench.block_supplies(),
+            f"Xpll {' '.join(f'VDD_{block}' for block in cycles_bench.BLOCKS)} 0 {ports} vesra_pll_split",
             "Cout CLKOUT 0 20f",
             f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
             vco.bank_levels(band, common.vdd(), ring="xpll.xvco.xring"),
@@ -61,12 +67,12 @@ def simulate(name, body, signals, stop):
 def open_figures(waves, period=common.PERIOD):
     """V's last rise, V's period and R's delay behind its source, from the open run.
 
-    The run has the reference source's first edge at t = 0. Only its second half is used, where the
+    The run has the reference source's first edge at t = 0. Only edges after SETTLED are used, where the
     oscillator and divider run at their own frequency.
     """
     t = waves["time"]
     level = common.vdd() / 2
-    late = t[-1] / 2
+    late = SETTLED
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises, r_rises = v_rises[v_rises > late], r_rises[r_rises > late]
@@ -185,7 +191,7 @@ def main():
         "band": band,
         "vtune_preset_v": vtune,
         "vtune_final_v": float(np.mean(waves["v(xpll.vtune)"][late])),
-        "power_4ghz_mw": float(-common.vdd() * np.mean(waves["i(vdd)"][late]) * 1e3),
+        "power_4ghz_mw": float(-common.vdd() * np.mean((waves["i(vdd)"] + waves["i(vearly)"])[late]) * 1e3),
     }
     common.report(figures)
     own = resource.getrusage(resource.RUSAGE_SELF)

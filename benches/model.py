@@ -2,13 +2,14 @@
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import interpolate
 
-from benches import pump_dc, vco
+from benches import noise, pump_dc, vco
 from model import linear
 from model.event import Controls, Loop, ModelError, Plant
 from vesra import measure, monitor, spice
@@ -316,18 +317,57 @@ class PumpTable:
         return 0.5 * sum(self.current(code, vout))
 
 
+# Gate delays in the loop
+
+# CK0's receiver in the noise bench's divider run, driven from the ring's swing
+RECEIVER_PATH = ("CK0 receiver", ("V rise", "V fall"), "rise", ("xrec.a", "xrec.b", "ck0"))
+
+
+def path_delay(waves, nets, edge, start):
+    """Median time from the first net's crossing to the last's, over every edge traced through the path."""
+    rows, _ = noise.path_crossings(waves, nets, edge, start)
+    delays = rows[:, -1] - rows[:, 0]
+    if not np.all(delays > 0):
+        raise BenchError(f"an edge reaches {nets[-1]} before it leaves {nets[0]}")
+    return float(np.median(delays))
+
+
+def gate_delays(f0, paths=noise.EDGE_PATHS):
+    """Delays from the ring's edge to PD at oscillator frequency f0: CK0's receiver, the divider (CK0 to V)
+    and the detector (V to PD), each the mean over V's rise and fall.
+
+    The paths are the noise bench's, traced in its two runs: the divider clocked through a receiver, and the
+    detector with R and V from 500 Ohm sources a quarter period apart, as in lock.
+    """
+    divider = [(edge, nets) for label, _, edge, nets in paths if label == "divider"]
+    detector = [(edge, nets) for label, timed, edge, nets in paths if label == "detector" and timed[0].startswith("V")]
+    if len(divider) != 2 or len(detector) != 2:
+        raise BenchError(f"{len(divider)} divider and {len(detector)} detector paths for V's edges, 2 of each needed")
+    clocked = noise.divider_run(f0, {net for _, nets in divider for net in nets} | set(RECEIVER_PATH[3]))
+    reference = noise.reference_run({net for _, nets in detector for net in nets})
+    return {
+        "receiver": path_delay(clocked, RECEIVER_PATH[3], RECEIVER_PATH[2], noise.DIVIDER_SETTLE),
+        "divider": float(np.mean([path_delay(clocked, nets, edge, noise.DIVIDER_SETTLE) for edge, nets in divider])),
+        "detector": float(np.mean([path_delay(reference, nets, edge, noise.REFERENCE_SETTLE)
+                                   for edge, nets in detector])),
+    }
+
+
 # Loop figures
 
-def loop_point(parts, tuning, pump, n, band, vtune):
+def loop_point(parts, tuning, pump, n, band, vtune, delay=0.0):
+    """Kvco, Icp, crossover, bandwidth and margin at one point, with delay (s) in the loop, and the margin
+    without it."""
     kvco, icp = tuning.gain(band, vtune), pump.icp(n, vtune)
     if not kvco > 0 or not icp > 0:
         raise BenchError(f"N = {n}, band {band} at {vtune:.3f} V: Kvco {kvco:g} Hz/V, Icp {icp:g} A")
     return {
         "kvco": kvco,
         "icp": icp,
-        "fc": linear.crossover(icp, kvco, n, parts),
-        "bandwidth": linear.bandwidth(icp, kvco, n, parts),
-        "margin": linear.phase_margin(icp, kvco, n, parts),
+        "fc": linear.crossover(icp, kvco, n, parts, delay),
+        "bandwidth": linear.bandwidth(icp, kvco, n, parts, delay),
+        "margin": linear.phase_margin(icp, kvco, n, parts, delay),
+        "margin_without_delay": linear.phase_margin(icp, kvco, n, parts),
     }
 
 
@@ -452,12 +492,21 @@ def main():
         print(f"CP_CODE {n}: " + ", ".join(f"{v:.4f} V UP {u * 1e6:.3f} DN {d * 1e6:.3f} uA"
                                           for v, (u, d) in zip(outputs, pump.table[n])), file=sys.stderr)
 
+    # delays in the loop: the detector's update and the gates from the ring's edge to PD
+    gates = gate_delays(16 * FREF)
+    update = linear.update_delay(FREF)
+    delay = update + sum(gates.values())
+    print(f"loop delay {delay * 1e12:.1f} ps: update {update * 1e12:.1f} ps, " + ", ".join(
+        f"{name} {value * 1e12:.1f} ps" for name, value in gates.items()), file=sys.stderr)
+
     # linear loop at the window's edges and middle
-    table = {(n, name): loop_point(parts, tuning, pump, n, chosen[n], v) for n in DIVIDES for name, v in points.items()}
-    print("N  band point   Kvco GHz/V  Icp uA  fc MHz  bw MHz  margin deg", file=sys.stderr)
+    table = {(n, name): loop_point(parts, tuning, pump, n, chosen[n], v, delay) for n in DIVIDES
+             for name, v in points.items()}
+    print("N  band point   Kvco GHz/V  Icp uA  fc MHz  bw MHz  margin deg  without delay", file=sys.stderr)
     for (n, name), row in table.items():
         print(f"{n:2d} {chosen[n]:4d} {name:6s} {row['kvco'] / 1e9:10.3f} {row['icp'] * 1e6:7.2f} "
-              f"{row['fc'] / 1e6:7.2f} {row['bandwidth'] / 1e6:7.2f} {row['margin']:10.2f}", file=sys.stderr)
+              f"{row['fc'] / 1e6:7.2f} {row['bandwidth'] / 1e6:7.2f} {row['margin']:10.2f} "
+              f"{row['margin_without_delay']:14.2f}", file=sys.stderr)
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     for n in LOCK_DIVIDES:
@@ -474,7 +523,8 @@ def main():
               for fm, j in zip(RIPPLE_FREQUENCIES, jitter)), file=sys.stderr)
 
     # event-driven lock from the calibrated band at VMID
-    plant = Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current)
+    plant = Plant(fref=FREF, filter=parts, vdd=vdd, oscillator=tuning.frequency, pump=pump.current,
+                  delay=sum(gates.values()))
     lock_times = []
     for n in LOCK_DIVIDES:
         for phase in LOCK_PHASES:
@@ -487,6 +537,11 @@ def main():
         print(f"{name} = {value:.5g}")
     for name, value in ripple_figures(kpush, jitter):
         print(f"{name} = {value:.5g}")
+    print(f"loop_delay_ns = {delay * 1e9:.5g}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: CPU {own.ru_utime + own.ru_stime:.0f} s in the bench, {spent.ru_utime + spent.ru_stime:.0f} s "
+          "in ngspice", file=sys.stderr)
 
 
 def figures(table, lock_times, band):

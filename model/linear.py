@@ -10,29 +10,47 @@ def filter_impedance(s, r1, c1, c2, r3, c3):
     return (1.0 / y_in) / (1.0 + s * r3 * c3)
 
 
-def open_loop(f, icp, kvco, n, parts):
-    """Open-loop gain at frequencies f (Hz); kvco in Hz/V, icp in A, Kpd = 2 Icp / pi per radian."""
+def update_delay(fref):
+    """The delay with which the detector's pump current follows the phase, in seconds.
+
+    The XOR-type detector acts on every edge of R and V, so the pump's drive is a train of pulses at twice
+    the reference, each set by the phase at the edges that bound it. Averaged over its interval T = 1/(2
+    fref), each pulse is a sample held for T, and a hold has the transfer (1 - exp(-sT)) / (sT), whose
+    phase is that of a delay of T/2. Its magnitude is 1 within 0.1 % up to fref/10, so only the delay is
+    kept: a quarter of the reference period.
+    """
+    fref = float(fref)
+    if not np.isfinite(fref) or fref <= 0:
+        raise ValueError(f"a reference of {fref} Hz has no update delay")
+    return 0.25 / fref
+
+
+def open_loop(f, icp, kvco, n, parts, delay=0.0):
+    """Open-loop gain at frequencies f (Hz); kvco in Hz/V, icp in A, Kpd = 2 Icp / pi per radian.
+
+    delay (s) sits anywhere in the loop: the detector's update, the divider and the detector's gates.
+    """
     s = 2j * np.pi * np.asarray(f, dtype=float)
     kpd = 2.0 * icp / np.pi
-    return kpd * filter_impedance(s, *parts) * 2.0 * np.pi * kvco / (n * s)
+    return kpd * filter_impedance(s, *parts) * 2.0 * np.pi * kvco / (n * s) * np.exp(-s * delay)
 
 
-def crossover(icp, kvco, n, parts):
-    gain = lambda f: abs(open_loop(f, icp, kvco, n, parts)) - 1.0
+def crossover(icp, kvco, n, parts, delay=0.0):
+    gain = lambda f: abs(open_loop(f, icp, kvco, n, parts, delay)) - 1.0
     return optimize.brentq(gain, 1e3, 5e9, xtol=1.0)
 
 
-def phase_margin(icp, kvco, n, parts):
-    fc = crossover(icp, kvco, n, parts)
-    return 180.0 + np.degrees(np.angle(open_loop(fc, icp, kvco, n, parts)))
+def phase_margin(icp, kvco, n, parts, delay=0.0):
+    fc = crossover(icp, kvco, n, parts, delay)
+    return 180.0 + np.degrees(np.angle(open_loop(fc, icp, kvco, n, parts, delay)))
 
 
-def bandwidth(icp, kvco, n, parts):
+def bandwidth(icp, kvco, n, parts, delay=0.0):
     """-3 dB frequency of the closed-loop reference-to-output phase transfer."""
     def closed(f):
-        g = open_loop(f, icp, kvco, n, parts)
+        g = open_loop(f, icp, kvco, n, parts, delay)
         return abs(g / (1.0 + g)) - 1.0 / np.sqrt(2.0)
-    return optimize.brentq(closed, crossover(icp, kvco, n, parts) / 10, 5e9, xtol=1.0)
+    return optimize.brentq(closed, crossover(icp, kvco, n, parts, delay) / 10, 5e9, xtol=1.0)
 
 
 def place(icp, kvco, n, fc, zero_ratio=6.0, pole2_ratio=8.0, pole3_ratio=16.0, c3=None):
@@ -56,15 +74,19 @@ def place(icp, kvco, n, fc, zero_ratio=6.0, pole2_ratio=8.0, pole3_ratio=16.0, c
     return parts_for(r1)
 
 
-def phase_step(icp, kvco, n, parts, step_deg, stop, fref=250e6):
-    """Phase error (degrees at the reference) after a step of the reference phase, sampled once a cycle."""
-    s = signal.lti(*_error_transfer(icp, kvco, n, parts))
+def phase_step(icp, kvco, n, parts, step_deg, stop, fref=250e6, delay=0.0):
+    """Phase error (degrees at the reference) after a step of the reference phase, sampled once a cycle.
+
+    A delay enters as its first-order Pade form, which holds to a few percent of the step for delays
+    under a tenth of the loop's time constant.
+    """
+    s = signal.lti(*_error_transfer(icp, kvco, n, parts, delay))
     times = np.arange(int(stop * fref)) / fref
     _, error = signal.step(s, T=times)
     return times, step_deg * error
 
 
-def _error_transfer(icp, kvco, n, parts):
+def _error_transfer(icp, kvco, n, parts, delay=0.0):
     """E(s)/theta_ref(s) = 1 / (1 + G(s)) as a polynomial ratio."""
     r1, c1, c2, r3, c3 = parts
     kpd = 2.0 * icp / np.pi
@@ -75,6 +97,7 @@ def _error_transfer(icp, kvco, n, parts):
     y_num = np.poly1d([c2, 0.0]) * a * b + np.poly1d([c1, 0.0]) * b + np.poly1d([c3, 0.0]) * a
     z_num, z_den = a * b, y_num * b
     g_num, g_den = k * z_num, z_den * np.poly1d([1.0, 0.0])
+    g_num, g_den = g_num * np.poly1d([-delay / 2, 1.0]), g_den * np.poly1d([delay / 2, 1.0])
     return g_den.coeffs, (g_den + g_num).coeffs
 
 

@@ -87,3 +87,58 @@ def test_supply_phase_is_an_integrator_with_sign():
 def test_ripple_jitter_fails_on_garbled_input(fm, amplitude, kpush, f0, error):
     with pytest.raises(ValueError):
         linear.ripple_period_jitter(fm, amplitude, kpush, f0, error)
+
+
+# Delays in the loop
+
+def test_update_delay_is_a_quarter_reference_period():
+    assert linear.update_delay(250e6) == pytest.approx(1e-9, rel=1e-12)
+    assert linear.update_delay(125e6) == pytest.approx(2e-9, rel=1e-12)
+    for fref in (0.0, -250e6, np.nan):
+        with pytest.raises(ValueError):
+            linear.update_delay(fref)
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 1e-9, 1.3e-9])
+def test_pure_delay_costs_its_phase_at_the_crossover(delay):
+    parts = linear.place(ICP, KVCO, N, 5.6e6)
+    fc = linear.crossover(ICP, KVCO, N, parts)
+    # a delay leaves the gain alone, so the crossover stays and the margin loses 360 fc delay degrees
+    assert linear.crossover(ICP, KVCO, N, parts, delay) == pytest.approx(fc, abs=2.0)
+    loss = linear.phase_margin(ICP, KVCO, N, parts) - linear.phase_margin(ICP, KVCO, N, parts, delay)
+    assert loss == pytest.approx(360 * fc * delay, abs=1e-4)
+
+
+def test_update_delay_costs_two_degrees_at_this_crossover():
+    # 360 x 5.6 MHz x 1 ns = 2.016 degrees, where half or twice the delay would give 1.0 or 4.0
+    parts = linear.place(ICP, KVCO, N, 5.6e6)
+    delay = linear.update_delay(250e6)
+    loss = linear.phase_margin(ICP, KVCO, N, parts) - linear.phase_margin(ICP, KVCO, N, parts, delay)
+    assert loss == pytest.approx(2.016, abs=0.01)
+
+
+def test_delay_raises_the_peaking_and_the_bandwidth():
+    parts = linear.place(ICP, KVCO, N, 5.6e6)
+    assert linear.bandwidth(ICP, KVCO, N, parts, 1.3e-9) > linear.bandwidth(ICP, KVCO, N, parts)
+    assert linear.bandwidth(ICP, KVCO, N, parts, 1.3e-9) < 1.1 * linear.bandwidth(ICP, KVCO, N, parts)
+
+
+def test_step_with_the_update_delay_follows_the_event_model_closer():
+    from model.event import Controls, Loop, Plant
+
+    fref = 250e6
+    kvco = 4.7e9
+    parts = linear.place(ICP, kvco, N, 5.6e6)
+    plant = Plant(fref=fref, filter=parts, vdd=0.7, oscillator=lambda band, v, temp: N * fref + kvco * (v - 0.35),
+                  pump=lambda code, v, temp: (ICP, ICP))
+    controls = Controls(n=N, cp_code=N, band=9)
+    loop = Loop(plant, controls, vtune=0.35)
+    base = np.mean([loop.cycle(controls).phase_error_deg for _ in range(600)][-100:])
+    loop.shift(5.0)
+    errors = np.array([5.0] + [loop.cycle(controls).phase_error_deg - base for _ in range(500)])
+    gaps = {}
+    for delay in (0.0, linear.update_delay(fref)):
+        _, expected = linear.phase_step(ICP, kvco, N, parts, 5.0, 501 / fref, delay=delay)
+        gaps[delay] = np.max(np.abs(errors - expected))
+    # 6.0 % of the step without the delay, 3.7 % with it
+    assert gaps[linear.update_delay(fref)] < 0.7 * gaps[0.0]

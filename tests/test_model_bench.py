@@ -381,3 +381,95 @@ def test_ripple_figures_names_and_units():
 def test_ripple_figures_fail_on_garbled_input(kpush, jitter):
     with pytest.raises(bench.BenchError):
         bench.ripple_figures(kpush, jitter)
+
+
+# Gate delays
+
+DELAY_PERIOD = 4e-9
+
+
+def traced(delays, nets, stop=12e-9):
+    """Waves for nets in one path, each inverting, the first rising at 1 ns and every period after it."""
+    time = np.arange(0.0, stop, 1e-12)
+    waves = {"time": time}
+    at = 0.0
+    for k, net in enumerate(nets):
+        at += delays[k - 1] if k else 0.0
+        first = 1e-9 + at + (DELAY_PERIOD / 2 if k % 2 else 0.0)
+        phase = ((time - first) % DELAY_PERIOD) < DELAY_PERIOD / 2
+        waves[f"v({net})"] = np.where(phase & (time >= first - DELAY_PERIOD / 2 * (k % 2)), 0.7, 0.0)
+    return waves
+
+
+def test_path_delay_adds_the_stages():
+    waves = traced([15e-12, 25e-12, 30e-12], ["a", "b", "c", "d"])
+    assert bench.path_delay(waves, ["a", "b", "c", "d"], "rise", 0.5e-9) == pytest.approx(70e-12, abs=2e-12)
+    assert bench.path_delay(waves, ["a", "b"], "rise", 0.5e-9) == pytest.approx(15e-12, abs=2e-12)
+
+
+def test_path_without_edges_fails():
+    waves = traced([15e-12], ["a", "b"])
+    waves["v(b)"] = np.zeros(waves["time"].size)
+    with pytest.raises(Exception):
+        bench.path_delay(waves, ["a", "b"], "rise", 0.5e-9)
+
+
+PATHS = (
+    ("detector", ("R rise",), "rise", ("r", "x1", "pd")),
+    ("detector", ("V rise",), "rise", ("v", "y1", "y2", "pdv")),
+    ("detector", ("V fall",), "rise", ("vb", "z1", "pdz")),
+    ("divider", ("V rise",), "rise", ("ck0", "p1", "p2", "vp")),
+    ("divider", ("V fall",), "rise", ("cq", "q1", "vq")),
+)
+STAGE = {"y1": 20e-12, "y2": 30e-12, "z1": 40e-12, "pdv": 10e-12, "pdz": 20e-12, "p1": 30e-12, "p2": 40e-12,
+         "vp": 50e-12, "q1": 60e-12, "vq": 20e-12, "xrec.b": 15e-12, "ck0": 25e-12, "x1": 90e-12, "pd": 90e-12}
+
+
+def fake_runs(monkeypatch, paths=PATHS):
+    """Every net of the paths on one timeline: each stage inverts and adds its own delay."""
+    offsets = {}
+    for nets in [bench.RECEIVER_PATH[3]] + [p[3] for p in paths]:
+        offsets.setdefault(nets[0], (0.0, 0))
+        for before, net in zip(nets[:-1], nets[1:]):
+            at, flips = offsets[before]
+            offsets.setdefault(net, (at + STAGE[net], flips + 1))
+
+    def waves_for(signals):
+        found = {}
+        for net in signals:
+            at, flips = offsets[net]
+            found.update({k: v for k, v in traced([at], ["x", net]).items() if k != "v(x)"} if flips % 2 else
+                         {k: v for k, v in traced([at, 0.0], ["x", "y", net]).items() if k not in ("v(x)", "v(y)")})
+        return found
+
+    monkeypatch.setattr(bench.noise, "divider_run", lambda f0, signals: waves_for(signals))
+    monkeypatch.setattr(bench.noise, "reference_run", lambda signals: waves_for(signals))
+
+
+def test_gate_delays_take_v_paths_alone(monkeypatch):
+    fake_runs(monkeypatch)
+    found = bench.gate_delays(4e9, PATHS)
+    assert found["receiver"] == pytest.approx(40e-12, abs=2e-12)
+    # V rise 20 + 30 + 10 ps and V fall 40 + 20 ps; R's 180 ps is left out
+    assert found["detector"] == pytest.approx(60e-12, abs=2e-12)
+    assert found["divider"] == pytest.approx((120e-12 + 80e-12) / 2, abs=2e-12)
+
+
+def test_gate_delays_need_both_edges_of_v(monkeypatch):
+    fake_runs(monkeypatch)
+    with pytest.raises(bench.BenchError):
+        bench.gate_delays(4e9, PATHS[:2] + PATHS[3:])
+    with pytest.raises(bench.BenchError):
+        bench.gate_delays(4e9, PATHS[:4])
+
+
+def test_loop_point_takes_the_delay():
+    from model import linear
+
+    parts = linear.place(16e-6, 4e9, 16, 8e6)
+    tuning = bench.Tuning([0.2, 0.3, 0.4, 0.5], {7: [3.6e9, 4.0e9, 4.4e9, 4.8e9]})
+    pump = bench.PumpTable([0.2, 0.5], {16: [(16e-6, 16e-6), (16e-6, 16e-6)]})
+    plain = bench.loop_point(parts, tuning, pump, 16, 7, 0.35)
+    delayed = bench.loop_point(parts, tuning, pump, 16, 7, 0.35, 1.3e-9)
+    assert delayed["margin_without_delay"] == pytest.approx(plain["margin"])
+    assert plain["margin"] - delayed["margin"] == pytest.approx(360 * plain["fc"] * 1.3e-9, abs=1e-3)
