@@ -24,10 +24,10 @@ EDGE = 20e-12
 # the open run only needs the oscillator started and V's first rise after the divider's reset
 OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
-# 50 steps of the 5 GHz cycle at every N: at N = 15 a 5.3 ps step stopped the ff open run at a REF edge
-LARGEST_STEP = 4e-12
-# Some runs at ff stop at 4 ps with a timestep too small at a REF edge, at times that move with any change of
-# the deck; such a run is made again at 2 ps, which went through in every case tried
+# 50 steps of the oscillator's cycle at N x fref, 4 ps at N = 20 and 6.7 ps at N = 12
+STEPS_PER_CYCLE = 50
+# Some runs at ff stop with a timestep too small at a REF edge, at times that move with any change of the
+# deck; such a run is made again at 2 ps, which went through in every case tried
 SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)", "i(vearly)",
@@ -75,6 +75,9 @@ def control_sources(levels):
 
 def block_supplies():
     """Each block's ammeter, from the early supply for the bias and the pump and from VDD for the rest."""
+    missing = set(EARLY_BLOCKS) - set(BLOCKS)
+    if missing:
+        raise measure.MeasureError(f"the top level places no {', '.join(sorted(missing))} block")
     return [f"VI_{block} {'VDD_EARLY' if block in EARLY_BLOCKS else 'VDD'} VDD_{block} 0" for block in BLOCKS]
 
 
@@ -106,8 +109,12 @@ def preset(n):
     return band, curve, common.vtune_for(curve, POINTS, target)
 
 
-def simulate(name, body, signals, stop):
-    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
+def largest_step(n):
+    return 1.0 / (STEPS_PER_CYCLE * n * common.FREF)
+
+
+def simulate(name, body, signals, stop, n):
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, largest_step(n), SAFE_STEP)
 
 
 def run(n, imposed):
@@ -117,7 +124,7 @@ def run(n, imposed):
 
     # open run: V's first rise, R's buffer delay and the oscillator's own frequency inside the deck
     probe = RSTB_RISE + 0.5e-9
-    early = simulate(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP)
+    early = simulate(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP, n)
     t = early["time"]
     v_rises = measure.crossings(t, early["v(xpll.v)"], level, "rise")
     r_rises = measure.crossings(t, early["v(xpll.r)"], level, "rise")
@@ -141,7 +148,7 @@ def run(n, imposed):
 
     stop = release + (CYCLES + 0.1) * common.PERIOD
     waves = simulate(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release),
-                     SIGNALS + [f"i(vi_{block})" for block in BLOCKS], stop)
+                     SIGNALS + [f"i(vi_{block})" for block in BLOCKS], stop, n)
     t = waves["time"]
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")

@@ -538,6 +538,7 @@ def main():
     for name, value in ripple_figures(kpush, jitter):
         print(f"{name} = {value:.5g}")
     print(f"loop_delay_ns = {delay * 1e9:.5g}")
+    print(f"gate_delay_ns = {sum(gates.values()) * 1e9:.5g}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: CPU {own.ru_utime + own.ru_stime:.0f} s in the bench, {spent.ru_utime + spent.ru_stime:.0f} s "

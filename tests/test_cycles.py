@@ -140,8 +140,8 @@ def test_a_run_that_stops_short_is_made_again_at_two_picoseconds(monkeypatch):
         return {"done": True}
 
     monkeypatch.setattr(spice, "run", fake_run)
-    assert bench.simulate("cycles_n20", "", [], 5e-8) == {"done": True}
-    assert steps == [4e-12, 2e-12]
+    assert bench.simulate("cycles_n20", "", [], 5e-8, 20) == {"done": True}
+    assert steps == [pytest.approx(4e-12), 2e-12]
 
 
 def test_other_simulator_failures_are_not_retried(monkeypatch):
@@ -153,4 +153,33 @@ def test_other_simulator_failures_are_not_retried(monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SpiceError, match="unable to open"):
-        bench.simulate("cycles_n20", "", [], 5e-8)
+        bench.simulate("cycles_n20", "", [], 5e-8, 20)
+
+
+@pytest.mark.parametrize("n, step", [(20, 4e-12), (15, 5.333e-12), (12, 6.667e-12)])
+def test_step_is_a_fiftieth_of_the_oscillator_cycle(n, step):
+    from benches import cycles as bench
+
+    assert bench.largest_step(n) == pytest.approx(step, rel=1e-3)
+
+
+# Early supply
+
+def test_bias_and_pump_run_from_the_early_supply():
+    from benches import cycles as bench
+
+    lines = bench.block_supplies()
+    assert "VI_bias VDD_EARLY VDD_bias 0" in lines and "VI_pump VDD_EARLY VDD_pump 0" in lines
+    assert "VI_vco VDD VDD_vco 0" in lines and "VI_div VDD VDD_div 0" in lines
+    assert len(lines) == len(bench.BLOCKS)
+    sources = bench.control_sources({"BIAS_EN": 1, "CP_CODE_4": 1, "CP_CODE_3": 0, "DIV_N_4": 1, "BAND_T_0": 1})
+    assert sources.split("\n") == ["VBIAS_EN BIAS_EN VDD_EARLY 0", "VCP_CODE_4 CP_CODE_4 VDD_EARLY 0",
+                                    "VCP_CODE_3 CP_CODE_3 0 0", "VDIV_N_4 DIV_N_4 VDD 0", "VBAND_T_0 BAND_T_0 VDD 0"]
+
+
+def test_early_supply_needs_its_blocks(monkeypatch):
+    from benches import cycles as bench
+
+    monkeypatch.setattr(bench, "BLOCKS", [block for block in bench.BLOCKS if block != "pump"])
+    with pytest.raises(MeasureError):
+        bench.block_supplies()

@@ -11,6 +11,18 @@ the -3 dB bandwidth of the reference-to-output phase transfer, the phase-step re
 puts the crossover at fc with the zero at fc/6 and the poles at 8 fc and 16 fc. The detector's gain is
 (I_UP + I_DN)/pi per radian, which is 2 Icp/pi with equal currents.
 
+The open loop also takes a delay, exp(-s tau). Two kinds of delay are in our loop. The first is the
+detector's update. The XOR-type detector acts on every edge of R and V, so the pump is driven by a train of
+pulses at twice the reference, each set by the phase at the edges that bound it. Over its interval
+T = Tref/2 a pulse behaves like a sample held for T, and a hold, (1 - exp(-sT))/(sT), has the phase of a
+delay of T/2. That is Tref/4, 1 ns at 250 MHz (`update_delay`). Its magnitude is within 0.1 % of 1 up to
+fref/10, so only the delay is kept. The second is the gates between the ring's edge and PD: CK0's
+receiver, the divider and the detector. A delay tau leaves the crossover fc where it is and costs 360 fc tau
+degrees of margin, about 3.2 degrees for 1 ns at 9 MHz.
+
+As a check, the event-driven model's response to a 5 degree step stays within 3.7 % of the step of the
+linear one with Tref/4 in the loop, and within 6.0 % without it (tests/test_linear.py).
+
 ## Event-driven part
 
 `event.Loop` steps the detector's flow table (`vesra/flow_table.py`) on every edge of R and V. Between
@@ -78,9 +90,11 @@ model shows within 0.6 us from VMID at every corner.
 | Tuning curves | each band that N = 12 to 20 calibrates to, at 10 mV either side of VT_LO and VT_HI, at VMID and 25 % of the window either side, one staircase run a band; cubic spline |
 | Pump | UP and DN at CP_CODE = 12 to 20, at VT_LO, VMID, VT_HI and 50 mV beyond the window, through `benches.pump_dc.currents` |
 | Supply pushing | N = 16's band at VMID, one 2 ns run with VDD 10 mV low and one with it 10 mV high, VTUNE held in volts |
+| Gate delays | CK0's receiver and the divider (N = 16, clocked at 4 GHz) and the detector's V paths to PD, traced stage by stage in the noise bench's two runs, each the mean over V's rise and fall |
 
 It then prints bw_mhz at N = 16 with Kvco and Icp at VT_LO, VMID and VT_HI, pm_deg as the least margin over
-N = 12 to 20 at each of those points, and lock_us, the longest lock over N = 12, 16 and 20 from the
+N = 12 to 20 at each of those points (both with the update delay and the gate delays in the loop, whose sum
+it prints as loop_delay_ns together with the gates alone), and lock_us, the longest lock over N = 12, 16 and 20 from the
 calibrated band at VMID with V 90 degrees ahead of and behind its lock point. Lock is the loop bench's
 definition (`vesra.measure.settled` on the errors, within 5 degrees of the final error to the end, LOCK
 high over the last 32 cycles), run until the error moves by less than 0.1 degree over 128 cycles. A start
@@ -91,8 +105,9 @@ Icp, crossover, bandwidth and margin goes to stderr, with the nine-point lines f
 The bench also prints kpush_n16_vmid_ghz_per_v and the period jitter that a supply ripple of 10 mV
 amplitude at 1, 10 and 100 MHz causes at N = 16 (ripple_jitter_1mhz_ps and so on). See the next section.
 
-The detector and divider delays are not in the bench's loop. A delay tau costs 360 fc tau of margin, which
-is 0.9 degree for 300 ps at the largest crossover at the corners (8.4 MHz, at ff).
+The event-driven lock runs put the gate delays between the divider and the detector (`plant.delay`), and
+the update delay is there already, since that model samples on every edge. The stderr table gives each
+point's margin with and without the delays.
 
 ## Supply ripple
 
