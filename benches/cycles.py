@@ -37,9 +37,9 @@ FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
 BLOCKS = [pin.removeprefix("VDD_") for pin in BLOCK_PINS.values()]
 # The bias and the pump take their supply at full level from t = 0, so they start from their own operating
-# point. From the supply ramp, the pump's bias settles with a time constant of 10 ns at tt and about 20 ns at
-# ss (PBIAS still 38 mV off at ss, code 12, 45 ns in), and the pump carried almost no current for the first
-# three reference cycles after the release. Under the controller the bias runs for microseconds first.
+# point. From the supply ramp, the pump's bias settles with a time constant of about 10 ns at tt and 12 ns
+# at ss (PBIAS still 8.7 mV off at ss, code 12, 45 ns in), and the pump carried almost no current for the
+# first three reference cycles after the release. Under the controller the bias runs for microseconds first.
 EARLY_BLOCKS = ("bias", "pump")
 EARLY_CONTROLS = ("BIAS_EN", "CP_CODE")
 
