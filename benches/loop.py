@@ -55,6 +55,9 @@ def deck(band, vtune):
             # step, and with the default 1 uV node tolerance Newton's method then failed at such a node
             # until the step collapsed. 10 uV is still far below reltol on every moving node.
             ".option vntol=1e-5",
+            # KLU gave V's edges within 0.01 ps and VTUNE within 0.1 uV of the default solver over 30 ns of
+            # this deck at tt, in 0.77 of the CPU
+            ".option klu",
         ])
 
     return with_delay

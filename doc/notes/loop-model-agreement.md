@@ -48,3 +48,40 @@ not know of it. The pump's enable has since been changed to leave the bias runni
 the note on the pump's enable). The loop bench still starts the model 24 ns after the release, so the
 first cycles of the step are still left out of the comparison; the bench has not yet been run with an
 earlier start.
+
+## Model from the release
+
+Starting the model 24 ns after the release left most of the comparison to the tail, when two thirds of the
+step was already corrected, so the figure could not tell a wrong pump or oscillator gain from a right one.
+With the event-driven model standing in for the transistors in the bench's own comparison code
+(tests/test_loop_bench.py), a model with half the pump current or half the oscillator gain, started from the
+release, is 32.4 % of the step away, and one with twice the pump current 36.9 %. The same loop with 0.3 ns
+of divider delay, which the model leaves out, is 0.96 % away.
+
+The loop bench now places the step on an R rise. Its open run (12 ns, pump disabled) gives V's phase and
+period and R's delay behind its source, and the closed run puts the reference so that V's last rise is
+90 + 30 degrees ahead of the first R rise at or after 12 ns. CP_EN rises at that R rise. The model starts
+there with:
+
+- the filter's three nodes where the transistors hold them at that instant, 0.3 mV under the bench's .ic
+  at tt after 14.7 ns with the pump disabled,
+- V's phase as the transistors have it at that R rise,
+- the band's tuning curve moved to the deck's own frequency, taken from V's period in the open run
+  (-2.4 MHz at tt, band 7),
+- the pump's DC currents at CP_CODE = 16 and the filter's netlist values at the corner.
+
+Both trajectories are then compared at every R rise from the release to the end of the run, as a share of
+the imposed error. The cycles bench makes the same comparison over its ten cycles at each N.
+
+The first runs with this start showed the transistor pump doing almost nothing for three cycles after the
+release (see the note on the pump's bias in the whole-loop benches). With the bias and pump on their own
+supply from t = 0 the two agree:
+
+| Run | Imposed (deg) | Agreement (% of the imposed error) | Settled value, transistors and model (deg) |
+|---|---|---|---|
+| loop, tt, N = 16, band 7 | 29.91 | 3.33 | -1.40 and -0.54 |
+
+The figures come from the loop bench at tt on commit 1cd6405 (schematic, transistor run against the model).
+The largest gap is in the tail, where the transistors creep back about one degree behind the model, which
+is the slow tuning input of the engaged band units (see the design review, finding W13). The run locked
+(drift 0.034 degree a cycle, settled 40 ns after the release).
