@@ -24,8 +24,10 @@ EDGE = 20e-12
 # the open run only needs the oscillator started and V's first rise after the divider's reset
 OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
-# 50 steps of the oscillator's cycle at N x fref, 4 ps at N = 20 and 6.7 ps at N = 12
+# 50 steps of the oscillator's cycle at N x fref, 4 ps at N = 20, but no longer than the loop bench's 5 ps: at
+# 6.7 ps the closed run at tt, N = 12 stopped with a timestep too small
 STEPS_PER_CYCLE = 50
+LONGEST_STEP = 5e-12
 # Some runs at ff stop with a timestep too small at a REF edge, at times that move with any change of the
 # deck; such a run is made again at 2 ps, which went through in every case tried
 SAFE_STEP = 2e-12
@@ -110,7 +112,7 @@ def preset(n):
 
 
 def largest_step(n):
-    return 1.0 / (STEPS_PER_CYCLE * n * common.FREF)
+    return min(1.0 / (STEPS_PER_CYCLE * n * common.FREF), LONGEST_STEP)
 
 
 def simulate(name, body, signals, stop, n):

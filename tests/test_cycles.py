@@ -156,8 +156,8 @@ def test_other_simulator_failures_are_not_retried(monkeypatch):
         bench.simulate("cycles_n20", "", [], 5e-8, 20)
 
 
-@pytest.mark.parametrize("n, step", [(20, 4e-12), (15, 5.333e-12), (12, 6.667e-12)])
-def test_step_is_a_fiftieth_of_the_oscillator_cycle(n, step):
+@pytest.mark.parametrize("n, step", [(20, 4e-12), (17, 4.706e-12), (15, 5e-12), (12, 5e-12)])
+def test_step_is_a_fiftieth_of_the_oscillator_cycle_up_to_five_picoseconds(n, step):
     from benches import cycles as bench
 
     assert bench.largest_step(n) == pytest.approx(step, rel=1e-3)
