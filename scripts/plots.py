@@ -61,16 +61,18 @@ def lock(folder, out, corner):
     model = [(float(row[0]), float(row[2])) for row in rows if row[2]]
     if len(model) < 2:
         raise measure.MeasureError(f"{table} holds no model response")
-    names = ["v(xpll.r)", "v(xpll.v)", "v(lock)", "i(vdd)", "v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)"]
-    waves = spice.read(Path(folder) / "loop.dat", names)
-    keep = waves["time"] > loop.RELEASE
+    waves = spice.read(Path(folder) / "loop.dat", loop.SIGNALS)
+    # the pump is enabled at the first R rise from RELEASE on, where the response table's time starts
+    r_rises = measure.crossings(waves["time"], waves["v(xpll.r)"], waves["v(xpll.r)"].max() / 2, "rise")
+    release = r_rises[r_rises >= loop.RELEASE][0]
+    keep = waves["time"] > release
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(times, errors, marker=".", markersize=2, linewidth=1, label="transistors")
     top.plot(*zip(*model), linewidth=1, linestyle="--", label="model")
     top.axhspan(errors[-1] - common.SETTLE_BAND_DEG, errors[-1] + common.SETTLE_BAND_DEG, color="0.9", zorder=0)
     top.set(ylabel="phase error (deg)", title=f"Lock after a 30 deg step, N = 16, {corner}")
     top.legend(fontsize=7)
-    bottom.plot((waves["time"][keep] - loop.RELEASE) * 1e9, waves["v(xpll.vtune)"][keep] * 1e3, linewidth=1)
+    bottom.plot((waves["time"][keep] - release) * 1e9, waves["v(xpll.vtune)"][keep] * 1e3, linewidth=1)
     bottom.set(xlabel="time after release (ns)", ylabel="VTUNE (mV)")
     figure.tight_layout()
     figure.savefig(out)

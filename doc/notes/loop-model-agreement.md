@@ -77,11 +77,27 @@ The first runs with this start showed the transistor pump doing almost nothing f
 release (see the note on the pump's bias in the whole-loop benches). With the bias and pump on their own
 supply from t = 0 the two agree:
 
-| Run | Imposed (deg) | Agreement (% of the imposed error) | Settled value, transistors and model (deg) |
-|---|---|---|---|
-| loop, tt, N = 16, band 7 | 29.91 | 3.33 | -1.40 and -0.54 |
+| Run | Corner | N | Band | Imposed (deg) | Agreement (% of the imposed error) |
+|---|---|---|---|---|---|
+| loop, 90 cycles | tt | 16 | 7 | 29.91 | 3.33 |
+| cycles, 10 cycles | tt | 20 | 11 | 20.34 | 0.62 |
+| | tt | 15 | 6 | -19.62 | 4.19 |
+| | tt | 12 | 2 | 20.09 | 2.38 |
+| | ss | 20 | 15 | 20.12 | 1.21 |
+| | ss | 15 | 9 | -19.93 | 4.15 |
+| | ss | 12 | 5 | 20.28 | 1.09 |
+| | ff | 20 | 8 | 20.53 | 2.50 |
+| | ff | 15 | 3 | -20.10 | 2.99 |
+| | ff | 12 | 0 | 20.16 | 13.94 |
 
-The figures come from the loop bench at tt on commit 1cd6405 (schematic, transistor run against the model).
-The largest gap is in the tail, where the transistors creep back about one degree behind the model, which
-is the slow tuning input of the engaged band units (see the design review, finding W13). The run locked
-(drift 0.034 degree a cycle, settled 40 ns after the release).
+Each figure compares a transistor run (schematic) with the model started from it. The loop run is the loop
+bench at tt on commit 0c6b4e1 (3.329 % on commit 1cd6405 with the default solver), and the cycles runs are
+the cycles bench at tt, ss and ff on commit af78f71. The loop locked (drift 0.034 degree a cycle, settled
+40 ns after the release), with the transistors settling at -1.40 degrees and the model at -0.54 degrees.
+Its largest gap is in the tail, where the transistors creep back about one degree behind the model.
+
+At ff, N = 12 (band 0, every band unit engaged) the transistors pull in faster than the model from the
+second cycle on, and the gap grows by about 0.3 degree a cycle, to 2.8 degrees at the tenth. That is the
+slow second tuning input of the engaged units' X nodes, which the design review measured at ff (finding
+W13), seen as a frequency ramp. It stays inside the 20 % row over ten cycles, but the same loop run for
+360 ns was 44.6 % away in the review's run, so the row does not show that the fault is mended.
