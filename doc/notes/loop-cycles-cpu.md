@@ -27,21 +27,21 @@ what the rule needs with some margin.
 
 ## Cycles bench
 
-| Corner | CI, fba1953, N = 20, 15, 13 | 72443b0, N = 12, 4 ps | af78f71, at most 5 ps |
-|---|---|---|---|
-| tt | 958 | 800 | 793 |
-| ss | 937 | 764 | 725 |
-| ff | 1942 | | 1732 |
+| Corner | CI, fba1953, N = 20, 15, 13 | 72443b0, N = 12, 4 ps | 1cd6405, early supply, 4 ps | af78f71, at most 5 ps |
+|---|---|---|---|---|
+| tt | 958 | 800 | 801 | 793 |
+| ss | 937 | 764 | 876 | 725 |
+| ff | 1942 | | | 1732 |
 
 The longest step is now a fiftieth of the oscillator's cycle at each N, but at most 5 ps, so N = 15 and
 N = 12 run at 5 ps instead of 4 ps. At tt the three closed runs took 30,430 time points against 35,018.
 A 6.7 ps step at N = 12 stopped the closed run at tt with a timestep too small, and the run made again at
 2 ps cost 1089 s in all (commit 6711c72), which is why 5 ps is the limit. At N = 15 the errors at 5 ps were
-within 0.06 degree of those at 4 ps at tt. At ff every closed run and the open runs at N = 15 and 12 stopped
+within 0.08 degree of those at 4 ps at tt. At ff every closed run and the open runs at N = 15 and 12 stopped
 at 4 or 5 ps and were made again at 2 ps, as the N = 20 run already did in CI. Those stops are most of
 the ff figure, and their cause is not found yet.
 
-The model beside each run costs under 2 s of CPU at every corner, most of it the pump's DC run at CP_CODE = N.
+The model beside each run adds one DC run of the pump at CP_CODE = N and 1 to 2 s of Python.
 
 ## Model bench
 
