@@ -45,9 +45,7 @@ the release at 21.3 degrees and a largest gap of 1.85 degrees. At the end of the
 
 The pump's slow start cost the loop about two cycles of correction after every enable, and the model did
 not know of it. The pump's enable has since been changed to leave the bias running while CP_EN is low (see
-the note on the pump's enable). The loop bench still starts the model 24 ns after the release, so the
-first cycles of the step are still left out of the comparison; the bench has not yet been run with an
-earlier start.
+the note on the pump's enable). The model still started 24 ns after the release until the change below.
 
 ## Model from the release
 
