@@ -32,8 +32,8 @@ LONGEST_STEP = 5e-12
 # deck; such a run is made again at 2 ps, which went through in every case tried
 SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
-SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)", "i(vearly)",
-           "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
+SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
+           "i(vearly)", "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
 FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 # The top level with a supply pin for each block, each fed from VDD through an ammeter, for power by block
 TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
