@@ -162,8 +162,8 @@ def main():
     early = simulate("loop_open", body(0.0, 2 * RELEASE), SIGNALS[:2], RELEASE)
     found = open_figures(early)
     ref_delay, release = placement(found, STEP_DEG)
-    print(f"loop: V period before the release {found['v_period'] * 1e9:.4f} ns, R {found['buffer_delay'] * 1e12:.1f} ps "
-          f"behind REF; release at {release * 1e9:.3f} ns",
+    print(f"loop: V period before the release {found['v_period'] * 1e9:.4f} ns, "
+          f"R {found['buffer_delay'] * 1e12:.1f} ps behind REF; release at {release * 1e9:.3f} ns",
           file=sys.stderr)
 
     # closed run: the pump is enabled at the R rise with the imposed error
