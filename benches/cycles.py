@@ -1,14 +1,21 @@
-"""Whole loop on transistors for ten reference cycles, started in lock with an imposed phase error, at N = 20, 15 and 13."""
+"""Whole loop on transistors for ten reference cycles from an imposed phase error at N = 20, 15 and 12, with the
+event-driven model beside each run."""
 
+import os
+import resource
 import sys
 
 import numpy as np
 
-from benches import common, vco
+from benches import common, pump_dc, vco
+from benches import model as model_bench
+from model.event import ModelError
 from vesra import cycles, measure, spice, supplies
 
-# imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged
-RUNS = ((20, 20.0), (15, -20.0), (13, 20.0))
+# Imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged. N = 12 and 20
+# put the model beside the transistors in the lowest and highest bands the loop uses, where the band units'
+# slow nodes part them most and least, and N = 15 keeps an odd ratio through the half-cycle stage.
+RUNS = ((20, 20.0), (15, -20.0), (12, 20.0))
 CYCLES = 10
 POWER_N = 20
 RAMP = 300e-12
@@ -17,17 +24,26 @@ EDGE = 20e-12
 # the open run only needs the oscillator started and V's first rise after the divider's reset
 OPEN_STOP = RSTB_RISE + 1.4 * common.PERIOD
 TRIM_FROM = 2e-9
-# 50 steps of the 5 GHz cycle at every N: at N = 15 a 5.3 ps step stopped the ff open run at a REF edge
-LARGEST_STEP = 4e-12
-# Some runs at ff stop at 4 ps with a timestep too small at a REF edge, at times that move with any change of
-# the deck; such a run is made again at 2 ps, which went through in every case tried
+# 50 steps of the oscillator's cycle at N x fref, 4 ps at N = 20, but no longer than the loop bench's 5 ps: at
+# 6.7 ps the closed run at tt, N = 12 stopped with a timestep too small
+STEPS_PER_CYCLE = 50
+LONGEST_STEP = 5e-12
+# Some runs at ff stop with a timestep too small at a REF edge, at times that move with any change of the
+# deck; such a run is made again at 2 ps, which went through in every case tried
 SAFE_STEP = 2e-12
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
-           "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
+           "i(vearly)", "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
+FILTER_NODES = ("v(xpll.cpout)", "v(xpll.xfilter.nz)", "v(xpll.vtune)")
 # The top level with a supply pin for each block, each fed from VDD through an ammeter, for power by block
 TOP, BLOCK_PINS = supplies.split_supplies((spice.ROOT / "spice" / "vesra_pll.spice").read_text())
 BLOCKS = [pin.removeprefix("VDD_") for pin in BLOCK_PINS.values()]
+# The bias and the pump take their supply at full level from t = 0, so they start from their own operating
+# point. From the supply ramp, the pump's bias settles with a time constant of about 10 ns at tt and 12 ns
+# at ss (PBIAS still 8.7 mV off at ss, code 12, 45 ns in), and the pump carried almost no current for the
+# first three reference cycles after the release. Under the controller the bias runs for microseconds first.
+EARLY_BLOCKS = ("bias", "pump")
+EARLY_CONTROLS = ("BIAS_EN", "CP_CODE")
 
 
 def start(ref_delay, release):
@@ -38,6 +54,7 @@ def start(ref_delay, release):
         # The supply ramps from zero, since the TSPC divider has no operating point at full supply: at ss
         # every gmin and source stepping failed there.
         f"VDD VDD 0 PWL(0 0 {RAMP:.6g} {{vdd}})",
+        "VEARLY VDD_EARLY 0 {vdd}",
         f"VREFSRC REFSRC 0 PULSE(0 {level} {ref_delay:.6g} {EDGE} {EDGE} {common.PERIOD / 2 - EDGE:.6g} "
         f"{common.PERIOD:.6g})",
         "RREF REFSRC REF 500",
@@ -51,8 +68,19 @@ def start(ref_delay, release):
 
 
 def control_sources(levels):
-    """Static control levels that follow the supply, so no input sits above VDD while it ramps."""
-    return "\n".join(f"V{name} {name} {'VDD' if level else 0} 0" for name, level in levels.items())
+    """Static control levels that follow their block's supply, so no input sits above it while it ramps."""
+    def high(name):
+        return "VDD_EARLY" if name.startswith(EARLY_CONTROLS) else "VDD"
+
+    return "\n".join(f"V{name} {name} {high(name) if level else 0} 0" for name, level in levels.items())
+
+
+def block_supplies():
+    """Each block's ammeter, from the early supply for the bias and the pump and from VDD for the rest."""
+    missing = set(EARLY_BLOCKS) - set(BLOCKS)
+    if missing:
+        raise measure.MeasureError(f"the top level places no {', '.join(sorted(missing))} block")
+    return [f"VI_{block} {'VDD_EARLY' if block in EARLY_BLOCKS else 'VDD'} VDD_{block} 0" for block in BLOCKS]
 
 
 def deck(n, band, vtune, ref_delay, release):
@@ -68,7 +96,7 @@ def deck(n, band, vtune, ref_delay, release):
         TOP,
         *start(ref_delay, release),
         control_sources(controls),
-        *(f"VI_{block} VDD VDD_{block} 0" for block in BLOCKS),
+        *block_supplies(),
         f"Xpll {' '.join(f'VDD_{block}' for block in BLOCKS)} 0 {ports} vesra_pll_split",
         "Cout CLKOUT 0 20f",
         f".ic v(xpll.cpout)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.xfilter.nz)={vtune:.5f} v(xpll.xvco.p1)=0.3",
@@ -84,8 +112,12 @@ def preset(n):
     return band, curve, common.vtune_for(curve, POINTS, target)
 
 
-def simulate(name, body, signals, stop):
-    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
+def largest_step(n):
+    return min(1.0 / (STEPS_PER_CYCLE * n * common.FREF), LONGEST_STEP)
+
+
+def simulate(name, body, signals, stop, n):
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, largest_step(n), SAFE_STEP)
 
 
 def run(n, imposed):
@@ -95,7 +127,7 @@ def run(n, imposed):
 
     # open run: V's first rise, R's buffer delay and the oscillator's own frequency inside the deck
     probe = RSTB_RISE + 0.5e-9
-    early = simulate(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP)
+    early = simulate(f"cycles_n{n}_open", deck(n, band, vtune, probe, 0.0), SIGNALS[:3], OPEN_STOP, n)
     t = early["time"]
     v_rises = measure.crossings(t, early["v(xpll.v)"], level, "rise")
     r_rises = measure.crossings(t, early["v(xpll.r)"], level, "rise")
@@ -119,7 +151,7 @@ def run(n, imposed):
 
     stop = release + (CYCLES + 0.1) * common.PERIOD
     waves = simulate(f"cycles_n{n}", deck(n, band, trimmed, ref_delay, release),
-                     SIGNALS + [f"i(vi_{block})" for block in BLOCKS], stop)
+                     SIGNALS + [f"i(vi_{block})" for block in BLOCKS], stop, n)
     t = waves["time"]
     r_rises = measure.crossings(t, waves["v(xpll.r)"], level, "rise")
     v_rises = measure.crossings(t, waves["v(xpll.v)"], level, "rise")
@@ -142,7 +174,7 @@ def run(n, imposed):
 
     c1_move, vtune_move = move("v(xpll.xfilter.nz)"), move("v(xpll.vtune)")
     ok = cycles.corrects(errors, c1_move)
-    power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"], bounds[1], bounds[-1])
+    power = -common.vdd() * cycles.mean_between(t, waves["i(vdd)"] + waves["i(vearly)"], bounds[1], bounds[-1])
     by_block = {block: common.vdd() * cycles.mean_between(t, waves[f"i(vi_{block})"], bounds[1], bounds[-1])
                 for block in BLOCKS}
     print(f"N {n}: CK0 {held / 1e9:.4f} GHz before the release; error by cycle "
@@ -153,8 +185,19 @@ def run(n, imposed):
           f"VTUNE moved {vtune_move * 1e3:.3f} mV, supply power {power * 1e3:.3f} mW", file=sys.stderr)
     print(f"N {n}: power by block " + ", ".join(f"{block} {value * 1e6:.1f} uW" for block, value in by_block.items())
           + f", {sum(by_block.values()) * 1e3:.3f} mW in all", file=sys.stderr)
+
+    # model from the release: the filter where the transistors hold it, the oscillator moved to the deck's own
+    # frequency before the release, V's phase as imposed
+    nodes = [float(np.interp(bounds[1], t, waves[node])) for node in FILTER_NODES]
+    offset = held - model_bench.Tuning(POINTS, {band: curve}).frequency(band, trimmed)
+    plant = model_bench.corner_plant(n, band, POINTS, curve, offset)
+    times, model = model_bench.released_run(plant, n, band, nodes, errors[0], CYCLES, float(os.environ["SIGNOFF_TEMP"]))
+    agreement = model_bench.agreement(bounds[1:], errors, times, model)
+    print(f"N {n}: model from IN {nodes[0]:.5f} V, NZ {nodes[1]:.5f} V, VTUNE {nodes[2]:.5f} V, oscillator "
+          f"{offset / 1e6:+.3f} MHz from its curve; error by cycle " + " ".join(f"{e:.2f}" for e in model)
+          + f" deg, {agreement:.2f} % of the imposed error apart", file=sys.stderr)
     return {"errors": bad, "ok": ok, "power": power, "by_block": by_block, "imposed": errors[0], "final": errors[-1],
-            "c1_move": c1_move, "vtune_move": vtune_move}
+            "c1_move": c1_move, "vtune_move": vtune_move, "agreement": agreement, "model_final": model[-1]}
 
 
 def main():
@@ -163,13 +206,22 @@ def main():
         "count_errors": sum(r["errors"] for r in results.values()),
         "correction_ok": int(all(r["ok"] for r in results.values())),
         "power_mw": results[POWER_N]["power"] * 1e3,
+        "agreement_pct": max(r["agreement"] for r in results.values()),
     }
     figures |= {f"power_{block}_uw": value * 1e6 for block, value in results[POWER_N]["by_block"].items()}
     for n, r in results.items():
         figures |= {f"imposed_n{n}_deg": r["imposed"], f"final_n{n}_deg": r["final"],
-                    f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3}
+                    f"c1_move_n{n}_mv": r["c1_move"] * 1e3, f"vtune_move_n{n}_mv": r["vtune_move"] * 1e3,
+                    f"agreement_n{n}_pct": r["agreement"], f"model_final_n{n}_deg": r["model_final"]}
     common.report(figures)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cycles: CPU {own.ru_utime + own.ru_stime:.0f} s in the bench, {spent.ru_utime + spent.ru_stime:.0f} s "
+          "in ngspice", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    common.guarded(main, "cycles")
+    try:
+        common.guarded(main, "cycles")
+    except (model_bench.BenchError, ModelError, pump_dc.RunError) as error:
+        sys.exit(f"cycles: {error}")

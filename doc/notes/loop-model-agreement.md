@@ -45,6 +45,57 @@ the release at 21.3 degrees and a largest gap of 1.85 degrees. At the end of the
 
 The pump's slow start cost the loop about two cycles of correction after every enable, and the model did
 not know of it. The pump's enable has since been changed to leave the bias running while CP_EN is low (see
-the note on the pump's enable). The loop bench still starts the model 24 ns after the release, so the
-first cycles of the step are still left out of the comparison; the bench has not yet been run with an
-earlier start.
+the note on the pump's enable). The model still started 24 ns after the release until the change below.
+
+## Model from the release
+
+Starting the model 24 ns after the release left most of the comparison to the tail, when two thirds of the
+step was already corrected, so the figure could not tell a wrong pump or oscillator gain from a right one.
+With the event-driven model standing in for the transistors in the bench's own comparison code
+(tests/test_loop_bench.py), a model with half the pump current or half the oscillator gain, started from the
+release, is 32.4 % of the step away, and one with twice the pump current 36.9 %. The same loop with 0.3 ns
+of divider delay, which the model leaves out, is 0.96 % away.
+
+The loop bench now places the step on an R rise. Its open run (12 ns, pump disabled) gives V's phase and
+period and R's delay behind its source, and the closed run puts the reference so that V's last rise is
+90 + 30 degrees ahead of the first R rise at or after 12 ns. CP_EN rises at that R rise. The model starts
+there with:
+
+- the filter's three nodes where the transistors hold them at that instant, 0.3 mV under the bench's .ic
+  at tt after 14.7 ns with the pump disabled,
+- V's phase as the transistors have it at that R rise,
+- the band's tuning curve moved to the deck's own frequency, taken from V's period in the open run
+  (-2.4 MHz at tt, band 7),
+- the pump's DC currents at CP_CODE = 16 and the filter's netlist values at the corner.
+
+Both trajectories are then compared at every R rise from the release to the end of the run, as a share of
+the imposed error. The cycles bench makes the same comparison over its ten cycles at each N.
+
+The first runs with this start showed the transistor pump doing almost nothing for three cycles after the
+release (see the note on the pump's bias in the whole-loop benches). With the bias and pump on their own
+supply from t = 0 the two agree:
+
+| Run | Corner | N | Band | Imposed (deg) | Agreement (% of the imposed error) |
+|---|---|---|---|---|---|
+| loop, 90 cycles | tt | 16 | 7 | 29.91 | 3.33 |
+| cycles, 10 cycles | tt | 20 | 11 | 20.34 | 0.62 |
+| | tt | 15 | 6 | -19.62 | 4.19 |
+| | tt | 12 | 2 | 20.09 | 2.38 |
+| | ss | 20 | 15 | 20.12 | 1.21 |
+| | ss | 15 | 9 | -19.93 | 4.15 |
+| | ss | 12 | 5 | 20.28 | 1.09 |
+| | ff | 20 | 8 | 20.53 | 2.50 |
+| | ff | 15 | 3 | -20.10 | 2.99 |
+| | ff | 12 | 0 | 20.16 | 13.94 |
+
+Each figure compares a transistor run (schematic) with the model started from it. The loop run is the loop
+bench at tt on commit 0c6b4e1 (3.329 % on commit 1cd6405 with the default solver), and the cycles runs are
+the cycles bench at tt, ss and ff on commit af78f71. The loop locked (drift 0.034 degree a cycle, settled
+40 ns after the release), with the transistors settling at -1.40 degrees and the model at -0.54 degrees.
+Its largest gap is in the tail, where the transistors creep back about one degree behind the model.
+
+At ff, N = 12 (band 0, every band unit engaged) the transistors pull in faster than the model from the
+second cycle on, and the gap grows by about 0.3 degree a cycle, to 2.8 degrees at the tenth. That is the
+slow second tuning input of the engaged units' X nodes, which the design review measured at ff (finding
+W13), seen as a frequency ramp. It stays inside the 20 % row over ten cycles, but the same loop run for
+360 ns was 44.6 % away in the review's run, so the row does not show that the fault is mended.
