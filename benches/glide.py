@@ -19,6 +19,11 @@ FAST_STOP = 1e-6
 RUNS = 3
 # a drive has finished when its node has come within this of the level it then holds
 DONE_V = 2e-3
+# An engaged unit's node is moved this far off VSS and timed back, since a node that is held only weakly
+# is a slow second tuning input while the loop is locked
+HOLD_STEP = 5e-3
+HOLD_STOP = 100e-9
+HOLD_RUNS = 6
 
 
 def temperatures(own):
@@ -94,6 +99,36 @@ def finished(time, node):
     return bool(np.all(np.abs(node[time >= 0.9 * time[-1]] - node[-1]) < DONE_V))
 
 
+def time_constant(time, node):
+    """Time for a node's displacement from its final level to fall to 1/e of where it started."""
+    time, node = np.asarray(time, dtype=float), np.asarray(node, dtype=float)
+    if time.shape != node.shape or time.size < 10 or not np.all(np.isfinite(node)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the hold waveform is garbled")
+    offset = np.abs(node - node[-1])
+    if offset[0] < 1e-6:
+        raise measure.MeasureError("the node starts where it ends")
+    below = np.nonzero(offset <= offset[0] / np.e)[0]
+    if below.size == 0 or below[0] == 0 or time[below[0]] > 0.5 * time[-1]:
+        raise measure.MeasureError("the node has not settled in the first half of the run")
+    k = below[0]
+    return float(np.interp(offset[0] / np.e, [offset[k], offset[k - 1]], [time[k], time[k - 1]]))
+
+
+def hold_time(temp):
+    """Time constant of unit UNIT's node, in band UNIT and held, after a step of HOLD_STEP off VSS."""
+    stop = HOLD_STOP
+    node = f"v(xring.x{UNIT})"
+    for _ in range(HOLD_RUNS):
+        waves = run(f"glide_hold_t{temp:g}", drive_deck(UNIT, HOLD_STEP, temp), [node], stop, step=stop / DRIVE_POINTS)
+        try:
+            return time_constant(waves["time"], waves[node])
+        except measure.MeasureError as error:
+            if "not settled" not in str(error):
+                raise
+        stop *= 2
+    raise measure.MeasureError(f"unit {UNIT}'s node has not settled after {stop / 2 * 1e9:g} ns")
+
+
 def shares(node, vx, frequencies):
     """Share of the frequency step done at each node voltage, from its start to its final level."""
     vx, frequencies = np.asarray(vx, dtype=float), np.asarray(frequencies, dtype=float)
@@ -161,6 +196,7 @@ def main():
         shape = glide_shape(temp)
         if temp == own:
             fast = fast_step(own, *shape["unit"])
+            hold = hold_time(own)
         for direction in ("up", "down"):
             span, start = glide_time(*shape[direction])
             glides.append(span)
@@ -174,6 +210,7 @@ def main():
     print(f"hold_low_mv = {max(lows) * 1e3:.3f}")
     print(f"hold_high_mv = {max(highs) * 1e3:.3f}")
     print(f"fast_ns = {fast * 1e9:.3f}")
+    print(f"hold_ns = {hold * 1e9:.3f}")
 
 
 if __name__ == "__main__":

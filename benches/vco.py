@@ -34,14 +34,15 @@ def thermometer(band):
 
 
 def bank_levels(band, vdd_level, ring="xvco.xring", skip=()):
-    """.ic of every band unit's varactor node, as a band code held for a while leaves it.
+    """.ic of every band unit's varactor node and its slice's HOLD, as a band code held for a while leaves them.
 
-    A unit's node slews over microseconds, so a transient that starts from a supply ramp must be told
-    where the band code has already put it. ring is the ring instance's hierarchical name, and units in
-    skip are left out.
+    A unit's node slews over microseconds and HOLD charges after it, so a transient that starts from a
+    supply ramp must be told where the band code has already put them. HOLD is high in a unit that is in.
+    ring is the ring instance's hierarchical name, and units in skip are left out.
     """
-    return ".ic " + " ".join(f"v({ring}.x{k})={vdd_level if high else 0:g}"
-                             for k, high in enumerate(thermometer(band)) if k not in skip)
+    units = [(k, high) for k, high in enumerate(thermometer(band)) if k not in skip]
+    return ".ic " + " ".join([f"v({ring}.x{k})={vdd_level if high else 0:g}" for k, high in units] +
+                             [f"v({ring}.xband{k}.hold)={0 if high else vdd_level:g}" for k, high in units])
 
 
 def vdd():

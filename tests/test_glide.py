@@ -99,3 +99,48 @@ def test_bank_levels_follow_the_thermometer_code():
     assert text.startswith(".ic ")
     assert "v(xvco.xring.x2)=0.7" in text and "v(xvco.xring.x3)=0 " in text
     assert "x7" not in vco.bank_levels(3, 0.7, ring="xring", skip=(7,))
+
+
+def test_bank_levels_hold_only_the_units_that_are_in():
+    text = vco.bank_levels(3, 0.7)
+    assert "v(xvco.xring.xband2.hold)=0 " in text and "v(xvco.xring.xband3.hold)=0.7" in text
+    assert text.count(".hold)=") == 15
+    assert "xband7" not in vco.bank_levels(3, 0.7, ring="xring", skip=(7,))
+
+
+def decay(tau, start=5e-3, stop=100e-9, points=2001):
+    time = np.linspace(0.0, stop, points)
+    return time, start * np.exp(-time / tau)
+
+
+def test_known_hold_time_constant():
+    assert glide.time_constant(*decay(5e-9)) == pytest.approx(5e-9, rel=1e-2)
+    # a node held from below settles the same way
+    time, node = decay(8e-9)
+    assert glide.time_constant(time, -node) == pytest.approx(8e-9, rel=1e-2)
+
+
+def test_hold_time_constant_is_measured_from_the_final_level():
+    time, node = decay(5e-9)
+    assert glide.time_constant(time, node + 0.3) == pytest.approx(5e-9, rel=1e-2)
+
+
+def test_a_slower_hold_gives_a_longer_time_constant_in_either_order():
+    assert glide.time_constant(*decay(10e-9)) == pytest.approx(2 * glide.time_constant(*decay(5e-9)), rel=2e-2)
+
+
+def test_a_node_that_has_not_settled_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        glide.time_constant(*decay(600e-9))
+
+
+def test_garbled_hold_waveforms_fail():
+    time, node = decay(5e-9)
+    with pytest.raises(MeasureError, match="garbled"):
+        glide.time_constant(time[:-1], node)
+    bad = node.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasureError, match="garbled"):
+        glide.time_constant(time, bad)
+    with pytest.raises(MeasureError, match="starts where it ends"):
+        glide.time_constant(time, np.zeros_like(time))

@@ -17,3 +17,8 @@ doubled wire loads").
 div_out.spice was written again when the P0 path (T driver, cb NAND, c inverter and the P0 mux) went to 2
 fins, the NOR that makes VPRE to 2 and 2 fins, and MNVFH was added to hold VF low at even N (see the note
 "Divider at doubled wire loads").
+
+band_slice.spice was written again when the slice got its hold (MHOLD, MSENSE, MHOLDLIM and CHOLD) and MDRVN
+went from 2 to 4 fins, because an engaged unit's node was held only by the limiter and moved the frequency
+in lock (see the note "Band unit nodes as a slow tuning input"). The band_slice part of ring.spice was
+replaced by the same text, and the ring's own devices there are unchanged.
