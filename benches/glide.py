@@ -17,6 +17,9 @@ DRIVE_POINTS = 2000
 DRIVE_STOP = 12e-6
 FAST_STOP = 1e-6
 RUNS = 3
+# A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
+# three times from DRIVE_STOP
+DRIVE_RUNS = 4
 # a drive has finished when its node has come within this of the level it then holds
 DONE_V = 2e-3
 # An engaged unit's node is moved this far off VSS and timed back, since a node that is held only weakly
@@ -79,7 +82,7 @@ def drive_deck(band, start, temp, fast=False):
 def drive(band, start, temp, fast=False):
     """Unit UNIT's node against time after the band code changes to band, from start (V)."""
     stop = FAST_STOP if fast else DRIVE_STOP
-    for _ in range(RUNS):
+    for _ in range(DRIVE_RUNS):
         name = f"glide_drive_b{band:02d}_t{temp:g}" + ("_fast" if fast else "")
         waves = run(name, drive_deck(band, start, temp, fast), [f"v(xring.x{UNIT})"], stop,
                     step=stop / DRIVE_POINTS)
