@@ -48,7 +48,7 @@ def unit_frequencies(temp, level):
     node = f"xvco.xring.x{UNIT}"
     guess = (3.0e9, 6.0e9)
     for _ in range(RUNS):
-        step, hold, stop = vco.timing(*guess, len(values))
+        step, hold, stop = vco.timing(*guess, len(values), vco.BAND_CYCLES)
         text = vco.deck(UNIT, monitor.middle(level), temp)
         text = text.replace(f" v({node})=0", "")
         text += f"\nVX {node} 0 {vco.staircase(values, vco.START, hold)}"
@@ -56,7 +56,7 @@ def unit_frequencies(temp, level):
         windows = [(vco.START + i * hold + vco.SETTLE, vco.START + (i + 1) * hold) for i in range(len(values))]
         seen = vco.rough_frequencies(waves["time"], waves["v(CK0)"], windows)
         if min(seen) >= guess[0] * 0.98 and max(seen) <= guess[1] * 1.02:
-            found = vco.level_figures(waves["time"], waves["v(CK0)"], windows)
+            found = vco.level_figures(waves["time"], waves["v(CK0)"], windows, vco.BAND_CYCLES)
             return np.array(values), np.array([f for f, _ in found])
         guess = (min(guess[0], 0.9 * min(seen)), max(guess[1], 1.1 * max(seen)))
     raise measure.MeasureError(f"unit {UNIT} at {temp:g} C: the step and hold did not fit after {RUNS} runs")

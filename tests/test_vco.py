@@ -172,6 +172,31 @@ def test_a_short_guess_is_run_again(monkeypatch):
     assert fake.steps[1] < fake.steps[0]
 
 
+def test_fewer_cycles_a_level_give_a_shorter_run_with_the_same_frequencies(monkeypatch):
+    stops = {}
+    for cycles in (vco.CYCLES, vco.BAND_CYCLES):
+        fake = FakeRun([3.0e9, 3.6e9])
+
+        def recorded(name, body, signals, stop, step=None, fake=fake, cycles=cycles):
+            stops[cycles] = stop
+            return fake(name, body, signals, stop, step)
+
+        monkeypatch.setattr(vco, "run", recorded)
+        monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+        found = vco.tuning_run(4, [0.25, 0.45], (2.9e9, 3.7e9), cycles=cycles)
+        # the fake clock is sampled at the run's own step, about 11 ps, so a few periods read to 0.5 %
+        assert [f for f, _ in found] == pytest.approx([3.0e9, 3.6e9], rel=5e-3)
+    # two levels of SETTLE and cycles + 1 periods at 2.9 GHz
+    assert stops[vco.CYCLES] - stops[vco.BAND_CYCLES] == pytest.approx(2 * (vco.CYCLES - vco.BAND_CYCLES) / 2.9e9)
+
+
+def test_a_level_short_of_its_cycles_fails():
+    time, clock = chirp([4.0e9], 1.2e-9, 0.0)
+    with pytest.raises(MeasureError, match="rising edges"):
+        vco.level_figures(time, clock, [(0.0, 1.2e-9)], least=vco.CYCLES)
+    assert vco.level_figures(time, clock, [(0.0, 1.2e-9)], least=3)[0][0] == pytest.approx(4.0e9, rel=2e-3)
+
+
 def test_a_guess_that_never_fits_fails(monkeypatch):
     class Runaway(FakeRun):
         def __call__(self, *args, **kwargs):
@@ -296,7 +321,7 @@ def test_pushing_point_runs_both_supplies_at_the_middle(monkeypatch):
     lows, highs = edge_bank(middles)
     runs = []
 
-    def fake_tuning_run(band, values, guess, temp=None, name=None, supply=0.0):
+    def fake_tuning_run(band, values, guess, temp=None, name=None, supply=0.0, cycles=vco.CYCLES):
         runs.append((band, tuple(values), supply, name))
         return [(f, 0.5) for f in plane(values, 8.0e9, 4.0e9, f0=middles[band])[supply > 0]]
 
