@@ -63,9 +63,9 @@ T {1/32 of the NB diode, long L for tens of nA} 380 160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 540 30 0 0 {name=CRAMP value=\{0.8p*cfac\}}
 T {ramp: about 2 us over 0.25 V at ff} 560 40 0 0 0.2 0.2 {}
 T {Operating point at tt, ring stopped (VRING 0 V), band 9} -180 300 0 0 0.2 0.2 {}
-T {X 0.698 V with BAND high (unit out), 0.04 mV with BAND low (unit in)} -180 322 0 0 0.2 0.2 {}
+T {X 0.690 V with BAND high (unit out), 0.00 mV with BAND low (unit in), HOLD 0.694 V when in} -180 322 0 0 0.2 0.2 {}
 T {NB 0.306 V, PB 0.395 V} -180 344 0 0 0.2 0.2 {}
-T {I(MLIMP) 39 nA, I(MLIMN) 36 nA with X held at 0.35 V} -180 366 0 0 0.2 0.2 {}
+T {I(MLIMP) 35 nA, I(MLIMN) 41 nA with X held at 0.35 V, X to VSS 2.9 kOhm when in} -180 366 0 0 0.2 0.2 {}
 T {Hold once X is down} 660 -300 0 0 0.4 0.4 {}
 N 1020 -180 1020 -240 {lab=VDD}
 N 1020 -120 1020 0 {lab=HOLD}

@@ -123,9 +123,10 @@ def test_level_frequencies_fail_without_edges_or_swing():
 # Bank
 
 def band_of(deck):
-    """The band a deck sets, read from its .ic of the unit nodes, after checking its BAND_T sources agree."""
+    """The band a deck sets, read from its .ic of the unit nodes (not their slices' HOLD), after checking its
+    BAND_T sources agree."""
     ic = next(line for line in deck.split("\n") if line.startswith(".ic") and "xring.x" in line)
-    units = [float(word.split("=")[1]) > 0.35 for word in ic.split()[1:]]
+    units = [float(word.split("=")[1]) > 0.35 for word in ic.split()[1:] if ".hold)=" not in word]
     sources = [line.split()[3] == "{vdd}" for line in deck.split("\n") if line.startswith("VBAND")]
     assert len(units) == 15 and units == sources
     assert "VFAST BAND_FAST 0 0" in deck

@@ -27,6 +27,9 @@ copies it into the 32-fin PB diode, and each limiter is 1/32 of its diode. Every
 so no unit shares charge with another. BAND_FAST opens both diodes (MNBCUT, MPBCUT) and pulls NB to VDD and
 PB to VSS, which turns every limiter fully on for the band search.
 
+Once a unit's node is down, a hold in its slice ties it to VSS through a few kOhm, because the limiter alone
+left the node as a slow second tuning input in lock. The note on band_slice describes the hold.
+
 ## Ports
 
 | Port | Direction | Use |
@@ -59,6 +62,7 @@ The port order above is the order of the subcircuit line, which spice/vco.spice 
 | MREF | 1 fin, l 1u | reference current with its gate on a rail |
 | MLIMP, MLIMN (slice) | 1 fin, l 400n | 1/32 of the diodes, tens of nA into 0.8 pF |
 | CRAMP (slice) | 0.8 pF | ramp of about 2 us over 0.25 V at ff |
+| MHOLD, MSENSE, MHOLDLIM, CHOLD (slice) | see band_slice | hold of a unit that is in |
 
 ## Operating point at tt
 
@@ -116,8 +120,9 @@ rail and CRAMP follows cfac. With BAND_FAST high a band step takes about 45 ns a
 - A three-stage ring can sit at its balance point. The benches ramp VDD from 0 V and hold P1 at 0.3 V for
   the operating point, and add `.option rshunt=1e9` so that cold unit nodes do not leave the matrix
   singular.
-- A unit node moves over microseconds, so every transient that starts from a supply ramp sets the X nodes
-  with `.ic` where the band code holds them (`benches.vco.bank_levels`). The noise bench solves a deck with
+- A unit node moves over microseconds and its slice's HOLD charges after it, so every transient that starts
+  from a supply ramp sets the X and HOLD nodes with `.ic` where the band code holds them
+  (`benches.vco.bank_levels`). The noise bench solves a deck with
   the X nodes held first and uses that solution as a `.nodeset`.
 - The benches probe X0 to X14 and P0 to P2 by name, and the noise bench names MRINGN2 and MUNIT4_0, so
   these names must stay.
