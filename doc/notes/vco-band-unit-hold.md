@@ -2,7 +2,7 @@
 
 A band unit that is in has its node X at VSS, and the unit's three capacitors then load the ring in
 proportion to how far each phase rises above X. The slice held that node only through its limiter
-(MLIMN, 1 fin at 400 nm with its gate on NB), which near VSS sits in deep triode at about 1 MOhm at tt.
+(MLIMN, 1 fin at 400 nm with its gate on NB), which near VSS sits in deep triode at nearly 1 MOhm at tt.
 With CRAMP that is a time constant of about 0.6 us, so X starts from wherever the supply ramp or a glide
 left it and drifts toward a level set by the ring's own pull on the node, while every mV on the engaged
 units' nodes moves the frequency by several MHz. The loop sees that as a frequency ramp at constant
@@ -32,12 +32,12 @@ its capacitors barely turn on with X near VDD.
 
 The other figures carried the same error. The vco bench's range runs last a few nanoseconds from the
 supply ramp, when every engaged node still sat some mV above VSS, so band 0 read fast (fmin 2.7138 GHz at
-ff against 2.6771 GHz with the nodes held). At 125 C the limiter left the nodes 3.2 to 3.5 mV above VSS
+ff before and 2.6776 GHz with the hold, in the results below). At 125 C the limiter left the nodes 3.2 to 3.5 mV above VSS
 for good, from leakage.
 
 ## Where the hold may engage
 
-The glide bench's f(X) for unit 7 at tt (27 C) is, in GHz:
+The glide bench's f(X) for unit 7 at tt (27 C, commit 26f4aed) is, in GHz:
 
 | X (V) | 0 | 0.04 | 0.08 | 0.12 | 0.16 | 0.20 | 0.24 | 0.28 | 0.32 | 0.36 | 0.42 | 0.70 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
