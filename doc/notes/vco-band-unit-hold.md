@@ -114,6 +114,22 @@ which widens range_low's margin, and the gain of band 0 at the window's lower ed
 3.05 GHz/V at ff. The model and loop benches take their tuning curves from runs as short as these, so
 their figures will move by the same order.
 
+## Whole loop at tt, N = 12
+
+The loop bench's deck was run with N = 12 in a scratch copy (band 2, the 30 degree step, schematic,
+netlists of commit 46d22fa), once as drawn and once with every X held at its rail by an ideal source as a
+what-if. The model is the loop bench's own, started as the bench starts it.
+
+| X | Transistors, peak | Model, peak | At 351 ns, transistors and model | Agreement | CPU |
+|---|---|---|---|---|---|
+| with the hold | -7.13 deg | -4.08 deg | -0.68, -0.58 deg | 11.77 % | 1801 s |
+| held (what-if) | -6.49 deg | -4.18 deg | -0.65, -0.60 deg | 9.55 % | 1682 s |
+
+Both runs still drift by about 0.07 degrees a cycle at the end, above the bench's 0.05 limit, so neither
+shows lock by the bench's rule. With the hold the loop is within about 2 points of the what-if. The
+remaining gap of about 10 % to the model is there with ideal nodes too, so it comes from another part of
+the loop, not from the bank. N = 12 was not run at ff or ss.
+
 ## Cost and open points
 
 The hold adds three transistors to each of the 15 slices, 45 in all, about a quarter more devices in the
