@@ -17,8 +17,16 @@ DRIVE_POINTS = 2000
 DRIVE_STOP = 12e-6
 FAST_STOP = 1e-6
 RUNS = 3
+# A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
+# three times from DRIVE_STOP
+DRIVE_RUNS = 4
 # a drive has finished when its node has come within this of the level it then holds
 DONE_V = 2e-3
+# An engaged unit's node is moved this far off VSS and timed back, since a node that is held only weakly
+# is a slow second tuning input while the loop is locked
+HOLD_STEP = 5e-3
+HOLD_STOP = 100e-9
+HOLD_RUNS = 6
 
 
 def temperatures(own):
@@ -40,7 +48,7 @@ def unit_frequencies(temp, level):
     node = f"xvco.xring.x{UNIT}"
     guess = (3.0e9, 6.0e9)
     for _ in range(RUNS):
-        step, hold, stop = vco.timing(*guess, len(values))
+        step, hold, stop = vco.timing(*guess, len(values), vco.BAND_CYCLES)
         text = vco.deck(UNIT, monitor.middle(level), temp)
         text = text.replace(f" v({node})=0", "")
         text += f"\nVX {node} 0 {vco.staircase(values, vco.START, hold)}"
@@ -48,7 +56,7 @@ def unit_frequencies(temp, level):
         windows = [(vco.START + i * hold + vco.SETTLE, vco.START + (i + 1) * hold) for i in range(len(values))]
         seen = vco.rough_frequencies(waves["time"], waves["v(CK0)"], windows)
         if min(seen) >= guess[0] * 0.98 and max(seen) <= guess[1] * 1.02:
-            found = vco.level_figures(waves["time"], waves["v(CK0)"], windows)
+            found = vco.level_figures(waves["time"], waves["v(CK0)"], windows, vco.BAND_CYCLES)
             return np.array(values), np.array([f for f, _ in found])
         guess = (min(guess[0], 0.9 * min(seen)), max(guess[1], 1.1 * max(seen)))
     raise measure.MeasureError(f"unit {UNIT} at {temp:g} C: the step and hold did not fit after {RUNS} runs")
@@ -74,7 +82,7 @@ def drive_deck(band, start, temp, fast=False):
 def drive(band, start, temp, fast=False):
     """Unit UNIT's node against time after the band code changes to band, from start (V)."""
     stop = FAST_STOP if fast else DRIVE_STOP
-    for _ in range(RUNS):
+    for _ in range(DRIVE_RUNS):
         name = f"glide_drive_b{band:02d}_t{temp:g}" + ("_fast" if fast else "")
         waves = run(name, drive_deck(band, start, temp, fast), [f"v(xring.x{UNIT})"], stop,
                     step=stop / DRIVE_POINTS)
@@ -92,6 +100,36 @@ def finished(time, node):
     if time.shape != node.shape or time.size < 10 or not np.all(np.isfinite(node)):
         raise measure.MeasureError("the drive waveform is garbled")
     return bool(np.all(np.abs(node[time >= 0.9 * time[-1]] - node[-1]) < DONE_V))
+
+
+def time_constant(time, node):
+    """Time for a node's displacement from its final level to fall to 1/e of where it started."""
+    time, node = np.asarray(time, dtype=float), np.asarray(node, dtype=float)
+    if time.shape != node.shape or time.size < 10 or not np.all(np.isfinite(node)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("the hold waveform is garbled")
+    offset = np.abs(node - node[-1])
+    if offset[0] < 1e-6:
+        raise measure.MeasureError("the node starts where it ends")
+    below = np.nonzero(offset <= offset[0] / np.e)[0]
+    if below.size == 0 or below[0] == 0 or time[below[0]] > 0.5 * time[-1]:
+        raise measure.MeasureError("the node has not settled in the first half of the run")
+    k = below[0]
+    return float(np.interp(offset[0] / np.e, [offset[k], offset[k - 1]], [time[k], time[k - 1]]))
+
+
+def hold_time(temp):
+    """Time constant of unit UNIT's node, in band UNIT and held, after a step of HOLD_STEP off VSS."""
+    stop = HOLD_STOP
+    node = f"v(xring.x{UNIT})"
+    for _ in range(HOLD_RUNS):
+        waves = run(f"glide_hold_t{temp:g}", drive_deck(UNIT, HOLD_STEP, temp), [node], stop, step=stop / DRIVE_POINTS)
+        try:
+            return time_constant(waves["time"], waves[node])
+        except measure.MeasureError as error:
+            if "not settled" not in str(error):
+                raise
+        stop *= 2
+    raise measure.MeasureError(f"unit {UNIT}'s node has not settled after {stop / 2 * 1e9:g} ns")
 
 
 def shares(node, vx, frequencies):
@@ -161,6 +199,7 @@ def main():
         shape = glide_shape(temp)
         if temp == own:
             fast = fast_step(own, *shape["unit"])
+            hold = hold_time(own)
         for direction in ("up", "down"):
             span, start = glide_time(*shape[direction])
             glides.append(span)
@@ -174,6 +213,7 @@ def main():
     print(f"hold_low_mv = {max(lows) * 1e3:.3f}")
     print(f"hold_high_mv = {max(highs) * 1e3:.3f}")
     print(f"fast_ns = {fast * 1e9:.3f}")
+    print(f"hold_ns = {hold * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -23,3 +23,8 @@ bias_cgm.spice was written again when the cell gained its third output, IB_WIN, 
 
 lock_window.spice is the cell as first drawn. It came after the redraw, so it has no earlier netlist, and
 its file here was written from its schematic when it was added (see the note "Lock window").
+
+band_slice.spice was written again when the slice got its hold (MHOLD, MSENSE, MHOLDLIM and CHOLD) and MDRVN
+went from 2 to 4 fins, because an engaged unit's node was held only by the limiter and moved the frequency
+in lock (see the note "Band unit nodes as a slow tuning input"). The band_slice part of ring.spice was
+replaced by the same text, and the ring's own devices there are unchanged.
