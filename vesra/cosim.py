@@ -1,12 +1,34 @@
-"""The controller's outputs as ngspice's d_cosim drove them, read back from the run's VCD file."""
+"""The controller in ngspice's d_cosim under Icarus: its build, its deck lines, and its outputs read back."""
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from vesra import spice
 from vesra.measure import MeasureError
 
+RTL = ["vesra_sync.sv", "vesra_reset_sync.sv", "vesra_lock_catch.sv", "vesra_fb_domain.sv", "vesra_ctrl.sv",
+       "vesra_ctrl_cosim.sv", "vesra_ctrl_ivlng.sv"]
+TOP = "vesra_ctrl_ivlng"
+
+# in_bits of vesra_ctrl_cosim: (lowest bit, width)
+IN_WIDTH = 20
+INPUTS = {
+    "REF": (0, 1),
+    "RST_N": (1, 1),
+    "FB_MON": (2, 1),
+    "LOCK": (3, 1),
+    "VT_HI": (4, 1),
+    "VT_LO": (5, 1),
+    "reg_we": (6, 1),
+    "reg_addr": (7, 3),
+    "reg_wdata": (10, 8),
+    "WIN_HI": (18, 1),
+    "WIN_LO": (19, 1),
+}
 OUT_WIDTH = 39
 # out_bits of vesra_ctrl_cosim: (lowest bit, width)
 FIELDS = {
@@ -30,6 +52,159 @@ class CosimError(MeasureError):
 
 def out_node(bit):
     return f"out_{bit}"
+
+
+def in_node(bit):
+    return f"in_{bit}"
+
+
+def in_bits(name):
+    """in_bits indices of an input, lowest first."""
+    low, width = INPUTS[name]
+    return list(range(low, low + width))
+
+
+def out_bits(name):
+    """out_bits indices of an output, lowest first."""
+    low, width = FIELDS[name]
+    return list(range(low, low + width))
+
+
+def ivlng_folder():
+    """ngspice's own library folder, which holds the Icarus shim (ivlng.so, ivlng.vpi) and libvvp."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise spice.SpiceError("ngspice is not on PATH")
+    folder = Path(found).resolve().parent.parent / "lib" / "ngspice"
+    for name in ("ivlng.so", "ivlng.vpi", "libvvp.so"):
+        if not (folder / name).is_file():
+            raise spice.SpiceError(f"{folder / name} is missing, so d_cosim cannot run Icarus")
+    return folder
+
+
+def build_controller(folder, parameters):
+    """Compile the controller with the given top-level parameters into folder/controller.vvp."""
+    if shutil.which("iverilog") is None:
+        raise spice.SpiceError("iverilog is not on PATH")
+    rtl = spice.ROOT / "rtl"
+    sources = [rtl / name for name in RTL]
+    for source in sources:
+        if not source.is_file():
+            raise spice.SpiceError(f"{source} is missing")
+
+    # Icarus takes 1 s as its unit without a timescale, and the shim advances in whole units
+    commands = Path(folder) / "controller.f"
+    commands.write_text("+timescale+1ps/1ps\n")
+    output = Path(folder) / "controller.vvp"
+    output.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-c", str(commands), "-s", TOP, "-o", str(output),
+               *[f"-P{TOP}.{key}={value}" for key, value in parameters.items()], *map(str, sources)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / "controller_build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not output.is_file():
+        raise spice.SpiceError(f"iverilog failed on the controller (exit code {done.returncode}): "
+                               f"{(done.stderr or done.stdout).strip()[:200]}")
+    return output
+
+
+def controller_instance(vvp, library, delay):
+    """The d_cosim instance, in_bits and out_bits each as one vector from the highest bit down."""
+    inputs = " ".join(in_node(bit) for bit in range(IN_WIDTH - 1, -1, -1))
+    outputs = " ".join(out_node(bit) for bit in range(OUT_WIDTH - 1, -1, -1))
+    return [
+        f"Actrl [{inputs}] [{outputs}] controller",
+        f'.model controller d_cosim(simulation="{library / "ivlng.so"}" sim_args=["{vvp}"] '
+        f'lib_args=["{library / "libvvp.so"}" "{library / "ivlng"}"] delay={delay})',
+    ]
+
+
+def sensed(nodes, vdd, delay, model="sense"):
+    """adc_bridges from analog nodes to in_bits: {node: in_bits index}."""
+    names = list(nodes)
+    return [
+        f"A{model} [{' '.join(names)}] [{' '.join(in_node(nodes[name]) for name in names)}] {model}",
+        f".model {model} adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay={delay} fall_delay={delay})",
+    ]
+
+
+def ties(levels, model="tie"):
+    """in_bits held at a level: {in_bits index: 0 or 1}. model names the pull-up and pull-down models."""
+    used = sorted(set(levels.values()))
+    return [*[f"A{model}{bit} {in_node(bit)} {model}_{'high' if level else 'low'}"
+              for bit, level in sorted(levels.items())],
+            *([f".model {model}_low d_pulldown"] if 0 in used else []),
+            *([f".model {model}_high d_pullup"] if 1 in used else [])]
+
+
+def register_writes(writes, period, vdd, edge, delay, idle_address):
+    """Bench sources and bridges for the register port, from writes [(REF rise, address, data)].
+
+    Each write is set up on the falling REF edge before its rise and taken away on the one after, as the
+    cocotb drive does; between writes reg_we is low, reg_addr holds idle_address and reg_wdata is 0.
+    Returns the deck lines and the in_bits that they drive.
+    """
+    idle = {"reg_we": 0, "reg_addr": idle_address, "reg_wdata": 0}
+    times = sorted(when for when, _, _ in writes)
+    if any(later - earlier < period * (1 - 1e-9) for earlier, later in zip(times, times[1:])):
+        raise ValueError("two register writes fall in one reference period")
+    steps = []
+    for when, address, data in sorted(writes):
+        # back-to-back writes go from one to the next without the idle values between
+        if steps and abs(steps[-1][0] - (when - period / 2)) < 1e-15:
+            steps.pop()
+        steps.append((when - period / 2, {"reg_we": 1, "reg_addr": address, "reg_wdata": data}))
+        steps.append((when + period / 2, idle))
+
+    lines, sensed_bits, fixed = [], {}, {}
+    for name in ("reg_we", "reg_addr", "reg_wdata"):
+        for i, bit in enumerate(in_bits(name)):
+            level = (idle[name] >> i) & 1
+            points = [(0.0, level)]
+            for when, values in steps:
+                new = (values[name] >> i) & 1
+                if new != points[-1][1]:
+                    points += [(when, points[-1][1]), (when + edge, new)]
+            if len(points) == 1:
+                fixed[bit] = level
+                continue
+            node = f"{name}_{i}"
+            lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")")
+            sensed_bits[node] = bit
+    if sensed_bits:
+        lines += sensed(sensed_bits, vdd, delay, model="write")
+    return lines + ties(fixed, model="port"), sorted([*sensed_bits.values(), *fixed])
+
+
+def driven(nodes, vdd, edge, supply="VDD", model="drive", resistance=None):
+    """Controller outputs onto analog nodes: {out_bits index: node}.
+
+    Each dac_bridge level is scaled by the supply, so a high output follows VDD while it ramps as a flop on
+    VDD would. With PRESET at the full level from 20 ps and the bias still off, the settle run at ss
+    stopped at 0.34 ns with a timestep too small. With resistance (Ohm), each output drives its node
+    through that resistance, as a flop's output stage would.
+    """
+    bits = sorted(nodes)
+    lines = [
+        f"A{model} [{' '.join(out_node(bit) for bit in bits)}] [{' '.join(nodes[bit] + '_D' for bit in bits)}] "
+        f"{model}",
+        f".model {model} dac_bridge(out_low=0 out_high={vdd} t_rise={edge} t_fall={edge})",
+    ]
+    for bit in bits:
+        node = nodes[bit]
+        if resistance is None:
+            lines.append(f"B{node} {node} 0 V=v({node}_D)*v({supply})/{vdd}")
+        else:
+            lines += [f"B{node} {node}_S 0 V=v({node}_D)*v({supply})/{vdd}", f"R{node} {node}_S {node} {resistance:g}"]
+    return lines
+
+
+def check_log(folder, name):
+    """d_cosim reports a failed load or a port count mismatch only as a warning."""
+    log = (Path(folder) / f"{name}.log").read_text()
+    for text in ("d_cosim failed", "mismatched XSPICE/co-simulator", "Icarus shim failed", "no entry function",
+                 "time reversal", "requested output in the past"):
+        if text in log:
+            raise spice.SpiceError(f"{name}: the controller's co-simulation failed ({text})")
 
 
 def read_vcd(path):
