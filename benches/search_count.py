@@ -236,8 +236,9 @@ def main():
     release = edges()[plan["divider"]]
     early = fb_rises[(fb_rises > release) & (fb_rises <= edges()[plan["trials"][0]["window"][0]])]
     if early.size < 2:
-        print(f"search_count: FB_MON rose {early.size} times between the divider's release and the first count, "
-              "so the reset synchroniser takes counted rises", file=sys.stderr)
+        print(f"search_count: FB_MON rose {early.size} times between the divider's release and the first count "
+              "window, fewer than the two that its reset synchroniser takes, so the first count may come out short",
+              file=sys.stderr)
     for k, trial in enumerate(found):
         print(f"search_count: trial {k + 1} band {trial['band']}, CK0 {trial['f'] / 1e9:.4f} GHz over "
               f"{T_COUNT * 1e9:g} ns, count {trial['count']}, expected {trial['expected']:.3f} "

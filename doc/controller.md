@@ -210,22 +210,113 @@ The [[fault]] tests/faults/no_neighbour_check.patch removes the neighbour count,
 
 ### With the transistor blocks
 
-The settle bench runs the RTL inside ngspice through d_cosim and Icarus, around the transistor reference
-buffer, detector, pump, filter, bias and monitor and a behavioural oscillator and divider. The bench compiles
-vesra_ctrl_ivlng, which only splits out_bits into ports of at most 32 bits for ngspice's Icarus shim, into
-its run folder at run time, with RESET_CTRL = enable, band_manual and track_enable, RESET_BAND set to the
-band the bench found and PRESET_CYCLES = 3. REF (the reference pin, ahead of the reference buffer), LOCK,
-VT_HI and VT_LO reach the controller through adc_bridges with 10 ps of delay, and FB_MON is the behavioural
-divider's output divided by 8. reg_addr is tied to 4, so reg_rdata shows STATUS. BIAS_EN, PRESET, CP_EN,
-RSTB and CP_CODE drive the transistor blocks through dac_bridges with 20 ps edges, and d_cosim adds 20 ps
-of clock-to-output delay. Each of those levels is scaled by the supply, so that a high output follows VDD
-while it ramps.
+Two benches run the RTL inside ngspice through d_cosim under Icarus. The settle bench closes the loop around
+the transistor reference buffer, detector, pump, filter, bias and monitor with a behavioural oscillator and
+divider, and the search_count bench runs the band search around the transistor oscillator and divider.
 
-RST_N rises half a period before a reference edge, so that PRESET falls and CP_EN and RSTB rise on the
-first reference edge at or after 28 ns. BIAS_EN comes three periods earlier, which leaves IB_CP about 12 ns
-to come up. The filter starts from the bench's .ic, and PRESET, high from reset to the release, pulls C1 a
-few millivolts towards VMID in that time, so the run continues 600 ns after the release. The outputs are
-read back from the run's VCD file. The bench reports STATUS.locked at the end (ctrl_locked) and when it was
-set (ctrl_locked_ns, from the release), the changes of BAND_T after the release (band_changes) and the
-number of output bits that were ever X or Z (unknown_outputs). settle.locked needs the loop's own lock and
-ctrl_locked, with no band change and no unknown output.
+Both compile vesra_ctrl_ivlng into their run folder with the parameters they need. That wrapper only splits
+out_bits into ports of at most 32 bits for ngspice's Icarus shim, so the deck still sees one input vector
+(in_bits[19:0]) and one output vector (out_bits[38:0]). Inputs reach the controller through adc_bridges with
+10 ps of delay, and d_cosim adds 20 ps of clock-to-output delay. An output that drives an analog node goes
+through a dac_bridge with 20 ps edges, and its level is scaled by the supply, so that a high output follows
+VDD while it ramps. The outputs are read back from the run's VCD file.
+
+#### Settle
+
+The controller is compiled with its register defaults and PRESET_CYCLES = 3, and the bench sets it up
+through the register port as software would. RST_N rises half a period before a reference edge, and reset
+is released on the second edge. BAND is written on the third edge and CTRL on the fourth, with enable,
+band_manual and track_enable set (0b1011). Each write is set up on the falling REF edge before it and taken
+away on the falling edge after it, as the cocotb drive does, and between writes reg_addr holds 4 so that
+reg_rdata shows STATUS. The sequencer leaves IDLE on the fifth edge and closes the loop three edges later,
+on the first reference edge at or after 35 ns. PRESET then falls and CP_EN, RSTB and DIV_RSTB rise, while
+BIAS_EN has been high for three periods, which leaves IB_CP about 12 ns to come up.
+
+| Controller pin | In the settle deck |
+|---|---|
+| REF | the reference pin, ahead of the reference buffer |
+| RST_N, reg_we, reg_addr, reg_wdata | bench sources |
+| LOCK, VT_HI, VT_LO | detector and monitor |
+| FB_MON | behavioural divider |
+| WIN_HI, WIN_LO | tied low, read as inside the lock window |
+| BIAS_EN, PRESET, CP_EN, RSTB, CP_CODE | transistor blocks |
+| DIV_RSTB | behavioural divider |
+
+The behavioural divider is a d_osc at f/N, fitted to the oscillator bench's curve in the band the bench
+found, followed by a transparent latch that DIV_RSTB (out_bits[38]) enables. While DIV_RSTB is low the latch
+holds V, and the d_fdiv behind it that makes FB_MON gets no edges, so V and FB_MON stop at their levels and
+nothing else is reset. This is what RST0 does to div_out's first chain cell. The d_osc runs on, so V takes
+up the oscillator's phase at the release, where the real divider would resume its count. In a manual band
+DIV_RSTB rises on the same edge as RSTB, so V is held until the loop closes. The open run therefore places
+the reference on a probe (VFREE) that is the oscillator's own output before the release and V itself after
+it. The latch holds V high, the oscillator's level at the release for the 30° step, and the bench fails if V
+moves while held or moves first at the release itself.
+
+WIN_HI and WIN_LO are tied in one place (window_lines in benches/settle.py), which the window detector's
+outputs will replace.
+
+The filter starts from the bench's .ic. PRESET, high from reset to the release, pulls C1 a few millivolts
+towards VMID in that time, so the run continues 600 ns after the release. The bench reports STATUS.locked at
+the end (ctrl_locked) and when it was set (ctrl_locked_ns, from the release), the changes of BAND_T after
+the release (band_changes) and the number of output bits that were ever X or Z (unknown_outputs).
+settle.locked needs the loop's own lock and ctrl_locked, with no band change and no unknown output.
+
+A single-bench run at tt (`signoff sim signoff/vesra.toml settle --corner tt`, commit 79d79c5, schematic
+with the behavioural oscillator and divider) met lock_settle. The loop closed on the reference edge at
+35.27 ns in band 7 with VTUNE preset to 0.3422 V. The deck was not run at ss or ff.
+
+| Corner | settle_ns | start_error_deg | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 56.3 | 30.23 | 0.458 | 0.0031 | 272.3 | 0 | 0 | 825 |
+
+#### Band search counts
+
+The search_count bench takes the Xvco, Xdiv and Xout lines of vesra_pll from spice/vesra_pll.spice at run
+time and places them in a subcircuit with vesra_pll's own ports, plus VTUNE and V, which they share with
+the blocks left out. A wiring slip in the top level therefore shows in this bench. VTUNE is held at VMID by a
+bench source, as PRESET holds it during the search, V carries 1 fF in place of the detector's inputs, and
+the bank starts in band 8, the first trial.
+
+The controller is compiled with RESET_CTRL = enable, so the band is left to the search, and with
+RESET_DIV_N = 12, PRESET_CYCLES = 1, SETTLE_CYCLES = 12 and COUNT_CYCLES = 16, which makes the search
+target 2 counts. N = 12 gives the fastest FB_MON and so the most counts for the simulated time. reg_addr is
+tied to 5, so reg_rdata shows COUNT, and LOCK, VT_HI, VT_LO and the window inputs are tied low. The
+controller drives every control port of vesra_pll, each through 1 kOhm. The bench prints these settings.
+
+A count is made of the FB_MON rises that reach the sequencer during the COUNT state. They pass the Gray
+synchroniser first, so they are the rises between the state's first and last reference edges, each taken
+two edges earlier. The bench takes CK0's mean frequency f over that window of T = 64 ns from the same run and
+expects f·T/(8N) counts. It reads each count from COUNT one period after the trial ends. A trial passes when
+the count lies within one count of the expected value, the count's own resolution. count_errors is the
+number of trials that miss, plus one for each of the first two trials that the run does not reach, and the
+row search_count needs 0 at tt, ss and ff.
+
+The FB_MON domain leaves reset on the second FB_MON rise after RST_N, so the first two rises after the
+divider's release are never counted. In the real search they fall in the first SETTLE of 512 ns. With the
+bench's 12 cycles they must come within 36 ns of the release, and the bench prints a line when they do not.
+
+| Corner | Trial | Band | f (GHz) | Count | Expected | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 8 | 4.2581 | 3 | 2.839 | 414 |
+| tt | 2 | 4 | 4.1593 | 3 | 2.773 | |
+| ss | 1 | 8 | 3.4920 | 2 | 2.328 | 302 |
+| ss | 2 | 4 | 3.4893 | 2 | 2.326 | |
+| ff | 1 | 8 | 5.1418 | 4 | 3.428 | 510 |
+| ff | 2 | 4 | 4.3373 | 3 | 2.892 | |
+
+These come from `signoff sim signoff/vesra.toml search_count --corner C` at commit 79d79c5 (schematic, RTL in
+d_cosim), each with count_errors 0, two trials and no unknown output bit. In the second trial the bank has
+hardly left band 8 at ss, since a unit takes up to 196 ns to move there even with BAND_FAST, and the count
+follows whatever CK0 does in its window. The run is 245 ns of the transistor oscillator and divider, which
+takes 5 to 8.5 minutes of CPU a corner (see the note on the search count bench).
+
+The [[fault]] tests/faults/divider_reset_on_rstb.patch ties the divider's reset back to RSTB in
+vesra_pll, so the divider is held through the whole search. Applied to a copy of commit 79d79c5 and run
+with `signoff sim` at each corner, it left FB_MON still, every count read 0, and the search took the second
+trial up to band 12, so the row missed at every corner:
+
+| Corner | Trial 1, band 8 | Trial 2, band 12 | count_errors | CPU (s) |
+|---|---|---|---|---|
+| tt | 0 against 2.839 | 0 against 3.358 | 2 | 408 |
+| ss | 0 against 2.328 | 0 against 2.514 | 2 | 296 |
+| ff | 0 against 3.428 | 0 against 4.434 | 2 | 524 |
