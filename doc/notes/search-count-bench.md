@@ -8,8 +8,8 @@ step, REF from 1 ns, every output driven straight from its supply-scaled source)
 ## CPU
 
 Nearly every time point sits on an edge of the ring, the receivers or the divider's first cell, so the cost
-follows the simulated time. We timed the first 20 ns of the tt deck by hand (schematic netlists, commit
-79d79c5 less the changes below, on a shared machine):
+follows the simulated time. We timed the first 20 ns of the first cut's tt deck by hand (schematic netlists,
+with the options below, on a shared machine):
 
 | Change | CPU (s) | Result |
 |---|---|---|
