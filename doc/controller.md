@@ -348,9 +348,9 @@ BIAS_EN has been high for three periods, which leaves IB_CP about 12 ns to come 
 |---|---|
 | REF | the reference pin, ahead of the reference buffer |
 | RST_N, reg_we, reg_addr, reg_wdata | bench sources |
-| LOCK, VT_HI, VT_LO | detector and monitor |
+| LOCK, VT_HI, VT_LO, WIN_HI, WIN_LO | detector, monitor and lock window |
 | FB_MON | behavioural divider |
-| WIN_HI, WIN_LO | tied low, read as inside the lock window |
+| WIN_HI, WIN_LO | the transistor lock window (lock_window and its own vmon) |
 | BIAS_EN, PRESET, CP_EN, RSTB, CP_CODE | transistor blocks |
 | DIV_RSTB | behavioural divider |
 
@@ -364,8 +364,10 @@ the reference on a probe (VFREE) that is the oscillator's own output before the 
 it. The latch holds V high, the oscillator's level at the release for the 30° step, and the bench fails if V
 moves while held or moves first at the release itself.
 
-WIN_HI and WIN_LO are tied in one place (window_lines in benches/settle.py), which the window detector's
-outputs will replace.
+The deck places the lock window on PD and PDB as the top level does, with a second vmon on its output and
+IB_WIN from bias_cgm, so the controller counts its lock cycles on the transistor window. In reset the
+detector holds PD high, so WIN_HI is high at the release and falls once the window's filter has followed
+the loop in, about eight cycles later at tt.
 
 The filter starts from the bench's .ic. PRESET, high from reset to the release, pulls C1 a few millivolts
 towards VMID in that time, so the run continues 600 ns after the release. The bench reports STATUS.locked at

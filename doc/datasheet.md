@@ -22,8 +22,8 @@ The IP is the analog top level vesra_pll (spice/vesra_pll.spice) and the control
 | reg_addr[2:0], reg_wdata[7:0], reg_we | in | vesra_ctrl | Register writes, clocked by REF |
 | reg_rdata[7:0] | out | vesra_ctrl | Register read, one REF cycle after reg_addr |
 
-Between the two blocks, the controller drives BIAS_EN, PRESET, CP_EN, RSTB, DIV_N[4:0], CP_CODE[4:0],
-BAND_T[14:0] and BAND_FAST, and reads LOCK, VT_HI, VT_LO, WIN_HI, WIN_LO and FB_MON. The controller's description gives
+Between the two blocks, the controller drives BIAS_EN, PRESET, CP_EN, RSTB (the detector's reset), DIV_RSTB
+(the divider's own reset), DIV_N[4:0], CP_CODE[4:0], BAND_T[14:0] and BAND_FAST, and reads LOCK, VT_HI, VT_LO, WIN_HI, WIN_LO and FB_MON. The controller's description gives
 each of them.
 
 ## Registers
