@@ -16,10 +16,11 @@ PERIODS = 4
 MONITOR_N = 12
 WORKERS = 2
 # 100 steps a clock cycle. At 50 (4 ps) V's duty moved by 0.02 to 0.06 % from the 1 ps runs, at 100 by 0.001 %.
-# Some runs stop at 2 ps with a timestep too small at the bench clock's receiver, at random times and
-# corners, so such a run is made again at 1 ps.
+# A run that stops with a timestep too small is made again at 1.25 ps and then at 1 ps. At ff six of the nine
+# 2 ps runs stop at the first clock edge, and 1.25 ps gives V's duty within 0.001 % of 1 ps for 10 to 17 % less
+# CPU.
 LARGEST_STEP = 1.0 / (100 * FREQUENCY)
-SAFE_STEP = 1e-12
+SAFE_STEPS = (1.25e-12, 1e-12)
 
 # Bench clock: a PULSE with real edges through a receiver-like inverter pair, and a detector-like load on V.
 CLOCK = """
@@ -69,7 +70,7 @@ def simulate(n):
     v_periods = SETTLE + (17 if n == MONITOR_N else PERIODS + 2)
     stop = RAMP + (v_periods + 1) * n / FREQUENCY
     signals = ["v(ck)", "v(v)", "v(fb_mon)"]
-    return spice.run_or_retry(f"divider_n{n}", deck(n, stop), signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
+    return spice.run_or_retry(f"divider_n{n}", deck(n, stop), signals, stop, 1e-12, LARGEST_STEP, SAFE_STEPS)
 
 
 def main():

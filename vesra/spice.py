@@ -108,13 +108,15 @@ def read(path, signals):
 
 
 def run_or_retry(name, body, signals, stop, step, largest, safe):
-    """run at the longest step `largest`, and once more at `safe` if that run stops with a timestep too small."""
-    try:
-        return run(name, body, signals, stop, step=step, largest=largest)
-    except SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
-        print(f"{name}: the {largest * 1e12:g} ps run stopped short, run again with {safe * 1e12:g} ps steps",
-              file=sys.stderr)
-        return run(name, body, signals, stop, step=step, largest=safe)
+    """run at the longest step `largest`, and again at each step in `safe` (one step or several, longest
+    first) while a run stops with a timestep too small."""
+    steps = [largest, *(safe if isinstance(safe, (tuple, list)) else [safe])]
+    for tried, following in zip(steps, [*steps[1:], None]):
+        try:
+            return run(name, body, signals, stop, step=step, largest=tried)
+        except SpiceError as error:
+            if following is None or "timestep too small" not in str(error).lower():
+                raise
+            # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
+            print(f"{name}: the {tried * 1e12:g} ps run stopped short, run again with {following * 1e12:g} ps steps",
+                  file=sys.stderr)
