@@ -3,6 +3,7 @@ and divider fitted to the oscillator's own transistor bench at the corner, with 
 in ngspice's d_cosim driving their controls."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -15,9 +16,12 @@ N = 16
 TARGET = N * common.FREF
 STEP_DEG = 30.0
 RELEASE = 35e-9
-# PRESET is high from reset to the release and pulls C1 a few mV towards VMID, so at ss the loop still
-# drifted by 0.06 degrees a cycle 500 ns after the release.
+# PRESET is high from reset to the release and pulls C1 a few mV towards VMID. The tail that leaves follows
+# R1 C1, so where the passives are slow (ss, 1.44 times) the loop still drifted by 0.06 degrees a cycle 500 ns
+# after the release. Elsewhere it settled in 52 ns (tt) and 151 ns (ff), and 350 ns holds that, the 32-cycle
+# drift fit and the controller's lock at about 280 ns.
 AFTER = 600e-9
+AFTER_FAST_PASSIVES = 350e-9
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 # 50 ps gave the 10 ps run's phase errors within 0.02 degrees over the first 40 ns after the release
 LARGEST_STEP = 50e-12
@@ -41,6 +45,12 @@ EDGE = 20e-12
 # controller outputs that drive the transistor blocks, by out_bits index; DIV_RSTB also switches the probe
 DRIVEN = {0: "BIAS_EN", 1: "PRESET", 2: "CP_EN", 3: "RSTB", **{9 + i: f"CP_CODE_{i}" for i in range(5)},
           38: "DIV_RSTB"}
+
+
+def run_length():
+    """Time run after the release: longer where R1 C1 is slower than typical."""
+    rc = float(os.environ["SIGNOFF_RFAC"]) * float(os.environ["SIGNOFF_CFAC"])
+    return AFTER if rc > 1.0 + 1e-9 else AFTER_FAST_PASSIVES
 
 
 def reset_release(ref_delay):
@@ -179,12 +189,13 @@ def main():
     vvp = cosim.build_controller(folder, {"PRESET_CYCLES": PRESET_CYCLES})
     library = cosim.ivlng_folder()
     digital = [cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)]
-    figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band), RELEASE, AFTER,
+    after = run_length()
+    figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band), RELEASE, after,
                                        STEP_DEG, "v(r)", "v(vfree)", "v(lock)", extra=["v(v)"],
                                        largest=LARGEST_STEP, digital=digital)
     for name in ("settle_open", "settle"):
         cosim.check_log(folder, name)
-    controller, release = controller_figures(folder, band, RELEASE + AFTER)
+    controller, release = controller_figures(folder, band, RELEASE + after)
     check_divider_start(waves["time"], waves["v(v)"], release)
     print(f"settle: controller reset with its register defaults (PRESET_CYCLES {PRESET_CYCLES}), then BAND = {band} "
           f"and CTRL = {CTRL:#06b} (enable, band_manual, track_enable) written through the register port; "

@@ -22,6 +22,8 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
     return tmp_path
 
 
@@ -216,6 +218,17 @@ def released(band=7, lock_at=400e-9, release=36e-9):
     return changes + field_changes(release, "DIV_RSTB", 1)
 
 
+def test_run_length_follows_the_filter(monkeypatch):
+    for rfac, cfac, after in ((1.2, 1.2, settle.AFTER), (1.0, 1.0, settle.AFTER_FAST_PASSIVES),
+                              (0.8, 0.8, settle.AFTER_FAST_PASSIVES), (1.0, 1.2, settle.AFTER)):
+        monkeypatch.setenv("SIGNOFF_RFAC", str(rfac))
+        monkeypatch.setenv("SIGNOFF_CFAC", str(cfac))
+        assert settle.run_length() == after
+    monkeypatch.delenv("SIGNOFF_RFAC")
+    with pytest.raises(KeyError):
+        settle.run_length()
+
+
 def test_controller_figures_from_the_vcd(tmp_path):
     stop = settle.RELEASE + settle.AFTER
     write_vcd(tmp_path / "settle.vcd", released())
@@ -271,7 +284,7 @@ GOOD = {"ctrl_locked": 1, "ctrl_locked_ns": 300.0, "band_changes": 0, "unknown_o
 def test_closed_run_steps(monkeypatch, corner, capsys):
     asked = run_main(monkeypatch, corner, 1, GOOD)
     assert asked["largest"] == pytest.approx(50e-12)
-    assert asked["after"] == pytest.approx(600e-9) and asked["release"] == pytest.approx(settle.RELEASE)
+    assert asked["after"] == pytest.approx(350e-9) and asked["release"] == pytest.approx(settle.RELEASE)
     assert "chgtol=1e-16" in asked["text"] and "d_cosim" in asked["text"]
     assert len(asked["digital"]) == cosim.OUT_WIDTH
     # the transistor blocks take their controls from the controller, not from fixed sources
