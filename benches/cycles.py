@@ -29,8 +29,9 @@ TRIM_FROM = 2e-9
 STEPS_PER_CYCLE = 50
 LONGEST_STEP = 5e-12
 # Some runs at ff stop with a timestep too small at a REF edge, at times that move with any change of the
-# deck; such a run is made again at 2 ps, which went through in every case tried
-SAFE_STEP = 2e-12
+# deck; such a run is made again at 3 ps and then at 2 ps. At ff, N = 15, 3 ps ran through in 359 s of CPU
+# where 3.5 ps stopped at 8.6 ns.
+SAFE_STEP = (3e-12, 2e-12)
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "i(vearly)", "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
