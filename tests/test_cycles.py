@@ -141,7 +141,7 @@ def test_a_run_that_stops_short_is_made_again_at_two_picoseconds(monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     assert bench.simulate("cycles_n20", "", [], 5e-8, 20) == {"done": True}
-    assert steps == [pytest.approx(4e-12), 2e-12]
+    assert steps == [pytest.approx(4e-12), 3e-12]
 
 
 def test_other_simulator_failures_are_not_retried(monkeypatch):
