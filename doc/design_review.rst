@@ -258,3 +258,125 @@ the corners and at the crossings. Each row gives the failing case, the fix and w
      - The README's CPU table, from the logs of one clean-clone CI run. The device behind the stops at 5 ps
        at ff is not found, and settle, divider and cycles take 10 to 17 minutes of CPU a corner, over the
        5 minutes aimed for.
+
+Review of the third landing
+---------------------------
+
+The landed design was read as netlists, RTL, model and benches. The controller was run in Icarus with the
+divider's reset honoured, the divider on transistors with its reset low, the offset bench on further seeds
+at ss, the vco bench at ss with one device moved by 20 mV, and the event-driven model with the model
+bench's own figures. Each row gives the failing case, the fix and what covers it now. W2, W3, W4, W7 and
+W11 are fixes not built yet, and each stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The controller held RSTB low through the whole band search and the divider took the same RSTB, so
+       its first chain cell stayed in reset, FB_MON never ran, every count was 0 and every search ended in
+       cal_fail with the loop open. No bench saw it because every plant ran the divider whatever its reset
+       did.
+     - blocker
+     - The divider has its own reset, DIV_RSTB, low only in IDLE and START and high in REF_WAIT, where the
+       watchdog needs FB_MON. The detector keeps RSTB. The logic bench's plant, the unit tests' plants, the
+       ramp bench's plant and the settle bench's behavioural divider all stop V and FB_MON while DIV_RSTB is
+       low (doc/notes/settle-divider-reset.md).
+     - search_count row (transistor oscillator and divider around the RTL in d_cosim, two trials, counts
+       within one of f T/(8N) at tt, ss and ff); the fifth fault, tests/faults/divider_reset_on_rstb.patch,
+       which reads every count as 0 at every corner; the logic bench's power-up cases from enable on the tt,
+       ss and ff tables with the band_choice and calibration_time rows; the settle bench, which sets its band
+       through the registers; ``tests/test_event_controls.py`` and the divider_reset unit test.
+   * - W2
+     - One 20 mV draw on the V-to-I's output mirror drops fmax at ss to 4.85 GHz and lifts fmin at ff to
+       3.25 GHz.
+     - serious
+     - Not built yet: arrays of unit devices wherever the ring's current is set, and the range judged over
+       seeds.
+     - range_seeds in signoff/pending.
+   * - W3
+     - Icp at code 16 spreads from -36 % to +43 % over seeds at ss, which would take bandwidth_low near 5 MHz.
+     - serious
+     - Not built yet: matched arrays in the constant-gm core, the DAC and the reference mirror, and a row on
+       Icp over seeds.
+     - icp_seeds in signoff/pending.
+   * - W4
+     - The static offset misses 60 ps on seeds 2 to 4 and on half of further seeds.
+     - serious
+     - Not built yet: many more units a side written as m lines, or a servo on the real arrays.
+     - offset_seeds and pump_matching in signoff/pending.
+   * - W5
+     - LOCK is high in all four states of the forward sequence, so STATUS.locked meant only 64 cycles within
+       +-90 deg, and a held 80 deg error kept it set.
+     - serious
+     - A lock window on transistors: PD averaged by two RC sections (lock_window) and compared with 5/14 and
+       9/14 of VDD by a second vmon clocked by R, so WIN_HI and WIN_LO mark a lead outside 64.3 to 115.7 deg
+       at every supply. The controller counts its 64 cycles only inside the window and returns to ACQUIRE
+       after four cycles outside it (doc/notes/lock-window.md).
+     - window_low and window_high rows (lock_window bench, each edge 15 to 45 deg from 90 at tt, ss and ff);
+       logic cases window_60_deg (never locked in 2000 cycles), window_75_deg and window_105_deg (locked
+       within the stated cycles), window_leave_130_deg and window_leave_50_deg (locked cleared in 13
+       cycles); the settle bench, whose controller reads the transistor window.
+   * - W6
+     - model_agreement started the model 24 to 27 ns after the release, so with the event model standing in
+       for the transistors Icp x 0.5 gave an 11.8 % gap and Kvco x 0.5 13.8 %, both inside 20 %.
+     - serious
+     - The model starts at the release from the preset state and the whole response is judged. Both
+       whole-loop benches power the bias and the pump from their operating point, since the pump's bias was
+       still settling at the release (doc/notes/bench-pump-bias-settling.md).
+     - ``tests/test_loop_bench.py``: with the event model as the transistors, Icp x 0.5 and Kvco x 0.5 each
+       give 32.4 %, and the unchanged loop 0 %; model_agreement (loop bench) and cycles_model_agreement.
+   * - W7
+     - A fast +23 mV supply step drops lock, since the V-to-I's floor current follows VDD.
+     - serious
+     - Not built yet: a V-to-I whose current does not follow VDD, and a supply-step row.
+     - supply_step in signoff/pending.
+   * - W8
+     - At ff, from state 1 with R leading V by 12 ps, LOCK crossed mid-rail twice where the order of the
+       edges allows one crossing.
+     - minor
+     - See the note on the detector's lock flag race.
+     - pfd_flow's near-coincident plan.
+   * - W9
+     - BAND_FAST fell about 12 ns after the final band change, while a unit needs 45 to 196 ns even when
+       fast, so the last step glided for microseconds after the loop closed, and the model applied it at once.
+     - minor
+     - The controller holds BAND_FAST for 64 cycles (256 ns) after the band is chosen. The model's band
+       glides at the fast rate while BAND_FAST is high and goes on at the slow rate once it falls.
+     - The logic bench's power-up cases (no glide left when the loop closes) and the pytest case with a
+       3-cycle hold, which is still gliding 168 cycles after the loop closes.
+   * - W10
+     - The linear model left out the detector's update delay (a quarter reference period) and the gate
+       delays, about 3 to 4 deg of phase margin.
+     - minor
+     - The linear model takes the update delay of Tref/4 and the receiver, divider and detector delays, which
+       the model bench measures at each corner (0.09 to 0.16 ns) (doc/notes/model-loop-delay.md).
+     - phase_margin, bandwidth_low and bandwidth_high rows; ``tests/test_linear.py``.
+   * - W11
+     - REF's duty cycle is not specified, though the lock point moves 20 ps for every 1 % of REF duty error.
+     - minor
+     - Not built yet: the offset and spur at 49 and 51 % REF duty, and a stated tolerance.
+     - ref_duty in signoff/pending.
+   * - W12
+     - R8 in this table quoted band_step_error from an earlier run, and loop.py's MODEL_START comment
+       described a pump start-up that no longer exists.
+     - minor
+     - MODEL_START is gone with the model's new start, and R8 quotes the CI run.
+     - This table and benches/loop.py.
+   * - W13
+     - At ff the transistor loop parted from the model, most in the low bands (44.6 % at N = 12, band 0),
+       because an engaged band unit's node X was held only by a current-limited driver and settled over
+       microseconds, a slow second tuning input (16.7 MHz of drift at constant VTUNE in band 0 at tt).
+     - serious
+     - band_slice holds X at its rail once the glide has ended: a sense device lets a slow charge turn on a
+       4-fin hold beside the limiter, which puts the node's time constant at 1.4 to 4.2 ns, while the glide
+       stays slow (doc/notes/vco-band-unit-hold.md). The held-control drift in band 0 fell from -8.5 and
+       -16.0 MHz to 0.00 and +0.03 MHz at tt and ff.
+     - cycles_model_agreement row at tt, ss and ff over N = 20, 15 and 12; glide_time and the glide bench's
+       hold figure; a scratch whole-loop run at tt, N = 12 with the hold agreed with the model within
+       11.8 % (9.6 % with every X held ideally, so the rest of that gap lies elsewhere in the loop).
