@@ -18,10 +18,11 @@ STEP_DEG = 30.0
 RELEASE = 35e-9
 # PRESET is high from reset to the release and pulls C1 a few mV towards VMID. The tail that leaves follows
 # R1 C1, so where the passives are slow (ss, 1.44 times) the loop still drifted by 0.06 degrees a cycle 500 ns
-# after the release. Elsewhere it settled in 52 ns (tt) and 151 ns (ff), and 350 ns holds that, the 32-cycle
-# drift fit and the controller's lock at about 280 ns.
+# after the release. Elsewhere it settled in 52 ns (tt) and 173 ns (ff), but at ff the tail still drifted by
+# 0.058 degrees a cycle over the 32 cycles up to 350 ns, so those corners run 450 ns, which holds the drift
+# fit and the controller's lock at about 285 ns.
 AFTER = 600e-9
-AFTER_FAST_PASSIVES = 350e-9
+AFTER_FAST_PASSIVES = 450e-9
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 # 50 ps gave the 10 ps run's phase errors within 0.02 degrees over the first 40 ns after the release
 LARGEST_STEP = 50e-12

@@ -284,7 +284,7 @@ GOOD = {"ctrl_locked": 1, "ctrl_locked_ns": 300.0, "band_changes": 0, "unknown_o
 def test_closed_run_steps(monkeypatch, corner, capsys):
     asked = run_main(monkeypatch, corner, 1, GOOD)
     assert asked["largest"] == pytest.approx(50e-12)
-    assert asked["after"] == pytest.approx(350e-9) and asked["release"] == pytest.approx(settle.RELEASE)
+    assert asked["after"] == pytest.approx(450e-9) and asked["release"] == pytest.approx(settle.RELEASE)
     assert "chgtol=1e-16" in asked["text"] and "d_cosim" in asked["text"]
     assert len(asked["digital"]) == cosim.OUT_WIDTH
     # the transistor blocks take their controls from the controller, not from fixed sources

@@ -198,6 +198,7 @@ deliberate test bug.
 | tests/faults/pfd_consensus_term_missing.patch | The consensus term !F&G&H&(R # !V) left out of the detector's H | detector_glitches (pfd_flow bench) |
 | tests/faults/no_neighbour_check.patch | The band search without its neighbour count | logic_bench (logic bench) |
 | tests/faults/sdc_period_in_ns.patch | REF's period written in ns into the controller's ps constraints | setup_slack_slow (flow bench) |
+| tests/faults/divider_reset_on_rstb.patch | The divider's reset tied back to RSTB, so the divider stops through the search | search_count (search_count bench) |
 
 ## Running it
 
