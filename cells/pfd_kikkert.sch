@@ -30,6 +30,14 @@ N 240 250 340 250 {}
 C {devices/lab_pin.sym} 340 250 0 1 {name=l4 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {gates/inv.sym} 200 400 0 0 {name=xvd nfn=1 nfp=1 l=20n}
+T {min size, V for LOCK only, comes after G} 150 445 0 0 0.2 0.2 {}
+N 100 400 160 400 {}
+N 240 400 340 400 {}
+C {devices/lab_pin.sym} 100 400 0 0 {name=l140 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l141 sig_type=std_logic lab=VD}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l143 sig_type=std_logic lab=VSS}
 
 T {F = H&R&V # F&(!H # V # R), 0 in reset} 420 -300 0 0 0.3 0.3 {}
 C {gates/nand3.sym} 800 -100 0 0 {name=xfa nfn=3 nfp=2}
@@ -245,12 +253,13 @@ C {devices/lab_pin.sym} 2350 1400 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2350 1460 0 0 {name=l103 sig_type=std_logic lab=VDD}
 
 T {LOCK = R&(!G&V # F&!V # F&!G) # !R&(!F&G # G&!V # !F&V) # !F&!G&V # F&G&!V} 420 1980 0 0 0.3 0.3 {}
+T {V enters the LOCK terms as VD, one stage behind VB, so G settles first when R leads V} 420 2020 0 0 0.2 0.2 {}
 C {gates/aoai222.sym} 800 2100 0 0 {name=xla nfn=2 nfp=2}
 T {la = !(R&(!G&V # F&!V # F&!G))} 380 2090 0 0 0.25 0.25 {}
 T {flag only, min size} 740 2195 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 2060 0 0 {name=l104 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 740 2080 0 0 {name=l105 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 740 2100 0 0 {name=l106 sig_type=std_logic lab=V}
+C {devices/lab_pin.sym} 740 2100 0 0 {name=l106 sig_type=std_logic lab=VD}
 C {devices/lab_pin.sym} 740 2120 0 0 {name=l107 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 740 2140 0 0 {name=l108 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 800 2020 0 0 {name=l109 sig_type=std_logic lab=VDD}
@@ -262,7 +271,7 @@ C {devices/lab_pin.sym} 740 2310 0 0 {name=l111 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 740 2330 0 0 {name=l112 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 740 2350 0 0 {name=l113 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 740 2370 0 0 {name=l114 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 740 2390 0 0 {name=l115 sig_type=std_logic lab=V}
+C {devices/lab_pin.sym} 740 2390 0 0 {name=l115 sig_type=std_logic lab=VD}
 C {devices/lab_pin.sym} 800 2270 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 2430 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {gates/nand3.sym} 800 2600 0 0 {name=xld nfn=2 nfp=2}
@@ -270,7 +279,7 @@ T {ld = !(!F&!G&V)} 450 2590 0 0 0.25 0.25 {}
 T {flag only, min size} 740 2675 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 2580 0 0 {name=l118 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 740 2600 0 0 {name=l119 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 740 2620 0 0 {name=l120 sig_type=std_logic lab=V}
+C {devices/lab_pin.sym} 740 2620 0 0 {name=l120 sig_type=std_logic lab=VD}
 C {devices/lab_pin.sym} 800 2540 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 2660 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {gates/nand3.sym} 800 2850 0 0 {name=xle nfn=2 nfp=2}

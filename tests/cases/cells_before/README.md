@@ -28,3 +28,7 @@ band_slice.spice was written again when the slice got its hold (MHOLD, MSENSE, M
 went from 2 to 4 fins, because an engaged unit's node was held only by the limiter and moved the frequency
 in lock (see the note "Band unit nodes as a slow tuning input"). The band_slice part of ring.spice was
 replaced by the same text, and the ring's own devices there are unchanged.
+
+pfd_kikkert.spice was written again when the cell gained xvd, a minimum inverter that makes VD from VB, and
+the LOCK terms la, lc and ld took VD in place of V. V reached LOCK before G had settled when R led V by about
+12 ps at ff (see the note "LOCK race from state 1 at ff").
