@@ -13,7 +13,8 @@ STEP = 300e-12
 EDGE = 20e-12
 RESET_LOW = 150e-12
 SAMPLE_BEFORE = 10e-12
-NEAR = (5e-12, 20e-12)
+# 12 ps from state 1 with R first is where G only just latches at ff, and LOCK once pulsed there
+NEAR = (5e-12, 12e-12, 20e-12)
 LOAD_PD = "3f"
 LOAD_LOCK = "1f"
 SOURCE_OHMS = 1000

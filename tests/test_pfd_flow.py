@@ -60,8 +60,9 @@ def test_plan_drives_every_transition():
     for state, name, target, column in ft.transitions():
         assert f"{state} -{name}-> {target}" in driven
     near = [s for s in every if s.kind == "near"]
-    assert len(near) == 12 * 4
-    assert {round(abs(s.r_time - s.v_time) * 1e12) for s in near} == {5, 20}
+    assert len(near) == 12 * 6
+    assert {round(abs(s.r_time - s.v_time) * 1e12) for s in near} == {5, 12, 20}
+    assert {"1 R first by 12 ps", "1 V first by 12 ps"} <= {s.label for s in near}
 
 
 def test_sources_follow_the_columns():
@@ -135,6 +136,37 @@ def test_near_step_allows_either_order():
     assert step.states == {11, 7}
     assert step.changes["PD"] == 2
     assert step.ends["LOCK"] == {0, 1}
+
+
+def lock_race(pulse):
+    """A walk to state 1, then R leading V by 12 ps into state 11, with LOCK pulsing high if asked."""
+    every = bench.plan()
+    race = next(i for i, s in enumerate(every) if s.label == "1 R first by 12 ps")
+    start = max(i for i in range(race) if every[i].kind == "reset")
+    steps = every[start:race + 1]
+    waves = ideal(steps)
+    t = waves["time"]
+    step = steps[-1]
+    after = t > step.start + DELAY
+    for node in bench.STATE_NODES:
+        waves[node] = np.where(after, VDD, waves[node])
+    waves["v(lock)"] = np.where(after, 0.0, waves["v(lock)"])
+    if pulse:
+        high = (t > step.start + DELAY) & (t < step.start + DELAY + 20e-12)
+        waves["v(lock)"] = np.where(high, VDD, waves["v(lock)"])
+    return waves, steps
+
+
+def test_lock_race_from_state_one_is_a_glitch():
+    waves, steps = lock_race(pulse=True)
+    wrong, glitches, _, findings = bench.analyse(waves, steps, VDD)
+    assert (wrong, glitches) == (0, 1)
+    assert findings == ["1 R first by 12 ps: LOCK crosses mid-rail 2 times, 1 allowed, ends at 0"]
+
+
+def test_lock_race_from_state_one_without_pulse_passes():
+    waves, steps = lock_race(pulse=False)
+    assert bench.analyse(waves, steps, VDD)[:2] == (0, 0)
 
 
 def test_bench_run_is_stepped_from_the_edge(monkeypatch, capsys):
