@@ -92,9 +92,10 @@ Every product is one term gate, which gives its complement (fa = !(H&R&V)), and 
 term gates, with RSTB entered in the last gate of each variable (an AOI21 with RST for F, a NAND3 for G and a
 NAND5 for H). The schematic places the gates of cells/gates and has one row for each variable, with the
 product that each term gate makes written beside it, so the rows read like the equations above. Inverters
-give !R, !V, !F, !G and !H (nets RB, VB, FB, GB, HB). PD is taken from H through two inverters, and PDB
+give !R, !V, !F, !G and !H (nets RB, VB, FB, GB, HB), and a further inverter makes VD from VB, the copy of V
+that the LOCK terms take. PD is taken from H through two inverters, and PDB
 through an always-on pass gate and one inverter, so both see two stages. A weak inverter pair (nfin 1, l 40n)
-between them aligns the crossings. The cell has 166 transistors in 30 gates.
+between them aligns the crossings. The cell has 168 transistors in 31 gates.
 
 | Net | Gate | Inputs A to E | nfn/nfp | Product or use |
 |---|---|---|---|---|
@@ -109,15 +110,16 @@ between them aligns the crossings. The cell has 166 transistors in 30 gates.
 | hd | oai2111 | R VB FB G H | 3/2 | !F&G&H&(R # !V) |
 | he | oai2111 | V RB F GB H | 3/2 | F&!G&H&(V # !R) |
 | H | nand5 | ha hc hd he RSTB | 8/2 | sum, 1 in reset |
-| la | aoai222 | R GB V F VB | 2/2 | R&(!G&V # F&!V # F&!G) |
-| lc | aoai222_dbtop | RB G VB FB V | 2/2 | !R&(!F&G # G&!V # !F&V) |
-| ld | nand3 | FB GB V | 2/2 | !F&!G&V |
+| la | aoai222 | R GB VD F VB | 2/2 | R&(!G&V # F&!V # F&!G) |
+| lc | aoai222_dbtop | RB G VB FB VD | 2/2 | !R&(!F&G # G&!V # !F&V) |
+| ld | nand3 | FB GB VD | 2/2 | !F&!G&V |
 | le | nand3 | F G VB | 2/2 | F&G&!V |
 | lk | nand4 | la lc ld le | 3/2 | raw LOCK |
 | lf | inv, l 80n | lk | 1/1 | slow stage, filters LOCK pulses |
 | LOCK | inv | lf | 2/2 | restoring stage, drives the LOCK load |
 | RB, FB, GB, HB | inv | R, F, G, H | 2/2 | literals |
 | VB | inv | V | 3/2 | literal, fast fall for H |
+| VD | inv | VB | 1/1 | V for the LOCK terms, after G |
 | RST | inv | RSTB | 1/1 | reset only |
 | pn, PD | inv | H, pn | 2/2, 3/3 | PD stages |
 | pt, PDB | tgate (B = VDD, C = VSS), inv | H, pt | 2/2, 3/3 | PDB stages |
@@ -148,6 +150,16 @@ slow stage, as drawn first, left LOCK undecided at the end of the slowest steps 
 loads, and only added delay, since the first stage does all the filtering (see the note on the detector's
 LOCK at doubled wire loads).
 
+The filter alone was not enough at ff. From state 1 with R leading V by 12 ps, R starts G rising, and V comes
+just late enough for G to latch through gc before VB takes ga back up. V reached la and ld (the terms with !G&V) about 11 ps after
+the pin, but GB fell 17 ps after V, so both terms were on for 12 to 14 ps and LOCK went to 0.67 V and back.
+At RV = 11 the table makes LOCK equal to !G, so this is a race between V and the G decision and not a hazard
+of the cover, and no consensus term removes it. The LOCK terms therefore take V as VD, made from VB by one
+minimum inverter. V then reaches them only after VB has decided whether G latches, and GB has fallen by the
+time VD rises. In a sweep at ff of every state, either edge first, with gaps from 2 to 22 ps, lk no longer
+crosses mid-rail beyond what the table allows (see the note on the LOCK race from state 1 at ff). VD costs
+LOCK one inverter delay on V edges, and the fa, hc, he and H paths still take V directly.
+
 The term gates that feed back a state variable (fc, gc) and the LOCK terms are at minimum size. The three-high
 stacks of fa and ga have 3 fins.
 
@@ -175,10 +187,13 @@ cycle.
 
 One reference period in lock therefore draws 32 fC, which is 8 uA or 5.6 uW at 250 MHz and 0.7 V.
 
+These figures come from before VD was added and were not run again. VD is one minimum inverter that
+switches on every V edge.
+
 ## Timing
 
-pfd_flow drives 241 steps: every one of the 24 transitions (each from a walk through the table), and from
-every state R and V together, each leading by 5 ps and by 20 ps, after a reset and a walk to that state. A
+pfd_flow drives 345 steps: every one of the 24 transitions (each from a walk through the table), and from
+every state R and V together, each leading by 5, 12 and 20 ps, after a reset and a walk to that state. A
 near-coincident step may end in the state of either order of its edges. Settling runs from the last input
 edge at the detector pins to the last mid-rail crossing of F, G, H, PD, PDB or LOCK.
 
@@ -189,9 +204,14 @@ edge at the detector pins to the last mid-rail crossing of F, G, H, PD, PDB or L
 | CI at 5ee15f1, schematic drawn device by device | ff | 0 | 0 | 83.1 ps | 68 s |
 | `signoff sim` at 023cf1b, drawn device by device | tt | 0 | 0 | 111.3 ps | 66 s |
 | `signoff sim` at 8d7c04e, drawn from gates | tt | 0 | 0 | 111.3 ps | 66 s |
+| `signoff sim` at ffe3eb9, VD for LOCK, 345 steps | tt | 0 | 0 | 110.9 ps | 95 s |
+| `signoff sim` at ffe3eb9, VD for LOCK, 345 steps | ss | 0 | 0 | 153.9 ps | 105 s |
+| `signoff sim` at ffe3eb9, VD for LOCK, 345 steps | ff | 0 | 0 | 82.7 ps | 111 s |
 
 The redrawn cell is the same circuit, which the redraw test checks against the earlier netlist by netgen,
 so only tt was run again.
+The runs before ffe3eb9 had 241 steps, without the 12 ps ones. With them, the cell without VD gives one
+glitch at ff (see the note on the LOCK race from state 1 at ff).
 
 Any deck that holds the detector at ff needs `.option rshunt=1e10`. At ff and -40 C the nodes between series
 devices that are all off get no conductance from the kit's OSDI devices, and ngspice finds no operating point
