@@ -60,10 +60,10 @@ schematic with the normal wire loads.
 
 The first row was run with the bench pointed at the earlier cell's netlist. A wider scratch sweep at ff, from
 every state with either edge first and gaps of 2, 4, 6, 8, 10, 12, 14, 16, 18 and 22 ps (240 steps) on the
-netlists of the two ff runs, gave one
-glitch before the fix (the case above) and none after. After the fix lk itself never crosses mid-rail more
-often than the table allows, so the slow stage has nothing left to filter in that sweep. A sweep from 12.60
-to 12.70 ps in 0.02 ps steps, across the point where G starts to latch, stayed clean too, with the worst
-settling at 89.6 ps. That sweep ran on a hand-edited copy of the netlist, without the wire load on VD.
+netlists of the two ff runs, gave one glitch before the fix (the case above) and none after. After the fix lk
+itself never crosses mid-rail more often than the table allows, so the slow stage has nothing left to filter
+in that sweep. A sweep from 12.60 to 12.70 ps in 0.02 ps steps, across the point where G starts to latch,
+stayed clean too, with the worst settling at 89.6 ps. That sweep ran on a hand-edited copy of the netlist,
+without the wire load on VD.
 
 The netlists with doubled wire loads and the operating-point table in the cell note were not run again.
