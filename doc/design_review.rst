@@ -340,8 +340,12 @@ W11 are fixes not built yet, and each stands in signoff/pending.
      - At ff, from state 1 with R leading V by 12 ps, LOCK crossed mid-rail twice where the order of the
        edges allows one crossing.
      - minor
-     - See the note on the detector's lock flag race.
-     - pfd_flow's near-coincident plan.
+     - With R and V both high the table gives LOCK = !G, so the flag raced V against G's own decision: the
+       !G&V terms turned on before GB fell. The LOCK terms now take V through one more minimum inverter (VD),
+       which rises only after G has latched. The state logic and PD/PDB are unchanged (doc/notes/pfd-lock-race.md).
+     - pfd_flow's plan, which now steps every state with either edge first by 5, 12 and 20 ps: 0 glitches and
+       0 wrong transitions at tt, ss and ff (single-bench runs at ffe3eb9, schematic), against 1 glitch at ff
+       before; detector_glitches and detector_transitions rows; ``tests/test_pfd_flow.py``.
    * - W9
      - BAND_FAST fell about 12 ns after the final band change, while a unit needs 45 to 196 ns even when
        fast, so the last step glided for microseconds after the loop closed, and the model applied it at once.
