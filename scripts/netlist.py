@@ -101,7 +101,7 @@ def with_wire_load(text, leaf, others=(), child=False, cwire="{cwire}"):
         words = [clean_name(w) for w in words]
         if words[0][0] in "Mm" and KIT_DEVICE.fullmatch(words[5] if len(words) > 5 else ""):
             words[0] = "N" + words[0]
-        if words[0][0] in "RrCc":
+        if words[0][0] in "RrCcNn":
             words = [w for w in words if w.lower() != "m=1"]
         body.append(" ".join(words))
     return "\n".join(out) + "\n"

@@ -10,9 +10,10 @@ RAW = """** sch_path: cells/cell.sch
 *+ Y
 *.ipin A
 MN1[1] Y A VSS VSS nmos_rvt l=20n
-+ nfin=2
-MN1[0] Y A VSS VSS nmos_rvt l=20n nfin=2
-MP1 Y A MID VDD pmos_rvt l=20n nfin=2
++ nfin=2 m=1
+MN1[0] Y A VSS VSS nmos_rvt l=20n nfin=2 m=1
+MP1 Y A MID VDD pmos_rvt l=20n nfin=2 m=1
+MPU MID A VDD VDD pmos_rvt l=1u nfin=1 m=16
 C1 MID VSS {1f*cfac} m=1
 **.ends
 .end
@@ -24,7 +25,12 @@ def test_continuations_are_joined_and_devices_renamed():
     assert ".subckt cell VDD VSS A Y" in text
     assert "NMN1_1 Y A VSS VSS nmos_rvt l=20n nfin=2" in text
     assert "NMP1 Y A MID VDD pmos_rvt l=20n nfin=2" in text
-    assert "C1 MID VSS {1f*cfac}" in text and "m=1" not in text
+    assert "C1 MID VSS {1f*cfac}" in text and "m=1 " not in text and not text.count("m=1\n")
+
+
+def test_a_unit_array_keeps_its_count():
+    text = netlist.with_wire_load(RAW, "cell")
+    assert "NMPU MID A VDD VDD pmos_rvt l=1u nfin=1 m=16" in text
 
 
 def test_every_local_net_and_port_gets_wire_load_but_supplies_do_not():
@@ -64,4 +70,4 @@ def test_a_set_with_its_own_wire_load_writes_the_value():
 def test_raw_netlist_keeps_devices_as_drawn_without_loads():
     text = netlist.for_netgen(RAW)
     assert text.startswith(".subckt cell VDD VSS A Y\n")
-    assert "MN1[1] Y A VSS VSS nmos_rvt l=20n nfin=2" in text and "Cw_" not in text and text.endswith(".ends\n.end\n")
+    assert "MN1[1] Y A VSS VSS nmos_rvt l=20n nfin=2 m=1" in text and "Cw_" not in text and text.endswith(".ends\n.end\n")

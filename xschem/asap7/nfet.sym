@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=nmos
-format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin"
-template="name=M1 model=nmos_rvt l=20n nfin=2"
+format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin m=@m"
+template="name=M1 model=nmos_rvt l=20n nfin=2 m=1"
 }
 V {}
 S {}
