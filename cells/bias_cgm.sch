@@ -115,9 +115,9 @@ T {long L keeps the pull-up near 0.5 uA} 155 -190 0 1 0.2 0.2 {}
 C {devices/lab_wire.sym} 240 -120 0 0 {name=l35 sig_type=std_logic lab=SU}
 C {devices/lab_wire.sym} 600 -120 3 0 {name=l31 sig_type=std_logic lab=VP}
 C {devices/lab_wire.sym} 800 -140 3 0 {name=l17 sig_type=std_logic lab=VN}
-C {asap7/nfet.sym} 180 -70 0 0 {name=MSU2[3:0] model=nmos_rvt nfin=1 l=40n}
+C {asap7/nfet.sym} 180 -70 0 0 {name=MSU2 model=nmos_rvt nfin=1 l=40n m=4}
 C {devices/lab_pin.sym} 160 -70 0 0 {name=l40 sig_type=std_logic lab=VN}
-T {2x MN1, sinks 2 uA against MSU1} 155 -60 0 1 0.2 0.2 {}
+T {4 units, 2x MN1, sinks 2 uA against MSU1} 155 -60 0 1 0.2 0.2 {}
 C {asap7/nfet.sym} 330 -70 0 0 {name=MSU3 model=nmos_rvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 350 -70 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {kicks VP low until VN rises} 375 -60 0 0 0.2 0.2 {}
@@ -127,15 +127,15 @@ T {no kick while disabled} 375 40 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 430 -200 2 1 {name=MOFFP model=pmos_rvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 410 -200 0 0 {name=l10 sig_type=std_logic lab=BIAS_EN}
 T {pulls VP high when off} 405 -185 0 1 0.2 0.2 {}
-C {asap7/pfet.sym} 620 -200 2 0 {name=MP2[3:0] model=pmos_rvt nfin=1 l=40n}
-T {diode, 4 instances of 1/4 uA} 575 -190 0 1 0.2 0.2 {}
-C {asap7/pfet.sym} 780 -200 2 1 {name=MP1[3:0] model=pmos_rvt nfin=1 l=40n}
-T {matches MP2, 2x L for ro} 825 -190 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 620 -70 0 1 {name=MN2[15:0] model=nmos_rvt nfin=1 l=40n}
+C {asap7/pfet.sym} 620 -200 2 0 {name=MP2 model=pmos_rvt nfin=1 l=40n m=4}
+T {diode, 4 units of 1/4 uA} 575 -190 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 780 -200 2 1 {name=MP1 model=pmos_rvt nfin=1 l=40n m=4}
+T {4 units, matches MP2, 2x L for ro} 825 -190 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 620 -70 0 1 {name=MN2 model=nmos_rvt nfin=1 l=40n m=16}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {K = 8 against MN1} 645 -55 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 780 -70 0 0 {name=MN1[1:0] model=nmos_rvt nfin=1 l=40n}
-T {2 instances to average offset} 825 -60 0 0 0.2 0.2 {}
+T {16 units, K = 8 against MN1} 645 -55 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 780 -70 0 0 {name=MN1 model=nmos_rvt nfin=1 l=40n m=2}
+T {2 units to average offset} 825 -60 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 600 -20 3 0 {name=l25 sig_type=std_logic lab=VR}
 C {devices/lab_wire.sym} 1450 -95 3 0 {name=l59 sig_type=std_logic lab=CG}
 C {devices/lab_wire.sym} 1300 -175 3 0 {name=l68 sig_type=std_logic lab=CX}
@@ -157,9 +157,9 @@ T {one MN1 instance: PTAT sink} 1475 -30 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1570 -200 2 0 {name=MOFFC model=pmos_rvt nfin=1 l=20n}
 C {devices/lab_pin.sym} 1590 -200 0 1 {name=l74 sig_type=std_logic lab=BIAS_EN}
 T {parks CG high when off} 1595 -185 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 -200 2 1 {name=MVM[3:0] model=pmos_rvt nfin=1 l=40n}
+C {asap7/pfet.sym} 1780 -200 2 1 {name=MVM model=pmos_rvt nfin=1 l=40n m=4}
 C {devices/lab_pin.sym} 1760 -200 0 0 {name=l56 sig_type=std_logic lab=VP}
-T {copies MP2, 1 uA out} 1825 -190 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1980 -200 2 1 {name=MWIN[3:0] model=pmos_rvt nfin=1 l=40n}
+T {4 units, copies MP2, 1 uA out} 1825 -190 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1980 -200 2 1 {name=MWIN model=pmos_rvt nfin=1 l=40n m=4}
 C {devices/lab_pin.sym} 1960 -200 0 0 {name=l76 sig_type=std_logic lab=VP}
-T {matches MVM, 1 uA to the window's vmon} 2025 -190 0 0 0.2 0.2 {}
+T {4 units, matches MVM, 1 uA to the window's vmon} 2025 -190 0 0 0.2 0.2 {}

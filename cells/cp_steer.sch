@@ -30,7 +30,7 @@ N -200 440 20 440 {}
 N 20 440 20 470 {}
 N -20 500 -20 440 {}
 N 20 500 20 530 {}
-C {asap7/nfet.sym} 0 500 0 0 {name=MIB[7:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 0 500 0 0 {name=MIB model=nmos_slvt nfin=1 l=2u m=8}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {8 units, 1 uA in: 1/8 uA a unit} -25 510 0 1 0.2 0.2 {}
 N 190 400 230 400 {}
@@ -51,7 +51,7 @@ N 520 500 520 530 {}
 C {asap7/nfet.sym} 500 400 0 0 {name=MCODE1 model=nmos_lvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {code switch, tiny drop} 475 410 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 500 500 0 0 {name=MDAC1[1:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 500 500 0 0 {name=MDAC1 model=nmos_slvt nfin=1 l=2u m=2}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l14 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {2 units for code bit 1} 475 510 0 1 0.2 0.2 {}
@@ -62,7 +62,7 @@ N 770 500 770 530 {}
 C {asap7/nfet.sym} 750 400 0 0 {name=MCODE2 model=nmos_lvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 770 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {code switch, tiny drop} 725 410 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 750 500 0 0 {name=MDAC2[3:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 750 500 0 0 {name=MDAC2 model=nmos_slvt nfin=1 l=2u m=4}
 C {devices/lab_pin.sym} 730 500 0 0 {name=l22 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 770 530 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {4 units for code bit 2} 725 510 0 1 0.2 0.2 {}
@@ -73,7 +73,7 @@ N 1020 500 1020 530 {}
 C {asap7/nfet.sym} 1000 400 0 0 {name=MCODE3 model=nmos_lvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {code switch, tiny drop} 975 410 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 1000 500 0 0 {name=MDAC3[7:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 1000 500 0 0 {name=MDAC3 model=nmos_slvt nfin=1 l=2u m=8}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l30 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {8 units for code bit 3} 975 510 0 1 0.2 0.2 {}
@@ -84,7 +84,7 @@ N 1270 500 1270 530 {}
 C {asap7/nfet.sym} 1250 400 0 0 {name=MCODE4 model=nmos_lvt nfin=2 l=20n}
 C {devices/lab_pin.sym} 1270 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {code switch, tiny drop} 1225 410 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 1250 500 0 0 {name=MDAC4[15:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 1250 500 0 0 {name=MDAC4 model=nmos_slvt nfin=1 l=2u m=16}
 C {devices/lab_pin.sym} 1230 500 0 0 {name=l38 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 1270 530 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {16 units for code bit 4} 1225 510 0 1 0.2 0.2 {}
@@ -94,7 +94,7 @@ N 1500 230 1500 300 {}
 N 1460 200 1460 260 {}
 N 1460 260 1500 260 {}
 N 1500 200 1500 170 {}
-C {asap7/pfet.sym} 1480 200 2 1 {name=MREF[7:0] model=pmos_lvt nfin=1 l=1u}
+C {asap7/pfet.sym} 1480 200 2 1 {name=MREF model=pmos_lvt nfin=1 l=1u m=8}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l51 sig_type=std_logic lab=VDD}
 T {8 units: unit current as the UP array} 1525 210 0 0 0.2 0.2 {}
 T {I(MUP) 16.55 uA} 1925 -360 0 0 0.2 0.2 {}
@@ -117,7 +117,7 @@ N 1800 220 1900 220 {}
 N 1900 220 2000 220 {}
 N 1900 220 1900 270 {}
 N 1900 300 1900 330 {}
-C {asap7/pfet.sym} 1880 -300 2 1 {name=MUP[63:0] model=pmos_lvt nfin=1 l=1u}
+C {asap7/pfet.sym} 1880 -300 2 1 {name=MUP model=pmos_lvt nfin=1 l=1u m=64}
 C {devices/lab_pin.sym} 1860 -300 0 0 {name=l79 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1900 -330 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {64 units, 1u L for low gm/Id} 1925 -290 0 0 0.2 0.2 {}
@@ -137,7 +137,7 @@ C {asap7/nfet.sym} 2020 160 0 1 {name=MDO model=nmos_slvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 2040 160 0 1 {name=l94 sig_type=std_logic lab=GDO}
 C {devices/lab_pin.sym} 2000 160 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {slvt: low drop at OUT 0.55 V} 2045 170 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1880 300 0 0 {name=MDN[63:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 1880 300 0 0 {name=MDN model=nmos_slvt nfin=1 l=2u m=64}
 C {devices/lab_pin.sym} 1860 300 0 0 {name=l82 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1900 330 0 1 {name=l83 sig_type=std_logic lab=VSS}
 T {64 units, 2u L for low gm/Id} 1925 310 0 0 0.2 0.2 {}
@@ -200,34 +200,34 @@ C {devices/lab_wire.sym} 3200 210 3 0 {name=l61 sig_type=std_logic lab=RD}
 C {devices/lab_wire.sym} 2700 175 3 0 {name=l109 sig_type=std_logic lab=AT}
 C {devices/lab_wire.sym} 2460 150 3 0 {name=l133 sig_type=std_logic lab=AM}
 C {devices/lab_wire.sym} 1270 450 3 0 {name=l37 sig_type=std_logic lab=D4}
-C {asap7/nfet.sym} 2600 100 0 0 {name=MAO[3:0] model=nmos_slvt nfin=2 l=20n}
+C {asap7/nfet.sym} 2600 100 0 0 {name=MAO model=nmos_slvt nfin=2 l=20n m=4}
 C {devices/lab_pin.sym} 2620 100 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {same as MAX} 2575 110 0 1 0.2 0.2 {}
-C {asap7/nfet.sym} 2800 100 0 1 {name=MAX[3:0] model=nmos_slvt nfin=2 l=20n}
+T {4 units, same as MAX} 2575 110 0 1 0.2 0.2 {}
+C {asap7/nfet.sym} 2800 100 0 1 {name=MAX model=nmos_slvt nfin=2 l=20n m=4}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {4 copies for offset, slvt for range} 2825 120 0 0 0.2 0.2 {}
+T {4 units for offset, slvt for range} 2825 120 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2680 220 0 0 {name=MAT model=nmos_slvt nfin=8 l=2u}
 C {devices/lab_pin.sym} 2660 220 0 0 {name=l110 sig_type=std_logic lab=IB_CP}
 C {devices/lab_pin.sym} 2700 250 0 1 {name=l111 sig_type=std_logic lab=VSS}
 T {8 MIB units: 1 uA tail} 2655 230 0 1 0.2 0.2 {}
-C {asap7/pfet.sym} 2600 -50 2 1 {name=MALO[1:0] model=pmos_slvt nfin=2 l=200n}
+C {asap7/pfet.sym} 2600 -50 2 1 {name=MALO model=pmos_slvt nfin=2 l=200n m=2}
 C {devices/lab_pin.sym} 2620 -80 0 1 {name=l127 sig_type=std_logic lab=VDD}
-T {same as MALX} 2645 -40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2480 -50 2 0 {name=MAPO[1:0] model=pmos_slvt nfin=2 l=200n}
+T {2 units, same as MALX} 2645 -40 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2480 -50 2 0 {name=MAPO model=pmos_slvt nfin=2 l=200n m=2}
 C {devices/lab_pin.sym} 2460 -80 0 0 {name=l135 sig_type=std_logic lab=VDD}
-T {copies MALO} 2435 -40 0 1 0.2 0.2 {}
+T {2 units, copies MALO} 2435 -40 0 1 0.2 0.2 {}
 C {asap7/nfet.sym} 2480 330 0 1 {name=MANM model=nmos_slvt nfin=4 l=2u}
 C {devices/lab_pin.sym} 2460 360 0 0 {name=l139 sig_type=std_logic lab=VSS}
 T {MDN type, so AM sits near NBIAS} 2435 340 0 1 0.2 0.2 {}
 C {asap7/nfet.sym} 2920 330 0 0 {name=MANO model=nmos_slvt nfin=4 l=2u}
 C {devices/lab_pin.sym} 2940 360 0 1 {name=l143 sig_type=std_logic lab=VSS}
 T {same as MANM} 2965 340 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2800 -50 2 0 {name=MALX[1:0] model=pmos_slvt nfin=2 l=200n}
+C {asap7/pfet.sym} 2800 -50 2 0 {name=MALX model=pmos_slvt nfin=2 l=200n m=2}
 C {devices/lab_pin.sym} 2780 -80 0 0 {name=l123 sig_type=std_logic lab=VDD}
-T {low VSG keeps MAX saturated} 2755 -110 0 1 0.2 0.2 {}
-C {asap7/pfet.sym} 2920 -50 2 1 {name=MAPX[1:0] model=pmos_slvt nfin=2 l=200n}
+T {2 units, low VSG keeps MAX saturated} 2755 -110 0 1 0.2 0.2 {}
+C {asap7/pfet.sym} 2920 -50 2 1 {name=MAPX model=pmos_slvt nfin=2 l=200n m=2}
 C {devices/lab_pin.sym} 2940 -80 0 1 {name=l131 sig_type=std_logic lab=VDD}
-T {copies MALX into NBIAS} 2965 -40 0 0 0.2 0.2 {}
+T {2 units, copies MALX into NBIAS} 2965 -40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3070 200 3 0 {name=CMILLER value=\{150f*cfac\}}
 T {Miller: 60 deg at ff} 3040 225 0 0 0.2 0.2 {}
 N 3200 -200 3200 -230 {}
@@ -236,7 +236,7 @@ N 3200 -70 3200 100 {}
 N 3200 100 3200 130 {}
 N 3200 190 3200 230 {}
 N 3200 260 3200 290 {}
-C {asap7/pfet.sym} 3180 -200 2 1 {name=MPM[63:0] model=pmos_lvt nfin=1 l=1u}
+C {asap7/pfet.sym} 3180 -200 2 1 {name=MPM model=pmos_lvt nfin=1 l=1u m=64}
 C {devices/lab_pin.sym} 3160 -200 0 0 {name=l58 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3200 -230 0 1 {name=l59 sig_type=std_logic lab=VDD}
 T {64 units: UP replica, as MUP} 3225 -190 0 0 0.2 0.2 {}
@@ -248,7 +248,7 @@ C {asap7/nfet.sym} 3180 160 0 0 {name=MRD model=nmos_slvt nfin=4 l=20n}
 C {devices/lab_pin.sym} 3160 160 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3200 160 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {as MDO, held on} 3225 170 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3180 260 0 0 {name=MND[63:0] model=nmos_slvt nfin=1 l=2u}
+C {asap7/nfet.sym} 3180 260 0 0 {name=MND model=nmos_slvt nfin=1 l=2u m=64}
 C {devices/lab_pin.sym} 3160 260 0 0 {name=l62 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 3200 290 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {64 units: DN replica, as MDN} 3225 270 0 0 0.2 0.2 {}

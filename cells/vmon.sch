@@ -72,10 +72,10 @@ C {devices/res.sym} 520 -460 0 0 {name=RHA value=\{200k*rfac\}}
 T {gain near 5, 0.2 V drop} 550 -500 0 0 0.2 0.2 {}
 C {devices/res.sym} 720 -460 0 0 {name=RHB value=\{200k*rfac\}}
 T {gain near 5, 0.2 V drop} 750 -500 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 500 -330 0 0 {name=MHA[15:0] model=nmos_slvt nfin=1 l=20n}
-T {16 instances: 7 mV sigma pair offset} 360 -300 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 740 -330 0 1 {name=MHB[15:0] model=nmos_slvt nfin=1 l=20n}
-T {16 instances: 7 mV sigma pair offset} 780 -300 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 500 -330 0 0 {name=MHA model=nmos_slvt nfin=1 l=20n m=16}
+T {16 units: 7 mV sigma pair offset} 360 -300 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 740 -330 0 1 {name=MHB model=nmos_slvt nfin=1 l=20n m=16}
+T {16 units: 7 mV sigma pair offset} 780 -300 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 600 -200 0 0 {name=MHT model=nmos_rvt nfin=4 l=40n}
 T {2x MD, 2 uA tail} 650 -160 0 0 0.2 0.2 {}
 N 520 -400 960 -400 {lab=HAN}
@@ -149,10 +149,10 @@ C {devices/lab_pin.sym} 1670 -250 0 0 {name=lh23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 -100 0 1 {name=lh24 sig_type=std_logic lab=VSS}
 C {asap7/nfet.sym} 1430 -100 0 0 {name=MHS model=nmos_rvt nfin=4 l=20n}
 T {clocked tail} 1470 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1330 -190 0 0 {name=MH1[3:0] model=nmos_rvt nfin=2 l=20n}
-T {4 instances, offset / preamp gain} 1370 -170 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1570 -190 0 1 {name=MH2[3:0] model=nmos_rvt nfin=2 l=20n}
-T {4 instances, offset / preamp gain} 1600 -170 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1330 -190 0 0 {name=MH1 model=nmos_rvt nfin=2 l=20n m=4}
+T {4 units, offset / preamp gain} 1370 -170 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1570 -190 0 1 {name=MH2 model=nmos_rvt nfin=2 l=20n m=4}
+T {4 units, offset / preamp gain} 1600 -170 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1330 -310 0 0 {name=MH3 model=nmos_rvt nfin=2 l=20n}
 T {regeneration} 1390 -300 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1570 -310 0 1 {name=MH4 model=nmos_rvt nfin=2 l=20n}
@@ -284,10 +284,10 @@ C {devices/res.sym} 520 240 0 0 {name=RLA value=\{200k*rfac\}}
 T {gain near 5, 0.2 V drop} 550 200 0 0 0.2 0.2 {}
 C {devices/res.sym} 720 240 0 0 {name=RLB value=\{200k*rfac\}}
 T {gain near 5, 0.2 V drop} 750 200 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 500 370 0 0 {name=MLA[15:0] model=nmos_slvt nfin=1 l=20n}
-T {16 instances: 7 mV sigma pair offset} 360 400 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 740 370 0 1 {name=MLB[15:0] model=nmos_slvt nfin=1 l=20n}
-T {16 instances: 7 mV sigma pair offset} 780 400 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 500 370 0 0 {name=MLA model=nmos_slvt nfin=1 l=20n m=16}
+T {16 units: 7 mV sigma pair offset} 360 400 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 740 370 0 1 {name=MLB model=nmos_slvt nfin=1 l=20n m=16}
+T {16 units: 7 mV sigma pair offset} 780 400 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 600 500 0 0 {name=MLT model=nmos_rvt nfin=4 l=40n}
 T {2x MD, 2 uA tail} 650 540 0 0 0.2 0.2 {}
 N 520 300 960 300 {lab=LAN}
@@ -361,10 +361,10 @@ C {devices/lab_pin.sym} 1670 450 0 0 {name=ll23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=ll24 sig_type=std_logic lab=VSS}
 C {asap7/nfet.sym} 1430 600 0 0 {name=MLS model=nmos_rvt nfin=4 l=20n}
 T {clocked tail} 1470 640 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1330 510 0 0 {name=ML1[3:0] model=nmos_rvt nfin=2 l=20n}
-T {4 instances, offset / preamp gain} 1370 530 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1570 510 0 1 {name=ML2[3:0] model=nmos_rvt nfin=2 l=20n}
-T {4 instances, offset / preamp gain} 1600 530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1330 510 0 0 {name=ML1 model=nmos_rvt nfin=2 l=20n m=4}
+T {4 units, offset / preamp gain} 1370 530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1570 510 0 1 {name=ML2 model=nmos_rvt nfin=2 l=20n m=4}
+T {4 units, offset / preamp gain} 1600 530 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1330 390 0 0 {name=ML3 model=nmos_rvt nfin=2 l=20n}
 T {regeneration} 1390 400 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1570 390 0 1 {name=ML4 model=nmos_rvt nfin=2 l=20n}

@@ -54,14 +54,44 @@ def test_same_seed_same_values_other_seed_other_values():
 
 
 def test_draw_depends_on_the_path_only():
-    assert mismatch.draw(1, "xpump.xsteer.nmup_3") == mismatch.draw(1, "XPUMP.XSTEER.NMUP_3")
-    assert mismatch.draw(1, "xpump.xsteer.nmup_3") != mismatch.draw(1, "xpump.xsteer.nmup_4")
+    assert mismatch.draw(1, "xpump.xsteer.nmup") == mismatch.draw(1, "XPUMP.XSTEER.NMUP")
+    assert mismatch.draw(1, "xpump.xsteer.nmup") != mismatch.draw(1, "xpump.xsteer.nmdn")
 
 
 def test_draw_has_the_stated_sigma():
     values = np.array([mismatch.draw(1, f"x.n{i}") for i in range(4000)])
     assert np.std(values) == pytest.approx(0.020, rel=0.05)
     assert abs(np.mean(values)) < 0.002
+
+
+ARRAY = ".subckt array D G VSS\nNMU D G VSS VSS nmos_rvt l=2u nfin=1 m={count}\n.ends\n"
+
+
+def array_draws(count, seeds=range(2000)):
+    cells = mismatch.library(ARRAY.format(count=count))
+    return np.array([list(mismatch.shifts(mismatch.uniquify(["Xa D G 0 array"], cells, seed)[0]).values())[0]
+                     for seed in seeds])
+
+
+def test_an_m_line_draws_the_mean_of_its_units():
+    # sixteen units in one line: 20 mV / sqrt(16) = 5 mV
+    assert np.std(array_draws(16)) == pytest.approx(0.005, rel=0.1)
+    assert np.std(array_draws(1)) == pytest.approx(0.020, rel=0.1)
+    assert abs(np.mean(array_draws(16))) < 0.0005
+
+
+def test_an_m_line_keeps_its_count_and_draws_once():
+    definitions, _ = mismatch.uniquify(["Xa D G 0 array"], mismatch.library(ARRAY.format(count=16)), 3)
+    body = definitions[0].split("\n")
+    assert len(body) == 3 and body[1].startswith("NMU D G VSS VSS nmos_rvt l=2u nfin=1 m=16 delvtrand=")
+    unit = mismatch.draw(3, "xa.nmu")
+    assert float(body[1].split("delvtrand=")[1]) == pytest.approx(unit / 4, rel=1e-6)
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "abc", "2.5", "16 m=16"])
+def test_an_m_that_is_not_a_count_fails(count):
+    with pytest.raises(MismatchError, match="m="):
+        array_draws(count, seeds=[1])
 
 
 def test_top_level_devices_and_other_lines_are_kept():

@@ -15,7 +15,8 @@ BEFORE = ROOT / "tests/cases/cells_before"
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
 KIT_DEVICES = [f"{kind}mos_{flavour}" for kind in "np" for flavour in ("rvt", "lvt", "slvt", "sram")]
 
-# Sizes compare exactly, and parallel devices stay separate devices, so a split or merged device is a change.
+# Sizes compare exactly, and parallel devices are never merged into one of more fins, so a split or merged
+# device is a change. netgen still reads identical parallel devices as one device with their count as m.
 # netgen goes on past an error in a setup file, so compare() fails when the log reports one.
 SETUP = """
 foreach model {%s} {
@@ -139,6 +140,17 @@ def test_a_changed_circuit_does_not_match(change, tmp_path):
     changed = CELL.replace(*change)
     assert changed != CELL
     assert compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", changed), tmp_path) is not None
+
+
+def test_a_unit_array_matches_one_line_of_that_count(tmp_path):
+    units = CELL.replace("M3 Y B VSS VSS nmos_rvt l=20n nfin=4\n",
+                         "".join(f"M3_{i} Y B VSS VSS nmos_rvt l=20n nfin=1\n" for i in range(4)))
+    one_line = CELL.replace("M3 Y B VSS VSS nmos_rvt l=20n nfin=4", "M3 Y B VSS VSS nmos_rvt l=20n nfin=1 m=4")
+    assert compare("pair", write(tmp_path, "a.spice", units), write(tmp_path, "b.spice", one_line), tmp_path) is None
+    short = one_line.replace("m=4", "m=3")
+    assert compare("pair", write(tmp_path, "a.spice", units), write(tmp_path, "b.spice", short), tmp_path) is not None
+    # four fins in one device are not four parallel devices
+    assert compare("pair", write(tmp_path, "a.spice", CELL), write(tmp_path, "b.spice", one_line), tmp_path) is not None
 
 
 GATES = """.subckt inv A Y VDD VSS nfn=1 nfp=1

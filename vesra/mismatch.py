@@ -14,7 +14,7 @@ class MismatchError(ValueError):
 
 
 def draw(seed, path, sigma=SIGMA):
-    """Threshold shift (V) of the transistor at a hierarchical path, e.g. xpump.xsteer.nmup_3.
+    """Threshold shift (V) of the transistor at a hierarchical path, e.g. xpump.xsteer.nmup.
 
     Each path has its own generator, seeded from the seed and a hash of the path, so a value does not
     depend on which other devices are drawn or in what order.
@@ -23,6 +23,16 @@ def draw(seed, path, sigma=SIGMA):
         raise MismatchError(f"the seed must be a whole number of 0 or more, not {seed!r}")
     key = int.from_bytes(hashlib.sha256(path.lower().encode()).digest()[:8], "little")
     return float(sigma * np.random.default_rng([int(seed), key]).standard_normal())
+
+
+def units(words, path):
+    """How many unit devices a transistor line stands for: its m, 1 when it has none."""
+    found = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("m=")]
+    if not found:
+        return 1
+    if len(found) > 1 or not re.fullmatch(r"[1-9]\d*", found[0]):
+        raise MismatchError(f"{path} has m={'/'.join(found)}, which is not a whole count of 1 or more")
+    return int(found[0])
 
 
 def joined(text):
@@ -78,7 +88,7 @@ def _subcircuit_word(words):
 
 def uniquify(top, subcircuits, seed, sigma=SIGMA):
     """Give every instance under the top-level lines its own copy of its subcircuit, and every
-    transistor (an N element) its own delvtrand.
+    transistor (an N element) its own delvtrand, with sigma/sqrt(M) on a line of m=M.
 
     Returns (definitions, top lines). Transistors written at the top level are the bench's own and are
     left alone; instances of subcircuits not in the library are an error.
@@ -98,7 +108,9 @@ def uniquify(top, subcircuits, seed, sigma=SIGMA):
             if head.startswith("n"):
                 if any(word.lower().startswith(PARAMETER + "=") for word in words):
                     raise MismatchError(f"{path}.{head} already carries {PARAMETER}")
-                lines.append(f"{line} {PARAMETER}={draw(seed, f'{path}.{head}', sigma):.6e}")
+                # an m = M line moves all M units together, so it takes the mean of M unit draws
+                spread = sigma / units(words, f"{path}.{head}") ** 0.5
+                lines.append(f"{line} {PARAMETER}={draw(seed, f'{path}.{head}', spread):.6e}")
             elif head.startswith("x"):
                 index = _subcircuit_word(words)
                 words[index] = place(words[index].lower(), f"{path}.{head}")

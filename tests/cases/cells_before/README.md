@@ -28,3 +28,7 @@ band_slice.spice was written again when the slice got its hold (MHOLD, MSENSE, M
 went from 2 to 4 fins, because an engaged unit's node was held only by the limiter and moved the frequency
 in lock (see the note "Band unit nodes as a slow tuning input"). The band_slice part of ring.spice was
 replaced by the same text, and the ring's own devices there are unchanged.
+
+cp_steer, vmon and bias_cgm later wrote each array of parallel unit devices as one instance with m equal to
+its count. Their files here were kept, because netgen reads an m = 8 line as the same circuit as eight parallel
+unit lines, and a wrong count fails as a property error on M.
