@@ -84,8 +84,10 @@ def test_an_m_line_keeps_its_count_and_draws_once():
     definitions, _ = mismatch.uniquify(["Xa D G 0 array"], mismatch.library(ARRAY.format(count=16)), 3)
     body = definitions[0].split("\n")
     assert len(body) == 3 and body[1].startswith("NMU D G VSS VSS nmos_rvt l=2u nfin=1 m=16 delvtrand=")
-    unit = mismatch.draw(3, "xa.nmu")
-    assert float(body[1].split("delvtrand=")[1]) == pytest.approx(unit / 4, rel=1e-6)
+    # the mean of the draws that NMU_0 to NMU_15 would get as lines of their own
+    mean = np.mean([mismatch.draw(3, f"xa.nmu_{i}") for i in range(16)])
+    assert float(body[1].split("delvtrand=")[1]) == pytest.approx(mean, rel=1e-5)
+    assert abs(mean) < 0.1 and mean != mismatch.draw(3, "xa.nmu")
 
 
 @pytest.mark.parametrize("count", ["0", "-1", "abc", "2.5", "16 m=16"])

@@ -25,6 +25,17 @@ def draw(seed, path, sigma=SIGMA):
     return float(sigma * np.random.default_rng([int(seed), key]).standard_normal())
 
 
+def draw_units(seed, path, count, sigma=SIGMA):
+    """Mean threshold shift (V) of count unit devices written as one line of m=count.
+
+    The units are keyed as the array's own lines were (nmup_0 to nmup_63 for nmup with m=64), so a seed
+    gives the same mean shift as when each unit was a line of its own, at a sigma of sigma/sqrt(count).
+    """
+    if count == 1:
+        return draw(seed, path, sigma)
+    return float(np.mean([draw(seed, f"{path}_{i}", sigma) for i in range(count)]))
+
+
 def units(words, path):
     """How many unit devices a transistor line stands for: its m, 1 when it has none."""
     found = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("m=")]
@@ -88,7 +99,7 @@ def _subcircuit_word(words):
 
 def uniquify(top, subcircuits, seed, sigma=SIGMA):
     """Give every instance under the top-level lines its own copy of its subcircuit, and every
-    transistor (an N element) its own delvtrand, with sigma/sqrt(M) on a line of m=M.
+    transistor (an N element) its own delvtrand, the mean of M unit draws on a line of m=M.
 
     Returns (definitions, top lines). Transistors written at the top level are the bench's own and are
     left alone; instances of subcircuits not in the library are an error.
@@ -108,9 +119,9 @@ def uniquify(top, subcircuits, seed, sigma=SIGMA):
             if head.startswith("n"):
                 if any(word.lower().startswith(PARAMETER + "=") for word in words):
                     raise MismatchError(f"{path}.{head} already carries {PARAMETER}")
-                # an m = M line moves all M units together, so it takes the mean of M unit draws
-                spread = sigma / units(words, f"{path}.{head}") ** 0.5
-                lines.append(f"{line} {PARAMETER}={draw(seed, f'{path}.{head}', spread):.6e}")
+                # delvtrand moves all M units of an m = M line together, so it takes their mean
+                shift = draw_units(seed, f"{path}.{head}", units(words, f"{path}.{head}"), sigma)
+                lines.append(f"{line} {PARAMETER}={shift:.6e}")
             elif head.startswith("x"):
                 index = _subcircuit_word(words)
                 words[index] = place(words[index].lower(), f"{path}.{head}")
