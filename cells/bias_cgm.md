@@ -1,7 +1,7 @@
 # bias_cgm
 
-The core is a constant-gm loop in weak inversion. MN1 (2 instances, diode) and MN2 (16 instances, K = 8)
-share their gates on VN, MN2 runs over RGM, and the PMOS mirror MP2 (diode) and MP1 (4 instances each)
+The core is a constant-gm loop in weak inversion. MN1 (2 units, diode) and MN2 (16 units, K = 8)
+share their gates on VN, MN2 runs over RGM, and the PMOS mirror MP2 (diode) and MP1 (4 units each)
 forces the two branches to carry the same current. That current is close to n·kT·ln 8 / (q·RGM), about
 1 uA at tt, and it rises in proportion to absolute temperature. IB_VM is a straight copy of it (MVM) for
 the monitor, and IB_WIN a second one (MWIN) for the lock window's monitor. IB_CP is built from two shares that both go as 1/R. MCP, one MP2 instance, gives a quarter of
@@ -29,11 +29,11 @@ soon as VN rises.
 ## Sizing
 
 - RGM (65 kOhm times rfac) sets the core current, and RCT (320 kOhm times rfac) the CTAT share.
-- MN1 has two instances to average its offset. MP1 and MP2 use 2x the minimum length for output resistance.
+- MN1 has two units to average its offset. MP1 and MP2 use 2x the minimum length for output resistance.
 - MSU1 is 2 um long. At 500 nm it carried about 2 uA, SU stayed at 0.25 to 0.37 V after start-up, MSU3 kept
   pulling current out of VP, and IB_CP read 2.1 uA at tt. Four MN1 copies in MSU2 now hold SU near 10 mV.
 - MC2 is slvt to leave IB_CP headroom into the pump's diode at ss cold.
-- MWIN matches MVM (four 1-fin instances on VP). Each monitor has its own line because its MD diode takes
+- MWIN matches MVM (four 1-fin units on VP). Each monitor has its own line because its MD diode takes
   the whole 1 uA, and two diodes on one line would halve it.
 
 ## Operating point at tt

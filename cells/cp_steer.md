@@ -40,13 +40,13 @@ replica loop keep running. The pump then carries its full current from the first
 ## Sizing
 
 - The arrays are 64 unit devices with long channels (l = 1 um PMOS, 2 um NMOS) for low gm/Id, which sets
-  their matching. Each array is one bus instance (MUP[63:0], MDN[63:0], MPM[63:0], MND[63:0]), so its unit
-  size and count can be changed in one place. The replica and output arrays must stay alike.
+  their matching. Each array is one instance with m = 64 (MUP, MDN, MPM, MND), so its unit size and
+  count can be changed in one place, and it costs one device in simulation. The replica and output arrays must stay alike.
 - MND and MDN are nmos_slvt. With lvt devices NBIAS sat about 70 mV higher, which cost the PMOS side
   drain voltage and put UP 1.7 % above DN at tt.
 - The switches are slvt with 4 fins. 8 fins improved the worst mismatch only from 0.58 to 0.57 % and would
   couple more of each PD edge onto OUT.
-- The amplifier has slvt inputs (MAX, MAO, 4 instances a side) and low-VSG loads (l = 200 nm), so its inputs
+- The amplifier has slvt inputs (MAX, MAO, 4 units a side) and low-VSG loads (l = 200 nm), so its inputs
   stay saturated from 0.2375 V at ss cold to 0.4725 V at ff. Its NMOS mirror (MANM, MANO) uses the DN array's
   device type, so AM sits near NBIAS and the systematic offset stays near 1 mV.
 - CMILLER (150 fF) sets the replica loop's crossover. The response from OUT to X peaks by at most 0.3 dB

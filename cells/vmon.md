@@ -29,10 +29,10 @@ VT_LO become WIN_HI and WIN_LO (see lock_window).
 | Device | Size | Reason |
 |---|---|---|
 | RL4, RL3, RL2, RL1 | 2.5k, 1k, 1k, 2.5k | taps at 9/14, 1/2 and 5/14 of VDD, 1.75 kOhm at the VMID tap |
-| MHA, MHB, MLA, MLB | 16 instances of 1 SLVT fin | pair offset of about 7 mV sigma |
+| MHA, MHB, MLA, MLB | 16 units of 1 SLVT fin | pair offset of about 7 mV sigma |
 | MHT, MLT | 4 fins, l 40n | twice MD, 2 uA tail |
 | RHA, RHB, RLA, RLB | 200 kOhm | preamp gain near 5 with 0.2 V across the load |
-| MH1, MH2, ML1, ML2 | 4 instances of 2 fins | latch offset divided by the preamp gain |
+| MH1, MH2, ML1, ML2 | 4 units of 2 fins | latch offset divided by the preamp gain |
 | MH7 to MH10, ML7 to ML10 | 1 fin | precharge, including the inner nodes, so no decision is remembered |
 
 The VT_HI comparator feeds VTUNE to MHA and VH to MHB, and the VT_LO comparator feeds VL to MLA and VTUNE to
