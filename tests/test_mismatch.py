@@ -142,3 +142,41 @@ def test_the_kit_model_takes_the_shift(tmp_path):
     larger = "i(va)" if values[0] > values[1] else "i(vb)"
     smaller = "i(vb)" if larger == "i(va)" else "i(va)"
     assert currents[larger] > currents[smaller] * 1.02
+
+
+def unit_array_currents(cell, seeds, folder):
+    """Drain current of one unit_array cell per seed (seed 0: no draw) at VGS 0.32 V, VDS 0.35 V, tt."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models"
+    cells = (Path(__file__).parent / "cases/unit_array.spice").read_text()
+    lines = [cells]
+    for seed in seeds:
+        top = [f"XS{seed} D{seed} G 0 {cell}"]
+        if seed:
+            definitions, top = mismatch.uniquify(top, mismatch.library(cells), seed)
+            lines += [block.replace("__", f"__s{seed}_") for block in definitions]
+            top = [line.replace("__", f"__s{seed}_") for line in top]
+        lines += top + [f"VD{seed} D{seed} 0 0.35"]
+    deck = "\n".join(["* unit array check", f".include {models / 'ngspice/7nm_TT.pm'}", *lines, "VG G 0 0.32",
+                      ".control", "set numdgt=12", "op", *[f"print i(VD{seed})" for seed in seeds], ".endc", ".end"])
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models / 'osdi/bsimcmg.osdi'}\n")
+    (folder / "check.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
+    currents = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("i(vd"):
+            currents[int(words[0][4:-1])] = -float(words[2])
+    assert done.returncode == 0 and sorted(currents) == sorted(seeds), done.stdout[-500:] + done.stderr[-500:]
+    return np.array([currents[seed] for seed in seeds])
+
+
+def test_an_m_line_carries_the_current_and_spread_of_its_units(tmp_path):
+    assert unit_array_currents("one", [0], tmp_path / "a")[0] == unit_array_currents("sixteen", [0], tmp_path / "b")[0]
+    one = unit_array_currents("one", list(range(1, 41)), tmp_path / "c")
+    sixteen = unit_array_currents("sixteen", list(range(1, 41)), tmp_path / "d")
+    # each seed draws one mean for the m line, so it follows the sixteen lines closely
+    assert np.max(np.abs(one / sixteen - 1)) < 0.08
+    # the spreads of two sets of 40 agree within 0.73 to 1.37 at 95 %
+    assert 0.73 < np.std(one) / np.std(sixteen) < 1.37
+    assert 0.03 < np.std(one) / np.mean(one) < 0.15
