@@ -65,9 +65,14 @@ benches draw no mismatch. The CPU figure is the bench's own line at the end of i
 | pump | tt | reference_spur | -45.32 dBc | -45.35 dBc | 258 s | 102 s |
 | offset | ss | static_offset | 9.167 ps at 0.3325 V | 12.66 ps at 0.3325 V | 110 s | 36 s |
 | noise | tt | jitter, jitter_stretch | 2.2129 ps | 2.216 ps | 311 s | 306 s |
+| offset_seeds | ss | offset_seeds (pending) | 94.52 ps, seed 4 at 0.4275 V | 93.99 ps, seed 4 at 0.4275 V | 539 s | 240 s |
 
 The pump run after is at commit 8bc3c5c, and the offset and noise runs are at commit 0fe52a3. The pump
 bench's 250 MHz spur moved from -62.65 to -62.62 dBc, and its oscillator gain stayed at 5.262 GHz/V. In the
 noise bench the pump's output noise at 1 MHz is 1.741 pA/√Hz both before and after, so the kit's noise
 sources scale with m as they would over M lines. The offset at seed 1 has UP 11.724 uA and DN 12.167 uA at
 0.3325 V against 12.057 and 12.427 uA before, which is the common fall described above.
+
+The offset_seeds row misses before and after, as it did before this change. Seed by seed its 21 figures
+(seeds 2 to 8 at three VTUNE points) moved by at most 5.5 ps except at seed 5, VTUNE 0.2375 V, which went
+from 37.67 to 48.21 ps. The offset_seeds runs are at commit 62ff409 and 0fe52a3.
