@@ -32,3 +32,7 @@ replaced by the same text, and the ring's own devices there are unchanged.
 pfd_kikkert.spice was written again when the cell gained xvd, a minimum inverter that makes VD from VB, and
 the LOCK terms la, lc and ld took VD in place of V. V reached LOCK before G had settled when R led V by about
 12 ps at ff (see the note "LOCK race from state 1 at ff").
+
+cp_steer, vmon and bias_cgm later wrote each array of parallel unit devices as one instance with m equal to
+its count. Their files here were kept, because netgen reads an m = 8 line as the same circuit as eight parallel
+unit lines, and a wrong count fails as a property error on M.
