@@ -35,12 +35,13 @@ each of them.
 | 2 | CP_CODE | 4:0 | 16 | Manual pump code (uA), clamped to 12 to 20. Reads the code in use, which is DIV_N unless cp_manual is set |
 | 3 | BAND | 3:0 | 8 | Band override, used when band_manual is set. Reads the band in use |
 | 4 | STATUS | 0 locked, 1 lol, 2 ref_lost, 3 cal_done, 4 cal_fail, 5 bad_n | 0 | Read only |
+| 5 | COUNT | 7:0 | 0 | Read only. FB_MON rises in the last completed search count (32 on target) |
 
 A normal start writes DIV_N, then CTRL = 0x09 (enable and track_enable). The controller turns on the bias,
 holds the filter at VMID for 256 reference cycles, searches the sixteen bands for the one whose count is
-nearest the target (each trial takes 640 reference cycles, 2.56 us), closes the loop and sets
-STATUS.locked after 64 cycles with LOCK high and the phase inside the lock window. Drift tracking then steps the band by one when VTUNE leaves
-its window, so the loop stays locked from -40 to 125 °C.
+nearest the target (each trial takes 384 reference cycles, 1.54 us), closes the loop and sets
+STATUS.locked after 64 cycles with LOCK high and the phase inside the lock window. Drift tracking then steps
+the band by one when VTUNE leaves its window, so the loop stays locked from -40 to 125 °C.
 
 ## Calibration
 
