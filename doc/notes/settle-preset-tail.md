@@ -17,3 +17,13 @@ five reference edges after reset at the earliest. We lengthened the run after th
 which leaves the tail about 100 ns to fall below the drift limit. The ss run at commit 5892045 then ended
 at 0.035 degrees a cycle and met lock_settle, with the error within 5 degrees of its settled value from
 295 ns after the release.
+
+## The shorter run at tt and ff
+
+To save CPU, the run after the release was then cut to 350 ns wherever R1 C1 is not slower than typical,
+since tt had settled in 52 ns and ff in 151 ns. The CI run at 62ff409 then missed lock_settle at ff. The
+same run alone (schematic, commit 62ff409) settled in 172.5 ns and the controller set STATUS.locked at
+284.5 ns, but the tail still drifted by 0.058 degrees a cycle over the last 32 cycles, with the error at
+-0.11 degrees at 340 ns and its settled value at +0.16 degrees. We put the run at 450 ns there. The ff run
+at 709ce50 then met lock_settle, settling in 176.5 ns with 0.017 degrees a cycle of drift, for 1076 s of
+CPU against 977 s at 350 ns. The ss run stays at 600 ns.
