@@ -129,19 +129,26 @@ def test_the_kit_model_takes_the_shift(tmp_path):
     deck = "\n".join(["* delvtrand check", f".include {models / 'ngspice/7nm_TT.pm'}", *definitions, *lines,
                       "VG G 0 0.35", "VA DA 0 0.7", "VB DB 0 0.7", ".control", "op", "print i(VA) i(VB)", ".endc",
                       ".end"])
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models / 'osdi/bsimcmg.osdi'}\n")
-    (tmp_path / "check.sp").write_text(deck + "\n")
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
-    currents = {}
-    for line in done.stdout.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("i(va)", "i(vb)"):
-            currents[words[0]] = -float(words[2])
-    assert done.returncode == 0 and len(currents) == 2, done.stdout + done.stderr
+    currents = printed_currents(deck, tmp_path, models)
+    assert len(currents) == 2
     # a larger delvtrand gives the larger current in this kit
     larger = "i(va)" if values[0] > values[1] else "i(vb)"
     smaller = "i(vb)" if larger == "i(va)" else "i(va)"
     assert currents[larger] > currents[smaller] * 1.02
+
+
+def printed_currents(deck, folder, models):
+    """Run an op deck in ngspice and return {name: current into the source} of its printed currents."""
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models / 'osdi/bsimcmg.osdi'}\n")
+    (folder / "check.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-500:] + done.stderr[-500:]
+    currents = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("i("):
+            currents[words[0]] = -float(words[2])
+    return currents
 
 
 def unit_array_currents(cell, seeds, folder):
@@ -159,15 +166,8 @@ def unit_array_currents(cell, seeds, folder):
     deck = "\n".join(["* unit array check", f".include {models / 'ngspice/7nm_TT.pm'}", *lines, "VG G 0 0.32",
                       ".control", "set numdgt=12", "op", *[f"print i(VD{seed})" for seed in seeds], ".endc", ".end"])
     folder.mkdir()
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models / 'osdi/bsimcmg.osdi'}\n")
-    (folder / "check.sp").write_text(deck + "\n")
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
-    currents = {}
-    for line in done.stdout.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith("i(vd"):
-            currents[int(words[0][4:-1])] = -float(words[2])
-    assert done.returncode == 0 and sorted(currents) == sorted(seeds), done.stdout[-500:] + done.stderr[-500:]
+    currents = {int(name[4:-1]): value for name, value in printed_currents(deck, folder, models).items()}
+    assert sorted(currents) == sorted(seeds)
     return np.array([currents[seed] for seed in seeds])
 
 
