@@ -91,8 +91,9 @@ Findings on the plan
      - major
      - Measure f(Vgate) on transistors and shape the gate drive (or step sub-units), for a glide of at
        least 1.5 us at ff; hold-off longer than a glide; the model uses the measured f(t).
-     - glide_time row (glide bench: least glide 4.15, 8.18 and 1.93 us at tt, ss and ff), band_step_error
-       row (ramp bench, the measured glide in the model: 3.8, 2.9 and 5.3 deg), ramp_slips and
+     - glide_time row (glide bench: least glide 4.16, 8.19 and 1.94 us at tt, ss and ff), band_step_error
+       row (ramp bench, the measured glide in the model: 4.94, 3.69 and 6.74 deg; both in the CI run at
+       cdcfa0e), ramp_slips and
        ramp_unlocked; ``tests/test_ramp_cosim.py`` keeps the sudden step that slips. The controller's
        hold-off is 32.8 us, longer than the slowest measured step (about 28 us from the code change at ss,
        125 C; doc/notes/controller-glide-timing.md).
@@ -308,8 +309,10 @@ W11 are fixes not built yet, and each stands in signoff/pending.
    * - W4
      - The static offset misses 60 ps on seeds 2 to 4 and on half of further seeds.
      - serious
-     - Not built yet: many more units a side written as m lines, or a servo on the real arrays.
-     - offset_seeds and pump_matching in signoff/pending.
+     - Not built yet: many more units a side written as m lines, or a servo on the real arrays. The unit
+       arrays are m lines now, with a draw of 20 mV/sqrt(M) (doc/notes/unit-arrays-as-m-lines.md), but
+       their counts are unchanged.
+     - offset_seeds (93.32 ps at ss in the CI run at cdcfa0e) and pump_matching in signoff/pending.
    * - W5
      - LOCK is high in all four states of the forward sequence, so STATUS.locked meant only 64 cycles within
        +-90 deg, and a held 80 deg error kept it set.
@@ -330,7 +333,8 @@ W11 are fixes not built yet, and each stands in signoff/pending.
        whole-loop benches power the bias and the pump from their operating point, since the pump's bias was
        still settling at the release (doc/notes/bench-pump-bias-settling.md).
      - ``tests/test_loop_bench.py``: with the event model as the transistors, Icp x 0.5 and Kvco x 0.5 each
-       give 32.4 %, and the unchanged loop 0 %; model_agreement (loop bench) and cycles_model_agreement.
+       give 32.4 %, and the unchanged loop 0 %; model_agreement (loop bench, 1.07 % at tt in the CI run at
+       cdcfa0e) and cycles_model_agreement.
    * - W7
      - A fast +23 mV supply step drops lock, since the V-to-I's floor current follows VDD.
      - serious
@@ -370,7 +374,7 @@ W11 are fixes not built yet, and each stands in signoff/pending.
      - R8 in this table quoted band_step_error from an earlier run, and loop.py's MODEL_START comment
        described a pump start-up that no longer exists.
      - minor
-     - MODEL_START is gone with the model's new start, and R8 quotes the CI run.
+     - MODEL_START is gone with the model's new start, and R8 quotes the CI run at cdcfa0e.
      - This table and benches/loop.py.
    * - W13
      - At ff the transistor loop parted from the model, most in the low bands (44.6 % at N = 12, band 0),
@@ -381,6 +385,9 @@ W11 are fixes not built yet, and each stands in signoff/pending.
        4-fin hold beside the limiter, which puts the node's time constant at 1.4 to 4.2 ns, while the glide
        stays slow (doc/notes/vco-band-unit-hold.md). The held-control drift in band 0 fell from -8.5 and
        -16.0 MHz to 0.00 and +0.03 MHz at tt and ff.
-     - cycles_model_agreement row at tt, ss and ff over N = 20, 15 and 12; glide_time and the glide bench's
-       hold figure; a scratch whole-loop run at tt, N = 12 with the hold agreed with the model within
-       11.8 % (9.6 % with every X held ideally, so the rest of that gap lies elsewhere in the loop).
+     - cycles_model_agreement row at tt, ss and ff over N = 20, 15 and 12: 15.08, 12.04 and 11.68 % in the
+       CI run at cdcfa0e, each at N = 12, and 2.3 to 3.6 % at N = 20 and 15. At N = 12 the transistors take
+       out more of the imposed error in ten cycles than the model (2.42 against 5.46 deg left at tt). A
+       scratch whole-loop run at tt, N = 12 with the hold agreed within 11.8 % (9.6 % with every X held
+       ideally), so the rest of that gap lies elsewhere in the loop and is not found yet. Also glide_time and
+       the glide bench's hold figure.

@@ -126,7 +126,8 @@ def settle_table(spec, run):
              "band_changes": "band changes", "unknown_outputs": "unknown controller outputs"}
     found = {corner: figures(Path(spec) / "settle" / corner) for corner in CORNERS}
     lines = [f"The settling run with the controller in d_cosim ({run}): transistor detector, pump, filter, "
-             "bias and monitor, behavioural oscillator and divider fitted at the corner.", "",
+             "bias, monitor and lock window, behavioural oscillator and divider fitted at the corner. The bench "
+             "writes the band through the register port, and the divider obeys DIV_RSTB.", "",
              "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label in names.items():
         lines.append(f"| {label} | " + " | ".join(f"{one(found[c], name, f'settle {c}'):.4g}" for c in CORNERS) + " |")

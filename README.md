@@ -25,7 +25,7 @@ pre-layout design: every block is a transistor schematic, and nothing analog is 
 ## Results
 
 Every figure in the first two tables comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a
-clean clone of this repository at commit fba1953, and stands in that run's report
+clean clone of this repository at commit cdcfa0e with an empty HOME, and stands in that run's report
 (build/signoff/vesra/report.json). The Bench column names the bench, which
 `signoff sim signoff/vesra.toml BENCH --corner C` runs alone, and the Source column says what the figure is
 taken from: the transistor schematics (with 0.15 fF of estimated wire load on every local net), the
@@ -34,9 +34,11 @@ controller's RTL (in Icarus, or through the OpenROAD flow). Nothing
 is from an extracted layout, since nothing analog is drawn on ASAP7. The corners are tt (0.70 V, 27 °C),
 ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, -40 °C, passives -20 %).
 
-A release run (`signoff run signoff/vesra.toml --release`) was made once, on a clean clone at the same
-commit. It ended as below, because a release lets no open item stand and offset_seeds has not been shown
-out of reach (the fail line is shown without the pending reason that follows it):
+The run ended in SIGNOFF OPEN: every row is met except offset_seeds, which stands in `signoff/pending`. A
+release run (`signoff run signoff/vesra.toml --release`) was last made at commit fba1953, before this
+design's divider reset, lock window and unit arrays. It ended as below, because a release lets no open item
+stand and offset_seeds has not been shown out of reach (the fail line is shown without the pending reason
+that follows it):
 
 ```
 FAIL  spec         36 of 37 items passed, 2490 s
@@ -49,36 +51,36 @@ SIGNOFF FAIL vesra (not signed off): 1 passed; failed: spec; not applicable: loc
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 3 GHz | 2.377 | 2.049 | 2.714 | vco | schematic |
+| range_low | ≤ 3 GHz | 2.364 | 2.045 | 2.678 | vco | schematic |
 | range_high | ≥ 5 GHz | 6.96 | 5.386 | 9.017 | vco | schematic |
-| band_overlap | ≥ 5 % | 15.25 | 13.62 | 16.85 | vco | schematic |
-| bandwidth_low | ≥ 5 MHz | 8.026 | 7.188 | 8.482 | model | model |
-| bandwidth_high | ≤ 15 MHz | 9.533 | 9.226 | 9.876 | model | model |
-| phase_margin | ≥ 50 deg | 66.71 | 64.37 | 64.47 | model | model |
-| lock_time | ≤ 2 us | 0.292 | 0.472 | 0.252 | model | model |
+| band_overlap | ≥ 5 % | 15 | 13.41 | 16.63 | vco | schematic |
+| bandwidth_low | ≥ 5 MHz | 8.418 | 7.512 | 8.669 | model | model |
+| bandwidth_high | ≤ 15 MHz | 8.418 | 7.512 | 8.669 | model | model |
+| phase_margin | ≥ 50 deg | 64.91 | 64.29 | 62.43 | model | model |
+| lock_time | ≤ 2 us | 0.328 | 0.468 | 0.236 | model | model |
 | ramp_slips | ≤ 0 cycles | 0 | 0 | 0 | ramp | model with the RTL |
 | ramp_unlocked | ≤ 0 us | 0 | 0 | 0 | ramp | model with the RTL |
-| jitter | ≤ 4 ps | 2.226 | 2.946 | 1.734 | noise | estimate |
-| jitter_stretch | ≤ 3 ps | 2.226 |  |  | noise | estimate |
-| reference_spur | ≤ -35 dBc | -45.12 | -52.16 | -36.61 | pump | schematic |
-| static_offset (seed 1) | ≤ 60 ps |  | 9.167 |  | offset | schematic |
-| power | ≤ 20 mW | 0.858 |  |  | cycles | schematic |
+| jitter | ≤ 4 ps | 2.216 | 2.954 | 1.604 | noise | estimate |
+| jitter_stretch | ≤ 3 ps | 2.216 |  |  | noise | estimate |
+| reference_spur | ≤ -35 dBc | -45.35 | -52.33 | -36.81 | pump | schematic |
+| static_offset (seed 1) | ≤ 60 ps |  | 13.9 |  | offset | schematic |
+| power | ≤ 20 mW | 0.9472 |  |  | cycles | schematic |
 | detector_transitions | ≤ 0 transitions | 0 | 0 | 0 | pfd_flow | schematic |
 | detector_glitches | ≤ 0 glitches | 0 | 0 | 0 | pfd_flow | schematic |
 | lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
-| model_agreement | ≤ 20 % | 5.722 |  |  | loop | schematic |
+| model_agreement | ≤ 20 % | 1.067 |  |  | loop | schematic |
 | lock_settle | ≥ 1 | 1 | 1 | 1 | settle | schematic, behavioural oscillator and divider, RTL in d_cosim |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | cycles | schematic |
 | lock_correction | ≥ 1 | 1 | 1 | 1 | cycles | schematic |
 | logic_bench | ≤ 0 checks | 0 |  |  | logic | RTL and model |
 | logic_reset | ≤ 0 outputs | 0 |  |  | logic | RTL |
 | flow_violations | ≤ 0 violations | 0 |  |  | flow | RTL through the flow |
-| setup_slack_slow | ≥ 0 ns | 1.836 |  |  | flow | RTL through the flow |
-| hold_slack_slow | ≥ 0 ns | 0.05635 |  |  | flow | RTL through the flow |
-| setup_slack_fast | ≥ 0 ns | 1.925 |  |  | flow | RTL through the flow |
-| hold_slack_fast | ≥ 0 ns | 0.01776 |  |  | flow | RTL through the flow |
+| setup_slack_slow | ≥ 0 ns | 1.837 |  |  | flow | RTL through the flow |
+| hold_slack_slow | ≥ 0 ns | 0.05312 |  |  | flow | RTL through the flow |
+| setup_slack_fast | ≥ 0 ns | 1.926 |  |  | flow | RTL through the flow |
+| hold_slack_fast | ≥ 0 ns | 0.01862 |  |  | flow | RTL through the flow |
 
-The flow rows come from the controller's RTL through the kit's stock OpenROAD flow (flow bench): 1848
+The flow rows come from the controller's RTL through the kit's stock OpenROAD flow (flow bench): 1914
 standard cells, no violation after detailed routing, and the slack timed one corner at a time with a 5 %
 derate (doc/controller.md, section Implementation). What is not met yet stands in `signoff/pending`, which
 CI prints. The doubled wire loads, the crossings, the supply figures and power by block are in
@@ -88,86 +90,99 @@ doc/datasheet.md.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
+| band_choice | ≤ 0 cases | 0 |  |  | logic | RTL and model |
+| calibration_time | ≤ 10 us | 9.56 |  |  | logic | RTL and model |
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
-| divider_duty | ≤ 0.5 % | 0.2002 | 0.2966 | 0.1381 | divider | schematic |
+| divider_duty | ≤ 0.5 % | 0.1979 | 0.2966 | 0.1364 | divider | schematic |
 | divider_monitor | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
 | divider_duty_cold | ≤ 0.5 % |  | 0.2457 |  | divider | schematic |
-| glide_time | ≥ 1.5 us | 4.153 | 8.187 | 1.933 | glide | schematic |
-| detector_settle | ≤ 200 ps | 111.3 | 154.2 | 83.1 | pfd_flow | schematic |
-| band_step_error | ≤ 45 deg | 4.947 | 3.704 | 6.69 | ramp | model with the RTL |
-| pump_mismatch | ≤ 2 % | 0.0614 | 0.2209 | 0.0584 | pump_dc | schematic |
-| icp_r1_error | ≤ 15 % | 1.275 | 3.906 | 3.638 | pump_dc | schematic |
-| offset_seeds | ≤ 60 ps |  | 94.52 |  | offset_seeds | schematic |
+| search_count | ≤ 0 trials | 0 | 0 | 0 | search_count | schematic, RTL in d_cosim |
+| glide_time | ≥ 1.5 us | 4.164 | 8.194 | 1.941 | glide | schematic |
+| detector_settle | ≤ 200 ps | 110.9 | 153.9 | 82.7 | pfd_flow | schematic |
+| band_step_error | ≤ 45 deg | 4.935 | 3.692 | 6.736 | ramp | model with the RTL |
+| pump_mismatch | ≤ 2 % | 0.061 | 0.2171 | 0.0222 | pump_dc | schematic |
+| icp_r1_error | ≤ 15 % | 1.058 | 4.244 | 3.36 | pump_dc | schematic |
+| offset_seeds | ≤ 60 ps |  | 93.32 |  | offset_seeds | schematic |
+| window_low | ≤ 45 deg | 24.98 | 23.8 | 25.16 | lock_window | schematic |
+| window_high | ≤ 45 deg | 26.12 | 26.04 | 26.11 | lock_window | schematic |
+| cycles_model_agreement | ≤ 20 % | 15.08 | 12.04 | 11.68 | cycles | schematic |
 
-offset_seeds misses. In this run the worst of each seed over the window was 56.5, 75.0, 94.5, 51.6, 35.4,
-34.3 and 19.3 ps for seeds 2 to 8, the three worst at VT_HI, where the pump's UP runs above DN in those
-draws. The pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see
-the notes on the offset bench and on the pump's array matching). A transistor's mismatch draw follows its
-instance path, so the redraw from gate cells gave the detector's and div_out's devices new draws: the same
-bench gave 89.76 ps before the redraw and the pump buffer change (commit bfdcd30). Arrays of 256 instances a side gave 59.3 ps, but
-they stay out of the design until the benches that hold the pump run faster. The row stands in `signoff/pending` with
-pump_matching.
+The logic bench carries the vco bench's band tables of all three corners in its case file and runs them at
+once, so band_choice and calibration_time stand in its tt column for every corner.
+
+offset_seeds misses. The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
+pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see the notes on
+the offset bench and on the pump's array matching). The pump's unit arrays are now single m lines whose
+threshold draw is the mean of their units' draws (see the note on unit arrays as m lines), which moved the
+row from 94.52 to 93.32 ps. Arrays of 256 units a side gave 59.3 ps at commit 70e2b7c, and as m lines they
+no longer cost CPU, but they are not in the design until the benches that hold the pump have been run with
+them. The row stands in `signoff/pending` with pump_matching.
 
 ### What the benches show
 
-In the loop run (N = 16, band 7, preset VTUNE 0.3425 V from the bench's own tuning curve), the 30° step
-settles within 5° of its settled value 42.7 ns after the release. The settled value is -1.43°, the end of a
-straight line fitted over the last 32 cycles, whose slope (the drift) is 0.038° a cycle against the 0.05°
-that lock requires. The event-driven model, started from the transistors' filter state 26.7 ns after the
-release, stays within 5.7 % of the step of the transistors over the rest of the run and settles at -0.43°.
-The loop draws 0.84 mW at 4.0 GHz at tt. The settling runs (settle bench) put the controller's RTL in the
-loop through ngspice's d_cosim under Icarus, around the transistor detector, pump, filter, bias and monitor
-and a behavioural oscillator and divider fitted at the corner. The controller starts enabled in the preset
-band, drives BIAS_EN, PRESET, CP_EN, RSTB and CP_CODE, and reads LOCK, VT_HI, VT_LO and FB_MON. The loop
-settles 55, 295 and 151 ns after the release at tt, ss and ff (at ss the preset's pull on C1 leaves a slow
-tail), the controller sets STATUS.locked 275 ns after it at every corner, and the band never moves.
+**Power-up.** The controller's RTL brings the loop up from enable in the logic bench, around the
+event-driven model with a plant that follows each corner's oscillator table. At tt, ss and ff and N = 12,
+16 and 20 it chose a band whose window holds N x 250 MHz (band_choice) and set STATUS.locked 9.28 to 9.56 us
+after the enable (calibration_time, against the 10 us goal). The datasheet's section Calibration gives the
+table and what sets the time. On transistors, the search_count bench runs the same RTL in d_cosim around
+the ring, receivers and divider of the top level at N = 12, with VTUNE held at the search's level and the
+controller's counts shortened to SETTLE_CYCLES 12 and COUNT_CYCLES 16 through its parameters. Its two trials
+read 3 and 3 counts against 2.84 and 2.77 expected at tt, 2 and 2 against 2.33 and 2.33 at ss, and 4 and 3
+against 3.43 and 2.85 at ff, each within the count's resolution of one. With the divider's reset tied back
+to RSTB (the fifth planted fault) every count reads 0.
 
-Since that run the settle bench closes the loop with the controller's RTL, which ngspice runs in Icarus
-through d_cosim (see the controller document, section With the transistor blocks). The controller drives
-BIAS_EN, PRESET, CP_EN, RSTB and CP_CODE, starts in the band that the bench found, and releases the loop on
-the first reference edge after 28 ns. Single-bench runs of the bench as of commit 5892045 (schematic,
-behavioural oscillator and divider) met lock_settle at tt, ss and ff with these figures:
+**The whole loop.** In the loop run (N = 16, band 7, preset VTUNE 0.3448 V from the bench's own tuning
+curve), the 30° step settles within 5° of its settled value 108 ns after the release. The settled value is
+-0.38°, the end of a straight line fitted over the last 32 cycles, whose slope (the drift) is 0.041° a
+cycle against the 0.05° that lock requires. The event-driven model, started at the release from the preset
+state, stays within 1.07 % of the step of the transistors over the whole run and settles at -0.63°. The
+loop draws 0.91 mW at 4.0 GHz at tt.
 
-| Corner | settle_ns | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 55.3 | 0.448 | 0.0036 | 275.3 | 0 | 0 | 895 |
-| ss | 295.4 | -0.520 | 0.035 | 275.4 | 0 | 0 | 863 |
-| ff | 151.4 | 0.504 | 0.0007 | 275.4 | 0 | 0 | 1022 |
+In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 12, and the
+pump answers an imposed error of ±20° in the right direction at every corner. The model beside each run
+agrees within 2.3 to 3.6 % at N = 20 and 15 at every corner, and within 15.08, 12.04 and 11.68 % at N = 12
+(tt, ss, ff), where the transistors take out more of the error in ten cycles than the model does (2.42°
+left against 5.46° at tt). The design review's finding W13 gives what the band unit's hold mended there
+and what is left.
 
-The controller set STATUS.locked 275.3 to 275.4 ns after the release at every corner. That is 64 cycles
-of LOCK high plus the synchronisers and the register read-back, so LOCK stayed high from the first cycle
-after the release. PRESET is high from reset until the release and pulls C1 a few millivolts towards VMID,
-which gives the ss run a slow tail that the 600 ns run lets fall below the drift limit.
+**Settling with the controller.** The settle bench puts the controller's RTL in the loop through ngspice's
+d_cosim under Icarus, around the transistor detector, pump, filter, bias, monitor and lock window, with a
+behavioural oscillator and divider fitted at the corner. The divider obeys DIV_RSTB as div_out does. The
+bench writes BAND and CTRL through the register port as a user would, and the controller releases the loop
+at 35 ns. The loop settles 52, 309 and 177 ns after the release at tt, ss and ff, the controller sets
+STATUS.locked 280, 273 and 285 ns after it, and the band never moves. At ss the preset's pull on C1 leaves a
+slow tail, so that corner runs 600 ns after the release and the others 450 ns.
 
-In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 13, and the
-pump answers an imposed error of ±20° in the right direction at every corner, leaving 5.4° to 13.5° of it after
-ten cycles. The pump's enable now leaves its bias running, so the pump carries its full current from the
-first cycle after CP_EN rises (see the note on the pump's enable).
+**Lock detector.** The lock window (lock_window bench) puts WIN_LO's edge at a lead of 65.0° and WIN_HI's
+at 116.1° at tt, 25.0° and 26.1° from the 90° lock point, and within 23.8 to 26.1° of it at every corner.
+The controller counts its 64 lock cycles only inside that window, so a held 60° error never sets
+STATUS.locked (logic bench, case window_60_deg).
 
-The jitter figures are estimates. ngspice has no periodic noise analysis, so the noise bench measures each
-source's sensitivity and noise density on the schematic and the model shapes them through the closed loop
-(doc/jitter_estimate.md, which also gives the four crossings). The kit's model cards have no noise
-section, so BSIM-CMG's default flicker and thermal parameters apply. The V-to-I is the largest source at
-every corner, then R3 and the ring's thermal noise.
+**Noise, spur and power.** The jitter figures are estimates. ngspice has no periodic noise analysis, so the
+noise bench measures each source's sensitivity and noise density on the schematic and the model shapes them
+through the closed loop (doc/jitter_estimate.md, which also gives the four crossings). The kit's model cards
+have no noise section, so BSIM-CMG's default flicker and thermal parameters apply. The V-to-I is the largest
+source at every corner, then R3 and the ring's thermal noise.
 
 The reference spur is the detector's own ±Icp square wave at 500 MHz through the filter, since the XOR-type
 detector pumps for half of every reference period in lock. It is worst at N = 20 and VT_LO, and worst at ff
 where every passive is 0.8 of its value. The R3 C3 pole sits at 83 MHz to hold it (see the notes on the spur
 at ff and on the V-to-I's mirror ratio).
 
-Power at 5.0 GHz is 0.86 mW at tt (cycles bench, N = 20, the whole deck over ten reference cycles, the
+Power at 5.0 GHz is 0.95 mW at tt (cycles bench, N = 20, the whole deck over ten reference cycles, the
 output buffer driving 20 fF), far under the 20 mW limit. The bench feeds each block's supply pin through its
-own ammeter in a copy of the top level: the oscillator (V-to-I, ring, bank and receivers) takes 654 uW, the
-monitor 73 uW, the output buffer 73 uW and the pump 35 uW at tt, and the datasheet gives every block at
-every corner.
+own ammeter in a copy of the top level: the oscillator (V-to-I, ring, bank and receivers) takes 653 uW, each
+of the two monitors 73 uW, the output buffer 73 uW and the pump 50 uW at tt, and the datasheet gives every
+block at every corner.
 
-The oscillator moves about twice as much per mV of VDD as per mV of VTUNE (8.5 against 4.3 MHz/mV at tt,
+The oscillator moves about twice as much per mV of VDD as per mV of VTUNE (8.46 against 4.19 MHz/mV at tt,
 vco bench), because the V-to-I has gates tied to VDD. Through the closed loop, 10 mV of supply ripple at
 10 MHz gives 11.5 ps of peak-to-peak period jitter at tt (model bench), so the supply must hold its ripple
-near the loop bandwidth under about 1 mV. No row judges these figures.
+near the loop bandwidth under about 1 mV. No row judges these figures, and a fast supply step stands in
+`signoff/pending` (supply_step).
 
 The datasheet's four plots (tuning curves, the lock transient beside the model's, phase noise by source and
-the routed controller) are drawn by `scripts/plots.py` from the bench folders of this run.
+the routed controller) are drawn by `scripts/plots.py` from the bench folders of the CI run at cdcfa0e.
 
 ## Controller
 
@@ -243,53 +258,60 @@ before it was redrawn from labelled devices into wired schematics (tests/cases/c
 a redraw cannot change a device, size or connection unnoticed. A deliberate change writes that reference
 again and says why in tests/cases/cells_before/README.md.
 
+An array of parallel unit transistors is one instance with m set to its unit count (the pump's, the
+monitors' and the bias's arrays). The kit's BSIM-CMG model carries exactly the current of m unit lines on
+such a line, and its mismatch draw is the mean of m unit draws, 20 mV/√m (vesra/mismatch.py, and the note on
+unit arrays as m lines for the check against the array written out). No subcircuit of the project's own
+takes m; a repeated block is a repeated instance.
+
 
 ## CPU time
 
 Every bench ends its log with its CPU time, the bench's own and its simulator runs' (user and system), and
 the table gives those lines from the logs of the CI run above (build/signoff/vesra/spec/BENCH/CORNER/
-command.log). signoff starts every corner's benches together, so the benches shared the eight cores and the
-wall time of the run was 51.8 minutes. Each bench's limit (minutes in signoff/vesra.toml) is about three times
-its CPU at its slowest corner, measured in single-bench runs on a shared machine before this run.
+command.log). `.ci/run` prints the same lines and their sum at its end (`scripts/cpu_sum.py`). signoff
+starts every corner's benches together, so the benches shared the eight cores, and the spec check took
+34.1 minutes of wall time. Each bench's limit (minutes in signoff/vesra.toml) is about three times its CPU
+at its slowest corner, measured in single-bench runs on a shared machine.
 
 | Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Limit (minutes) |
 |---|---|---|---|---|
-| cycles | 958 | 937 | 1942 | 51 |
-| divider | 691 | 541, 705 at -40 °C | 789 | 33 |
-| flow | 344 |  |  | 25 |
-| glide | 176 | 127 | 104 | 8 |
-| logic | 29 |  |  | 2 |
-| loop | 2141 |  |  | 93 |
-| model | 167 | 148 | 164 | 8 |
-| noise | 213 | 223 | 218 | 9 |
-| offset |  | 81 |  | 4 |
-| offset_seeds |  | 562 |  | 17 |
-| pfd_flow | 70 | 68 | 63 | 4 |
-| pump | 199 | 191 | 237 | 12 |
-| pump_dc | 23 | 16 | 23 | 2 |
-| ramp | 198 | 204 | 205 | 10 |
-| settle | 1002 | 883 | 1091 | 38 |
-| vco | 139 | 123 | 155 | 7 |
+| cycles | 768 | 730 | 1126 | 51 |
+| divider | 657 | 548, 727 at -40 °C | 731 | 33 |
+| flow | 436 |  |  | 25 |
+| glide | 189 | 130 | 108 | 8 |
+| lock_window | 83 | 55 | 91 | 5 |
+| logic | 36 |  |  | 2 |
+| loop | 1473 |  |  | 93 |
+| model | 209 | 199 | 213 | 8 |
+| noise | 318 | 247 | 294 | 9 |
+| offset |  | 40 |  | 4 |
+| offset_seeds |  | 259 |  | 17 |
+| pfd_flow | 109 | 112 | 103 | 4 |
+| pump | 126 | 104 | 135 | 12 |
+| pump_dc | 4 | 2 | 4 | 2 |
+| ramp | 237 | 234 | 238 | 10 |
+| search_count | 535 | 414 | 673 | 26 |
+| settle | 457 | 513 | 465 | 38 |
+| vco | 169 | 137 | 179 | 7 |
 
-The divider also runs at ss and -40 °C for the divider_duty_cold row (705 s). The sum over benches and
-corners is 269 core-minutes, over the 200 aimed for, and the run took 51.8 minutes of wall time (291
-minutes of user CPU in all, the tests, netlists and the four planted faults included; the faults check took
-423 s of wall time). Four benches pass 5 minutes a corner: loop (36 minutes at tt, against 30 aimed for),
-cycles (16 to 32 minutes), settle (15 to 18) and divider (9 to 13).
+The sum over benches and corners is 243.6 core-minutes, over the 200 aimed for, and it stands in
+`signoff/pending` (bench_cpu). CPU_WALL_TEXT
 
-Against the CI run at c6fc1b5, two benches were added or grew. flow (344 s) is new. settle (883 to 1091 s,
-from 799 to 940 s) now runs the controller in d_cosim and goes on 600 ns after the release instead of 500 ns.
-The vco and model benches each make two short supply-shifted runs for the pushing figures (about 12 s and
-5 s a corner), and the cycles bench saves one ammeter current for each block, which left its time within
-the spread of the shared machine.
+Writing the unit arrays of the pump, the monitors and the bias as m lines (see the note on unit arrays as m
+lines) took 477 transistor lines out of the whole-loop deck. Against single-bench runs before it, the pump
+bench went from 258 to 102 s at tt and the offset bench from 110 to 36 s at ss, and the settle bench at tt
+ran its 450 ns in 471 s against 1252 s for 350 ns before. The loop bench hardly moved (1473 s against 1663
+s), because its time goes to the oscillator's edges.
 
-The loop bench runs the whole transistor deck, about 1,120 transistors, for 20 ns open and 360 ns closed at
-a 5 ps longest step, and then the event-driven model from the same start. The settle bench's time goes to
-the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold the
-step at 1 to 3 ps, the divider bench repeats at 1 ps each run that stops at 2 ps, and the cycles bench runs
-the whole deck at a 4 ps step for three ratios. A looser step stops each of them with "timestep too small"
-on nodes next to an ideal source or at rest near 0 V, and the device behind it is not found yet (see the notes
-on the loop timestep and on the short benches' timestep).
+The loop bench runs the whole transistor deck, now about 640 transistor lines, for 20 ns open and 360 ns
+closed at a 5 ps longest step, and then the event-driven model from the release. The settle bench's time
+goes to the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold
+the step at 1 to 3 ps, the divider bench repeats at 1.25 ps and then 1 ps each run that stops at 2 ps, and
+the cycles bench runs the whole deck at a 4 to 5 ps step for three ratios, again at 3 ps where a run stops.
+A looser step stops each of them with "timestep too small" on nodes next to an ideal source or at rest near
+0 V, and the device behind it is not found yet (see the notes on the loop timestep and on the short
+benches' timestep).
 
 ## Layout of the repository
 

@@ -84,13 +84,13 @@ and ff (0.735 V, -40 °C, passives -20 %).
 
 <!-- dynamics: written by scripts/datasheet.py, do not edit -->
 
-Bandwidth (closed-loop -3 dB of the phase transfer) and phase margin from the model bench at each corner (CI run at commit fba1953), each at the three tuning points VT_LO, VMID and VT_HI of the N's band. A cell gives the bandwidth range in MHz and the least phase margin.
+Bandwidth (closed-loop -3 dB of the phase transfer) and phase margin from the model bench at each corner (the CI run at cdcfa0e), each at the three tuning points VT_LO, VMID and VT_HI of the N's band. A cell gives the bandwidth range in MHz and the least phase margin.
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 12 | 6.21 to 7.04 MHz, 67.5° | 5.30 to 6.64 MHz, 67.8° | 6.70 to 7.75 MHz, 64.5° |
-| 16 | 8.03 to 9.53 MHz, 67.8° | 7.19 to 9.23 MHz, 66.1° | 8.48 to 9.88 MHz, 66.8° |
-| 20 | 10.14 to 12.21 MHz, 66.7° | 8.63 to 11.28 MHz, 64.4° | 10.20 to 12.01 MHz, 67.7° |
+| 12 | 6.08 to 7.24 MHz, 65.6° | 5.34 to 6.88 MHz, 66.0° | 6.83 to 7.92 MHz, 62.4° |
+| 16 | 8.42 to 10.04 MHz, 65.3° | 7.51 to 9.75 MHz, 63.7° | 8.67 to 10.26 MHz, 64.3° |
+| 20 | 10.79 to 13.13 MHz, 63.6° | 9.12 to 12.01 MHz, 61.5° | 11.44 to 13.83 MHz, 64.6° |
 
 <!-- end of dynamics -->
 
@@ -101,13 +101,13 @@ follows slow supply changes, but ripple near and above the loop bandwidth reache
 
 <!-- supply: written by scripts/datasheet.py, do not edit -->
 
-Kvco and supply pushing from the vco bench, and the period jitter that a 10 mV sinusoidal supply ripple would cause through the closed loop at N = 16, from the model bench (CI run at commit fba1953).
+Kvco and supply pushing from the vco bench, and the period jitter that a 10 mV sinusoidal supply ripple would cause through the closed loop at N = 16, from the model bench (the CI run at cdcfa0e).
 
 | Corner | Kvco (MHz/mV) | Pushing (MHz/mV of VDD) | Ripple at 1 MHz (ps) | 10 MHz (ps) | 100 MHz (ps) |
 |---|---|---|---|---|---|
-| tt | 4.29 | 8.49 | 1.21 | 11.5 | 10.8 |
-| ss | 4.19 | 9.25 | 1.68 | 13.7 | 11.8 |
-| ff | 4.38 | 7.01 | 0.699 | 8.98 | 9.03 |
+| tt | 4.19 | 8.46 | 1.22 | 11.5 | 10.8 |
+| ss | 4.15 | 9.25 | 1.69 | 13.7 | 11.8 |
+| ff | 4.22 | 6.98 | 0.713 | 9.01 | 9.01 |
 
 <!-- end of supply -->
 
@@ -127,15 +127,16 @@ with 9/14 and 5/14 of VDD. WIN_HI is high when V leads by less than 64.3° or R 
 leads by more than 115.7° or V runs fast. The controller counts its 64 lock cycles only with both low, and
 clears STATUS.locked after four cycles in a row with either high, keeping the band.
 
-From the lock_window bench at commit 8facfb1 (schematic), with the filter's lag taken out:
+From the lock_window bench in the CI run at cdcfa0e (schematic), with the filter's lag taken out, and the
+filter's lag in ns from the same bench at commit 8facfb1:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lower edge, WIN_HI (deg of lead) | 64.93 | 66.08 | 65.15 |
-| Upper edge, WIN_LO (deg of lead) | 116.43 | 115.93 | 116.02 |
-| Half-widths from 90° (deg) | 25.07, 26.43 | 23.92, 25.93 | 24.85, 26.02 |
-| Filter lag behind a phase ramp (ns) | 30.0 | 43.2 | 19.2 |
-| Flag change after the lead crossed an edge (cycles) | 8.2 | 11.6 | 5.5 |
+| Lower edge, WIN_HI (deg of lead) | 65.02 | 66.20 | 64.84 |
+| Upper edge, WIN_LO (deg of lead) | 116.12 | 116.04 | 116.11 |
+| Half-widths from 90° (deg) | 24.98, 26.12 | 23.80, 26.04 | 25.16, 26.11 |
+| Flag change after the lead crossed an edge (cycles) | 8.2 | 11.7 | 5.5 |
+| Filter lag behind a phase ramp at 8facfb1 (ns) | 30.0 | 43.2 | 19.2 |
 
 The edges are resolved to ±0.4°, and comparator mismatch, which the bench does not draw, adds about 1.8°
 sigma to each. By the step response of the ideal sections, a held 60° error reaches its flag 4.7 cycles
@@ -147,21 +148,23 @@ at tt, most of it in its ladder.
 
 <!-- power: written by scripts/datasheet.py, do not edit -->
 
-Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, from the cycles bench (CI run at commit fba1953, schematic). Each block's VDD pin is fed through its own ammeter in a copy of the top level; the total is the supply's own current, which also feeds the bench's control levels.
+Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, from the cycles bench (the CI run at cdcfa0e, schematic). Each block's VDD pin is fed through its own ammeter in a copy of the top level; the total is the supply's own current, which also feeds the bench's control levels.
 
 | Block | Cells | tt (uW) | ss (uW) | ff (uW) |
 |---|---|---|---|---|
-| bias | bias_cgm | 3.6 | 3.4 | 4.4 |
-| ref | ref_buffer | 0.6 | 0.5 | 0.8 |
-| pfd | pfd_kikkert | 4.6 | 3.9 | 5.6 |
-| pump | cp_steer and cp_buffer | 35.0 | 25.1 | 51.5 |
+| bias | bias_cgm | 4.3 | 4.1 | 5.1 |
+| ref | ref_buffer | 0.7 | 0.6 | 0.9 |
+| pfd | pfd_kikkert | 4.8 | 4.1 | 5.9 |
+| pump | cp_steer and cp_buffer | 49.9 | 36.9 | 70.4 |
 | filter | loop_filter | 0.0 | 0.0 | 0.0 |
-| mon | vmon | 73.2 | 56.0 | 99.8 |
-| vco | v2i, ring, bank and receivers | 654.2 | 442.6 | 1005.0 |
-| div | div23 and div_out | 13.8 | 12.4 | 16.3 |
-| out | out_buffer (20 fF load) | 72.9 | 64.1 | 84.1 |
-| sum of blocks | | 857.9 | 608.1 | 1267.5 |
-| supply | | 858.0 | 608.1 | 1267.0 |
+| mon | vmon | 73.1 | 55.9 | 99.8 |
+| window | lock_window | 1.5 | 1.2 | 1.9 |
+| window_mon | vmon of the lock window | 73.0 | 55.7 | 99.7 |
+| vco | v2i, ring, bank and receivers | 653.4 | 441.0 | 1009.0 |
+| div | div23 and div_out | 13.7 | 12.4 | 16.1 |
+| out | out_buffer (20 fF load) | 72.8 | 63.9 | 83.9 |
+| sum of blocks | | 947.3 | 675.9 | 1392.7 |
+| supply | | 947.2 | 675.9 | 1392.0 |
 
 <!-- end of power -->
 
@@ -169,14 +172,14 @@ Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, fro
 
 <!-- settle: written by scripts/datasheet.py, do not edit -->
 
-The settling run with the controller in d_cosim (CI run at commit fba1953): transistor detector, pump, filter, bias and monitor, behavioural oscillator and divider fitted at the corner.
+The settling run with the controller in d_cosim (the CI run at cdcfa0e): transistor detector, pump, filter, bias, monitor and lock window, behavioural oscillator and divider fitted at the corner. The bench writes the band through the register port, and the divider obeys DIV_RSTB.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | loop locked and held | 1 | 1 | 1 |
 | controller's STATUS.locked | 1 | 1 | 1 |
-| STATUS.locked set (ns after the release) | 275.3 | 275.4 | 275.4 |
-| settled (ns after the release) | 55.32 | 295.4 | 151.4 |
+| STATUS.locked set (ns after the release) | 280.3 | 272.5 | 284.5 |
+| settled (ns after the release) | 52.32 | 308.5 | 176.5 |
 | band changes | 0 | 0 | 0 |
 | unknown controller outputs | 0 | 0 | 0 |
 
@@ -186,15 +189,15 @@ The settling run with the controller in d_cosim (CI run at commit fba1953): tran
 
 <!-- flow: written by scripts/datasheet.py, do not edit -->
 
-The controller through the stock OpenROAD flow for ASAP7 (CI run at commit fba1953), timed one corner at a time with a 5 % derate.
+The controller through the stock OpenROAD flow for ASAP7 (the CI run at cdcfa0e), timed one corner at a time with a 5 % derate.
 
 | Figure | Value |
 |---|---|
 | violations after detailed routing | 0 |
-| setup slack, slow (ns) | 1.836 |
-| hold slack, slow (ns) | 0.05635 |
-| setup slack, fast (ns) | 1.925 |
-| hold slack, fast (ns) | 0.01776 |
+| setup slack, slow (ns) | 1.837 |
+| hold slack, slow (ns) | 0.05312 |
+| setup slack, fast (ns) | 1.926 |
+| hold slack, fast (ns) | 0.01862 |
 
 <!-- end of flow -->
 
