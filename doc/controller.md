@@ -370,18 +370,23 @@ detector holds PD high, so WIN_HI is high at the release and falls once the wind
 the loop in, about eight cycles later at tt.
 
 The filter starts from the bench's .ic. PRESET, high from reset to the release, pulls C1 a few millivolts
-towards VMID in that time, so the run continues 600 ns after the release. The bench reports STATUS.locked at
+towards VMID in that time, so the run continues 600 ns after the release where R1 C1 is slower than typical
+(ss), and 450 ns elsewhere. The bench reports STATUS.locked at
 the end (ctrl_locked) and when it was set (ctrl_locked_ns, from the release), the changes of BAND_T after
 the release (band_changes) and the number of output bits that were ever X or Z (unknown_outputs).
 settle.locked needs the loop's own lock and ctrl_locked, with no band change and no unknown output.
 
 A single-bench run at tt (`signoff sim signoff/vesra.toml settle --corner tt`, commit 79d79c5, schematic
 with the behavioural oscillator and divider) met lock_settle. The loop closed on the reference edge at
-35.27 ns in band 7 with VTUNE preset to 0.3422 V. The deck was not run at ss or ff.
+35.27 ns in band 7 with VTUNE preset to 0.3422 V. The CI run at cdcfa0e, with the lock window in the deck,
+met it at every corner:
 
-| Corner | settle_ns | start_error_deg | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
+| Corner | band | settle_ns | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 56.3 | 30.23 | 0.458 | 0.0031 | 272.3 | 0 | 0 | 825 |
+| tt, commit 79d79c5 | 7 | 56.3 | 0.458 | 0.0031 | 272.3 | 0 | 0 | 825 |
+| tt, CI at cdcfa0e | 7 | 52.32 | 0.1816 | 0.0142 | 280.3 | 0 | 0 | 457 |
+| ss, CI at cdcfa0e | 10 | 308.5 | -0.7859 | 0.0394 | 272.5 | 0 | 0 | 513 |
+| ff, CI at cdcfa0e | 4 | 176.5 | 0.3993 | 0.0172 | 284.5 | 0 | 0 | 465 |
 
 #### Band search counts
 
