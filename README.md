@@ -296,7 +296,10 @@ at its slowest corner, measured in single-bench runs on a shared machine.
 | vco | 169 | 137 | 179 | 7 |
 
 The sum over benches and corners is 243.6 core-minutes, over the 200 aimed for, and it stands in
-`signoff/pending` (bench_cpu). CPU_WALL_TEXT
+`signoff/pending` (bench_cpu). The whole of `.ci/run` took 62 minutes of wall time on eight cores, over the
+40 aimed for: 34.1 minutes for the spec check, 26.7 minutes for the five planted faults and the rest for the
+netlists and tests. signoff gives each fault an equal share of the cores, one core here, so each fault runs
+its row's corners one after another, and the search_count fault alone takes about 27 minutes that way.
 
 Writing the unit arrays of the pump, the monitors and the bias as m lines (see the note on unit arrays as m
 lines) took 477 transistor lines out of the whole-loop deck. Against single-bench runs before it, the pump
