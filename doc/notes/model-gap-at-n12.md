@@ -4,8 +4,8 @@ In the cycles bench the event-driven model follows the transistors within 2 to 4
 only within 15.08 % (tt), 12.04 % (ss) and 11.68 % (ff) at N = 12 (cycles bench, commit cdcfa0e,
 schematic). At tt the transistors' error falls from 20.14° to 2.42° in ten cycles and the model's only to
 5.46°. The pump, the detector and the filter are not the cause. The deck's oscillator runs about 4 MHz
-(tt) below the frequency that the model is given, because the engaged band units' nodes are still settling from
-the supply ramp when the bench measures the oscillator before the release. The fix belongs in the bench.
+(tt) below the frequency that the model is given, because the engaged band units' nodes are still
+settling from the supply ramp when the bench measures the oscillator before the release. The fix belongs in the bench.
 
 Everything below comes from the CI run's saved waveforms and logs at cdcfa0e, from the Python model rerun
 from the logged start state, and from three scratch decks at tt that are copies of that run's decks.
@@ -66,7 +66,7 @@ The bench's open run stops at 6.1 ns, so we ran the same open deck (tt, N = 12, 
 saved VTUNE, VRING and the units' X nodes. A second copy held X2 to X14, the 13 engaged units' nodes, at
 VSS with ideal sources, as a probe only.
 
-| Window (ns) | CK0 less the curve (MHz) | X2 (mV) | X14 (mV) | CK0 less the curve, X held (MHz) |
+| Window (ns) | CK0 less the model's curve (MHz) | X2 (mV) | X14 (mV) | CK0 less the model's curve, X held (MHz) |
 |---|---|---|---|---|
 | 1 to 4 | +3.61 | 1.442 | 0.698 | -2.49 |
 | 4 to 7 | -2.10 | 0.406 | 0.194 | -2.89 |
