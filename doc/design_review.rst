@@ -388,6 +388,9 @@ W11 are fixes not built yet, and each stands in signoff/pending.
      - cycles_model_agreement row at tt, ss and ff over N = 20, 15 and 12: 15.08, 12.04 and 11.68 % in the
        CI run at cdcfa0e, each at N = 12, and 2.3 to 3.6 % at N = 20 and 15. At N = 12 the transistors take
        out more of the imposed error in ten cycles than the model (2.42 against 5.46 deg left at tt). A
-       scratch whole-loop run at tt, N = 12 with the hold agreed within 11.8 % (9.6 % with every X held
-       ideally), so the rest of that gap lies elsewhere in the loop and is not found yet. Also glide_time and
-       the glide bench's hold figure.
+       scratch whole-loop run at tt, N = 12 with the hold agreed within 11.8 %. The rest of the gap is the
+       bench's: the engaged units' nodes are still settling from the supply ramp when the bench measures the
+       oscillator before the release, so the deck runs about 4 MHz below the frequency the model is given. With
+       those nodes held at VSS in a scratch copy of the tt deck the model agreed within 0.55 %
+       (doc/notes/model-gap-at-n12.md). The bench does not yet wait for them before it trims and releases.
+       Also glide_time and the glide bench's hold figure.

@@ -142,8 +142,10 @@ In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at
 pump answers an imposed error of ±20° in the right direction at every corner. The model beside each run
 agrees within 2.3 to 3.6 % at N = 20 and 15 at every corner, and within 15.08, 12.04 and 11.68 % at N = 12
 (tt, ss, ff), where the transistors take out more of the error in ten cycles than the model does (2.42°
-left against 5.46° at tt). The design review's finding W13 gives what the band unit's hold mended there
-and what is left.
+left against 5.46° at tt). That gap is the bench's own: the engaged band units' nodes are still settling
+from the supply ramp when the bench measures the oscillator before the release, so the deck runs about
+4 MHz below the frequency that the model is given (see the note on the model's gap at N = 12). The bench
+does not wait for them yet.
 
 **Settling with the controller.** The settle bench puts the controller's RTL in the loop through ngspice's
 d_cosim under Icarus, around the transistor detector, pump, filter, bias, monitor and lock window, with a
