@@ -209,9 +209,9 @@ repairs with a 20 ps margin. The controller's description gives the constraints.
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the bench folders of the CI run at commit fba1953: the
+The plots are drawn by scripts/plots.py from the bench folders of the CI run at commit cdcfa0e: the
 tuning curves from the vco bench, the lock transient from the loop bench (transistors, with the event-driven
-model started from the transistors' filter state 26.7 ns after the release), the phase noise from the noise
+model started at the release from the preset state), the phase noise from the noise
 bench (an estimate from simulated device noise, with BSIM-CMG's default noise parameters, since the kit's
 model cards have none), all at tt, and the routed controller from the flow bench's GDS.
 
@@ -233,7 +233,7 @@ to 0.3 fF (`make wire-loads`, which runs every bench at tt, ss and ff on that se
 gives every row of the specification at each corner on both sets. The oscillator gain that the model
 uses comes from the oscillator bench on the same set.
 
-The 0.15 fF figures come from the clean-clone CI run named in the README. The 0.3 fF figures come from a
+The 0.15 fF figures come from the clean-clone CI run at fba1953, before this design's divider reset, lock window and unit arrays (the README gives the later run at cdcfa0e). The 0.3 fF figures come from a
 second whole run of every bench on the doubled set at commit d91e0b1, after the redraw and every circuit
 change (`signoff run` with netlists-wire2 and `--only spec`, 76 minutes of wall time on 3 workers, 236
 minutes of CPU). In that run the pump bench stopped at tt in one case whose ripple was still settling after
