@@ -314,9 +314,12 @@ closed at a 5 ps longest step, and then the event-driven model from the release.
 goes to the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold
 the step at 1 to 3 ps, the divider bench repeats at 1.25 ps and then 1 ps each run that stops at 2 ps, and
 the cycles bench runs the whole deck at a 4 to 5 ps step for three ratios, again at 3 ps where a run stops.
-A looser step stops each of them with "timestep too small" on nodes next to an ideal source or at rest near
-0 V, and the device behind it is not found yet (see the notes on the loop timestep and on the short
-benches' timestep).
+A looser step stops each of them with "timestep too small". The cause is a Newton runaway: the kit's
+BSIM-CMG, compiled with OpenVAF, limits no terminal voltage between iterations, so at some point on a fast
+edge one output overshoots, the stages behind it take the iterate to tens of volts and NaN, and every
+smaller step that ngspice then tries starts from that iterate (see the note on the cause of the timestep
+stops). No option of ngspice's mends it without more CPU, and a scratch copy of the model with a limit on
+VGS let the cycles deck run at 5 ps but is not the kit's model.
 
 ## Layout of the repository
 
