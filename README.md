@@ -155,7 +155,7 @@ at 35 ns. The loop settles 52, 309 and 177 ns after the release at tt, ss and ff
 STATUS.locked 280, 273 and 285 ns after it, and the band never moves. At ss the preset's pull on C1 leaves a
 slow tail, so that corner runs 600 ns after the release and the others 450 ns.
 
-**Lock detector.** The lock window (lock_window bench) puts WIN_LO's edge at a lead of 65.0° and WIN_HI's
+**Lock detector.** The lock window (lock_window bench) puts WIN_HI's edge at a lead of 65.0° and WIN_LO's
 at 116.1° at tt, 25.0° and 26.1° from the 90° lock point, and within 23.8 to 26.1° of it at every corner.
 The controller counts its 64 lock cycles only inside that window, so a held 60° error never sets
 STATUS.locked (logic bench, case window_60_deg).

@@ -54,7 +54,7 @@ left the detector's reset. Without the window filter and the loop's pull-in that
 
 From the REF edge that takes the enable to STATUS.locked at the register port, the logic bench (signoff
 sim at commit 6be2e45, controller RTL around the event-driven model with the vco bench's band tables)
-gave:
+gave the figures below, and the CI run at cdcfa0e gave the same:
 
 | Corner | N = 12 | N = 16 | N = 20 | Bands chosen |
 |---|---|---|---|---|
