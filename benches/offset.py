@@ -1,6 +1,7 @@
 """Static offset at ss under seeded mismatch: transistor divider, reference buffer, detector, pump and bias."""
 
 import argparse
+import os
 import resource
 import subprocess
 import sys
@@ -306,6 +307,25 @@ def seed_offsets(seed, subcircuits, vtunes, check=False):
     return results
 
 
+def seed_summary(results, corner):
+    """Lines giving each seed's worst offset over VTUNE, and the spread over seeds at each VTUNE."""
+    seeds = sorted({r["seed"] for r in results})
+    vtunes = sorted({r["vtune"] for r in results})
+    lines = []
+    for seed in seeds:
+        worst = lockpoint.worst([r["offset"] for r in results if r["seed"] == seed])
+        where = next(r["vtune"] for r in results if r["seed"] == seed and r["offset"] == worst)
+        lines.append(f"{corner} seed {seed}: worst offset {worst * 1e12:+.2f} ps at VTUNE {where:.4f} V")
+    if len(seeds) > 1:
+        for vtune in vtunes:
+            values = np.array([r["offset"] for r in results if r["vtune"] == vtune])
+            if values.size != len(seeds):
+                raise measure.MeasureError(f"VTUNE {vtune:.4f} V has {values.size} offsets for {len(seeds)} seeds")
+            lines.append(f"{corner} VTUNE {vtune:.4f} V over seeds {seeds[0]} to {seeds[-1]}: mean "
+                         f"{values.mean() * 1e12:+.2f} ps, sigma {values.std(ddof=1) * 1e12:.2f} ps")
+    return lines
+
+
 def seeds_of(text):
     low, _, high = text.partition("-")
     return list(range(int(low), int(high or low) + 1))
@@ -324,6 +344,8 @@ def main():
     results = []
     for seed in args.seeds:
         results += seed_offsets(seed, subcircuits, vtunes, args.check)
+    for line in seed_summary(results, os.environ["SIGNOFF_CORNER"]):
+        print(line, file=sys.stderr)
     total = lockpoint.worst([r["offset"] for r in results])
     parts = next(r for r in results if r["offset"] == total)
     common.report({

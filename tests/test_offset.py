@@ -138,3 +138,31 @@ def test_other_simulator_failures_are_not_retried(monkeypatch):
     with pytest.raises(spice.SpiceError, match="unable to open"):
         offset.simulate("offset_seed4_v0550", "", [], 9e-9)
     assert steps == [10e-12]
+
+
+def summary_results():
+    # seed 2 worst at the high end, seed 3 worst (negative) at the low end
+    return [{"seed": 2, "vtune": 0.24, "offset": 10e-12}, {"seed": 2, "vtune": 0.43, "offset": 30e-12},
+            {"seed": 3, "vtune": 0.24, "offset": -50e-12}, {"seed": 3, "vtune": 0.43, "offset": 20e-12}]
+
+
+def test_seed_summary_names_each_seed_its_worst_and_the_corner():
+    lines = offset.seed_summary(summary_results(), "ss")
+    assert lines[0] == "ss seed 2: worst offset +30.00 ps at VTUNE 0.4300 V"
+    assert lines[1] == "ss seed 3: worst offset -50.00 ps at VTUNE 0.2400 V"
+    # sigma of (10, -50) and of (30, 20) with one degree of freedom
+    assert lines[2] == "ss VTUNE 0.2400 V over seeds 2 to 3: mean -20.00 ps, sigma 42.43 ps"
+    assert lines[3] == "ss VTUNE 0.4300 V over seeds 2 to 3: mean +25.00 ps, sigma 7.07 ps"
+    # the same results in the other order give the same lines
+    assert offset.seed_summary(summary_results()[::-1], "ss") == lines
+
+
+def test_seed_summary_one_seed_has_no_sigma():
+    assert offset.seed_summary(summary_results()[:2], "tt") == ["tt seed 2: worst offset +30.00 ps at VTUNE 0.4300 V"]
+
+
+def test_seed_summary_missing_offset_fails():
+    with pytest.raises(MeasureError):
+        offset.seed_summary(summary_results()[:3], "ss")
+    with pytest.raises(MeasureError):
+        offset.seed_summary([{"seed": 2, "vtune": 0.24, "offset": float("nan")}], "ss")
