@@ -110,7 +110,11 @@ doc/datasheet.md.
 The logic bench carries the vco bench's band tables of all three corners in its case file and runs them at
 once, so band_choice and calibration_time stand in its tt column for every corner.
 
-offset_seeds misses. The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
+offset_seeds misses. Over seeds 2 to 8 at ss the worst offset of each seed was +51.73, +71.25, +93.32,
++52.34, -31.46, +30.88 and +18.09 ps, and the sigma over the seeds was 43.20, 32.87 and 39.09 ps at VT_LO,
+VMID and VT_HI (means +27.69, +32.62 and +39.20 ps). The bench now prints those lines itself; the figures
+here are its summary applied to the per-seed lines of the CI run at cdcfa0e after the run, since the
+summary was added later. The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
 pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see the notes on
 the offset bench and on the pump's array matching). The pump's unit arrays are now single m lines whose
 threshold draw is the mean of their units' draws (see the note on unit arrays as m lines), which moved the
@@ -304,10 +308,25 @@ netlists and tests. signoff gives each fault an equal share of the cores, one co
 its row's corners one after another, and the search_count fault alone takes about 27 minutes that way.
 
 Writing the unit arrays of the pump, the monitors and the bias as m lines (see the note on unit arrays as m
-lines) took 477 transistor lines out of the whole-loop deck. Against single-bench runs before it, the pump
-bench went from 258 to 102 s at tt and the offset bench from 110 to 36 s at ss, and the settle bench at tt
-ran its 450 ns in 471 s against 1252 s for 350 ns before. The loop bench hardly moved (1473 s against 1663
-s), because its time goes to the oscillator's edges.
+lines) took 477 transistor lines out of the whole-loop deck. In single-bench runs before and after it
+(commits 62ff409 and 8bc3c5c or 0fe52a3), the pump bench went from 258 to 102 s at tt and the offset bench
+from 110 to 36 s at ss.
+
+Against the CI run at fba1953 (the table that this one replaces), settle fell from 883 to 1091 s to 457 to
+513 s, though it now also places the lock window and runs 450 ns after the release at tt and ff, loop from
+2141 to 1473 s, cycles from 937 to 1942 s to 730 to 1126 s with N = 12 in place of 13, offset_seeds from
+562 to 259 s and pump from 191 to 237 s to 104 to 135 s. Two benches are new: search_count (414 to 673 s,
+the transistor oscillator and divider through two search trials) and lock_window (55 to 91 s). These grew:
+
+- pfd_flow, from 63 to 70 s to 103 to 112 s: its plan gained the 12 ps near-coincident steps from every
+  state, 345 steps against 241.
+- flow, from 344 to 436 s: the controller grew from 1848 to 1914 cells (DIV_RSTB, the window inputs and
+  the COUNT register).
+- vco, glide and noise, by up to 49 %: the band units' hold (MSENSE, MHOLDLIM, CHOLD, MHOLD) adds devices
+  and a node to each of the fifteen units in every oscillator deck (see the note on the band unit's hold).
+- model and ramp, by about 20 %: the model bench now also measures the receiver, divider and detector
+  delays at each corner for the linear model. The ramp bench's growth was not traced, and it may be in
+  part the load of this run, in which every core was busy for the whole spec check.
 
 The loop bench runs the whole transistor deck, now about 640 transistor lines, for 20 ns open and 360 ns
 closed at a 5 ps longest step, and then the event-driven model from the release. The settle bench's time
