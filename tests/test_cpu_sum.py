@@ -39,3 +39,11 @@ def test_printed_sum(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["cpu_sum", str(tmp_path)])
     cpu_sum.main()
     assert capsys.readouterr().out.splitlines()[-1] == "bench CPU sum 20.0 core-minutes over 2 runs"
+
+
+def test_reads_the_line_that_benches_print(tmp_path, monkeypatch, capsys):
+    import benches
+    monkeypatch.setattr(benches, "cpu_seconds", lambda: 321.4)
+    benches.report_cpu()
+    write(tmp_path, "vco", "tt", capsys.readouterr().err)
+    assert cpu_sum.bench_seconds(tmp_path) == {("vco", "tt"): 321}

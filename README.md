@@ -117,8 +117,9 @@ here are its summary applied to the per-seed lines of the CI run at cdcfa0e afte
 summary was added later. The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
 pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see the notes on
 the offset bench and on the pump's array matching). The pump's unit arrays are now single m lines whose
-threshold draw is the mean of their units' draws (see the note on unit arrays as m lines), which moved the
-row from 94.52 to 93.32 ps. Arrays of 256 units a side gave 59.3 ps at commit 70e2b7c, and as m lines they
+threshold draw is the mean of their units' draws (see the note on unit arrays as m lines). In single-bench
+runs the row read 94.52 ps before that change and 93.99 ps after it (commits 62ff409 and 0fe52a3), and
+93.32 ps in this run, which also has the detector's VD inverter. Arrays of 256 units a side gave 59.3 ps at commit 70e2b7c, and as m lines they
 no longer cost CPU, but they are not in the design until the benches that hold the pump have been run with
 them. The row stands in `signoff/pending` with pump_matching.
 
