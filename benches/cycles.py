@@ -32,6 +32,9 @@ LONGEST_STEP = 5e-12
 # deck; such a run is made again at 3 ps and then at 2 ps. At ff, N = 15, 3 ps ran through in 359 s of CPU
 # where 3.5 ps stopped at 8.6 ns.
 SAFE_STEP = (3e-12, 2e-12)
+# At ff every first attempt at 4 and 5 ps but N = 20's open run stopped, at a REF edge 2.6 to 12.8 ns in
+# (the CI run at cdcfa0e, and its closed decks made again at 5 and 4 ps), so ff starts at the first safe step
+SAFE_FIRST = ("ff",)
 POINTS = (0.25, 0.35, 0.45)
 SIGNALS = ["v(xpll.r)", "v(xpll.v)", "v(xpll.ck0)", "v(xpll.vtune)", "v(xpll.xfilter.nz)", "v(lock)", "i(vdd)",
            "i(vearly)", "v(xpll.cpout)", "v(xpll.xpump.pbias)", "v(xpll.xpump.nbias)"]
@@ -118,6 +121,8 @@ def largest_step(n):
 
 
 def simulate(name, body, signals, stop, n):
+    if os.environ["SIGNOFF_CORNER"] in SAFE_FIRST:
+        return spice.run_or_retry(name, body, signals, stop, 1e-12, SAFE_STEP[0], SAFE_STEP[1:])
     return spice.run_or_retry(name, body, signals, stop, 1e-12, largest_step(n), SAFE_STEP)
 
 

@@ -140,8 +140,27 @@ def test_a_run_that_stops_short_is_made_again_at_two_picoseconds(monkeypatch):
         return {"done": True}
 
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert bench.simulate("cycles_n20", "", [], 5e-8, 20) == {"done": True}
     assert steps == [pytest.approx(4e-12), 3e-12]
+
+
+def test_ff_starts_at_the_first_safe_step_and_still_retries(monkeypatch):
+    from benches import cycles as bench
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        if len(steps) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.4e-08)")
+        return {"done": True}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert bench.simulate("cycles_n12", "", [], 5e-8, 12) == {"done": True}
+    assert steps == [3e-12, 2e-12]
 
 
 def test_other_simulator_failures_are_not_retried(monkeypatch):
@@ -152,6 +171,7 @@ def test_other_simulator_failures_are_not_retried(monkeypatch):
         raise spice.SpiceError(f"{name}: ngspice failed (unable to open input file)")
 
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(spice.SpiceError, match="unable to open"):
         bench.simulate("cycles_n20", "", [], 5e-8, 20)
 
