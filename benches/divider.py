@@ -12,7 +12,11 @@ FREQUENCY = 5.0e9
 EDGE = 13e-12
 RAMP = 300e-12
 SETTLE = 2
-PERIODS = 4
+# In the CI run at cdcfa0e every V period from the second on gave the same count and duty to 0.001 % (all
+# corners, N = 12 to 20), so two judged periods see what six saw. In practice the runs leave three.
+PERIODS = 2
+# two FB_MON rises come at most 16 V periods after the settling ones
+MONITOR_PERIODS = 16
 MONITOR_N = 12
 WORKERS = 2
 # 100 steps a clock cycle. At 50 (4 ps) V's duty moved by 0.02 to 0.06 % from the 1 ps runs, at 100 by 0.001 %.
@@ -66,9 +70,9 @@ def measure(n, waves):
 
 
 def simulate(n):
-    # N = 12 runs long enough for two FB_MON rises from any starting phase
-    v_periods = SETTLE + (17 if n == MONITOR_N else PERIODS + 2)
-    stop = RAMP + (v_periods + 1) * n / FREQUENCY
+    # V's first rise can come up to one V period after the clock starts
+    v_periods = 1 + SETTLE + (MONITOR_PERIODS if n == MONITOR_N else PERIODS)
+    stop = RAMP + (v_periods + 0.5) * n / FREQUENCY
     signals = ["v(ck)", "v(v)", "v(fb_mon)"]
     return spice.run_or_retry(f"divider_n{n}", deck(n, stop), signals, stop, 1e-12, LARGEST_STEP, SAFE_STEPS)
 

@@ -107,13 +107,14 @@ def test_runs_are_stepped_from_the_clock(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     divider.simulate(20)
     divider.simulate(12)
-    assert asked["divider_n20"][1] == pytest.approx(2e-12)
-    assert asked["divider_n12"][1] == pytest.approx(2e-12)
+    # in picoseconds, since approx's absolute tolerance is 1 ps
+    assert asked["divider_n20"][1] * 1e12 == pytest.approx(2)
+    assert asked["divider_n12"][1] * 1e12 == pytest.approx(2)
     # the monitor's ratio runs longer
     assert asked["divider_n12"][0] > asked["divider_n20"][0]
 
 
-def test_a_run_that_stops_short_is_made_again_at_one_picosecond(monkeypatch):
+def test_a_run_that_stops_short_is_made_again_at_a_shorter_step(monkeypatch):
     from benches import divider
     from vesra import spice
 
@@ -128,7 +129,7 @@ def test_a_run_that_stops_short_is_made_again_at_one_picosecond(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     assert divider.simulate(15) == {"done": True}
-    assert steps == [pytest.approx(2e-12), pytest.approx(1e-12)]
+    assert [step * 1e12 for step in steps] == pytest.approx([2, 1.25])
 
 
 def test_other_run_failures_are_not_retried(monkeypatch):
@@ -142,3 +143,59 @@ def test_other_run_failures_are_not_retried(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     with pytest.raises(spice.SpiceError, match="could not find"):
         divider.simulate(15)
+
+
+def bench_stop(monkeypatch, n):
+    from benches import divider
+    from vesra import spice
+
+    asked = []
+    monkeypatch.setattr(spice, "run", lambda name, body, signals, stop, step=None, largest=None: asked.append(stop))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    divider.simulate(n)
+    return asked[0]
+
+
+def late_start_waves(n, stop):
+    """Bench-like waves in which V first rises a whole V period after the clock starts, and FB_MON rises
+    (on a fall of V) just before the first judged period."""
+    from benches import divider
+
+    t = np.arange(0, stop, STEP)
+    first_clock = divider.RAMP + CK / 4
+    clock = square(t, [(first_clock + k * CK, first_clock + (k + 0.5) * CK) for k in range(int(stop / CK) + 1)])
+    first_rise = first_clock + n * CK + 30e-12
+    periods = int((stop - first_rise) / (n * CK)) + 2
+    v = square(t, [(first_rise + k * n * CK, first_rise + (k + 0.5) * n * CK) for k in range(periods)])
+    mark = first_rise + (divider.SETTLE - 0.5) * n * CK + 10e-12
+    monitor = square(t, [(mark + 8 * k * n * CK, mark + (8 * k + 4) * n * CK) for k in range(periods // 8 + 2)])
+    return {"time": t, "v(ck)": clock, "v(v)": v, "v(fb_mon)": monitor}
+
+
+@pytest.mark.parametrize("n", [13, 16, 20])
+def test_runs_hold_the_judged_periods_from_a_late_start(monkeypatch, n):
+    from benches import divider
+
+    stop = bench_stop(monkeypatch, n)
+    counts, duties, _, _ = divider.measure(n, late_start_waves(n, stop))
+    assert counts.size >= divider.PERIODS and np.all(counts == n)
+    assert worst_duty_error(duties) < 0.5
+
+    # a run one V period shorter would miss a judged period
+    with pytest.raises(MeasureError):
+        divider.measure(n, late_start_waves(n, stop - n * CK))
+
+
+def test_monitor_run_holds_two_late_rises(monkeypatch):
+    from benches import divider
+
+    n = divider.MONITOR_N
+    stop = bench_stop(monkeypatch, n)
+    waves = late_start_waves(n, stop)
+    _, _, level, start = divider.measure(n, waves)
+    assert monitor_errors(waves["time"], waves["v(v)"], waves["v(fb_mon)"], level, 8, start) == (0, 1)
+
+    short = late_start_waves(n, stop - n * CK)
+    _, _, level, start = divider.measure(n, short)
+    with pytest.raises(MeasureError):
+        monitor_errors(short["time"], short["v(v)"], short["v(fb_mon)"], level, 8, start)
