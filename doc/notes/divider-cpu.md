@@ -25,7 +25,8 @@ holds the judged periods and two FB_MON rises, and that one V period less would 
 ## Figures and CPU
 
 Before is the CI run at cdcfa0e and a `signoff sim` at 5f4d1fe (the same divider and bench). After is
-`signoff sim -j 1` on the commit that adds this note. CPU is the bench's printed figure (the bench and its
+`signoff sim -j 1` on the commit that adds this note, with /usr/bin/time around each ngspice run
+for the CPU of each run. CPU is the bench's printed figure (the bench and its
 ngspice runs) on a machine shared with other work, so about 10 % either way is noise.
 
 | Corner | CPU before (s) | CPU after (s) | duty_error_pct before | after |
