@@ -26,6 +26,12 @@ AFTER_FAST_PASSIVES = 450e-9
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 # 50 ps gave the 10 ps run's phase errors within 0.02 degrees over the first 40 ns after the release
 LARGEST_STEP = 50e-12
+# Charge tolerance of the open and closed runs, by attempt. With the default the transient stopped with a
+# timestep too small at a reference edge, and 5e-16 stopped 50 ns after the release at tt. 3e-16 kept the
+# phase error within 0.04 degrees of the 1e-16 run at tt and ss for a third less CPU, but moved it by 0.11
+# degrees at ff, so ff stays at 1e-16 (doc/notes/settle-cpu.md). A run that stops is made again at 1e-16.
+CHARGE_TOLERANCES = (3e-16, 1e-16)
+TIGHT_CORNERS = ("ff",)
 
 # controller set-up, written through the register port after reset
 ENABLE, BAND_MANUAL, TRACK_ENABLE = 0b0001, 0b0010, 0b1000
@@ -52,6 +58,13 @@ def run_length():
     """Time run after the release: longer where R1 C1 is slower than typical."""
     rc = float(os.environ["SIGNOFF_RFAC"]) * float(os.environ["SIGNOFF_CFAC"])
     return AFTER if rc > 1.0 + 1e-9 else AFTER_FAST_PASSIVES
+
+
+def charge_tolerances():
+    """chgtol of each attempt at this corner, loosest first."""
+    if os.environ.get("SIGNOFF_CORNER") in TIGHT_CORNERS:
+        return CHARGE_TOLERANCES[1:]
+    return CHARGE_TOLERANCES
 
 
 def reset_release(ref_delay):
@@ -110,7 +123,7 @@ def divider_lines(curve, reset, fb_mon):
     ]
 
 
-def deck(curve, vtune, vvp, library, band):
+def deck(curve, vtune, vvp, library, band, chgtol):
     cp = " ".join(f"CP_CODE_{i}" for i in range(4, -1, -1))
 
     def with_delay(ref_delay):
@@ -132,10 +145,9 @@ def deck(curve, vtune, vvp, library, band):
             # own phase. From the release on the probe is V itself.
             f"BVFREE VFREE 0 V=v(DIV_RSTB) > {common.vdd() / 2} ? v(V) : v(VFREE_D)",
             f".ic v(cpout)={vtune:.5f} v(vtune)={vtune:.5f} v(xfilter.nz)={vtune:.5f}",
-            # A tight charge tolerance keeps the steps short at every edge; with the default the
-            # transient failed with a timestep too small at a reference edge. Between edges the steps
-            # may then grow to LARGEST_STEP.
-            ".option chgtol=1e-16",
+            # A tight charge tolerance keeps the steps short at every edge. Between edges the steps may
+            # then grow to LARGEST_STEP.
+            f".option chgtol={chgtol:g}",
         ])
 
     return with_delay
@@ -191,9 +203,18 @@ def main():
     library = cosim.ivlng_folder()
     digital = [cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)]
     after = run_length()
-    figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band), RELEASE, after,
-                                       STEP_DEG, "v(r)", "v(vfree)", "v(lock)", extra=["v(v)"],
-                                       largest=LARGEST_STEP, digital=digital)
+    tolerances = charge_tolerances()
+    for chgtol, following in zip(tolerances, [*tolerances[1:], None]):
+        try:
+            figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band, chgtol), RELEASE,
+                                               after, STEP_DEG, "v(r)", "v(vfree)", "v(lock)", extra=["v(v)"],
+                                               largest=LARGEST_STEP, digital=digital)
+            break
+        except spice.SpiceError as error:
+            if following is None or "timestep too small" not in str(error).lower():
+                raise
+            # the simulator's failure text is not echoed, since signoff would take it for a failed bench
+            print(f"settle: the run at chgtol {chgtol:g} stopped short, run again at {following:g}", file=sys.stderr)
     for name in ("settle_open", "settle"):
         cosim.check_log(folder, name)
     controller, release = controller_figures(folder, band, RELEASE + after)

@@ -24,6 +24,7 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
     monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     return tmp_path
 
 
@@ -257,7 +258,7 @@ def test_a_late_or_missing_release_fails(tmp_path):
         settle.controller_figures(tmp_path, 7, 636e-9)
 
 
-def run_main(monkeypatch, corner, loop_locked, controller):
+def run_main(monkeypatch, corner, loop_locked, controller, step=None):
     asked = {}
 
     def fake_step(name, deck, release, after, step_deg, r_node, v_node, lock_node, extra=(), largest=5e-12,
@@ -268,7 +269,7 @@ def run_main(monkeypatch, corner, loop_locked, controller):
 
     monkeypatch.setattr(common, "find_band", lambda target: 7)
     monkeypatch.setattr(common, "tuning_curve", lambda band, points: CURVE)
-    monkeypatch.setattr(common, "phase_step", fake_step)
+    monkeypatch.setattr(common, "phase_step", step or fake_step)
     monkeypatch.setattr(cosim, "build_controller", lambda folder, parameters: corner / "controller.vvp")
     monkeypatch.setattr(cosim, "ivlng_folder", lambda: corner)
     monkeypatch.setattr(cosim, "check_log", lambda folder, name: None)
@@ -285,7 +286,7 @@ def test_closed_run_steps(monkeypatch, corner, capsys):
     asked = run_main(monkeypatch, corner, 1, GOOD)
     assert asked["largest"] == pytest.approx(50e-12)
     assert asked["after"] == pytest.approx(450e-9) and asked["release"] == pytest.approx(settle.RELEASE)
-    assert "chgtol=1e-16" in asked["text"] and "d_cosim" in asked["text"]
+    assert "chgtol=3e-16" in asked["text"] and "d_cosim" in asked["text"]
     assert len(asked["digital"]) == cosim.OUT_WIDTH
     # the transistor blocks take their controls from the controller, not from fixed sources
     for name in ("BIAS_EN", "PRESET", "CP_EN", "RSTB", "CP_CODE_4"):
@@ -297,6 +298,48 @@ def test_closed_run_steps(monkeypatch, corner, capsys):
     captured = capsys.readouterr()
     assert "locked = 1" in captured.out
     assert "BAND = 7 and CTRL = 0b1011" in captured.err
+
+
+def stopping_step(failures, message):
+    tolerances = []
+
+    def fake_step(name, deck, *args, **kwargs):
+        text = deck(1e-9)
+        tolerances.append(text.split("chgtol=")[1].split()[0])
+        if len(tolerances) <= failures:
+            raise spice.SpiceError(message)
+        return {"locked": 1}, {"time": np.zeros(2), "v(v)": np.zeros(2)}
+
+    return fake_step, tolerances
+
+
+def test_a_stopped_run_is_made_again_at_the_tight_tolerance(monkeypatch, corner, capsys):
+    fake_step, tolerances = stopping_step(1, "settle: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+    run_main(monkeypatch, corner, 1, GOOD, fake_step)
+    assert tolerances == ["3e-16", "1e-16"]
+    assert "run again at 1e-16" in capsys.readouterr().err
+
+
+def test_ff_runs_at_the_tight_tolerance_only(monkeypatch, corner):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    fake_step, tolerances = stopping_step(0, "")
+    run_main(monkeypatch, corner, 1, GOOD, fake_step)
+    assert tolerances == ["1e-16"]
+    fake_step, tolerances = stopping_step(1, "settle: ngspice failed (Timestep too small)")
+    with pytest.raises(spice.SpiceError, match="too small"):
+        run_main(monkeypatch, corner, 1, GOOD, fake_step)
+    assert tolerances == ["1e-16"]
+
+
+def test_other_failures_and_a_second_stop_are_not_retried(monkeypatch, corner):
+    fake_step, tolerances = stopping_step(1, "settle: ngspice failed (Error: unknown subckt)")
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        run_main(monkeypatch, corner, 1, GOOD, fake_step)
+    assert tolerances == ["3e-16"]
+    fake_step, tolerances = stopping_step(2, "settle: ngspice failed (Timestep too small)")
+    with pytest.raises(spice.SpiceError, match="too small"):
+        run_main(monkeypatch, corner, 1, GOOD, fake_step)
+    assert tolerances == ["3e-16", "1e-16"]
 
 
 @pytest.mark.parametrize("change", [{"ctrl_locked": 0}, {"band_changes": 1}, {"unknown_outputs": 3}])
