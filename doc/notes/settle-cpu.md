@@ -63,7 +63,7 @@ doubled wire-load runs were not made at 3e-16.
 
 ## CPU by corner
 
-| Corner | CI, cdcfa0e (s) | bench at 5d1dcbb (s) | Change |
+| Corner | CI, cdcfa0e (s) | bench, 3e-16 at tt and ss (s) | Change |
 |---|---|---|---|
 | tt | 457 | 287 | -37 % |
 | ss | 513 | 317 | -38 % |
