@@ -20,6 +20,15 @@ RUNS = 3
 # A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
 # three times from DRIVE_STOP
 DRIVE_RUNS = 4
+# Stop time that each slow drive needed in the CI run at cdcfa0e (glide and ramp benches), by corner, band
+# and temperature. A drive starts there, since every shorter run before it was made only to be doubled and
+# the doubled run has the same step and stop. A drive that is not listed starts at DRIVE_STOP.
+DRIVE_STOPS = {
+    ("tt", 7, -40.0): 24e-6, ("tt", 8, -40.0): 24e-6, ("tt", 7, 27.0): 24e-6, ("tt", 8, 27.0): 24e-6,
+    ("tt", 7, 125.0): 24e-6, ("tt", 8, 125.0): 48e-6,
+    ("ss", 7, -40.0): 48e-6, ("ss", 8, -40.0): 48e-6, ("ss", 7, 125.0): 48e-6, ("ss", 8, 125.0): 96e-6,
+    ("ff", 8, 125.0): 24e-6,
+}
 # a drive has finished when its node has come within this of the level it then holds
 DONE_V = 2e-3
 # An engaged unit's node is moved this far off VSS and timed back, since a node that is held only weakly
@@ -81,8 +90,10 @@ def drive_deck(band, start, temp, fast=False):
 
 def drive(band, start, temp, fast=False):
     """Unit UNIT's node against time after the band code changes to band, from start (V)."""
-    stop = FAST_STOP if fast else DRIVE_STOP
-    for _ in range(DRIVE_RUNS):
+    first = FAST_STOP if fast else DRIVE_STOP
+    longest = first * 2 ** (DRIVE_RUNS - 1)
+    stop = first if fast else first_stop(band, temp)
+    while stop <= longest:
         name = f"glide_drive_b{band:02d}_t{temp:g}" + ("_fast" if fast else "")
         waves = run(name, drive_deck(band, start, temp, fast), [f"v(xring.x{UNIT})"], stop,
                     step=stop / DRIVE_POINTS)
@@ -92,6 +103,11 @@ def drive(band, start, temp, fast=False):
         stop *= 2
     raise measure.MeasureError(f"the drive of unit {UNIT} in band {band} at {temp:g} C has not finished "
                                f"after {stop / 2 * 1e6:g} us")
+
+
+def first_stop(band, temp):
+    """The slow drive's first stop time at the corner that signoff names, DRIVE_STOP where none is listed."""
+    return DRIVE_STOPS.get((os.environ.get("SIGNOFF_CORNER", ""), int(band), float(temp)), DRIVE_STOP)
 
 
 def finished(time, node):

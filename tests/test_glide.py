@@ -144,3 +144,41 @@ def test_garbled_hold_waveforms_fail():
         glide.time_constant(time, bad)
     with pytest.raises(MeasureError, match="starts where it ends"):
         glide.time_constant(time, np.zeros_like(time))
+
+
+def fake_drive_runs(monkeypatch, needed):
+    """glide.run replaced by a node that finishes only in a run at least `needed` long; returns the stops run."""
+    stops = []
+
+    def run(name, text, signals, stop, step):
+        stops.append(stop)
+        # still slewing to the run's end when the run is short, settled when it is long enough
+        time, node = ramp(0.7, 0.0, 0.7 / (stop if stop < needed else 0.5 * stop), stop=stop)
+        return {"time": time, signals[0]: node}
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(glide, "run", run)
+    return stops
+
+
+def test_listed_drive_starts_at_its_stop(monkeypatch):
+    stops = fake_drive_runs(monkeypatch, 48e-6)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    glide.drive(glide.UNIT, 0.7, -40)
+    assert stops == [48e-6]
+    stops.clear()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    glide.drive(glide.UNIT, 0.7, -40)
+    assert stops == [12e-6, 24e-6, 48e-6]
+
+
+def test_drive_never_runs_past_the_longest_stop(monkeypatch):
+    stops = fake_drive_runs(monkeypatch, 1e-3)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(MeasureError, match="96 us"):
+        glide.drive(glide.UNIT + 1, 0.0, 125)
+    assert stops == [96e-6]
+    stops.clear()
+    with pytest.raises(MeasureError):
+        glide.drive(glide.UNIT + 1, 0.0, 125, fast=True)
+    assert stops == [1e-6, 2e-6, 4e-6, 8e-6]
