@@ -25,6 +25,9 @@ CYCLES = 20
 SWEEPS = {"low": ("WIN_HI", "above", 180.0 * 5 / 14), "high": ("WIN_LO", "below", 180.0 * 9 / 14)}
 # cycles left out at the start, while the comparator latches and the bias settle
 SKIP_CYCLES = 3
+# Sweeps that stopped with a timestep too small from their first lead in the CI run at cdcfa0e (high at tt,
+# low at ff) and ran through when moved by half a step. They start moved, so the stopped run is not repeated.
+MOVED = {("tt", "high"), ("ff", "low")}
 SIGNALS = ["v(r)", "v(v)", "v(xwindow.pdi)", "v(pd_mean)", "v(win_hi)", "v(win_lo)"]
 FILTER_PARTS = ("R1", "C1", "R2", "C2")
 
@@ -130,10 +133,14 @@ def sweep(name, parts):
     lead = first_lead(name, parts)
     vdd = common.vdd()
     stop = FIRST_R_RISE + (CYCLES + 1) * common.PERIOD
+    moved = (os.environ.get("SIGNOFF_CORNER", ""), name) in MOVED
+    if moved:
+        lead += RATE_DEG / 2
     try:
-        waves = spice.run(f"window_{name}", deck(lead, parts), SIGNALS, stop, step=1e-12, largest=LARGEST_STEP)
+        waves = spice.run(f"window_{name}" + ("_moved" if moved else ""), deck(lead, parts), SIGNALS, stop,
+                          step=1e-12, largest=LARGEST_STEP)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if moved or "timestep too small" not in str(error).lower():
             raise
         # A comparator sample within a fraction of a mV of its threshold regenerates slowly, and the run
         # can stop there. Half a step later every sample lands at least 1.4 mV from where it was.

@@ -64,3 +64,30 @@ def test_a_v_rise_before_the_reset_ends_is_refused():
     r_times, v_times, leads = bench.edges(90.0)
     assert v_times[0] == pytest.approx(r_times[0] - 1e-9)
     assert leads[-1] - leads[0] == pytest.approx(bench.RATE_DEG * (r_times.size - 1) / 2)
+
+
+def runs_of_sweep(monkeypatch, corner, name, stops):
+    """Names and leads of the runs that one sweep makes, with runs named in stops failing with a short step."""
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(bench, "first_lead", lambda name, parts: 100.0)
+    monkeypatch.setattr(bench, "deck", lambda lead, parts: lead)
+    monkeypatch.setattr(bench.common, "vdd", lambda: 0.7)
+    made = []
+
+    def run(run_name, lead, signals, stop, step, largest):
+        made.append((run_name, lead))
+        raise bench.spice.SpiceError(f"{run_name}: ngspice failed (doAnalyses: TRAN:  Timestep too small)"
+                                     if run_name in stops else "done")
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises(bench.spice.SpiceError):
+        bench.sweep(name, None)
+    return made
+
+
+def test_listed_sweep_starts_moved_and_others_move_only_after_a_stop(monkeypatch):
+    half = bench.RATE_DEG / 2
+    assert runs_of_sweep(monkeypatch, "tt", "high", set()) == [("window_high_moved", 100.0 + half)]
+    assert runs_of_sweep(monkeypatch, "tt", "high", {"window_high_moved"}) == [("window_high_moved", 100.0 + half)]
+    assert runs_of_sweep(monkeypatch, "tt", "low", set()) == [("window_low", 100.0)]
+    assert runs_of_sweep(monkeypatch, "ss", "high", {"window_high"}) == [("window_high", 100.0),
+                                                                          ("window_high_moved", 100.0 + half)]
