@@ -25,6 +25,9 @@ PERIODS = 2
 LARGEST_STEP = 10e-12
 # Seed 4 at VT_HI stopped at 10 ps with a timestep too small at node ref; such a run is made again at 5 ps
 SAFE_STEP = 5e-12
+# The runs at a held VTUNE start at SAFE_STEP: at 10 ps 20 of the 24 (seeds 1 to 8, ss, CI run at cdcfa0e)
+# stopped late in the run and were made again, which cost about 60 s of CPU for nothing
+HELD_STEP = SAFE_STEP
 # The recorded period of V starts this long before its rise, where V is low and flat
 LEAD_IN = common.PERIOD / 8
 # The replayed V keeps every recorded sample that a straight line would miss by more than this
@@ -168,8 +171,10 @@ def control_run(name, deck, folder):
     return log
 
 
-def simulate(name, body, signals, stop):
-    return spice.run_or_retry(name, body, signals, stop, 1e-12, LARGEST_STEP, SAFE_STEP)
+def simulate(name, body, signals, stop, largest=LARGEST_STEP):
+    if largest <= SAFE_STEP:
+        return spice.run(name, body, signals, stop, step=1e-12, largest=largest)
+    return spice.run_or_retry(name, body, signals, stop, 1e-12, largest, SAFE_STEP)
 
 
 def simplified(t, v, tolerance):
@@ -273,7 +278,7 @@ def run_offset(seed, path, top, vtune, currents, feedback, shift=0.0):
     source = replay(times, samples, start, int(np.ceil((stop - start) / period)))
     name = f"offset_seed{seed}_v{round(vtune * 1e4):04d}" + ("_check" if shift else "")
     waves = simulate(name, deck(path, top, rises, vtune, stop, source),
-                     ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop)
+                     ["v(r)", "v(v)", "i(vhold)", "v(lock)", "v(xpump.dummy)"], stop, HELD_STEP)
     level = common.vdd() / 2
     start = rises[PERIODS - 1]
     window = (waves["time"] >= start) & (waves["time"] <= start + period)

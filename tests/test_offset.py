@@ -166,3 +166,18 @@ def test_seed_summary_missing_offset_fails():
         offset.seed_summary(summary_results()[:3], "ss")
     with pytest.raises(MeasureError):
         offset.seed_summary([{"seed": 2, "vtune": 0.24, "offset": float("nan")}], "ss")
+
+
+def test_a_run_at_the_safe_step_is_made_once(monkeypatch):
+    from vesra import spice
+
+    steps = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        steps.append(largest)
+        raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.22e-09)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        offset.simulate("offset_seed4_v0550", "", [], 9e-9, offset.HELD_STEP)
+    assert steps == [5e-12]
