@@ -36,6 +36,9 @@ KICK_CYCLES = 3
 KICK_SPREAD = 1.25
 SETTLE_CYCLES = 1.0
 FIRST_KICK = 4e-9
+# 200 steps a cycle at 4 GHz. Against 1 ps (tt, the noise bench at cdcfa0e) every jitter part moved by under
+# 0.001 ps and the total not at all, for about 15 % less CPU in the kick run.
+KICK_STEP = 1.25e-12
 FIT_FROM = 3e-9
 DRIFT_DEGREE = 3
 RING_HARMONICS = 7
@@ -259,7 +262,7 @@ def kick_run(band, vtune, period, extra=()):
     body = "\n".join([vco.deck(band, vtune), *kick_sources(kicks)])
     nodes = RING_NODES + OUTPUT_PATH
     signals = [f"v({node})" for node in nodes + tuple(sorted(set(extra) - set(nodes)))]
-    waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=1e-12)
+    waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=KICK_STEP)
 
     edges = oscillator_edges(waves, FIT_FROM)
     times = np.array([k[0] + KICK_WIDTH for k in kicks])
