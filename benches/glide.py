@@ -17,6 +17,12 @@ DRIVE_POINTS = 2000
 DRIVE_STOP = 12e-6
 FAST_STOP = 1e-6
 RUNS = 3
+# Unit UNIT's frequencies at each corner over -40 to 125 C lie well inside these (CI run at cdcfa0e: tt 3.96
+# to 4.46, ss 3.32 to 3.65, ff 4.48 to 5.15 GHz). A guess sets the run's step and hold, so a tight one saves
+# about a third of the unit run's CPU. UNIT_GUESS serves any other corner, and a guess that proves short
+# makes the run again.
+UNIT_GUESSES = {"tt": (3.6e9, 4.8e9), "ss": (3.0e9, 4.0e9), "ff": (4.0e9, 5.6e9)}
+UNIT_GUESS = (3.0e9, 6.0e9)
 # A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
 # three times from DRIVE_STOP
 DRIVE_RUNS = 4
@@ -55,7 +61,7 @@ def unit_frequencies(temp, level):
     """
     values = [*VX_LEVELS, level]
     node = f"xvco.xring.x{UNIT}"
-    guess = (3.0e9, 6.0e9)
+    guess = UNIT_GUESSES.get(os.environ.get("SIGNOFF_CORNER", ""), UNIT_GUESS)
     for _ in range(RUNS):
         step, hold, stop = vco.timing(*guess, len(values), vco.BAND_CYCLES)
         text = vco.deck(UNIT, monitor.middle(level), temp)
