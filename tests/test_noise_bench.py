@@ -237,6 +237,26 @@ def test_seed_operating_point_uses_klu_and_noise_runs_sparse(monkeypatch, tmp_pa
     assert ".nodeset v(xvco.p0)=0.31" in deck and "vf_p0" not in deck
 
 
+def test_only_a_sweep_after_a_solved_point_lifts_noopiter():
+    first = bench.noise_control("v(SENSE_P)", "VNIN", "dec 1 1e6 1e10", "p.raw", solved=False)
+    again = bench.noise_control("v(SENSE_R)", "VNIN", "dec 1 1e6 1e10", "r.raw")
+    assert "noopiter" in bench.OPTIONS
+    assert first == ["noise v(SENSE_P) VNIN dec 1 1e6 1e10 1", "setplot previous", "write p.raw", "destroy all"]
+    assert again == ["unset noopiter", "noise v(SENSE_R) VNIN dec 1 1e6 1e10 1", "setplot previous",
+                     "write r.raw", "destroy all"]
+
+
+def test_ring_deck_solves_its_first_point_from_gmin_stepping(monkeypatch, tmp_path):
+    controls = []
+    monkeypatch.setattr(bench, "seeded_ring", lambda name, band, vtune, levels: "* ring")
+    monkeypatch.setattr(bench, "simulate", lambda name, body, control: controls.append(control) or tmp_path)
+    monkeypatch.setattr(bench, "read_raw", lambda path, plot: (_ for _ in ()).throw(measure.MeasureError("stop")))
+    with pytest.raises(measure.MeasureError):
+        bench.ring_noise(7, 0.34, np.zeros(1), {node: [0.3] for node in bench.RING_NODES}, 4e9)
+    first = controls[0]
+    assert first[0].startswith("noise v(SENSE_P)") and first.index("unset noopiter") > first.index("write ring_p00.raw")
+
+
 def test_seed_without_nodes_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setattr(bench, "simulate", lambda name, body, control, options=bench.OPTIONS: tmp_path)
