@@ -181,11 +181,12 @@ def device_densities(vectors):
 def noise_control(output, source, sweep, raw, solved=True):
     """Control lines of one .noise sweep written to raw.
 
-    With solved, the deck has found its operating point already, so noopiter is lifted and the sweep's own
-    operating point starts with Newton from that solution. Gmin stepping from scratch took half the CPU of
-    a ring deck, and the densities came out within 1e-7 of it (noise_ring_02, tt).
+    With solved, the deck has found its operating point already, so noopiter is turned off and the sweep's
+    own operating point starts with Newton from that solution. Gmin stepping from scratch took half the CPU
+    of a ring deck, and the densities came out within 1e-7 of it (noise_ring_00 and 02, tt). Note that
+    "unset noopiter" crashed ngspice.
     """
-    lines = ["unset noopiter"] if solved else []
+    lines = ["option noopiter=0"] if solved else []
     return lines + [f"noise {output} {source} {sweep} 1", "setplot previous", f"write {raw}", "destroy all"]
 
 

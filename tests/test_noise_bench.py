@@ -242,7 +242,7 @@ def test_only_a_sweep_after_a_solved_point_lifts_noopiter():
     again = bench.noise_control("v(SENSE_R)", "VNIN", "dec 1 1e6 1e10", "r.raw")
     assert "noopiter" in bench.OPTIONS
     assert first == ["noise v(SENSE_P) VNIN dec 1 1e6 1e10 1", "setplot previous", "write p.raw", "destroy all"]
-    assert again == ["unset noopiter", "noise v(SENSE_R) VNIN dec 1 1e6 1e10 1", "setplot previous",
+    assert again == ["option noopiter=0", "noise v(SENSE_R) VNIN dec 1 1e6 1e10 1", "setplot previous",
                      "write r.raw", "destroy all"]
 
 
@@ -254,7 +254,7 @@ def test_ring_deck_solves_its_first_point_from_gmin_stepping(monkeypatch, tmp_pa
     with pytest.raises(measure.MeasureError):
         bench.ring_noise(7, 0.34, np.zeros(1), {node: [0.3] for node in bench.RING_NODES}, 4e9)
     first = controls[0]
-    assert first[0].startswith("noise v(SENSE_P)") and first.index("unset noopiter") > first.index("write ring_p00.raw")
+    assert first[0].startswith("noise v(SENSE_P)") and first.index("option noopiter=0") > first.index("write ring_p00.raw")
 
 
 def test_seed_without_nodes_fails(monkeypatch, tmp_path):
