@@ -19,8 +19,8 @@ FAST_STOP = 1e-6
 RUNS = 3
 # Unit UNIT's frequencies at each corner over -40 to 125 C lie well inside these (CI run at cdcfa0e: tt 3.96
 # to 4.46, ss 3.32 to 3.65, ff 4.48 to 5.15 GHz). A guess sets the run's step and hold. Against (3, 6) GHz at
-# tt the unit runs took a quarter less CPU, and the glide times moved by under 0.25 %. UNIT_GUESS serves any
-# other corner, and a guess that proves short makes the run again.
+# tt the unit runs took a quarter less CPU, and the glide times moved by under 0.4 % at tt and ff. UNIT_GUESS
+# serves any other corner, and a guess that proves short makes the run again.
 UNIT_GUESSES = {"tt": (3.6e9, 4.8e9), "ss": (3.0e9, 4.0e9), "ff": (4.0e9, 5.6e9)}
 UNIT_GUESS = (3.0e9, 6.0e9)
 # A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
