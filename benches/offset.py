@@ -21,7 +21,8 @@ REF_EDGE = 20e-12
 BUFFER_DELAY = 40e-12
 # R's first whole period after its first rise reads about 2 ps off the second, so the second is measured
 PERIODS = 2
-# 10 ps moves every offset by under 0.2 ps from 5 ps and takes 40 % less CPU; 20 ps stopped at a bench clock edge
+# The recorded-period runs of V use 10 ps, which took 40 % less CPU than 5 ps; 20 ps stopped at a bench clock
+# edge. Of the held-VTUNE runs that ran through at 10 ps, seed 5 read up to 0.56 ps off its 5 ps run.
 LARGEST_STEP = 10e-12
 # Seed 4 at VT_HI stopped at 10 ps with a timestep too small at node ref; such a run is made again at 5 ps
 SAFE_STEP = 5e-12
