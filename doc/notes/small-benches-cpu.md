@@ -45,7 +45,8 @@ Note that "unset noopiter" in a .control part crashed ngspice ("it's a US_SIMVAR
 | hold_low_mv, hold_high_mv, hold_ns | | identical | | identical |
 | ramp band_step_error_deg | 4.935 | 4.919 | | not run |
 
-The unit frequencies moved by up to 0.03 %, because each level now averages fewer cycles with coarser steps.
+At ss glide_us went from 8.1936 to 8.2051 us, glide_max_us from 12.408 to 12.444 us and fast_ns from 164.128
+to 164.534 ns. The unit frequencies moved by up to 0.03 %, because each level now averages fewer cycles with coarser steps.
 The glide row's limit is 1.5 us and the ramp's 45 degrees.
 
 ## CPU, one corner each
@@ -53,7 +54,7 @@ The glide row's limit is 1.5 us and the ramp's 45 degrees.
 | Bench | Corner | CI, cdcfa0e (s) | Before (s) | After (s) |
 |---|---|---|---|---|
 | glide | tt | 189 | 171 | 121 |
-| glide | ss | 130 | | 102 (drives only) |
+| glide | ss | 130 | | 102 with the drives alone, 78 with both |
 | glide | ff | 108 | | 91 |
 | lock_window | tt | 83 | 90 | 61 |
 | lock_window | ff | 91 | | 70 |
