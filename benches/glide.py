@@ -17,9 +17,24 @@ DRIVE_POINTS = 2000
 DRIVE_STOP = 12e-6
 FAST_STOP = 1e-6
 RUNS = 3
+# Unit UNIT's frequencies at each corner over -40 to 125 C lie well inside these (CI run at cdcfa0e: tt 3.96
+# to 4.46, ss 3.32 to 3.65, ff 4.48 to 5.15 GHz). A guess sets the run's step and hold. Against (3, 6) GHz at
+# tt the unit runs took a quarter less CPU, and the glide times moved by under 0.4 % at tt and ff. UNIT_GUESS
+# serves any other corner, and a guess that proves short makes the run again.
+UNIT_GUESSES = {"tt": (3.6e9, 4.8e9), "ss": (3.0e9, 4.0e9), "ff": (4.0e9, 5.6e9)}
+UNIT_GUESS = (3.0e9, 6.0e9)
 # A rising drive at ss and 125 C comes within DONE_V of VDD only after about 45 us, so its run may double
 # three times from DRIVE_STOP
 DRIVE_RUNS = 4
+# Stop time that each slow drive needed in the CI run at cdcfa0e (glide and ramp benches), by corner, band
+# and temperature. A drive starts there, since every shorter run before it was made only to be doubled and
+# the doubled run has the same step and stop. A drive that is not listed starts at DRIVE_STOP.
+DRIVE_STOPS = {
+    ("tt", 7, -40.0): 24e-6, ("tt", 8, -40.0): 24e-6, ("tt", 7, 27.0): 24e-6, ("tt", 8, 27.0): 24e-6,
+    ("tt", 7, 125.0): 24e-6, ("tt", 8, 125.0): 48e-6,
+    ("ss", 7, -40.0): 48e-6, ("ss", 8, -40.0): 48e-6, ("ss", 7, 125.0): 48e-6, ("ss", 8, 125.0): 96e-6,
+    ("ff", 8, 125.0): 24e-6,
+}
 # a drive has finished when its node has come within this of the level it then holds
 DONE_V = 2e-3
 # An engaged unit's node is moved this far off VSS and timed back, since a node that is held only weakly
@@ -46,7 +61,7 @@ def unit_frequencies(temp, level):
     """
     values = [*VX_LEVELS, level]
     node = f"xvco.xring.x{UNIT}"
-    guess = (3.0e9, 6.0e9)
+    guess = UNIT_GUESSES.get(os.environ.get("SIGNOFF_CORNER", ""), UNIT_GUESS)
     for _ in range(RUNS):
         step, hold, stop = vco.timing(*guess, len(values), vco.BAND_CYCLES)
         text = vco.deck(UNIT, monitor.middle(level), temp)
@@ -81,8 +96,10 @@ def drive_deck(band, start, temp, fast=False):
 
 def drive(band, start, temp, fast=False):
     """Unit UNIT's node against time after the band code changes to band, from start (V)."""
-    stop = FAST_STOP if fast else DRIVE_STOP
-    for _ in range(DRIVE_RUNS):
+    first = FAST_STOP if fast else DRIVE_STOP
+    longest = first * 2 ** (DRIVE_RUNS - 1)
+    stop = first if fast else first_stop(band, temp)
+    while stop <= longest:
         name = f"glide_drive_b{band:02d}_t{temp:g}" + ("_fast" if fast else "")
         waves = run(name, drive_deck(band, start, temp, fast), [f"v(xring.x{UNIT})"], stop,
                     step=stop / DRIVE_POINTS)
@@ -92,6 +109,11 @@ def drive(band, start, temp, fast=False):
         stop *= 2
     raise measure.MeasureError(f"the drive of unit {UNIT} in band {band} at {temp:g} C has not finished "
                                f"after {stop / 2 * 1e6:g} us")
+
+
+def first_stop(band, temp):
+    """The slow drive's first stop time at the corner that signoff names, DRIVE_STOP where none is listed."""
+    return DRIVE_STOPS.get((os.environ.get("SIGNOFF_CORNER", ""), int(band), float(temp)), DRIVE_STOP)
 
 
 def finished(time, node):

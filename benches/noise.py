@@ -36,6 +36,9 @@ KICK_CYCLES = 3
 KICK_SPREAD = 1.25
 SETTLE_CYCLES = 1.0
 FIRST_KICK = 4e-9
+# 200 steps a cycle at 4 GHz. Against 1 ps (tt, the noise bench at cdcfa0e) every jitter part moved by under
+# 0.001 ps and the total not at all, for about 15 % less CPU in the kick run.
+KICK_STEP = 1.25e-12
 FIT_FROM = 3e-9
 DRIFT_DEGREE = 3
 RING_HARMONICS = 7
@@ -175,8 +178,16 @@ def device_densities(vectors):
     return devices
 
 
-def noise_control(output, source, sweep, raw):
-    return [f"noise {output} {source} {sweep} 1", "setplot previous", f"write {raw}", "destroy all"]
+def noise_control(output, source, sweep, raw, solved=True):
+    """Control lines of one .noise sweep written to raw.
+
+    With solved, the deck has found its operating point already, so noopiter is turned off and the sweep's
+    own operating point starts with Newton from that solution. Gmin stepping from scratch took half the CPU
+    of a ring deck, and the densities came out within 1e-7 of it (noise_ring_00 and 02, tt). Note that
+    "unset noopiter" crashed ngspice.
+    """
+    lines = ["option noopiter=0"] if solved else []
+    return lines + [f"noise {output} {source} {sweep} 1", "setplot previous", f"write {raw}", "destroy all"]
 
 
 # Oscillator: tuning, kicks and the cycle's bias points
@@ -259,7 +270,7 @@ def kick_run(band, vtune, period, extra=()):
     body = "\n".join([vco.deck(band, vtune), *kick_sources(kicks)])
     nodes = RING_NODES + OUTPUT_PATH
     signals = [f"v({node})" for node in nodes + tuple(sorted(set(extra) - set(nodes)))]
-    waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=1e-12)
+    waves = spice.run("noise_kicks", body, signals, stop, step=1e-12, largest=KICK_STEP)
 
     edges = oscillator_edges(waves, FIT_FROM)
     times = np.array([k[0] + KICK_WIDTH for k in kicks])
@@ -344,7 +355,7 @@ def ring_noise(band, vtune, places, voltages, f0):
     folder = None
     for p in range(places.size):
         body = seeded_ring(f"noise_ring_{p:02d}", band, vtune, {node: voltages[node][p] for node in RING_NODES})
-        control = noise_control("v(SENSE_P)", "VNIN", RING_SWEEP, f"ring_p{p:02d}.raw")
+        control = noise_control("v(SENSE_P)", "VNIN", RING_SWEEP, f"ring_p{p:02d}.raw", solved=False)
         control += noise_control("v(SENSE_R)", "VNIN", RING_SWEEP, f"ring_r{p:02d}.raw")
         folder = simulate(f"noise_ring_{p:02d}", body, control)
 
