@@ -199,17 +199,31 @@ def judge(found):
     return len(wrong) + max(0, TRIALS - len(found))
 
 
-def simulate(body, stop, largest):
+def simulate(body, stop, largest, hold=None):
     digital = [cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)]
     try:
-        return spice.run("search_count", body, SIGNALS, stop, step=1e-12, largest=largest, digital=digital)
+        return spice.run("search_count", body, SIGNALS, stop, step=1e-12, largest=largest, digital=digital, hold=hold)
     except spice.SpiceError as error:
         if "timestep too small" not in str(error).lower():
             raise
     # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
     print(f"search_count: the {largest * 1e12:.2f} ps run stopped short, run again with "
           f"{largest * SAFE_SHARE * 1e12:.2f} ps steps", file=sys.stderr)
-    return spice.run("search_count", body, SIGNALS, stop, step=1e-12, largest=largest * SAFE_SHARE, digital=digital)
+    return spice.run("search_count", body, SIGNALS, stop, step=1e-12, largest=largest * SAFE_SHARE, digital=digital,
+                     hold=hold)
+
+
+def first_read(plan):
+    """Where a run may end once the first trial's count is read."""
+    return edges()[plan["trials"][0]["read"]] + 0.6 * common.PERIOD
+
+
+def measured(folder, waves, plan, stop):
+    outputs = cosim.Outputs(cosim.read_vcd(folder / "search_count.vcd"), stop)
+    level = common.vdd() / 2
+    ck0_rises = measure.crossings(waves["time"], waves["v(xpll.ck0)"], level, "rise")
+    fb_rises = measure.crossings(waves["time"], waves["v(fb_mon)"], level, "rise")
+    return outputs, fb_rises, trials(outputs, ck0_rises, fb_rises, plan, stop)
 
 
 def main():
@@ -225,14 +239,25 @@ def main():
     plan = schedule()
     stop = edges()[plan["trials"][-1]["read"]] + 0.6 * common.PERIOD
     fastest = common.oscillator_frequency(monitor.middle(common.vdd()), FIRST_TRIAL)
-    waves = simulate(deck(vvp, library), stop, 1.0 / (POINTS_PER_CYCLE * fastest))
+    body, largest = deck(vvp, library), 1.0 / (POINTS_PER_CYCLE * fastest)
+    # A run whose FB_MON has not risen between the divider's release and the first read ends there, because
+    # its first count is 0 and the row fails whatever the second trial shows. A divider that never starts
+    # so costs half a run. FB_MON peaks at 0.40 to 0.45 V in the supply ramp, hence the release as start.
+    hold = (first_read(plan), "v(fb_mon)", common.vdd() / 2, edges()[plan["divider"]])
+    waves = simulate(body, stop, largest, hold=hold)
+    end = stop if waves["time"][-1] >= stop * 0.999 else waves["time"][-1]
     cosim.check_log(folder, "search_count")
-    outputs = cosim.Outputs(cosim.read_vcd(folder / "search_count.vcd"), stop)
-    level = common.vdd() / 2
-    ck0_rises = measure.crossings(waves["time"], waves["v(xpll.ck0)"], level, "rise")
-    fb_rises = measure.crossings(waves["time"], waves["v(fb_mon)"], level, "rise")
+    outputs, fb_rises, found = measured(folder, waves, plan, end)
+    if end < stop:
+        print(f"search_count: FB_MON did not rise by {end * 1e9:.1f} ns, so the run ended after the first read",
+              file=sys.stderr)
+    if end < stop and judge(found) <= TRIALS - 1:
+        # a count of 0 that is right (CK0 below 8 N counts a window) needs the second trial seen
+        print("search_count: the first count of 0 is within one count of CK0, run again to the end", file=sys.stderr)
+        waves, end = simulate(body, stop, largest), stop
+        cosim.check_log(folder, "search_count")
+        outputs, fb_rises, found = measured(folder, waves, plan, end)
 
-    found = trials(outputs, ck0_rises, fb_rises, plan, stop)
     release = edges()[plan["divider"]]
     early = fb_rises[(fb_rises > release) & (fb_rises <= edges()[plan["trials"][0]["window"][0]])]
     if early.size < 2:

@@ -231,7 +231,7 @@ def test_the_deck_wires_the_controller_to_the_top_level(corner):
 def test_a_stopped_run_is_made_again_at_a_shorter_step(corner, monkeypatch):
     asked = []
 
-    def fake_run(name, body, signals, stop, step=None, largest=None, digital=()):
+    def fake_run(name, body, signals, stop, step=None, largest=None, digital=(), hold=None):
         asked.append(largest)
         if len(asked) == 1:
             raise spice.SpiceError("search_count: ngspice failed (doAnalyses: TRAN:  Timestep too small; ...)")
@@ -263,8 +263,9 @@ def test_main_reports_each_trial(corner, monkeypatch, capsys, counts, errors):
     for trial, count in zip(plan["trials"], counts):
         changes += field_changes(times[trial["read"]], "reg_rdata", count)
 
-    def fake_simulate(body, stop_time, largest):
+    def fake_simulate(body, stop_time, largest, hold=None):
         assert stop_time == stop and largest == pytest.approx(1 / (50 * 4.2e9))
+        assert hold == (search_count.first_read(plan), "v(fb_mon)", 0.35, search_count.edges()[plan["divider"]])
         write_vcd(corner / "search_count.vcd", changes)
         return {"time": time, "v(xpll.ck0)": square(time, 1 / 4.2e9, 0.0),
                 "v(fb_mon)": square(time, 96 / 4.2e9, 1e-9)}
@@ -279,3 +280,43 @@ def test_main_reports_each_trial(corner, monkeypatch, capsys, counts, errors):
     assert f"count_errors = {errors}" in captured.out and "trials = 2" in captured.out
     assert re.search(r"trial 1 band 8, CK0 4\.(199|200)\d GHz over 64 ns, count \d, expected 2\.80", captured.err)
     assert "SETTLE_CYCLES 12 and COUNT_CYCLES 16" in captured.err
+
+
+def held_run(corner, monkeypatch, frequency):
+    """main on a run that ended at the first read with FB_MON flat, CK0 at frequency; returns the runs asked."""
+    plan = search_count.schedule()
+    stop = search_count.edges()[plan["trials"][-1]["read"]] + 0.6 * common.PERIOD
+    times = search_count.edges() + search_count.OUTPUT_DELAY
+    asked = []
+
+    def fake_simulate(body, stop_time, largest, hold=None):
+        asked.append(hold)
+        end = hold[0] + 3e-12 if hold else stop
+        changes = [change for change in good_changes(plan) if change[1] < 30 or change[1] > 37]
+        changes += field_changes(times[plan["trials"][0]["read"]], "reg_rdata", 0)
+        write_vcd(corner / "search_count.vcd", [change for change in changes if change[0] <= end])
+        time = np.arange(0, end, 20e-12)
+        return {"time": time, "v(xpll.ck0)": square(time, 1 / frequency, 0.0), "v(fb_mon)": np.zeros(time.size)}
+
+    monkeypatch.setattr(cosim, "build_controller", lambda folder, parameters: corner / "controller.vvp")
+    monkeypatch.setattr(cosim, "ivlng_folder", lambda: corner)
+    monkeypatch.setattr(cosim, "check_log", lambda folder, name: None)
+    monkeypatch.setattr(common, "oscillator_frequency", lambda vtune, band: 4.2e9)
+    monkeypatch.setattr(search_count, "simulate", fake_simulate)
+    search_count.main()
+    return asked
+
+
+def test_a_run_held_at_the_first_read_fails_both_trials(corner, monkeypatch, capsys):
+    asked = held_run(corner, monkeypatch, 4.2e9)
+    captured = capsys.readouterr()
+    assert len(asked) == 1 and "count_errors = 2" in captured.out and "trials = 1" in captured.out
+    assert "did not rise by 136.9 ns" in captured.err
+
+
+def test_a_held_run_whose_zero_count_is_right_runs_again_to_the_end(corner, monkeypatch, capsys):
+    # CK0 at 1 GHz counts 0.67 over a window, so a count of 0 is within one and the second trial decides
+    asked = held_run(corner, monkeypatch, 1e9)
+    captured = capsys.readouterr()
+    assert len(asked) == 2 and asked[1] is None
+    assert "count_errors = 0" in captured.out and "trials = 2" in captured.out

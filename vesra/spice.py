@@ -31,13 +31,17 @@ def levels(*names):
     return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in names)
 
 
-def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=None, digital=()):
+def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=None, digital=(), hold=None):
     """Run one transient and return {signal: samples} with 'time' added.
 
     body holds the circuit and its sources; the .control part is written here. step is the first and
     printing step, largest the longest internal step. temp (deg C) replaces the corner's temperature
     where given. The XSPICE event nodes named in digital are written to NAME.vcd in the folder. The run
     fails unless it reaches its stop time and every signal comes back.
+
+    hold is (time, signal, level, since): the run pauses at that time and goes on to stop only if the
+    signal, one of signals, has been above level between since and then. Otherwise the waves end at the
+    pause.
     """
     header, netlist, place = environment()
     folder = Path(folder or place)
@@ -56,7 +60,10 @@ def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=No
         "set wr_vecnames",
         "option numdgt=10",
         *([] if temp is None else [f"option temp={temp:g}"]),
+        *([] if hold is None else [f"stop when time > {hold[0]:.6g}"]),
         f"tran {step:.6g} {stop:.6g}" + (f" 0 {largest:.6g}" if largest else ""),
+        *([] if hold is None else [f"meas tran held_peak max {hold[1]} from={hold[3]:.6g} to={hold[0]:.6g}",
+                                   f"if held_peak > {hold[2]:.6g}", "delete all", "resume", "end"]),
         f"wrdata {data} " + " ".join(signals),
         *([f"eprvcd {' '.join(digital)} > {vcd}"] if digital else []),
         ".endc",
@@ -73,6 +80,10 @@ def run(name, body, signals, stop, folder=None, step=None, largest=None, temp=No
     if temp is not None:
         check_temperature(log, temp, name)
     waves = read(data, signals)
+    if hold is not None and hold[0] <= waves["time"][-1] < stop * 0.999:
+        since = waves["time"] >= hold[3]
+        if waves[hold[1]][since].max() <= hold[2]:
+            return waves
     if waves["time"][-1] < stop * 0.999:
         raise SpiceError(f"{name}: the run stopped at {waves['time'][-1]:g} s, before {stop:g} s")
     return waves
