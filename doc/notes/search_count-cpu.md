@@ -55,7 +55,7 @@ are the controller's own parameters, and the first SETTLE must hold FB_MON's fir
 | faulted divider | tt | 515 (CI) | 280 | count_errors 2, counts 0 and 0 | count_errors 2, count 0 against 2.838, ended at 136.9 ns |
 | faulted divider | ff | 711 (CI) | 367 | count_errors 2, counts 0 and 0 | count_errors 2, count 0 against 3.428, ended at 136.9 ns |
 
-After the change, the good runs at tt and ff have 11 and 7 points more or fewer than before (the pause
+After the change, the good runs at tt and ff have 11 more and 7 fewer points than before (the pause
 moves a few points after it), and CK0's and FB_MON's edges moved by under 0.2 ps. The after CPU of a good
 run came on a machine loaded by other work and is no change. The faulted ss run was not made again, and we
 expect it near half of its 366 s like the other two.
