@@ -28,10 +28,10 @@ FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 LARGEST_STEP = 50e-12
 # Charge tolerance of the open and closed runs, by attempt. With the default the transient stopped with a
 # timestep too small at a reference edge, and 5e-16 stopped 50 ns after the release at tt. 3e-16 kept the
-# phase error within 0.04 degrees of the 1e-16 run at tt and ss for a third less CPU, but moved it by 0.11
-# degrees at ff, so ff stays at 1e-16 (doc/notes/settle-cpu.md). A run that stops is made again at 1e-16.
+# phase error within 0.04 degrees of the 1e-16 run at tt and ss for a third less CPU. At ff it moved it by
+# 0.11 degrees, but a tighter 1e-16 run (40 ps longest step) moved the 1e-16 run by 0.13 degrees, so that is
+# the run's own accuracy there (doc/notes/settle-cpu.md). A run that stops is made again at 1e-16.
 CHARGE_TOLERANCES = (3e-16, 1e-16)
-TIGHT_CORNERS = ("ff",)
 
 # controller set-up, written through the register port after reset
 ENABLE, BAND_MANUAL, TRACK_ENABLE = 0b0001, 0b0010, 0b1000
@@ -58,13 +58,6 @@ def run_length():
     """Time run after the release: longer where R1 C1 is slower than typical."""
     rc = float(os.environ["SIGNOFF_RFAC"]) * float(os.environ["SIGNOFF_CFAC"])
     return AFTER if rc > 1.0 + 1e-9 else AFTER_FAST_PASSIVES
-
-
-def charge_tolerances():
-    """chgtol of each attempt at this corner, loosest first."""
-    if os.environ.get("SIGNOFF_CORNER") in TIGHT_CORNERS:
-        return CHARGE_TOLERANCES[1:]
-    return CHARGE_TOLERANCES
 
 
 def reset_release(ref_delay):
@@ -203,7 +196,7 @@ def main():
     library = cosim.ivlng_folder()
     digital = [cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)]
     after = run_length()
-    tolerances = charge_tolerances()
+    tolerances = CHARGE_TOLERANCES
     for chgtol, following in zip(tolerances, [*tolerances[1:], None]):
         try:
             figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band, chgtol), RELEASE,

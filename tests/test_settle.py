@@ -320,15 +320,11 @@ def test_a_stopped_run_is_made_again_at_the_tight_tolerance(monkeypatch, corner,
     assert "run again at 1e-16" in capsys.readouterr().err
 
 
-def test_ff_runs_at_the_tight_tolerance_only(monkeypatch, corner):
+def test_ff_starts_at_the_loose_tolerance_too(monkeypatch, corner):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     fake_step, tolerances = stopping_step(0, "")
     run_main(monkeypatch, corner, 1, GOOD, fake_step)
-    assert tolerances == ["1e-16"]
-    fake_step, tolerances = stopping_step(1, "settle: ngspice failed (Timestep too small)")
-    with pytest.raises(spice.SpiceError, match="too small"):
-        run_main(monkeypatch, corner, 1, GOOD, fake_step)
-    assert tolerances == ["1e-16"]
+    assert tolerances == ["3e-16"]
 
 
 def test_other_failures_and_a_second_stop_are_not_retried(monkeypatch, corner):

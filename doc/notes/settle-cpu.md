@@ -2,8 +2,8 @@
 
 Nearly all of the settle bench's CPU goes into its closed run (35 ns up to the release, then 450 ns at tt and
 ff, 600 ns at ss). The open run and the oscillator fits take about 20 s together. The bench now runs the
-open and closed decks at chgtol 3e-16 at tt and ss and keeps 1e-16 at ff, which saves about 37 % of the
-CPU at tt and ss. A run that stops with a timestep too small is made again at 1e-16.
+open and closed decks at chgtol 3e-16 at every corner, which saves about a third of the CPU. A run that
+stops with a timestep too small is made again at 1e-16.
 
 All figures below are from the schematic netlists. "CI" is the CI run at commit cdcfa0e (its decks are
 unchanged at 5f4d1fe). Scratch runs are copies of the CI decks with `rusage all` added, one ngspice thread
@@ -52,8 +52,9 @@ band_changes) and moved final_error_deg by 0.016 deg (tt) and 0.001 deg (ss) and
 0.0001 deg a cycle or less. At ff every change of the time points moved the error by about 0.1 deg between 250 and
 350 ns after the release, where it passes within half a degree of zero and the detector works on nearly
 coincident edges. The tighter 40 ps run moved it by as much as the looser ones did. So at ff the CI run's
-own numerical spread is larger than the 0.05 deg we hold a change to, and ff keeps its 1e-16 deck, which is
-exactly the CI deck.
+own numerical spread is larger than the 0.05 deg we hold a change to, and the 3e-16 run lies as close to
+the tighter run (0.109 deg) as the CI run does (0.132 deg). The ff lock figures were the same at 3e-16. ff
+therefore runs at 3e-16 as well.
 
 The following were not changed. Smoother bridge edges on V would move the detector's delay and with it
 the static phase error. The controller's events cost nothing, as shown above. The run length is set by
@@ -63,9 +64,9 @@ doubled wire-load runs were not made at 3e-16.
 
 ## CPU by corner
 
-| Corner | CI, cdcfa0e (s) | bench, 3e-16 at tt and ss (s) | Change |
+| Corner | CI, cdcfa0e (s) | bench, 3e-16 (s) | Change |
 |---|---|---|---|
 | tt | 457 | 287 | -37 % |
 | ss | 513 | 317 | -38 % |
-| ff | 465 | 462 (1e-16, waveforms equal to CI's) | 0 |
-| sum | 1435 | 1066 | -26 % |
+| ff | 465 | 312 | -33 % |
+| sum | 1435 | 916 | -36 % |
