@@ -22,11 +22,16 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-export CORE_UTILIZATION = 40
+# Placement set for detailed routing time (doc/notes/flow-cpu.md). A 55 % core and one empty site each
+# side of a cell took the flow from 433 s to 308 s of CPU, with the same slack to 8 ps and a clean route
+export CORE_UTILIZATION = 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 0
+# One thread was tried and saves no CPU (428 s against 433 s), the router's two threads both do work
 export NUM_CORES = 2
