@@ -22,9 +22,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Placement set for detailed routing time (doc/notes/flow-cpu.md). A 55 % core and one empty site each
-# side of a cell took the flow from 433 s to 308 s of CPU, with the same slack to 8 ps and a clean route
-export CORE_UTILIZATION = 55
+# Placement set for detailed routing time (doc/notes/flow-cpu.md). A 50 % core and one empty site each
+# side of a cell took the bench from 433 s to 338 s of CPU, with the same slack to 2 ps and a clean route.
+# A 55 % core was faster still, but a design grown by heavy timing repair no longer legalised in it.
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
