@@ -188,6 +188,12 @@ repository. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND
 the slow library (CORNER = WC). Every later step loads both corners, slow with the SS NLDM libraries and
 fast with the FF ones, so placement, the tree and global routing repair against both. NUM_CORES is 2.
 
+The core is sized for 50 % use and placement keeps one empty site on each side of every cell
+(CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1). Both settings are there
+for routing time. Abutting cells make the router's pin access search their access patterns together, and a
+looser core gives the first two routing passes more violations to repair. doc/notes/flow-cpu.md has the
+runs behind these values.
+
 The stock flow repairs timing after the tree against port delays taken before it. We skip that step
 (SKIP_CTS_REPAIR_TIMING = 1) and do it in post_cts.tcl instead: it sets clock_tree_built, reads the
 constraints again so that the port delays count from the built tree, and then runs repair_timing (at most
@@ -230,18 +236,18 @@ violation count in its log.
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_slow_ns | 1.837 |
-| hold_slack_slow_ns | 0.05312 |
-| setup_slack_fast_ns | 1.926 |
-| hold_slack_fast_ns | 0.01862 |
+| setup_slack_slow_ns | 1.835 |
+| hold_slack_slow_ns | 0.05321 |
+| setup_slack_fast_ns | 1.925 |
+| hold_slack_fast_ns | 0.0187 |
 
-These come from the flow bench at commit 6be2e45 (signoff sim, corner tt), from the RTL through the flow,
+These come from the flow bench at commit a6ff078 (signoff sim, corner tt), from the RTL through the flow,
 not from the model. The RTL is that of commit 26f4aed, with DIV_RSTB, WIN_HI, WIN_LO and the COUNT
-register. The block has 1914 standard cells, 239 of them registers (217 clocked by REF and 22 by FB_MON),
-with 223.6 um2 of cell area in a 495 um2 core (45 % used). The slow corner's setup slack sits on the
+register. The block has 1922 standard cells, 239 of them registers (217 clocked by REF and 22 by FB_MON),
+with 224.8 um2 of cell area in a 394 um2 core (57 % used after timing repair). The slow corner's setup slack sits on the
 Gray-code crossing (fb_domain.count[3] to fb_in.meta[3]) against its 2000 ps bound, and the fast corner's
-hold slack on the second stage of that synchroniser (fb_in.q[3]), just under the flow's 20 ps repair
-margin. The bench took 366 s of CPU (user and system, the flow and both timing runs).
+hold slack on the second stage of a synchroniser (status_in.q[3], or fb_in.q[3] in the earlier
+placement), just under the flow's 20 ps repair margin. The bench took 338 s of CPU (user and system, the flow and both timing runs).
 
 doc/plots/controller_routed.png shows the routed block, drawn from the run's 6_final.gds by
 `python3 scripts/plots.py routed GDS` (metal 1 to 7 only).
@@ -252,7 +258,8 @@ constraints. Applied to a copy of commit 87f4b03 and run once there (signoff sim
 one, no routing violations and hold met. It is the longest case of the bench, 8.2 minutes of wall time
 and 834 s of CPU, mostly in repair_timing after the tree (bounded at 50 passes, 56 s) and after global
 routing (the stock step, which stops by itself, 125 s). The bench's 25 minutes are about three times this
-run.
+run. With the placement of a6ff078 the same fault gave -1.517 ns and -1.26 ns, in 8.5 minutes and 961 s of
+CPU (doc/notes/flow-cpu.md).
 
 ## Verification
 
