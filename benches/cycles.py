@@ -1,5 +1,5 @@
-"""Whole loop on transistors for ten reference cycles from an imposed phase error at N = 20, 15 and 12, with the
-event-driven model beside each run."""
+"""Whole loop on transistors for ten reference cycles from an imposed phase error at N = 20, 15 and 12 (20 and
+12 at ss and ff), with the event-driven model beside each run."""
 
 import os
 import resource
@@ -14,8 +14,12 @@ from vesra import cycles, measure, spice, supplies
 
 # Imposed error of V's lead from the 90 degree lock point, alternating so both signs are judged. N = 12 and 20
 # put the model beside the transistors in the lowest and highest bands the loop uses, where the band units'
-# slow nodes part them most and least, and N = 15 keeps an odd ratio through the half-cycle stage.
+# slow nodes part them most and least, and N = 15 keeps an odd ratio through the half-cycle stage at tt.
+# At ss and ff only the band ends run, with N = 20 taking the negative error, to keep the bench CPU under
+# its cap. The divider bench judges odd N through the half-cycle stage at every corner, at 5 GHz.
 RUNS = ((20, 20.0), (15, -20.0), (12, 20.0))
+BAND_END_RUNS = ((20, -20.0), (12, 20.0))
+BAND_END_CORNERS = ("ss", "ff")
 CYCLES = 10
 POWER_N = 20
 RAMP = 300e-12
@@ -206,8 +210,13 @@ def run(n, imposed):
             "c1_move": c1_move, "vtune_move": vtune_move, "agreement": agreement, "model_final": model[-1]}
 
 
+def runs(corner):
+    """(N, imposed error) of each run at the corner."""
+    return BAND_END_RUNS if corner in BAND_END_CORNERS else RUNS
+
+
 def main():
-    results = {n: run(n, imposed) for n, imposed in RUNS}
+    results = {n: run(n, imposed) for n, imposed in runs(os.environ["SIGNOFF_CORNER"])}
     figures = {
         "count_errors": sum(r["errors"] for r in results.values()),
         "correction_ok": int(all(r["ok"] for r in results.values())),

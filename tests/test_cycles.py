@@ -203,3 +203,20 @@ def test_early_supply_needs_its_blocks(monkeypatch):
     monkeypatch.setattr(bench, "BLOCKS", [block for block in bench.BLOCKS if block != "pump"])
     with pytest.raises(MeasureError):
         bench.block_supplies()
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_slow_and_fast_corners_run_the_band_ends_with_both_signs(corner):
+    from benches import cycles as bench
+
+    runs = bench.runs(corner)
+    assert sorted(n for n, _ in runs) == [12, 20]
+    assert {error > 0 for _, error in runs} == {True, False}
+
+
+def test_typical_runs_all_three_ratios_with_both_signs():
+    from benches import cycles as bench
+
+    runs = bench.runs("tt")
+    assert sorted(n for n, _ in runs) == [12, 15, 20]
+    assert {error > 0 for _, error in runs} == {True, False}
