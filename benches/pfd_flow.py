@@ -21,6 +21,13 @@ SOURCE_OHMS = 1000
 # An eighth of an input edge, 2.5 ps. The 1 ps runs gave the same states and settling times, for over twice
 # the CPU. 5 ps stopped with a timestep too small at ff.
 LARGEST_STEP = EDGE / 8
+# First attempt: a quarter of an edge with chgtol 1e-16, so the truncation error control shortens the
+# steps at every switching edge and the stretches between take 5 ps. Against the 2.5 ps runs at cdcfa0e it
+# gave the same states, no glitches, the worst settling within 0.4 ps at tt, ss and ff, and about a third
+# less CPU (doc/notes/pfd_flow-cpu.md). It stopped on the planted fault's deck at ff, so a run that stops
+# is made again as above.
+QUICK_STEP = EDGE / 4
+QUICK_CHARGE_TOLERANCE = 1e-16
 STATE_NODES = ("v(xdut.f)", "v(xdut.g)", "v(xdut.h)")
 OUTPUT_NODES = ("v(pd)", "v(pdb)", "v(lock)")
 INPUT_NODES = ("v(r)", "v(v)")
@@ -159,9 +166,10 @@ def sources(steps):
     return r_points, v_points, reset_points
 
 
-def deck(steps):
+def deck(steps, chgtol=None):
     r_points, v_points, reset_points = sources(steps)
     return "\n".join([
+        *([f".option chgtol={chgtol:g}"] if chgtol else []),
         "Vdd vdd 0 {vdd}",
         f"Vref refs 0 PWL({pwl(r_points)})",
         f"Vfb fbs 0 PWL({pwl(v_points)})",
@@ -268,8 +276,23 @@ def analyse(waves, steps, vdd, assignment=ft.ASSIGNMENT):
     return wrong, glitches, settle, findings
 
 
+def simulate(steps, stop):
+    """The quick run, or the 2.5 ps run where the quick one stops with a timestep too small."""
+    from vesra import spice
+
+    try:
+        return spice.run("pfd_flow", deck(steps, QUICK_CHARGE_TOLERANCE), list(SIGNALS), stop, step=1e-12,
+                         largest=QUICK_STEP)
+    except spice.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
+    print(f"pfd_flow: the {QUICK_STEP * 1e12:g} ps run stopped short, run again with {LARGEST_STEP * 1e12:g} ps steps",
+          file=sys.stderr)
+    return spice.run("pfd_flow", deck(steps), list(SIGNALS), stop, step=1e-12, largest=LARGEST_STEP)
+
+
 def main():
-    from vesra.spice import run
     import os
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -277,7 +300,7 @@ def main():
         raise FlowError("SIGNOFF_VDD is not set")
     steps = plan()
     stop = steps[-1].start + STEP
-    waves = run("pfd_flow", deck(steps), list(SIGNALS), stop, step=1e-12, largest=LARGEST_STEP)
+    waves = simulate(steps, stop)
     wrong, glitches, settle, findings = analyse(waves, steps, vdd)
     for line in findings:
         print(line, file=sys.stderr)

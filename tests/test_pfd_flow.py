@@ -181,7 +181,37 @@ def test_bench_run_is_stepped_from_the_edge(monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     bench.main()
-    assert asked["largest"] == pytest.approx(2.5e-12)
+    assert asked["largest"] * 1e12 == pytest.approx(5.0)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert printed["wrong_transitions"] == "0"
     assert float(printed["settle_ps"]) == pytest.approx(40.0, abs=2.0)
+
+
+def test_a_quick_run_that_stops_is_made_again_at_two_and_a_half_picoseconds(monkeypatch, capsys):
+    from vesra import spice
+
+    asked = []
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        asked.append((largest * 1e12, "chgtol=1e-16" in body))
+        if len(asked) == 1:
+            raise spice.SpiceError("pfd_flow: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.6e-08)")
+        return ideal(bench.plan())
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bench.main()
+    assert asked == [(pytest.approx(5.0), True), (pytest.approx(2.5), False)]
+    assert "run again with 2.5 ps steps" in capsys.readouterr().err
+
+
+def test_other_failures_of_the_quick_run_are_not_retried(monkeypatch):
+    from vesra import spice
+
+    def fake_run(name, body, signals, stop, step=None, largest=None):
+        raise spice.SpiceError("pfd_flow: ngspice failed (unable to open input file)")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(spice.SpiceError, match="unable to open"):
+        bench.main()

@@ -68,9 +68,9 @@ run at cdcfa0e, and our rerun). So of the nine decks run with this setting one s
 the seven run at 2.5 ps. The setting makes stops more frequent, and the bench keeps its 2.5 ps step without
 chgtol.
 
-## What would still help
+## What the bench does now
 
-A first attempt at 5 ps with chgtol 1e-16 and a retry at the current setting (run_or_retry) would save about
-35 % on every deck that runs through, and waste the partial attempt (15 s in the faulted ff deck) on every
-one that stops. That trades a lower CPU for more frequent stops, which is a decision for the whole CI budget
-and was not made here.
+The bench makes a first attempt at 5 ps with chgtol 1e-16 and, where that stops with a timestep too small,
+runs the deck again at 2.5 ps without chgtol, exactly as before. Every good deck above ran through on the
+first attempt, about a third cheaper, and a deck that stops wastes only its partial attempt (15 s in the
+faulted ff deck), whose second run then finds the same 68 glitches as the 2.5 ps runs did.
