@@ -76,7 +76,8 @@ Findings on the plan
      - major
      - The control bit is timed clear of every reload window.
      - divider bench, N = 12 to 20 at every corner (project rows divider_count and divider_duty); N = 15
-       in the whole transistor deck in the cycles bench (lock_count row, tt, ss and ff).
+       in the whole transistor deck in the cycles bench (lock_count row) at tt, and up to commit cdcfa0e
+       at ss and ff too.
    * - R7
      - With V stuck low the detector toggles states 5 and 8, and LOCK sampled on the REF edge reads 1 every
        cycle; with REF stopped the controller freezes with locked = 1.
@@ -91,9 +92,9 @@ Findings on the plan
      - major
      - Measure f(Vgate) on transistors and shape the gate drive (or step sub-units), for a glide of at
        least 1.5 us at ff; hold-off longer than a glide; the model uses the measured f(t).
-     - glide_time row (glide bench: least glide 4.16, 8.19 and 1.94 us at tt, ss and ff), band_step_error
-       row (ramp bench, the measured glide in the model: 4.94, 3.69 and 6.74 deg; both in the CI run at
-       cdcfa0e), ramp_slips and
+     - glide_time row (glide bench: least glide 4.16, 8.21 and 1.95 us at tt, ss and ff), band_step_error
+       row (ramp bench, the measured glide in the model: 4.92, 3.70 and 6.72 deg; both in the CI run at
+       b3658e2), ramp_slips and
        ramp_unlocked; ``tests/test_ramp_cosim.py`` keeps the sudden step that slips. The controller's
        hold-off is 32.8 us, longer than the slowest measured step (about 28 us from the code change at ss,
        125 C; doc/notes/controller-glide-timing.md).
@@ -312,7 +313,7 @@ W11 are fixes not built yet, and each stands in signoff/pending.
      - Not built yet: many more units a side written as m lines, or a servo on the real arrays. The unit
        arrays are m lines now, with a draw of 20 mV/sqrt(M) (doc/notes/unit-arrays-as-m-lines.md), but
        their counts are unchanged.
-     - offset_seeds (93.32 ps at ss in the CI run at cdcfa0e) and pump_matching in signoff/pending.
+     - offset_seeds (93.32 ps at ss in the CI runs at cdcfa0e and b3658e2) and pump_matching in signoff/pending.
    * - W5
      - LOCK is high in all four states of the forward sequence, so STATUS.locked meant only 64 cycles within
        +-90 deg, and a held 80 deg error kept it set.
@@ -333,8 +334,8 @@ W11 are fixes not built yet, and each stands in signoff/pending.
        whole-loop benches power the bias and the pump from their operating point, since the pump's bias was
        still settling at the release (doc/notes/bench-pump-bias-settling.md).
      - ``tests/test_loop_bench.py``: with the event model as the transistors, Icp x 0.5 and Kvco x 0.5 each
-       give 32.4 %, and the unchanged loop 0 %; model_agreement (loop bench, 1.07 % at tt in the CI run at
-       cdcfa0e) and cycles_model_agreement.
+       give 32.4 %, and the unchanged loop 0 %; model_agreement (loop bench, 1.07 % at tt in the CI runs at
+       cdcfa0e and b3658e2) and cycles_model_agreement.
    * - W7
      - A fast +23 mV supply step drops lock, since the V-to-I's floor current follows VDD.
      - serious
@@ -385,8 +386,8 @@ W11 are fixes not built yet, and each stands in signoff/pending.
        4-fin hold beside the limiter, which puts the node's time constant at 1.4 to 4.2 ns, while the glide
        stays slow (doc/notes/vco-band-unit-hold.md). The held-control drift in band 0 fell from -8.5 and
        -16.0 MHz to 0.00 and +0.03 MHz at tt and ff.
-     - cycles_model_agreement row at tt, ss and ff over N = 20, 15 and 12: 15.08, 12.04 and 11.68 % in the
-       CI run at cdcfa0e, each at N = 12, and 2.3 to 3.6 % at N = 20 and 15. At N = 12 the transistors take
+     - cycles_model_agreement row over N = 20, 15 and 12 at tt and N = 20 and 12 at ss and ff: 15.08, 12.04
+       and 11.68 % in the CI run at b3658e2, each at N = 12, and 1.3 to 3.6 % at N = 20 and 15. At N = 12 the transistors take
        out more of the imposed error in ten cycles than the model (2.42 against 5.46 deg left at tt). A
        scratch whole-loop run at tt, N = 12 with the hold agreed within 11.8 %. The rest of the gap is the
        bench's: the engaged units' nodes are still settling from the supply ramp when the bench measures the

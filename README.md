@@ -25,7 +25,7 @@ pre-layout design: every block is a transistor schematic, and nothing analog is 
 ## Results
 
 Every figure in the first two tables comes from one `signoff run signoff/vesra.toml`, made by `.ci/run` on a
-clean clone of this repository at commit cdcfa0e with an empty HOME, and stands in that run's report
+clean clone of this repository at commit b3658e2 with an empty HOME, and stands in that run's report
 (build/signoff/vesra/report.json). The Bench column names the bench, which
 `signoff sim signoff/vesra.toml BENCH --corner C` runs alone, and the Source column says what the figure is
 taken from: the transistor schematics (with 0.15 fF of estimated wire load on every local net), the
@@ -60,7 +60,7 @@ SIGNOFF FAIL vesra (not signed off): 1 passed; failed: spec; not applicable: loc
 | lock_time | ≤ 2 us | 0.328 | 0.468 | 0.236 | model | model |
 | ramp_slips | ≤ 0 cycles | 0 | 0 | 0 | ramp | model with the RTL |
 | ramp_unlocked | ≤ 0 us | 0 | 0 | 0 | ramp | model with the RTL |
-| jitter | ≤ 4 ps | 2.216 | 2.954 | 1.604 | noise | estimate |
+| jitter | ≤ 4 ps | 2.216 | 2.956 | 1.605 | noise | estimate |
 | jitter_stretch | ≤ 3 ps | 2.216 |  |  | noise | estimate |
 | reference_spur | ≤ -35 dBc | -45.35 | -52.33 | -36.81 | pump | schematic |
 | static_offset (seed 1) | ≤ 60 ps |  | 13.9 |  | offset | schematic |
@@ -75,12 +75,12 @@ SIGNOFF FAIL vesra (not signed off): 1 passed; failed: spec; not applicable: loc
 | logic_bench | ≤ 0 checks | 0 |  |  | logic | RTL and model |
 | logic_reset | ≤ 0 outputs | 0 |  |  | logic | RTL |
 | flow_violations | ≤ 0 violations | 0 |  |  | flow | RTL through the flow |
-| setup_slack_slow | ≥ 0 ns | 1.837 |  |  | flow | RTL through the flow |
-| hold_slack_slow | ≥ 0 ns | 0.05312 |  |  | flow | RTL through the flow |
-| setup_slack_fast | ≥ 0 ns | 1.926 |  |  | flow | RTL through the flow |
-| hold_slack_fast | ≥ 0 ns | 0.01862 |  |  | flow | RTL through the flow |
+| setup_slack_slow | ≥ 0 ns | 1.835 |  |  | flow | RTL through the flow |
+| hold_slack_slow | ≥ 0 ns | 0.05321 |  |  | flow | RTL through the flow |
+| setup_slack_fast | ≥ 0 ns | 1.925 |  |  | flow | RTL through the flow |
+| hold_slack_fast | ≥ 0 ns | 0.0187 |  |  | flow | RTL through the flow |
 
-The flow rows come from the controller's RTL through the kit's stock OpenROAD flow (flow bench): 1914
+The flow rows come from the controller's RTL through the kit's stock OpenROAD flow (flow bench): 1922
 standard cells, no violation after detailed routing, and the slack timed one corner at a time with a 5 %
 derate (doc/controller.md, section Implementation). What is not met yet stands in `signoff/pending`, which
 CI prints. The doubled wire loads, the crossings, the supply figures and power by block are in
@@ -93,13 +93,13 @@ doc/datasheet.md.
 | band_choice | ≤ 0 cases | 0 |  |  | logic | RTL and model |
 | calibration_time | ≤ 10 us | 9.56 |  |  | logic | RTL and model |
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
-| divider_duty | ≤ 0.5 % | 0.1979 | 0.2966 | 0.1364 | divider | schematic |
+| divider_duty | ≤ 0.5 % | 0.1979 | 0.2968 | 0.1364 | divider | schematic |
 | divider_monitor | ≤ 0 periods | 0 | 0 | 0 | divider | schematic |
-| divider_duty_cold | ≤ 0.5 % |  | 0.2457 |  | divider | schematic |
+| divider_duty_cold | ≤ 0.5 % |  | 0.2456 |  | divider | schematic |
 | search_count | ≤ 0 trials | 0 | 0 | 0 | search_count | schematic, RTL in d_cosim |
-| glide_time | ≥ 1.5 us | 4.164 | 8.194 | 1.941 | glide | schematic |
-| detector_settle | ≤ 200 ps | 110.9 | 153.9 | 82.7 | pfd_flow | schematic |
-| band_step_error | ≤ 45 deg | 4.935 | 3.692 | 6.736 | ramp | model with the RTL |
+| glide_time | ≥ 1.5 us | 4.155 | 8.205 | 1.945 | glide | schematic |
+| detector_settle | ≤ 200 ps | 111.3 | 154.1 | 83.1 | pfd_flow | schematic |
+| band_step_error | ≤ 45 deg | 4.919 | 3.695 | 6.717 | ramp | model with the RTL |
 | pump_mismatch | ≤ 2 % | 0.061 | 0.2171 | 0.0222 | pump_dc | schematic |
 | icp_r1_error | ≤ 15 % | 1.058 | 4.244 | 3.36 | pump_dc | schematic |
 | offset_seeds | ≤ 60 ps |  | 93.32 |  | offset_seeds | schematic |
@@ -111,10 +111,10 @@ The logic bench carries the vco bench's band tables of all three corners in its 
 once, so band_choice and calibration_time stand in its tt column for every corner.
 
 offset_seeds misses. Over seeds 2 to 8 at ss the worst offset of each seed was +51.73, +71.25, +93.32,
-+52.34, -31.46, +30.88 and +18.09 ps, and the sigma over the seeds was 43.20, 32.87 and 39.09 ps at VT_LO,
-VMID and VT_HI (means +27.69, +32.62 and +39.20 ps). The bench now prints those lines itself; the figures
-here are its summary applied to the per-seed lines of the CI run at cdcfa0e after the run, since the
-summary was added later. The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
++52.30, -31.46, +30.88 and +18.09 ps, and the sigma over the seeds was 43.24, 32.87 and 39.09 ps at VT_LO,
+VMID and VT_HI (means +27.77, +32.61 and +39.21 ps), as the bench printed them in the CI run at b3658e2.
+Seed 5 moved from +52.34 ps at cdcfa0e, because its runs now start at the 5 ps step that nearly all the
+offset runs needed (note on the smaller benches' CPU). The worst seed is 4 at VT_HI, where the pump's UP runs above DN in those draws. The
 pump's output and replica arrays give most of it and the replica loop's amplifier the rest (see the notes on
 the offset bench and on the pump's array matching). The pump's unit arrays are now single m lines whose
 threshold draw is the mean of their units' draws (see the note on unit arrays as m lines). In single-bench
@@ -143,14 +143,17 @@ cycle against the 0.05° that lock requires. The event-driven model, started at 
 state, stays within 1.07 % of the step of the transistors over the whole run and settles at -0.63°. The
 loop draws 0.91 mW at 4.0 GHz at tt.
 
-In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 12, and the
-pump answers an imposed error of ±20° in the right direction at every corner. The model beside each run
-agrees within 2.3 to 3.6 % at N = 20 and 15 at every corner, and within 15.08, 12.04 and 11.68 % at N = 12
-(tt, ss, ff), where the transistors take out more of the error in ten cycles than the model does (2.42°
-left against 5.46° at tt). That gap is the bench's own: the engaged band units' nodes are still settling
-from the supply ramp when the bench measures the oscillator before the release, so the deck runs about
-4 MHz below the frequency that the model is given (see the note on the model's gap at N = 12). The bench
-does not wait for them yet.
+In the ten-cycle runs (cycles bench) every V period holds N oscillator cycles at N = 20, 15 and 12 at tt and
+at N = 20 and 12 at ss and ff, and the pump answers an imposed error of ±20° in the right direction at every
+corner (at ss and ff N = 20 takes the negative error, so both signs are judged there too). The model beside
+each run agrees within 1.3 to 3.6 % at N = 20 and 15, and within 15.08, 12.04 and 11.68 % at N = 12 (tt, ss,
+ff), where the transistors take out more of the error in ten cycles than the model does (2.42° left against
+5.46° at tt). That gap is the bench's own: the engaged band units' nodes are still settling from the supply
+ramp when the bench measures the oscillator before the release, so the deck runs about 4 MHz below the
+frequency that the model is given (see the note on the model's gap at N = 12). The bench does not wait for
+them yet. N = 15 ran at ss and ff as well up to commit cdcfa0e (agreement 2.3 to 3.0 %, no count error);
+it now runs at tt only, to bring the bench CPU down, and odd N through the half-cycle stage is judged at
+every corner by the divider bench at 5 GHz.
 
 **Settling with the controller.** The settle bench puts the controller's RTL in the loop through ngspice's
 d_cosim under Icarus, around the transistor detector, pump, filter, bias, monitor and lock window, with a
@@ -189,7 +192,7 @@ near the loop bandwidth under about 1 mV. No row judges these figures, and a fas
 `signoff/pending` (supply_step).
 
 The datasheet's four plots (tuning curves, the lock transient beside the model's, phase noise by source and
-the routed controller) are drawn by `scripts/plots.py` from the bench folders of the CI run at cdcfa0e.
+the routed controller) are drawn by `scripts/plots.py` from the bench folders of the CI run at b3658e2.
 
 ## Controller
 
@@ -275,71 +278,82 @@ takes m; a repeated block is a repeated instance.
 ## CPU time
 
 Every bench ends its log with its CPU time, the bench's own and its simulator runs' (user and system), and
-the table gives those lines from the logs of the CI run above (build/signoff/vesra/spec/BENCH/CORNER/
+the table gives those lines from the logs of the CI run at b3658e2 (build/signoff/vesra/spec/BENCH/CORNER/
 command.log). `.ci/run` prints the same lines and their sum at its end (`scripts/cpu_sum.py`). signoff
 starts every corner's benches together, so the benches shared the eight cores, and the spec check took
-34.1 minutes of wall time. Each bench's limit (minutes in signoff/vesra.toml) is about three times its CPU
-at its slowest corner, measured in single-bench runs on a shared machine.
+33.9 minutes of wall time, most of it waiting for the loop bench. Each bench's limit (minutes in
+signoff/vesra.toml) is about three times its CPU at its slowest corner, measured in single-bench runs on a
+shared machine.
 
 | Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Limit (minutes) |
 |---|---|---|---|---|
-| cycles | 768 | 730 | 1126 | 51 |
-| divider | 657 | 548, 727 at -40 °C | 731 | 33 |
-| flow | 436 |  |  | 25 |
-| glide | 189 | 130 | 108 | 8 |
-| lock_window | 83 | 55 | 91 | 5 |
-| logic | 36 |  |  | 2 |
-| loop | 1473 |  |  | 93 |
-| model | 209 | 199 | 213 | 8 |
-| noise | 318 | 247 | 294 | 9 |
-| offset |  | 40 |  | 4 |
-| offset_seeds |  | 259 |  | 17 |
-| pfd_flow | 109 | 112 | 103 | 4 |
-| pump | 126 | 104 | 135 | 12 |
-| pump_dc | 4 | 2 | 4 | 2 |
-| ramp | 237 | 234 | 238 | 10 |
-| search_count | 535 | 414 | 673 | 26 |
-| settle | 457 | 513 | 465 | 38 |
-| vco | 169 | 137 | 179 | 7 |
+| cycles | 794 | 503 | 696 | 51 |
+| divider | 422 | 369, 391 at -40 °C | 511 | 33 |
+| flow | 371 |  |  | 25 |
+| glide | 144 | 95 | 113 | 8 |
+| lock_window | 77 | 74 | 77 | 5 |
+| logic | 41 |  |  | 2 |
+| loop | 1531 |  |  | 93 |
+| model | 231 | 210 | 233 | 8 |
+| noise | 266 | 248 | 272 | 9 |
+| offset |  | 34 |  | 4 |
+| offset_seeds |  | 239 |  | 17 |
+| pfd_flow | 80 | 76 | 90 | 4 |
+| pump | 111 | 106 | 125 | 12 |
+| pump_dc | 7 | 3 | 6 | 2 |
+| ramp | 237 | 221 | 232 | 10 |
+| search_count | 560 | 434 | 755 | 26 |
+| settle | 340 | 382 | 353 | 38 |
+| vco | 177 | 161 | 208 | 7 |
 
-The sum over benches and corners is 243.6 core-minutes, over the 200 aimed for, and it stands in
-`signoff/pending` (bench_cpu). The whole of `.ci/run` took 62 minutes of wall time on eight cores, over the
-40 aimed for: 34.1 minutes for the spec check, 26.7 minutes for the five planted faults and the rest for the
-netlists and tests. signoff gives each fault an equal share of the cores, one core here, so each fault runs
-its row's corners one after another, and the search_count fault alone takes about 27 minutes that way.
+The sum over benches and corners is 210.1 core-minutes, against 243.6 in the CI run at cdcfa0e and still
+over the 200 aimed for, so it stands in `signoff/pending` (bench_cpu). The whole of `.ci/run` took 52
+minutes of wall time on eight cores (62 at cdcfa0e), over the 40 aimed for: 33.9 minutes for the spec check,
+17.1 minutes for the five planted faults and the rest for the netlists and tests. signoff gives each fault an equal share
+of the cores, one core here, so each fault runs its row's corners one after another. The two longest were
+the divider fault's search_count runs (345, 269 and 404 s at tt, ss and ff, each ending after the first
+COUNT read) and the SDC fault's flow run (1213 s of CPU, since timing repair grows the design and the router
+needs six passes).
 
-Writing the unit arrays of the pump, the monitors and the bias as m lines (see the note on unit arrays as m
-lines) took 477 transistor lines out of the whole-loop deck. In single-bench runs before and after it
-(commits 62ff409 and 8bc3c5c or 0fe52a3), the pump bench went from 258 to 102 s at tt and the offset bench
-from 110 to 36 s at ss.
+Against the CI run at cdcfa0e these changed, each with a note under doc/notes that gives its runs:
 
-Against the CI run at fba1953 (the table that this one replaces), settle fell from 883 to 1091 s to 457 to
-513 s, though it now also places the lock window and runs 450 ns after the release at tt and ff, loop from
-2141 to 1473 s, cycles from 937 to 1942 s to 730 to 1126 s with N = 12 in place of 13, offset_seeds from
-562 to 259 s and pump from 191 to 237 s to 104 to 135 s. Two benches are new: search_count (414 to 673 s,
-the transistor oscillator and divider through two search trials) and lock_window (55 to 91 s). These grew:
+- divider, from 2663 to 1693 s: it judges two V periods after the two settling ones instead of four, since
+  every period from the second on gave the same count and duty to 0.001 %, and each run stops half a V
+  period after the last rise it needs. A 2.5 ps longest step was measured and not taken, because more runs
+  stopped (divider CPU note).
+- cycles, from 2624 to 1993 s: ss and ff run N = 20 and 12 only, N = 20 with the negative error, and ff
+  starts at the 3 ps step that all its runs but one needed (the 4 and 5 ps attempts stopped at a REF edge
+  2.6 to 12.8 ns in).
+- settle, from 1435 to 1075 s: chgtol 3e-16 instead of 1e-16, which kept the phase error within 0.04° of
+  the 1e-16 run at tt and ss and within the ff run's own spread of about 0.13° (settle CPU note).
+- pfd_flow, from 324 to 246 s: a first attempt at a 5 ps longest step with chgtol 1e-16, and the old 2.5 ps
+  run only where that stops (pfd_flow CPU note).
+- flow, from 436 to 371 s: the core is placed at 50 % use with one empty site each side of a cell, which
+  shortens pin access and detailed routing, with the slack within 2 ps (flow CPU note).
+- glide, lock_window, offset and noise: retries that always stopped start at the step or stop time they
+  needed, and a .noise sweep starts Newton from the operating point just solved (note on the smaller
+  benches' CPU).
+- search_count, at 1749 s against 1622: nothing in a good run was found to cut (fewer steps a cycle stopped
+  the run or saved 1 %), so its CPU moved only with the machine's load. A run whose FB_MON has not risen by
+  the first COUNT read now ends there, since its first count is 0, and that halves the planted divider
+  fault's run (search_count CPU note).
 
-- pfd_flow, from 63 to 70 s to 103 to 112 s: its plan gained the 12 ps near-coincident steps from every
-  state, 345 steps against 241.
-- flow, from 344 to 436 s: the controller grew from 1848 to 1914 cells (DIV_RSTB, the window inputs and
-  the COUNT register).
-- vco, glide and noise, by up to 49 %: the band units' hold (MSENSE, MHOLDLIM, CHOLD, MHOLD) adds devices
-  and a node to each of the fifteen units in every oscillator deck (see the note on the band unit's hold).
-- model and ramp, by about 20 %: the model bench now also measures the receiver, divider and detector
-  delays at each corner for the linear model. The ramp bench's growth was not traced, and it may be in
-  part the load of this run, in which every core was busy for the whole spec check.
+The same decks cost 10 to 20 % more CPU in CI than alone, because every core is busy: settle took 287 to
+317 s in single-bench runs and 340 to 382 s here, and the unchanged model bench 199 to 213 s at cdcfa0e and
+210 to 233 s here.
 
-The loop bench runs the whole transistor deck, now about 640 transistor lines, for 20 ns open and 360 ns
-closed at a 5 ps longest step, and then the event-driven model from the release. The settle bench's time
-goes to the edges of each reference cycle, where its tight charge tolerance and the XSPICE oscillator hold
-the step at 1 to 3 ps, the divider bench repeats at 1.25 ps and then 1 ps each run that stops at 2 ps, and
-the cycles bench runs the whole deck at a 4 to 5 ps step for three ratios, again at 3 ps where a run stops.
-A looser step stops each of them with "timestep too small". The cause is a Newton runaway: the kit's
-BSIM-CMG, compiled with OpenVAF, limits no terminal voltage between iterations, so at some point on a fast
-edge one output overshoots, the stages behind it take the iterate to tens of volts and NaN, and every
+The loop bench runs the whole transistor deck, about 640 transistor lines, for 12 ns open and 360 ns closed
+at a 5 ps longest step, and then the event-driven model from the release. Its run length is set by the
+loop's slow tail: after the 30° step the error undershoots to -5.6° and returns with a time constant of
+about 110 ns, of the order of R1 C1 (147 ns), and the drift fit over the last 32 cycles needs that long to fall under
+0.05° a cycle. The settle bench's closed run has the same tail. The time of the whole-deck benches goes to
+device evaluation, about 7 us a transistor and Newton iteration at about 3.8 iterations a time point, so
+CPU follows transistors times points. A looser step stops the runs with "timestep too small", because the
+kit's BSIM-CMG, compiled with OpenVAF, limits no terminal voltage between iterations, so at some point on a
+fast edge one output overshoots, the stages behind it take the iterate to tens of volts and NaN, and every
 smaller step that ngspice then tries starts from that iterate (see the note on the cause of the timestep
-stops). No option of ngspice's mends it without more CPU, and a scratch copy of the model with a limit on
-VGS let the cycles deck run at 5 ps but is not the kit's model.
+stops). No option of ngspice's mends it without more CPU; reltol, vntol, gear and bypass changed the
+iterations by under 3 % on a whole-loop deck.
 
 ## Layout of the repository
 

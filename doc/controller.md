@@ -385,8 +385,8 @@ settle.locked needs the loop's own lock and ctrl_locked, with no band change and
 
 A single-bench run at tt (`signoff sim signoff/vesra.toml settle --corner tt`, commit 79d79c5, schematic
 with the behavioural oscillator and divider) met lock_settle. The loop closed on the reference edge at
-35.27 ns in band 7 with VTUNE preset to 0.3422 V. The CI run at cdcfa0e, with the lock window in the deck,
-met it at every corner:
+35.27 ns in band 7 with VTUNE preset to 0.3422 V. The CI runs at cdcfa0e, with the lock window in the deck,
+and at b3658e2, with a looser charge tolerance (doc/notes/settle-cpu.md), met it at every corner:
 
 | Corner | band | settle_ns | final_error_deg | drift_deg_per_cycle | ctrl_locked_ns | band_changes | unknown_outputs | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -394,6 +394,9 @@ met it at every corner:
 | tt, CI at cdcfa0e | 7 | 52.32 | 0.1816 | 0.0142 | 280.3 | 0 | 0 | 457 |
 | ss, CI at cdcfa0e | 10 | 308.5 | -0.7859 | 0.0394 | 272.5 | 0 | 0 | 513 |
 | ff, CI at cdcfa0e | 4 | 176.5 | 0.3993 | 0.0172 | 284.5 | 0 | 0 | 465 |
+| tt, CI at b3658e2 | 7 | 52.32 | 0.1976 | 0.0143 | 280.3 | 0 | 0 | 340 |
+| ss, CI at b3658e2 | 10 | 308.5 | -0.7872 | 0.0395 | 272.5 | 0 | 0 | 382 |
+| ff, CI at b3658e2 | 4 | 176.5 | 0.4102 | 0.0146 | 284.5 | 0 | 0 | 353 |
 
 #### Band search counts
 

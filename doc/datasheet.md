@@ -54,7 +54,7 @@ left the detector's reset. Without the window filter and the loop's pull-in that
 
 From the REF edge that takes the enable to STATUS.locked at the register port, the logic bench (signoff
 sim at commit 6be2e45, controller RTL around the event-driven model with the vco bench's band tables)
-gave the figures below, and the CI run at cdcfa0e gave the same:
+gave the figures below, and the CI runs at cdcfa0e and b3658e2 gave the same:
 
 | Corner | N = 12 | N = 16 | N = 20 | Bands chosen |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ and ff (0.735 V, -40 °C, passives -20 %).
 
 <!-- dynamics: written by scripts/datasheet.py, do not edit -->
 
-Bandwidth (closed-loop -3 dB of the phase transfer) and phase margin from the model bench at each corner (the CI run at cdcfa0e), each at the three tuning points VT_LO, VMID and VT_HI of the N's band. A cell gives the bandwidth range in MHz and the least phase margin.
+Bandwidth (closed-loop -3 dB of the phase transfer) and phase margin from the model bench at each corner (the CI run at b3658e2), each at the three tuning points VT_LO, VMID and VT_HI of the N's band. A cell gives the bandwidth range in MHz and the least phase margin.
 
 | N | tt | ss | ff |
 |---|---|---|---|
@@ -101,7 +101,7 @@ follows slow supply changes, but ripple near and above the loop bandwidth reache
 
 <!-- supply: written by scripts/datasheet.py, do not edit -->
 
-Kvco and supply pushing from the vco bench, and the period jitter that a 10 mV sinusoidal supply ripple would cause through the closed loop at N = 16, from the model bench (the CI run at cdcfa0e).
+Kvco and supply pushing from the vco bench, and the period jitter that a 10 mV sinusoidal supply ripple would cause through the closed loop at N = 16, from the model bench (the CI run at b3658e2).
 
 | Corner | Kvco (MHz/mV) | Pushing (MHz/mV of VDD) | Ripple at 1 MHz (ps) | 10 MHz (ps) | 100 MHz (ps) |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ with 9/14 and 5/14 of VDD. WIN_HI is high when V leads by less than 64.3° or R 
 leads by more than 115.7° or V runs fast. The controller counts its 64 lock cycles only with both low, and
 clears STATUS.locked after four cycles in a row with either high, keeping the band.
 
-From the lock_window bench in the CI run at cdcfa0e (schematic), with the filter's lag taken out, and the
+From the lock_window bench in the CI runs at cdcfa0e and b3658e2 (schematic), with the filter's lag taken out, and the
 filter's lag in ns from the same bench at commit 8facfb1:
 
 | Figure | tt | ss | ff |
@@ -148,23 +148,23 @@ at tt, most of it in its ladder.
 
 <!-- power: written by scripts/datasheet.py, do not edit -->
 
-Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, from the cycles bench (the CI run at cdcfa0e, schematic). Each block's VDD pin is fed through its own ammeter in a copy of the top level; the total is the supply's own current, which also feeds the bench's control levels.
+Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, from the cycles bench (the CI run at b3658e2, schematic). Each block's VDD pin is fed through its own ammeter in a copy of the top level; the total is the supply's own current, which also feeds the bench's control levels.
 
 | Block | Cells | tt (uW) | ss (uW) | ff (uW) |
 |---|---|---|---|---|
 | bias | bias_cgm | 4.3 | 4.1 | 5.1 |
 | ref | ref_buffer | 0.7 | 0.6 | 0.9 |
 | pfd | pfd_kikkert | 4.8 | 4.1 | 5.9 |
-| pump | cp_steer and cp_buffer | 49.9 | 36.9 | 70.4 |
+| pump | cp_steer and cp_buffer | 49.9 | 38.1 | 71.9 |
 | filter | loop_filter | 0.0 | 0.0 | 0.0 |
 | mon | vmon | 73.1 | 55.9 | 99.8 |
-| window | lock_window | 1.5 | 1.2 | 1.9 |
-| window_mon | vmon of the lock window | 73.0 | 55.7 | 99.7 |
-| vco | v2i, ring, bank and receivers | 653.4 | 441.0 | 1009.0 |
-| div | div23 and div_out | 13.7 | 12.4 | 16.1 |
-| out | out_buffer (20 fF load) | 72.8 | 63.9 | 83.9 |
-| sum of blocks | | 947.3 | 675.9 | 1392.7 |
-| supply | | 947.2 | 675.9 | 1392.0 |
+| window | lock_window | 1.5 | 1.2 | 2.0 |
+| window_mon | vmon of the lock window | 73.0 | 55.8 | 99.7 |
+| vco | v2i, ring, bank and receivers | 653.4 | 447.2 | 1023.0 |
+| div | div23 and div_out | 13.7 | 12.5 | 16.3 |
+| out | out_buffer (20 fF load) | 72.8 | 64.5 | 84.8 |
+| sum of blocks | | 947.3 | 684.2 | 1409.4 |
+| supply | | 947.2 | 684.2 | 1410.0 |
 
 <!-- end of power -->
 
@@ -172,7 +172,7 @@ Supply power by block at 5.0 GHz (N = 20) over ten reference cycles in lock, fro
 
 <!-- settle: written by scripts/datasheet.py, do not edit -->
 
-The settling run with the controller in d_cosim (the CI run at cdcfa0e): transistor detector, pump, filter, bias, monitor and lock window, behavioural oscillator and divider fitted at the corner. The bench writes the band through the register port, and the divider obeys DIV_RSTB.
+The settling run with the controller in d_cosim (the CI run at b3658e2): transistor detector, pump, filter, bias, monitor and lock window, behavioural oscillator and divider fitted at the corner. The bench writes the band through the register port, and the divider obeys DIV_RSTB.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -189,15 +189,15 @@ The settling run with the controller in d_cosim (the CI run at cdcfa0e): transis
 
 <!-- flow: written by scripts/datasheet.py, do not edit -->
 
-The controller through the stock OpenROAD flow for ASAP7 (the CI run at cdcfa0e), timed one corner at a time with a 5 % derate.
+The controller through the stock OpenROAD flow for ASAP7 (the CI run at b3658e2), timed one corner at a time with a 5 % derate.
 
 | Figure | Value |
 |---|---|
 | violations after detailed routing | 0 |
-| setup slack, slow (ns) | 1.837 |
-| hold slack, slow (ns) | 0.05312 |
-| setup slack, fast (ns) | 1.926 |
-| hold slack, fast (ns) | 0.01862 |
+| setup slack, slow (ns) | 1.835 |
+| hold slack, slow (ns) | 0.05321 |
+| setup slack, fast (ns) | 1.925 |
+| hold slack, fast (ns) | 0.0187 |
 
 <!-- end of flow -->
 
@@ -209,7 +209,7 @@ repairs with a 20 ps margin. The controller's description gives the constraints.
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the bench folders of the CI run at commit cdcfa0e: the
+The plots are drawn by scripts/plots.py from the bench folders of the CI run at commit b3658e2: the
 tuning curves from the vco bench, the lock transient from the loop bench (transistors, with the event-driven
 model started at the release from the preset state), the phase noise from the noise
 bench (an estimate from simulated device noise, with BSIM-CMG's default noise parameters, since the kit's
