@@ -127,40 +127,23 @@ def test_v_rises_before_the_clock_starts_are_left_alone():
     assert cycles.count_errors(r, early, ck, 20) == (0, 2 * (r.size - 2))
 
 
-def test_a_run_that_stops_short_is_made_again_at_two_picoseconds(monkeypatch):
+@pytest.mark.parametrize("corner, n, steps", [("tt", 20, [4.0, 3.0]), ("ff", 12, [3.0, 2.0])])
+def test_a_run_that_stops_short_is_made_again_at_a_shorter_step(monkeypatch, corner, n, steps):
     from benches import cycles as bench
     from vesra import spice
 
-    steps = []
+    tried = []
 
     def fake_run(name, body, signals, stop, step=None, largest=None):
-        steps.append(largest)
-        if len(steps) == 1:
+        tried.append(largest * 1e12)
+        if len(tried) == 1:
             raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.4e-08)")
         return {"done": True}
 
     monkeypatch.setattr(spice, "run", fake_run)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert bench.simulate("cycles_n20", "", [], 5e-8, 20) == {"done": True}
-    assert steps == [pytest.approx(4e-12), 3e-12]
-
-
-def test_ff_starts_at_the_first_safe_step_and_still_retries(monkeypatch):
-    from benches import cycles as bench
-    from vesra import spice
-
-    steps = []
-
-    def fake_run(name, body, signals, stop, step=None, largest=None):
-        steps.append(largest)
-        if len(steps) == 1:
-            raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.4e-08)")
-        return {"done": True}
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert bench.simulate("cycles_n12", "", [], 5e-8, 12) == {"done": True}
-    assert steps == [3e-12, 2e-12]
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert bench.simulate(f"cycles_n{n}", "", [], 5e-8, n) == {"done": True}
+    assert tried == pytest.approx(steps)
 
 
 def test_other_simulator_failures_are_not_retried(monkeypatch):
