@@ -40,3 +40,22 @@ made again at 1 ps (one of nine at tt and ss, five of nine at ff).
 The single-level oscillator runs that settle, loop and the spur bench use to find the band and fit the
 tuning curve are now sized for 2.5 to 6.5 GHz instead of 1 to 10 GHz, and a band outside that is run
 again. At tt each run fell from about 13 s to 4.5 s, and band 7's frequencies moved by 0.005 to 0.03 %.
+
+## Attempts on the CI budget
+
+CI sums every bench's CPU at every corner (`scripts/cpu_sum.py`), against 200 core-minutes.
+
+| Attempt | CI run | Sum (core-minutes) | CI wall time (minutes) | What changed |
+|---|---|---|---|---|
+| 1 | cdcfa0e | 243.6 | 62 | unit arrays of the pump, monitors and bias as m lines; settle run 450 ns outside ss; shorter-step retries in cycles and divider |
+| 2 | b3658e2 | 210.1 | 52 | divider judges two periods and stops sooner; cycles runs N = 20 and 12 only at ss and ff, and ff starts at 3 ps; settle at chgtol 3e-16; pfd_flow tries 5 ps first; flow placed at 50 % with cell padding; retries that always stopped start where they end; search_count ends early when FB_MON never rises |
+
+The notes on the divider, settle, pfd_flow, flow, search_count and smaller benches' CPU give the runs behind
+attempt 2. The decks cost 10 to 20 % more CPU in CI than alone, since CI keeps every core busy.
+
+What is left is held by two things. The loop and settle benches must run until the loop's slow tail after
+the phase step (about 110 ns, of the order of R1 C1 = 147 ns) lets the drift fit fall under 0.05 deg a
+cycle, which takes 360 ns in the loop bench, its 1531 s being also the spec check's wall time. And every
+whole-deck bench needs 1 to 5 ps steps, because the kit's BSIM-CMG has no voltage limiting (note on the
+cause of the timestep stops). A third attempt would shorten the tail through the filter's zero, which is a
+loop design change that moves the bandwidth, phase margin, jitter and spur rows.
