@@ -57,5 +57,8 @@ What is left is held by two things. The loop and settle benches must run until t
 the phase step (about 110 ns, of the order of R1 C1 = 147 ns) lets the drift fit fall under 0.05 deg a
 cycle, which takes 360 ns in the loop bench, its 1531 s being also the spec check's wall time. And every
 whole-deck bench needs 1 to 5 ps steps, because the kit's BSIM-CMG has no voltage limiting (note on the
-cause of the timestep stops). A third attempt would shorten the tail through the filter's zero, which is a
-loop design change that moves the bandwidth, phase margin, jitter and spur rows.
+cause of the timestep stops). The note on the loop's settling tail finds no filter that shortens the drift time
+reliably in the linear model: a smaller C1 loses phase margin at ff, a larger one lengthens the preset's
+share of the tail, and a larger Icp costs the ff spur. It also finds that the loop bench releases with
+VTUNE 1.2 mV below where it settles, which adds about 45 ns to the drift time in the model. A third attempt
+would trim the loop bench's preset VTUNE on the deck's own frequency, as the cycles bench does.
