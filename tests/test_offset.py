@@ -110,7 +110,8 @@ def test_a_run_that_stops_short_is_made_again_at_five_picoseconds(monkeypatch):
     assert steps == [(1e-12, 10e-12), (1e-12, 5e-12)]
 
 
-def test_a_run_that_stops_short_twice_fails(monkeypatch):
+def always_stopping(monkeypatch):
+    """Make every run stop with a timestep too small; returns the longest steps asked for."""
     from vesra import spice
 
     steps = []
@@ -120,6 +121,13 @@ def test_a_run_that_stops_short_twice_fails(monkeypatch):
         raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.22e-09)")
 
     monkeypatch.setattr(spice, "run", fake_run)
+    return steps
+
+
+def test_a_run_that_stops_short_twice_fails(monkeypatch):
+    from vesra import spice
+
+    steps = always_stopping(monkeypatch)
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
         offset.simulate("offset_seed4_v0550", "", [], 9e-9)
     assert steps == [10e-12, 5e-12]
@@ -171,13 +179,7 @@ def test_seed_summary_missing_offset_fails():
 def test_a_run_at_the_safe_step_is_made_once(monkeypatch):
     from vesra import spice
 
-    steps = []
-
-    def fake_run(name, body, signals, stop, step=None, largest=None):
-        steps.append(largest)
-        raise spice.SpiceError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1.22e-09)")
-
-    monkeypatch.setattr(spice, "run", fake_run)
+    steps = always_stopping(monkeypatch)
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
         offset.simulate("offset_seed4_v0550", "", [], 9e-9, offset.HELD_STEP)
     assert steps == [5e-12]

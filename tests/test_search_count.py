@@ -270,16 +270,21 @@ def test_main_reports_each_trial(corner, monkeypatch, capsys, counts, errors):
         return {"time": time, "v(xpll.ck0)": square(time, 1 / 4.2e9, 0.0),
                 "v(fb_mon)": square(time, 96 / 4.2e9, 1e-9)}
 
+    run_main(corner, monkeypatch, fake_simulate)
+    captured = capsys.readouterr()
+    assert f"count_errors = {errors}" in captured.out and "trials = 2" in captured.out
+    assert re.search(r"trial 1 band 8, CK0 4\.(199|200)\d GHz over 64 ns, count \d, expected 2\.80", captured.err)
+    assert "SETTLE_CYCLES 12 and COUNT_CYCLES 16" in captured.err
+
+
+def run_main(corner, monkeypatch, fake_simulate):
+    """main with the controller build, the oscillator run and the simulator replaced."""
     monkeypatch.setattr(cosim, "build_controller", lambda folder, parameters: corner / "controller.vvp")
     monkeypatch.setattr(cosim, "ivlng_folder", lambda: corner)
     monkeypatch.setattr(cosim, "check_log", lambda folder, name: None)
     monkeypatch.setattr(common, "oscillator_frequency", lambda vtune, band: 4.2e9)
     monkeypatch.setattr(search_count, "simulate", fake_simulate)
     search_count.main()
-    captured = capsys.readouterr()
-    assert f"count_errors = {errors}" in captured.out and "trials = 2" in captured.out
-    assert re.search(r"trial 1 band 8, CK0 4\.(199|200)\d GHz over 64 ns, count \d, expected 2\.80", captured.err)
-    assert "SETTLE_CYCLES 12 and COUNT_CYCLES 16" in captured.err
 
 
 def held_run(corner, monkeypatch, frequency):
@@ -298,12 +303,7 @@ def held_run(corner, monkeypatch, frequency):
         time = np.arange(0, end, 20e-12)
         return {"time": time, "v(xpll.ck0)": square(time, 1 / frequency, 0.0), "v(fb_mon)": np.zeros(time.size)}
 
-    monkeypatch.setattr(cosim, "build_controller", lambda folder, parameters: corner / "controller.vvp")
-    monkeypatch.setattr(cosim, "ivlng_folder", lambda: corner)
-    monkeypatch.setattr(cosim, "check_log", lambda folder, name: None)
-    monkeypatch.setattr(common, "oscillator_frequency", lambda vtune, band: 4.2e9)
-    monkeypatch.setattr(search_count, "simulate", fake_simulate)
-    search_count.main()
+    run_main(corner, monkeypatch, fake_simulate)
     return asked
 
 
