@@ -140,7 +140,7 @@ def sweep(name, parts):
         waves = spice.run(f"window_{name}" + ("_moved" if moved else ""), deck(lead, parts), SIGNALS, stop,
                           step=1e-12, largest=LARGEST_STEP)
     except spice.SpiceError as error:
-        if moved or "timestep too small" not in str(error).lower():
+        if moved or not spice.stopped_short(error):
             raise
         # A comparator sample within a fraction of a mV of its threshold regenerates slowly, and the run
         # can stop there. Half a step later every sample lands at least 1.4 mV from where it was.

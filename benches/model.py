@@ -189,7 +189,7 @@ def oscillator_run(name, deck, stop):
     try:
         return spice.run(name, deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stopped_short(error):
             raise
         # signoff reads the simulator's failure text in a bench's output as a failed bench, so it is not echoed
         print(f"{name}: the {LARGEST_STEP * 1e12:g} ps run stopped short, run again with {SAFE_STEP * 1e12:g} ps "

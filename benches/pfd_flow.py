@@ -284,7 +284,7 @@ def simulate(steps, stop):
         return spice.run("pfd_flow", deck(steps, QUICK_CHARGE_TOLERANCE), list(SIGNALS), stop, step=1e-12,
                          largest=QUICK_STEP)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stopped_short(error):
             raise
     # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
     print(f"pfd_flow: the {QUICK_STEP * 1e12:g} ps run stopped short, run again with {LARGEST_STEP * 1e12:g} ps steps",

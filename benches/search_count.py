@@ -204,7 +204,7 @@ def simulate(body, stop, largest, hold=None):
     try:
         return spice.run("search_count", body, SIGNALS, stop, step=1e-12, largest=largest, digital=digital, hold=hold)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stopped_short(error):
             raise
     # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
     print(f"search_count: the {largest * 1e12:.2f} ps run stopped short, run again with "

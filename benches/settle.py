@@ -196,15 +196,14 @@ def main():
     library = cosim.ivlng_folder()
     digital = [cosim.out_node(bit) for bit in range(cosim.OUT_WIDTH)]
     after = run_length()
-    tolerances = CHARGE_TOLERANCES
-    for chgtol, following in zip(tolerances, [*tolerances[1:], None]):
+    for chgtol, following in zip(CHARGE_TOLERANCES, [*CHARGE_TOLERANCES[1:], None]):
         try:
             figures, waves = common.phase_step("settle", deck(curve, vtune, vvp, library, band, chgtol), RELEASE,
                                                after, STEP_DEG, "v(r)", "v(vfree)", "v(lock)", extra=["v(v)"],
                                                largest=LARGEST_STEP, digital=digital)
             break
         except spice.SpiceError as error:
-            if following is None or "timestep too small" not in str(error).lower():
+            if following is None or not spice.stopped_short(error):
                 raise
             # the simulator's failure text is not echoed, since signoff would take it for a failed bench
             print(f"settle: the run at chgtol {chgtol:g} stopped short, run again at {following:g}", file=sys.stderr)

@@ -47,3 +47,10 @@ def test_a_hold_looks_only_after_its_start(folder):
 def test_a_run_short_of_its_stop_without_a_hold_fails(folder):
     with pytest.raises(spice.SpiceError, match="stopped at"):
         spice.run("short", BODY + "\n.control\nstop when time > 10n\n.endc", ["v(b)"], 50e-9, step=0.1e-9)
+
+
+def test_only_the_timestep_stop_counts_as_stopped_short():
+    from vesra import spice
+
+    assert spice.stopped_short(spice.SpiceError("x: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-9)"))
+    assert not spice.stopped_short(spice.SpiceError("x: ngspice failed (unable to open input file)"))

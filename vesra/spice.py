@@ -118,6 +118,11 @@ def read(path, signals):
     return waves
 
 
+def stopped_short(error):
+    """Whether a SpiceError is the simulator's timestep-too-small stop, which a shorter step may get past."""
+    return "timestep too small" in str(error).lower()
+
+
 def run_or_retry(name, body, signals, stop, step, largest, safe):
     """run at the longest step `largest`, and again at each step in `safe` (one step or several, longest
     first) while a run stops with a timestep too small."""
@@ -126,7 +131,7 @@ def run_or_retry(name, body, signals, stop, step, largest, safe):
         try:
             return run(name, body, signals, stop, step=step, largest=tried)
         except SpiceError as error:
-            if following is None or "timestep too small" not in str(error).lower():
+            if following is None or not stopped_short(error):
                 raise
             # signoff takes the simulator's failure text in a bench's output for a failed bench, so it is not echoed
             print(f"{name}: the {tried * 1e12:g} ps run stopped short, run again with {following * 1e12:g} ps steps",

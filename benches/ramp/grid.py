@@ -90,7 +90,7 @@ def measure(name, band, levels, temp, slowest=None):
     try:
         waves = spice.run(name, deck, ["v(CK0)"], stop, step=1e-12, largest=LARGEST_STEP, temp=temp)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stopped_short(error):
             raise
         print(f"{name}: {error}; run again with {SAFE_STEP * 1e12:g} ps steps", file=sys.stderr)
         waves = spice.run(name, deck, ["v(CK0)"], stop, step=1e-12, largest=SAFE_STEP, temp=temp)
