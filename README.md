@@ -340,7 +340,8 @@ Against the CI run at cdcfa0e these changed, each with a note under doc/notes th
 
 The same decks cost 10 to 20 % more CPU in CI than alone, because every core is busy: settle took 287 to
 317 s in single-bench runs and 340 to 382 s here, and the unchanged model bench 199 to 213 s at cdcfa0e and
-210 to 233 s here.
+210 to 233 s here. The other unchanged benches moved the same way: vco from 137 to 179 s to 161 to 208 s and logic
+from 36 to 41 s, while pump, with the same decks, went from 104 to 135 s to 106 to 125 s.
 
 The loop bench runs the whole transistor deck, about 640 transistor lines, for 12 ns open and 360 ns closed
 at a 5 ps longest step, and then the event-driven model from the release. Its run length is set by the
